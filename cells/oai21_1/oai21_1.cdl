@@ -1,0 +1,13 @@
+* oai21_1: Y = !((A1 | A2) & B1)
+* Sizing: n 0.65 / p 1.00 um, the drive of the kit's x1 gates; the 2-high
+* stacks (B1 then A1|A2 in the NMOS, A1-A2 in the PMOS) are not widened,
+* so the worst pull-down and pull-up are about half an inverter's.
+.SUBCKT oai21_1 A1 A2 B1 VGND VNB VPB VPWR Y
+*.PININFO A1:I A2:I B1:I VGND:I VNB:I VPB:I VPWR:I Y:O
+XMN1 n1 A1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMN2 n1 A2 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMN3 Y B1 n1 VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMP1 x A1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+XMP2 Y A2 x VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+XMP3 Y B1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+.ENDS

@@ -1,0 +1,43 @@
+# Row template
+
+`tech/template.tcl` draws every SKAFA row cell on the kit's `unithd` site so that it
+abuts `sky130_fd_sc_hd` cells in one row. The edges below were read from the kit's
+GDS (`$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds`), cells
+`sky130_fd_sc_hd__nand2_1`, `sky130_fd_sc_hd__a21oi_1` and `sky130_fd_sc_hd__fa_1`,
+with the project's own GDS reader (`tech/gds.tcl`). `tests/template.test` reads this
+table and compares each row with those kit cells (column "kit cells") and with every
+built SKAFA cell (all rows but the kit's own boundary layer). W is the cell width.
+
+| item | layer | x1 | y1 | x2 | y2 | kit cells |
+|---|---|---|---|---|---|---|
+| boundary as Magic writes it (FIXED_BBOX) | 235/4 | 0 | 0 | W | 2.72 | none: the kit carries 236/0 |
+| boundary in the kit's GDS | 236/0 | 0 | 0 | W | 2.72 | nand2_1 a21oi_1 fa_1 |
+| areaid.standardc | 81/4 | 0 | 0 | W | 2.72 | nand2_1 a21oi_1 fa_1 |
+| met1 rails, both together | 68/20 | 0 | -0.24 | W | 2.96 | nand2_1 a21oi_1 fa_1 |
+| nwell | 64/20 | -0.19 | 1.305 | W+0.19 | 2.91 | nand2_1 a21oi_1 fa_1 |
+| hvtp | 78/44 | 0 | 1.25 | W | 2.72 | nand2_1 a21oi_1 fa_1 |
+| psdm | 94/20 | 0 | 1.355 | W | 2.91 | nand2_1 a21oi_1 fa_1 |
+| nsdm | 93/44 | 0 | -0.19 | W | 1.015 | nand2_1 a21oi_1 fa_1 |
+| npc | 95/20 | 0 | 0.975 | W | 1.345 | nand2_1 a21oi_1 |
+
+`fa_1`'s npc is not a plain band (it reaches 0.855..1.9 around its inner poly
+contacts), so that row names only the two simpler kit cells; SKAFA draws the band.
+
+Further edges, drawn by the template and not in the table's box form:
+
+| item | value (um) | how it is made |
+|---|---|---|
+| site | 0.46 x 2.72; W a whole number of sites | `tpl::begin` refuses any other width |
+| met1 rails | VGND y -0.24..0.24, VPWR y 2.48..2.96, full width; the rail is the labelled pin, `SHAPE ABUTMENT` | `tpl::rails` |
+| li1 rails | y -0.085..0.085 and 2.635..2.805, full width | `tpl::rails` |
+| rail mcon | 0.17 squares centred on x = 0.23 + 0.46k, on both rails (kit: same) | `tpl::rails` |
+| areaid.standardc 81/4 | Magic writes it from the standard-cell devices `scnfet`/`scpfethvt` bloated to FIXED_BBOX | `tpl::begin` sets FIXED_BBOX; `tpl::gate` paints the devices |
+| implants, hvtp, npc | Magic grows them from diffusion and contacts; the full bands above are forced with the `MASKHINTS_NSDM`, `MASKHINTS_PSDM`, `MASKHINTS_HVTP` and `MASKHINTS_NPC` properties | `tpl::begin` |
+| devices | `scnfet` extracts as `sky130_fd_pr__nfet_01v8`, `scpfethvt` as `sky130_fd_pr__pfet_01v8_hvt` (plain `pfet` would extract as `pfet_01v8`) | `tpl::gate` |
+| VPB, VNB | labels on the nwell and on a pwell patch y 0.105..1.015; no taps in the cell (the kit's `tapvpwrvgnd_1` serves) | `tpl::wells` |
+| signal pins | one labelled li1 pad each, holding at least two access spots: an mcon centred on the li1/met2 x grid (0.23 + 0.46k) and the met1 y grid (0.17 + 0.34k), inside the pad, whose met1 landing (cut + 0.03) keeps 0.14 from the rails | `tpl::pin` refuses a pad with fewer |
+| ports | numbered in the order of the schematic's `.subckt` line | `tpl::order_ports` |
+| tracks | li1 x 0.23/0.46, y 0.17/0.34; met1 0.17/0.34; met2 0.23/0.46 (the platform's make_tracks) | |
+
+The LEF is written by Magic's `lef write -pinonly`: each signal PIN is exactly its
+labelled li1 pad and all other li1 is OBS, so the pad is what the router reaches.
