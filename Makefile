@@ -15,8 +15,14 @@ GDS := $(CELLS:%=build/gds/%.gds)
 BUILT_LEF := $(CELLS:%=build/lef/%.lef)
 BUILT_V := $(CELLS:%=build/verilog/%.v)
 
-.PHONY: all views cells test unit signoff $(CELLS:%=cell-%)
-all: views
+# block flow: OpenROAD Tcl driver; blocks read LEF only (no Liberty)
+FLOW := openroad -no_init -exit flow/run.tcl
+FLOW_SRC := flow/run.tcl flow/floorplan.tcl flow/rows.tcl flow/gds.tcl
+FLOW_CORES ?= 2
+BLOCKS := build/blocks/showcase-u70/6_final.gds build/blocks/fa1row8-u80/6_final.gds
+
+.PHONY: all views cells blocks test unit signoff $(CELLS:%=cell-%)
+all: views blocks
 
 # committed views, renewed from the built ones (signoff's rebuilt compares them)
 views: $(CELLS:%=lef/%.lef) $(CELLS:%=verilog/%.v)
@@ -37,10 +43,22 @@ build/gds/%.gds build/lef/%.lef: cells/$$*/$$*.tcl cells/$$*/$$*.cdl tech/templa
 build/verilog/%.v: cells/$$*/$$*.func cells/$$*/$$*.cdl char/verilog.tcl
 	tclsh char/verilog.tcl $* $@
 
+# routed blocks: the showcase (signoff's [routed]) and the R1 flow test of
+# the largest kit adder, eight sky130_fd_sc_hd__fa_1, asked for 80%
+blocks: $(BLOCKS)
+build/blocks/showcase-u70/6_final.gds: blocks/showcase.v $(GDS) $(BUILT_LEF) $(FLOW_SRC)
+	@mkdir -p $(@D)
+	BLOCK=showcase VERILOG=$< UTIL=70 OUT=$(@D) SEED=1 NUM_CORES=$(FLOW_CORES) \
+	  EXTRA_LEF="$(BUILT_LEF)" EXTRA_GDS="$(GDS)" $(FLOW) > $(@D)/run.log 2>&1 || { tail -30 $(@D)/run.log; exit 1; }
+build/blocks/fa1row8-u80/6_final.gds: blocks/fa1row8.v $(FLOW_SRC)
+	@mkdir -p $(@D)
+	BLOCK=fa1row8 VERILOG=$< UTIL=80 OUT=$(@D) SEED=1 NUM_CORES=$(FLOW_CORES) \
+	  $(FLOW) > $(@D)/run.log 2>&1 || { tail -30 $(@D)/run.log; exit 1; }
+
 test: unit signoff
 
-unit: cells
+unit: cells blocks
 	tclsh tests/all.tcl
 
-signoff: cells
+signoff: cells blocks
 	signoff run signoff/skafa.toml

@@ -37,14 +37,6 @@ test verilog-12 {a schematic without the cell's .subckt fails} -body {
 } -returnCodes error -match glob -result {*no .subckt line for g3*}
 
 foreach cell [skafa_cells] {
-    test verilog-$cell {the committed model is the one the writer makes now} -body {
-        set f [open [root verilog $cell.v]]; set committed [read $f]; close $f
-        set here [pwd]; cd [root]
-        set v [vlog::model $cell [file join cells $cell $cell.cdl] [file join cells $cell $cell.func]]
-        cd $here
-        expr {$v eq $committed}
-    } -result 1
-
     test verilog-$cell-sim "$cell's model gives its function over every input vector" -body {
         set dir [makeDirectory vsim_$cell]
         set here [pwd]; cd [root]

@@ -1,0 +1,52 @@
+// showcase: 4-bit carry-lookahead adder in the style of the 74283, the
+// block that shows the SKAFA aoi21_1 and oai21_1 cells in working logic.
+//
+//   g_i = a_i & b_i,  p_i = a_i | b_i,  c_{i+1} = g_i | (p_i & c_i),
+//   s_i = a_i ^ b_i ^ c_i,  COUT = c_4.
+//
+// Each carry is one inverting complex gate, so the polarity alternates:
+// even bits use aoi21_1 on true g, p, c and give c_{i+1} inverted; odd
+// bits use oai21_1 on inverted g, p, c and give c_{i+1} true, since
+//   !c_{i+1} = !g_i & (!p_i | !c_i).
+// The inverted g and p of the odd bits are what nand2/nor2 give anyway.
+module showcase (
+    input  [3:0] A,
+    input  [3:0] B,
+    input        CIN,
+    output [3:0] S,
+    output       COUT
+);
+    wire g0, p0, g1_n, p1_n, g2, p2, g3_n, p3_n;  // generate / propagate
+    wire c1_n, c2, c3_n;                          // carries, alternating polarity
+    wire h0, h1, h2, h3;                          // half sums a_i ^ b_i
+
+    // bit 0: true g, p into aoi21 -> c1 inverted
+    sky130_fd_sc_hd__and2_1  g0_and   (.A(A[0]), .B(B[0]), .X(g0));
+    sky130_fd_sc_hd__or2_1   p0_or    (.A(A[0]), .B(B[0]), .X(p0));
+    aoi21_1                  c1_aoi   (.A1(p0), .A2(CIN), .B1(g0), .Y(c1_n));
+
+    // bit 1: inverted g, p into oai21 -> c2 true
+    sky130_fd_sc_hd__nand2_1 g1_nand  (.A(A[1]), .B(B[1]), .Y(g1_n));
+    sky130_fd_sc_hd__nor2_1  p1_nor   (.A(A[1]), .B(B[1]), .Y(p1_n));
+    oai21_1                  c2_oai   (.A1(p1_n), .A2(c1_n), .B1(g1_n), .Y(c2));
+
+    // bit 2: true g, p into aoi21 -> c3 inverted
+    sky130_fd_sc_hd__and2_1  g2_and   (.A(A[2]), .B(B[2]), .X(g2));
+    sky130_fd_sc_hd__or2_1   p2_or    (.A(A[2]), .B(B[2]), .X(p2));
+    aoi21_1                  c3_aoi   (.A1(p2), .A2(c2), .B1(g2), .Y(c3_n));
+
+    // bit 3: inverted g, p into oai21 -> carry out true
+    sky130_fd_sc_hd__nand2_1 g3_nand  (.A(A[3]), .B(B[3]), .Y(g3_n));
+    sky130_fd_sc_hd__nor2_1  p3_nor   (.A(A[3]), .B(B[3]), .Y(p3_n));
+    oai21_1                  c4_oai   (.A1(p3_n), .A2(c3_n), .B1(g3_n), .Y(COUT));
+
+    // sums: xnor where the incoming carry is inverted
+    sky130_fd_sc_hd__xor2_1  h0_xor   (.A(A[0]), .B(B[0]), .X(h0));
+    sky130_fd_sc_hd__xor2_1  h1_xor   (.A(A[1]), .B(B[1]), .X(h1));
+    sky130_fd_sc_hd__xor2_1  h2_xor   (.A(A[2]), .B(B[2]), .X(h2));
+    sky130_fd_sc_hd__xor2_1  h3_xor   (.A(A[3]), .B(B[3]), .X(h3));
+    sky130_fd_sc_hd__xor2_1  s0_xor   (.A(h0), .B(CIN),  .X(S[0]));
+    sky130_fd_sc_hd__xnor2_1 s1_xnor  (.A(h1), .B(c1_n), .Y(S[1]));
+    sky130_fd_sc_hd__xor2_1  s2_xor   (.A(h2), .B(c2),   .X(S[2]));
+    sky130_fd_sc_hd__xnor2_1 s3_xnor  (.A(h3), .B(c3_n), .Y(S[3]));
+endmodule

@@ -1,0 +1,37 @@
+# gds.tcl -- Magic script: routed DEF plus cell GDS to one GDS.
+#
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc gds.tcl
+#
+# Environment (set by run.tcl): GDS_TOP GDS_DEF GDS_OUT GDS_TECH_LEF and
+# GDS_CELLS (cell GDS files, kit library first).
+
+proc gds_fail {msg} {
+    puts stderr "gds.tcl: $msg"
+    quit -noprompt
+    exit 1
+}
+
+foreach v {GDS_TOP GDS_DEF GDS_OUT GDS_TECH_LEF GDS_CELLS} {
+    if {![info exists ::env($v)]} { gds_fail "$v is not set" }
+}
+
+if {[catch {
+    # cell layouts go out exactly as drawn; only the top cell is new
+    gds readonly true
+    gds rescale false
+    foreach g $::env(GDS_CELLS) {
+        gds read $g
+    }
+    # tech LEF for the router's via definitions
+    lef read $::env(GDS_TECH_LEF)
+    def read $::env(GDS_DEF)
+    load $::env(GDS_TOP)
+    select top cell
+    # the DEF pins become port labels on metal in the top cell
+    set ports [port first]
+    if {$ports < 0} { error "top cell has no ports" }
+    gds write $::env(GDS_OUT)
+} err]} {
+    gds_fail $err
+}
+quit -noprompt

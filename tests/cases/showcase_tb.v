@@ -1,0 +1,32 @@
+// Exhaustive check of the showcase adder: all 2^9 values of A, B, CIN
+// against A + B + CIN.  Prints "PASS: <n> vectors checked" or FAIL lines.
+`timescale 1ns / 1ps
+module showcase_tb;
+    reg  [3:0] a, b;
+    reg        cin;
+    wire [3:0] s;
+    wire       cout;
+    integer    v, checked, errors;
+
+    showcase dut (.A(a), .B(b), .CIN(cin), .S(s), .COUT(cout));
+
+    initial begin
+        checked = 0;
+        errors  = 0;
+        for (v = 0; v < 512; v = v + 1) begin
+            {cin, b, a} = v[8:0];
+            #10;
+            if ({cout, s} !== a + b + cin) begin
+                $display("FAIL: %0d + %0d + %0d gave %0d (cout=%b s=%b)",
+                         a, b, cin, {cout, s}, cout, s);
+                errors = errors + 1;
+            end
+            checked = checked + 1;
+        end
+        if (errors == 0 && checked == 512)
+            $display("PASS: %0d vectors checked", checked);
+        else
+            $display("FAIL: %0d of %0d vectors wrong", errors, checked);
+        $finish;
+    end
+endmodule

@@ -19,7 +19,7 @@ where it lands. A row names a test by file and name, and a run by its command.
 | R9 | one failing cell stops the whole library | step 2: failure records per (cell, corner, arc) and the pending test | open |
 | R10 | study benches overrun, cascades run twice | step 9: cascades read from signoff's run | open |
 | R11 | issues as ordered cannot fit three hours | this landing: step 1's time in `docs/ci-times.md` | shown for step 1 |
-| R12 | committed Verilog drifts from the rebuilt one | step 2 (specify from the committed Liberty); today signoff `rebuilt` compares `lef/*.lef`, and `tests/verilog.test` compares `verilog/*.v` with the writer's output | partly shown |
+| R12 | committed Verilog drifts from the rebuilt one | step 2 (specify from the committed Liberty); today signoff `rebuilt` compares `lef/*.lef` and the functional `verilog/*.v` with the ones just built | partly shown |
 
 ## Second review (cases found by reading the plan)
 
