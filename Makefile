@@ -57,8 +57,9 @@ build/blocks/fa1row8-u80/6_final.gds: blocks/fa1row8.v $(FLOW_SRC)
 
 test: unit signoff
 
+# each prints its wall time, which .ci/run's log carries into docs/ci-times.md
 unit: cells blocks
-	tclsh tests/all.tcl
+	@t0=$$SECONDS; tclsh tests/all.tcl; echo "stage time: unit tests $$((SECONDS - t0)) s"
 
 signoff: cells blocks
-	signoff run signoff/skafa.toml
+	@t0=$$SECONDS; signoff run signoff/skafa.toml; echo "stage time: signoff run $$((SECONDS - t0)) s"

@@ -143,4 +143,28 @@ test template-spots-5 {the VPWR side: y = 2.21 counts, y = 2.55 does not} -body 
     tpl::spots 0.605 2.125 0.775 2.635
 } -result {{0.690 2.210}}
 
+# the met1 landing's clearance to the VGND rail is 0.14 um: shift the y grid
+# so that a landing sits exactly at it, then 0.005 um past it
+test template-spots-6 {a landing exactly 0.14 from the rail counts} -body {
+    set tpl::width 2.30
+    set tpl::trk_y0 0.155
+    tpl::spots 0.605 0.405 0.775 0.585
+} -cleanup {set tpl::trk_y0 0.17} -result {{0.690 0.495}}
+
+test template-spots-7 {a landing 0.135 from the rail does not} -body {
+    set tpl::width 2.30
+    set tpl::trk_y0 0.15
+    tpl::spots 0.605 0.400 0.775 0.585
+} -cleanup {set tpl::trk_y0 0.17} -result {}
+
+test template-ports-1 {a schematic without the cell's .subckt line is refused} -body {
+    set tpl::cell aoi21_1
+    tpl::order_ports [root tests cases verilog g2.cdl]
+} -returnCodes error -match glob -result {*no .subckt line for aoi21_1*}
+
+test template-ports-2 {a missing schematic is refused} -body {
+    set tpl::cell aoi21_1
+    tpl::order_ports [root tests cases verilog none.cdl]
+} -returnCodes error -match glob -result {*couldn't open*}
+
 cleanupTests
