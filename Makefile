@@ -21,7 +21,7 @@ FLOW_SRC := flow/run.tcl flow/floorplan.tcl flow/rows.tcl flow/gds.tcl
 FLOW_CORES ?= 2
 BLOCKS := build/blocks/showcase-u70/6_final.gds build/blocks/fa1row8-u80/6_final.gds
 
-.PHONY: all views cells blocks test unit signoff $(CELLS:%=cell-%)
+.PHONY: all views cells blocks test unit signoff probes $(CELLS:%=cell-%)
 all: views blocks
 
 # committed views, renewed from the built ones (signoff's rebuilt compares them)
@@ -56,6 +56,11 @@ build/blocks/fa1row8-u80/6_final.gds: blocks/fa1row8.v $(FLOW_SRC)
 	  $(FLOW) > $(@D)/run.log 2>&1 || { tail -30 $(@D)/run.log; exit 1; }
 
 test: unit signoff
+
+# schematic probes of the second review's cases (not part of make test):
+# results in docs/probes.md, run folders under build/probes/
+probes:
+	benches/probes/run.sh
 
 # each prints its wall time, which .ci/run's log carries into docs/ci-times.md
 unit: cells blocks

@@ -74,18 +74,11 @@ eight adders, and the chooser refuses it.
 Wall time covers the whole `openroad` run, including the Magic GDS write
 (about 3 s). All runs ended with 0 markers.
 
-The GDS of fa1row8-u80-c1, fa1row8-u80-c8, showcase-kit-u70-c1,
-showcase-u70-c1 and showcase-u80-c1 was also checked by hand, with no
-errors:
-
-- KLayout `sky130A_mr.drc` with feol, beol and offgrid on;
-- `sky130A.lydrc`;
-- the zero-area check;
-- the pin-label check;
-- Magic extraction plus netgen against the kit SPICE, the SKAFA CDL and
-  `6_final.pwr.v`: "Circuits match uniquely".
-
-These were one-off checks, not part of the flow or the tests.
+`signoff run` checks the showcase's GDS (its `routed` check: DRC and LVS) on every
+CI run. The GDS of the other runs below was checked once, while the flow was written,
+with the kit's KLayout DRC decks and Magic plus netgen LVS against `6_final.pwr.v`;
+those scripts are not in the repository and those checks are not repeated by CI, so
+the fa1row8 GDS is not signed off.
 
 "Kit stand-ins" means `build/showcase-kit.v`, made with
 `sed 's/^\(\s*\)aoi21_1 /\1sky130_fd_sc_hd__a21oi_1 /; s/^\(\s*\)oai21_1 /\1sky130_fd_sc_hd__o21ai_1 /' blocks/showcase.v`.
@@ -116,15 +109,14 @@ fixed for a given `SEED` and `NUM_CORES`.
 
 ## Tests
 
-Run `tclsh tests/flow.test`, or `tclsh tests/all.tcl`. Setting `NUM_CORES`
-speeds up the flow runs. The tests cover:
+`make blocks` routes `build/blocks/showcase-u70` and `build/blocks/fa1row8-u80`
+(FLOW_CORES threads, default 2); `tests/flow.test` (run by `make test`) covers:
 
 - the row model against tapcell's pattern;
 - refused floorplans: a row one site too short, a cell wider than any stretch, and the old 5 x 32;
 - unequal cells;
 - garbled input;
-- the showcase logic over all 512 vectors in Icarus Verilog, with the kit models and either the `tests/cases/` stand-ins or `verilog/aoi21_1.v` and `verilog/oai21_1.v`;
-- fa1row8 at `UTIL=80`: routed with 0 markers, utilisation within 2 points of the best reachable (69.2%, not 80%);
-- showcase with the SKAFA cells at `UTIL=70`;
-- the `pin_access.tcl` entry;
+- the showcase logic over all 512 vectors in Icarus Verilog, with the kit models and `verilog/aoi21_1.v`, `verilog/oai21_1.v`;
+- the two routed blocks made by `make blocks`: 0 markers, and the reported utilisation against a hand count of cell sites over row sites less taps (showcase 108 / (5 x 31 - 3) = 71.1%; fa1row8 128 / (4 x 47 - 3) = 69.2%, not the 80% asked);
+- the `pin_access.tcl` entry, run on the showcase;
 - a missing variable.
