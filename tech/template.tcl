@@ -125,6 +125,28 @@ proc tpl::gate {kind x y w} {
     rect $fet [expr {$x - 0.075}] $y [expr {$x + 0.075}] [expr {$y + $w}]
 }
 
+# Straight-poly gate columns over one NMOS and one PMOS diffusion strip,
+# both from x1 to x2: NMOS from y 0.235 (wn wide), PMOS from y 1.485 (wp
+# wide), each gate with 0.13 um poly end caps and poly across the middle
+# band, where the cell script adds its poly contacts.
+proc tpl::columns {gates x1 x2 wn wp} {
+    set ntop [expr {0.235 + $wn}]
+    set ptop [expr {1.485 + $wp}]
+    if {$ptop > 2.485 + 1e-9} { error "tpl: PMOS of $wp um passes the 2.485 um edge of the row" }
+    if {$ntop > 0.965 + 1e-9} { error "tpl: NMOS of $wn um comes within 0.34 um of the nwell" }
+    diff n $x1 0.235 $x2 $ntop
+    diff p $x1 1.485 $x2 $ptop
+    foreach g $gates {
+        set a [expr {$g - 0.075}]
+        set b [expr {$g + 0.075}]
+        gate n $g 0.235 $wn
+        gate p $g 1.485 $wp
+        poly $a 0.105 $b 0.235
+        poly $a $ntop $b 1.485
+        poly $a $ptop $b [expr {$ptop + 0.13}]
+    }
+}
+
 # Diffusion strip of one kind
 proc tpl::diff {kind x1 y1 x2 y2} {
     rect [dict get {n ndiff p pdiff} $kind] $x1 $y1 $x2 $y2

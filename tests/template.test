@@ -167,4 +167,12 @@ test template-ports-2 {a missing schematic is refused} -body {
     tpl::order_ports [root tests cases verilog none.cdl]
 } -returnCodes error -match glob -result {*couldn't open*}
 
+test template-columns-1 {a PMOS 0.005 um wider than the row allows is refused} -body {
+    tpl::columns {0.69} 0.335 1.0 0.65 1.005
+} -returnCodes error -match glob -result {*passes the 2.485 um edge*}
+
+test template-columns-2 {an NMOS 0.005 um wider than the nwell spacing allows is refused} -body {
+    tpl::columns {0.69} 0.335 1.0 0.735 1.00
+} -returnCodes error -match glob -result {*within 0.34 um of the nwell*}
+
 cleanupTests

@@ -9,15 +9,7 @@ tpl::begin aoi21_1 5
 
 # gate columns and diffusion (n 0.65, p 1.00 wide)
 set gB 0.69; set gA1 1.15; set gA2 1.61
-tpl::diff n 0.335 0.235 1.965 0.885
-tpl::diff p 0.335 1.485 1.965 2.485
-foreach g [list $gB $gA1 $gA2] {
-    tpl::gate n $g 0.235 0.65
-    tpl::gate p $g 1.485 1.00
-    tpl::poly [expr {$g - 0.075}] 0.105 [expr {$g + 0.075}] 0.235
-    tpl::poly [expr {$g - 0.075}] 0.885 [expr {$g + 0.075}] 1.485
-    tpl::poly [expr {$g - 0.075}] 2.485 [expr {$g + 0.075}] 2.615
-}
+tpl::columns [list $gB $gA1 $gA2] 0.335 1.965 0.65 1.00
 
 # poly contacts: B1 pulled left of its gate so Y can pass over the gate;
 # A2's contact sits 0.04 right of its gate to clear A1's contact poly

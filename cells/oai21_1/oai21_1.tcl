@@ -11,15 +11,7 @@ tpl::begin oai21_1 5
 
 # gate columns and diffusion (n 0.65, p 1.00 wide)
 set gA1 0.69; set gA2 1.15; set gB 1.61
-tpl::diff n 0.335 0.235 1.965 0.885
-tpl::diff p 0.335 1.485 1.965 2.485
-foreach g [list $gA1 $gA2 $gB] {
-    tpl::gate n $g 0.235 0.65
-    tpl::gate p $g 1.485 1.00
-    tpl::poly [expr {$g - 0.075}] 0.105 [expr {$g + 0.075}] 0.235
-    tpl::poly [expr {$g - 0.075}] 0.885 [expr {$g + 0.075}] 1.485
-    tpl::poly [expr {$g - 0.075}] 2.485 [expr {$g + 0.075}] 2.615
-}
+tpl::columns [list $gA1 $gA2 $gB] 0.335 1.965 0.65 1.00
 
 # poly contacts, spread so that their poly keeps 0.21 um apart
 tpl::poly 0.475 0.995 0.765 1.325
