@@ -1,7 +1,5 @@
 * oai21_1: Y = !((A1 | A2) & B1)
-* Sizing: n 0.65 / p 1.00 um, the drive of the kit's x1 gates; the 2-high
-* stacks (B1 then A1|A2 in the NMOS, A1-A2 in the PMOS) are not widened,
-* so the worst pull-down and pull-up are about half an inverter's.
+* Sizing: n 0.65 / p 1.00 um, the kit's x1 drive, stacks (B1-(A1|A2) NMOS and A1-A2 PMOS) not widened.
 .SUBCKT oai21_1 A1 A2 B1 VGND VNB VPB VPWR Y
 *.PININFO A1:I A2:I B1:I VGND:I VNB:I VPB:I VPWR:I Y:O
 XMN1 n1 A1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15

@@ -7,8 +7,10 @@ candidate is drawn as a real `unithd` row cell that abuts the kit's
 placed and routed in real blocks, and its pins' on-grid access points are counted.
 
 Built so far: the row template (`tech/`), the gates `aoi21_1` and `oai21_1`
-(schematic, Magic Tcl layout, pin-only LEF, functional Verilog), and the showcase
-block routed with them among kit cells (`blocks/`, `flow/`). Everything else the plan
+(schematic, Magic Tcl layout, pin-only LEF, functional Verilog; 5 sites, 6.256 um^2
+each, one site wider than the kit's `a21oi_1` and `o21ai_1`, so that every pin pad
+sits on a routing track with two access spots), and the showcase block routed with
+them among kit cells (`blocks/`, `flow/`). Everything else the plan
 holds is listed, with its reason, in `signoff/pending`.
 
 ## Commands
