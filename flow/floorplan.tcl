@@ -234,17 +234,28 @@ proc ::skafa::flow::check_rows_full {} {
     }
 }
 
-# Zero markers after the last router iteration and every net routed.
-proc ::skafa::flow::check_routed {drc_rpt} {
-    set markers 0
+# Markers in a detailed_route report: one "violation type:" line each. A
+# report with text but no such line is not read as zero: it is an error.
+proc ::skafa::flow::count_markers {drc_rpt} {
     if {![file exists $drc_rpt]} {
         error "flow: detailed_route wrote no marker report $drc_rpt"
     }
     set f [open $drc_rpt]
-    foreach line [split [read $f] \n] {
+    set text [read $f]
+    close $f
+    set markers 0
+    foreach line [split $text \n] {
         if {[string match -nocase "*violation type:*" $line]} { incr markers }
     }
-    close $f
+    if {$markers == 0 && [string trim $text] ne ""} {
+        error "flow: $drc_rpt has text but no marker line that can be read"
+    }
+    return $markers
+}
+
+# Zero markers after the last router iteration and every net routed.
+proc ::skafa::flow::check_routed {drc_rpt} {
+    set markers [count_markers $drc_rpt]
     if {$markers > 0} {
         error "flow: $markers DRC markers remain after detailed_route (see $drc_rpt)"
     }

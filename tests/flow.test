@@ -11,6 +11,7 @@ package require tcltest 2
 namespace import ::tcltest::*
 source [file join [file dirname [info script]] lib.tcl]
 source [root flow rows.tcl]
+source [root flow floorplan.tcl]
 
 proc flow_work {args} {
     file mkdir [root build tests]
@@ -110,6 +111,24 @@ test rows-garbled-3 {a target that is not a percentage} -body {
 test rows-garbled-4 {a garbled row count} -body {
     skafa::rows::check {16} x 40
 } -returnCodes error -match glob -result {*rows "x"*}
+
+# --- router marker reports ------------------------------------------------
+
+test markers-1 {two markers in the router's report format count as two} -body {
+    skafa::flow::count_markers [root tests cases flow markers2.rpt]
+} -result 2
+
+test markers-2 {an empty report is zero markers} -body {
+    skafa::flow::count_markers [root tests cases flow empty.rpt]
+} -result 0
+
+test markers-3 {a report with text but no marker line fails} -body {
+    skafa::flow::count_markers [root tests cases flow garbled.rpt]
+} -returnCodes error -match glob -result {*no marker line that can be read*}
+
+test markers-4 {a missing report fails} -body {
+    skafa::flow::count_markers [root tests cases flow none.rpt]
+} -returnCodes error -match glob -result {*wrote no marker report*}
 
 # --- showcase logic -----------------------------------------------------
 
