@@ -1,7 +1,5 @@
-# SKAFA: every target is a file it makes, or a name for a set of them.
-#   make          build everything and renew the committed views (lef/, verilog/)
-#   make test     build what the checks read, run the tests, then signoff
-#   make cell-CELL  one cell's GDS, LEF and Verilog under build/
+# SKAFA build
+
 SHELL := /bin/bash
 .SHELLFLAGS := -eo pipefail -c
 .DELETE_ON_ERROR:
@@ -9,42 +7,83 @@ SHELL := /bin/bash
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
-CELLS := aoi21_1 oai21_1
+LIMITS := signoff/skafa.limits.toml
+
+# Cells are the folders under cells/; corners come from the locked limits file
+CELLS := $(notdir $(wildcard cells/*))
+CORNERS := $(shell tclsh char/corners.tcl $(LIMITS))
+TT := $(shell tclsh char/corners.tcl $(LIMITS) tt)
+ifeq ($(strip $(CORNERS)),)
+$(error no corners read from $(LIMITS))
+endif
 
 GDS := $(CELLS:%=build/gds/%.gds)
 BUILT_LEF := $(CELLS:%=build/lef/%.lef)
 BUILT_V := $(CELLS:%=build/verilog/%.v)
+EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+RESULTS := $(foreach c,$(CELLS),$(foreach k,$(CORNERS),build/char/$c/$k/result.tcl))
+BUILT_LIB := $(CORNERS:%=build/lib/skafa__%.lib)
+CHAR_SRC := char/char.tcl char/deck.tcl char/measure.tcl char/func.tcl char/corners.tcl char/verilog.tcl char/libread.tcl $(LIMITS)
 
-# block flow: OpenROAD Tcl driver; blocks read LEF only (no Liberty)
+# Blocks read LEF only, no Liberty
 FLOW := openroad -no_init -exit flow/run.tcl
 FLOW_SRC := flow/run.tcl flow/floorplan.tcl flow/rows.tcl flow/gds.tcl
 FLOW_CORES ?= 2
 BLOCKS := build/blocks/showcase-u70/6_final.gds build/blocks/fa1row8-u80/6_final.gds
 
-.PHONY: all views cells blocks test unit signoff probes $(CELLS:%=cell-%)
+.PHONY: all views cells char blocks test unit signoff probes reference \
+	$(CELLS:%=cell-%) $(CELLS:%=char-%)
 all: views blocks
 
-# committed views, renewed from the built ones (signoff's rebuilt compares them)
-views: $(CELLS:%=lef/%.lef) $(CELLS:%=verilog/%.v)
-lef/%.lef: build/lef/%.lef
-	cp $< $@
-verilog/%.v: build/verilog/%.v
-	cp $< $@
+# Renew the committed views from the built ones (signoff's rebuilt compares them).
+# The Liberty goes first, because the models take their delays from the committed one.
+views: $(BUILT_LEF) $(BUILT_LIB)
+	cp $(BUILT_LEF) lef/
+	cp $(BUILT_LIB) lib/
+	$(MAKE) $(BUILT_V)
+	cp $(BUILT_V) verilog/
 
 cells: $(GDS) $(BUILT_LEF) $(BUILT_V)
 $(CELLS:%=cell-%): cell-%: build/gds/%.gds build/lef/%.lef build/verilog/%.v
 
-# layout: the cell's Magic Tcl script on the row template -> GDS and pin-only LEF
+# Draw a cell: its Magic Tcl script on the row template, to GDS and pin-only LEF
 build/gds/%.gds build/lef/%.lef: cells/$$*/$$*.tcl cells/$$*/$$*.cdl tech/template.tcl tech/build_cell.tcl
 	@mkdir -p build/gds build/lef build/log
 	CELL=$* $(MAGIC) tech/build_cell.tcl > build/log/magic-$*.log 2>&1 || { tail -20 build/log/magic-$*.log; exit 1; }
 
-# functional Verilog from the hand-written function and the schematic's ports
-build/verilog/%.v: cells/$$*/$$*.func cells/$$*/$$*.cdl char/verilog.tcl
-	tclsh char/verilog.tcl $* $@
+# Write the model: function by hand, ports of the schematic, delays of the committed tt Liberty
+build/verilog/%.v: cells/$$*/$$*.func cells/$$*/$$*.cdl char/verilog.tcl char/libread.tcl lib/skafa__$(TT).lib
+	tclsh char/verilog.tcl $* $@ lib/skafa__$(TT).lib
 
-# routed blocks: the showcase (signoff's [routed]) and the R1 flow test of
-# the largest kit adder, eight sky130_fd_sc_hd__fa_1, asked for 80%
+# Extract with parasitics, as signoff simulates the cell
+build/extracted/%.spice: build/gds/%.gds cells/$$*/$$*.cdl signoff/skafa.toml
+	@mkdir -p build/log
+	signoff extract signoff/skafa.toml $* > build/log/extract-$*.log 2>&1 || { tail -20 build/log/extract-$*.log; exit 1; }
+
+# Characterise one (cell, corner): one ngspice process in build/char/CELL/CORNER/
+$(RESULTS): build/char/%/result.tcl: build/extracted/$$(firstword $$(subst /, ,$$*)).spice \
+		cells/$$(firstword $$(subst /, ,$$*))/$$(firstword $$(subst /, ,$$*)).func $(CHAR_SRC)
+	tclsh char/char.tcl $(subst /, ,$*)
+
+# Write a corner's Liberty; fails where a cell left out has no pending row
+build/lib/skafa__%.lib: $(foreach c,$(CELLS),build/char/$c/%/result.tcl) $(BUILT_LEF) char/liberty.tcl signoff/pending
+	tclsh char/liberty.tcl $* $@ $(CELLS)
+
+char: $(BUILT_LIB)
+$(CELLS:%=char-%): char-%: $(foreach k,$(CORNERS),build/char/$$*/$k/result.tcl)
+
+# Characterise the kit's fa_1 as a second characterisation and a cost figure (not in CI)
+REFERENCE := sky130_fd_sc_hd__fa_1
+reference: $(foreach k,$(CORNERS),build/char/$(REFERENCE)/$k/result.tcl)
+	tclsh char/compare.tcl $(REFERENCE) build/char/$(REFERENCE)/$(TT)/result.tcl \
+	  $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__$(TT).lib
+build/extracted/$(REFERENCE).spice: signoff/skafa.toml
+	@mkdir -p build/log
+	signoff extract signoff/skafa.toml $(REFERENCE) > build/log/extract-$(REFERENCE).log 2>&1
+build/char/$(REFERENCE)/%/result.tcl: build/extracted/$(REFERENCE).spice char/reference/$(REFERENCE).func $(CHAR_SRC)
+	tclsh char/char.tcl $(REFERENCE) $* char/reference/$(REFERENCE).func
+
+# Route the showcase (signoff's routed) and the R1 flow test: eight kit fa_1 asked for 80%
 blocks: $(BLOCKS)
 build/blocks/showcase-u70/6_final.gds: blocks/showcase.v $(GDS) $(BUILT_LEF) $(FLOW_SRC)
 	@mkdir -p $(@D)
@@ -55,16 +94,15 @@ build/blocks/fa1row8-u80/6_final.gds: blocks/fa1row8.v $(FLOW_SRC)
 	BLOCK=fa1row8 VERILOG=$< UTIL=80 OUT=$(@D) SEED=1 NUM_CORES=$(FLOW_CORES) \
 	  $(FLOW) > $(@D)/run.log 2>&1 || { tail -30 $(@D)/run.log; exit 1; }
 
-test: unit signoff
-
-# schematic probes of the second review's cases (not part of make test):
-# results in docs/probes.md, run folders under build/probes/
+# Run the second review's schematic probes (not in make test); results in doc/probes.md
 probes:
 	benches/probes/run.sh
 
-# each prints its wall time, which .ci/run's log carries into docs/ci-times.md
-unit: cells blocks
+# Test, then sign off; each stage prints its wall time for doc/ci-times.md
+test: unit signoff
+
+unit: cells blocks char
 	@t0=$$SECONDS; tclsh tests/all.tcl; echo "stage time: unit tests $$((SECONDS - t0)) s"
 
-signoff: cells blocks
+signoff: cells blocks char
 	@t0=$$SECONDS; signoff run signoff/skafa.toml; echo "stage time: signoff run $$((SECONDS - t0)) s"

@@ -1,23 +1,26 @@
-# SKAFA row template: Magic Tcl procs that draw a unithd row cell.
-# Every edge below is the one read from the kit's GDS and listed in the
-# template description (tech/template.md). Coordinates are um from the
-# cell's lower left corner; Magic's internal grid is 0.005 um.
+# SKAFA row template
 
+# Site and grid
+# Coordinates are in um from the cell's lower left corner. Every edge drawn
+# below is one read from the kit's GDS and listed in tech/template.md.
 namespace eval tpl {
     variable site_w 0.46
     variable site_h 2.72
     variable grid 0.005
-    # met1 access grid of the platform's make_tracks (y) and li1/met2 (x)
+
+    # Track grid of make_tracks
     variable trk_x0 0.23
     variable trk_xp 0.46
     variable trk_y0 0.17
     variable trk_yp 0.34
+
+    # Cell being drawn
     variable cell ""
     variable width 0
     variable nport 0
 }
 
-# um -> Magic internal units; refuses a value off the 0.005 um grid
+# Convert um to internal units
 proc tpl::iu {v} {
     variable grid
     set n [expr {$v / $grid}]
@@ -28,6 +31,7 @@ proc tpl::iu {v} {
     return $r
 }
 
+# Set the box in um
 proc tpl::box {x1 y1 x2 y2} {
     if {$x2 <= $x1 || $y2 <= $y1} {
         error "tpl: empty box $x1 $y1 $x2 $y2"
@@ -35,12 +39,13 @@ proc tpl::box {x1 y1 x2 y2} {
     magic::box values [iu $x1] [iu $y1] [iu $x2] [iu $y2]
 }
 
+# Paint a rectangle
 proc tpl::rect {layer x1 y1 x2 y2} {
     box $x1 $y1 $x2 $y2
     magic::paint $layer
 }
 
-# A cell is a whole number of unithd sites wide; anything else is refused.
+# Open a new cell
 proc tpl::begin {name sites} {
     variable site_w
     variable site_h
@@ -53,29 +58,38 @@ proc tpl::begin {name sites} {
     set cell $name
     set width [expr {$sites * $site_w}]
     set nport 0
-    # internal grid of 0.005 um before anything is painted or set
+
+    # Snap to the internal grid first
     catch {magic::snap internal}
-    # the standard-cell devices are locked in the kit's tech file
+
+    # Unlock the tech, because the kit's tech file locks the standard-cell
+    # devices.
     magic::tech unlock *
     magic::drc off
+
+    # Create the cell and its LEF properties
     magic::cellname create $name
     magic::load $name
     magic::property FIXED_BBOX "0 0 [iu $width] [iu $site_h]"
     magic::property LEFclass CORE
     magic::property LEFsite unithd
     magic::property LEFsymmetry "X Y R90"
-    # Magic grows implants and HVTP from diffusion; force the kit's full bands
+
+    # Force the kit's full implant and HVTP bands, because Magic grows them
+    # from diffusion.
     magic::property MASKHINTS_NSDM "0 [iu -0.19] [iu $width] [iu 1.015]"
     magic::property MASKHINTS_PSDM "0 [iu 1.355] [iu $width] [iu 2.91]"
     magic::property MASKHINTS_HVTP "0 [iu 1.25] [iu $width] [iu 2.72]"
-    # a full-width NPC band, as in the kit, so that poly-contact implants
-    # of neighbouring cells merge instead of meeting closer than 0.27 um
+    # Force a full-width NPC band as the kit does, so that the poly-contact
+    # implants of neighbouring cells merge instead of meeting closer than 0.27 um.
     magic::property MASKHINTS_NPC "0 [iu 0.975] [iu $width] [iu 1.345]"
+
+    # Draw rails and wells
     rails
     wells
 }
 
-# met1 and li1 rails, joined by mcon on the li1/met2 x grid
+# Draw the supply rails
 proc tpl::rails {} {
     variable width
     variable site_w
@@ -83,22 +97,24 @@ proc tpl::rails {} {
     rect met1 0 2.48 $width 2.96
     rect li1 0 -0.085 $width 0.085
     rect li1 0 2.635 $width 2.805
+
+    # Join met1 and li1 on the x track grid
     set n [expr {round($width / $site_w)}]
     for {set k 0} {$k < $n} {incr k} {
         set x [expr {0.23 + 0.46 * $k}]
         rect mcon [expr {$x - 0.085}] -0.085 [expr {$x + 0.085}] 0.085
         rect mcon [expr {$x - 0.085}] 2.635 [expr {$x + 0.085}] 2.805
     }
-    # the label covers the whole met1 rail: lef write -pinonly makes the
-    # labelled area the pin, and the rails abut cell to cell
+
+    # Label the whole met1 rail, because lef write -pinonly makes only the
+    # labelled area the pin and the rails abut from cell to cell.
     port_label VGND met1 0 -0.24 $width 0.24 inout ground
     magic::port VGND shape abutment
     port_label VPWR met1 0 2.48 $width 2.96 inout power
     magic::port VPWR shape abutment
 }
 
-# nwell over the PMOS half, 0.19 past both sides as in the kit; pwell
-# marks the substrate under the NMOS half and carries VNB
+# Draw wells and body labels
 proc tpl::wells {} {
     variable width
     rect nwell -0.19 1.305 [expr {$width + 0.19}] 2.91
@@ -107,6 +123,7 @@ proc tpl::wells {} {
     port_label VNB pwell 0 0.105 $width 1.015 inout ground
 }
 
+# Label a port
 proc tpl::port_label {name layer x1 y1 x2 y2 class use} {
     variable nport
     box $x1 $y1 $x2 $y2
@@ -117,25 +134,27 @@ proc tpl::port_label {name layer x1 y1 x2 y2 class use} {
     magic::port $name use $use
 }
 
-# One transistor column: gate centred at x, channel from y to y+w.
-# kind is n (scnfet, sky130_fd_pr__nfet_01v8) or p (scpfethvt,
-# sky130_fd_pr__pfet_01v8_hvt); L is 0.15 um.
+# Paint one gate of kind n or p
 proc tpl::gate {kind x y w} {
     set fet [dict get {n scnfet p scpfethvt} $kind]
     rect $fet [expr {$x - 0.075}] $y [expr {$x + 0.075}] [expr {$y + $w}]
 }
 
-# Straight-poly gate columns over one NMOS and one PMOS diffusion strip,
-# both from x1 to x2: NMOS from y 0.235 (wn wide), PMOS from y 1.485 (wp
-# wide), each gate with 0.13 um poly end caps and poly across the middle
-# band, where the cell script adds its poly contacts.
+# Draw straight-poly gate columns
 proc tpl::columns {gates x1 x2 wn wp} {
     set ntop [expr {0.235 + $wn}]
     set ptop [expr {1.485 + $wp}]
+
+    # Refuse devices that leave the row
     if {$ptop > 2.485 + 1e-9} { error "tpl: PMOS of $wp um passes the 2.485 um edge of the row" }
     if {$ntop > 0.965 + 1e-9} { error "tpl: NMOS of $wn um comes within 0.34 um of the nwell" }
+
+    # Paint diffusion strips
     diff n $x1 0.235 $x2 $ntop
     diff p $x1 1.485 $x2 $ptop
+
+    # Paint each gate with poly end caps, and run its poly across the middle
+    # band, where the cell script places the poly contacts.
     foreach g $gates {
         set a [expr {$g - 0.075}]
         set b [expr {$g + 0.075}]
@@ -147,23 +166,22 @@ proc tpl::columns {gates x1 x2 wn wp} {
     }
 }
 
-# Diffusion strip of one kind
+# Paint a diffusion strip
 proc tpl::diff {kind x1 y1 x2 y2} {
     rect [dict get {n ndiff p pdiff} $kind] $x1 $y1 $x2 $y2
 }
 
-# 0.17 um contact centred at (x, y): nd/pd diffusion, pc poly, mcon li1-met1
+# Place a contact at x, y
 proc tpl::contact {type x y} {
     set layer [dict get {nd ndc pd pdc pc pc mcon mcon} $type]
     rect $layer [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
 }
 
+# Paint poly and li1
 proc tpl::poly {x1 y1 x2 y2} { rect poly $x1 $y1 $x2 $y2 }
 proc tpl::li {x1 y1 x2 y2} { rect li1 $x1 $y1 $x2 $y2 }
 
-# Access spots of an li1 pad: mcon centres on the met1 y grid and the
-# li1/met2 x grid whose 0.17 um cut lies inside the pad, and whose met1
-# landing (cut + 0.03, as the tech LEF's via) keeps 0.14 um from the rails.
+# List on-grid access spots of a pad
 proc tpl::spots {x1 y1 x2 y2} {
     variable trk_x0
     variable trk_xp
@@ -178,7 +196,8 @@ proc tpl::spots {x1 y1 x2 y2} {
         for {set j 0} {$trk_y0 + $j * $trk_yp < 2.72} {incr j} {
             set y [expr {$trk_y0 + $j * $trk_yp}]
             if {$y - 0.085 < $y1 - $eps || $y + 0.085 > $y2 + $eps} continue
-            # met1 landing y-extent against the rails (0.24 and 2.48)
+            # Skip a spot whose met1 landing (the cut plus 0.03 um, as the
+            # tech LEF's via) comes within 0.14 um of a rail.
             if {$y - 0.115 - 0.24 < 0.14 - $eps} continue
             if {2.48 - ($y + 0.115) < 0.14 - $eps} continue
             lappend out [list [format %.3f $x] [format %.3f $y]]
@@ -187,7 +206,7 @@ proc tpl::spots {x1 y1 x2 y2} {
     return $out
 }
 
-# A signal pin: one labelled li1 pad. It must hold two access spots.
+# Draw a signal pin pad
 proc tpl::pin {name dir x1 y1 x2 y2} {
     set s [spots $x1 $y1 $x2 $y2]
     if {[llength $s] < 2} {
@@ -198,13 +217,13 @@ proc tpl::pin {name dir x1 y1 x2 y2} {
     return $s
 }
 
-# Check the open cell with Magic's default rules, then write its GDS and
-# its pin-only LEF; a rule error stops the build.
+# Check and write the cell
 proc tpl::finish {gds lef} {
     variable cell
     magic::select top cell
-    # Magic's default rule style: drc(full) adds the tap and latch-up rules,
-    # which a tapless cell meets only between kit taps (signoff's drc)
+
+    # Check with Magic's default rule style, because drc(full) adds tap and
+    # latch-up rules that a tapless cell meets only between kit taps.
     magic::drc on
     magic::drc check
     magic::drc catchup
@@ -214,13 +233,14 @@ proc tpl::finish {gds lef} {
         puts "DRC $cell: $why"
         error "tpl: $cell has Magic DRC errors"
     }
+
+    # Write GDS and pin-only LEF
     file mkdir [file dirname $gds] [file dirname $lef]
     magic::gds write $gds
     magic::lef write $lef -pinonly
 }
 
-# Port numbers follow the schematic's .subckt line, so that the LEF pins,
-# the extracted netlist and the CDL list the ports in one order.
+# Number ports in schematic order
 proc tpl::order_ports {cdl} {
     variable cell
     set f [open $cdl]
@@ -235,6 +255,7 @@ proc tpl::order_ports {cdl} {
     if {[llength $ports] == 0} {
         error "tpl: $cdl has no .subckt line for $cell"
     }
+
     set i 0
     foreach p $ports {
         if {[catch {magic::port $p index [incr i]}]} {

@@ -1,0 +1,510 @@
+# Characterise one cell at one corner
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here func.tcl]
+source [file join $here corners.tcl]
+source [file join $here deck.tcl]
+source [file join $here measure.tcl]
+
+namespace eval ch {
+    variable lines {}
+    variable done ""
+}
+
+# Find the jobs: one per (input, side state) in which the input switches some output.
+# Each job is a dict: id input state (side bits) values (side input -> bit) arcs {{output sense} ...}
+proc ch::jobs {inputs groups} {
+    set jobs {}
+    foreach input $inputs {
+        set side [lsearch -all -inline -exact -not $inputs $input]
+        foreach state [fn::vectors [llength $side]] {
+            set arcs {}
+            foreach g $groups {
+                if {[dict get $g input] eq $input && $state in [dict get $g states]} {
+                    lappend arcs [list [dict get $g output] [dict get $g sense]]
+                }
+            }
+            if {![llength $arcs]} continue
+            lappend jobs [dict create id "$input.[join $state ""]" input $input state $state \
+                values [fn::vector $side $state] arcs $arcs]
+        }
+    }
+    return $jobs
+}
+
+# Give the transient edge (1: input rises, 2: input falls) that moves an output the given way
+proc ch::edge {sense outedge} {
+    expr {($sense eq "positive_unate") == ($outedge eq "rise") ? 1 : 2}
+}
+
+# Pick the states that fill one output edge of a group.
+# delays: dict state -> list of delays at the corner points, every state the same points.
+# One state slowest at every corner point fills the table alone; otherwise every state
+# is simulated and each entry takes the slowest at its point.
+proc ch::needed {delays} {
+    if {[dict size $delays] == 0} { error "pick: no states" }
+    set points [llength [lindex [dict values $delays] 0]]
+    set slowest {}
+    for {set p 0} {$p < $points} {incr p} {
+        set at {}
+        dict for {state list} $delays {
+            if {[llength $list] != $points} { error "pick: state $state has [llength $list] points, not $points" }
+            dict set at $state [lindex $list $p]
+        }
+        lappend slowest [slowest $at]
+    }
+    set distinct [lsort -unique $slowest]
+    if {[llength $distinct] == 1} { return $distinct }
+    return [lsort [dict keys $delays]]
+}
+
+# Pick, at one point, the state with the greatest delay: dict state -> delay
+proc ch::slowest {delays} {
+    set best ""
+    dict for {state d} $delays {
+        if {$best eq "" || $d > $best_d} { set best $state; set best_d $d }
+    }
+    if {$best eq ""} { error "pick: no states" }
+    return $best
+}
+
+# Run ngspice on the deck and feed it commands; return the transcript.
+# One process serves the whole (cell, corner), so the models are read once.
+proc ch::session {dir deck} {
+    set ng [open "|ngspice -p [list $deck] 2>@1" r+]
+    set log [open [file join $dir ngspice.out] w]
+    return [dict create pipe $ng log $log]
+}
+
+# Send commands and read up to their marker. The channel does not block, so a long
+# command list is written in the background while ngspice's output is read: with
+# blocking writes both pipes fill and the two processes wait on each other.
+proc ch::send {session commands marker} {
+    variable lines
+    variable done
+    set ng [dict get $session pipe]
+    fconfigure $ng -blocking 0 -buffering full
+    puts $ng "$commands\necho @@$marker"
+    flush $ng
+    set lines {}
+    set done ""
+    fileevent $ng readable [list ch::take $ng [dict get $session log] $marker]
+    vwait ch::done
+    fileevent $ng readable {}
+    if {$done ne "marker"} { error "ngspice stopped before $marker" }
+    return [join $lines \n]
+}
+
+proc ch::take {ng log marker} {
+    variable lines
+    variable done
+    while {[gets $ng line] >= 0} {
+        puts $log $line
+        if {$line eq "@@$marker"} {
+            set done marker
+            return
+        }
+        lappend lines $line
+    }
+    if {[eof $ng]} { set done eof }
+}
+
+proc ch::close_session {session} {
+    set ng [dict get $session pipe]
+    catch {fconfigure $ng -blocking 1}
+    catch {puts $ng quit; flush $ng}
+    catch {close $ng}
+    close [dict get $session log]
+}
+
+# Characterise: returns the result dict (status ok) or the failure records (status failed)
+proc ch::run {cell corner netlist func models dir} {
+    set vdd [dict get $corner vdd]
+    set drive [deck::drive $cell]
+    set ports [vlog::ports $netlist $cell]
+    lassign [fn::read $ports $func] inputs outputs expressions
+    set groups [fn::groups $inputs $outputs $expressions]
+    set jobs [jobs $inputs $groups]
+    set slews [lmap s $deck::slews_ns {format %.6g [expr {$s * 1e-9}]}]
+    set loads [lmap l [deck::loads_pf $drive] {format %.6g [expr {$l * 1e-12}]}]
+    set corners_s [list [lindex $slews 0] [lindex $slews end]]
+    set corners_l [list [lindex $loads 0] [lindex $loads end]]
+
+    set dir [file normalize $dir]
+    file mkdir $dir
+    set deckfile [file join $dir deck.sp]
+    set f [open $deckfile w]
+    puts -nonewline $f [deck::circuit $cell $netlist $models $corner $ports $inputs $outputs]
+    close $f
+    file copy -force [file join [file dirname $models] spinit] [file join $dir .spiceinit]
+
+    set failures {}
+    set results {}
+    set plan {}
+    set here [pwd]
+    cd $dir
+    set session [session $dir deck.sp]
+    set cost {}
+    set t0 [clock milliseconds]
+    try {
+        set text [send $session "set num_threads=1" init]
+        alarms $text failures $cell $corner
+        dict set cost load_s [lap t0]
+
+        # leakage of every input vector
+        puts "  $cell [dict get $corner name]: leakage, [expr {1 << [llength $inputs]}] states"
+        set text [send $session [deck::leakage $inputs $vdd] leakage]
+        alarms $text failures $cell $corner
+        set leak [measure::leakage $text]
+        dict set cost leakage_s [lap t0]
+
+        # every state at the four corner points of the grid
+        puts "  $cell [dict get $corner name]: [llength $jobs] states at the 4 corner points"
+        set commands ""
+        set expected {}
+        set sent {}
+        set first [deck::first_window $drive]
+        foreach job $jobs {
+            set id [dict get $job id]
+            set windows [dict create [lindex $corners_s 0] $first [lindex $corners_s 1] $first]
+            dict set plan $id $windows
+            lassign [deck::loop $id [dict get $job input] [dict get $job values] \
+                $inputs [dict get $job arcs] $vdd $windows $corners_l] c names
+            append commands $c
+            dict set expected $id $names
+            foreach s $corners_s { foreach l $corners_l { dict lappend sent $id [list $s $l] } }
+        }
+        set text [send $session $commands corners]
+        alarms $text failures $cell $corner
+        collect $text $expected $sent results failures $cell $corner
+        dict set cost corners_s [lap t0]
+        dict set cost corners_n [llength [concat {*}[dict values $sent]]]
+        puts "  $cell [dict get $corner name]: [dict get $cost corners_n] transients in [dict get $cost corners_s] s"
+
+        # the states that fill each table, at every other point
+        if {![llength $failures]} {
+            set fill [fills $groups $jobs $results $corners_s $corners_l]
+            set needed [lsort -unique [concat {*}[dict values $fill]]]
+            puts "  $cell [dict get $corner name]: [llength $needed] states at all 49 points"
+            set commands ""
+            set sent {}
+            foreach job $jobs {
+                set id [dict get $job id]
+                if {$id ni $needed} continue
+                set sized [windows $job [dict get $results $id] $slews $corners_s $corners_l]
+                foreach slew $slews {
+                    set rest $loads
+                    if {$slew in $corners_s} { set rest [lrange $loads 1 end-1] }
+                    set windows [dict create $slew [dict get $sized $slew]]
+                    dict set plan $id $slew [dict get $sized $slew]
+                    lassign [deck::loop $id [dict get $job input] [dict get $job values] \
+                        $inputs [dict get $job arcs] $vdd $windows $rest] c names
+                    append commands $c
+                    foreach l $rest { dict lappend sent $id [list $slew $l] }
+                }
+            }
+            set text [send $session $commands grid]
+            alarms $text failures $cell $corner
+            collect $text $expected $sent results failures $cell $corner
+            dict set cost grid_s [lap t0]
+            dict set cost grid_n [llength [concat {*}[dict values $sent]]]
+            puts "  $cell [dict get $corner name]: [dict get $cost grid_n] transients in [dict get $cost grid_s] s"
+        }
+    } on error {message} {
+        lappend failures [list $cell [dict get $corner name] "run" "ngspice: $message" deck.sp]
+    } finally {
+        close_session $session
+        cd $here
+    }
+
+    if {[llength $failures]} {
+        return [dict create status failed cell $cell corner [dict get $corner name] failures $failures]
+    }
+    set result [tables $cell $corner $inputs $outputs $expressions $groups $jobs $results $leak \
+        $fill $slews $loads $plan]
+    dict set result cost $cost
+    return $result
+}
+
+# Size the windows of a state from its corner points: dict slew -> {tset0 tset1}.
+# An output is taken to reach its rail by half the ramp, its delay and three slews
+# after the edge; the window is 1.5 times the latest of these plus 0.1 ns, linear
+# in load at each slew and interpolated in slew between the corner slews.
+proc ch::windows {job measured slews corners_s corners_l} {
+    set need {}
+    foreach s $corners_s {
+        foreach l $corners_l {
+            set m [dict get $measured [list $s $l]]
+            set done 0.0
+            foreach arc [dict get $job arcs] {
+                set out [string tolower [lindex $arc 0]]
+                foreach edge {1 2} {
+                    set t [expr {$s / 0.6 / 2 + [dict get $m d${edge}_$out] + 3 * [dict get $m s${edge}_$out]}]
+                    set done [expr {max($done, $t)}]
+                }
+            }
+            dict set need $s $l [expr {1.5 * $done + 1e-10}]
+        }
+    }
+    lassign $corners_s s0 s1
+    lassign $corners_l l0 l1
+    set windows {}
+    foreach slew $slews {
+        set f [expr {($slew - $s0) / ($s1 - $s0)}]
+        set w0 [expr {[dict get $need $s0 $l0] + $f * ([dict get $need $s1 $l0] - [dict get $need $s0 $l0])}]
+        set w1 [expr {[dict get $need $s0 $l1] + $f * ([dict get $need $s1 $l1] - [dict get $need $s0 $l1])}]
+        set tset1 [expr {max(0.0, ($w1 - $w0) / ($l1 - $l0))}]
+        set tset0 [expr {$tset1 > 0 ? $w0 - $tset1 * $l0 : max($w0, $w1)}]
+        dict set windows $slew [list [format %.6g $tset0] [format %.6g $tset1]]
+    }
+    return $windows
+}
+
+# Give the seconds since the mark, and move the mark to now
+proc ch::lap {markVar} {
+    upvar 1 $markVar mark
+    set now [clock milliseconds]
+    set seconds [expr {($now - $mark) / 1000.0}]
+    set mark $now
+    return $seconds
+}
+
+# Record each error or warning of ngspice as a failure of the run
+proc ch::alarms {text failuresVar cell corner} {
+    upvar 1 $failuresVar failures
+    foreach line [measure::alarms $text] {
+        lappend failures [list $cell [dict get $corner name] run "ngspice: $line" ngspice.out]
+    }
+}
+
+# Read the blocks of a transcript into results: dict id -> dict "slew load" -> numbers.
+# sent: dict id -> the "slew load" points asked for; a point with no block fails.
+proc ch::collect {text expected sent resultsVar failuresVar cell corner} {
+    upvar 1 $resultsVar results $failuresVar failures
+    set arrived {}
+    foreach block [measure::blocks $text] {
+        lassign $block id slew load values
+        if {![dict exists $expected $id]} { error "measure: a block for an unknown job $id" }
+        dict set arrived $id [list $slew $load] 1
+        lassign [measure::check $values [dict get $expected $id]] numbers bad
+        foreach b $bad {
+            lassign $b name reason line
+            lappend failures [list $cell [dict get $corner name] "$id $name slew=$slew load=$load" $reason $line]
+        }
+        if {![llength $bad]} { dict set results $id [list $slew $load] $numbers }
+    }
+    dict for {id points} $sent {
+        foreach key $points {
+            if {![dict exists $arrived $id $key]} {
+                lappend failures [list $cell [dict get $corner name] "$id slew=[lindex $key 0] load=[lindex $key 1]" \
+                    "no transient result" tran]
+            }
+        }
+    }
+}
+
+# Pick the filling states of every (group, output edge): dict "gindex edge" -> state ids
+proc ch::fills {groups jobs results corners_s corners_l} {
+    set fill {}
+    set gi 0
+    foreach g $groups {
+        set input [dict get $g input]
+        set out [string tolower [dict get $g output]]
+        foreach outedge {rise fall} {
+            set e [edge [dict get $g sense] $outedge]
+            set delays {}
+            foreach state [dict get $g states] {
+                set id "$input.[join $state ""]"
+                set list {}
+                foreach s $corners_s {
+                    foreach l $corners_l {
+                        set key [list $s $l]
+                        if {![dict exists $results $id $key d${e}_$out]} {
+                            error "pick: no delay of $id d${e}_$out at $key"
+                        }
+                        lappend list [dict get $results $id $key d${e}_$out]
+                    }
+                }
+                dict set delays $id $list
+            }
+            dict set fill [list $gi $outedge] [needed $delays]
+        }
+        incr gi
+    }
+    return $fill
+}
+
+# Check that an output lies within 10% of vdd of the rail it should reach
+proc ch::settled {level want vdd} {
+    expr {abs($level - $want) <= 0.1 * $vdd}
+}
+
+# Fill the tables of every group and the pin and leakage figures
+proc ch::tables {cell corner inputs outputs expressions groups jobs results leak fill slews loads plan} {
+    set vdd [dict get $corner vdd]
+    set failures {}
+
+    # leakage: supply power from VPWR and VPB, in nW
+    set leakage {}
+    dict for {bits currents} $leak {
+        lassign $currents ipwr ipb
+        dict set leakage $bits [expr {-$vdd * ($ipwr + $ipb) * 1e9}]
+    }
+
+    # pin capacitance: charge over swing at the least slew and load, mean over the input's states
+    set key0 [list [lindex $slews 0] [lindex $loads 0]]
+    set pins {}
+    foreach input $inputs {
+        set rise {}; set fall {}
+        foreach job $jobs {
+            if {[dict get $job input] ne $input} continue
+            set m [dict get $results [dict get $job id] $key0]
+            lappend rise [expr {-[dict get $m qi1] / $vdd * 1e12}]
+            lappend fall [expr {[dict get $m qi2] / $vdd * 1e12}]
+        }
+        set cr [mean $rise]; set cf [mean $fall]
+        if {$cr <= 0 || $cf <= 0} {
+            lappend failures [list $cell [dict get $corner name] "$input capacitance" \
+                "charge over swing is not positive ($cr, $cf pF)" qi1]
+        }
+        dict set pins $input [dict create rise $cr fall $cf]
+    }
+
+    # per transient: settled levels and internal energy of each edge
+    set energy {}
+    foreach job $jobs {
+        set id [dict get $job id]
+        if {![dict exists $results $id]} continue
+        set nout [llength [dict get $job arcs]]
+        set before [dict merge [dict get $job values] [list [dict get $job input] 0]]
+        set after [dict merge [dict get $job values] [list [dict get $job input] 1]]
+        set bits_low [join [lmap i $inputs {dict get $before $i}] ""]
+        set bits_high [join [lmap i $inputs {dict get $after $i}] ""]
+        dict for {key m} [dict get $results $id] {
+            lassign $key slew load
+            set window [deck::window $slew $load {*}[dict get $plan $id $slew]]
+            foreach arc [dict get $job arcs] {
+                lassign $arc output sense
+                set out [string tolower $output]
+                set rises_first [expr {$sense eq "positive_unate"}]
+                foreach edge {1 2} {
+                    set want [expr {($edge == 1) == $rises_first ? $vdd : 0.0}]
+                    set level [dict get $m l${edge}_$out]
+                    if {![settled $level $want $vdd]} {
+                        lappend failures [list $cell [dict get $corner name] "$id $output edge $edge slew=$slew load=$load" \
+                            "did not settle: [format %.3f $level] V at the end of the window, [format %.3f $want] V expected" "l${edge}_$out"]
+                    }
+                }
+            }
+            foreach edge {1 2} bits [list $bits_high $bits_low] {
+                set e [expr {-$vdd * ([dict get $m qp$edge] + [dict get $m qb$edge])}]
+                set e [expr {$e - [dict get $leakage $bits] * 1e-9 * $window}]
+                foreach arc [dict get $job arcs] {
+                    lassign $arc output sense
+                    if {($edge == 1) == ($sense eq "positive_unate")} {
+                        set e [expr {$e - $load * $vdd * $vdd}]
+                    }
+                }
+                dict set energy $id $key $edge [expr {$e / $nout * 1e12}]
+            }
+        }
+    }
+    if {[llength $failures]} {
+        return [dict create status failed cell $cell corner [dict get $corner name] failures $failures]
+    }
+
+    # group tables, each entry from the slowest state at its point
+    set tables {}
+    set gi 0
+    foreach g $groups {
+        set input [dict get $g input]
+        set out [string tolower [dict get $g output]]
+        set t [dict create input $input output [dict get $g output] sense [dict get $g sense] \
+            when [dict get $g when]]
+        foreach outedge {rise fall} {
+            set e [edge [dict get $g sense] $outedge]
+            set ids [dict get $fill [list $gi $outedge]]
+            set delay {}; set slew_out {}; set power {}; set from {}
+            foreach slew $slews {
+                foreach load $loads {
+                    set key [list $slew $load]
+                    set ds {}
+                    foreach id $ids { dict set ds $id [dict get $results $id $key d${e}_$out] }
+                    set id [slowest $ds]
+                    lappend delay [expr {[dict get $ds $id] * 1e9}]
+                    lappend slew_out [expr {[dict get $results $id $key s${e}_$out] * 1e9}]
+                    lappend power [dict get $energy $id $key $e]
+                    lappend from $id
+                }
+            }
+            dict set t cell_$outedge $delay
+            dict set t ${outedge}_transition $slew_out
+            dict set t ${outedge}_power $power
+            dict set t ${outedge}_states [lsort -unique $from]
+        }
+        lappend tables $t
+        incr gi
+    }
+
+    return [dict create status ok cell $cell corner [dict get $corner name] \
+        vdd $vdd temp [dict get $corner temp] process [dict get $corner process] \
+        inputs $inputs outputs $outputs functions $expressions \
+        slews [lmap s $slews {expr {$s * 1e9}}] loads [lmap l $loads {expr {$l * 1e12}}] \
+        pins $pins leakage $leakage groups $tables]
+}
+
+proc ch::mean {values} {
+    if {![llength $values]} { error "mean of nothing" }
+    expr {[tcl::mathop::+ {*}$values] / double([llength $values])}
+}
+
+# Write a result dict, one key per line
+proc ch::save {result path} {
+    set f [open $path.tmp w]
+    puts $f "# Characterisation result, written by char/char.tcl"
+    dict for {key value} $result { puts $f [list $key $value] }
+    close $f
+    file rename -force $path.tmp $path
+}
+
+proc ch::load {path} {
+    if {![file readable $path]} { error "char: cannot read $path" }
+    set f [open $path]
+    set text [read $f]
+    close $f
+    set result {}
+    foreach line [split $text \n] {
+        if {$line eq "" || [string index $line 0] eq "#"} continue
+        if {[catch {llength $line} n] || $n != 2} { error "char: $path: not 'key value': [string range $line 0 60]" }
+        dict set result {*}$line
+    }
+    if {![dict exists $result status]} { error "char: $path has no status" }
+    return $result
+}
+
+if {[info exists argv0] && [file tail $argv0] eq "char.tcl"} {
+    if {[llength $argv] < 2} {
+        puts stderr "usage: tclsh char/char.tcl CELL CORNER ?FUNC?"
+        exit 2
+    }
+    lassign $argv cell name func
+    if {$func eq ""} { set func [file join cells $cell $cell.func] }
+    if {[catch {
+        set corner [corners::get signoff/skafa.limits.toml $name]
+        set models [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+        set dir [file join build char $cell $name]
+        set t0 [clock milliseconds]
+        set result [ch::run $cell $corner [file join build extracted $cell.spice] $func $models $dir]
+        ch::save $result [file join $dir result.tcl]
+        set seconds [expr {([clock milliseconds] - $t0) / 1000.0}]
+        if {[dict get $result status] eq "ok"} {
+            puts "  $cell $name: done in $seconds s"
+        } else {
+            puts "  $cell $name: FAILED in $seconds s, [llength [dict get $result failures]] failure records in $dir/result.tcl"
+            foreach r [lrange [dict get $result failures] 0 4] { puts "    $r" }
+        }
+    } err]} {
+        puts stderr "char: $cell $name: $err"
+        exit 1
+    }
+}

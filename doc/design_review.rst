@@ -1,0 +1,337 @@
+Design review
+=============
+
+The SKAFA plan went through three reviews. The first round (R1-R12) was done by
+reading, before any issue was filed. The second review (S1-S4) was a set of cases
+found by reading, and two of them were simulated at schematic level. The third
+review (T1-T5) read the revised plan and backed its findings with small runs. Every
+finding has a fix in the plan, and each row below names the test or run that shows
+it. Where the fix has not landed, the row gives the step of the order of work and
+the row of ``signoff/pending`` that keeps it open, and you replace both with the
+test name when it lands. A test is named by its file and test name, a run by its
+command.
+
+Severity H means that a check fails or a figure is wrong in every run, M that a
+figure is biased or a budget is at risk, and L that the finding is noted only.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 28 4 26 24
+
+   * - id
+     - finding
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R1
+     - Small blocks cannot be placed in a square core.
+     - Eight kit ``fa_1`` at 70%: the square core rounds to 5 rows of 14.72 um,
+       and one tap per row leaves room for one 7.36 um adder per row. Five slots
+       cannot hold eight adders, so placement stops (GPL-0302 or DPL-0036).
+     - H
+     - The floorplan is sized by rows (``flow/rows.tcl``). Row count and row
+       length are chosen so that cell area over row area less taps is the asked
+       utilisation, and the utilisation reached is reported (the plan,
+       section 5). For eight ``fa_1`` asked for 80%, the 69.2% reached is a
+       study result, because the kit's taps leave no denser floorplan that
+       holds them.
+     - ``tests/flow.test`` rows-check-1 to rows-check-3, rows-choose-1 to
+       rows-choose-4, flow-showcase-u70, flow-showcase-util-hand,
+       flow-fa1row8-u80 and flow-fa1row8-util-hand, on the runs of
+       ``make blocks``. The smallest adder of ``ripple8`` at 80% lands in step 7
+       (pending ``unbuilt:test:flow-smallest-adder-u80``).
+   * - R2
+     - The platform's power grid fails on tiny cores.
+     - The platform grid places a met4 strap at 13.57 um (1.6 um wide) and met5
+       at 13.6 um, which needs a core over 15.2 um. On these blocks pdngen stops
+       with PDN-0185, and signoff never runs.
+     - H
+     - The flow builds its own grid with met1 followpins and one met4
+       VPWR/VGND pair placed by fractions of the core width, and no met5 (the
+       plan, section 5).
+     - ``tests/flow.test`` flow-showcase-u70 and flow-fa1row8-u80. Signoff
+       ``routed`` on the showcase in ``signoff run signoff/skafa.toml``.
+   * - R3
+     - Characterisation cannot fit CI.
+     - 5 adders x 2 corners x 36 groups x 49 points make 17,640 transients. At
+       0.23 s each without parasitics this is 68 core-minutes, and more on the
+       RC-extracted netlists, so CI on 2 cores passes 60 minutes.
+     - M
+     - One transient carries both edges and every sensitised output, with its
+       window sized per point. The cost is measured on an RC-extracted adder at
+       ss before the adders land, and a cut never drops a corner, a side state
+       or a check (the plan, sections 4 and 9).
+     - Step 2: the measured cost in ``doc/ci-times.md``, and CI under 60 minutes
+       with its core count stated.
+   * - R4
+     - Opposite-sense SUM groups cannot be measured.
+     - When ``when`` fixes B and CIN, SUM follows A or !A, never both. The other
+       group's edge never happens, so its measure fails and stops every adder.
+       If such a group were written, ``liberty`` would reject its sense.
+     - H
+     - One group per (input, output, sense) holds the side states that give
+       that sense, with ``when`` set to their OR. No group is written for an
+       edge that cannot happen (the plan, section 4).
+     - ``tests/char.test`` char-group-1 to char-group-4 on a hand-written
+       full-adder truth table (``tests/cases/char/fa.func``): three groups per
+       input, and the state B=CIN=0 only in A to SUM's positive group. The
+       characteriser ran the kit's ``fa_1`` through all nine groups at both
+       corners (``make reference``, ``doc/ci-times.md``). Signoff ``liberty``
+       and ``arcs`` on ``fa_ccmos_1`` in step 3 (pending
+       ``unbuilt:cell:fa_ccmos_1``).
+   * - R5
+     - The template recipe would fail LVS on every cell.
+     - Painted ``pfet`` or ``scpfet`` extracts as ``pfet_01v8`` and draws no
+       HVTP. Without ``FIXED_BBOX`` and the standard-cell devices there is no
+       81/4, Magic writes the boundary as 235/4, and implants are grown from
+       diffusion instead of painted.
+     - H
+     - The template paints ``scnfet`` and ``scpfethvt``, sets ``FIXED_BBOX``
+       and forces the NSDM, PSDM and HVTP bands with ``MASKHINTS`` properties
+       (the plan, section 3).
+     - ``tests/template.test`` template-aoi21_1-edges, template-aoi21_1-site,
+       template-oai21_1-edges and template-oai21_1-site on the built GDS.
+       Signoff ``lvs``, ``drc`` and ``abutment`` on ``aoi21_1`` and
+       ``oai21_1`` in ``signoff run signoff/skafa.toml``.
+   * - R6
+     - The access fault can never be caught, and new misses pass unseen.
+     - A counter that only prints passes on the patched copy, and one that fails
+       on any miss fails the clean copy with its listed misses. Without
+       ``-pinonly`` the pin is the whole connected li1, so moving a label
+       changes nothing. A pad moved 0.17 um in y keeps its points.
+     - H
+     - LEF is written by ``lef write -pinonly``, so the pin is the labelled
+       rectangle. ``make access-check`` fails on a miss without a
+       ``study:access`` row and on a row without a miss. The fault moves label
+       and pad 0.23 um in x (the plan, sections 3, 6 and 8).
+     - LEF by ``-pinonly`` is in place (``tpl::finish``). Step 8: access-check
+       tests (an unlisted miss fails, a stale row fails, a listed miss passes)
+       and the ``faults`` check with the ``fa_tg_1`` entry (pending
+       ``unbuilt:study:access-check``, ``unbuilt:fault:fa_tg_1-pin-off-grid``).
+   * - R7
+     - The access fault re-runs characterisation and every block inside
+       signoff.
+     - A patch on ``fa_tg_1.tcl`` remakes GDS, LEF, extraction, 3,528
+       transients and up to 25 block runs, twice (clean and patched). This
+       takes 9-17 minutes on 2 cores.
+     - M
+     - Blocks read LEF only. The fault's ``build`` remakes only the GDS and LEF
+       of ``fa_tg_1``, and its ``command`` runs the ``pin-access`` target of
+       one block (the plan, sections 5 and 8).
+     - ``flow/run.tcl`` reads no Liberty today. Step 8: the ``faults`` check's
+       time in ``doc/ci-times.md`` (pending
+       ``unbuilt:fault:fa_tg_1-pin-off-grid``).
+   * - R8
+     - Pass-gate and GDI energy and delay read low.
+     - ``fa_tg_1`` passes CIN to COUT, so its FO4 load (about 30 fJ at 1.8 V)
+       is charged by the driver of CIN and not through the adder's VPWR. A
+       delay taken from the adder pin hides the slowed driver, and TG and GDI
+       adders rank better than they are.
+     - M
+     - Energy counts the adder and its own input drivers, for every adder and
+       the kit's ``fa_1``. Delay is measured from the driver inputs (the plan,
+       section 7).
+     - Step 9: a ``fa_tg_1`` pass-through transition checked against C*V^2 of
+       the known load (pending ``unbuilt:study:energy``,
+       ``unbuilt:study:delay``).
+   * - R9
+     - One failing cell stops the whole library.
+     - ``fa_gdi_1`` at ss misses 80% swing and a slew measure fails. The ss
+       Liberty is not written and make stops, so CI is red on every landing
+       although the miss is real and should be listed.
+     - H
+     - A failure record is kept per (cell, corner, arc), and the cell is left
+       out of that corner's Liberty. The characteriser fails only where a
+       failed (cell, corner) has no pending row (the plan, section 4).
+     - ``tests/char.test`` char-run-1 (a real run of ``aoi21_1`` given the
+       wrong sense, whose measures fail and give failure records, no tables),
+       char-gate-1 to char-gate-4 (a failed cell without its two pending rows
+       is returned by the gate, with them it passes, rows of another corner do
+       not count, and the cell is left out of the Liberty) and char-measure-1
+       to char-measure-11 (missing, failed, garbled and doubled measures).
+   * - R10
+     - Study benches overrun and the cascades run twice.
+     - 6 adders x 2 corners x 100 windows on circuits 2.4 times the size of
+       ``fa_1`` take 11 core-minutes before the cascades, and signoff then
+       simulates the same 10 decks again.
+     - M
+     - The study reads the cascades from signoff's ``spec/values.csv`` and
+       ``report.json``, and walks the 56 input changes in one transient per
+       case (the plan, section 7).
+     - Step 9: the study stage's time in ``doc/ci-times.md`` (pending
+       ``unbuilt:study:cascades``, ``unbuilt:study:energy``).
+   * - R11
+     - The issues as first ordered cannot each fit three hours.
+     - Issue 1 needed the flow of step 6 and, for Verilog delays, the Liberty of
+       step 2. Step 5 held two adders, four gates and the datasheets, which
+       need the study.
+     - M
+     - The order of work is cut into 11 steps (the plan, section 10).
+     - Step 1's stage times in ``doc/ci-times.md``. Each later step is measured
+       at its own landing.
+   * - R12
+     - Committed Verilog drifts from the rebuilt one.
+     - Specify delays taken from the rebuilt Liberty change in the last digit
+       while the Liberty stays within 1%, so ``rebuilt`` fails on the Verilog.
+     - L
+     - Verilog delays are read from the committed Liberty (the plan,
+       section 4).
+     - Signoff ``rebuilt`` on ``verilog/*.v`` and ``lib/*.lib`` in
+       ``signoff run signoff/skafa.toml``. ``tests/char.test``
+       char-specify-aoi21_1 and char-specify-oai21_1 read each ``specify``
+       delay back from its stated entry of the committed tt Liberty.
+   * - S1
+     - The Liberty of the unbuffered ``fa_tg_1`` hides a carry chain's series
+       resistance.
+     - In an 8-stage chain with the carry through every stage, the schematic
+       probe is 2.2-2.7x slower than per-stage timing with propagated slews.
+     - M
+     - SUM and COUT are buffered inside the cell, or the unbuffered form is
+       ``dont_use`` in both Liberty files (the plan, section 1).
+     - Probe run ``benches/probes/run.sh``. The cell lands in step 5 (pending
+       ``unbuilt:cell:fa_tg_1``).
+   * - S2
+     - The 18-transistor GDI adder cannot meet its swing rows.
+     - In the schematic probe, SUM reaches only 34-63% of VDD 10 ns after an
+       input change at tt, at every sizing tried.
+     - H
+     - The cell is drawn as the paper has it and its misses are listed. The
+       full-swing form is a cell of its own (see T3). Cascade levels are read at
+       a stated time after the last input change, not at DC (the plan,
+       sections 1, 7 and 11).
+     - Probe run ``benches/probes/run.sh``. Steps 4 and 5 (pending
+       ``unbuilt:cell:fa_gdi_1``, ``unbuilt:cell:fa_gdifull_1``,
+       ``unbuilt:study:cascades``).
+   * - S3
+     - The comparison leaves out the mirror adders' polarity inverters.
+     - In ``ripple8`` an inverting adder needs 12 kit ``inv_1`` (36 sites),
+       far more than the 2 to 3 sites that ``fa_ccmos_1``'s output inverters
+       add. Cell area alone can rank the mirror adder smaller while its block
+       is larger.
+     - M
+     - The study gives the total cell area and the energy per bit of each block
+       with every polarity inverter counted, and the recommendation rests on
+       those block figures (the plan, section 7).
+     - Hand count below. Step 9 (pending ``unbuilt:study:area``).
+   * - S4
+     - The access fault can count as caught for the wrong reason.
+     - A row for a pin of a cell that is absent from the one compared run has
+       no miss there, so access-check fails with or without the patch.
+     - H
+     - A row is stale only when every run it names was compared. The fault
+       counts as caught only through a new miss on the moved pin, with a pass
+       without the patch (the plan, sections 6 and 8).
+     - Step 8 (pending ``unbuilt:study:access-check``,
+       ``unbuilt:fault:fa_tg_1-pin-off-grid``).
+   * - T1
+     - One side state per timing group fills a mirror adder's tables low.
+     - Kit ``fa_1``, A to SUM, group ``!B&!CIN | B&CIN``, tt, 0.1 ns, 10 fF:
+       the rise is slowest at B=CIN=1 (195 ps) and the fall at B=CIN=0
+       (402 ps). One state per group fills one edge 9.6% or 22.7% low, and
+       ``arcs`` fails every mirror adder. Filling each edge puts all 4 states
+       of an input on 49 points, 588 transients per adder and corner.
+     - H
+     - Each output edge's tables are filled from that edge's slowest state, or
+       from the maximum over the states at each point. One ngspice process runs
+       per (cell, corner), and the budget is 20 minutes on 2 cores (the plan,
+       sections 4 and 9).
+     - ``tests/char.test`` char-pick-5 (rise slowest at B=CIN=1 and fall
+       slowest at B=CIN=0, and the reverse: each edge takes its own state) and
+       char-pick-1 to char-pick-3 (unequal delays in both orders). Signoff
+       ``arcs`` passes on ``aoi21_1`` and ``oai21_1`` at both corners, and
+       lands on ``fa_ccmos_1`` in step 3 (pending ``unbuilt:cell:fa_ccmos_1``).
+       The cost with all states on 49 points is measured on the kit's
+       ``fa_1`` in ``doc/ci-times.md``.
+   * - T2
+     - An access counter over ``getAccessPoints()`` merges pin-access classes
+       and hides a miss.
+     - ``fa1row8`` at 70% places eight ``fa_1`` in two classes (MX and R0),
+       each with one on-grid point on CIN (x 5.29 at y 0.85 or 1.87). The
+       database lists both classes together, so the counter reads 2 and the
+       miss disappears.
+     - H
+     - Points are counted per class, for example with one instance per master
+       and orientation in a copy of the placed database, and each instance's
+       preferred point is checked against its own class (the plan, section 6).
+     - Step 8: a counter test on a two-class block by hand count, where
+       ``fa_1/CIN`` reads 1 per instance (pending ``unbuilt:study:access``).
+   * - T3
+     - The plan had replaced the paper's 18-transistor ``fa_gdi_1`` by a
+       32-transistor form.
+     - The locked rows for the 18-transistor cell would pass on another cell,
+       and the cell of the hybrid full-adder paper of Hasan et al. would get no
+       layout, LEF, Liberty, access points or extracted figures.
+     - H
+     - ``fa_gdi_1`` is drawn as the 18-transistor cell with every view it can
+       have, and its misses are listed (swing rows, ``dont_use``). The
+       full-swing form is a cell of its own, ``fa_gdifull_1`` (the plan,
+       sections 1, 10 and 11).
+     - ``fa_gdi_1`` in step 4 and ``fa_gdifull_1`` in step 5, each with its
+       ``signoff run`` items and its study rows beside the other's (pending
+       ``unbuilt:cell:fa_gdi_1``, ``unbuilt:cell:fa_gdifull_1``).
+   * - T4
+     - A "miss at 80%" rule penalises some adder widths only.
+     - Eight adders in 4 rows asked for 80% reach 79.4% at 14 sites, 69.2% at
+       16, 72.0% at 17 and 79.6% at 20. A binding 14-site row would stay
+       pending for widths that pack well in larger blocks.
+     - H
+     - The width rows are stretch rows. "Not packable at 80%, densest X%" is a
+       study result for every adder alike, and ``mult4x4`` shows width against
+       block area (the plan, sections 1 and 5).
+     - ``signoff run signoff/skafa.toml --only spec`` prints the width rows as
+       stretch rows. ``flow:fa1row8-u80`` has left the pending list, and its
+       69.2% stays in ``tests/flow.test`` rows-choose-4 and in the flow notes
+       (``doc/flow.md``). The study table of asked and reached utilisation
+       lands in steps 7 and 9 (pending ``unbuilt:study:report``).
+   * - T5
+     - Signoff keeps only the figures that have a ``[[spec]]`` row.
+     - Signoff writes only ``[[spec]]`` figures to ``values.csv`` and
+       ``report.json``. Per-stage cascade delays printed by a deck are
+       dropped, so the study must fail or simulate again.
+     - M
+     - ``signoff/skafa.toml`` gets a ``stretch = true`` row for each figure the
+       study reads (the plan, section 7).
+     - Step 3, with the first cascade benches, and a study test that fails on a
+       missing figure (pending ``unbuilt:study:cascades``).
+
+Polarity inverters in ripple8
+-----------------------------
+
+An inverting adder gives COUT_N and SUM_N (the arithmetic chapter notes, section
+"ripple-carry adder"). In ``ripple8`` the even stages (0, 2, 4 and 6) take true A, B
+and carry and give an inverted sum, which needs 4 inverters. The odd stages take the
+inverted carry and need inverted A and B to give a true sum and carry, which needs
+8 inverters. Twelve kit ``inv_1`` of 3 sites each are 36 sites, or 4.5 sites per
+bit. The two output inverters of ``fa_ccmos_1`` make it only 2 to 3 sites larger
+than ``fa_mirror_1``, so the mirror adder can win on cell area and still lose on
+block area.
+
+Schematic probes
+----------------
+
+S1 and S2 were simulated at schematic level, with no layout or extraction, by
+``benches/probes/run.sh`` at tt and ss. The decks, figures and doubts are in the
+probe notes (``doc/probes.md``).
+
+The TG chain (S1) is 2.2-2.7x slower at tt than per-stage timing with propagated
+slews, and 5.5x slower on the rising edge than 8 stages at a 50 ps ramp. Its output
+slew is 4.6-11x slower than predicted. The chain does not follow the case's form of
+about 36RC against 8RC, because the per-stage increment levels off (rise about
+260 ps, fall about 130 ps at tt).
+
+The GDI adder (S2) misses its levels within a cycle but not at DC. SUM reaches
+34-63% of VDD 10 ns after the change at tt at every sizing, and subthreshold
+conduction brings the outputs to the rails within about 100 ns. The inner nodes
+SUM_bar and COUT_bar miss 90/10 even at DC. A form with complementary pass devices
+(32 transistors) meets 90/10 on every node 1 ns after the change.
+
+Third review runs
+-----------------
+
+The third review reran these figures before the plan changed. T1's cost figures come
+from the extracted kit ``fa_1`` (0.35 s for a transient with a 20 ps step, 9.1 s to
+load the models), and T1's delays were not rerun. T2 was run through the flow to
+``pin_access`` on single kit instances, where raising ``-min_access_points`` from 3
+to 100 changed no on-grid count, and the two-class case was not rerun. T4 was rerun
+with ``flow/rows.tcl`` for 14 and 16 sites.

@@ -1,0 +1,3 @@
+kind = "cells"
+[library]
+parasitics = "rc"

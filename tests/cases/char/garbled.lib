@@ -1,0 +1,7 @@
+library ("garbled") {
+    time_unit : "1ns";
+    cell ("inv") {
+        area : 1.0
+        pin ("A") { direction : "input"; }
+    }
+}

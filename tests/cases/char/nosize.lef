@@ -1,0 +1,4 @@
+MACRO inv
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+END inv

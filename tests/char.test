@@ -1,0 +1,438 @@
+# Characteriser tests
+
+package require tcltest 2
+namespace import ::tcltest::*
+source [file join [file dirname [info script]] lib.tcl]
+source [root char liberty.tcl]
+source [root char compare.tcl]
+
+proc case {name} { root tests cases char $name }
+proc slurp {path} { set f [open $path]; set t [read $f]; close $f; return $t }
+
+# Measurement reader
+test char-measure-1 {a good block gives every measure as a number} -body {
+    set blocks [measure::blocks [slurp [case good.out]]]
+    lassign [lindex $blocks 0] id slew load values
+    lassign [measure::check $values {d1_y a s1_y b qi1 c}] numbers bad
+    list [llength $blocks] $id $slew $load [dict get $numbers d1_y] [dict get $numbers qi1] $bad
+} -result {1 A1.10 1e-11 5e-16 3.131732e-11 -4.40227e-15 {}}
+
+test char-measure-2 {a failed measure gives a failure record with its deck line} -body {
+    lassign [lindex [measure::blocks [slurp [case failed.out]]] 0] id slew load values
+    lassign [measure::check $values {d1_y a s1_y {meas tran s1_y trig} qi1 c}] numbers bad
+    list [dict keys $numbers] $bad
+} -result {{d1_y qi1} {{s1_y {no result (failed or missing measure)} {meas tran s1_y trig}}}}
+
+test char-measure-3 {a missing measure fails} -body {
+    lassign [lindex [measure::blocks [slurp [case good.out]]] 0] id slew load values
+    lassign [measure::check $values {d1_y a s1_y b qi1 c l1_y d}] numbers bad
+    lindex $bad 0 0
+} -result l1_y
+
+test char-measure-4 {a garbled number fails} -body {
+    lassign [lindex [measure::blocks [slurp [case garbled.out]]] 0] id slew load values
+    lassign [measure::check $values {d1_y a s1_y b qi1 c}] numbers bad
+    lrange [lindex $bad 0] 0 1
+} -result {d1_y {not a number: 3.1317x2e-11}}
+
+test char-measure-5 {a measure given twice fails} -body {
+    lassign [lindex [measure::blocks [slurp [case twice.out]]] 0] id slew load values
+    lassign [measure::check $values {d1_y a s1_y b qi1 c}] numbers bad
+    lrange [lindex $bad 0] 0 1
+} -result {d1_y {2 results}}
+
+test char-measure-6 {a job that never ends fails} -body {
+    measure::blocks [slurp [case unclosed.out]]
+} -returnCodes error -match glob -result {*no @end*}
+
+test char-measure-7 {nan and inf are not numbers} -body {
+    lassign [measure::check {d1_y nan s1_y inf} {d1_y a s1_y b}] numbers bad
+    list [dict size $numbers] [llength $bad]
+} -result {0 2}
+
+test char-measure-8 {leakage currents are read per state} -body {
+    measure::leakage [slurp [case leak.out]]
+} -result {01 {-3.826890e-12 -2.125040e-17}}
+
+test char-measure-9 {a leakage state without a current fails} -body {
+    measure::leakage [slurp [case leak_missing.out]]
+} -returnCodes error -match glob -result {*state 01: no number for vvpb#branch*}
+
+test char-measure-10 {errors and warnings of ngspice are found, notes are not} -body {
+    llength [measure::alarms [slurp [case alarms.out]]]
+} -result 3
+
+test char-measure-11 {an empty transcript holds no block} -body {
+    measure::blocks ""
+} -result {}
+
+# Grouping on a hand-written full-adder truth table (R4)
+proc fa_groups {} {
+    lassign [fn::read {A B CIN VGND VNB VPB VPWR COUT SUM} [case fa.func]] inputs outputs expressions
+    fn::groups $inputs $outputs $expressions
+}
+
+test char-group-1 {three groups per input: COUT positive, SUM positive and negative} -body {
+    lmap g [fa_groups] {string cat [dict get $g input] > [dict get $g output] : [dict get $g sense]}
+} -result {A>COUT:positive_unate A>SUM:positive_unate A>SUM:negative_unate B>COUT:positive_unate B>SUM:positive_unate B>SUM:negative_unate CIN>COUT:positive_unate CIN>SUM:positive_unate CIN>SUM:negative_unate}
+
+test char-group-2 {with B=CIN=0 a rising A never makes SUM fall: that state is only in the positive group} -body {
+    set out {}
+    foreach g [fa_groups] {
+        if {[dict get $g input] eq "A" && [dict get $g output] eq "SUM"} {
+            lappend out [dict get $g sense] [dict get $g states] [dict get $g when]
+        }
+    }
+    set out
+} -result {positive_unate {{0 0} {1 1}} {!B&!CIN | B&CIN} negative_unate {{0 1} {1 0}} {!B&CIN | B&!CIN}}
+
+test char-group-3 {COUT from A has every state that switches it, so no when} -body {
+    set g [lindex [fa_groups] 0]
+    list [dict get $g states] [dict get $g when]
+} -result {{{0 1} {1 0}} {}}
+
+test char-group-4 {one job per input and state that switches an output} -body {
+    lassign [fn::read {A B CIN VGND VNB VPB VPWR COUT SUM} [case fa.func]] inputs outputs expressions
+    set jobs [ch::jobs $inputs [fn::groups $inputs $outputs $expressions]]
+    list [llength $jobs] [dict get [lindex $jobs 1] id] [dict get [lindex $jobs 1] arcs]
+} -result {12 A.01 {{COUT positive_unate} {SUM negative_unate}}}
+
+test char-group-5 {Liberty functions are equal to the .func expressions over every vector} -body {
+    set bad {}
+    foreach {ports func} [list {A B CIN VGND VNB VPB VPWR COUT SUM} [case fa.func] \
+            {A1 A2 B1 VGND VNB VPB VPWR Y} [root cells aoi21_1 aoi21_1.func] \
+            {A1 A2 B1 VGND VNB VPB VPWR Y} [root cells oai21_1 oai21_1.func]] {
+        lassign [fn::read $ports $func] inputs outputs expressions
+        foreach o $outputs {
+            set sop [fn::liberty $inputs [dict get $expressions $o]]
+            foreach bits [fn::vectors [llength $inputs]] {
+                set v [fn::vector $inputs $bits]
+                if {[fn::eval $sop $v] != [fn::eval [dict get $expressions $o] $v]} { lappend bad "$o $bits" }
+            }
+        }
+    }
+    set bad
+} -result {}
+
+test char-group-6 {a function is written as its prime implicants} -body {
+    list [fn::liberty {A1 A2 B1} {!((A1 & A2) | B1)}] [fn::liberty {A B CIN} {(A & B) | (CIN & (A ^ B))}]
+} -result {{(!A2&!B1) | (!A1&!B1)} {(B&CIN) | (A&CIN) | (A&B)}}
+
+# Slowest-state picker (T1)
+test char-pick-1 {one state slowest at every corner fills the table alone} -body {
+    list [ch::needed {s1 {1 2 3 4} s2 {5 6 7 8}}] [ch::needed {s2 {5 6 7 8} s1 {1 2 3 4}}] \
+        [ch::needed {s1 {5 6 7 8} s2 {1 2 3 4}}]
+} -result {s2 s2 s1}
+
+test char-pick-2 {states slowest at different corners are all simulated} -body {
+    list [ch::needed {s1 {1 9 3 4} s2 {5 6 7 8}}] [ch::needed {s2 {5 6 7 8} s1 {1 9 3 4}}]
+} -result {{s1 s2} {s1 s2}}
+
+test char-pick-3 {at a point the greater delay wins, in either order} -body {
+    list [ch::slowest {a 1.0 b 2.0}] [ch::slowest {b 2.0 a 1.0}] [ch::slowest {a 2.0 b 1.0}]
+} -result {b b a}
+
+test char-pick-4 {no states fails} -body {
+    ch::needed {}
+} -returnCodes error -result {pick: no states}
+
+# Rise- and fall-slowest states differ: the kit fa_1's A to SUM case of the third review
+proc t1_results {rise_slowest fall_slowest} {
+    set results {}
+    foreach state {A.00 A.11} {
+        set r [expr {$state eq $rise_slowest ? 1.95e-10 : 1.50e-10}]
+        set f [expr {$state eq $fall_slowest ? 4.02e-10 : 3.00e-10}]
+        foreach s {1e-11 1.5e-09} {
+            foreach l {5e-16 7.4e-14} {
+                # the positive group: rise at edge 1, fall at edge 2
+                dict set results $state [list $s $l] [dict create d1_sum $r d2_sum $f]
+            }
+        }
+    }
+    return $results
+}
+
+test char-pick-5 {rise and fall of one group take their own slowest states, in both orders} -body {
+    set g [dict create input A output SUM sense positive_unate states {{0 0} {1 1}} when x]
+    set a [ch::fills [list $g] {} [t1_results A.11 A.00] {1e-11 1.5e-09} {5e-16 7.4e-14}]
+    set b [ch::fills [list $g] {} [t1_results A.00 A.11] {1e-11 1.5e-09} {5e-16 7.4e-14}]
+    list $a $b
+} -result {{{0 rise} A.11 {0 fall} A.00} {{0 rise} A.00 {0 fall} A.11}}
+
+test char-pick-6 {an edge goes with the sense} -body {
+    list [ch::edge positive_unate rise] [ch::edge positive_unate fall] \
+        [ch::edge negative_unate rise] [ch::edge negative_unate fall]
+} -result {1 2 2 1}
+
+# Windows
+test char-window-1 {the netlist's window expressions equal the numeric window} -body {
+    set times [deck::times]
+    set slew 1e-10; set load 2e-14; set tset0 1e-9; set tset1 1e5
+    set values [list slew $slew load $load tset0 $tset0 tset1 $tset1]
+    set tr [expr [string map $values [dict get $times tr]]]
+    set tset [expr [string map $values [dict get $times tset]]]
+    expr {abs($tr + $tset - [deck::window $slew $load $tset0 $tset1]) < 1e-18}
+} -result 1
+
+test char-window-2 {windows follow the corner delays, linear in load} -body {
+    set job [dict create arcs {{Y negative_unate}}]
+    set m {}
+    foreach s {1e-11 1.5e-09} {
+        foreach l {5e-16 7.4e-14} {
+            set d [expr {1e-11 + 1e4 * $l + 0.1 * $s}]
+            dict set m [list $s $l] [dict create d1_y $d s1_y $d d2_y $d s2_y $d]
+        }
+    }
+    set w [ch::windows $job $m {1e-11 1.5e-09} {1e-11 1.5e-09} {5e-16 7.4e-14}]
+    lassign [dict get $w 1e-11] tset0 tset1
+    set at_max [expr {$tset0 + $tset1 * 7.4e-14}]
+    set need [expr {1.5 * (1e-11 / 0.6 / 2 + 4 * (1e-11 + 1e4 * 7.4e-14 + 1e-12)) + 1e-10}]
+    expr {abs($at_max - $need) < 1e-15}
+} -result 1
+
+test char-settle-1 {an output just inside 10% of its rail has settled, just past it has not} -body {
+    list [ch::settled 1.621 1.8 1.8] [ch::settled 1.619 1.8 1.8] [ch::settled 0.179 0.0 1.8] [ch::settled 0.181 0.0 1.8]
+} -result {1 0 1 0}
+
+test char-drive-1 {a cell name without a drive fails} -body {
+    deck::drive nokit_cell
+} -returnCodes error -match glob -result {*cannot read a drive*}
+
+test char-drive-2 {the load index runs from 0.0005 pF to 0.0741677 pF per unit of drive} -body {
+    list [lindex [deck::loads_pf 1] 0] [lindex [deck::loads_pf 1] end] [lindex [deck::loads_pf 2] end]
+} -result {0.0005 0.0741677 0.1483354}
+
+# Corners of the limits file
+test char-corners-1 {corners are read from the limits file with their values} -body {
+    lmap c [corners::read [root signoff skafa.limits.toml]] {
+        list [dict get $c name] [dict get $c process] [dict get $c vdd] [dict get $c temp]
+    }
+} -result {{tt_025C_1v80 tt 1.8 25} {ss_100C_1v60 ss 1.6 100}}
+
+test char-corners-2 {corners between other tables, with comments} -body {
+    lmap c [corners::read [case corners_two.toml]] {dict get $c name}
+} -result {tt_025C_1v80 ss_100C_1v60}
+
+test char-corners-3 {a garbled line in a corner fails} -body {
+    corners::read [case corners_garbled.toml]
+} -returnCodes error -match glob -result {*not 'key = value'*}
+
+test char-corners-4 {a corner without vdd fails} -body {
+    corners::read [case corners_nokey.toml]
+} -returnCodes error -match glob -result {*has no vdd*}
+
+test char-corners-5 {a file without corners fails} -body {
+    corners::read [case corners_none.toml]
+} -returnCodes error -match glob -result {*has no \[\[corner\]\]*}
+
+test char-corners-6 {a missing file fails} -body {
+    corners::read [case no_such.toml]
+} -returnCodes error -match glob -result {*cannot read*}
+
+# Liberty writer
+proc inverter_result {} {
+    set n 49
+    set ramp [lrepeat $n 0.05]
+    dict create status ok cell inv_1 corner tt_025C_1v80 vdd 1.8 temp 25 process tt \
+        inputs A outputs Y functions {Y !A} \
+        slews {0.01 0.0230506 0.0531329 0.122474 0.282311 0.650743 1.5} \
+        loads [deck::loads_pf 1] pins {A {rise 0.0024 fall 0.0022}} leakage {0 0.004 1 0.002} \
+        groups [list [dict create input A output Y sense negative_unate when "" \
+            cell_rise $ramp cell_fall $ramp rise_transition $ramp fall_transition $ramp \
+            rise_power $ramp fall_power $ramp]]
+}
+
+test char-lib-1 {a cell is written with its function, pins, leakage states and tables} -body {
+    set text [lib::cell [inverter_result] 3.7536]
+    list [regexp {function : "!A";} $text] [regexp {cell_leakage_power : 0.003;} $text] \
+        [regexp -all {leakage_power \(\)} $text] [regexp -all {timing \(\)} $text] \
+        [regexp {capacitance : 0.0023;} $text] [regexp {area : 3.7536;} $text]
+} -result {1 1 2 1 1 1}
+
+test char-lib-2 {a result without its tables fails} -body {
+    set r [inverter_result]
+    dict set r groups [list [dict remove [lindex [dict get $r groups] 0] cell_fall]]
+    lib::cell $r 3.7536
+} -returnCodes error -match glob -result {*has no cell_fall*}
+
+test char-lib-3 {a table of the wrong size fails} -body {
+    set r [inverter_result]
+    set g [lindex [dict get $r groups] 0]
+    dict set g cell_rise [lrepeat 48 0.05]
+    dict set r groups [list $g]
+    lib::cell $r 3.7536
+} -returnCodes error -match glob -result {*48 values, not 7 x 7*}
+
+test char-lib-4 {a value that is not a number fails} -body {
+    set r [inverter_result]
+    dict set r pins A rise abc
+    lib::cell $r 3.7536
+} -returnCodes error -match glob -result {*not a number: *}
+
+test char-lib-5 {a result file with a garbled line fails} -body {
+    set path [makeFile "status ok\nthis line is garbled \{\n" garbled.result]
+    ch::load $path
+} -returnCodes error -match glob -result {*not 'key value'*}
+
+test char-lib-6 {a missing result file fails} -body {
+    ch::load [case no_such.result]
+} -returnCodes error -match glob -result {*cannot read*}
+
+test char-lib-7 {a LEF without SIZE fails} -body {
+    lib::area [case nosize.lef]
+} -returnCodes error -match glob -result {*no SIZE line*}
+
+test char-lib-8 {the written Liberty reads back through the reader} -body {
+    set corner [corners::get [root signoff skafa.limits.toml] tt_025C_1v80]
+    set library [libread::parse [lib::library $corner [list [inverter_result]] {inv_1 3.7536} lib/x.lib]]
+    set cell [libread::cell $library inv_1]
+    set timing [lindex [libread::children [lindex [libread::children $cell pin Y] 0] timing] 0]
+    lassign [libread::table [lindex [libread::children $timing cell_rise] 0]] s l v
+    list [llength $s] [llength $l] [lindex $v 48]
+} -result {7 7 0.05}
+
+# Pending gate (R9)
+proc gate_dir {status} {
+    set dir [makeDirectory gate_$status]
+    foreach cell {inv_1 bad_1} {
+        file mkdir [file join $dir char $cell tt_025C_1v80]
+        set r [inverter_result]
+        dict set r cell $cell
+        if {$cell eq "bad_1" && $status eq "failed"} {
+            set r [dict create status failed cell bad_1 corner tt_025C_1v80 \
+                failures {{bad_1 tt_025C_1v80 {A.0 s1_y} {no result} {meas tran s1_y}}}]
+        }
+        ch::save $r [file join $dir char $cell tt_025C_1v80 result.tcl]
+        set f [open [file join $dir $cell.lef] w]
+        puts $f "MACRO $cell\n  SIZE 1.38 BY 2.72 ;\nEND $cell"
+        close $f
+    }
+    return $dir
+}
+
+test char-gate-1 {a failed cell without its pending row is returned, and left out} -body {
+    set dir [gate_dir failed]
+    set pending [makeFile "skafa:logic   something else\n" pending_none]
+    set out [file join $dir lib.lib]
+    set unlisted [lib::build [root signoff skafa.limits.toml] $pending [file join $dir char] $dir \
+        tt_025C_1v80 $out {inv_1 bad_1}]
+    list $unlisted [regexp {cell \("bad_1"\)} [slurp $out]] [regexp {cell \("inv_1"\)} [slurp $out]]
+} -result {{skafa:liberty:bad_1/tt_025C_1v80/present skafa:arcs:bad_1/tt_025C_1v80/run} 0 1}
+
+test char-gate-2 {a failed cell with its pending row passes the gate} -body {
+    set dir [gate_dir failed]
+    set pending [makeFile "skafa:liberty:bad_1/tt_025C_1v80/present   a measured miss\nskafa:arcs:bad_1/*/run   a measured miss\n" pending_row]
+    lib::build [root signoff skafa.limits.toml] $pending [file join $dir char] $dir \
+        tt_025C_1v80 [file join $dir lib.lib] {inv_1 bad_1}
+} -result {}
+
+test char-gate-3 {rows of another corner, or of one check only, do not list the cell} -body {
+    set dir [gate_dir failed]
+    set other [makeFile "skafa:liberty:bad_1/ss_100C_1v60/present   a measured miss\nskafa:arcs:bad_1/ss_100C_1v60/run   a measured miss\n" pending_other]
+    set one [makeFile "skafa:liberty:bad_1/tt_025C_1v80/present   a measured miss\n" pending_one]
+    list [llength [lib::build [root signoff skafa.limits.toml] $other [file join $dir char] $dir \
+        tt_025C_1v80 [file join $dir lib.lib] {inv_1 bad_1}]] \
+        [lib::build [root signoff skafa.limits.toml] $one [file join $dir char] $dir \
+        tt_025C_1v80 [file join $dir lib.lib] {inv_1 bad_1}]
+} -result {2 skafa:arcs:bad_1/tt_025C_1v80/run}
+
+test char-gate-4 {no failure, no row needed} -body {
+    set dir [gate_dir ok]
+    set pending [makeFile "" pending_empty]
+    lib::build [root signoff skafa.limits.toml] $pending [file join $dir char] $dir \
+        tt_025C_1v80 [file join $dir lib.lib] {inv_1 bad_1}
+} -result {}
+
+# A real run whose measures fail: aoi21_1 given the wrong sense (R9)
+test char-run-1 {measures that fail give failure records, never numbers} -body {
+    set dir [makeDirectory run_wrong]
+    set corner [corners::get [root signoff skafa.limits.toml] tt_025C_1v80]
+    set models [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+    set r [ch::run aoi21_1 $corner [root build extracted aoi21_1.spice] [case aoi21_wrong.func] $models $dir]
+    set kinds [lsort -unique [lmap f [dict get $r failures] {lindex $f 3}]]
+    list [dict get $r status] [expr {[llength [dict get $r failures]] > 0}] [dict exists $r groups] \
+        [expr {"no result (failed or missing measure)" in $kinds}]
+} -result {failed 1 0 1}
+
+
+# Liberty reader
+test char-read-1 {an attribute without its semicolon fails} -body {
+    libread::parse [slurp [case garbled.lib]]
+} -returnCodes error -match glob -result {*area has no ';'*}
+
+test char-read-2 {a library without its closing braces fails} -body {
+    libread::parse [slurp [case unclosed.lib]]
+} -returnCodes error -match glob -result {*no closing brace*}
+
+test char-read-3 {a cell is cut out of the kit's Liberty} -body {
+    set kit [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd lib sky130_fd_sc_hd__tt_025C_1v80.lib]
+    set cell [libread::cell_text [libread::slurp $kit] sky130_fd_sc_hd__inv_1]
+    libread::attr [lindex [libread::children $cell pin A] 0] capacitance
+} -result 0.0023020000
+
+test char-read-4 {the nearest index entry, from below and above} -body {
+    list [libread::nearest {0.01 0.023 0.053 0.12} 0.05] [libread::nearest {0.01 0.023 0.053 0.12} 0.03] \
+        [libread::nearest {0.12 0.053 0.023 0.01} 0.05]
+} -result {2 1 1}
+
+# Specify delays against their stated entry of the committed tt Liberty
+foreach cell [skafa_cells] {
+    test char-specify-$cell "$cell's specify delays are the committed Liberty's entries" -body {
+        set v [slurp [root verilog $cell.v]]
+        if {![regexp {slew ([0-9.e-]+) ns and load ([0-9.e-]+) pF} $v -> slew load]} { error "no stated entry" }
+        set library [libread::parse [slurp [root lib skafa__tt_025C_1v80.lib]]]
+        set cellgroup [libread::cell $library $cell]
+        set bad {}
+        set n 0
+        foreach line [regexp -all -inline -line {^\s*(?:if \(.*\) )?\(\w+ [+-]?=> \w+\) = \([0-9.]+, [0-9.]+\);} $v] {
+            regexp {(?:if \((.*)\) )?\((\w+) ([+-]?)=> (\w+)\) = \(([0-9.]+), ([0-9.]+)\)} $line -> cond in pol out rise fall
+            set match 0
+            foreach t [libread::children [lindex [libread::children $cellgroup pin $out] 0] timing] {
+                if {[libread::attr $t related_pin] ne $in} continue
+                set when [expr {[dict exists $t attrs when] ? [dict get $t attrs when] : ""}]
+                if {$when ne $cond} continue
+                foreach kind {cell_rise cell_fall} want [list $rise $fall] {
+                    lassign [libread::table [lindex [libread::children $t $kind] 0]] s l values
+                    set i [lsearch -exact $s $slew]
+                    set j [lsearch -exact $l $load]
+                    if {$i < 0 || $j < 0} { error "the stated entry is not on the grid" }
+                    set got [format %.3f [lindex $values [expr {$i * [llength $l] + $j}]]]
+                    if {$got ne $want} { lappend bad "$in>$out $kind $got $want" }
+                }
+                incr match
+            }
+            if {$match != 1} { lappend bad "$in>$out matches $match groups" }
+            incr n
+        }
+        list [expr {$n > 0}] $bad
+    } -result {1 {}}
+}
+
+test char-specify-entry {the stated entry is the one nearest 0.05 ns and four kit inv_1 inputs} -body {
+    set v [slurp [root verilog aoi21_1.v]]
+    regexp {slew ([0-9.e-]+) ns and load ([0-9.e-]+) pF} $v -> slew load
+    list $slew $load
+} -result {0.0531329 0.00608965}
+
+test char-specify-missing {a cell the Liberty does not hold gets no paths} -body {
+    set library [libread::parse [lib::library [corners::get [root signoff skafa.limits.toml] tt_025C_1v80] \
+        [list [inverter_result]] {inv_1 3.7536} lib/x.lib]]
+    list [vlog::paths $library nokit_1 0.05 0.009] [llength [vlog::paths $library inv_1 0.05 0.009]]
+} -result {{} 1}
+
+# Comparison with the kit's tables
+test char-compare-1 {interpolation: grid points are entries, midpoints are means} -body {
+    set table {{0 1} {0 10} {1 2 3 4}}
+    list [compare::at $table 0 0] [compare::at $table 1 10] [compare::at $table 0.5 5]
+} -result {1.0 4.0 2.5}
+
+test char-compare-2 {a point outside the index fails} -body {
+    compare::at {{0 1} {0 10} {1 2 3 4}} 0.5 11
+} -returnCodes error -match glob -result {*outside the index*}
+
+test char-compare-3 {the worst error is the greatest in size, in either order} -body {
+    list [compare::errors {0.01 -0.20 0.05} {a b c}] [compare::errors {-0.20 0.01 0.05} {b a c}] \
+        [compare::errors {0.30 -0.20} {a b}]
+} -result {{0.05 -0.20 b} {0.05 -0.20 b} {0.25 0.30 a}}
+
+cleanupTests

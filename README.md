@@ -7,18 +7,38 @@ candidate is drawn as a real `unithd` row cell that abuts the kit's
 placed and routed in real blocks, and its pins' on-grid access points are counted.
 
 Built so far: the row template (`tech/`), the gates `aoi21_1` and `oai21_1`
-(schematic, Magic Tcl layout, pin-only LEF, functional Verilog; 5 sites, 6.256 um^2
-each, one site wider than the kit's `a21oi_1` and `o21ai_1`, so that every pin pad
-sits on a routing track with two access spots), and the showcase block routed with
-them among kit cells (`blocks/`, `flow/`). Everything else the plan
-holds is listed, with its reason, in `signoff/pending`.
+(schematic, Magic Tcl layout, pin-only LEF, Liberty at tt and ss, Verilog with
+`specify` delays), the characteriser (`char/`), and the showcase block routed with
+both gates among kit cells (`blocks/`, `flow/`). Everything else the plan holds is
+listed, with its reason, in `signoff/pending`.
+
+Both gates are one site wider than the kit's `a21oi_1` and `o21ai_1`, so that every
+pin pad sits on a routing track with two access spots. The table gives the tt delays
+at the table entry that the Verilog models use (slew 0.0531329 ns, load 0.00608965 pF,
+an entry of both grids), read from `lib/skafa__tt_025C_1v80.lib` and the kit's
+`sky130_fd_sc_hd__tt_025C_1v80.lib`. Note that the kit's tables come from another
+characterisation: SKAFA's characteriser reads the kit's own `fa_1` 3% to 13% slower
+(median by table) than the kit's Liberty does (`doc/ci-times.md`), so part of each gap
+below is the method and not the cell.
+
+| cell | sites | area (um^2) | A1 to Y rise / fall (ps) | B1 to Y rise / fall (ps) | leakage (nW) |
+|---|---|---|---|---|---|
+| `aoi21_1` | 5 | 6.256 | 186.3 / 82.5 | 200.5 / 54.3 | 0.0075 |
+| kit `a21oi_1` | 4 | 5.005 | 167.7 / 74.3 | 159.7 / 51.2 | 0.0017 |
+| `oai21_1` | 5 | 6.256 | 215.8 / 91.7 | 103.6 / 85.0 | 0.0078 |
+| kit `o21ai_1` | 4 | 5.005 | 170.4 / 84.0 | 101.8 / 77.3 | 0.0010 |
+
+SKAFA's leakage counts the well junctions through `VPB`, as signoff's `arcs` check
+measures it, and is dominated by them.
 
 ## Commands
 
-    make          # build everything and renew the committed views (lef/, verilog/)
+    make          # build everything and renew the committed views (lef/, lib/, verilog/)
     make test     # build what the checks read, run the unit tests, then signoff run
 
-`make cell-CELL` builds one cell's GDS, LEF and Verilog under `build/`.
+`make cell-CELL` builds one cell's GDS, LEF and Verilog under `build/`, and
+`make char-CELL` characterises it at every corner. `doc/characterisation.md`
+describes the characteriser.
 
 ## Tools
 
@@ -39,9 +59,9 @@ while it holds a row.
 | `tech/template.tcl`, `tech/template.md` | Magic Tcl row template and its edges table, read from the kit's GDS |
 | `tech/gds.tcl` | a small GDSII reader the template tests use |
 | `cells/CELL/` | `CELL.cdl` (schematic by hand), `CELL.tcl` (layout script), `CELL.func` (function) |
-| `lef/`, `verilog/` | committed views, rebuilt by `make` and compared by signoff |
-| `char/` | Verilog model writer (the characteriser lands here next) |
+| `lef/`, `lib/`, `verilog/` | committed views, rebuilt by `make` and compared by signoff |
+| `char/` | characteriser (deck writer, ngspice runner, measurement reader, Liberty writer), Verilog model writer, comparison with the kit's tables |
 | `blocks/`, `flow/` | structural blocks and the OpenROAD Tcl flow |
 | `signoff/` | `skafa.toml`, the locked `skafa.limits.toml`, `pending` |
 | `tests/` | tcltest files, `cases/` (own inputs), `fixtures/`, `faults/` (planted-bug patches) |
-| `docs/` | design-review table, CI times, flow notes |
+| `doc/` | design review table (`design_review.rst`), flow notes, schematic probes, CI times |

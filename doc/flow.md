@@ -62,12 +62,17 @@ into the stretches between taps. Then:
 3. Of those, take the squarest core.
 4. If no row count comes that near, take the nearest within 0.5 point.
 
-**Limit found.** Eight `fa_1` (16 sites each) cannot reach 80%. A 30-site
-stretch of a bottom or top row holds one adder, so at most 16 of every 30
-sites there are used. The best floorplan that holds them is 4 x 47 at 69.2%.
-For `UTIL=80` the flow routes that floorplan and notes in `util.rpt` that 80%
-is out of reach. The old square floorplan, 5 x 32, has five 16-site slots for
-eight adders, and the chooser refuses it.
+**Out of reach.** When the taps leave no floorplan near `UTIL` that holds
+the cells, the flow routes the nearest one that does. If the utilisation
+reached is more than 2 points from `UTIL`, `util.rpt` notes that `UTIL` is out
+of reach. This is a result about the cells' width in that block, reported the
+same way for every adder, and the run still passes.
+
+Eight `fa_1` (16 sites each) asked for 80% reach 69.2% (4 rows x 47 sites,
+3 taps). The cause is the tap every 30 sites in the first and last rows. A
+30-site stretch between two taps holds one 16-site adder, so at most 16 of
+every 30 sites in those rows can be used. The old square floorplan, 5 x 32,
+has five 16-site slots for eight adders, and the chooser refuses it.
 
 ## Measured runs
 

@@ -1,0 +1,87 @@
+# Characterisation
+
+Every SKAFA cell is characterised from the netlist that `signoff extract` writes to
+`build/extracted/CELL.spice`, with the R and C that the locked limits file asks for,
+under the kit's combined models (`libs.tech/combined/sky130.lib.spice`). The corners
+are the ones of `signoff/skafa.limits.toml`, read from that file. Each corner gives
+one Liberty, `lib/skafa__CORNER.lib`, which is committed and compared by signoff's
+`rebuilt` check with the one just built.
+
+    make char                 # both corners' Liberty under build/lib/
+    make char-aoi21_1         # one cell at every corner, under build/char/aoi21_1/
+    make views                # renew lib/, then the Verilog models that read it
+
+## Method
+
+The method is the one that `signoff` uses when it simulates the tables again, so
+that its `arcs` check compares like with like.
+
+| item | value |
+|---|---|
+| delay | 50% of the input to 50% of the output |
+| transition | 20% to 80% of the output, derate 1.0 |
+| input | a straight ramp whose 20-80% time is the slew index value |
+| supplies | ideal, `VPWR` and `VPB` at vdd, `VGND` and `VNB` at 0 |
+| load | a capacitor on each output |
+| slew index (ns) | 0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5 (the kit's) |
+| load index (pF) | 0.0005 to 0.0741677 per unit of drive, geometric in 7 steps (the kit's x1 gate grid) |
+| time step | a twentieth of the input ramp, 2 ps to 20 ps |
+
+Each cell is read from its `.func` file. For every input and output, the side states
+(the other inputs) that make the input switch the output are split by sense, and each
+sense forms one timing group. Its `when` is the OR of its states, and is left out
+where the group holds every state in which the input switches the output. A state
+gives one sense only, so no group is written for an edge that cannot happen: in a
+full adder with B=CIN=0, a rising A never makes SUM fall.
+
+## Slowest states
+
+A group's tables must be those of its slowest state, and in a mirror adder the
+rising and falling output can have different slowest states (third review, T1). Each
+output edge therefore picks its own state:
+
+1. Every state of every group is simulated at the four corner points of the grid.
+2. Where one state is the slowest for an output edge at all four points, it fills
+   that edge's delay and transition tables at all 49 points.
+3. Otherwise every state of the group is simulated at all 49 points, and each entry
+   takes the state with the greatest delay at that point. The transition and the
+   energy of that entry come from the same state.
+
+One transient carries both input edges (the input rises, then falls) and measures
+every output that the state switches. The first windows are long (3 ns plus 150 ns
+per pF of load per unit of drive). Later windows are sized from the corner points:
+1.5 times the time by which the output should have reached its rail (half the ramp,
+the delay and three transitions) plus 0.1 ns. At the end of each window every output
+must lie within 10% of its rail, or the point is a failure.
+
+## Other figures
+
+| figure | how it is measured |
+|---|---|
+| pin capacitance | charge delivered by the input source over the swing, on the rising (`rise_capacitance`) and falling (`fall_capacitance`) edge, at the least slew and load, mean over the input's states; `capacitance` is their mean |
+| leakage | an operating point of every input vector, power from `VPWR` and `VPB`; `cell_leakage_power` is the mean |
+| internal energy | supply energy of the edge, less leakage over the window and less C*V^2 of the load where the cell charges it, shared equally among the outputs that switch; in pJ |
+
+## Jobs and failures
+
+Each (cell, corner) is one ngspice process in `build/char/CELL/CORNER/`, with
+`set num_threads=1`. The models are read once, then the characteriser sends each
+phase (leakage, corner points, full grid) as `alterparam` and `reset` loops and reads
+the results back from the same process. `make -j` runs the jobs side by side.
+
+A measure that fails, is missing, is given twice or is not a number, an output that
+does not settle, and any error or warning of ngspice become failure records (cell,
+corner, arc, reason, deck line) in `result.tcl`. They are never written as zeros or
+as a neighbour's value. The cell is then left out of that corner's Liberty, and the
+Liberty writer fails unless `signoff/pending` holds the rows
+`skafa:liberty:CELL/CORNER/present` and `skafa:arcs:CELL/CORNER/run`, each with its reason. A cell missing from the tt
+Liberty gets a Verilog model without `specify`.
+
+## Verilog delays
+
+`char/verilog.tcl` writes each model's `specify` block from the committed tt
+Liberty, at the slew index nearest 0.05 ns and the load index nearest four input
+capacitances of the kit's `sky130_fd_sc_hd__inv_1` (read from the kit's tt Liberty,
+0.009208 pF). On the present grid that entry is slew 0.0531329 ns and load
+0.00608965 pF. The model's header names it, and a unit test reads each delay back
+from the committed Liberty.
