@@ -62,8 +62,12 @@ figure is biased or a budget is at risk, and L that the finding is noted only.
        window sized per point. The cost is measured on an RC-extracted adder at
        ss before the adders land, and a cut never drops a corner, a side state
        or a check (the plan, sections 4 and 9).
-     - Step 2: the measured cost in ``doc/ci-times.md``, and CI under 60 minutes
-       with its core count stated.
+     - ``doc/ci-times.md``: the kit's ``fa_1`` (C-only netlist, all 12 states
+       at 49 points, 588 transients a corner) took 120 s a corner and 122.8 s
+       of wall time for both on 2 cores, 0.19 s a transient. The projection
+       for the whole library is 17 minutes on 2 cores against 20, with little
+       room for the RC-extracted adders, which step 3 measures. CI on 2 cores
+       took 90 s for both gates at both corners.
    * - R4
      - Opposite-sense SUM groups cannot be measured.
      - When ``when`` fixes B and CIN, SUM follows A or !A, never both. The other

@@ -1,22 +1,120 @@
 # CI times
 
-Wall time of each stage of `.ci/run`, as its log printed them (`CI stage times` and
-the `stage time:` lines of `make test`). Both runs: a fresh clone of commit 96fed3a
-(step 1 of the order of work: template, `aoi21_1`, `oai21_1`, showcase, `fa1row8`),
-`../shared` beside it, HOME unset, `CI=true bash .ci/run`, on 2026-12-19.
-The 2-core run was pinned with `taskset -c 0,1` (so `nproc` gave 2).
+The times below are wall times of each stage of `.ci/run`, as its log printed them
+(`CI stage times` and the `stage time:` lines of `make test`). The run was a fresh
+clone of commit dcbd9db (step 2 of the order of work: the characteriser, both gates
+at tt and ss) with `../shared` beside it, HOME unset, `CI=true taskset -c 0,1 bash
+.ci/run`, on 2026-12-20, so `nproc` gave 2. The step 1 column is the earlier
+measurement of commit 96fed3a, made the same way.
 
-| stage | plan's budget, 2 cores | 2 cores | 8 cores |
+| stage | plan's budget, 2 cores | step 1, 2 cores | step 2, 2 cores |
 |---|---|---|---|
-| apt packages and tool check | | 3 s | 3 s |
-| layouts, LEF, Verilog (`make cells`) | 3 min | 2 s | 1 s |
-| blocks: showcase at 70%, eight `fa_1` asked for 80% (`make blocks`) | 10 min | 18 s | 13 s |
-| unit tests (`tclsh tests/all.tcl`, 68 tests) | 1 min | 6 s | 5 s |
-| `signoff run signoff/skafa.toml`, whole | 25 min | 18 s | 13 s |
-| of which `faults` (the A1/B1 copy: patch, `make build/gds/aoi21_1.gds`, lvs) | | 3 s | 2 s |
-| characterisation | 12 min | not built yet | |
-| study benches | 5 min | not built yet | |
-| whole `.ci/run` | 60 min | 47 s | 35 s |
+| layouts, LEF, Verilog (`make cells`) | 3 min | 2 s | 2 s |
+| extraction and characterisation, both corners (`make char`) | 20 min | not built | 90 s |
+| blocks: showcase at 70%, eight `fa_1` asked for 80% (`make blocks`) | 10 min | 18 s | 35 s |
+| unit tests (`tclsh tests/all.tcl`) | 1 min | 6 s (68 tests) | 28 s (130 tests) |
+| `signoff run signoff/skafa.toml`, whole | 17 min | 18 s | 46 s |
+| study benches | 5 min | not built | not built |
 
-The `signoff run` checks overlap in time, so the per-check times it prints (drc 12 s,
-routed 13 s, abutment 15 s on 2 cores) do not add up to its wall time.
+The unit tests now include one real ngspice run (`char-run-1`, about 15 s). The
+`signoff run` checks overlap in time, so the per-check times it prints do not add up
+to its wall time.
+
+## Cost of a full adder
+
+The kit's `sky130_fd_sc_hd__fa_1` was characterised at both corners with
+`taskset -c 0,1 make -j2 build/char/sky130_fd_sc_hd__fa_1/tt_025C_1v80/result.tcl
+build/char/sky130_fd_sc_hd__fa_1/ss_100C_1v60/result.tcl`, on the characteriser of
+commit dcbd9db, with its function in `char/reference/sky130_fd_sc_hd__fa_1.func`.
+Note that its `signoff extract` netlist holds 28 transistors and 86 capacitors but no
+resistors, while SKAFA's own cells are extracted with both. All 12 side states were
+simulated at all 49 points, because each was the slowest for some output edge at the
+corner points, or belonged to a group whose slowest state changed between them.
+
+| corner | model load | corner points | full grid | whole job | per transient |
+|---|---|---|---|---|---|
+| tt_025C_1v80 | 7.2 s | 48 transients, 12.3 s | 540 transients, 102.6 s | 122.8 s | 0.19 s |
+| ss_100C_1v60 | 6.5 s | 48 transients, 10.3 s | 540 transients, 102.6 s | 119.8 s | 0.19 s |
+
+Both corners took 122.8 s of wall time on the 2 cores. The first working version of
+the characteriser took 377 s (tt) and 421 s (ss) for the same jobs. Two changes made
+each transient cheaper without dropping a corner, a state or a check. The solver now
+runs with the tolerances that signoff's `arcs` decks use (`klu method=gear
+reltol=1e-3 chgtol=1e-16 trtol=0.15`), so the largest step can be a twentieth of a
+window instead of 2 to 20 ps, and each transient's plot is destroyed after its
+measures, because ngspice slows down as plots pile up. On six points of `fa_1` at tt
+(the grid corners and two inner points), checked with hand-written decks that are not
+in the repository, these settings stayed within 0.8% of a fixed 0.5 ps step for every
+delay and transition.
+
+Projection for the plan's six adders and six gates at both corners on 2 cores, with
+two jobs at a time as above:
+
+| part | jobs | core time |
+|---|---|---|
+| adders, at the kit `fa_1`'s measured 120 s a job | 12 | 24 min |
+| `aoi21_1` and `oai21_1`, measured in the CI run above (30 to 45 s a job) | 4 | 2.7 min |
+| `nand2_1` and `nor2_1` at 25 s, `aoi22_1` and `oai22_1` at 80 s a job (estimated from the number of states) | 8 | 7.3 min |
+| whole library | 24 | 34 core-min, 17 min on 2 cores |
+
+The projection is within the 20 minutes of the plan, but only just: it leaves room
+for RC-extracted adders up to 1.12 times slower a transient than the kit's C-only
+`fa_1`, and the first SKAFA adder (step 3) measures that factor. The next saving is
+to change sources and loads with `alter` instead of `alterparam` and `reset`: on the
+`fa_1` deck, `reset` cost 0.057 s of each transient, about 30% of the adders' time.
+
+## Second characterisation of the kit's fa_1
+
+`make reference` compares the tt tables of the run above with the kit's own
+`sky130_fd_sc_hd__tt_025C_1v80.lib` (`char/compare.tcl`). Each of the 49 entries
+of every table is compared with the kit's table interpolated to the same slew and
+load, as (SKAFA - kit) / kit. The kit is not added to the SKAFA Liberty.
+
+| arc | table | median error | worst error | at slew (ns), load (pF) |
+|---|---|---|---|---|
+| A to COUT, positive | cell_rise | 9.6% | +11.9% | 0.01, 0.0005 |
+| A to COUT, positive | cell_fall | 6.8% | +9.2% | 0.01, 0.0005 |
+| A to COUT, positive | rise_transition | 11.8% | +15.1% | 0.01, 0.00115 |
+| A to COUT, positive | fall_transition | 9.0% | +15.2% | 0.01, 0.0005 |
+| A to SUM, positive (!B&!CIN \| B&CIN) | cell_rise | 11.4% | +14.4% | 0.01, 0.0005 |
+| A to SUM, positive (!B&!CIN \| B&CIN) | cell_fall | 4.1% | +5.5% | 0.02305, 0.01401 |
+| A to SUM, positive (!B&!CIN \| B&CIN) | rise_transition | 11.3% | +17.7% | 0.02305, 0.0005 |
+| A to SUM, positive (!B&!CIN \| B&CIN) | fall_transition | 8.7% | +17.6% | 0.6507, 0.0005 |
+| A to SUM, negative (!B&CIN \| B&!CIN) | cell_rise | 9.4% | +13.8% | 0.01, 0.0005 |
+| A to SUM, negative (!B&CIN \| B&!CIN) | cell_fall | 4.9% | +7.1% | 0.01, 0.0005 |
+| A to SUM, negative (!B&CIN \| B&!CIN) | rise_transition | 10.3% | +10.8% | 1.5, 0.07417 |
+| A to SUM, negative (!B&CIN \| B&!CIN) | fall_transition | 5.5% | +12.3% | 0.1225, 0.0005 |
+| B to COUT, positive | cell_rise | 9.6% | +14.7% | 0.6507, 0.0005 |
+| B to COUT, positive | cell_fall | 7.2% | +9.4% | 0.01, 0.00609 |
+| B to COUT, positive | rise_transition | 8.3% | +11.6% | 0.01, 0.03224 |
+| B to COUT, positive | fall_transition | 8.8% | +15.7% | 0.2823, 0.0005 |
+| B to SUM, positive (!A&!CIN \| A&CIN) | cell_rise | 12.3% | +16.1% | 0.01, 0.0005 |
+| B to SUM, positive (!A&!CIN \| A&CIN) | cell_fall | 4.3% | +5.8% | 0.01, 0.01401 |
+| B to SUM, positive (!A&!CIN \| A&CIN) | rise_transition | 11.2% | +17.6% | 0.1225, 0.0005 |
+| B to SUM, positive (!A&!CIN \| A&CIN) | fall_transition | 7.8% | +16.5% | 0.2823, 0.0005 |
+| B to SUM, negative (!A&CIN \| A&!CIN) | cell_rise | 9.8% | +14.5% | 0.01, 0.0005 |
+| B to SUM, negative (!A&CIN \| A&!CIN) | cell_fall | 2.8% | +4.3% | 0.01, 0.0005 |
+| B to SUM, negative (!A&CIN \| A&!CIN) | rise_transition | 10.6% | +11.3% | 0.6507, 0.002647 |
+| B to SUM, negative (!A&CIN \| A&!CIN) | fall_transition | 6.1% | +13.7% | 0.1225, 0.0005 |
+| CIN to COUT, positive | cell_rise | 7.6% | +12.7% | 1.5, 0.0005 |
+| CIN to COUT, positive | cell_fall | 6.5% | +8.7% | 0.01, 0.00609 |
+| CIN to COUT, positive | rise_transition | 8.5% | +11.6% | 0.01, 0.03224 |
+| CIN to COUT, positive | fall_transition | 9.4% | +16.6% | 0.1225, 0.0005 |
+| CIN to SUM, positive (!A&!B \| A&B) | cell_rise | 13.3% | +18.2% | 1.5, 0.0005 |
+| CIN to SUM, positive (!A&!B \| A&B) | cell_fall | 7.2% | +9.4% | 0.01, 0.0005 |
+| CIN to SUM, positive (!A&!B \| A&B) | rise_transition | 11.3% | +18.1% | 0.01, 0.0005 |
+| CIN to SUM, positive (!A&!B \| A&B) | fall_transition | 8.4% | +17.5% | 0.2823, 0.0005 |
+| CIN to SUM, negative (!A&B \| A&!B) | cell_rise | 9.1% | +13.5% | 0.01, 0.0005 |
+| CIN to SUM, negative (!A&B \| A&!B) | cell_fall | 4.2% | +5.7% | 1.5, 0.0005 |
+| CIN to SUM, negative (!A&B \| A&!B) | rise_transition | 10.4% | +10.9% | 0.01, 0.03224 |
+| CIN to SUM, negative (!A&B \| A&!B) | fall_transition | 6.3% | +13.6% | 0.6507, 0.0005 |
+
+Every table reads slower than the kit's, by a median of 2.8% to 13.3% and at worst
+18.2%. No entry is near a factor of 2 and none has the other sign, so no edge or
+sense is swapped. The bias is one-sided, which points to a difference of netlist or
+models between the two characterisations rather than to a measure, but this run does
+not tell which. The same run shows the third review's T1 case: in A to SUM's positive
+group, the rising SUM is slowest at B=CIN=1 and the falling SUM at B=CIN=0, and the
+tables give 247 ps and 560 ps at 0.1 ns and 10 fF. These are the tables' values
+interpolated to that point; the review's own 195 ps and 402 ps came from a run that
+was not repeated here.
