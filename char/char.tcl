@@ -174,12 +174,7 @@ proc ch::run {cell corner netlist func models dir} {
             dict set expected $id $names
             foreach s $corners_s { foreach l $corners_l { dict lappend sent $id [list $s $l] } }
         }
-        set text [send $session $commands corners]
-        alarms $text failures $cell $corner
-        collect $text $expected $sent results failures $cell $corner
-        dict set cost corners_s [lap t0]
-        dict set cost corners_n [llength [concat {*}[dict values $sent]]]
-        puts "  $cell [dict get $corner name]: [dict get $cost corners_n] transients in [dict get $cost corners_s] s"
+        phase $session $commands corners $expected $sent results failures cost t0 $cell $corner
 
         # the states that fill each table, at every other point
         if {![llength $failures]} {
@@ -203,12 +198,7 @@ proc ch::run {cell corner netlist func models dir} {
                     foreach l $rest { dict lappend sent $id [list $slew $l] }
                 }
             }
-            set text [send $session $commands grid]
-            alarms $text failures $cell $corner
-            collect $text $expected $sent results failures $cell $corner
-            dict set cost grid_s [lap t0]
-            dict set cost grid_n [llength [concat {*}[dict values $sent]]]
-            puts "  $cell [dict get $corner name]: [dict get $cost grid_n] transients in [dict get $cost grid_s] s"
+            phase $session $commands grid $expected $sent results failures cost t0 $cell $corner
         }
     } on error {message} {
         lappend failures [list $cell [dict get $corner name] "run" "ngspice: $message" deck.sp]
@@ -258,6 +248,17 @@ proc ch::windows {job measured slews corners_s corners_l} {
         dict set windows $slew [list [format %.6g $tset0] [format %.6g $tset1]]
     }
     return $windows
+}
+
+# Run one phase of transients and read its results, its failures and its cost
+proc ch::phase {session commands name expected sent resultsVar failuresVar costVar markVar cell corner} {
+    upvar 1 $resultsVar results $failuresVar failures $costVar cost $markVar mark
+    set text [send $session $commands $name]
+    alarms $text failures $cell $corner
+    collect $text $expected $sent results failures $cell $corner
+    dict set cost ${name}_s [lap mark]
+    dict set cost ${name}_n [llength [concat {*}[dict values $sent]]]
+    puts "  $cell [dict get $corner name]: [dict get $cost ${name}_n] transients in [dict get $cost ${name}_s] s"
 }
 
 # Give the seconds since the mark, and move the mark to now

@@ -37,8 +37,10 @@ measures it, and is dominated by them.
     make test     # build what the checks read, run the unit tests, then signoff run
 
 `make cell-CELL` builds one cell's GDS, LEF and Verilog under `build/`, and
-`make char-CELL` characterises it at every corner. `doc/characterisation.md`
-describes the characteriser.
+`make char-CELL` characterises it at every corner. `make reference` characterises
+the kit's `fa_1` the same way and compares it with the kit's own tables (not part of
+CI, about 2 minutes on 2 cores). `doc/characterisation.md` describes the
+characteriser.
 
 ## Tools
 

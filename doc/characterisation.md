@@ -25,7 +25,7 @@ that its `arcs` check compares like with like.
 | load | a capacitor on each output |
 | slew index (ns) | 0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5 (the kit's) |
 | load index (pF) | 0.0005 to 0.0741677 per unit of drive, geometric in 7 steps (the kit's x1 gate grid) |
-| time step | a twentieth of the input ramp, 2 ps to 20 ps |
+| solver | `klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15`, as signoff's decks; largest step a twentieth of a window |
 
 Each cell is read from its `.func` file. For every input and output, the side states
 (the other inputs) that make the input switch the output are split by sense, and each
@@ -73,9 +73,10 @@ A measure that fails, is missing, is given twice or is not a number, an output t
 does not settle, and any error or warning of ngspice become failure records (cell,
 corner, arc, reason, deck line) in `result.tcl`. They are never written as zeros or
 as a neighbour's value. The cell is then left out of that corner's Liberty, and the
-Liberty writer fails unless `signoff/pending` holds the rows
-`skafa:liberty:CELL/CORNER/present` and `skafa:arcs:CELL/CORNER/run`, each with its reason. A cell missing from the tt
-Liberty gets a Verilog model without `specify`.
+Liberty writer fails unless `signoff/pending` holds both rows that signoff will then
+report, `skafa:liberty:CELL/CORNER/present` and `skafa:arcs:CELL/CORNER/run`, each
+with its reason. A cell missing from the tt Liberty gets a Verilog model without
+`specify`.
 
 ## Verilog delays
 
