@@ -5,8 +5,9 @@ The SKAFA plan went through three reviews. The first round (R1-R12) was done by
 reading, before any issue was filed. The second review (S1-S4) was a set of cases
 found by reading, and two of them were simulated at schematic level. The third
 review (T1-T5) read the revised plan and backed its findings with small runs. Every
-finding has a fix in the plan, and each row below names the test or run that shows
-it. Where the fix has not landed, the row gives the step of the order of work and
+finding of the reviews has a fix in the plan, and each row below names the test or
+run that shows it. Row C1 was found while the characteriser landed, and has no fix
+yet; its row says why. Where the fix has not landed, the row gives the step of the order of work and
 the row of ``signoff/pending`` that keeps it open, and you replace both with the
 test name when it lands. A test is named by its file and test name, a run by its
 command.
@@ -298,6 +299,21 @@ figure is biased or a budget is at risk, and L that the finding is noted only.
        study reads (the plan, section 7).
      - Step 3, with the first cascade benches, and a study test that fails on a
        missing figure (pending ``unbuilt:study:cascades``).
+   * - C1
+     - A stack's inner node can make a delay depend on the cell's history,
+       which one transient per state does not cover (found while step 2 was
+       characterised).
+     - ``aoi21_1``, A1 to Y rise, ss, slew 10 ps, load 1.15 fF: the table
+       gives 123.3 ps, one input history. Signoff's ``arcs`` reports 125.3 to
+       133.1 ps from ngspice for the same arc and passes it, within 2 ps of the
+       low end. Against the high end the table reads 7.4% fast.
+     - M
+     - None yet: the characteriser measures each edge after the opposite edge
+       of the same input, and the other histories are not simulated. The
+       finding is kept for the adders, whose carry stacks have more inner
+       nodes, and for the energy and delay study of step 9.
+     - ``signoff run signoff/skafa.toml`` (``arcs``, item
+       ``aoi21_1/ss_100C_1v60/delay/A1-Y/rise``) on commit dcbd9db.
 
 Polarity inverters in ripple8
 -----------------------------

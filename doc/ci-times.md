@@ -16,6 +16,8 @@ measurement of commit 96fed3a, made the same way.
 | `signoff run signoff/skafa.toml`, whole | 17 min | 18 s | 46 s |
 | study benches | 5 min | not built | not built |
 
+A second clean-clone run of commit 18de895, made the same way, took 100 s to
+characterise, 77 s for `make test` and 218 s for the whole `.ci/run`, apt included.
 The unit tests now include one real ngspice run (`char-run-1`, about 15 s). The
 `signoff run` checks overlap in time, so the per-check times it prints do not add up
 to its wall time.
