@@ -138,6 +138,7 @@ proc ch::run {cell corner netlist func models dir} {
     close $f
     file copy -force [file join [file dirname $models] spinit] [file join $dir .spiceinit]
 
+    # plan: the window params {tset0 tset1} each (state, point) was simulated with
     set failures {}
     set results {}
     set plan {}
@@ -167,7 +168,7 @@ proc ch::run {cell corner netlist func models dir} {
         foreach job $jobs {
             set id [dict get $job id]
             set windows [dict create [lindex $corners_s 0] $first [lindex $corners_s 1] $first]
-            dict set plan $id $windows
+            foreach s $corners_s { foreach l $corners_l { dict set plan $id [list $s $l] $first } }
             lassign [deck::loop $id [dict get $job input] [dict get $job values] \
                 $inputs [dict get $job arcs] $vdd $windows $corners_l] c names
             append commands $c
@@ -191,7 +192,7 @@ proc ch::run {cell corner netlist func models dir} {
                     set rest $loads
                     if {$slew in $corners_s} { set rest [lrange $loads 1 end-1] }
                     set windows [dict create $slew [dict get $sized $slew]]
-                    dict set plan $id $slew [dict get $sized $slew]
+                    foreach l $rest { dict set plan $id [list $slew $l] [dict get $sized $slew] }
                     lassign [deck::loop $id [dict get $job input] [dict get $job values] \
                         $inputs [dict get $job arcs] $vdd $windows $rest] c names
                     append commands $c
@@ -383,7 +384,7 @@ proc ch::tables {cell corner inputs outputs expressions groups jobs results leak
         set bits_high [join [lmap i $inputs {dict get $after $i}] ""]
         dict for {key m} [dict get $results $id] {
             lassign $key slew load
-            set window [deck::window $slew $load {*}[dict get $plan $id $slew]]
+            set window [deck::window $slew $load {*}[dict get $plan $id $key]]
             foreach arc [dict get $job arcs] {
                 lassign $arc output sense
                 set out [string tolower $output]

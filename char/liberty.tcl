@@ -94,32 +94,30 @@ proc lib::cell {result area} {
         append c "            max_transition : [num [lindex $slews end]];\n"
         append c "            related_ground_pin : \"VGND\";\n"
         append c "            related_power_pin : \"VPWR\";\n"
+        set power ""
+        set timing ""
         foreach g [dict get $result groups] {
             if {[dict get $g output] ne $output} continue
+            set related "                related_pin : \"[dict get $g input]\";\n"
             set when [dict get $g when]
-            append c "            internal_power () {\n"
-            append c "                related_pin : \"[dict get $g input]\";\n"
-            if {$when ne ""} { append c "                when : \"$when\";\n" }
-            append c [table rise_power power_7x7 $slews $loads [dict get $g rise_power] 16]
-            append c [table fall_power power_7x7 $slews $loads [dict get $g fall_power] 16]
-            append c "            }\n"
-        }
-        foreach g [dict get $result groups] {
-            if {[dict get $g output] ne $output} continue
-            set when [dict get $g when]
-            append c "            timing () {\n"
-            append c "                related_pin : \"[dict get $g input]\";\n"
-            append c "                timing_sense : \"[dict get $g sense]\";\n"
-            append c "                timing_type : \"combinational\";\n"
+            append power "            internal_power () {\n$related"
+            if {$when ne ""} { append power "                when : \"$when\";\n" }
+            append power [table rise_power power_7x7 $slews $loads [dict get $g rise_power] 16]
+            append power [table fall_power power_7x7 $slews $loads [dict get $g fall_power] 16]
+            append power "            }\n"
+            append timing "            timing () {\n$related"
+            append timing "                timing_sense : \"[dict get $g sense]\";\n"
+            append timing "                timing_type : \"combinational\";\n"
             if {$when ne ""} {
-                append c "                when : \"$when\";\n"
-                append c "                sdf_cond : \"$when\";\n"
+                append timing "                when : \"$when\";\n"
+                append timing "                sdf_cond : \"$when\";\n"
             }
             foreach kind {cell_rise rise_transition cell_fall fall_transition} {
-                append c [table $kind delay_7x7 $slews $loads [dict get $g $kind] 16]
+                append timing [table $kind delay_7x7 $slews $loads [dict get $g $kind] 16]
             }
-            append c "            }\n"
+            append timing "            }\n"
         }
+        append c $power $timing
         append c "        }\n"
     }
     append c "    }\n"
