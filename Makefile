@@ -23,7 +23,7 @@ BUILT_V := $(CELLS:%=build/verilog/%.v)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 RESULTS := $(foreach c,$(CELLS),$(foreach k,$(CORNERS),build/char/$c/$k/result.tcl))
 BUILT_LIB := $(CORNERS:%=build/lib/skafa__%.lib)
-CHAR_SRC := char/char.tcl char/deck.tcl char/measure.tcl char/func.tcl char/corners.tcl char/verilog.tcl char/libread.tcl $(LIMITS)
+CHAR_SRC := char/char.tcl char/deck.tcl char/measure.tcl char/func.tcl char/corners.tcl $(LIMITS)
 
 # Blocks read LEF only, no Liberty
 FLOW := openroad -no_init -exit flow/run.tcl
@@ -47,7 +47,7 @@ cells: $(GDS) $(BUILT_LEF) $(BUILT_V)
 $(CELLS:%=cell-%): cell-%: build/gds/%.gds build/lef/%.lef build/verilog/%.v
 
 # Draw a cell: its Magic Tcl script on the row template, to GDS and pin-only LEF
-build/gds/%.gds build/lef/%.lef: cells/$$*/$$*.tcl cells/$$*/$$*.cdl tech/template.tcl tech/build_cell.tcl
+build/gds/%.gds build/lef/%.lef: cells/$$*/$$*.tcl cells/$$*/$$*.cdl tech/template.tcl tech/mirror.tcl tech/build_cell.tcl
 	@mkdir -p build/gds build/lef build/log
 	CELL=$* $(MAGIC) tech/build_cell.tcl > build/log/magic-$*.log 2>&1 || { tail -20 build/log/magic-$*.log; exit 1; }
 
@@ -97,6 +97,22 @@ build/blocks/fa1row8-u80/6_final.gds: blocks/fa1row8.v $(FLOW_SRC)
 # Run the second review's schematic probes (not in make test); results in doc/probes.md
 probes:
 	benches/probes/run.sh
+
+# Write the cascade benches that signoff runs as [[bench]]; the decks are committed
+CASCADE_CELLS := fa_mirror_1 fa_ccmos_1
+CASCADE_DECKS := $(foreach c,$(CASCADE_CELLS),$(foreach n,4 8,benches/cascade$(n)_$(c).sp))
+cascade_cell = $(patsubst $(firstword $(subst _, ,$1))_%,%,$1)
+.PHONY: benches
+benches: $(CASCADE_DECKS)
+$(CASCADE_DECKS): benches/cascade%.sp: benches/cascade.tcl char/verilog.tcl char/libread.tcl \
+		cells/$$(call cascade_cell,$$*)/$$(call cascade_cell,$$*).cdl
+	tclsh benches/cascade.tcl $(call cascade_cell,$*) $(firstword $(subst _, ,$*)) > $@
+
+# Write the adder table from the committed views, the kit's views and the last
+# signoff run's spec values (not in CI: run it after make test)
+doc/study/adders.md: study/adders.tcl char/libread.tcl char/compare.tcl signoff/skafa.toml \
+		$(wildcard lib/*.lib lef/fa_*.lef cells/fa_*/*.cdl build/signoff/skafa/spec/values.csv)
+	tclsh study/adders.tcl $@
 
 # Test, then sign off; each stage prints its wall time for doc/ci-times.md
 test: unit signoff

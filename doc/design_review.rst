@@ -6,8 +6,8 @@ reading, before any issue was filed. The second review (S1-S4) was a set of case
 found by reading, and two of them were simulated at schematic level. The third
 review (T1-T5) read the revised plan and backed its findings with small runs. Every
 finding of the reviews has a fix in the plan, and each row below names the test or
-run that shows it. Row C1 was found while the characteriser landed, and has no fix
-yet; its row says why. Where the fix has not landed, the row gives the step of the order of work and
+run that shows it. Row C1 was found while the characteriser landed, and rows A1-A4
+while the first adders were drawn; where a row has no fix, it says why. Where the fix has not landed, the row gives the step of the order of work and
 the row of ``signoff/pending`` that keeps it open, and you replace both with the
 test name when it lands. A test is named by its file and test name, a run by its
 command.
@@ -314,6 +314,71 @@ figure is biased or a budget is at risk, and L that the finding is noted only.
        nodes, and for the energy and delay study of step 9.
      - ``signoff run signoff/skafa.toml`` (``arcs``, item
        ``aoi21_1/ss_100C_1v60/delay/A1-Y/rise``) on commit dcbd9db.
+   * - A1
+     - Input pins on li1 cannot serve the mirror adders (found while step 3 was
+       drawn).
+     - In ``fa_mirror_1`` A and B each drive four gate columns and CIN three,
+       spread over the carry and sum stages. Every poly contact sits in the one
+       row that the template's NPC band allows (y 1.16), 0.48 um apart, so the
+       head row joins no two inputs. A li1 route over the diffusion rows meets
+       the X, Z and output contacts, and a met1 strap over a li1 pin pad takes
+       the met1 tracks that the pad's access spots need.
+     - H
+     - Inputs are joined by met1 straps on the tracks at y 0.85 (B), 1.19 (CIN)
+       and 1.53 (A), and the strap is the pin, as the kit's ``fa_1`` does for A
+       and B. ``tpl::strap`` refuses a strap off the met1 track grid or with
+       fewer than two on-grid via spots (``tech/template.md``, strapped pins).
+       Outputs stay li1 pads.
+     - ``tests/template.test`` template-strap-1 to template-strap-3,
+       template-fa_mirror_1-straps and template-fa_ccmos_1-straps. Signoff
+       ``lef``, ``lvs`` and ``routed`` (the showcase holds both adders and
+       routes with 0 markers) in ``signoff run signoff/skafa.toml``.
+   * - A2
+     - ``fa_ccmos_1`` is wider than the kit's ``fa_1`` (found while step 3 was
+       drawn).
+     - ``fa_ccmos_1`` is 18 sites (8.28 um) against the kit's 16 and its stretch
+       row's 14. The mirror core holds its 24 transistors in 14 sites, but the
+       two inverters add 2.1 um: the netlist has four nodes of odd degree (GND,
+       X, COUT, SUM), so its diffusion needs one break, and each output pad
+       must reach an x track. The kit places poly contacts at three heights,
+       notches its diffusion under them and grows NPC to y 0.855-1.9, which
+       lets neighbouring gates sit 0.43 um apart.
+     - M
+     - None yet. Poly contacts outside the template's NPC band (y 0.975-1.345)
+       would change a row of the edges table for the adders, so the change is
+       left for a layout of its own, with ``fa_mirror_2`` in step 5.
+       ``fa_mirror_1`` meets its row at 14 sites.
+     - ``signoff run signoff/skafa.toml`` prints ``width_fa_ccmos_1`` (8.28,
+       stretch, not met) and ``width_fa_mirror_1`` (6.44, met). The adder table
+       (``doc/study/adders.md``) gives both beside the kit.
+   * - A3
+     - The NMOS series node of the carry stage cannot be cut without a DRC
+       error (found while the cut-node fault was planted).
+     - Node m between the series A and B devices is uncontacted diffusion
+       between gates 0.42 um apart. Erasing any of it leaves a gate with less
+       than 0.25 um of diffusion beyond it, Magic's check in ``tpl::finish``
+       stops the build, and signoff counts a crash as no catch.
+     - L
+     - The fault cuts the other series node of the carry stack, xp in the
+       pull-up, between the parallel A/B pair and the CIN device. Its two
+       diffusions are joined by a li1 run at y 1.87, and the patch erases the
+       run between the contact pads, which leaves the layout clean.
+     - Signoff ``faults`` with ``tests/faults/fa_mirror_1_cut_xp.patch``
+       (fails ``lvs``) in ``signoff run signoff/skafa.toml``.
+   * - A4
+     - A transient of an RC-extracted adder costs nearly twice the plan's C-only
+       figure (found while step 3 was characterised).
+     - ``fa_ccmos_1`` took 0.35 s a transient (588 transients, 210 s a corner)
+       and ``fa_mirror_1`` 0.27 s (162 s a corner), against 0.19 s for the kit's
+       ``fa_1`` on its C-only netlist. Six adders like ``fa_ccmos_1`` at both
+       corners would take about 42 core-minutes, so the 20-minute budget on 2
+       cores has no room left.
+     - M
+     - None yet; the two adders fit this step's CI (``doc/ci-times.md``). The
+       next lever is measured in step 2: ``alter`` in place of ``alterparam``
+       and ``reset`` saves 0.057 s a transient. The plan makes each transient
+       cheaper and never drops a corner, state or check.
+     - ``make char`` in ``.ci/run``, stage times in ``doc/ci-times.md``.
 
 Polarity inverters in ripple8
 -----------------------------
@@ -323,9 +388,9 @@ An inverting adder gives COUT_N and SUM_N (the arithmetic chapter notes, section
 and carry and give an inverted sum, which needs 4 inverters. The odd stages take the
 inverted carry and need inverted A and B to give a true sum and carry, which needs
 8 inverters. Twelve kit ``inv_1`` of 3 sites each are 36 sites, or 4.5 sites per
-bit. The two output inverters of ``fa_ccmos_1`` make it only 2 to 3 sites larger
-than ``fa_mirror_1``, so the mirror adder can win on cell area and still lose on
-block area.
+bit. As drawn, ``fa_mirror_1`` is 14 sites and ``fa_ccmos_1`` 18 (row A2), so an
+eight-bit ripple of ``fa_mirror_1`` takes 148 sites and one of ``fa_ccmos_1`` 144:
+the mirror adder wins on cell area and loses on block area.
 
 Schematic probes
 ----------------

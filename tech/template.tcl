@@ -217,6 +217,39 @@ proc tpl::pin {name dir x1 y1 x2 y2} {
     return $s
 }
 
+# List on-grid spots along a met1 strap at track y
+proc tpl::strap_spots {x1 x2 y} {
+    variable trk_x0
+    variable trk_xp
+    variable trk_y0
+    variable trk_yp
+    variable width
+    set k [expr {($y - $trk_y0) / $trk_yp}]
+    if {abs($k - round($k)) > 1e-6} {
+        error "tpl: strap at y $y is off the met1 track grid"
+    }
+
+    # Count the x tracks where a via landing (0.26 wide) fits on the strap
+    set out {}
+    for {set i 0} {$trk_x0 + $i * $trk_xp < $width} {incr i} {
+        set x [expr {$trk_x0 + $i * $trk_xp}]
+        if {$x - 0.13 < $x1 - 1e-6 || $x + 0.13 > $x2 + 1e-6} continue
+        lappend out [list [format %.3f $x] [format %.3f $y]]
+    }
+    return $out
+}
+
+# Draw a signal pin as a met1 strap on a track
+proc tpl::strap {name dir x1 x2 y} {
+    set s [strap_spots $x1 $x2 $y]
+    if {[llength $s] < 2} {
+        error "tpl: pin $name strap $x1..$x2 at y $y holds [llength $s] on-grid spot(s), needs 2"
+    }
+    rect met1 $x1 [expr {$y - 0.07}] $x2 [expr {$y + 0.07}]
+    port_label $name met1 $x1 [expr {$y - 0.07}] $x2 [expr {$y + 0.07}] $dir signal
+    return $s
+}
+
 # Check and write the cell
 proc tpl::finish {gds lef} {
     variable cell

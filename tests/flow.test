@@ -1,11 +1,7 @@
-# flow.test -- the block flow: row chooser, showcase logic, fa1row8 run.
-#
-#   tclsh tests/flow.test
-#
-# Needs iverilog, vvp, openroad and magic on PATH, PDK_ROOT set and the
-# SKAFA cells' GDS in build/gds/ (make cells); a missing tool or file
-# fails its test.  NUM_CORES sets the flow's threads.  Runs go under
-# build/tests/.
+# Block flow tests
+
+# The flow runs need iverilog, vvp, openroad and magic, the kit and the
+# cells' GDS (make cells); a missing tool or file fails its test.
 
 package require tcltest 2
 namespace import ::tcltest::*
@@ -138,8 +134,7 @@ test showcase-sim-models {showcase with the SKAFA cells' own models adds right} 
     lassign [flow_exec {} iverilog -g2005 -DFUNCTIONAL -DUNIT_DELAY= -o $vvp \
         [flow_kit verilog primitives.v] [flow_kit verilog sky130_fd_sc_hd.v] \
         [root blocks showcase.v] \
-        [root verilog aoi21_1.v] \
-        [root verilog oai21_1.v] \
+        {*}[lmap c [skafa_cells] {root verilog $c.v}] \
         [root tests cases showcase_tb.v]] rc out
     if {$rc} { error "iverilog failed ($rc): $out" }
     lassign [flow_exec {} vvp -n $vvp] rc out
@@ -182,12 +177,13 @@ test flow-showcase-u70 {showcase with the SKAFA cells at UTIL=70 routes with zer
 test flow-showcase-util-hand {showcase: utilisation reached equals cell area over row area less taps, counted by hand} -body {
     # cells of blocks/showcase.v in sites: 2 aoi21_1 and 2 oai21_1 (5 each),
     # 2 and2_1, 2 or2_1 (5 each), 2 nand2_1, 2 nor2_1 (3 each),
-    # 6 xor2_1 (7 each), 2 xnor2_1 (7 each)
-    set cell_sites [expr {4*5 + 2*5 + 2*5 + 2*3 + 2*3 + 6*7 + 2*7}]
+    # 6 xor2_1 (7 each), 2 xnor2_1 (7 each), 2 fa_ccmos_1 (18 each),
+    # 2 fa_mirror_1 (14 each), 3 inv_1 (3 each)
+    set cell_sites [expr {4*5 + 2*5 + 2*5 + 2*3 + 2*3 + 6*7 + 2*7 + 2*18 + 2*14 + 3*3}]
     set r [block_result showcase-u70]
     set hand [expr {100.0 * $cell_sites / ([dict get $r rows] * [dict get $r sites] - [dict get $r taps])}]
     list $cell_sites [expr {abs($hand - [dict get $r util]) < 0.05}]
-} -result {108 1}
+} -result {181 1}
 
 test flow-fa1row8-u80 {fa1row8 asked for 80% routes with zero markers on the best floorplan that holds it} -body {
     set r [block_result fa1row8-u80]
@@ -210,8 +206,8 @@ test flow-pin-access {the pin_access entry stops and writes pin_access.odb} -bod
     file delete -force $out
     lassign [flow_exec [list BLOCK showcase VERILOG [root blocks showcase.v] \
                       UTIL 70 OUT $out NUM_CORES [flow_cores] \
-                      EXTRA_LEF "[root lef aoi21_1.lef] [root lef oai21_1.lef]" \
-                      EXTRA_GDS "[root build gds aoi21_1.gds] [root build gds oai21_1.gds]"] \
+                      EXTRA_LEF [lmap c [skafa_cells] {root lef $c.lef}] \
+                      EXTRA_GDS [lmap c [skafa_cells] {root build gds $c.gds}]] \
                  openroad -no_init -exit [root flow pin_access.tcl]] rc log
     if {$rc} { error "pin_access entry failed ($rc): [string range $log end-2000 end]" }
     list [regexp -line {^flow: stopped after pin_access} $log] \

@@ -1,5 +1,4 @@
-# Row template: the edges table against the kit's GDS and the built cells,
-# the site grid, the manufacturing grid and the pin-spot rule.
+# Row template tests
 package require tcltest 2
 namespace import ::tcltest::*
 source [file join [file dirname [info script]] lib.tcl]
@@ -94,6 +93,25 @@ foreach cell [skafa_cells] {
         }
         list [llength $pads] $out
     } -match glob -result {[1-9]* {}}
+
+    test template-$cell-straps "built $cell: every met1 pin strap sits on a track and holds two spots" -body {
+        set g [gds::read $gdsfile $cell]
+        set tpl::width [lindex [gds::extent $g 81 4] 2]
+        set out {}
+        foreach t [gds::texts_on $g 68 5] {
+            lassign $t name x y
+            if {$name in {VGND VPWR}} continue
+            set n 0
+            foreach p [gds::boxes $g 68 16] {
+                lassign $p a b c d
+                if {$x >= $a && $x <= $c && $y >= $b && $y <= $d} {
+                    set n [llength [tpl::strap_spots $a $c [expr {($b + $d) / 2.0}]]]
+                }
+            }
+            if {$n < 2} { lappend out "$name: $n" }
+        }
+        set out
+    } -result {}
 }
 
 test template-site-1 {a width of 4.5 sites is refused} -body {
@@ -156,6 +174,21 @@ test template-spots-7 {a landing 0.135 from the rail does not} -body {
     set tpl::trk_y0 0.15
     tpl::spots 0.605 0.400 0.775 0.585
 } -cleanup {set tpl::trk_y0 0.17} -result {}
+
+test template-strap-1 {a strap spanning 0.1..0.82 at y 0.85 holds exactly two spots} -body {
+    set tpl::width 2.76
+    tpl::strap_spots 0.1 0.82 0.85
+} -result {{0.230 0.850} {0.690 0.850}}
+
+test template-strap-2 {0.005 um shorter, it holds one spot} -body {
+    set tpl::width 2.76
+    llength [tpl::strap_spots 0.1 0.815 0.85]
+} -result 1
+
+test template-strap-3 {a strap 0.01 off the met1 track grid is refused} -body {
+    set tpl::width 2.76
+    tpl::strap_spots 0.1 0.82 0.86
+} -returnCodes error -match glob -result {*off the met1 track grid*}
 
 test template-ports-1 {a schematic without the cell's .subckt line is refused} -body {
     set tpl::cell aoi21_1

@@ -1,14 +1,16 @@
-// Exhaustive check of the showcase adder: all 2^9 values of A, B, CIN
-// against A + B + CIN.  Prints "PASS: <n> vectors checked" or FAIL lines.
+// Showcase testbench
 `timescale 1ns / 1ps
 module showcase_tb;
     reg  [3:0] a, b;
     reg        cin;
     wire [3:0] s;
     wire       cout;
+    wire [3:0] s_ripple;
+    wire       cout_ripple;
     integer    v, checked, errors;
 
-    showcase dut (.A(a), .B(b), .CIN(cin), .S(s), .COUT(cout));
+    showcase dut (.A(a), .B(b), .CIN(cin), .S(s), .COUT(cout),
+                  .S_RIPPLE(s_ripple), .COUT_RIPPLE(cout_ripple));
 
     initial begin
         checked = 0;
@@ -16,9 +18,15 @@ module showcase_tb;
         for (v = 0; v < 512; v = v + 1) begin
             {cin, b, a} = v[8:0];
             #10;
+            // check both adders against A + B + CIN
             if ({cout, s} !== a + b + cin) begin
-                $display("FAIL: %0d + %0d + %0d gave %0d (cout=%b s=%b)",
+                $display("FAIL: lookahead %0d + %0d + %0d gave %0d (cout=%b s=%b)",
                          a, b, cin, {cout, s}, cout, s);
+                errors = errors + 1;
+            end
+            if ({cout_ripple, s_ripple} !== a + b + cin) begin
+                $display("FAIL: ripple %0d + %0d + %0d gave %0d (cout=%b s=%b)",
+                         a, b, cin, {cout_ripple, s_ripple}, cout_ripple, s_ripple);
                 errors = errors + 1;
             end
             checked = checked + 1;

@@ -1,0 +1,769 @@
+# Adder table
+
+set adders_here [file dirname [file normalize [info script]]]
+source [file join [file dirname $adders_here] char libread.tcl]
+source [file join [file dirname $adders_here] char compare.tcl]
+
+namespace eval adders {
+    # Stated entry of every Liberty figure: 20-80% input slew (ns) and load (pF)
+    variable slew_ns 0.1
+    variable load_pf 0.01
+
+    variable site_um 0.46
+    variable bits 8
+    variable inverter sky130_fd_sc_hd__inv_1
+    variable kit_prefix sky130_fd_sc_hd__
+
+    # Cells of the table: carry-out and sum pins; an output named *_N is inverted
+    variable cells {
+        fa_mirror_1 {carry COUT_N sum SUM_N}
+        fa_ccmos_1 {carry COUT sum SUM}
+        sky130_fd_sc_hd__fa_1 {carry COUT sum SUM}
+    }
+}
+
+# Give the default sources of every figure, from the project root and the kit
+proc adders::sources {root} {
+    variable cells
+    set kit [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd]
+    set limits [file join $root signoff skafa.limits.toml]
+    set s [dict create root $root limits $limits config [file join $root signoff skafa.toml] \
+        values [file join $root build signoff skafa spec values.csv] \
+        report [file join $root build signoff skafa report.json] \
+        kit_lef [file join $kit lef sky130_fd_sc_hd.lef] kit_cdl [file join $kit cdl sky130_fd_sc_hd.cdl]]
+    foreach corner [corners::read $limits] {
+        set name [dict get $corner name]
+        dict set s lib skafa $name [file join $root lib skafa__$name.lib]
+        dict set s lib kit $name [file join $kit lib sky130_fd_sc_hd__$name.lib]
+    }
+    foreach cell [dict keys $cells] {
+        if {[kit $cell]} continue
+        dict set s lef $cell [file join $root lef $cell.lef]
+        dict set s cdl $cell [file join $root cells $cell $cell.cdl]
+    }
+    return $s
+}
+
+# Tell a finite number from anything else, nan and inf included
+proc adders::finite {value} {
+    expr {[string is double -strict $value] && ![catch {expr {abs($value) < 1e300}} small] && $small}
+}
+
+proc adders::kit {cell} {
+    variable kit_prefix
+    string match $kit_prefix* $cell
+}
+
+proc adders::inverting {cell} {
+    variable cells
+    string match *_N [dict get $cells $cell carry]
+}
+
+# Read a macro's SIZE from a LEF: {width height} in um
+proc adders::lef_size {path macro} {
+    set text [libread::slurp $path]
+    set start [string first "MACRO $macro\n" $text]
+    if {$start < 0} { error "adders: $path has no MACRO $macro" }
+    set end [string first "END $macro\n" $text $start]
+    if {$end < 0} { error "adders: MACRO $macro in $path has no END" }
+    set body [string range $text $start $end]
+    if {![regexp {\n\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;} $body -> width height]} {
+        error "adders: MACRO $macro in $path has no SIZE line"
+    }
+    foreach v [list $width $height] {
+        if {![finite $v]} { error "adders: MACRO $macro in $path: SIZE is not a number: $v" }
+    }
+    return [list $width $height]
+}
+
+# Count the transistors of a subcircuit in a CDL or SPICE file. M lines are
+# transistors; X lines count only where they call a sky130_fd_pr fet, and any
+# other X line fails, because a hierarchical cell would be undercounted.
+proc adders::transistors {path subckt} {
+    set text [string map [list "\n+" " "] [libread::slurp $path]]
+    set inside 0
+    set found 0
+    set count 0
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        set first [string tolower [lindex $words 0]]
+        if {!$inside} {
+            if {$first eq ".subckt" && [lindex $words 1] eq $subckt} { set inside 1; set found 1 }
+            continue
+        }
+        if {$first eq ".ends"} { set inside 0; break }
+        switch -glob -- $first {
+            m* { incr count }
+            x* {
+                set model [lindex [lsearch -all -inline -not -glob [lrange $words 1 end] *=*] end]
+                if {![regexp {^sky130_fd_pr__[np]fet_} $model]} {
+                    error "adders: $subckt in $path calls $model, which is not a transistor"
+                }
+                incr count
+            }
+        }
+    }
+    if {!$found} { error "adders: $path has no subcircuit $subckt" }
+    if {$inside} { error "adders: subcircuit $subckt in $path has no .ends" }
+    if {$count == 0} { error "adders: subcircuit $subckt in $path has no transistors" }
+    return $count
+}
+
+# Read a Liberty file's header: {units templates}. units: time in ns, load in pF,
+# leakage scale to nW. Thresholds other than 50% delay and 20-80% slew fail,
+# because the cells would then not be compared alike.
+proc adders::header {path text} {
+    if {![regexp -indices {\n\s*cell\s*\(} $text at]} { error "adders: $path holds no cell" }
+    if {[catch {libread::parse "[string range $text 0 [lindex $at 0]]\n\}"} library]} {
+        error "adders: $path: header: $library"
+    }
+    set attrs [dict get $library attrs]
+    foreach {key want} {time_unit 1ns input_threshold_pct_rise 50 input_threshold_pct_fall 50
+            output_threshold_pct_rise 50 output_threshold_pct_fall 50
+            slew_lower_threshold_pct_rise 20 slew_lower_threshold_pct_fall 20
+            slew_upper_threshold_pct_rise 80 slew_upper_threshold_pct_fall 80 slew_derate_from_library 1} {
+        if {![dict exists $attrs $key]} { error "adders: $path has no $key" }
+        set v [dict get $attrs $key]
+        if {[string is double -strict $want] ? !([string is double -strict $v] && $v == $want) : $v ne $want} {
+            error "adders: $path: $key is $v, not $want"
+        }
+    }
+    if {![dict exists $attrs capacitive_load_unit]} { error "adders: $path has no capacitive_load_unit" }
+    lassign [dict get $attrs capacitive_load_unit] number unit
+    if {![string is double -strict $number] || $number != 1 || [string tolower $unit] ne "pf"} {
+        error "adders: $path: capacitive_load_unit is [dict get $attrs capacitive_load_unit], not 1 pf"
+    }
+    if {![dict exists $attrs leakage_power_unit]} { error "adders: $path has no leakage_power_unit" }
+    set scales {1pW 0.001 1nW 1.0 1uW 1000.0 1mW 1e6}
+    set leak [dict get $attrs leakage_power_unit]
+    if {![dict exists $scales $leak]} { error "adders: $path: leakage_power_unit $leak is not one of [dict keys $scales]" }
+
+    set templates {}
+    foreach g [libread::children $library lu_table_template] {
+        set a [dict get $g attrs]
+        dict set templates [lindex [dict get $g args] 0] [list \
+            [expr {[dict exists $a variable_1] ? [dict get $a variable_1] : ""}] \
+            [expr {[dict exists $a variable_2] ? [dict get $a variable_2] : ""}]]
+    }
+    return [list [dict create leakage_nw [dict get $scales $leak]] $templates]
+}
+
+# Read one cell of a Liberty file: {units templates cell}
+proc adders::liberty {path cell} {
+    set text [libread::slurp $path]
+    lassign [header $path $text] units templates
+    if {[catch {libread::cell_text $text $cell} group]} { error "adders: $path: $group" }
+    return [list $units $templates $group]
+}
+
+# Read a table at the stated entry: {value interpolated}. The table must be indexed
+# by input slew, then load.
+proc adders::entry {group templates slew load} {
+    set template [lindex [dict get $group args] 0]
+    if {![dict exists $templates $template]} { error "adders: table template $template is not in the header" }
+    if {[dict get $templates $template] ne {input_net_transition total_output_net_capacitance}} {
+        error "adders: template $template is indexed by [join [dict get $templates $template] { and }], not input slew and load"
+    }
+    set table [libread::table $group]
+    lassign $table slews loads
+    set on [expr {[ongrid $slews $slew] && [ongrid $loads $load]}]
+    set value [compare::at $table $slew $load]
+    if {![finite $value]} { error "adders: table $template gives $value at slew $slew, load $load" }
+    return [list $value [expr {!$on}]]
+}
+
+proc adders::ongrid {index value} {
+    foreach v $index {
+        if {abs($v - $value) <= 1e-6 * abs($value)} { return 1 }
+    }
+    return 0
+}
+
+# Pick the candidate with the greatest delay; the first wins a tie
+proc adders::slower {candidates} {
+    if {![llength $candidates]} { error "adders: no edge to pick from" }
+    set best [lindex $candidates 0]
+    foreach c [lrange $candidates 1 end] {
+        if {[dict get $c delay] > [dict get $best delay]} { set best $c }
+    }
+    return $best
+}
+
+# Read an arc at the stated entry: the slower output edge over every timing group of
+# that input and output. Gives a dict: input output sense when inedge outedge delay
+# transition (ns) interpolated.
+proc adders::arc {cell templates input output slew load} {
+    set name [lindex [dict get $cell args] 0]
+    set pins [libread::children $cell pin $output]
+    if {[llength $pins] != 1} { error "adders: $name has no pin $output" }
+    set candidates {}
+    foreach t [libread::children [lindex $pins 0] timing] {
+        if {![dict exists $t attrs related_pin]} { error "adders: $name: a timing group of $output has no related_pin" }
+        if {$input ni [dict get $t attrs related_pin]} continue
+        set sense [libread::attr $t timing_sense]
+        set when [expr {[dict exists $t attrs when] ? [dict get $t attrs when] : ""}]
+        foreach edge {rise fall} {
+            set delays [libread::children $t cell_$edge]
+            set transitions [libread::children $t ${edge}_transition]
+            if {[llength $delays] != 1 || [llength $transitions] != 1} {
+                error "adders: $name: $input to $output ($sense) has no single cell_$edge and ${edge}_transition"
+            }
+            lassign [entry [lindex $delays 0] $templates $slew $load] delay i1
+            lassign [entry [lindex $transitions 0] $templates $slew $load] transition i2
+            set inedge [switch -- $sense {
+                positive_unate { set edge }
+                negative_unate { expr {$edge eq "rise" ? "fall" : "rise"} }
+                non_unate { string cat "rise or fall" }
+                default { error "adders: $name: $input to $output has timing_sense $sense" }
+            }]
+            lappend candidates [dict create input $input output $output sense $sense when $when \
+                inedge $inedge outedge $edge delay $delay transition $transition interpolated [expr {$i1 || $i2}]]
+        }
+    }
+    if {![llength $candidates]} { error "adders: $name has no arc from $input to $output" }
+    return [slower $candidates]
+}
+
+# Read a cell's cell_leakage_power in nW
+proc adders::leakage {cell units} {
+    set name [lindex [dict get $cell args] 0]
+    if {![dict exists $cell attrs cell_leakage_power]} { error "adders: $name has no cell_leakage_power" }
+    set v [dict get $cell attrs cell_leakage_power]
+    if {![finite $v]} { error "adders: $name: cell_leakage_power is not a number: $v" }
+    expr {$v * [dict get $units leakage_nw]}
+}
+
+# Count the polarity inverters of an n-bit ripple adder: {operand sum carry}.
+# An inverting cell gives !maj and !xor3 of its inputs, and the same cell fed
+# inverted inputs gives maj and xor3 true. So each stage whose carry in is inverted
+# takes inverted A and B (two inverters), no inverter sits in the carry path, an
+# inverted sum gets one inverter, and an inverted last carry out gets one.
+proc adders::ripple_inverters {bits inverting} {
+    if {!$inverting} { return {0 0 0} }
+    set operand 0
+    set sum 0
+    set carry 0
+    set carry_true 1
+    for {set bit 0} {$bit < $bits} {incr bit} {
+        if {!$carry_true} { incr operand 2 }
+        set inputs_true $carry_true
+        set carry_true [expr {!$inputs_true}]
+        if {$inputs_true} { incr sum }
+    }
+    if {!$carry_true} { incr carry }
+    return [list $operand $sum $carry]
+}
+
+# Read one line of CSV into fields; quoted fields may hold commas and doubled quotes
+proc adders::csv_fields {line} {
+    set fields {}
+    set field ""
+    set quoted 0
+    set n [string length $line]
+    for {set i 0} {$i < $n} {incr i} {
+        set ch [string index $line $i]
+        if {$quoted} {
+            if {$ch eq "\""} {
+                if {[string index $line [expr {$i + 1}]] eq "\""} { append field "\""; incr i } else { set quoted 0 }
+            } else {
+                append field $ch
+            }
+        } elseif {$ch eq "\""} {
+            set quoted 1
+        } elseif {$ch eq ","} {
+            lappend fields $field
+            set field ""
+        } else {
+            append field $ch
+        }
+    }
+    if {$quoted} { error "adders: CSV line has an open quote: $line" }
+    lappend fields $field
+    return $fields
+}
+
+# Read signoff's spec values: dict row -> list of {where value unit netlist}
+proc adders::spec_values {path} {
+    if {![file readable $path]} { error "adders: no spec values at $path (run signoff run signoff/skafa.toml first)" }
+    set lines [split [string trimright [libread::slurp $path] \n] \n]
+    set head [csv_fields [string trimright [lindex $lines 0] \r]]
+    if {$head ne {row where value unit netlist}} { error "adders: $path: header is '[join $head ,]', not row,where,value,unit,netlist" }
+    set values {}
+    set n 1
+    foreach line [lrange $lines 1 end] {
+        incr n
+        set fields [csv_fields [string trimright $line \r]]
+        if {[llength $fields] != 5} { error "adders: $path:$n: [llength $fields] fields, not 5" }
+        lassign $fields row where value unit netlist
+        if {![finite $value]} { error "adders: $path:$n: value is not a number: $value" }
+        dict lappend values $row [list $where $value $unit $netlist]
+    }
+    return $values
+}
+
+# Read the [[spec]] rows of a signoff configuration and the files it includes:
+# a list of dicts with name, figure and unit. Values that span lines are followed
+# by their brackets; a line in a [[spec]] table that is not "key = value" fails.
+proc adders::spec_rows {path root} {
+    set lines [split [libread::slurp $path] \n]
+    set rows {}
+    set current ""
+    set includes {}
+    set top 1
+    set depth 0
+    set n 0
+    foreach line $lines {
+        incr n
+        set text [string trim [regsub {^\s*#.*$} $line ""]]
+        set bare [regsub -all {"(?:[^"\\]|\\.)*"} $text {""}]
+        set bare [string trim [regsub {#.*$} $bare ""]]
+        if {$depth > 0} {
+            incr depth [expr {[regexp -all {[\[\{]} $bare] - [regexp -all {[\]\}]} $bare]}]
+            continue
+        }
+        if {$bare eq ""} continue
+        if {[string index $bare 0] eq "\["} {
+            if {$current ne ""} { lappend rows $current }
+            set current [expr {$bare eq "\[\[spec\]\]" ? [dict create line $n] : ""}]
+            set top 0
+            continue
+        }
+        if {![regexp {^([A-Za-z0-9_.-]+)\s*=\s*(.*)$} $text -> key value]} {
+            if {$current ne ""} { error "adders: $path:$n: not 'key = value': $line" }
+            continue
+        }
+        set value [string trim [regsub {\s#[^"]*$} $value ""]]
+        incr depth [expr {[regexp -all {[\[\{]} $bare] - [regexp -all {[\]\}]} $bare]}]
+        if {$top && $key eq "include"} {
+            foreach file [regexp -all -inline {"[^"]*"} $value] { lappend includes [string trim $file \"] }
+        }
+        if {$current ne "" && $key in {name figure unit}} {
+            if {![regexp {^"([^"]*)"$} $value -> string]} { error "adders: $path:$n: $key is not a string: $value" }
+            dict set current $key $string
+        }
+    }
+    if {$current ne ""} { lappend rows $current }
+    if {$depth != 0} { error "adders: $path: a bracket is not closed" }
+    foreach row $rows {
+        foreach key {name figure} {
+            if {![dict exists $row $key]} { error "adders: $path: the \[\[spec\]\] at line [dict get $row line] has no $key" }
+        }
+    }
+    set rows [lmap row $rows { dict remove [dict merge {unit ""} $row] line }]
+    foreach file $includes { lappend rows {*}[spec_rows [file join $root $file] $root] }
+    return $rows
+}
+
+# Read a cell's cascade stage delays: a list of {figure unit {corner value ...}} for
+# each row of bench cascade4_CELL or cascade8_CELL whose unit is a time
+proc adders::cascade {cell rows values corners} {
+    set out {}
+    set problems {}
+    foreach length {4 8} {
+        set bench cascade${length}_$cell
+        set mine {}
+        foreach row $rows {
+            if {[string match $bench.* [dict get $row figure]] && [dict get $row unit] in {ps ns}} {
+                lappend mine [list [dict get $row figure] $row]
+            }
+        }
+        foreach pair [lsort -dictionary -index 0 $mine] {
+            set row [lindex $pair 1]
+            set name [dict get $row name]
+            set unit [dict get $row unit]
+            set figure [dict get $row figure]
+            set at {}
+            foreach corner $corners {
+                set here {}
+                if {[dict exists $values $name]} {
+                    set here [lsearch -all -inline -exact -index 0 [dict get $values $name] $corner]
+                }
+                if {[llength $here] != 1} {
+                    lappend problems "$figure (row $name) has [llength $here] values at $corner, not 1"
+                    continue
+                }
+                lassign [lindex $here 0] - value vunit netlist
+                if {$vunit ne $unit} { lappend problems "$figure: unit $vunit in the values, $unit in the row" }
+                dict set at $corner [list $value $netlist]
+            }
+            lappend out [list $figure $unit $at]
+        }
+        if {![llength $mine]} { lappend problems "no \[\[spec\]\] row gives a stage delay (unit ps or ns) of bench $bench" }
+    }
+    if {[llength $problems]} { error "adders: cascade figures of $cell: [join $problems {; }]" }
+    return $out
+}
+
+# Name the commit of the work tree, and say when it holds changes
+proc adders::commit {root} {
+    set head [exec git -C $root rev-parse --short HEAD]
+    if {[exec git -C $root status --porcelain] ne ""} { append head " with uncommitted changes" }
+    return $head
+}
+
+# Run one step, print its outcome, and keep its error among the problems
+proc adders::step {problemsVar label script} {
+    upvar 1 $problemsVar problems
+    if {[catch {uplevel 1 $script} result]} {
+        puts "  $label: not read: $result"
+        lappend problems "$label: $result"
+        return 0
+    }
+    puts "  $label: $result"
+    return 1
+}
+
+# Read every figure of the table: a data dict, or an error that lists every missing figure
+proc adders::collect {sources} {
+    variable cells
+    variable slew_ns
+    variable load_pf
+    variable site_um
+    variable inverter
+    set problems {}
+    set data [dict create slew $slew_ns load $load_pf]
+    set corners {}
+    foreach c [corners::read [dict get $sources limits]] {
+        lappend corners [dict get $c name]
+        dict set data corner [dict get $c name] $c
+    }
+    dict set data corners $corners
+
+    # views
+    puts "reading views"
+    foreach cell [dict keys $cells] {
+        set lef [expr {[kit $cell] ? [dict get $sources kit_lef] : [dict get $sources lef $cell]}]
+        set cdl [expr {[kit $cell] ? [dict get $sources kit_cdl] : [dict get $sources cdl $cell]}]
+        step problems "$cell size" {
+            lassign [lef_size $lef $cell] width height
+            set sites [expr {$width / $site_um}]
+            if {abs($sites - round($sites)) > 1e-6} { error "width $width um is not a whole number of sites" }
+            dict set data cell $cell sites [expr {round($sites)}]
+            dict set data cell $cell area [expr {$width * $height}]
+            format "%d sites, %.4f um^2 (%s)" [expr {round($sites)}] [expr {$width * $height}] $lef
+        }
+        step problems "$cell transistors" {
+            dict set data cell $cell transistors [transistors $cdl $cell]
+            format "%d (%s)" [dict get $data cell $cell transistors] $cdl
+        }
+    }
+    step problems "$inverter size" {
+        lassign [lef_size [dict get $sources kit_lef] $inverter] width height
+        dict set data inverter_area [expr {$width * $height}]
+        format "%.4f um^2" [dict get $data inverter_area]
+    }
+
+    # Liberty figures
+    puts "reading Liberty at slew $slew_ns ns, load $load_pf pF"
+    foreach corner $corners {
+        foreach cell [dict keys $cells] {
+            set path [dict get $sources lib [expr {[kit $cell] ? "kit" : "skafa"}] $corner]
+            if {![step problems "$cell $corner" {
+                lassign [liberty $path $cell] units templates group
+                file tail $path
+            }]} continue
+            foreach {figure input pin} [list carry CIN [dict get $cells $cell carry] sum A [dict get $cells $cell sum]] {
+                step problems "$cell $corner $input to $pin" {
+                    set arc [arc $group $templates $input $pin $slew_ns $load_pf]
+                    dict set data cell $cell $corner $figure $arc
+                    format "%s %s to %s %s, %.1f ps, transition %.1f ps%s" $input [dict get $arc inedge] \
+                        $pin [dict get $arc outedge] [expr {1000 * [dict get $arc delay]}] \
+                        [expr {1000 * [dict get $arc transition]}] [expr {[dict get $arc interpolated] ? ", interpolated" : ""}]
+                }
+            }
+            step problems "$cell $corner leakage" {
+                dict set data cell $cell $corner leakage [leakage $group $units]
+                format "%.4g nW" [dict get $data cell $cell $corner leakage]
+            }
+        }
+    }
+
+    # cascade stage delays from signoff's spec values
+    puts "reading cascade figures"
+    set have_values [step problems "spec values" {
+        set values [spec_values [dict get $sources values]]
+        set rows [spec_rows [dict get $sources config] [dict get $sources root]]
+        format "%d rows with values, %d \[\[spec\]\] rows (%s)" [dict size $values] [llength $rows] [dict get $sources values]
+    }]
+    if {$have_values} {
+        step problems "signoff run" {
+            dict set data run [signoff_run [dict get $sources report] [dict get $sources root]]
+            dict get $data run verdict
+        }
+        foreach cell [dict keys $cells] {
+            if {[kit $cell]} continue
+            step problems "$cell cascades" {
+                dict set data cell $cell cascade [cascade $cell $rows $values $corners]
+                format "%d stage delay figures" [llength [dict get $data cell $cell cascade]]
+            }
+        }
+    }
+
+    if {[llength $problems]} {
+        error "adders: [llength $problems] figures could not be read:\n  [join $problems "\n  "]"
+    }
+    return $data
+}
+
+# Read signoff's report: its verdict, and the source files it read that differ now.
+# Files under build/ are left out, because a rebuild may change their bytes alone.
+proc adders::signoff_run {path root} {
+    set text [libread::slurp $path]
+    if {![regexp {"verdict":\s*"([A-Z]+)"} $text -> verdict]} { error "$path has no verdict" }
+    set changed {}
+    if {[regexp {"inputs":\s*\{([^\}]*)\}} $text -> inputs]} {
+        foreach {- file hash} [regexp -all -inline {"([^"]+)":\s*"([0-9a-f]{64})"} $inputs] {
+            if {[string match build/* $file]} continue
+            set full [file join $root $file]
+            if {![file exists $full] || [lindex [exec sha256sum $full] 0] ne $hash} { lappend changed $file }
+        }
+    } else {
+        error "$path has no inputs"
+    }
+    return [dict create verdict $verdict changed $changed]
+}
+
+# Format a delay or transition in ps
+proc adders::ps {ns} { format %.0f [expr {1000.0 * $ns}] }
+
+# Name an arc and its edge, as "CIN fall to COUT fall (when B)"
+proc adders::arc_name {arc} {
+    set text "[dict get $arc input] [dict get $arc inedge] to [dict get $arc output] [dict get $arc outedge]"
+    if {[dict get $arc when] ne ""} { append text " (when `[string map {| \\|} [dict get $arc when]]`)" }
+    return $text
+}
+
+# Split a cascade figure into {bench label edge}: "cascade4_fa_x.stage0_carry_rise_ps"
+# gives {cascade4_fa_x stage0_carry rise}; a figure without an edge gives edge ""
+proc adders::stage_key {figure} {
+    lassign [split $figure .] bench quantity
+    regsub {_(ps|ns)$} $quantity "" quantity
+    if {[regexp {^(.*)_(rise|fall)$} $quantity -> label edge]} { return [list $bench $label $edge] }
+    return [list $bench $quantity ""]
+}
+
+# Name a stage label for the page
+proc adders::stage_name {label} {
+    if {[regexp {^stage([0-9]+)_carry$} $label -> stage]} { return "stage $stage" }
+    if {$label eq "chain_cin"} { return "chain" }
+    return [string map {_ " "} $label]
+}
+
+# Write one table per cascade bench: a row per stage label, a column per corner and edge
+proc adders::cascade_tables {figures corners} {
+    set benches {}
+    foreach figure $figures {
+        lassign $figure name unit at
+        lassign [stage_key $name] bench label edge
+        dict set benches $bench $label $edge [list $unit $at]
+    }
+    set text ""
+    foreach bench [lsort -dictionary [dict keys $benches]] {
+        set labels [dict keys [dict get $benches $bench]]
+        set stages [lsort -dictionary [lsearch -all -inline -regexp $labels {^stage[0-9]+_}]]
+        set others [lsort [lsearch -all -inline -not -regexp $labels {^stage[0-9]+_}]]
+        set edges {}
+        foreach label $labels { lappend edges {*}[dict keys [dict get $benches $bench $label]] }
+        set edges [lsort -decreasing -unique $edges]
+        set columns {}
+        foreach corner $corners {
+            foreach edge $edges { lappend columns [string trim "$corner $edge"] }
+        }
+        append text "\n| `$bench` | [join $columns { | }] |\n|---[string repeat |--- [llength $columns]]|\n"
+        foreach label [concat $stages $others] {
+            set shown {}
+            foreach corner $corners {
+                foreach edge $edges {
+                    if {![dict exists $benches $bench $label $edge]} { lappend shown "no figure"; continue }
+                    lassign [dict get $benches $bench $label $edge] unit at
+                    lassign [dict get $at $corner] value netlist
+                    set number [format [expr {$unit eq "ps" ? "%.0f" : "%.4g"}] $value]
+                    lappend shown "$number $unit[expr {$netlist eq "layout" ? "" : " ($netlist)"}]"
+                }
+            }
+            append text "| [stage_name $label] | [join $shown { | }] |\n"
+        }
+    }
+    return $text
+}
+
+# Write the page
+proc adders::page {data commit target {command ""}} {
+    variable cells
+    variable bits
+    variable inverter
+    set corners [dict get $data corners]
+    set slew [dict get $data slew]
+    set load [dict get $data load]
+    set kitcell [lindex [lsearch -all -inline -glob [dict keys $cells] $adders::kit_prefix*] 0]
+
+    set p "<!-- Generated by study/adders.tcl; rebuild with: make $target -->\n"
+    append p "# Adders\n\n"
+    append p "SKAFA's first two full adders share one mirror core. `fa_ccmos_1` adds an inverter on each\n"
+    append p "output, as the kit's `$kitcell` does, so its outputs are true (`COUT`, `SUM`).\n"
+    append p "`fa_mirror_1` leaves the inverters out, so both of its outputs are inverted (`COUT_N`,\n"
+    append p "`SUM_N`) and a ripple adder built from it needs polarity inverters. This page sets both\n"
+    append p "beside the kit's `$kitcell`, the adder you would otherwise use.\n\n"
+    append p "Every figure is read from a view or a sign-off result, and none is simulated for this page.\n\n"
+    append p "| figure | read from |\n|---|---|\n"
+    append p "| width, area | LEF `SIZE`: SKAFA's `lef/CELL.lef`, the kit's `sky130_fd_sc_hd.lef` |\n"
+    append p "| transistors | schematic: `cells/CELL/CELL.cdl`, the kit's `sky130_fd_sc_hd.cdl` |\n"
+    append p "| delay, transition, leakage | each corner's Liberty: `lib/skafa__CORNER.lib`, the kit's `sky130_fd_sc_hd__CORNER.lib` |\n"
+    append p "| cascade stage delays | spec values of the last `signoff run signoff/skafa.toml` in the work tree |\n\n"
+    append p "The page was made at commit $commit by `[expr {$command eq "" ? "make $target" : $command}]`.\n\n"
+
+    # cells
+    append p "## Cells\n\n"
+    append p "| cell | outputs | transistors | width (sites) | area (um^2) |\n|---|---|---|---|---|\n"
+    foreach cell [dict keys $cells] {
+        set c [dict get $data cell $cell]
+        append p [format "| `%s` | %s, %s | %d | %d | %.2f |\n" $cell [dict get $cells $cell carry] \
+            [dict get $cells $cell sum] [dict get $c transistors] [dict get $c sites] [dict get $c area]]
+    }
+
+    # delay and transition
+    set interpolated {}
+    set total 0
+    foreach cell [dict keys $cells] {
+        foreach corner $corners {
+            incr total
+            foreach figure {carry sum} {
+                if {[dict get $data cell $cell $corner $figure interpolated]} { lappend interpolated "`$cell` at $corner"; break }
+            }
+        }
+    }
+    append p "\n## Delay and transition\n\n"
+    append p "Every delay and transition is read at one entry, the same for all three cells: an input\n"
+    append p "slew of $slew ns (20-80%) and a load of $load pF, about four kit `inv_1` inputs.\n"
+    if {[llength $interpolated] == $total} {
+        append p "No table holds that entry on its grid, so each figure is interpolated bilinearly\n"
+        append p "between the four grid points around it.\n"
+    } elseif {[llength $interpolated]} {
+        append p "The tables of [join $interpolated {, }] do not hold that entry on their grid, so\n"
+        append p "their figures are interpolated bilinearly between the four grid points around it.\n"
+        append p "The other figures are grid entries.\n"
+    } else {
+        append p "Every table holds that entry on its grid, so no figure is interpolated.\n"
+    }
+    append p "For each arc the table gives the slower output edge over every timing group of that input\n"
+    append p "and output, with the input and output edges and the group's `when` condition where it has\n"
+    append p "one. The transition is that of the same edge. Delays are 50%-50%, transitions 20-80%.\n\n"
+    append p "Note that the kit's figures are the kit's own tables, not SKAFA's characterisation. When\n"
+    append p "SKAFA's characteriser was run on the kit's `$kitcell` at tt (CI times, \"Second\n"
+    append p "characterisation of the kit's fa_1\"), every one of its tables read slower than the kit's,\n"
+    append p "by a median of 2.8% to 13.3% per table, so the kit's delays here are likely optimistic\n"
+    append p "against SKAFA's by about that much.\n"
+    foreach corner $corners {
+        set c [dict get $data corner $corner]
+        append p [format "\nAt %s (%s, %.2f V, %g C):\n" $corner [dict get $c process] [dict get $c vdd] [dict get $c temp]]
+        append p "\n| cell | carry arc | delay (ps) | transition (ps) | sum arc | delay (ps) | transition (ps) |\n"
+        append p "|---|---|---|---|---|---|---|\n"
+        foreach cell [dict keys $cells] {
+            set carry [dict get $data cell $cell $corner carry]
+            set sum [dict get $data cell $cell $corner sum]
+            append p "| `$cell` | [arc_name $carry] | [ps [dict get $carry delay]] | [ps [dict get $carry transition]]"
+            append p " | [arc_name $sum] | [ps [dict get $sum delay]] | [ps [dict get $sum transition]] |\n"
+        }
+    }
+
+    # leakage
+    append p "\n## Leakage\n\n"
+    append p "Leakage is the Liberty's `cell_leakage_power`, the mean over the input states. SKAFA's comes\n"
+    append p "from an operating point of every input state on the extracted cell under the kit's combined\n"
+    append p "models. The kit's comes from the kit's own characterisation, which this page does not repeat,\n"
+    append p "so compare the SKAFA cells with each other before comparing them with the kit.\n\n"
+    append p "| cell | [join [lmap c $corners {string cat $c " (nW)"}] { | }] |\n|---[string repeat |--- [llength $corners]]|\n"
+    foreach cell [dict keys $cells] {
+        append p "| `$cell` | [join [lmap c $corners {format %.4g [dict get $data cell $cell $c leakage]}] { | }] |\n"
+    }
+
+    # cascades
+    append p "\n## Cascade stage delays\n\n"
+    append p "The 4- and 8-stage ripple cascades are signoff benches, simulated on the extracted cells with\n"
+    append p "the carry propagating through every stage. Each stage delay runs from the stage's CIN to its\n"
+    append p "carry out at 50% of vdd. Rise and fall name the edge of that carry out as it is, so in\n"
+    append p "`fa_mirror_1` they are edges of the inverted carry at even stages. The chain delay runs from\n"
+    append p "stage 0's CIN to the last carry out. The figures are signoff's spec values\n"
+    append p "(`build/signoff/skafa/spec/values.csv`) from a run whose verdict was [dict get $data run verdict]"
+    set changed [dict get $data run changed]
+    if {[llength $changed]} {
+        append p ".\nThese source files have changed since that run read them:\n[join [lmap f $changed {string cat "`" $f "`"}] {, }].\n"
+    } else {
+        append p ".\nEvery source file that run read is unchanged since.\n"
+    }
+    set schematic 0
+    foreach cell [dict keys $cells] {
+        if {[kit $cell]} continue
+        foreach figure [dict get $data cell $cell cascade] {
+            foreach {corner at} [lindex $figure 2] { if {[lindex $at 1] ne "layout"} { set schematic 1 } }
+        }
+    }
+    if {$schematic} {
+        append p "A figure marked (schematic) was simulated on the schematic, because its cell had no\n"
+        append p "layout in that run.\n"
+    }
+    append p "The kit's `$kitcell` has no cascade bench, so its cascades were not run.\n"
+    foreach cell [dict keys $cells] {
+        if {[kit $cell]} {
+            append p "\n| `$cell` | [join $corners { | }] |\n|---[string repeat |--- [llength $corners]]|\n"
+            append p "| every stage | [join [lrepeat [llength $corners] {not run}] { | }] |\n"
+            continue
+        }
+        append p [cascade_tables [dict get $data cell $cell cascade] $corners]
+    }
+
+    # ripple adder
+    append p "\n## Eight-bit ripple adder\n\n"
+    append p "An inverting adder needs polarity inverters in a ripple adder, so the cell area alone\n"
+    append p "does not compare it with the others. `fa_mirror_1` uses the inverting property: with every\n"
+    append p "input inverted, the same cell gives a true carry and a true sum. Stage 0 takes true A, B and\n"
+    append p "CIN and gives an inverted carry, so stage 1 takes A and B through kit `inv_1` cells and gives\n"
+    append p "a true carry, and the stages alternate from there. No inverter sits in the carry path. Each\n"
+    append p "stage that takes true inputs gives an inverted sum, which takes an `inv_1` to make it true,\n"
+    append p "and the last carry out must be true as well. `fa_ccmos_1` and the kit's cell need no\n"
+    append p "inverter. The design review asked for block figures with every polarity inverter counted\n"
+    append p "(second review, S3).\n\n"
+    foreach cell [dict keys $cells] {
+        if {![inverting $cell]} continue
+        lassign [ripple_inverters $bits [inverting $cell]] operand sum carry
+        append p "For $bits bits `$cell` takes [expr {$operand + $sum + $carry}] `inv_1`: $operand on A and B,\n"
+        append p "$sum on sums and [expr {$carry ? $carry : "none"}] on the carry out. "
+    }
+    append p "The area counts $bits adders and every inverter at\n"
+    append p "the kit `inv_1`'s LEF area ([format %.4f [dict get $data inverter_area]] um^2).\n\n"
+    append p "| adder | inverters on A and B | on SUM | on COUT | area (um^2) | against `$kitcell` |\n"
+    append p "|---|---|---|---|---|---|\n"
+    set kitarea [expr {$bits * [dict get $data cell $kitcell area]}]
+    foreach cell [dict keys $cells] {
+        lassign [ripple_inverters $bits [inverting $cell]] operand sum carry
+        set area [expr {$bits * [dict get $data cell $cell area] + ($operand + $sum + $carry) * [dict get $data inverter_area]}]
+        set against [expr {$cell eq $kitcell ? "reference" : [format %+.1f%% [expr {100.0 * ($area - $kitarea) / $kitarea}]]}]
+        append p [format "| `%s` | %d | %d | %d | %.2f | %s |\n" $cell $operand $sum $carry $area $against]
+    }
+    return $p
+}
+
+# Write the page, or fail with every missing figure and leave the old page
+if {[info exists argv0] && [file tail $argv0] eq "adders.tcl"} {
+    if {[llength $argv] != 1} {
+        puts stderr "usage: tclsh study/adders.tcl OUTPUT.md"
+        exit 2
+    }
+    set out [lindex $argv 0]
+    set root [file dirname $adders_here]
+    if {[catch {
+        set commit [adders::commit $root]
+        set data [adders::collect [adders::sources $root]]
+        set target doc/study/adders.md
+        set page [adders::page $data $commit $target [expr {$out eq $target ? "" : "tclsh study/adders.tcl $out"}]]
+        file mkdir [file dirname $out]
+        set f [open $out.tmp w]
+        puts -nonewline $f $page
+        close $f
+        file rename -force $out.tmp $out
+        puts "wrote $out at commit $commit"
+    } err]} {
+        puts stderr $err
+        exit 1
+    }
+}

@@ -1,0 +1,290 @@
+# Adder table tests
+
+package require tcltest 2
+namespace import ::tcltest::*
+source [file join [file dirname [info script]] lib.tcl]
+source [root study adders.tcl]
+
+proc case {name} { root tests cases adders $name }
+proc slurp {path} { set f [open $path]; set t [read $f]; close $f; return $t }
+proc kit_file {args} { file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd {*}$args }
+proc fixture_arc {cell input output {slew 0.1} {load 0.01}} {
+    lassign [adders::liberty [case adders.lib] $cell] units templates group
+    adders::arc $group $templates $input $output $slew $load
+}
+
+# Sizes from LEF
+test adders-lef-1 {the kit's fa_1 is 16 sites, its inv_1 is 1.38 um wide} -body {
+    list [adders::lef_size [kit_file lef sky130_fd_sc_hd.lef] sky130_fd_sc_hd__fa_1] \
+        [adders::lef_size [kit_file lef sky130_fd_sc_hd.lef] sky130_fd_sc_hd__inv_1]
+} -result {{7.360 2.720} {1.380 2.720}}
+
+test adders-lef-2 {a wrong cell name fails} -body {
+    adders::lef_size [kit_file lef sky130_fd_sc_hd.lef] nokit
+} -returnCodes error -match glob -result {*has no MACRO nokit}
+
+test adders-lef-3 {a macro without SIZE fails} -body {
+    adders::lef_size [case cells.lef] nosize_1
+} -returnCodes error -match glob -result {*has no SIZE line}
+
+test adders-lef-4 {a missing LEF fails} -body {
+    adders::lef_size [case no_such.lef] fa_1
+} -returnCodes error -match glob -result {*cannot read*}
+
+# Transistor counts
+test adders-cdl-1 {transistors: 24 in fa_mirror_1, 28 in fa_ccmos_1 and in the kit's fa_1} -body {
+    list [adders::transistors [root cells fa_mirror_1 fa_mirror_1.cdl] fa_mirror_1] \
+        [adders::transistors [root cells fa_ccmos_1 fa_ccmos_1.cdl] fa_ccmos_1] \
+        [adders::transistors [kit_file cdl sky130_fd_sc_hd.cdl] sky130_fd_sc_hd__fa_1]
+} -result {24 28 28}
+
+test adders-cdl-2 {the kit's SPICE agrees with its CDL} -body {
+    adders::transistors [kit_file spice sky130_fd_sc_hd.spice] sky130_fd_sc_hd__fa_1
+} -result 28
+
+test adders-cdl-3 {a wrong cell name fails} -body {
+    adders::transistors [kit_file cdl sky130_fd_sc_hd.cdl] nokit
+} -returnCodes error -match glob -result {*has no subcircuit nokit}
+
+test adders-cdl-4 {a call of another subcircuit fails, because it would be undercounted} -body {
+    adders::transistors [case cells.cdl] nested_1
+} -returnCodes error -match glob -result {*calls half_1, which is not a transistor}
+
+test adders-cdl-5 {a subcircuit without .ends fails} -body {
+    adders::transistors [case cells.cdl] open_1
+} -returnCodes error -match glob -result {*has no .ends}
+
+# Liberty reader
+test adders-lib-1 {a wrong cell name fails} -body {
+    adders::liberty [kit_file lib sky130_fd_sc_hd__tt_025C_1v80.lib] nokit
+} -returnCodes error -match glob -result {*no cell nokit}
+
+test adders-lib-2 {a missing output pin fails} -body {
+    fixture_arc rise_slower CIN COUT_N
+} -returnCodes error -match glob -result {*rise_slower has no pin COUT_N}
+
+test adders-lib-3 {a missing arc fails} -body {
+    fixture_arc no_arc CIN COUT
+} -returnCodes error -match glob -result {*no_arc has no arc from CIN to COUT}
+
+test adders-lib-4 {a group without one of its tables fails} -body {
+    fixture_arc no_fall CIN COUT
+} -returnCodes error -match glob -result {*has no single cell_fall and fall_transition}
+
+test adders-lib-5 {a garbled cell fails} -body {
+    adders::liberty [case garbled.lib] fa_ccmos_1
+} -returnCodes error -match glob -result {*area has no ';'*}
+
+test adders-lib-6 {a cell without its closing brace fails} -body {
+    adders::liberty [case truncated.lib] fa_ccmos_1
+} -returnCodes error -match glob -result {*fa_ccmos_1 has no closing brace}
+
+test adders-lib-7 {a library in ps fails} -body {
+    adders::liberty [case picoseconds.lib] fa_ccmos_1
+} -returnCodes error -match glob -result {*time_unit is 1ps, not 1ns}
+
+test adders-lib-8 {a table indexed by load first fails} -body {
+    fixture_arc transposed CIN COUT
+} -returnCodes error -match glob -result {*indexed by total_output_net_capacitance and input_net_transition*}
+
+test adders-lib-9 {a missing Liberty fails} -body {
+    adders::liberty [case no_such.lib] fa_ccmos_1
+} -returnCodes error -match glob -result {*cannot read*}
+
+test adders-lib-10 {leakage is read in nW, and a cell without it fails} -body {
+    lassign [adders::liberty [case adders.lib] rise_slower] units templates group
+    lassign [adders::liberty [case adders.lib] no_fall] - - bare
+    list [adders::leakage $group $units] [catch {adders::leakage $bare $units} message] $message
+} -result {0.25 1 {adders: no_fall has no cell_leakage_power}}
+
+test adders-lib-11 {the kit's fa_1 at tt on a grid point: CIN to COUT fall, its table's entry (row 4, column 4)} -body {
+    lassign [adders::liberty [kit_file lib sky130_fd_sc_hd__tt_025C_1v80.lib] sky130_fd_sc_hd__fa_1] u t g
+    set arc [adders::arc $g $t CIN COUT 0.1224740000 0.0088477400]
+    list [dict get $arc inedge] [dict get $arc outedge] [dict get $arc interpolated] [format %.4f [dict get $arc delay]]
+} -result {fall fall 0 0.4304}
+
+# Slower edge and interpolation
+test adders-pick-1 {the greater delay wins, in either order} -body {
+    set a [dict create delay 0.2 name a]
+    set b [dict create delay 0.3 name b]
+    list [dict get [adders::slower [list $a $b]] name] [dict get [adders::slower [list $b $a]] name]
+} -result {b b}
+
+test adders-pick-2 {rise slower, then fall slower, in one group} -body {
+    list [dict get [fixture_arc rise_slower CIN COUT] outedge] [dict get [fixture_arc fall_slower CIN COUT] outedge]
+} -result {rise fall}
+
+test adders-pick-3 {the slower group wins, first or second; the input edge follows its sense} -body {
+    set first [fixture_arc first_slower A SUM]
+    set second [fixture_arc second_slower A SUM]
+    lmap arc [list $first $second] {list [dict get $arc sense] [dict get $arc when] [dict get $arc inedge] [dict get $arc outedge]}
+} -result {{positive_unate {!B&!CIN | B&CIN} rise rise} {negative_unate {!B&CIN | B&!CIN} rise fall}}
+
+test adders-pick-4 {the transition is the slower edge's} -body {
+    set arc [fixture_arc fall_slower CIN COUT]
+    format %.3f [dict get $arc transition]
+} -result 0.110
+
+test adders-pick-5 {between grid points the table is interpolated and marked so} -body {
+    set arc [fixture_arc rise_slower CIN COUT]
+    list [format %.4f [dict get $arc delay]] [dict get $arc interpolated]
+} -result {0.2000 1}
+
+test adders-pick-6 {on a grid point it is the entry, unmarked} -body {
+    set arc [fixture_arc rise_slower CIN COUT 0.05 0.005]
+    list [format %.4f [dict get $arc delay]] [dict get $arc interpolated]
+} -result {0.1000 0}
+
+test adders-pick-7 {outside the grid fails} -body {
+    fixture_arc rise_slower CIN COUT 0.5 0.01
+} -returnCodes error -match glob -result {*outside the index*}
+
+# Polarity inverters of a ripple adder
+test adders-ripple-1 {eight bits of an inverting adder: A and B of 4 stages, 4 sums, no carry} -body {
+    adders::ripple_inverters 8 1
+} -result {8 4 0}
+
+test adders-ripple-2 {an odd length also inverts the last carry out} -body {
+    list [adders::ripple_inverters 7 1] [adders::ripple_inverters 1 1] [adders::ripple_inverters 2 1]
+} -result {{6 4 1} {0 1 1} {2 1 0}}
+
+test adders-ripple-3 {a true adder needs none} -body {
+    adders::ripple_inverters 8 0
+} -result {0 0 0}
+
+test adders-ripple-4 {the table's cells: only fa_mirror_1 inverts} -body {
+    lmap cell [dict keys $adders::cells] {adders::inverting $cell}
+} -result {1 0 0}
+
+# Cascade figures from signoff's spec values
+test adders-csv-1 {quoted fields hold commas and quotes} -body {
+    adders::csv_fields {a,"b, c","say ""x""",,d}
+} -result {a {b, c} {say "x"} {} d}
+
+test adders-csv-2 {an open quote fails} -body {
+    adders::csv_fields {a,"b}
+} -returnCodes error -match glob -result {*open quote*}
+
+test adders-spec-1 {spec rows are read from the configuration and its include, across a multi-line value} -body {
+    lmap row [adders::spec_rows [case config.toml] [case {}]] {dict get $row name}
+} -result {cascade4_fa_x_stage0_carry_rise cascade4_fa_x_stage0_carry_fall cascade4_fa_x_high cascade8_fa_x_chain_cin_rise swing_x}
+
+test adders-spec-2 {a garbled line in a spec row fails} -body {
+    adders::spec_rows [case config_garbled.toml] [case {}]
+} -returnCodes error -match glob -result {*config_garbled.toml:5: not 'key = value'*}
+
+test adders-cascade-1 {stage delays of both cascades at every corner, levels left out} -body {
+    set rows [adders::spec_rows [case config.toml] [case {}]]
+    set values [adders::spec_values [case values.csv]]
+    lmap f [adders::cascade fa_x $rows $values {tt_025C_1v80 ss_100C_1v60}] {
+        list [lindex $f 0] [lindex $f 1] [dict get [lindex $f 2] ss_100C_1v60]
+    }
+} -result {{cascade4_fa_x.stage0_carry_fall_ps ps {240.0 layout}} {cascade4_fa_x.stage0_carry_rise_ps ps {231.5 layout}} {cascade8_fa_x.chain_cin_rise_ps ps {233.0 schematic}}}
+
+test adders-cascade-2 {a figure without a value at a corner fails} -body {
+    set rows [adders::spec_rows [case config.toml] [case {}]]
+    set values [adders::spec_values [case values_missing.csv]]
+    adders::cascade fa_x $rows $values {tt_025C_1v80 ss_100C_1v60}
+} -returnCodes error -match glob -result {*cascade8_fa_x.chain_cin_rise_ps (row cascade8_fa_x_chain_cin_rise) has 0 values at ss_100C_1v60*}
+
+test adders-cascade-3 {a cell without stage delay rows fails} -body {
+    set rows [adders::spec_rows [case config.toml] [case {}]]
+    adders::cascade nokit $rows [adders::spec_values [case values.csv]] {tt_025C_1v80}
+} -returnCodes error -match glob -result {*no \[\[spec\]\] row gives a stage delay (unit ps or ns) of bench cascade4_nokit*}
+
+test adders-cascade-4 {a garbled value fails} -body {
+    adders::spec_values [case values_garbled.csv]
+} -returnCodes error -match glob -result {*values_garbled.csv:3: value is not a number: 2x31*}
+
+test adders-cascade-5 {missing spec values fail and say which run makes them} -body {
+    adders::spec_values [case no_such.csv]
+} -returnCodes error -match glob -result {*no spec values at *no_such.csv (run signoff run signoff/skafa.toml first)}
+
+test adders-finite-1 {nan, inf and garbled numbers are not figures} -body {
+    lmap v {1.5 -2e-3 nan inf -inf 2x31 {}} {adders::finite $v}
+} -result {1 1 0 0 0 0 0}
+
+test adders-stage-1 {a cascade figure is split into bench, stage and edge} -body {
+    list [adders::stage_key cascade8_fa_mirror_1.stage7_carry_fall_ps] [adders::stage_key cascade4_fa_x.chain_cin_rise_ps] \
+        [adders::stage_key cascade4_fa_x.settle_ns] [adders::stage_name stage7_carry] [adders::stage_name chain_cin]
+} -result {{cascade8_fa_mirror_1 stage7_carry fall} {cascade4_fa_x chain_cin rise} {cascade4_fa_x settle {}} {stage 7} chain}
+
+# Whole page from fixtures: SKAFA's cells from the fixture views, the kit's from the kit
+proc fixture_sources {} {
+    set s [adders::sources [root]]
+    dict set s config [case config_page.toml]
+    dict set s values [case values_page.csv]
+    dict set s report [case report.json]
+    foreach corner {tt_025C_1v80 ss_100C_1v60} { dict set s lib skafa $corner [case adders.lib] }
+    foreach cell {fa_mirror_1 fa_ccmos_1} { dict set s lef $cell [case cells.lef] }
+    return $s
+}
+
+test adders-page-1 {the page names its generator, target and commit, and gives every section} -body {
+    set page [adders::page [adders::collect [fixture_sources]] abc1234 doc/study/adders.md]
+    set lines [split $page \n]
+    list [lindex $lines 0] [regexp {made at commit abc1234 by `make doc/study/adders.md`} $page] \
+        [llength [regexp -all -inline -line {^## } $page]] [regexp {slew of 0.1 ns \(20-80%\) and a load of 0.01 pF} $page]
+} -result {{<!-- Generated by study/adders.tcl; rebuild with: make doc/study/adders.md -->} 1 5 1}
+
+test adders-page-2 {the ripple table counts 12 inverters for fa_mirror_1 and none for the others} -body {
+    set page [adders::page [adders::collect [fixture_sources]] abc1234 doc/study/adders.md]
+    lmap line [regexp -all -inline -line {^\| `[a-z0-9_]+` \| \d+ \| \d+ \| \d+ \| [0-9.]+ \|.*$} $page] {lrange [split $line |] 1 5}
+} -result {{{ `fa_mirror_1` } { 8 } { 4 } { 0 } { 165.16 }} {{ `fa_ccmos_1` } { 0 } { 0 } { 0 } { 140.13 }} {{ `sky130_fd_sc_hd__fa_1` } { 0 } { 0 } { 0 } { 160.15 }}}
+
+test adders-page-3 {the kit's cascades are written as not run, ours a table per bench, stages first} -body {
+    set page [adders::page [adders::collect [fixture_sources]] abc1234 doc/study/adders.md]
+    list [regexp {\| every stage \| not run \| not run \|} $page] \
+        [regexp {\| `cascade4_fa_mirror_1` \| tt_025C_1v80 rise \| tt_025C_1v80 fall \| ss_100C_1v60 rise \| ss_100C_1v60 fall \|} $page] \
+        [regexp {\| stage 0 \| 101 ps \| 102 ps \| 202 ps \| 204 ps \|\n\| stage 1 \| 103 ps \| 104 ps \| 206 ps \| 208 ps \|\n\| chain \| 105 ps} $page] \
+        [regexp -all {\| `cascade[48]_fa_[a-z]+_1` \|} $page]
+} -result {1 1 1 4}
+
+test adders-page-4 {a missing figure fails the generator, naming every one} -body {
+    set s [fixture_sources]
+    dict set s values [case values_page_missing.csv]
+    dict set s lef fa_ccmos_1 [case no_such.lef]
+    adders::collect $s
+} -returnCodes error -match glob -result {*2 figures could not be read:*fa_ccmos_1 size*no_such.lef*fa_ccmos_1 cascades*cascade8_fa_ccmos_1.stage0_carry_fall_ps*0 values at tt_025C_1v80*}
+
+test adders-report-1 {a source file changed since signoff's run is listed, a build file is not} -body {
+    adders::signoff_run [case report.json] [root]
+} -result {verdict OPEN changed README.md}
+
+test adders-report-2 {a report without a verdict fails} -body {
+    adders::signoff_run [case values.csv] [root]
+} -returnCodes error -match glob -result {*has no verdict}
+
+# Table against a hand-run ngspice deck. The side states come from the cell's
+# function and the edges from the simulation; the Liberty only gives the figure.
+source [case hand.tcl]
+
+test adders-hand-0 {a missing netlist fails} -body {
+    hand::run [root] nokit A Y 0.1 0.01 [makeDirectory hand_nokit]
+} -returnCodes error -match glob -result {hand: no extracted netlist */build/extracted/nokit.spice*}
+
+# Compare one arc of the tt table with ngspice: {within 5% of the same edges, no faster
+# than the slowest simulated edge by more than 5%}
+proc hand_compare {cell input output} {
+    lassign [adders::liberty [root lib skafa__tt_025C_1v80.lib] $cell] units templates group
+    set arc [adders::arc $group $templates $input $output $adders::slew_ns $adders::load_pf]
+    set key [list [dict get $arc inedge] [dict get $arc outedge]]
+    set simulated [hand::run [root] $cell $input $output $adders::slew_ns $adders::load_pf [makeDirectory hand_$cell]]
+    set when [expr {[dict get $arc when] eq "" ? "" : " when [dict get $arc when]"}]
+    puts "  table: $input [lindex $key 0] to $output [lindex $key 1]$when, [format %.1f [expr {1000 * [dict get $arc delay]}]] ps"
+    dict for {k d} $simulated { puts "  ngspice: $input [lindex $k 0] to $output [lindex $k 1], [format %.1f [expr {1000 * $d}]] ps" }
+    if {![dict exists $simulated $key]} { return "the table's edges $key do not occur in ngspice" }
+    set error [expr {([dict get $arc delay] - [dict get $simulated $key]) / [dict get $simulated $key]}]
+    set worst [tcl::mathfunc::max {*}[dict values $simulated]]
+    list [expr {abs($error) <= 0.05}] [expr {[dict get $simulated $key] >= 0.95 * $worst}]
+}
+
+test adders-hand-1 {fa_ccmos_1 A to SUM at tt: the table's slower edge against ngspice on the extracted netlist} -body {
+    hand_compare fa_ccmos_1 A SUM
+} -result {1 1}
+
+test adders-hand-2 {aoi21_1 B1 to Y at tt: the table against ngspice on the extracted netlist} -body {
+    hand_compare aoi21_1 B1 Y
+} -result {1 1}
+
+cleanupTests

@@ -1,0 +1,55 @@
+# Cascade bench tests
+
+package require tcltest 2
+namespace import ::tcltest::*
+source [file join [file dirname [info script]] lib.tcl]
+source [root benches cascade.tcl]
+
+proc slurp {path} { set f [open $path]; set t [read $f]; close $f; return $t }
+proc generate {args} { exec -keepnewline tclsh [root benches cascade.tcl] {*}$args 2>@1 }
+
+# Committed decks against the generator
+set decks [lsort [glob -nocomplain -directory [root benches] cascade*.sp]]
+test benches-decks {cascade decks are committed} -body {
+    expr {[llength $decks] > 0}
+} -result 1
+
+foreach deck $decks {
+    set name [file rootname [file tail $deck]]
+    if {![regexp {^cascade([0-9]+)_(.+)$} $name -> stages cell]} {
+        test benches-$name "$name is named cascadeN_CELL" -body { set name } -result cascadeN_CELL
+        continue
+    }
+    test benches-$name "$name equals the generator's output" -body {
+        puts "generate $cell $stages"
+        expr {[generate $cell $stages] eq [slurp $deck]}
+    } -result 1
+}
+
+# Refused arguments
+test benches-nocell {a cell without a schematic fails} -body {
+    generate nokit_fa 4
+} -returnCodes error -match glob -result {*nokit_fa has no schematic*}
+
+test benches-nostages {a chain of 0 stages fails} -body {
+    generate fa_ccmos_1 0
+} -returnCodes error -match glob -result {*stage count*not '0'*}
+
+test benches-notadder {a cell with other ports fails} -body {
+    generate aoi21_1 4
+} -returnCodes error -match glob -result {*not those of a full adder*}
+
+# Expected levels: carry in, carry out, sum out of stages 0 to 3
+proc chain {inverting level} {
+    lmap stage {0 1 2 3} { cascade::levels $inverting $stage $level }
+}
+
+test benches-levels-true {a true chain follows its carry-in at every stage} -body {
+    list [chain 0 1] [chain 0 0]
+} -result {{{1 1 0} {1 1 0} {1 1 0} {1 1 0}} {{0 0 1} {0 0 1} {0 0 1} {0 0 1}}}
+
+test benches-levels-inverting {an inverting chain alternates, true at odd stages} -body {
+    list [chain 1 1] [chain 1 0]
+} -result {{{1 0 1} {0 1 0} {1 0 1} {0 1 0}} {{0 1 0} {1 0 1} {0 1 0} {1 0 1}}}
+
+cleanupTests

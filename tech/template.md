@@ -36,8 +36,47 @@ Further edges, drawn by the template and not in the table's box form:
 | devices | `scnfet` extracts as `sky130_fd_pr__nfet_01v8`, `scpfethvt` as `sky130_fd_pr__pfet_01v8_hvt` (plain `pfet` would extract as `pfet_01v8`) | `tpl::gate` |
 | VPB, VNB | labels on the nwell and on a pwell patch y 0.105..1.015; no taps in the cell (the kit's `tapvpwrvgnd_1` serves) | `tpl::wells` |
 | signal pins | one labelled li1 pad each, holding at least two access spots: an mcon centred on the li1/met2 x grid (0.23 + 0.46k) and the met1 y grid (0.17 + 0.34k), inside the pad, whose met1 landing (cut + 0.03) keeps 0.14 from the rails | `tpl::pin` refuses a pad with fewer |
+| strapped pins | an input that joins several gate columns (the adders' A, B and CIN) is a labelled met1 strap, 0.14 tall, centred on a met1 track, holding at least two spots where a via landing 0.26 wide fits on an x track; the kit's `fa_1` straps A and B the same way | `tpl::strap` refuses a strap off the track grid or with fewer spots |
 | ports | numbered in the order of the schematic's `.subckt` line | `tpl::order_ports` |
 | tracks | li1 x 0.23/0.46, y 0.17/0.34; met1 0.17/0.34; met2 0.23/0.46 (the platform's make_tracks) | |
 
 The LEF is written by Magic's `lef write -pinonly`: each signal PIN is exactly its
-labelled li1 pad and all other li1 is OBS, so the pad is what the router reaches.
+labelled li1 pad or met1 strap and all other metal is OBS, so the pad or strap is
+what the router reaches.
+
+## Mirror adder core
+
+`fa_mirror_1` and `fa_ccmos_1` share one 24-transistor core, drawn by
+`mirror::core` in `tech/mirror.tcl`. The NMOS and PMOS rows carry the same twelve
+gate columns on straight poly, because the mirror adder's pull-up is the mirror image
+of its pull-down:
+
+| columns | gates | stage |
+|---|---|---|
+| c1 to c5 | B, A, CIN, A, B | carry: (A or B) then CIN, and the series pair B then A |
+| c6 to c12 | B, A, CIN, COUT_N, CIN, A, B | sum: (A or B or CIN) then COUT_N, and the series chain B, A, CIN |
+
+CIN sits next to COUT_N in the carry stage and next to SUM_N in the series sum
+chain. The carry devices use the row's full diffusion (n 0.65, p 1.00) and the sum
+devices are narrower (n 0.50, p 0.75), which frees the middle band for the sum
+stage's wiring. The diffusion steps down 0.25 past c5, the least overhang of a gate.
+
+Every poly contact sits in the one row that the NPC band allows (y 1.16), so two
+neighbouring contacts need 0.48 between columns. The carry's B (c5) and the sum's B
+(c6) share one contact on a poly bridge over their common GND node, and the three
+uncontacted series nodes (m, q, p) are not contacted at all. COUT_N joins its NMOS
+and PMOS halves at the COUTN gate's contact (c9), over met1 at y 0.51 from below and
+li1 at y 1.87 from above, so it never crosses the contact row between two
+contacts. Where SUM_N is an output (`fa_mirror_1`) it crosses the contact row between
+c9 and c10, 0.34 from each contact. Where it feeds an inverter (`fa_ccmos_1`) it
+joins at that inverter's contact the way COUT_N does.
+
+Inputs are met1 straps on the tracks at y 0.85 (B), 1.19 (CIN) and 1.53 (A). CIN's
+contacts land on its strap directly, A rises to its strap and B drops to its own. The
+X node joins its two NMOS diffusions over met1 at y 0.51 and its two PMOS diffusions
+on li1 at y 1.87. The Z node joins on li1 at y 0.72 (NMOS) and over met1 at y 2.21
+(PMOS).
+
+In `fa_ccmos_1` the SUM inverter shares the core's last GND node. The COUT inverter
+stands alone past one diffusion break, which the netlist needs because it has four
+nodes of odd degree (GND, X, COUT and SUM). Each output pad reaches an x track.
