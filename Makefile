@@ -75,8 +75,11 @@ $(CELLS:%=char-%): char-%: $(foreach k,$(CORNERS),build/char/$$*/$k/result.tcl)
 # Characterise the kit's fa_1 as a second characterisation and a cost figure (not in CI)
 REFERENCE := sky130_fd_sc_hd__fa_1
 reference: $(foreach k,$(CORNERS),build/char/$(REFERENCE)/$k/result.tcl)
-	tclsh char/compare.tcl $(REFERENCE) build/char/$(REFERENCE)/$(TT)/result.tcl \
-	  $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__$(TT).lib
+	for k in $(CORNERS); do \
+	  echo "== $$k"; \
+	  tclsh char/compare.tcl $(REFERENCE) build/char/$(REFERENCE)/$$k/result.tcl \
+	    $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__$$k.lib || exit 1; \
+	done
 build/extracted/$(REFERENCE).spice: signoff/skafa.toml
 	@mkdir -p build/log
 	signoff extract signoff/skafa.toml $(REFERENCE) > build/log/extract-$(REFERENCE).log 2>&1

@@ -67,8 +67,9 @@ figure is biased or a budget is at risk, and L that the finding is noted only.
        at 49 points, 588 transients a corner) took 120 s a corner and 122.8 s
        of wall time for both on 2 cores, 0.19 s a transient. The projection
        for the whole library is 17 minutes on 2 cores against 20, with little
-       room for the RC-extracted adders, which step 3 measures. CI on 2 cores
-       took 90 s for both gates at both corners.
+       room for the RC-extracted adders. CI on 2 cores took 90 s for both gates
+       at both corners. Step 3 measured the adders at 0.25 to 0.35 s a
+       transient, and CI took 405 s for both gates and both adders (row A4).
    * - R4
      - Opposite-sense SUM groups cannot be measured.
      - When ``when`` fixes B and CIN, SUM follows A or !A, never both. The other
@@ -83,8 +84,8 @@ figure is biased or a budget is at risk, and L that the finding is noted only.
        input, and the state B=CIN=0 only in A to SUM's positive group. The
        characteriser ran the kit's ``fa_1`` through all nine groups at both
        corners (``make reference``, ``doc/ci-times.md``). Signoff ``liberty``
-       and ``arcs`` on ``fa_ccmos_1`` in step 3 (pending
-       ``unbuilt:cell:fa_ccmos_1``).
+       and ``arcs`` pass on ``fa_ccmos_1`` and ``fa_mirror_1`` at both
+       corners in ``signoff run signoff/skafa.toml`` (step 3, commit 794b5d5).
    * - R5
      - The template recipe would fail LVS on every cell.
      - Painted ``pfet`` or ``scpfet`` extracts as ``pfet_01v8`` and draws no
@@ -218,7 +219,10 @@ figure is biased or a budget is at risk, and L that the finding is noted only.
      - The study gives the total cell area and the energy per bit of each block
        with every polarity inverter counted, and the recommendation rests on
        those block figures (the plan, section 7).
-     - Hand count below. Step 9 (pending ``unbuilt:study:area``).
+     - Hand count below, and the eight-bit ripple table of the adder page
+       (``doc/study/adders.md``, ``tests/adders.test`` adders-ripple-1 to
+       adders-ripple-4). Block area and energy in step 9 (pending
+       ``unbuilt:study:area``).
    * - S4
      - The access fault can count as caught for the wrong reason.
      - A row for a pin of a cell that is absent from the one compared run has
@@ -244,8 +248,8 @@ figure is biased or a budget is at risk, and L that the finding is noted only.
      - ``tests/char.test`` char-pick-5 (rise slowest at B=CIN=1 and fall
        slowest at B=CIN=0, and the reverse: each edge takes its own state) and
        char-pick-1 to char-pick-3 (unequal delays in both orders). Signoff
-       ``arcs`` passes on ``aoi21_1`` and ``oai21_1`` at both corners, and
-       lands on ``fa_ccmos_1`` in step 3 (pending ``unbuilt:cell:fa_ccmos_1``).
+       ``arcs`` passes on ``aoi21_1``, ``oai21_1``, ``fa_ccmos_1`` and
+       ``fa_mirror_1`` at both corners (step 3, commit 794b5d5).
        The cost with all states on 49 points is measured on the kit's
        ``fa_1`` in ``doc/ci-times.md``.
    * - T2
@@ -297,8 +301,13 @@ figure is biased or a budget is at risk, and L that the finding is noted only.
      - M
      - ``signoff/skafa.toml`` gets a ``stretch = true`` row for each figure the
        study reads (the plan, section 7).
-     - Step 3, with the first cascade benches, and a study test that fails on a
-       missing figure (pending ``unbuilt:study:cascades``).
+     - ``benches/cascade.tcl`` writes the cascade decks of ``fa_mirror_1`` and
+       ``fa_ccmos_1`` with a stretch row for each stage delay and chain delay
+       (``tests/benches.test``). ``signoff run`` writes them to ``values.csv``,
+       and the adder page reads them and fails on a missing one
+       (``tests/adders.test`` adders-cascade-2, adders-page-4). The other
+       adders' decks and the comparison study follow (pending
+       ``unbuilt:study:cascades``).
    * - C1
      - A stack's inner node can make a delay depend on the cell's history,
        which one transient per state does not cover (found while step 2 was
@@ -369,7 +378,7 @@ figure is biased or a budget is at risk, and L that the finding is noted only.
      - A transient of an RC-extracted adder costs nearly twice the plan's C-only
        figure (found while step 3 was characterised).
      - ``fa_ccmos_1`` took 0.35 s a transient (588 transients, 210 s a corner)
-       and ``fa_mirror_1`` 0.27 s (162 s a corner), against 0.19 s for the kit's
+       and ``fa_mirror_1`` 0.26 s (162 s a corner), against 0.19 s for the kit's
        ``fa_1`` on its C-only netlist. Six adders like ``fa_ccmos_1`` at both
        corners would take about 42 core-minutes, so the 20-minute budget on 2
        cores has no room left.
@@ -378,7 +387,9 @@ figure is biased or a budget is at risk, and L that the finding is noted only.
        next lever is measured in step 2: ``alter`` in place of ``alterparam``
        and ``reset`` saves 0.057 s a transient. The plan makes each transient
        cheaper and never drops a corner, state or check.
-     - ``make char`` in ``.ci/run``, stage times in ``doc/ci-times.md``.
+     - ``make -j2 char-fa_mirror_1 char-fa_ccmos_1`` and ``make char`` in
+       ``.ci/run`` (405 s on 2 cores for the four cells at both corners,
+       commit 794b5d5), stage times in ``doc/ci-times.md``.
 
 Polarity inverters in ripple8
 -----------------------------

@@ -648,11 +648,14 @@ proc adders::page {data commit target {command ""}} {
     append p "For each arc the table gives the slower output edge over every timing group of that input\n"
     append p "and output, with the input and output edges and the group's `when` condition where it has\n"
     append p "one. The transition is that of the same edge. Delays are 50%-50%, transitions 20-80%.\n\n"
-    append p "Note that the kit's figures are the kit's own tables, not SKAFA's characterisation. When\n"
-    append p "SKAFA's characteriser was run on the kit's `$kitcell` at tt (CI times, \"Second\n"
-    append p "characterisation of the kit's fa_1\"), every one of its tables read slower than the kit's,\n"
-    append p "by a median of 2.8% to 13.3% per table, so the kit's delays here are likely optimistic\n"
-    append p "against SKAFA's by about that much.\n"
+    append p "Note that the kit's figures are the kit's own tables, not SKAFA's characterisation.\n"
+    append p "SKAFA's characteriser was also run on the kit's `$kitcell` (CI times, \"Second\n"
+    append p "characterisation of the kit's fa_1\"). At tt every one of its tables read slower than the\n"
+    append p "kit's, by a median of 2.8% to 13.3% per table, so the kit's tt delays here are likely\n"
+    append p "optimistic against SKAFA's by about that much. At ss the sign turns: its tables read\n"
+    append p "faster than the kit's, by a median of 0.9% to 18.2% per table and most on falling edges,\n"
+    append p "so the kit's ss delays are likely pessimistic by about that much. Neither difference\n"
+    append p "accounts for the whole gap between the kit's cell and `fa_ccmos_1` at ss.\n"
     foreach corner $corners {
         set c [dict get $data corner $corner]
         append p [format "\nAt %s (%s, %.2f V, %g C):\n" $corner [dict get $c process] [dict get $c vdd] [dict get $c temp]]

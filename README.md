@@ -6,11 +6,37 @@ candidate is drawn as a real `unithd` row cell that abuts the kit's
 `sky130_fd_sc_hd` cells, signed off in DRC and LVS, characterised after extraction,
 placed and routed in real blocks, and its pins' on-grid access points are counted.
 
-Built so far: the row template (`tech/`), the gates `aoi21_1` and `oai21_1`
-(schematic, Magic Tcl layout, pin-only LEF, Liberty at tt and ss, Verilog with
-`specify` delays), the characteriser (`char/`), and the showcase block routed with
-both gates among kit cells (`blocks/`, `flow/`). Everything else the plan holds is
-listed, with its reason, in `signoff/pending`.
+Built so far: the row template (`tech/`), the gates `aoi21_1` and `oai21_1`, the
+first two adders `fa_mirror_1` and `fa_ccmos_1` (each with schematic, Magic Tcl
+layout, pin-only LEF, Liberty at tt and ss and Verilog with `specify` delays), the
+characteriser (`char/`), the 4- and 8-stage cascade benches of both adders
+(`benches/`), and the showcase block routed with all four cells among kit cells
+(`blocks/`, `flow/`). Everything else the plan holds is listed, with its reason, in
+`signoff/pending`.
+
+## Adders
+
+Both adders share one 24-transistor mirror core (`tech/mirror.tcl`, described in
+`tech/template.md`). `fa_mirror_1` is the core alone, with inverted outputs
+`COUT_N` and `SUM_N`. `fa_ccmos_1` adds an inverter on each output at the kit's x1
+drive, as the kit's `sky130_fd_sc_hd__fa_1` does. The table is taken from the adder
+page, `doc/study/adders.md`, which gives every arc, both corners and the cascade
+stage delays, and names its run. Delays are the slower edge at an input slew of
+0.1 ns and a load of 0.01 pF, interpolated in each Liberty, at tt.
+
+| cell | transistors | sites | area (um^2) | CIN to carry (ps) | A to sum (ps) | eight-bit ripple (um^2) |
+|---|---|---|---|---|---|---|
+| `fa_mirror_1` | 24 | 14 | 17.52 | 351 | 573 | 185.18, with 12 `inv_1` |
+| `fa_ccmos_1` | 28 | 18 | 22.52 | 346 | 499 | 180.17 |
+| kit `fa_1` | 28 | 16 | 20.02 | 429 | 598 | 160.15 |
+
+`fa_mirror_1` meets the 14-site target. `fa_ccmos_1` does not, and is two sites
+wider than the kit's cell, because all its poly contacts sit in one row (the design
+review, row A2). The kit's delays come from its own Liberty. SKAFA's characteriser
+reads the kit's `fa_1` 3% to 13% slower than that Liberty at tt, so with one method
+for both the tt gap would be wider, not narrower.
+Inputs of both adders are met1 straps, which are the pins, as the kit's `fa_1` does
+for A and B.
 
 Both gates are one site wider than the kit's `a21oi_1` and `o21ai_1`, so that every
 pin pad sits on a routing track with two access spots. The table gives the tt delays
@@ -61,9 +87,12 @@ while it holds a row.
 | `tech/template.tcl`, `tech/template.md` | Magic Tcl row template and its edges table, read from the kit's GDS |
 | `tech/gds.tcl` | a small GDSII reader the template tests use |
 | `cells/CELL/` | `CELL.cdl` (schematic by hand), `CELL.tcl` (layout script), `CELL.func` (function) |
+| `tech/mirror.tcl` | the mirror adder core that both adders' layout scripts draw |
+| `benches/` | cascade decks that signoff runs as benches, and their writer `cascade.tcl` |
+| `study/` | the adder page's writer (`make doc/study/adders.md`, after `make test`) |
 | `lef/`, `lib/`, `verilog/` | committed views, rebuilt by `make` and compared by signoff |
 | `char/` | characteriser (deck writer, ngspice runner, measurement reader, Liberty writer), Verilog model writer, comparison with the kit's tables |
 | `blocks/`, `flow/` | structural blocks and the OpenROAD Tcl flow |
 | `signoff/` | `skafa.toml`, the locked `skafa.limits.toml`, `pending` |
 | `tests/` | tcltest files, `cases/` (own inputs), `fixtures/`, `faults/` (planted-bug patches) |
-| `doc/` | design review table (`design_review.rst`), flow notes, schematic probes, CI times |
+| `doc/` | design review table (`design_review.rst`), flow notes, schematic probes, CI times, the adder page and cascade notes (`study/`) |

@@ -1,20 +1,28 @@
 # CI times
 
 The times below are wall times of each stage of `.ci/run`, as its log printed them
-(`CI stage times` and the `stage time:` lines of `make test`). The run was a fresh
-clone of commit dcbd9db (step 2 of the order of work: the characteriser, both gates
-at tt and ss) with `../shared` beside it, HOME unset, `CI=true taskset -c 0,1 bash
-.ci/run`, on 2026-12-20, so `nproc` gave 2. The step 1 column is the earlier
-measurement of commit 96fed3a, made the same way.
+(`CI stage times` and the `stage time:` lines of `make test`). Each run was a fresh
+clone with `../shared` beside it, HOME unset, `CI=true taskset -c 0,1 bash .ci/run`,
+on 2026-12-20, so `nproc` gave 2. The step 3 column is commit 794b5d5 (both adders at
+tt and ss, their cascade benches, the cut-node fault), the step 2 column commit
+dcbd9db (the characteriser, both gates) and the step 1 column commit 96fed3a.
 
-| stage | plan's budget, 2 cores | step 1, 2 cores | step 2, 2 cores |
-|---|---|---|---|
-| layouts, LEF, Verilog (`make cells`) | 3 min | 2 s | 2 s |
-| extraction and characterisation, both corners (`make char`) | 20 min | not built | 90 s |
-| blocks: showcase at 70%, eight `fa_1` asked for 80% (`make blocks`) | 10 min | 18 s | 35 s |
-| unit tests (`tclsh tests/all.tcl`) | 1 min | 6 s (68 tests) | 28 s (130 tests) |
-| `signoff run signoff/skafa.toml`, whole | 17 min | 18 s | 46 s |
-| study benches | 5 min | not built | not built |
+| stage | plan's budget, 2 cores | step 1 | step 2 | step 3 |
+|---|---|---|---|---|
+| layouts, LEF, Verilog (`make cells`) | 3 min | 2 s | 2 s | 2 s |
+| extraction and characterisation, both corners (`make char`) | 20 min | not built | 90 s | 405 s |
+| blocks: showcase at 70%, eight `fa_1` asked for 80% (`make blocks`) | 10 min | 18 s | 35 s | 21 s |
+| unit tests (`tclsh tests/all.tcl`) | 1 min | 6 s (68 tests) | 28 s (130 tests) | 54 s (208 tests) |
+| `signoff run signoff/skafa.toml`, whole | 17 min | 18 s | 46 s | 156 s |
+| study benches (the cascades run inside `signoff run`) | 5 min | not built | not built | in signoff: 139 s of `spec` |
+
+In step 3 the adders take most of the characterisation: each of the four (adder,
+corner) jobs ran 540 transients on the full grid after 48 at the corner points, in
+about 190 s (`fa_ccmos_1`) or 160 s (`fa_mirror_1`) on its core. The unit tests now
+hold three ngspice runs (about 25 s), and `signoff run` re-simulates both adders'
+arcs (150 s of `arcs`) and their cascades at both corners. The whole `.ci/run` stayed
+under 12 minutes.
+
 
 A second clean-clone run of commit 18de895, made the same way, took 100 s to
 characterise, 77 s for `make test` and 218 s for the whole `.ci/run`, apt included.
@@ -49,8 +57,8 @@ measures, because ngspice slows down as plots pile up. On six points of `fa_1` a
 in the repository, these settings stayed within 0.8% of a fixed 0.5 ps step for every
 delay and transition.
 
-Projection for the plan's six adders and six gates at both corners on 2 cores, with
-two jobs at a time as above:
+Projection made in step 2 for the plan's six adders and six gates at both corners on
+2 cores, with two jobs at a time as above:
 
 | part | jobs | core time |
 |---|---|---|
@@ -64,6 +72,21 @@ for RC-extracted adders up to 1.12 times slower a transient than the kit's C-onl
 `fa_1`, and the first SKAFA adder (step 3) measures that factor. The next saving is
 to change sources and loads with `alter` instead of `alterparam` and `reset`: on the
 `fa_1` deck, `reset` cost 0.057 s of each transient, about 30% of the adders' time.
+
+Step 3 measured that factor on the RC-extracted adders (`make -j2 char-fa_mirror_1
+char-fa_ccmos_1` on commit 794b5d5's cells, 2 jobs at a time):
+
+| cell | corner points | full grid | whole job | per transient |
+|---|---|---|---|---|
+| `fa_ccmos_1`, tt | 48 transients, 16.6 s | 540 transients, 187.8 s | 210.3 s | 0.35 s |
+| `fa_ccmos_1`, ss | 48 transients, 16.4 s | 540 transients, 188.5 s | 210.6 s | 0.35 s |
+| `fa_mirror_1`, tt | 48 transients, 12.8 s | 540 transients, 141.4 s | 161.5 s | 0.26 s |
+| `fa_mirror_1`, ss | 48 transients, 13.1 s | 540 transients, 136.4 s | 156.2 s | 0.25 s |
+
+That is 1.8 times the kit `fa_1`'s C-only cost for `fa_ccmos_1`, not the 1.12 the
+projection could take. Six adders like `fa_ccmos_1` at both corners would take about
+42 core-minutes, 21 minutes on 2 cores, so the plan's 20 minutes is not met once
+steps 4 and 5 land unless each transient is made cheaper (design review, row A4).
 
 ## Second characterisation of the kit's fa_1
 
@@ -120,3 +143,13 @@ group, the rising SUM is slowest at B=CIN=1 and the falling SUM at B=CIN=0, and 
 tables give 247 ps and 560 ps at 0.1 ns and 10 fF. These are the tables' values
 interpolated to that point; the review's own 195 ps and 402 ps came from a run that
 was not repeated here.
+
+The same comparison at ss was made in step 3 (`make reference` on commit 794b5d5,
+which now compares both corners). There the sign turns: every table but one reads
+faster than the kit's `sky130_fd_sc_hd__ss_100C_1v60.lib`, by a median of 0.9% to
+18.2% and at worst 22.1%. Rising delays and transitions agree within a median of
+0.9% to 7.8%, and falling ones read 13.3% to 18.2% fast. Again no entry is near a
+factor of 2. That the two corners differ in sign points at the kit's ss
+characterisation, whose conditions this run cannot see, rather than at SKAFA's
+measure, which `arcs` re-simulates at both corners. The jobs took 99.9 s (tt) and
+99.2 s (ss), one after the other.
