@@ -16,7 +16,7 @@ Every figure is read from a view or a sign-off result, and none is simulated for
 | delay, transition, leakage | each corner's Liberty: `lib/skafa__CORNER.lib`, the kit's `sky130_fd_sc_hd__CORNER.lib` |
 | cascade stage delays | spec values of the last `signoff run signoff/skafa.toml` in the work tree |
 
-The page was made at commit 5bb8592 with uncommitted changes by `make doc/study/adders.md`.
+The page was made at commit ee7003e by `make doc/study/adders.md`.
 
 ## Cells
 
@@ -36,11 +36,14 @@ For each arc the table gives the slower output edge over every timing group of t
 and output, with the input and output edges and the group's `when` condition where it has
 one. The transition is that of the same edge. Delays are 50%-50%, transitions 20-80%.
 
-Note that the kit's figures are the kit's own tables, not SKAFA's characterisation. When
-SKAFA's characteriser was run on the kit's `sky130_fd_sc_hd__fa_1` at tt (CI times, "Second
-characterisation of the kit's fa_1"), every one of its tables read slower than the kit's,
-by a median of 2.8% to 13.3% per table, so the kit's delays here are likely optimistic
-against SKAFA's by about that much.
+Note that the kit's figures are the kit's own tables, not SKAFA's characterisation.
+SKAFA's characteriser was also run on the kit's `sky130_fd_sc_hd__fa_1` (CI times, "Second
+characterisation of the kit's fa_1"). At tt every one of its tables read slower than the
+kit's, by a median of 2.8% to 13.3% per table, so the kit's tt delays here are likely
+optimistic against SKAFA's by about that much. At ss the sign turns: its tables read
+faster than the kit's, by a median of 0.9% to 18.2% per table and most on falling edges,
+so the kit's ss delays are likely pessimistic by about that much. Neither difference
+accounts for the whole gap between the kit's cell and `fa_ccmos_1` at ss.
 
 At tt_025C_1v80 (tt, 1.80 V, 25 C):
 
