@@ -1,11 +1,5 @@
 # Mirror adder core
 
-# Column order, left to right, for both the NMOS and the PMOS strip, which
-# mirror each other. Nodes between columns: X | B | GND | A | X | CIN |
-# COUT_N | A | m | B | GND | B | Z | A | GND | CIN | Z | COUT_N | SUM_N | CIN |
-# q | A | p | B | GND. Columns c1..c5 are the carry stage, c6..c12 the sum
-# stage. B of the carry and B of the sum meet across the shared GND node, so
-# one poly bridge and one contact serve both.
 namespace eval mirror {
     variable head_y 1.16
 
@@ -74,10 +68,13 @@ proc mirror::rails {x} {
     tpl::li [expr {$x - 0.165}] 2.255 [expr {$x + 0.165}] 2.635
 }
 
-# Draw the 24-transistor core, first column at x1. SUM_N either crosses the
-# head row between c9 and c10 (cross) or leaves the core by met1 at y 0.51
-# and li1 at y 1.87 to a gate of the cell's (gate). Returns the x of every
-# column (c1..c12), node (n0..n12), the bridge and the diffusion ends.
+# Draw the 24-transistor core, first column at x1. Both rows carry the same
+# gates, left to right B A CIN A B (carry) and B A CIN COUT_N CIN A B (sum),
+# with the nodes X | B | GND | A | X | CIN | COUT_N | A | m | B | GND | B | Z |
+# A | GND | CIN | Z | COUT_N | SUM_N | CIN | q | A | p | B | GND. SUM_N either
+# crosses the head row between c9 and c10 (cross) or leaves by met1 at y 0.51
+# and li1 at y 1.87 for a gate of the cell (gate). Returns the x of every
+# column (c1..c12) and node (n0..n12), the bridge and the diffusion ends.
 proc mirror::core {x1 {sum_n cross}} {
     variable gaps
     variable n_bot

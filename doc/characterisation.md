@@ -62,6 +62,16 @@ must lie within 10% of its rail, or the point is a failure.
 | leakage | an operating point of every input vector, power from `VPWR` and `VPB`; `cell_leakage_power` is the mean |
 | internal energy | supply energy of the edge, less leakage over the window and less C*V^2 of the load where the cell charges it, shared equally among the outputs that switch; in pJ |
 
+The equal share matters only where one input edge switches both outputs of an adder.
+In the step 3 run (commit 794b5d5) every `arcs` energy item of both adders passed at
+both corners, including such edges. CIN rising and falling in `fa_mirror_1` at tt
+(slew 10 ps, load 0.5 fF, A and B unequal) switches COUT_N and SUM_N: ngspice gives
+36.59 fJ and the COUT_N tables give 18.47 fJ, and the item still passes within its
+factor of 1.35. Those figures fit a check of the energy summed over the outputs an
+edge switches, which the equal share keeps, rather than of the share itself. How one switching
+event's energy divides between two outputs is not defined by the supplies, so a study
+that needs it per output must measure it with its own bench.
+
 ## Jobs and failures
 
 Each (cell, corner) is one ngspice process in `build/char/CELL/CORNER/`, with
