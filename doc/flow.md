@@ -9,8 +9,7 @@ and writes everything to `$OUT`.
 BLOCK=fa1row8 VERILOG=blocks/fa1row8.v UTIL=80 OUT=build/blocks/fa1row8-u80 \
   openroad -no_init -exit flow/run.tcl
 BLOCK=showcase VERILOG=blocks/showcase.v UTIL=70 OUT=build/blocks/showcase-u70 \
-  EXTRA_LEF="lef/aoi21_1.lef lef/oai21_1.lef" \
-  EXTRA_GDS="build/gds/aoi21_1.gds build/gds/oai21_1.gds" \
+  EXTRA_LEF="$(ls lef/*.lef)" EXTRA_GDS="$(ls build/gds/*.gds)" \
   openroad -no_init -exit flow/run.tcl
 ```
 
@@ -90,7 +89,10 @@ the fa1row8 GDS is not signed off.
 The kit cells have the same pins.
 
 While these runs were timed, another worker's ngspice kept one of the 8
-cores busy.
+cores busy. The showcase rows were timed on the showcase of step 1, which held the
+two gates only. Since step 3 it also holds a 4-bit ripple adder of two `fa_ccmos_1`
+and two `fa_mirror_1` (with three kit `inv_1`), and at 70% it takes 6 rows of 44
+sites, reaches 69.6% and routes with 0 markers in `make blocks`.
 
 | block | UTIL | rows x sites | utilisation reached | wall time | cores | date | command |
 | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -121,7 +123,7 @@ fixed for a given `SEED` and `NUM_CORES`.
 - refused floorplans: a row one site too short, a cell wider than any stretch, and the old 5 x 32;
 - unequal cells;
 - garbled input;
-- the showcase logic over all 512 vectors in Icarus Verilog, with the kit models and `verilog/aoi21_1.v`, `verilog/oai21_1.v`;
-- the two routed blocks made by `make blocks`: 0 markers, and the reported utilisation against a hand count of cell sites over row sites less taps (showcase 108 / (5 x 31 - 3) = 71.1%; fa1row8 128 / (4 x 47 - 3) = 69.2%, not the 80% asked);
+- the showcase logic over all 512 vectors in Icarus Verilog, both its lookahead and its ripple adder, with the kit models and every SKAFA model in `verilog/`;
+- the two routed blocks made by `make blocks`: 0 markers, and the reported utilisation against a hand count of cell sites over row sites less taps (showcase 181 / (6 x 44 - 4) = 69.6%; fa1row8 128 / (4 x 47 - 3) = 69.2%, not the 80% asked);
 - the `pin_access.tcl` entry, run on the showcase;
 - a missing variable.
