@@ -345,20 +345,24 @@ figure is biased or a budget is at risk, and L that the finding is noted only.
    * - A2
      - ``fa_ccmos_1`` is wider than the kit's ``fa_1`` (found while step 3 was
        drawn).
-     - ``fa_ccmos_1`` is 18 sites (8.28 um) against the kit's 16 and its stretch
-       row's 14. The mirror core holds its 24 transistors in 14 sites, but the
-       two inverters add 2.1 um: the netlist has four nodes of odd degree (GND,
-       X, COUT, SUM), so its diffusion needs one break, and each output pad
-       must reach an x track. The kit places poly contacts at three heights,
-       notches its diffusion under them and grows NPC to y 0.855-1.9, which
-       lets neighbouring gates sit 0.43 um apart.
+     - ``fa_ccmos_1`` is 17 sites (7.82 um) against the kit's 16 and its stretch
+       row's 14. The mirror core holds its 24 transistors in 14 sites, and the
+       two inverters add 1.38 um: the netlist has four nodes of odd degree (GND,
+       X, COUT, SUM), so its diffusion needs one break, each output must keep
+       0.34 um from its gate's poly contact where it crosses the contact row, and
+       each output pad must reach an x track. The kit places poly contacts at
+       three heights, notches its diffusion under them and grows NPC to y
+       0.855-1.9, which lets neighbouring gates sit 0.43 um apart.
      - M
-     - None yet. Poly contacts outside the template's NPC band (y 0.975-1.345)
+     - In part. The first drawing was 18 sites. Moving four contacts 0.06 um off
+       their columns, and the COUT gate's contact onto a stub over its rail node,
+       took one site (``tech/template.md``, mirror adder core). The last site
+       needs poly contacts outside the template's NPC band (y 0.975-1.345), which
        would change a row of the edges table for the adders, so the change is
        left for a layout of its own, with ``fa_mirror_2`` in step 5.
        ``fa_mirror_1`` meets its row at 14 sites.
-     - ``signoff run signoff/skafa.toml`` prints ``width_fa_ccmos_1`` (8.28,
-       stretch, not met) and ``width_fa_mirror_1`` (6.44, met). The adder table
+     - ``signoff run signoff/skafa.toml`` prints ``width_fa_ccmos_1`` (7.82,
+       stretch, not met) and ``width_fa_mirror_1`` (6.44, met). The adder page
        (``doc/study/adders.md``) gives both beside the kit.
    * - A3
      - The NMOS series node of the carry stage cannot be cut without a DRC
@@ -399,8 +403,8 @@ An inverting adder gives COUT_N and SUM_N (the arithmetic chapter notes, section
 and carry and give an inverted sum, which needs 4 inverters. The odd stages take the
 inverted carry and need inverted A and B to give a true sum and carry, which needs
 8 inverters. Twelve kit ``inv_1`` of 3 sites each are 36 sites, or 4.5 sites per
-bit. As drawn, ``fa_mirror_1`` is 14 sites and ``fa_ccmos_1`` 18 (row A2), so an
-eight-bit ripple of ``fa_mirror_1`` takes 148 sites and one of ``fa_ccmos_1`` 144:
+bit. As drawn, ``fa_mirror_1`` is 14 sites and ``fa_ccmos_1`` 17 (row A2), so an
+eight-bit ripple of ``fa_mirror_1`` takes 148 sites and one of ``fa_ccmos_1`` 136:
 the mirror adder wins on cell area and loses on block area.
 
 Schematic probes

@@ -41,12 +41,18 @@ proc mirror::column {x ntop pbot} {
     tpl::poly $a $p_top $b [expr {$p_top + 0.13}]
 }
 
-# Paint a poly head with its contact and li1 pad
-proc mirror::head {x} {
+# Paint a poly head with its contact and li1 pad, dx off its column; past
+# 0.06 a poly stub joins the two
+proc mirror::head {x {dx 0}} {
     variable head_y
-    tpl::poly [expr {$x - 0.135}] [expr {$head_y - 0.165}] [expr {$x + 0.135}] [expr {$head_y + 0.165}]
-    tpl::contact pc $x $head_y
-    vli $x [expr {$head_y - 0.165}] [expr {$head_y + 0.165}]
+    set h [expr {$x + $dx}]
+    tpl::poly [expr {$h - 0.135}] [expr {$head_y - 0.165}] [expr {$h + 0.135}] [expr {$head_y + 0.165}]
+    if {abs($dx) > 0.06 + 1e-9} {
+        tpl::poly [expr {min($x - 0.075, $h)}] [expr {$head_y - 0.165}] [expr {max($x + 0.075, $h)}] [expr {$head_y + 0.165}]
+    }
+    tpl::contact pc $h $head_y
+    vli $h [expr {$head_y - 0.165}] [expr {$head_y + 0.165}]
+    return $h
 }
 
 # Land an mcon with its met1 pad
@@ -131,9 +137,13 @@ proc mirror::core {x1 {sum_n cross}} {
         }
     }
 
-    # Paint heads; c5 and c6 share a bridge over the GND node
+    # Paint heads; c5 and c6 share a bridge over the GND node. Without the
+    # crossing, the heads of c10 to c12 sit 0.06 left of their columns, so
+    # that a gate of the cell's can follow c12 with its head moved alike.
+    set shift [expr {$sum_n eq "gate" ? -0.06 : 0}]
     foreach i {1 2 3 4 7 8 9 10 11 12} {
-        head [dict get $at c$i]
+        set dx [expr {$i >= 10 ? $shift : 0}]
+        dict set at h$i [head [dict get $at c$i] $dx]
     }
     set x5 [dict get $at c5]
     set x6 [dict get $at c6]
@@ -210,22 +220,22 @@ proc mirror::core {x1 {sum_n cross}} {
 
     # Strap CIN on met1 at y 1.19 straight from its heads
     foreach i {3 8 10} {
-        via [dict get $at c$i] 1.19
+        via [dict get $at h$i] 1.19
     }
 
     # Strap A on met1 at y 1.53, rising from its heads
     foreach i {2 4 7 11} {
-        set x [dict get $at c$i]
+        set x [dict get $at h$i]
         vli $x [expr {$head_y - 0.165}] 1.615
         via $x 1.53
     }
 
     # Strap B on met1 at y 0.85, dropping from its heads; c1 lands 0.04
     # higher to clear the X link's pad below it
-    set x1c [dict get $at c1]
+    set x1c [dict get $at h1]
     vli $x1c 0.805 [expr {$head_y - 0.165}]
     via $x1c 0.89
-    foreach x [list $xb [dict get $at c12]] {
+    foreach x [list $xb [dict get $at h12]] {
         vli $x 0.765 [expr {$head_y - 0.165}]
         via $x 0.85
     }

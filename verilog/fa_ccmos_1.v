@@ -22,15 +22,15 @@ module fa_ccmos_1 (
     assign COUT = (A & B) | (CIN & (A | B));
     assign SUM = A ^ B ^ CIN;
     specify
-        (A +=> COUT) = (0.210, 0.316);
-        (B +=> COUT) = (0.217, 0.331);
-        (CIN +=> COUT) = (0.207, 0.304);
+        (A +=> COUT) = (0.208, 0.314);
+        (B +=> COUT) = (0.215, 0.330);
+        (CIN +=> COUT) = (0.205, 0.303);
         if (!B&!CIN | B&CIN) (A +=> SUM) = (0.224, 0.364);
-        if (!B&CIN | B&!CIN) (A -=> SUM) = (0.449, 0.375);
-        if (!A&!CIN | A&CIN) (B +=> SUM) = (0.234, 0.391);
+        if (!B&CIN | B&!CIN) (A -=> SUM) = (0.449, 0.376);
+        if (!A&!CIN | A&CIN) (B +=> SUM) = (0.233, 0.390);
         if (!A&CIN | A&!CIN) (B -=> SUM) = (0.482, 0.364);
-        if (!A&!B | A&B) (CIN +=> SUM) = (0.223, 0.349);
-        if (!A&B | A&!B) (CIN -=> SUM) = (0.451, 0.364);
+        if (!A&!B | A&B) (CIN +=> SUM) = (0.222, 0.349);
+        if (!A&B | A&!B) (CIN -=> SUM) = (0.451, 0.365);
     endspecify
 endmodule
 `default_nettype wire

@@ -91,8 +91,8 @@ The kit cells have the same pins.
 While these runs were timed, another worker's ngspice kept one of the 8
 cores busy. The showcase rows were timed on the showcase of step 1, which held the
 two gates only. Since step 3 it also holds a 4-bit ripple adder of two `fa_ccmos_1`
-and two `fa_mirror_1` (with three kit `inv_1`), and at 70% it takes 6 rows of 44
-sites, reaches 69.6% and routes with 0 markers in `make blocks`.
+and two `fa_mirror_1` (with three kit `inv_1`), and at 70% it takes 7 rows of 37
+sites, reaches 70.2% and routes with 0 markers in `make blocks`.
 
 | block | UTIL | rows x sites | utilisation reached | wall time | cores | date | command |
 | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -124,6 +124,6 @@ fixed for a given `SEED` and `NUM_CORES`.
 - unequal cells;
 - garbled input;
 - the showcase logic over all 512 vectors in Icarus Verilog, both its lookahead and its ripple adder, with the kit models and every SKAFA model in `verilog/`;
-- the two routed blocks made by `make blocks`: 0 markers, and the reported utilisation against a hand count of cell sites over row sites less taps (showcase 181 / (6 x 44 - 4) = 69.6%; fa1row8 128 / (4 x 47 - 3) = 69.2%, not the 80% asked);
+- the two routed blocks made by `make blocks`: 0 markers, and the reported utilisation against a hand count of cell sites over row sites less taps (showcase 179 / (7 x 37 - 4) = 70.2%; fa1row8 128 / (4 x 47 - 3) = 69.2%, not the 80% asked);
 - the `pin_access.tcl` entry, run on the showcase;
 - a missing variable.

@@ -79,4 +79,8 @@ on li1 at y 1.87. The Z node joins on li1 at y 0.72 (NMOS) and over met1 at y 2.
 
 In `fa_ccmos_1` the SUM inverter shares the core's last GND node. The COUT inverter
 stands alone past one diffusion break, which the netlist needs because it has four
-nodes of odd degree (GND, X, COUT and SUM). Each output pad reaches an x track.
+nodes of odd degree (GND, X, COUT and SUM). Each output crosses the contact row, so
+it must keep 0.34 from its gate's contact. Two moves bring the outputs closer. The
+heads of c10, c11, c12 and the SUM gate sit 0.06 left of their columns, which the
+wider c9 to c10 gap allows. The COUT gate's head sits on a poly stub over its own
+rail node, where no column lies beyond it. Each output pad reaches an x track.
