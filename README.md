@@ -27,16 +27,18 @@ stage delays, and names its run. Delays are the slower edge at an input slew of
 | cell | transistors | sites | area (um^2) | CIN to carry (ps) | A to sum (ps) | eight-bit ripple (um^2) |
 |---|---|---|---|---|---|---|
 | `fa_mirror_1` | 24 | 14 | 17.52 | 351 | 573 | 185.18, with 12 `inv_1` |
-| `fa_ccmos_1` | 28 | 18 | 22.52 | 346 | 499 | 180.17 |
+| `fa_ccmos_1` | 28 | 17 | 21.27 | 345 | 499 | 170.16 |
 | kit `fa_1` | 28 | 16 | 20.02 | 429 | 598 | 160.15 |
 
-`fa_mirror_1` meets the 14-site target. `fa_ccmos_1` does not, and is two sites
+`fa_mirror_1` meets the 14-site target. `fa_ccmos_1` does not, and is one site
 wider than the kit's cell, because all its poly contacts sit in one row (the design
 review, row A2). The kit's delays come from its own Liberty. SKAFA's characteriser
 reads the kit's `fa_1` 3% to 13% slower than that Liberty at tt, so with one method
 for both the tt gap would be wider, not narrower.
 Inputs of both adders are met1 straps, which are the pins, as the kit's `fa_1` does
 for A and B.
+
+## Gates
 
 Both gates are one site wider than the kit's `a21oi_1` and `o21ai_1`, so that every
 pin pad sits on a routing track with two access spots. The table gives the tt delays

@@ -16,14 +16,14 @@ Every figure is read from a view or a sign-off result, and none is simulated for
 | delay, transition, leakage | each corner's Liberty: `lib/skafa__CORNER.lib`, the kit's `sky130_fd_sc_hd__CORNER.lib` |
 | cascade stage delays | spec values of the last `signoff run signoff/skafa.toml` in the work tree |
 
-The page was made at commit ee7003e by `make doc/study/adders.md`.
+The page was made at commit a19cf50 by `make doc/study/adders.md`.
 
 ## Cells
 
 | cell | outputs | transistors | width (sites) | area (um^2) |
 |---|---|---|---|---|
 | `fa_mirror_1` | COUT_N, SUM_N | 24 | 14 | 17.52 |
-| `fa_ccmos_1` | COUT, SUM | 28 | 18 | 22.52 |
+| `fa_ccmos_1` | COUT, SUM | 28 | 17 | 21.27 |
 | `sky130_fd_sc_hd__fa_1` | COUT, SUM | 28 | 16 | 20.02 |
 
 ## Delay and transition
@@ -50,7 +50,7 @@ At tt_025C_1v80 (tt, 1.80 V, 25 C):
 | cell | carry arc | delay (ps) | transition (ps) | sum arc | delay (ps) | transition (ps) |
 |---|---|---|---|---|---|---|
 | `fa_mirror_1` | CIN fall to COUT_N rise | 351 | 398 | A fall to SUM_N fall (when `!B&CIN \| B&!CIN`) | 573 | 212 |
-| `fa_ccmos_1` | CIN fall to COUT fall | 346 | 102 | A fall to SUM rise (when `!B&CIN \| B&!CIN`) | 499 | 151 |
+| `fa_ccmos_1` | CIN fall to COUT fall | 345 | 101 | A fall to SUM rise (when `!B&CIN \| B&!CIN`) | 499 | 150 |
 | `sky130_fd_sc_hd__fa_1` | CIN fall to COUT fall | 429 | 108 | A fall to SUM rise | 598 | 117 |
 
 At ss_100C_1v60 (ss, 1.60 V, 100 C):
@@ -58,7 +58,7 @@ At ss_100C_1v60 (ss, 1.60 V, 100 C):
 | cell | carry arc | delay (ps) | transition (ps) | sum arc | delay (ps) | transition (ps) |
 |---|---|---|---|---|---|---|
 | `fa_mirror_1` | CIN fall to COUT_N rise | 482 | 544 | A fall to SUM_N fall (when `!B&CIN \| B&!CIN`) | 870 | 325 |
-| `fa_ccmos_1` | CIN fall to COUT fall | 498 | 146 | A fall to SUM rise (when `!B&CIN \| B&!CIN`) | 743 | 209 |
+| `fa_ccmos_1` | CIN fall to COUT fall | 496 | 144 | A fall to SUM rise (when `!B&CIN \| B&!CIN`) | 743 | 207 |
 | `sky130_fd_sc_hd__fa_1` | CIN fall to COUT fall | 914 | 212 | A fall to SUM rise | 1225 | 191 |
 
 ## Leakage
@@ -71,7 +71,7 @@ so compare the SKAFA cells with each other before comparing them with the kit.
 | cell | tt_025C_1v80 (nW) | ss_100C_1v60 (nW) |
 |---|---|---|
 | `fa_mirror_1` | 0.02603 | 0.03087 |
-| `fa_ccmos_1` | 0.03542 | 0.04737 |
+| `fa_ccmos_1` | 0.03543 | 0.04635 |
 | `sky130_fd_sc_hd__fa_1` | 0.007299 | 9.699 |
 
 ## Cascade stage delays
@@ -107,23 +107,23 @@ The kit's `sky130_fd_sc_hd__fa_1` has no cascade bench, so its cascades were not
 
 | `cascade4_fa_ccmos_1` | tt_025C_1v80 rise | tt_025C_1v80 fall | ss_100C_1v60 rise | ss_100C_1v60 fall |
 |---|---|---|---|---|
-| stage 0 | 222 ps | 304 ps | 343 ps | 457 ps |
-| stage 1 | 225 ps | 315 ps | 346 ps | 471 ps |
-| stage 2 | 225 ps | 315 ps | 346 ps | 471 ps |
-| stage 3 | 187 ps | 284 ps | 292 ps | 428 ps |
-| chain | 860 ps | 1218 ps | 1328 ps | 1827 ps |
+| stage 0 | 220 ps | 303 ps | 340 ps | 455 ps |
+| stage 1 | 222 ps | 313 ps | 341 ps | 468 ps |
+| stage 2 | 222 ps | 313 ps | 341 ps | 468 ps |
+| stage 3 | 183 ps | 282 ps | 286 ps | 423 ps |
+| chain | 849 ps | 1211 ps | 1309 ps | 1814 ps |
 
 | `cascade8_fa_ccmos_1` | tt_025C_1v80 rise | tt_025C_1v80 fall | ss_100C_1v60 rise | ss_100C_1v60 fall |
 |---|---|---|---|---|
-| stage 0 | 222 ps | 304 ps | 343 ps | 457 ps |
-| stage 1 | 225 ps | 315 ps | 346 ps | 471 ps |
-| stage 2 | 225 ps | 315 ps | 346 ps | 471 ps |
-| stage 3 | 225 ps | 315 ps | 346 ps | 471 ps |
-| stage 4 | 225 ps | 315 ps | 346 ps | 471 ps |
-| stage 5 | 225 ps | 315 ps | 346 ps | 471 ps |
-| stage 6 | 225 ps | 315 ps | 346 ps | 471 ps |
-| stage 7 | 187 ps | 284 ps | 292 ps | 428 ps |
-| chain | 1761 ps | 2479 ps | 2713 ps | 3713 ps |
+| stage 0 | 220 ps | 303 ps | 340 ps | 455 ps |
+| stage 1 | 222 ps | 313 ps | 341 ps | 468 ps |
+| stage 2 | 222 ps | 313 ps | 341 ps | 468 ps |
+| stage 3 | 222 ps | 313 ps | 341 ps | 468 ps |
+| stage 4 | 222 ps | 313 ps | 341 ps | 468 ps |
+| stage 5 | 222 ps | 313 ps | 341 ps | 468 ps |
+| stage 6 | 222 ps | 313 ps | 341 ps | 468 ps |
+| stage 7 | 183 ps | 282 ps | 286 ps | 423 ps |
+| chain | 1738 ps | 2463 ps | 2674 ps | 3687 ps |
 
 | `sky130_fd_sc_hd__fa_1` | tt_025C_1v80 | ss_100C_1v60 |
 |---|---|---|
@@ -148,5 +148,5 @@ the kit `inv_1`'s LEF area (3.7536 um^2).
 | adder | inverters on A and B | on SUM | on COUT | area (um^2) | against `sky130_fd_sc_hd__fa_1` |
 |---|---|---|---|---|---|
 | `fa_mirror_1` | 8 | 4 | 0 | 185.18 | +15.6% |
-| `fa_ccmos_1` | 0 | 0 | 0 | 180.17 | +12.5% |
+| `fa_ccmos_1` | 0 | 0 | 0 | 170.16 | +6.3% |
 | `sky130_fd_sc_hd__fa_1` | 0 | 0 | 0 | 160.15 | reference |
