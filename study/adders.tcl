@@ -355,7 +355,8 @@ proc adders::spec_rows {path root} {
 }
 
 # Read a cell's cascade stage delays: a list of {figure unit {corner value ...}} for
-# each row of bench cascade4_CELL or cascade8_CELL whose unit is a time
+# each row of bench cascade4_CELL or cascade8_CELL whose unit is a time. The level
+# rows (% of vdd) are left out; a row in any other unit fails.
 proc adders::cascade {cell rows values corners} {
     set out {}
     set problems {}
@@ -363,8 +364,12 @@ proc adders::cascade {cell rows values corners} {
         set bench cascade${length}_$cell
         set mine {}
         foreach row $rows {
-            if {[string match $bench.* [dict get $row figure]] && [dict get $row unit] in {ps ns}} {
+            if {![string match $bench.* [dict get $row figure]]} continue
+            set unit [dict get $row unit]
+            if {$unit in {ps ns}} {
                 lappend mine [list [dict get $row figure] $row]
+            } elseif {$unit ne "% of vdd"} {
+                lappend problems "[dict get $row figure] (row [dict get $row name]) is in '$unit', neither a time in ps or ns nor a level in % of vdd"
             }
         }
         foreach pair [lsort -dictionary -index 0 $mine] {

@@ -192,6 +192,11 @@ test adders-cascade-3 {a cell without stage delay rows fails} -body {
     adders::cascade nokit $rows [adders::spec_values [case values.csv]] {tt_025C_1v80}
 } -returnCodes error -match glob -result {*no \[\[spec\]\] row gives a stage delay (unit ps or ns) of bench cascade4_nokit*}
 
+test adders-cascade-6 {a cascade row in a unit that is neither a time nor a level fails} -body {
+    set rows [adders::spec_rows [case config_unit.toml] [case {}]]
+    adders::cascade fa_x $rows [adders::spec_values [case values.csv]] {tt_025C_1v80}
+} -returnCodes error -match glob -result {*cascade4_fa_x.stage0_carry_fall_s (row cascade4_fa_x_stage0_carry_fall) is in 's'*}
+
 test adders-cascade-4 {a garbled value fails} -body {
     adders::spec_values [case values_garbled.csv]
 } -returnCodes error -match glob -result {*values_garbled.csv:3: value is not a number: 2x31*}

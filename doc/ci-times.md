@@ -21,7 +21,9 @@ corner) jobs ran 540 transients on the full grid after 48 at the corner points, 
 about 190 s (`fa_ccmos_1`) or 160 s (`fa_mirror_1`) on its core. The unit tests now
 hold three ngspice runs (about 25 s), and `signoff run` re-simulates both adders'
 arcs (150 s of `arcs`) and their cascades at both corners. The whole `.ci/run` stayed
-under 12 minutes.
+under 12 minutes. A second run, of commit c20e066 (`fa_ccmos_1` redrawn at 17 sites),
+made the same way, took 2 s for the cells, 350 s to characterise, 17 s for the blocks,
+49 s for the unit tests (208 tests) and 139 s for `signoff run`.
 
 
 A second clean-clone run of commit 18de895, made the same way, took 100 s to
