@@ -1,43 +1,8 @@
 # Hand-run delay deck
 
-namespace eval hand {
-    variable supplies {VPWR VPB VGND VNB}
-}
+source [file join [file dirname [file dirname [file dirname [file dirname [file normalize [info script]]]]]] char func.tcl]
 
-proc hand::slurp {path} {
-    if {![file readable $path]} { error "hand: cannot read $path" }
-    set f [open $path]
-    set text [read $f]
-    close $f
-    return $text
-}
-
-# Read the ports of a subcircuit, in order
-proc hand::ports {netlist cell} {
-    foreach line [split [slurp $netlist] \n] {
-        if {[regexp -nocase {^\.subckt\s+(\S+)\s+(.*)$} $line -> name rest] && $name eq $cell} {
-            return [regexp -all -inline {\S+} $rest]
-        }
-    }
-    error "hand: $netlist has no .subckt $cell"
-}
-
-# Read a .func file: dict output -> expression
-proc hand::functions {func} {
-    set out {}
-    foreach line [split [slurp $func] \n] {
-        if {[regexp {^\s*#} $line] || [string trim $line] eq ""} continue
-        if {![regexp {^\s*(\w+)\s*=\s*(.+)$} $line -> name expression]} { error "hand: $func: not 'OUTPUT = expression': $line" }
-        dict set out $name $expression
-    }
-    if {![dict size $out]} { error "hand: $func has no expression" }
-    return $out
-}
-
-# Evaluate an expression of 0/1 inputs: ! & | ^ and parentheses
-proc hand::eval {expression values} {
-    expr [regsub -all {\m([A-Za-z_]\w*)\M} $expression {[dict get $values \1]}]
-}
+namespace eval hand {}
 
 # List the side states in which the input moves the output, each as
 # {values {rise outedge fall outedge}}: the output's edge for each input edge
@@ -48,8 +13,8 @@ proc hand::states {expression input side} {
         set values {}
         set i $n
         foreach s $side { incr i -1; dict set values $s [expr {($k >> $i) & 1}] }
-        set low [eval $expression [dict merge $values [list $input 0]]]
-        set high [eval $expression [dict merge $values [list $input 1]]]
+        set low [fn::eval $expression [dict merge $values [list $input 0]]]
+        set high [fn::eval $expression [dict merge $values [list $input 1]]]
         if {$low == $high} continue
         set up [expr {$high ? "rise" : "fall"}]
         set down [expr {$high ? "fall" : "rise"}]
@@ -100,18 +65,13 @@ proc hand::deck {cell netlist input output outputs ports side states slew_ns loa
 # Simulate every side state in which the input moves the output, at tt, in dir:
 # dict {inedge outedge} -> slowest delay in ns
 proc hand::run {root cell input output slew_ns load_pf dir} {
-    variable supplies
     set netlist [file join $root build extracted $cell.spice]
     if {![file exists $netlist]} { error "hand: no extracted netlist $netlist (make $netlist)" }
-    set ports [ports $netlist $cell]
-    set functions [functions [file join $root cells $cell $cell.func]]
-    if {![dict exists $functions $output]} { error "hand: $cell has no output $output" }
-    set outputs [dict keys $functions]
-    if {$input ni $ports} { error "hand: $cell has no input $input" }
-    set side {}
-    foreach p $ports {
-        if {$p ni [concat $supplies $outputs [list $input]]} { lappend side $p }
-    }
+    set ports [vlog::ports $netlist $cell]
+    lassign [fn::read $ports [file join $root cells $cell $cell.func]] inputs outputs functions
+    if {$output ni $outputs} { error "hand: $cell has no output $output" }
+    if {$input ni $inputs} { error "hand: $cell has no input $input" }
+    set side [lsearch -all -inline -exact -not $inputs $input]
     set states [states [dict get $functions $output] $input $side]
     if {![llength $states]} { error "hand: $input never moves $output" }
     puts "  $cell $input to $output: [llength $states] side states in ngspice"
@@ -129,7 +89,7 @@ proc hand::run {root cell input output slew_ns load_pf dir} {
     if {$status} { error "hand: ngspice failed: $message (see $log)" }
 
     # read the slowest state of each edge pair
-    set lines [regexp -all -inline -line {^@delay .*$} [slurp $log]]
+    set lines [regexp -all -inline -line {^@delay .*$} [libread::slurp $log]]
     if {[llength $lines] != 2 * [llength $states]} {
         error "hand: [llength $lines] delays printed, not [expr {2 * [llength $states]}] (see $log)"
     }
