@@ -513,19 +513,17 @@ proc adders::collect {sources} {
 # Read signoff's report: its verdict, and the source files it read that differ now.
 # Files under build/ are left out, because a rebuild may change their bytes alone.
 proc adders::signoff_run {path root} {
-    set text [libread::slurp $path]
-    if {![regexp {"verdict":\s*"([A-Z]+)"} $text -> verdict]} { error "$path has no verdict" }
+    package require json
+    if {[catch {json::json2dict [libread::slurp $path]} report]} { error "$path is not JSON: $report" }
+    if {![dict exists $report verdict]} { error "$path has no verdict" }
+    if {![dict exists $report inputs]} { error "$path has no inputs" }
     set changed {}
-    if {[regexp {"inputs":\s*\{([^\}]*)\}} $text -> inputs]} {
-        foreach {- file hash} [regexp -all -inline {"([^"]+)":\s*"([0-9a-f]{64})"} $inputs] {
-            if {[string match build/* $file]} continue
-            set full [file join $root $file]
-            if {![file exists $full] || [lindex [exec sha256sum $full] 0] ne $hash} { lappend changed $file }
-        }
-    } else {
-        error "$path has no inputs"
+    dict for {file hash} [dict get $report inputs] {
+        if {[string match build/* $file]} continue
+        set full [file join $root $file]
+        if {![file exists $full] || [lindex [exec sha256sum $full] 0] ne $hash} { lappend changed $file }
     }
-    return [dict create verdict $verdict changed $changed]
+    return [dict create verdict [dict get $report verdict] changed $changed]
 }
 
 # Format a delay or transition in ps

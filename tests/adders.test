@@ -256,9 +256,13 @@ test adders-report-1 {a source file changed since signoff's run is listed, a bui
     adders::signoff_run [case report.json] [root]
 } -result {verdict OPEN changed README.md}
 
-test adders-report-2 {a report without a verdict fails} -body {
+test adders-report-2 {a report that is not JSON fails} -body {
     adders::signoff_run [case values.csv] [root]
-} -returnCodes error -match glob -result {*has no verdict}
+} -returnCodes error -match glob -result {*values.csv is not JSON*}
+
+test adders-report-3 {a report without a verdict fails} -body {
+    adders::signoff_run [case report_noverdict.json] [root]
+} -returnCodes error -match glob -result {*report_noverdict.json has no verdict}
 
 # Table against a hand-run ngspice deck. The side states come from the cell's
 # function and the edges from the simulation; the Liberty only gives the figure.
