@@ -66,7 +66,8 @@ $(RESULTS): build/char/%/result.tcl: build/extracted/$$(firstword $$(subst /, ,$
 	tclsh char/char.tcl $(subst /, ,$*)
 
 # Write a corner's Liberty; fails where a cell left out has no pending row
-build/lib/skafa__%.lib: $(foreach c,$(CELLS),build/char/$c/%/result.tcl) $(BUILT_LEF) char/liberty.tcl signoff/pending
+build/lib/skafa__%.lib: $(foreach c,$(CELLS),build/char/$c/%/result.tcl) $(BUILT_LEF) char/liberty.tcl signoff/pending \
+		$(wildcard cells/*/*.dont_use)
 	tclsh char/liberty.tcl $* $@ $(CELLS)
 
 char: $(BUILT_LIB)
@@ -102,7 +103,7 @@ probes:
 	benches/probes/run.sh
 
 # Write the cascade benches that signoff runs as [[bench]]; the decks are committed
-CASCADE_CELLS := fa_mirror_1 fa_ccmos_1
+CASCADE_CELLS := fa_mirror_1 fa_ccmos_1 fa_gdi_1
 CASCADE_DECKS := $(foreach c,$(CASCADE_CELLS),$(foreach n,4 8,benches/cascade$(n)_$(c).sp))
 cascade_cell = $(patsubst $(firstword $(subst _, ,$1))_%,%,$1)
 .PHONY: benches
@@ -113,9 +114,20 @@ $(CASCADE_DECKS): benches/cascade%.sp: benches/cascade.tcl char/verilog.tcl char
 
 # Write the adder table from the committed views, the kit's views and the last
 # signoff run's spec values (not in CI: run it after make test)
-doc/study/adders.md: study/adders.tcl char/libread.tcl char/compare.tcl signoff/skafa.toml \
-		$(wildcard lib/*.lib lef/fa_*.lef cells/fa_*/*.cdl build/signoff/skafa/spec/values.csv)
+doc/study/adders.md: study/adders.tcl char/libread.tcl char/compare.tcl char/liberty.tcl \
+		signoff/skafa.toml $(LIMITS) signoff/pending \
+		$(wildcard lib/*.lib lef/fa_*.lef cells/fa_*/*.cdl build/signoff/skafa/spec/values.csv build/signoff/skafa/report.json)
 	tclsh study/adders.tcl $@
+
+# Write the GDI levels page: every corner on the extracted fa_gdi_1, driven by kit buf_1 and
+# loaded by kit inv_1, both extracted the same way (not in CI: about a minute in all)
+GDI_KIT := sky130_fd_sc_hd__buf_1 sky130_fd_sc_hd__inv_1
+doc/study/gdi-levels.md: study/gdi_levels.tcl build/extracted/fa_gdi_1.spice $(GDI_KIT:%=build/extracted/%.spice) \
+		cells/fa_gdi_1/fa_gdi_1.func char/corners.tcl char/func.tcl char/verilog.tcl $(LIMITS)
+	tclsh study/gdi_levels.tcl $@ build/extracted/fa_gdi_1.spice
+$(GDI_KIT:%=build/extracted/%.spice): build/extracted/%.spice: signoff/skafa.toml
+	@mkdir -p build/log
+	signoff extract signoff/skafa.toml $* > build/log/extract-$*.log 2>&1 || { tail -20 build/log/extract-$*.log; exit 1; }
 
 # Test, then sign off; each stage prints its wall time for doc/ci-times.md
 test: unit signoff

@@ -14,6 +14,9 @@
 // inverts both outputs; bit 3 takes inverted A and B, so it turns the
 // inverted carry of bit 2 back into true carry and sum with no inverter in
 // the carry path. Only bit 2's sum needs an inverter.
+//
+// GDI ripple: four fa_gdi_1 in a plain carry chain. The cell is dont_use for
+// synthesis; it is placed here by hand so that every row cell is routed.
 module showcase (
     input  [3:0] A,
     input  [3:0] B,
@@ -21,7 +24,9 @@ module showcase (
     output [3:0] S,
     output       COUT,
     output [3:0] S_RIPPLE,
-    output       COUT_RIPPLE
+    output       COUT_RIPPLE,
+    output [3:0] S_GDI,
+    output       COUT_GDI
 );
     wire g0, p0, g1_n, p1_n, g2, p2, g3_n, p3_n;  // generate / propagate
     wire c1_n, c2, c3_n;                          // carries, alternating polarity
@@ -66,4 +71,11 @@ module showcase (
     sky130_fd_sc_hd__inv_1   a3_inv   (.A(A[3]), .Y(a3_n));
     sky130_fd_sc_hd__inv_1   b3_inv   (.A(B[3]), .Y(b3_n));
     fa_mirror_1              r3_fa    (.A(a3_n), .B(b3_n), .CIN(r3_n), .COUT_N(COUT_RIPPLE), .SUM_N(S_RIPPLE[3]));
+
+    // GDI ripple
+    wire [3:1] g;
+    fa_gdi_1                 g0_fa    (.A(A[0]), .B(B[0]), .CIN(CIN),  .COUT(g[1]),     .SUM(S_GDI[0]));
+    fa_gdi_1                 g1_fa    (.A(A[1]), .B(B[1]), .CIN(g[1]), .COUT(g[2]),     .SUM(S_GDI[1]));
+    fa_gdi_1                 g2_fa    (.A(A[2]), .B(B[2]), .CIN(g[2]), .COUT(g[3]),     .SUM(S_GDI[2]));
+    fa_gdi_1                 g3_fa    (.A(A[3]), .B(B[3]), .CIN(g[3]), .COUT(COUT_GDI), .SUM(S_GDI[3]));
 endmodule

@@ -140,6 +140,7 @@ proc ch::run {cell corner netlist func models dir} {
 
     # plan: the window params {tset0 tset1} each (state, point) was simulated with
     set failures {}
+    set misses {}
     set results {}
     set plan {}
     set here [pwd]
@@ -175,7 +176,7 @@ proc ch::run {cell corner netlist func models dir} {
             dict set expected $id $names
             foreach s $corners_s { foreach l $corners_l { dict lappend sent $id [list $s $l] } }
         }
-        phase $session $commands corners $expected $sent results failures cost t0 $cell $corner
+        phase $session $commands corners $expected $sent $jobs $plan results failures misses cost t0 $cell $corner
 
         # the states that fill each table, at every other point
         if {![llength $failures]} {
@@ -199,7 +200,7 @@ proc ch::run {cell corner netlist func models dir} {
                     foreach l $rest { dict lappend sent $id [list $slew $l] }
                 }
             }
-            phase $session $commands grid $expected $sent results failures cost t0 $cell $corner
+            phase $session $commands grid $expected $sent $jobs $plan results failures misses cost t0 $cell $corner
         }
     } on error {message} {
         lappend failures [list $cell [dict get $corner name] "run" "ngspice: $message" deck.sp]
@@ -209,7 +210,8 @@ proc ch::run {cell corner netlist func models dir} {
     }
 
     if {[llength $failures]} {
-        return [dict create status failed cell $cell corner [dict get $corner name] failures $failures]
+        return [dict create status failed cell $cell corner [dict get $corner name] failures $failures \
+            misses $misses]
     }
     set result [tables $cell $corner $inputs $outputs $expressions $groups $jobs $results $leak \
         $fill $slews $loads $plan]
@@ -252,11 +254,10 @@ proc ch::windows {job measured slews corners_s corners_l} {
 }
 
 # Run one phase of transients and read its results, its failures and its cost
-proc ch::phase {session commands name expected sent resultsVar failuresVar costVar markVar cell corner} {
-    upvar 1 $resultsVar results $failuresVar failures $costVar cost $markVar mark
+proc ch::phase {session commands name expected sent jobs plan resultsVar failuresVar missesVar costVar markVar cell corner} {
+    upvar 1 $resultsVar results $failuresVar failures $missesVar misses $costVar cost $markVar mark
     set text [send $session $commands $name]
-    alarms $text failures $cell $corner
-    collect $text $expected $sent results failures $cell $corner
+    collect $text $jobs $expected $sent $plan results failures misses $cell $corner
     dict set cost ${name}_s [lap mark]
     dict set cost ${name}_n [llength [concat {*}[dict values $sent]]]
     puts "  $cell [dict get $corner name]: [dict get $cost ${name}_n] transients in [dict get $cost ${name}_s] s"
@@ -281,28 +282,165 @@ proc ch::alarms {text failuresVar cell corner} {
 
 # Read the blocks of a transcript into results: dict id -> dict "slew load" -> numbers.
 # sent: dict id -> the "slew load" points asked for; a point with no block fails.
-proc ch::collect {text expected sent resultsVar failuresVar cell corner} {
-    upvar 1 $resultsVar results $failuresVar failures
+# plan: dict id -> "slew load" -> {tset0 tset1}, the window of each point.
+# A delay or slew measure that ngspice reports out of interval inside its own block
+# becomes a miss with the level its output reached. Every other error or warning,
+# in a block or not, fails the run.
+proc ch::collect {text jobs expected sent plan resultsVar failuresVar missesVar cell corner} {
+    upvar 1 $resultsVar results $failuresVar failures $missesVar misses
+    set cname [dict get $corner name]
+    set byid {}
+    foreach job $jobs { dict set byid [dict get $job id] $job }
     set arrived {}
-    foreach block [measure::blocks $text] {
-        lassign $block id slew load values
-        if {![dict exists $expected $id]} { error "measure: a block for an unknown job $id" }
+    foreach block [measure::blocks $text stray] {
+        lassign $block id slew load values alarms
+        if {![dict exists $expected $id] || ![dict exists $byid $id]} { error "measure: a block for an unknown job $id" }
         dict set arrived $id [list $slew $load] 1
-        lassign [measure::check $values [dict get $expected $id]] numbers bad
+        set names [dict get $expected $id]
+
+        # claim the out-of-interval errors of this block's own measures
+        set failed {}
+        foreach line $alarms {
+            set measure [measure::interval $line]
+            if {$measure ne "" && [dict exists $names $measure] && ![dict exists $values $measure] \
+                    && $measure ni $failed} {
+                lappend failed $measure
+            } else {
+                lappend stray $line
+            }
+        }
+
+        lassign [measure::check $values $names] numbers bad
         foreach b $bad {
-            lassign $b name reason line
-            lappend failures [list $cell [dict get $corner name] "$id $name slew=$slew load=$load" $reason $line]
+            lassign $b measure reason line
+            if {$measure in $failed && [regexp {^[ds][12]_} $measure]} {
+                if {![dict exists $plan $id [list $slew $load]]} { error "measure: no window for $id at slew=$slew load=$load" }
+                set miss [miss [dict get $byid $id] $measure $line $slew $load $values \
+                    [dict get $plan $id [list $slew $load]] [dict get $corner vdd]]
+                lappend misses $miss
+                lappend failures [record $cell $cname $miss]
+            } else {
+                lappend failures [list $cell $cname "$id $measure slew=$slew load=$load" $reason $line]
+            }
         }
         if {![llength $bad]} { dict set results $id [list $slew $load] $numbers }
+    }
+    foreach line $stray {
+        lappend failures [list $cell $cname run "ngspice: $line" ngspice.out]
     }
     dict for {id points} $sent {
         foreach key $points {
             if {![dict exists $arrived $id $key]} {
-                lappend failures [list $cell [dict get $corner name] "$id slew=[lindex $key 0] load=[lindex $key 1]" \
+                lappend failures [list $cell $cname "$id slew=[lindex $key 0] load=[lindex $key 1]" \
                     "no transient result" tran]
             }
         }
     }
+}
+
+# Describe a failed delay or slew measure by the level its output reached at the end
+# of the edge's window: l1 at t2 for the first edge, l2 at tlast for the second. The
+# second edge also gives l1, the level it began from. A missing or garbled level fails.
+proc ch::miss {job measure line slew load values window vdd} {
+    set id [dict get $job id]
+    if {![regexp {^([ds])([12])_(.+)$} $measure -> kind edge out]} {
+        error "measure: $id $measure is not a delay or slew measure"
+    }
+    set output ""
+    foreach arc [dict get $job arcs] {
+        if {[string tolower [lindex $arc 0]] eq $out} { lassign $arc output sense }
+    }
+    if {$output eq ""} { error "measure: job $id has no output for $measure" }
+    set rising [expr {($edge == 1) == ($sense eq "positive_unate")}]
+
+    # read the levels of the block
+    set levels {}
+    for {set e 1} {$e <= $edge} {incr e} {
+        lassign [measure::check $values [list l${e}_$out ""]] got bad
+        if {[llength $bad]} {
+            error "measure: $id $measure failed at slew=$slew load=$load with no level to report (l${e}_$out: [lindex $bad 0 1])"
+        }
+        dict set levels $e [dict get $got l${e}_$out]
+    }
+
+    lassign [deck::level_times $slew $load {*}$window] t2 tlast
+    dict create job $id input [dict get $job input] output $output edge [expr {$rising ? "rise" : "fall"}] \
+        measure $measure line $line slew $slew load $load vdd $vdd \
+        need [expr {$kind eq "d" ? 50 : ($rising ? 80 : 20)}] level [dict get $levels $edge] \
+        at [expr {$edge == 1 ? "t2" : "tlast"}] time [expr {$edge == 1 ? $t2 : $tlast}] \
+        start [expr {$edge == 2 ? [dict get $levels 1] : ""}]
+}
+
+# Check whether a miss ended short of the level its measure needs. One that ended past
+# it found no crossing after the input edge, so the output began past the measure's
+# first level (50%, or 20% and 80% for a slew).
+proc ch::short {miss} {
+    set target [expr {[dict get $miss need] / 100.0 * [dict get $miss vdd]}]
+    set level [dict get $miss level]
+    expr {[dict get $miss edge] eq "rise" ? $level < $target : $level > $target}
+}
+
+# Give a level in volts and in % of vdd
+proc ch::volts {level vdd} {
+    format "%.4f V (%.1f%% of vdd)" $level [expr {100.0 * $level / $vdd}]
+}
+
+# Describe the level of a miss, as the record and the summary give it
+proc ch::reached {miss} {
+    dict with miss {
+        set text "[volts $level $vdd] at [format %.6g [expr {$time * 1e9}]] ns ($at),"
+        append text " [expr {[short $miss] ? "short of" : "past"}] $need%"
+        if {$start ne ""} { append text ", from [volts $start $vdd] at t2" }
+    }
+    return $text
+}
+
+# Turn a miss into a failure record {cell corner arc reason deck-line}
+proc ch::record {cell corner miss} {
+    dict with miss {
+        set arc "$job $output $edge slew=$slew load=$load"
+        set reason "$measure failed: $output at [reached $miss]"
+    }
+    list $cell $corner $arc $reason $line
+}
+
+# Pick the worst miss of each arc (input, output, edge): the lowest level of a rising
+# output, the highest of a falling one, the first on a tie. Returns dict
+# "input output edge" -> the miss, with count, the number of misses of the arc.
+proc ch::worst {misses} {
+    set worst {}
+    foreach miss $misses {
+        set key [list [dict get $miss input] [dict get $miss output] [dict get $miss edge]]
+        if {![dict exists $worst $key]} {
+            dict set worst $key [dict replace $miss count 1]
+            continue
+        }
+        set best [dict get $worst $key]
+        set level [dict get $miss level]
+        set old [dict get $best level]
+        set count [expr {[dict get $best count] + 1}]
+        if {[dict get $miss edge] eq "rise" ? $level < $old : $level > $old} { set best $miss }
+        dict set worst $key [dict replace $best count $count]
+    }
+    return $worst
+}
+
+# Write the summary of a failed (cell, corner): one line per arc with its worst miss
+proc ch::summary {cell corner misses} {
+    set text "# $cell $corner: worst level reached per arc where a delay or slew measure failed\n"
+    if {![llength $misses]} {
+        return "$text# no delay or slew measure failed, so the failure records in result.tcl give the cause\n"
+    }
+    dict for {key miss} [worst $misses] {
+        lassign $key input output edge
+        set point "job [dict get $miss job] at slew [format %.6g [expr {[dict get $miss slew] * 1e9}]] ns"
+        append point " and load [format %.6g [expr {[dict get $miss load] * 1e12}]] pF"
+        set count [dict get $miss count]
+        append text [format "%-14s %s, %s of %s (%d %s)\n" "$input>$output $edge" [reached $miss] \
+            [dict get $miss measure] $point \
+            $count [expr {$count == 1 ? "miss" : "misses"}]]
+    }
+    return $text
 }
 
 # Pick the filling states of every (group, output edge): dict "gindex edge" -> state ids
@@ -499,11 +637,25 @@ if {[info exists argv0] && [file tail $argv0] eq "char.tcl"} {
         set result [ch::run $cell $corner [file join build extracted $cell.spice] $func $models $dir]
         ch::save $result [file join $dir result.tcl]
         set seconds [expr {([clock milliseconds] - $t0) / 1000.0}]
+        set summary [file join $dir misses.txt]
         if {[dict get $result status] eq "ok"} {
+            file delete $summary
             puts "  $cell $name: done in $seconds s"
         } else {
+            set misses [expr {[dict exists $result misses] ? [dict get $result misses] : {}}]
+            set text [ch::summary $cell $name $misses]
+            set f [open $summary w]
+            puts -nonewline $f $text
+            close $f
             puts "  $cell $name: FAILED in $seconds s, [llength [dict get $result failures]] failure records in $dir/result.tcl"
-            foreach r [lrange [dict get $result failures] 0 4] { puts "    $r" }
+            puts "  worst level per arc, in $summary:"
+            foreach line [split [string trimright $text \n] \n] { puts "    $line" }
+
+            # show the records that are not misses, which the summary leaves out
+            set made [lmap miss $misses {ch::record $cell $name $miss}]
+            set others [lmap r [dict get $result failures] {expr {$r in $made ? [continue] : $r}}]
+            if {[llength $others]} { puts "  [llength $others] other failure records, the first:" }
+            foreach r [lrange $others 0 4] { puts "    $r" }
         }
     } err]} {
         puts stderr "char: $cell $name: $err"

@@ -13,6 +13,9 @@ namespace eval deck {
 
     # Edge of the first input change
     variable start_ns 0.02
+
+    # Read the second level this long before tstop
+    variable tlast_gap 1e-12
 }
 
 # Read the drive of a cell from its name (_1, _2, ...)
@@ -56,6 +59,15 @@ proc deck::first_window {drive} {
 # Give the length of each edge's window in seconds, as the netlist computes it
 proc deck::window {slew load tset0 tset1} {
     expr {$slew / 0.6 + $tset0 + $tset1 * $load}
+}
+
+# Give the times in seconds at which the output levels are read: t2 (l1) and tlast (l2)
+proc deck::level_times {slew load tset0 tset1} {
+    variable start_ns
+    variable tlast_gap
+    set window [window $slew $load $tset0 $tset1]
+    set t1 [expr {$start_ns * 1e-9}]
+    list [expr {$t1 + $window}] [expr {$t1 + 2 * $window - $tlast_gap}]
 }
 
 # Write the circuit: models, the cell, ideal supplies, a ramp source per input, a load per output
@@ -143,6 +155,7 @@ proc deck::measures {input arcs vdd} {
 # Each transient's plot is destroyed after its measures, because kept plots slow
 # every later transient.
 proc deck::loop {id input values inputs arcs vdd windows loads} {
+    variable tlast_gap
     set times [times]
     set c [state $inputs $values $input $vdd]
     lassign [measures $input $arcs $vdd] meas names
@@ -159,7 +172,7 @@ proc deck::loop {id input values inputs arcs vdd windows loads} {
             set value [string map [list slew $slew load \$load tset0 $tset0 tset1 $tset1] $value]
             append c "let $name = $value\n"
         }
-        append c "let tlast = tstop-1e-12\nlet tmax = tstop/40\n"
+        append c "let tlast = tstop-$tlast_gap\nlet tmax = tstop/40\n"
         append c "echo @job $id $slew \$load\ntran $step \$&tstop 0 \$&tmax\n$meas\necho @end $id\ndestroy all\nend\n"
     }
     return [list $c $names]

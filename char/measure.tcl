@@ -3,10 +3,13 @@
 namespace eval measure {}
 
 # Read the "@job ID slew load" blocks of a transcript: a list of
-# {id slew load values} where values maps each measure name to its text.
-# Lines outside blocks and lines that are not "name = value" are passed over,
-# because ngspice echoes its commands and notes between the results.
-proc measure::blocks {text} {
+# {id slew load values alarms} where values maps each measure name to its text
+# and alarms holds the error and warning lines of ngspice inside the block.
+# Other lines are passed over, because ngspice echoes its commands and notes
+# between the results. The alarm lines outside every block go to strayVar.
+proc measure::blocks {text {strayVar ""}} {
+    if {$strayVar ne ""} { upvar 1 $strayVar stray }
+    set stray {}
     set blocks {}
     set open ""
     foreach line [split $text \n] {
@@ -14,13 +17,17 @@ proc measure::blocks {text} {
             if {$open ne ""} { error "measure: job [lindex $open 0] has no @end before job $id" }
             set open [list $id $slew $load]
             set values {}
+            set alarms {}
             continue
         }
         if {[regexp {^@end (\S+)\s*$} $line -> id] && $open ne "" && $id ne "leak"} {
             if {$id ne [lindex $open 0]} { error "measure: @end $id closes job [lindex $open 0]" }
-            lappend blocks [list {*}$open $values]
+            lappend blocks [list {*}$open $values $alarms]
             set open ""
             continue
+        }
+        if {[alarm $line]} {
+            if {$open ne ""} { lappend alarms [string trim $line] } else { lappend stray [string trim $line] }
         }
         if {$open ne "" && [regexp {^([a-z][a-z0-9_]*)\s+=\s+(\S+)} $line -> name value]} {
             dict lappend values $name $value
@@ -82,9 +89,19 @@ proc measure::check {values expected} {
 proc measure::alarms {text} {
     set found {}
     foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*(error|warning|fatal)\M|timestep too small|singular matrix|no convergence} $line]} {
-            lappend found [string trim $line]
-        }
+        if {[alarm $line]} { lappend found [string trim $line] }
     }
     return $found
+}
+
+proc measure::alarm {line} {
+    regexp -nocase {^\s*(error|warning|fatal)\M|timestep too small|singular matrix|no convergence} $line
+}
+
+# Give the measure that an alarm line reports out of interval, or "" for any other line
+proc measure::interval {line} {
+    if {[regexp {^Error: measure\s+([a-z][a-z0-9_]*)\s+trig\((?:TRIG|TARG)\)\s*:\s*out of interval$} $line -> name]} {
+        return $name
+    }
+    return ""
 }

@@ -30,6 +30,10 @@ if {[catch {
     # the DEF pins become port labels on metal in the top cell
     set ports [port first]
     if {$ports < 0} { error "top cell has no ports" }
+    # Write no interaction shapes in the top cell: the cells carry their own
+    # implants, and Magic's fix-up between a tap's psdm and a flipped cell's
+    # psdm band left a 0.005 um step that fails psdm.1
+    cif *hier write disable
     gds write $::env(GDS_OUT)
 } err]} {
     gds_fail $err

@@ -3,6 +3,7 @@
 set adders_here [file dirname [file normalize [info script]]]
 source [file join [file dirname $adders_here] char libread.tcl]
 source [file join [file dirname $adders_here] char compare.tcl]
+source [file join [file dirname $adders_here] char liberty.tcl]
 
 namespace eval adders {
     # Stated entry of every Liberty figure: 20-80% input slew (ns) and load (pF)
@@ -18,6 +19,7 @@ namespace eval adders {
     variable cells {
         fa_mirror_1 {carry COUT_N sum SUM_N}
         fa_ccmos_1 {carry COUT sum SUM}
+        fa_gdi_1 {carry COUT sum SUM}
         sky130_fd_sc_hd__fa_1 {carry COUT sum SUM}
     }
 }
@@ -27,8 +29,9 @@ proc adders::sources {root} {
     variable cells
     set kit [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd]
     set limits [file join $root signoff skafa.limits.toml]
-    set s [dict create root $root limits $limits config [file join $root signoff skafa.toml] \
-        values [file join $root build signoff skafa spec values.csv] \
+    set config [file join $root signoff skafa.toml]
+    set s [dict create root $root limits $limits config $config name [file rootname [file tail $config]] \
+        pending [file join $root signoff pending] values [file join $root build signoff skafa spec values.csv] \
         report [file join $root build signoff skafa report.json] \
         kit_lef [file join $kit lef sky130_fd_sc_hd.lef] kit_cdl [file join $kit cdl sky130_fd_sc_hd.cdl]]
     foreach corner [corners::read $limits] {
@@ -233,6 +236,73 @@ proc adders::leakage {cell units} {
     expr {$v * [dict get $units leakage_nw]}
 }
 
+# Tell whether a Liberty file holds no group of a cell. A cell named in a form that
+# libread can't cut out counts as present, so it fails rather than reading as left out.
+proc adders::absent {path cell} {
+    if {![regexp {^[A-Za-z0-9_]+$} $cell]} { error "adders: cell name $cell holds more than letters, digits and _" }
+    set text [libread::slurp $path]
+    expr {![regexp [format {\mcell\s*\(\s*"?%s"?\s*\)} $cell] $text]}
+}
+
+# Read a cell's dont_use attribute: 1 or 0, and 0 where it has none
+proc adders::dont_use {cell} {
+    set name [lindex [dict get $cell args] 0]
+    if {![dict exists $cell attrs dont_use]} { return 0 }
+    switch -- [dict get $cell attrs dont_use] {
+        true { return 1 }
+        false { return 0 }
+        default { error "adders: $name: dont_use is [dict get $cell attrs dont_use], neither true nor false" }
+    }
+}
+
+# Read signoff's pending list: a dict of the run's name and its rows {key reason}.
+# Every row that is not a comment must be NAME:CHECK or NAME:CHECK:ITEM and a reason.
+proc adders::pending {path name} {
+    if {![file readable $path]} { error "adders: cannot read the pending list $path" }
+    set rows {}
+    set n 0
+    foreach line [split [libread::slurp $path] \n] {
+        incr n
+        set text [string trim $line]
+        if {$text eq "" || [string index $text 0] eq "#"} continue
+        if {![regexp {^(\S+)\s+(\S.*)$} $text -> key reason]} { error "adders: $path:$n: a row without a reason: $text" }
+        if {![regexp {^[^:]+:[^:]+(:.+)?$} $key]} { error "adders: $path:$n: $key is not NAME:CHECK or NAME:CHECK:ITEM" }
+        lappend rows [list $key $reason]
+    }
+    return [dict create name $name rows $rows]
+}
+
+# Find the first pending row that covers an item of a check: {key reason}, or {}.
+# NAME and ITEM may hold *, and a row without ITEM covers the whole check.
+proc adders::pended {pending check item} {
+    if {$pending eq ""} { return {} }
+    foreach row [dict get $pending rows] {
+        set parts [split [lindex $row 0] :]
+        if {![string match [lindex $parts 0] [dict get $pending name]]} continue
+        if {[lindex $parts 1] ne $check} continue
+        if {[llength $parts] > 2 && ![string match [join [lrange $parts 2 end] :] $item]} continue
+        return $row
+    }
+    return {}
+}
+
+# Give the pending rows that hold a cell open where it is left out of a corner's
+# Liberty, the same keys that the Liberty writer asks for; a key without a row fails
+proc adders::left_out {pending cell corner} {
+    if {$pending eq ""} { error "adders: $cell is not in the $corner Liberty, and the pending list could not be read" }
+    set rows {}
+    set unlisted {}
+    foreach key [lib::missing_keys $cell $corner] {
+        lassign [split $key :] - check item
+        set row [pended $pending $check $item]
+        if {![llength $row]} { lappend unlisted $key } elseif {$row ni $rows} { lappend rows $row }
+    }
+    if {[llength $unlisted]} {
+        error "adders: $cell is not in the $corner Liberty, and the pending list has no row [join $unlisted {, }]"
+    }
+    return $rows
+}
+
 # Count the polarity inverters of an n-bit ripple adder: {operand sum carry}.
 # An inverting cell gives !maj and !xor3 of its inputs, and the same cell fed
 # inverted inputs gives maj and xor3 true. So each stage whose carry in is inverted
@@ -302,8 +372,9 @@ proc adders::spec_values {path} {
 }
 
 # Read the [[spec]] rows of a signoff configuration and the files it includes:
-# a list of dicts with name, figure and unit. Values that span lines are followed
-# by their brackets; a line in a [[spec]] table that is not "key = value" fails.
+# a list of dicts with name, figure, unit and, where the row has them, min and max.
+# Values that span lines are followed by their brackets, and a line in a [[spec]]
+# table that is not "key = value" fails.
 proc adders::spec_rows {path root} {
     set lines [split [libread::slurp $path] \n]
     set rows {}
@@ -341,6 +412,10 @@ proc adders::spec_rows {path root} {
             if {![regexp {^"([^"]*)"$} $value -> string]} { error "adders: $path:$n: $key is not a string: $value" }
             dict set current $key $string
         }
+        if {$current ne "" && $key in {min max}} {
+            if {![finite $value]} { error "adders: $path:$n: $key is not a number: $value" }
+            dict set current $key $value
+        }
     }
     if {$current ne ""} { lappend rows $current }
     if {$depth != 0} { error "adders: $path: a bracket is not closed" }
@@ -354,10 +429,22 @@ proc adders::spec_rows {path root} {
     return $rows
 }
 
-# Read a cell's cascade stage delays: a list of {figure unit {corner value ...}} for
-# each row of bench cascade4_CELL or cascade8_CELL whose unit is a time. The level
-# rows (% of vdd) are left out; a row in any other unit fails.
-proc adders::cascade {cell rows values corners} {
+# Read a cell's cascade stage delays: a list of {figure unit {corner entry ...}} for
+# each row of bench cascade4_CELL or cascade8_CELL whose unit is a time. An entry is
+# {value netlist}. Where signoff's report has the row failed, "pending KEY" follows
+# with the pending row that holds it, or "fails" without one. A missing value needs a
+# pending row and gives {"" "" pending KEY}. A row in neither a time nor a level fails.
+proc adders::cascade {cell rows values corners {pending ""} {judged {}}} {
+    bench_figures $cell $rows $values $corners $pending $judged time
+}
+
+# Read a cell's cascade settled levels (% of vdd) in the same form, each figure
+# followed by its bar {min max}, "" where the row has none
+proc adders::levels {cell rows values corners {pending ""} {judged {}}} {
+    bench_figures $cell $rows $values $corners $pending $judged level
+}
+
+proc adders::bench_figures {cell rows values corners pending judged kind} {
     set out {}
     set problems {}
     foreach length {4 8} {
@@ -366,10 +453,10 @@ proc adders::cascade {cell rows values corners} {
         foreach row $rows {
             if {![string match $bench.* [dict get $row figure]]} continue
             set unit [dict get $row unit]
-            if {$unit in {ps ns}} {
-                lappend mine [list [dict get $row figure] $row]
-            } elseif {$unit ne "% of vdd"} {
+            if {$unit ni {ps ns {% of vdd}}} {
                 lappend problems "[dict get $row figure] (row [dict get $row name]) is in '$unit', neither a time in ps or ns nor a level in % of vdd"
+            } elseif {($unit eq "% of vdd") == ($kind eq "level")} {
+                lappend mine [list [dict get $row figure] $row]
             }
         }
         foreach pair [lsort -dictionary -index 0 $mine] {
@@ -377,11 +464,17 @@ proc adders::cascade {cell rows values corners} {
             set name [dict get $row name]
             set unit [dict get $row unit]
             set figure [dict get $row figure]
+            set held [pended $pending spec $name]
+            set failed [expr {[dict exists $judged $name] && [dict get $judged $name] eq "fail"}]
             set at {}
             foreach corner $corners {
                 set here {}
                 if {[dict exists $values $name]} {
                     set here [lsearch -all -inline -exact -index 0 [dict get $values $name] $corner]
+                }
+                if {![llength $here] && [llength $held]} {
+                    dict set at $corner [list "" "" pending [lindex $held 0]]
+                    continue
                 }
                 if {[llength $here] != 1} {
                     lappend problems "$figure (row $name) has [llength $here] values at $corner, not 1"
@@ -389,13 +482,22 @@ proc adders::cascade {cell rows values corners} {
                 }
                 lassign [lindex $here 0] - value vunit netlist
                 if {$vunit ne $unit} { lappend problems "$figure: unit $vunit in the values, $unit in the row" }
-                dict set at $corner [list $value $netlist]
+                set entry [list $value $netlist]
+                if {$failed} { lappend entry {*}[expr {[llength $held] ? [list pending [lindex $held 0]] : "fails"}] }
+                dict set at $corner $entry
             }
-            lappend out [list $figure $unit $at]
+            set item [list $figure $unit $at]
+            if {$kind eq "level"} {
+                lappend item [lmap key {min max} {expr {[dict exists $row $key] ? [dict get $row $key] : ""}}]
+            }
+            lappend out $item
         }
-        if {![llength $mine]} { lappend problems "no \[\[spec\]\] row gives a stage delay (unit ps or ns) of bench $bench" }
+        if {![llength $mine]} {
+            lappend problems [expr {$kind eq "time" ? "no \[\[spec\]\] row gives a stage delay (unit ps or ns) of bench $bench"
+                : "no \[\[spec\]\] row gives a settled level (unit % of vdd) of bench $bench"}]
+        }
     }
-    if {[llength $problems]} { error "adders: cascade figures of $cell: [join $problems {; }]" }
+    if {[llength $problems]} { error "adders: [expr {$kind eq "time" ? "cascade" : "level"}] figures of $cell: [join $problems {; }]" }
     return $out
 }
 
@@ -434,6 +536,14 @@ proc adders::collect {sources} {
     }
     dict set data corners $corners
 
+    # pending list
+    set pending ""
+    step problems "pending list" {
+        set pending [pending [dict get $sources pending] [dict get $sources name]]
+        format "%d rows for run %s (%s)" [llength [dict get $pending rows]] [dict get $sources name] [dict get $sources pending]
+    }
+    dict set data pending $pending
+
     # views
     puts "reading views"
     foreach cell [dict keys $cells] {
@@ -463,10 +573,19 @@ proc adders::collect {sources} {
     foreach corner $corners {
         foreach cell [dict keys $cells] {
             set path [dict get $sources lib [expr {[kit $cell] ? "kit" : "skafa"}] $corner]
+            dict set data cell $cell $corner left_out {}
             if {![step problems "$cell $corner" {
-                lassign [liberty $path $cell] units templates group
-                file tail $path
+                if {![kit $cell] && [absent $path $cell]} {
+                    dict set data cell $cell $corner left_out [left_out $pending $cell $corner]
+                    format "left out of %s, held by %s" [file tail $path] \
+                        [join [lmap row [dict get $data cell $cell $corner left_out] {lindex $row 0}] {, }]
+                } else {
+                    lassign [liberty $path $cell] units templates group
+                    dict set data cell $cell $corner dont_use [dont_use $group]
+                    format "%s%s" [file tail $path] [expr {[dict get $data cell $cell $corner dont_use] ? ", dont_use" : ""}]
+                }
             }]} continue
+            if {[llength [dict get $data cell $cell $corner left_out]]} continue
             foreach {figure input pin} [list carry CIN [dict get $cells $cell carry] sum A [dict get $cells $cell sum]] {
                 step problems "$cell $corner $input to $pin" {
                     set arc [arc $group $templates $input $pin $slew_ns $load_pf]
@@ -495,11 +614,22 @@ proc adders::collect {sources} {
             dict set data run [signoff_run [dict get $sources report] [dict get $sources root]]
             dict get $data run verdict
         }
+        set judged {}
+        step problems "spec check" {
+            set judged [judged [dict get $sources report]]
+            format "%d items, %d failed" [dict size $judged] [llength [lsearch -all -exact [dict values $judged] fail]]
+        }
         foreach cell [dict keys $cells] {
             if {[kit $cell]} continue
             step problems "$cell cascades" {
-                dict set data cell $cell cascade [cascade $cell $rows $values $corners]
-                format "%d stage delay figures" [llength [dict get $data cell $cell cascade]]
+                dict set data cell $cell cascade [cascade $cell $rows $values $corners $pending $judged]
+                dict set data cell $cell levels [levels $cell $rows $values $corners $pending $judged]
+                set marked 0
+                foreach figure [concat [dict get $data cell $cell cascade] [dict get $data cell $cell levels]] {
+                    foreach {corner entry} [lindex $figure 2] { if {[llength $entry] > 2} { incr marked } }
+                }
+                format "%d stage delay figures, %d levels, %d entries failed or pending" \
+                    [llength [dict get $data cell $cell cascade]] [llength [dict get $data cell $cell levels]] $marked
             }
         }
     }
@@ -526,6 +656,19 @@ proc adders::signoff_run {path root} {
     return [dict create verdict [dict get $report verdict] changed $changed]
 }
 
+# Read the status of every item of the report's spec check: dict item -> status
+proc adders::judged {path} {
+    package require json
+    if {[catch {json::json2dict [libread::slurp $path]} report]} { error "$path is not JSON: $report" }
+    if {![dict exists $report checks spec items]} { error "$path has no spec check with items" }
+    set out {}
+    foreach item [dict get $report checks spec items] {
+        if {![dict exists $item name] || ![dict exists $item status]} { error "$path: an item of the spec check has no name or status" }
+        dict set out [dict get $item name] [dict get $item status]
+    }
+    return $out
+}
+
 # Format a delay or transition in ps
 proc adders::ps {ns} { format %.0f [expr {1000.0 * $ns}] }
 
@@ -550,6 +693,47 @@ proc adders::stage_name {label} {
     if {[regexp {^stage([0-9]+)_carry$} $label -> stage]} { return "stage $stage" }
     if {$label eq "chain_cin"} { return "chain" }
     return [string map {_ " "} $label]
+}
+
+# Format one entry of a cascade figure with its netlist and state. A value that
+# signoff did not measure is written as such, never as a blank or a zero.
+proc adders::shown {entry unit} {
+    lassign $entry value netlist state key
+    if {$value eq ""} { return "not measured ($state)" }
+    set number [format [expr {$unit eq "ps" ? "%.0f" : $unit eq "ns" ? "%.4g" : "%.1f"}] $value]
+    set notes {}
+    if {$netlist ne "layout"} { lappend notes $netlist }
+    if {$state ne ""} { lappend notes $state }
+    set text [expr {$unit eq "% of vdd" ? $number : "$number $unit"}]
+    if {[llength $notes]} { append text " ([join $notes {, }])" }
+    return $text
+}
+
+# Give the pending rows that hold entries of some figures open, each once
+proc adders::cited {figures} {
+    set keys {}
+    foreach figure $figures {
+        foreach {corner entry} [lindex $figure 2] {
+            if {[lindex $entry 2] eq "pending" && [lindex $entry 3] ni $keys} { lappend keys [lindex $entry 3] }
+        }
+    }
+    return $keys
+}
+
+# Write a table of pending rows and their reasons
+proc adders::pending_table {pending keys} {
+    set text "\n| row of `signoff/pending` | reason |\n|---|---|\n"
+    foreach key $keys {
+        set row [lsearch -inline -exact -index 0 [dict get $pending rows] $key]
+        append text "| `$key` | [string map {| \\|} [lindex $row 1]] |\n"
+    }
+    return $text
+}
+
+# Join names as "a", "a and b" or "a, b and c"
+proc adders::joined {names} {
+    if {[llength $names] < 3} { return [join $names " and "] }
+    return "[join [lrange $names 0 end-1] {, }] and [lindex $names end]"
 }
 
 # Write one table per cascade bench: a row per stage label, a column per corner and edge
@@ -579,15 +763,31 @@ proc adders::cascade_tables {figures corners} {
                 foreach edge $edges {
                     if {![dict exists $benches $bench $label $edge]} { lappend shown "no figure"; continue }
                     lassign [dict get $benches $bench $label $edge] unit at
-                    lassign [dict get $at $corner] value netlist
-                    set number [format [expr {$unit eq "ps" ? "%.0f" : "%.4g"}] $value]
-                    lappend shown "$number $unit[expr {$netlist eq "layout" ? "" : " ($netlist)"}]"
+                    lappend shown [shown [dict get $at $corner] $unit]
                 }
             }
             append text "| [stage_name $label] | [join $shown { | }] |\n"
         }
     }
     return $text
+}
+
+# Name a level figure for the page: "cascade4_fa_x.high_min_pct" gives {4 "lowest high"}
+proc adders::level_name {figure} {
+    lassign [split $figure .] bench quantity
+    regexp {^cascade([0-9]+)_} $bench -> length
+    set label [dict get [dict merge [list $quantity [string map {_ " "} $quantity]] \
+        {high_min_pct "lowest high" low_max_pct "highest low"}] $quantity]
+    return [list $length $label]
+}
+
+# Write a level row's bar from {min max}
+proc adders::bar {bar} {
+    lassign $bar min max
+    if {$min ne "" && $max ne ""} { return "$min to $max" }
+    if {$min ne ""} { return "at least $min" }
+    if {$max ne ""} { return "at most $max" }
+    return "none"
 }
 
 # Write the page
@@ -598,30 +798,67 @@ proc adders::page {data commit target {command ""}} {
     set corners [dict get $data corners]
     set slew [dict get $data slew]
     set load [dict get $data load]
+    set pending [dict get $data pending]
     set kitcell [lindex [lsearch -all -inline -glob [dict keys $cells] $adders::kit_prefix*] 0]
+    set ours [lsearch -all -inline -not -glob [dict keys $cells] $adders::kit_prefix*]
 
     set p "<!-- Generated by study/adders.tcl; rebuild with: make $target -->\n"
     append p "# Adders\n\n"
     append p "SKAFA's first two full adders share one mirror core. `fa_ccmos_1` adds an inverter on each\n"
     append p "output, as the kit's `$kitcell` does, so its outputs are true (`COUT`, `SUM`).\n"
     append p "`fa_mirror_1` leaves the inverters out, so both of its outputs are inverted (`COUT_N`,\n"
-    append p "`SUM_N`) and a ripple adder built from it needs polarity inverters. This page sets both\n"
-    append p "beside the kit's `$kitcell`, the adder you would otherwise use.\n\n"
+    append p "`SUM_N`) and a ripple adder built from it needs polarity inverters.\n\n"
+    append p "`fa_gdi_1` is the hybrid GDI/CCMOS adder of \"Full-swing and scalable 1-bit hybrid full adder\n"
+    append p "based on the gate diffusion input technique\" (Hasan et al., 2020), Fig. 4 and Sec. 3.2. GDI\n"
+    append p "cells form its XOR, XNOR, NAND and NOR terms and the two multiplexers on `CIN`, and CMOS\n"
+    append p "inverters drive its true outputs (`COUT`, `SUM`). A GDI node passes a weak level, so its\n"
+    append p "outputs can settle away from the rails. The settled levels of its cascades are listed with\n"
+    append p "the other cells' below.\n\n"
+    append p "This page sets the three beside the kit's `$kitcell`, the adder you would otherwise use.\n"
     append p "Every figure is read from a view or a sign-off result, and none is simulated for this page.\n\n"
     append p "| figure | read from |\n|---|---|\n"
     append p "| width, area | LEF `SIZE`: SKAFA's `lef/CELL.lef`, the kit's `sky130_fd_sc_hd.lef` |\n"
     append p "| transistors | schematic: `cells/CELL/CELL.cdl`, the kit's `sky130_fd_sc_hd.cdl` |\n"
-    append p "| delay, transition, leakage | each corner's Liberty: `lib/skafa__CORNER.lib`, the kit's `sky130_fd_sc_hd__CORNER.lib` |\n"
-    append p "| cascade stage delays | spec values of the last `signoff run signoff/skafa.toml` in the work tree |\n\n"
+    append p "| delay, transition, leakage, `dont_use` | each corner's Liberty: `lib/skafa__CORNER.lib`, the kit's `sky130_fd_sc_hd__CORNER.lib` |\n"
+    append p "| cascade stage delays and levels | spec values and spec check of the last `signoff run signoff/skafa.toml` in the work tree |\n"
+    append p "| cells and figures held open | `signoff/pending` |\n\n"
     append p "The page was made at commit $commit by `[expr {$command eq "" ? "make $target" : $command}]`.\n\n"
 
     # cells
     append p "## Cells\n\n"
-    append p "| cell | outputs | transistors | width (sites) | area (um^2) |\n|---|---|---|---|---|\n"
+    append p "| cell | outputs | transistors | width (sites) | area (um^2) | [join [lmap c $corners {string cat "Liberty at " $c}] { | }] |\n"
+    append p "|---|---|---|---|---|[string repeat ---| [llength $corners]]\n"
+    set held {}
     foreach cell [dict keys $cells] {
         set c [dict get $data cell $cell]
-        append p [format "| `%s` | %s, %s | %d | %d | %.2f |\n" $cell [dict get $cells $cell carry] \
-            [dict get $cells $cell sum] [dict get $c transistors] [dict get $c sites] [dict get $c area]]
+        set states [lmap corner $corners {
+            expr {[llength [dict get $c $corner left_out]] ? "left out" : [dict get $c $corner dont_use] ? "`dont_use`" : "usable"}
+        }]
+        append p [format "| `%s` | %s, %s | %d | %d | %.2f | %s |\n" $cell [dict get $cells $cell carry] \
+            [dict get $cells $cell sum] [dict get $c transistors] [dict get $c sites] [dict get $c area] [join $states { | }]]
+    }
+    foreach cell [dict keys $cells] {
+        set marked [lmap corner $corners {
+            expr {![llength [dict get $data cell $cell $corner left_out]] && [dict get $data cell $cell $corner dont_use] ? $corner : [continue]}
+        }]
+        set out [lmap corner $corners { expr {[llength [dict get $data cell $cell $corner left_out]] ? $corner : [continue]} }]
+        if {[llength $marked]} {
+            append p "\n`$cell` is marked `dont_use` in [expr {[kit $cell] ? "the kit's" : "SKAFA's"}] Liberty at [joined $marked],\n"
+            append p "so synthesis and placement will not pick it. Its timing is still read here.\n"
+        }
+        if {[llength $out]} {
+            append p "\n`$cell` is left out of SKAFA's Liberty at [joined $out], because a measure failed there\n"
+            append p "in characterisation. Its Liberty figures at [expr {[llength $out] > 1 ? "those corners" : "that corner"}] are marked left out below.\n"
+            foreach corner $out {
+                foreach row [dict get $data cell $cell $corner left_out] {
+                    if {[lindex $row 0] ni $held} { lappend held [lindex $row 0] }
+                }
+            }
+        }
+    }
+    if {[llength $held]} {
+        append p "\nThese rows of `signoff/pending` list the corners left out as open items.\n"
+        append p [pending_table $pending $held]
     }
 
     # delay and transition
@@ -629,6 +866,7 @@ proc adders::page {data commit target {command ""}} {
     set total 0
     foreach cell [dict keys $cells] {
         foreach corner $corners {
+            if {[llength [dict get $data cell $cell $corner left_out]]} continue
             incr total
             foreach figure {carry sum} {
                 if {[dict get $data cell $cell $corner $figure interpolated]} { lappend interpolated "`$cell` at $corner"; break }
@@ -636,7 +874,7 @@ proc adders::page {data commit target {command ""}} {
         }
     }
     append p "\n## Delay and transition\n\n"
-    append p "Every delay and transition is read at one entry, the same for all three cells: an input\n"
+    append p "Every delay and transition is read at one entry, the same for every cell: an input\n"
     append p "slew of $slew ns (20-80%) and a load of $load pF, about four kit `inv_1` inputs.\n"
     if {[llength $interpolated] == $total} {
         append p "No table holds that entry on its grid, so each figure is interpolated bilinearly\n"
@@ -665,6 +903,10 @@ proc adders::page {data commit target {command ""}} {
         append p "\n| cell | carry arc | delay (ps) | transition (ps) | sum arc | delay (ps) | transition (ps) |\n"
         append p "|---|---|---|---|---|---|---|\n"
         foreach cell [dict keys $cells] {
+            if {[llength [dict get $data cell $cell $corner left_out]]} {
+                append p "| `$cell` | [join [lrepeat 6 {left out}] { | }] |\n"
+                continue
+            }
             set carry [dict get $data cell $cell $corner carry]
             set sum [dict get $data cell $cell $corner sum]
             append p "| `$cell` | [arc_name $carry] | [ps [dict get $carry delay]] | [ps [dict get $carry transition]]"
@@ -680,11 +922,22 @@ proc adders::page {data commit target {command ""}} {
     append p "so compare the SKAFA cells with each other before comparing them with the kit.\n\n"
     append p "| cell | [join [lmap c $corners {string cat $c " (nW)"}] { | }] |\n|---[string repeat |--- [llength $corners]]|\n"
     foreach cell [dict keys $cells] {
-        append p "| `$cell` | [join [lmap c $corners {format %.4g [dict get $data cell $cell $c leakage]}] { | }] |\n"
+        set shown [lmap c $corners {
+            expr {[llength [dict get $data cell $cell $c left_out]] ? "left out" : [format %.4g [dict get $data cell $cell $c leakage]]}
+        }]
+        append p "| `$cell` | [join $shown { | }] |\n"
     }
 
     # cascades
-    append p "\n## Cascade stage delays\n\n"
+    set figures {}
+    foreach cell $ours { lappend figures {*}[dict get $data cell $cell cascade] {*}[dict get $data cell $cell levels] }
+    set states {}
+    foreach figure $figures {
+        foreach {corner entry} [lindex $figure 2] {
+            if {[lindex $entry 0] eq ""} { lappend states missing } elseif {[llength $entry] > 2} { lappend states [lindex $entry 2] }
+        }
+    }
+    append p "\n## Cascade delays and levels\n\n"
     append p "The 4- and 8-stage ripple cascades are signoff benches, simulated on the extracted cells with\n"
     append p "the carry propagating through every stage. Each stage delay runs from the stage's CIN to its\n"
     append p "carry out at 50% of vdd. Rise and fall name the edge of that carry out as it is, so in\n"
@@ -698,15 +951,26 @@ proc adders::page {data commit target {command ""}} {
         append p ".\nEvery source file that run read is unchanged since.\n"
     }
     set schematic 0
-    foreach cell [dict keys $cells] {
-        if {[kit $cell]} continue
-        foreach figure [dict get $data cell $cell cascade] {
-            foreach {corner at} [lindex $figure 2] { if {[lindex $at 1] ne "layout"} { set schematic 1 } }
+    foreach figure $figures {
+        foreach {corner entry} [lindex $figure 2] {
+            if {[lindex $entry 0] ne "" && [lindex $entry 1] ne "layout"} { set schematic 1 }
         }
     }
     if {$schematic} {
         append p "A figure marked (schematic) was simulated on the schematic, because its cell had no\n"
         append p "layout in that run.\n"
+    }
+    if {"pending" in $states} {
+        append p "A figure marked (pending) failed its row in that run's spec check, and a row of\n"
+        append p "`signoff/pending` holds that row open.\n"
+    }
+    if {"missing" in $states} {
+        append p "A figure marked not measured has no value in that run, because its measure failed, and a\n"
+        append p "row of `signoff/pending` holds it open.\n"
+    }
+    if {"fails" in $states} {
+        append p "A figure marked (fails) failed its row in that run's spec check, and no row of\n"
+        append p "`signoff/pending` holds it open.\n"
     }
     append p "The kit's `$kitcell` has no cascade bench, so its cascades were not run.\n"
     foreach cell [dict keys $cells] {
@@ -717,8 +981,26 @@ proc adders::page {data commit target {command ""}} {
         }
         append p [cascade_tables [dict get $data cell $cell cascade] $corners]
     }
+    append p "\nThe same benches give the settled levels of every stage output, carry and sum: the lowest\n"
+    append p "high level and the highest low level, in % of vdd. The bar is that of the signoff row.\n\n"
+    append p "| cell | stages | level | bar | [join $corners { | }] |\n|---|---|---|---[string repeat |--- [llength $corners]]|\n"
+    foreach cell $ours {
+        foreach figure [dict get $data cell $cell levels] {
+            lassign $figure name unit at bar
+            lassign [level_name $name] length label
+            append p "| `$cell` | $length | $label | [bar $bar] | [join [lmap c $corners {shown [dict get $at $c] $unit}] { | }] |\n"
+        }
+    }
+    set keys [cited $figures]
+    if {[llength $keys]} {
+        append p "\nThese rows of `signoff/pending` list the figures marked pending or not measured as open items.\n"
+        append p [pending_table $pending $keys]
+    }
 
     # ripple adder
+    set plain [lmap cell [dict keys $cells] {
+        expr {[inverting $cell] ? [continue] : [kit $cell] ? "the kit's cell" : "`$cell`"}
+    }]
     append p "\n## Eight-bit ripple adder\n\n"
     append p "An inverting adder needs polarity inverters in a ripple adder, so the cell area alone\n"
     append p "does not compare it with the others. `fa_mirror_1` uses the inverting property: with every\n"
@@ -726,7 +1008,7 @@ proc adders::page {data commit target {command ""}} {
     append p "CIN and gives an inverted carry, so stage 1 takes A and B through kit `inv_1` cells and gives\n"
     append p "a true carry, and the stages alternate from there. No inverter sits in the carry path. Each\n"
     append p "stage that takes true inputs gives an inverted sum, which takes an `inv_1` to make it true,\n"
-    append p "and the last carry out must be true as well. `fa_ccmos_1` and the kit's cell need no\n"
+    append p "and the last carry out must be true as well. [joined $plain] need no\n"
     append p "inverter. The design review asked for block figures with every polarity inverter counted\n"
     append p "(second review, S3).\n\n"
     foreach cell [dict keys $cells] {

@@ -38,6 +38,10 @@ test adders-cdl-1 {transistors: 24 in fa_mirror_1, 28 in fa_ccmos_1 and in the k
         [adders::transistors [kit_file cdl sky130_fd_sc_hd.cdl] sky130_fd_sc_hd__fa_1]
 } -result {24 28 28}
 
+test adders-cdl-6 {fa_gdi_1's schematic holds 18 transistors} -body {
+    adders::transistors [root cells fa_gdi_1 fa_gdi_1.cdl] fa_gdi_1
+} -result 18
+
 test adders-cdl-2 {the kit's SPICE agrees with its CDL} -body {
     adders::transistors [kit_file spice sky130_fd_sc_hd.spice] sky130_fd_sc_hd__fa_1
 } -result 28
@@ -103,6 +107,88 @@ test adders-lib-11 {the kit's fa_1 at tt on a grid point: CIN to COUT fall, its 
     list [dict get $arc inedge] [dict get $arc outedge] [dict get $arc interpolated] [format %.4f [dict get $arc delay]]
 } -result {fall fall 0 0.4304}
 
+test adders-lib-12 {dont_use is read: true in fa_gdi_1, absent in fa_ccmos_1} -body {
+    lmap cell {fa_gdi_1 fa_ccmos_1} {
+        lassign [adders::liberty [case adders.lib] $cell] - - group
+        adders::dont_use $group
+    }
+} -result {1 0}
+
+test adders-lib-13 {a dont_use that is neither true nor false fails} -body {
+    lassign [adders::liberty [case adders.lib] bad_dont_use] - - group
+    adders::dont_use $group
+} -returnCodes error -match glob -result {*bad_dont_use: dont_use is yes, neither true nor false}
+
+test adders-lib-14 {a cell is absent from one Liberty and present in another} -body {
+    list [adders::absent [case adders_left_out.lib] fa_gdi_1] [adders::absent [case adders.lib] fa_gdi_1] \
+        [adders::absent [case adders_left_out.lib] fa_ccmos_1]
+} -result {1 0 0}
+
+test adders-lib-15 {a cell named without quotes counts as present, so reading it fails rather than leaving it out} -body {
+    list [adders::absent [case unquoted.lib] fa_gdi_1] [catch {adders::liberty [case unquoted.lib] fa_gdi_1} message] \
+        [string match {*unquoted.lib: libread: no cell fa_gdi_1} $message]
+} -result {0 1 1}
+
+test adders-lib-16 {a missing Liberty fails the absence test} -body {
+    adders::absent [case no_such.lib] fa_gdi_1
+} -returnCodes error -match glob -result {*cannot read*}
+
+# Pending list
+test adders-pending-1 {rows are read with their reasons; comments and blank lines are skipped} -body {
+    set pending [adders::pending [case pending.txt] skafa]
+    list [dict get $pending name] [lmap row [dict get $pending rows] {lindex $row 0}] [lindex [dict get $pending rows] 2 1]
+} -result {skafa {skafa:spec:cascade*_fa_gdi_1_* uart:liberty:fa_gdi_1/*/present unbuilt:cell:fa_tg_1} {not drawn yet}}
+
+test adders-pending-2 {a row without a reason fails} -body {
+    adders::pending [case pending_garbled.txt] skafa
+} -returnCodes error -match glob -result {*pending_garbled.txt:3: a row without a reason: skafa:liberty:fa_gdi_1/ss_100C_1v60/present}
+
+test adders-pending-3 {a key that is not NAME:CHECK fails} -body {
+    adders::pending [case pending_badkey.txt] skafa
+} -returnCodes error -match glob -result {*pending_badkey.txt:2: skafa.liberty.fa_gdi_1 is not NAME:CHECK or NAME:CHECK:ITEM}
+
+test adders-pending-4 {a missing pending list fails} -body {
+    adders::pending [case no_such.txt] skafa
+} -returnCodes error -match glob -result {*cannot read the pending list*no_such.txt}
+
+test adders-pending-5 {a row covers an item by name, check and item, each with *; another run's row does not} -body {
+    set pending [adders::pending [case pending.txt] skafa]
+    list [lindex [adders::pended $pending spec cascade4_fa_gdi_1_high] 0] \
+        [adders::pended $pending spec cascade4_fa_ccmos_1_high] \
+        [adders::pended $pending liberty fa_gdi_1/ss_100C_1v60/present] \
+        [adders::pended [dict replace $pending name uart] liberty fa_gdi_1/ss_100C_1v60/present] \
+        [adders::pended $pending liberty cascade4_fa_gdi_1_high]
+} -result {skafa:spec:cascade*_fa_gdi_1_* {} {} {uart:liberty:fa_gdi_1/*/present {another run's row, which covers nothing here}} {}}
+
+test adders-pending-6 {a row without an item covers its whole check} -body {
+    lindex [adders::pended [adders::pending [case pending_glob.txt] skafa] arcs fa_gdi_1/tt_025C_1v80/run] 0
+} -result skafa:arcs
+
+test adders-leftout-1 {a cell left out of a corner is held by both rows the Liberty writer asks for} -body {
+    lmap row [adders::left_out [adders::pending [case pending_left_out.txt] skafa] fa_gdi_1 ss_100C_1v60] {lindex $row 0}
+} -result {skafa:liberty:fa_gdi_1/ss_100C_1v60/present skafa:arcs:fa_gdi_1/ss_100C_1v60/run}
+
+test adders-leftout-2 {rows with * hold it at every corner} -body {
+    set pending [adders::pending [case pending_glob.txt] skafa]
+    lmap corner {tt_025C_1v80 ss_100C_1v60} {lmap row [adders::left_out $pending fa_gdi_1 $corner] {lindex $row 0}}
+} -result {{skafa:liberty:fa_gdi_1/*/present skafa:arcs} {skafa:liberty:fa_gdi_1/*/present skafa:arcs}}
+
+test adders-leftout-3 {without its rows a cell left out fails, naming both keys} -body {
+    adders::left_out [adders::pending [case pending.txt] skafa] fa_gdi_1 ss_100C_1v60
+} -returnCodes error -result {adders: fa_gdi_1 is not in the ss_100C_1v60 Liberty, and the pending list has no row skafa:liberty:fa_gdi_1/ss_100C_1v60/present, skafa:arcs:fa_gdi_1/ss_100C_1v60/run}
+
+test adders-leftout-4 {with one of its two rows it fails, naming the other} -body {
+    adders::left_out [adders::pending [case pending_half.txt] skafa] fa_gdi_1 ss_100C_1v60
+} -returnCodes error -result {adders: fa_gdi_1 is not in the ss_100C_1v60 Liberty, and the pending list has no row skafa:arcs:fa_gdi_1/ss_100C_1v60/run}
+
+test adders-leftout-5 {rows for one corner do not hold another} -body {
+    adders::left_out [adders::pending [case pending_left_out.txt] skafa] fa_gdi_1 tt_025C_1v80
+} -returnCodes error -match glob -result {*no row skafa:liberty:fa_gdi_1/tt_025C_1v80/present, skafa:arcs:fa_gdi_1/tt_025C_1v80/run}
+
+test adders-leftout-6 {without a pending list a cell left out fails} -body {
+    adders::left_out "" fa_gdi_1 ss_100C_1v60
+} -returnCodes error -match glob -result {*the pending list could not be read}
+
 # Slower edge and interpolation
 test adders-pick-1 {the greater delay wins, in either order} -body {
     set a [dict create delay 0.2 name a]
@@ -154,7 +240,11 @@ test adders-ripple-3 {a true adder needs none} -body {
 
 test adders-ripple-4 {the table's cells: only fa_mirror_1 inverts} -body {
     lmap cell [dict keys $adders::cells] {adders::inverting $cell}
-} -result {1 0 0}
+} -result {1 0 0 0}
+
+test adders-ripple-5 {fa_gdi_1 is in the table with true outputs} -body {
+    dict get $adders::cells fa_gdi_1
+} -result {carry COUT sum SUM}
 
 # Cascade figures from signoff's spec values
 test adders-csv-1 {quoted fields hold commas and quotes} -body {
@@ -205,6 +295,71 @@ test adders-cascade-5 {missing spec values fail and say which run makes them} -b
     adders::spec_values [case no_such.csv]
 } -returnCodes error -match glob -result {*no spec values at *no_such.csv (run signoff run signoff/skafa.toml first)}
 
+test adders-cascade-7 {a stage delay missing at a corner is shown as pending when a row covers it} -body {
+    set rows [adders::spec_rows [case config.toml] [case {}]]
+    set values [adders::spec_values [case values_missing.csv]]
+    set pending [dict create name skafa rows {{skafa:spec:cascade8_fa_x_chain_cin_rise {measure failed}}}]
+    set figure [lindex [adders::cascade fa_x $rows $values {tt_025C_1v80 ss_100C_1v60} $pending] end]
+    list [dict get [lindex $figure 2] tt_025C_1v80] [dict get [lindex $figure 2] ss_100C_1v60]
+} -result {{121 schematic} {{} {} pending skafa:spec:cascade8_fa_x_chain_cin_rise}}
+
+test adders-cascade-8 {a row for another figure, check or run does not cover a missing stage delay} -body {
+    set rows [adders::spec_rows [case config.toml] [case {}]]
+    set values [adders::spec_values [case values_missing.csv]]
+    lmap key {skafa:spec:cascade4_fa_x_* skafa:liberty:cascade8_fa_x_chain_cin_rise uart:spec:cascade8_fa_x_chain_cin_rise} {
+        set pending [dict create name skafa rows [list [list $key reason]]]
+        catch {adders::cascade fa_x $rows $values {tt_025C_1v80 ss_100C_1v60} $pending} message
+        string match {*cascade8_fa_x.chain_cin_rise_ps (row cascade8_fa_x_chain_cin_rise) has 0 values at ss_100C_1v60*} $message
+    }
+} -result {1 1 1}
+
+test adders-cascade-9 {a measured row that failed in the spec check is marked pending with its row, or fails without one} -body {
+    set rows [adders::spec_rows [case config.toml] [case {}]]
+    set values [adders::spec_values [case values.csv]]
+    set judged {cascade4_fa_x_stage0_carry_fall fail cascade4_fa_x_stage0_carry_rise pass}
+    set pending [dict create name skafa rows {{skafa:spec:cascade4_fa_x_stage0_* {slow}}}]
+    set held [adders::cascade fa_x $rows $values {tt_025C_1v80} $pending $judged]
+    set bare [adders::cascade fa_x $rows $values {tt_025C_1v80} "" $judged]
+    list [lmap f $held {dict get [lindex $f 2] tt_025C_1v80}] [lmap f $bare {dict get [lindex $f 2] tt_025C_1v80}]
+} -result {{{125 layout pending skafa:spec:cascade4_fa_x_stage0_*} {120.5 layout} {121 schematic}} {{125 layout fails} {120.5 layout} {121 schematic}}}
+
+test adders-levels-1 {levels of fa_gdi_1: weak highs shown with their bars, failed rows pending} -body {
+    set rows [adders::spec_rows [case config_page.toml] [case {}]]
+    set values [adders::spec_values [case values_page.csv]]
+    set pending [adders::pending [case pending.txt] skafa]
+    set judged [adders::judged [case report.json]]
+    lmap f [adders::levels fa_gdi_1 $rows $values {tt_025C_1v80 ss_100C_1v60} $pending $judged] {
+        list [lindex $f 0] [lindex $f 3] [lmap {c e} [lindex $f 2] {lrange $e 0 2}]
+    }
+} -result {{cascade4_fa_gdi_1.high_min_pct {90 {}} {{61.4 schematic pending} {47.25 schematic pending}}} {cascade4_fa_gdi_1.low_max_pct {-5 10} {{3.2 schematic} {6.1 schematic}}} {cascade8_fa_gdi_1.high_min_pct {90 {}} {{60.9 schematic pending} {46.8 schematic pending}}} {cascade8_fa_gdi_1.low_max_pct {-5 10} {{3.3 schematic pending} {11.5 schematic pending}}}}
+
+test adders-levels-2 {a level without its value fails unless a row covers it} -body {
+    set rows [adders::spec_rows [case config_page.toml] [case {}]]
+    set values [adders::spec_values [case values_page_missing.csv]]
+    set values [dict remove $values cascade8_fa_ccmos_1_low]
+    list [catch {adders::levels fa_ccmos_1 $rows $values {tt_025C_1v80}} message] [string match {*cascade8_fa_ccmos_1.low_max_pct (row cascade8_fa_ccmos_1_low) has 0 values at tt_025C_1v80*} $message] \
+        [dict get [lindex [adders::levels fa_ccmos_1 $rows $values {tt_025C_1v80} [dict create name skafa rows {{skafa:spec:cascade8_fa_ccmos_1_low later}}]] end 2] tt_025C_1v80]
+} -result {1 1 {{} {} pending skafa:spec:cascade8_fa_ccmos_1_low}}
+
+test adders-levels-3 {a bench without a level row fails} -body {
+    set rows [adders::spec_rows [case config.toml] [case {}]]
+    adders::levels fa_x $rows [adders::spec_values [case values.csv]] {tt_025C_1v80}
+} -returnCodes error -match glob -result {*level figures of fa_x:*no \[\[spec\]\] row gives a settled level (unit % of vdd) of bench cascade8_fa_x}
+
+test adders-spec-3 {a row's bar is read, and a bar that is not a number fails} -body {
+    set rows [adders::spec_rows [case config_page.toml] [case {}]]
+    set low [lindex [lmap row $rows {expr {[dict get $row name] eq "cascade4_fa_gdi_1_low" ? $row : [continue]}}] 0]
+    set text "\[\[spec\]\]\nname = \"x\"\nfigure = \"b.y\"\nmin = ninety\n"
+    list [dict get $low min] [dict get $low max] [catch {adders::spec_rows [makeFile $text bar.toml] [case {}]} message] \
+        [string match {*bar.toml:4: min is not a number: ninety} $message]
+} -result {-5 10 1 1}
+
+test adders-report-4 {the spec check's items are read with their status, and a report without it fails} -body {
+    set judged [adders::judged [case report.json]]
+    list [dict get $judged cascade4_fa_gdi_1_high] [dict get $judged cascade4_fa_gdi_1_low] \
+        [catch {adders::judged [case report_noverdict.json]} message] [string match {*report_noverdict.json has no spec check with items} $message]
+} -result {fail pass 1 1}
+
 test adders-finite-1 {nan, inf and garbled numbers are not figures} -body {
     lmap v {1.5 -2e-3 nan inf -inf 2x31 {}} {adders::finite $v}
 } -result {1 1 0 0 0 0 0}
@@ -220,8 +375,17 @@ proc fixture_sources {} {
     dict set s config [case config_page.toml]
     dict set s values [case values_page.csv]
     dict set s report [case report.json]
+    dict set s pending [case pending.txt]
     foreach corner {tt_025C_1v80 ss_100C_1v60} { dict set s lib skafa $corner [case adders.lib] }
-    foreach cell {fa_mirror_1 fa_ccmos_1} { dict set s lef $cell [case cells.lef] }
+    foreach cell {fa_mirror_1 fa_ccmos_1 fa_gdi_1} { dict set s lef $cell [case cells.lef] }
+    return $s
+}
+
+# Fixture sources with fa_gdi_1 left out of the ss Liberty, and a pending list
+proc left_out_sources {pending} {
+    set s [fixture_sources]
+    dict set s lib skafa ss_100C_1v60 [case adders_left_out.lib]
+    dict set s pending [case $pending]
     return $s
 }
 
@@ -232,10 +396,10 @@ test adders-page-1 {the page names its generator, target and commit, and gives e
         [llength [regexp -all -inline -line {^## } $page]] [regexp {slew of 0.1 ns \(20-80%\) and a load of 0.01 pF} $page]
 } -result {{<!-- Generated by study/adders.tcl; rebuild with: make doc/study/adders.md -->} 1 5 1}
 
-test adders-page-2 {the ripple table counts 12 inverters for fa_mirror_1 and none for the others} -body {
+test adders-page-2 {the ripple table counts 12 inverters for fa_mirror_1 and none for the others, fa_gdi_1 included} -body {
     set page [adders::page [adders::collect [fixture_sources]] abc1234 doc/study/adders.md]
     lmap line [regexp -all -inline -line {^\| `[a-z0-9_]+` \| \d+ \| \d+ \| \d+ \| [0-9.]+ \|.*$} $page] {lrange [split $line |] 1 5}
-} -result {{{ `fa_mirror_1` } { 8 } { 4 } { 0 } { 165.16 }} {{ `fa_ccmos_1` } { 0 } { 0 } { 0 } { 140.13 }} {{ `sky130_fd_sc_hd__fa_1` } { 0 } { 0 } { 0 } { 160.15 }}}
+} -result {{{ `fa_mirror_1` } { 8 } { 4 } { 0 } { 165.16 }} {{ `fa_ccmos_1` } { 0 } { 0 } { 0 } { 140.13 }} {{ `fa_gdi_1` } { 0 } { 0 } { 0 } { 150.14 }} {{ `sky130_fd_sc_hd__fa_1` } { 0 } { 0 } { 0 } { 160.15 }}}
 
 test adders-page-3 {the kit's cascades are written as not run, ours a table per bench, stages first} -body {
     set page [adders::page [adders::collect [fixture_sources]] abc1234 doc/study/adders.md]
@@ -243,7 +407,7 @@ test adders-page-3 {the kit's cascades are written as not run, ours a table per 
         [regexp {\| `cascade4_fa_mirror_1` \| tt_025C_1v80 rise \| tt_025C_1v80 fall \| ss_100C_1v60 rise \| ss_100C_1v60 fall \|} $page] \
         [regexp {\| stage 0 \| 101 ps \| 102 ps \| 202 ps \| 204 ps \|\n\| stage 1 \| 103 ps \| 104 ps \| 206 ps \| 208 ps \|\n\| chain \| 105 ps} $page] \
         [regexp -all {\| `cascade[48]_fa_[a-z]+_1` \|} $page]
-} -result {1 1 1 4}
+} -result {1 1 1 6}
 
 test adders-page-4 {a missing figure fails the generator, naming every one} -body {
     set s [fixture_sources]
@@ -251,6 +415,59 @@ test adders-page-4 {a missing figure fails the generator, naming every one} -bod
     dict set s lef fa_ccmos_1 [case no_such.lef]
     adders::collect $s
 } -returnCodes error -match glob -result {*2 figures could not be read:*fa_ccmos_1 size*no_such.lef*fa_ccmos_1 cascades*cascade8_fa_ccmos_1.stage0_carry_fall_ps*0 values at tt_025C_1v80*}
+
+test adders-page-5 {fa_gdi_1 left out of the ss Liberty with its rows: shown as left out, naming both rows, never blank} -body {
+    set page [adders::page [adders::collect [left_out_sources pending_left_out.txt]] abc1234 doc/study/adders.md]
+    list [regexp {\| `fa_gdi_1` \| COUT, SUM \| 18 \| 15 \| 18.77 \| `dont_use` \| left out \|} $page] \
+        [regexp {\| `fa_gdi_1` \| left out \| left out \| left out \| left out \| left out \| left out \|} $page] \
+        [regexp {\| `fa_gdi_1` \| 0.0093 \| left out \|} $page] \
+        [regexp {\| `skafa:liberty:fa_gdi_1/ss_100C_1v60/present` \| SUM never reaches 80% at ss} $page] \
+        [regexp {\| `skafa:arcs:fa_gdi_1/ss_100C_1v60/run` \|} $page] \
+        [regexp {`fa_gdi_1` is left out of SKAFA's Liberty at ss_100C_1v60} $page] \
+        [regexp -all {\| *\|} $page]
+} -result {1 1 1 1 1 1 0}
+
+test adders-page-6 {fa_gdi_1 left out of the ss Liberty without its rows fails the generator, naming them} -body {
+    adders::collect [left_out_sources pending.txt]
+} -returnCodes error -match glob -result {*1 figures could not be read:*fa_gdi_1 ss_100C_1v60: adders: fa_gdi_1 is not in the ss_100C_1v60 Liberty, and the pending list has no row skafa:liberty:fa_gdi_1/ss_100C_1v60/present, skafa:arcs:fa_gdi_1/ss_100C_1v60/run}
+
+test adders-page-7 {a garbled pending list fails the generator} -body {
+    adders::collect [left_out_sources pending_garbled.txt]
+} -returnCodes error -match glob -result {*pending list: *pending_garbled.txt:3: a row without a reason*fa_gdi_1 ss_100C_1v60: *the pending list could not be read*}
+
+test adders-page-8 {dont_use is shown for fa_gdi_1 at both corners, and for no other cell} -body {
+    set page [adders::page [adders::collect [fixture_sources]] abc1234 doc/study/adders.md]
+    list [regexp {\| `fa_gdi_1` \| COUT, SUM \| 18 \| 15 \| 18.77 \| `dont_use` \| `dont_use` \|} $page] \
+        [regexp {`fa_gdi_1` is marked `dont_use` in SKAFA's Liberty at tt_025C_1v80 and ss_100C_1v60,} $page] \
+        [regexp -all {is marked `dont_use`} $page] [regexp -all {\| usable \| usable \|} $page]
+} -result {1 1 1 3}
+
+test adders-page-9 {a stage delay missing with its pending row is shown as not measured and the row named} -body {
+    set page [adders::page [adders::collect [fixture_sources]] abc1234 doc/study/adders.md]
+    list [regexp {\| stage 1 \| 305 ps \(schematic, pending\) \| 307 ps \(schematic\) \| not measured \(pending\) \| 408 ps \(schematic\) \|} $page] \
+        [regexp {\| stage 0 \| 311 ps \(schematic\) \| not measured \(pending\) \| 412 ps \(schematic\) \| not measured \(pending\) \|} $page] \
+        [regexp {\| `skafa:spec:cascade\*_fa_gdi_1_\*` \| fa_gdi_1 passes weak levels} $page]
+} -result {1 1 1}
+
+test adders-page-10 {a stage delay missing without a pending row fails the generator, naming each} -body {
+    set s [fixture_sources]
+    dict set s pending [case pending_nospec.txt]
+    adders::collect $s
+} -returnCodes error -match glob -result {*1 figures could not be read:*fa_gdi_1 cascades:*cascade4_fa_gdi_1.stage1_carry_rise_ps (row cascade4_fa_gdi_1_stage1_carry_rise) has 0 values at ss_100C_1v60*cascade8_fa_gdi_1.stage0_carry_fall_ps (row cascade8_fa_gdi_1_stage0_carry_fall) has 0 values at tt_025C_1v80*}
+
+test adders-page-11 {the levels table gives fa_gdi_1's weak highs with their bars and marks} -body {
+    set page [adders::page [adders::collect [fixture_sources]] abc1234 doc/study/adders.md]
+    regexp -all -inline -line {^\| `fa_gdi_1` \| [48] \|.*$} $page
+} -result {{| `fa_gdi_1` | 4 | lowest high | at least 90 | 61.4 (schematic, pending) | 47.2 (schematic, pending) |} {| `fa_gdi_1` | 4 | highest low | -5 to 10 | 3.2 (schematic) | 6.1 (schematic) |} {| `fa_gdi_1` | 8 | lowest high | at least 90 | 60.9 (schematic, pending) | 46.8 (schematic, pending) |} {| `fa_gdi_1` | 8 | highest low | -5 to 10 | 3.3 (schematic, pending) | 11.5 (schematic, pending) |}}
+
+test adders-page-12 {without a pending row a failed level is marked as failing, not pending} -body {
+    set s [fixture_sources]
+    dict set s pending [case pending_nospec.txt]
+    dict set s values [case values_page_full.csv]
+    set page [adders::page [adders::collect $s] abc1234 doc/study/adders.md]
+    list [regexp {\| `fa_gdi_1` \| 4 \| lowest high \| at least 90 \| 61.4 \(schematic, fails\) \|} $page] \
+        [regexp {A figure marked \(fails\)} $page] [regexp {\(pending\)} $page]
+} -result {1 1 0}
 
 test adders-report-1 {a source file changed since signoff's run is listed, a build file is not} -body {
     adders::signoff_run [case report.json] [root]

@@ -66,6 +66,82 @@ test char-measure-11 {an empty transcript holds no block} -body {
     measure::blocks ""
 } -result {}
 
+# Failed delay and slew measures: the level reached, in records and the summary
+proc miss_collect {name} {
+    set corner [corners::get [root signoff skafa.limits.toml] tt_025C_1v80]
+    set job [dict create id A.00 input A state {0 0} values {B 0 CIN 0} arcs {{SUM positive_unate}}]
+    lassign [deck::measures A [dict get $job arcs] 1.8] commands names
+    set point {1e-11 5e-16}
+    set plan [dict create A.00 [dict create $point [deck::first_window 1]]]
+    set results {}
+    set failures {}
+    set misses {}
+    ch::collect [slurp [case $name]] [list $job] [dict create A.00 $names] [dict create A.00 [list $point]] \
+        $plan results failures misses fa_gdi_1 $corner
+    list $results $failures $misses
+}
+
+test char-miss-1 {a failed delay gives one record with the level at t2 and its time, and no run failure} -body {
+    lassign [miss_collect miss.out] results failures misses
+    set miss [lindex $misses 0]
+    list [llength $failures] [lindex $failures 0] [dict get $miss level] [format %.6g [dict get $miss time]] \
+        [dict size $results]
+} -result {4 {fa_gdi_1 tt_025C_1v80 {A.00 SUM rise slew=1e-11 load=5e-16} {d1_sum failed: SUM at 0.4367 V (24.3% of vdd) at 3.11167 ns (t2), short of 50%} {meas tran d1_sum trig v(a) val=0.9 td=$&t1 rise=1 targ v(sum) val=0.9 td=$&t1 rise=1}} 4.366597e-01 3.11167e-09 0}
+
+test char-miss-2 {a slew needs 80% rising and 20% falling, and the second edge gives its level at tlast and its start} -body {
+    lassign [miss_collect miss.out] results failures misses
+    lmap f [lrange $failures 1 3] {lrange $f 2 3}
+} -result {{{A.00 SUM rise slew=1e-11 load=5e-16} {s1_sum failed: SUM at 0.4367 V (24.3% of vdd) at 3.11167 ns (t2), short of 80%}} {{A.00 SUM fall slew=1e-11 load=5e-16} {d2_sum failed: SUM at 0.0000 V (0.0% of vdd) at 6.20233 ns (tlast), past 50%, from 0.4367 V (24.3% of vdd) at t2}} {{A.00 SUM fall slew=1e-11 load=5e-16} {s2_sum failed: SUM at 0.0000 V (0.0% of vdd) at 6.20233 ns (tlast), past 20%, from 0.4367 V (24.3% of vdd) at t2}}}
+
+test char-miss-3 {a failed delay without its level measure fails} -body {
+    miss_collect miss_nolevel.out
+} -returnCodes error -result {measure: A.00 d1_sum failed at slew=1e-11 load=5e-16 with no level to report (l1_sum: no result (failed or missing measure))}
+
+test char-miss-4 {a failed delay with a garbled level fails} -body {
+    miss_collect miss_garbled.out
+} -returnCodes error -match glob -result {*d1_sum failed at slew=1e-11 load=5e-16 with no level to report (l1_sum: not a number: 4.36x6597e-01)}
+
+test char-miss-5 {errors outside the block, of a measure with a value, of another job's measure and of the solver stay run failures} -body {
+    lassign [miss_collect miss_outside.out] results failures misses
+    list [lmap f $failures {lrange $f 2 3}] [llength $misses] [dict exists $results A.00 {1e-11 5e-16}]
+} -result {{{run {ngspice: Error: measure  d1_sum  trig(TARG) : out of interval}} {run {ngspice: doAnalyses: TRAN:  Timestep too small; time = 1.2e-09, timestep = 1e-21: trouble with node "sum"}} {run {ngspice: Error: measure  d1_sum  trig(TARG) : out of interval}} {run {ngspice: Error: measure  d1_cout  trig(TARG) : out of interval}}} 0 1}
+
+test char-miss-6 {only ngspice's out-of-interval lines name a failed measure} -body {
+    list [measure::interval "Error: measure  d1_sum  trig(TARG) : out of interval"] \
+        [measure::interval "Error: measure  s2_cout  trig(TRIG) : out of interval"] \
+        [measure::interval "Error: measure  d1_sum : no such vector"] \
+        [measure::interval "Warning: measure  d1_sum  trig(TARG) : out of interval"]
+} -result {d1_sum s2_cout {} {}}
+
+test char-miss-7 {a level just short of or just past 50%, 80% and 20% of vdd} -body {
+    proc level_at {edge need level} { dict create edge $edge need $need level $level vdd 1.8 }
+    list [ch::short [level_at rise 50 0.899]] [ch::short [level_at rise 50 0.901]] \
+        [ch::short [level_at fall 50 0.901]] [ch::short [level_at fall 50 0.899]] \
+        [ch::short [level_at rise 80 1.439]] [ch::short [level_at rise 80 1.441]] \
+        [ch::short [level_at fall 20 0.361]] [ch::short [level_at fall 20 0.359]]
+} -result {1 0 1 0 1 0 1 0}
+
+test char-miss-8 {the worst level is the lowest of a rising output and the highest of a falling one, in both orders} -body {
+    proc level_of {edge level job} { dict create input A output SUM edge $edge level $level job $job }
+    set picks {}
+    foreach misses [list [list [level_of rise 0.40 A.00] [level_of rise 5e-2 A.10]] \
+            [list [level_of rise 5e-2 A.10] [level_of rise 0.40 A.00]] \
+            [list [level_of fall 1.2 A.01] [level_of fall 0.3 A.11]] \
+            [list [level_of fall 0.3 A.11] [level_of fall 1.2 A.01]]] {
+        dict for {key miss} [ch::worst $misses] { lappend picks "$key [dict get $miss job] [dict get $miss count]" }
+    }
+    set picks
+} -result {{A SUM rise A.10 2} {A SUM rise A.10 2} {A SUM fall A.01 2} {A SUM fall A.01 2}}
+
+test char-miss-9 {the summary gives one line per arc with its worst level, time, job and point} -body {
+    lassign [miss_collect miss.out] results failures misses
+    split [string trimright [ch::summary fa_gdi_1 tt_025C_1v80 $misses] \n] \n
+} -result {{# fa_gdi_1 tt_025C_1v80: worst level reached per arc where a delay or slew measure failed} {A>SUM rise     0.4367 V (24.3% of vdd) at 3.11167 ns (t2), short of 50%, d1_sum of job A.00 at slew 0.01 ns and load 0.0005 pF (2 misses)} {A>SUM fall     0.0000 V (0.0% of vdd) at 6.20233 ns (tlast), past 50%, from 0.4367 V (24.3% of vdd) at t2, d2_sum of job A.00 at slew 0.01 ns and load 0.0005 pF (2 misses)}}
+
+test char-miss-10 {a summary without misses says so} -body {
+    lindex [split [ch::summary fa_gdi_1 tt_025C_1v80 {}] \n] 1
+} -result {# no delay or slew measure failed, so the failure records in result.tcl give the cause}
+
 # Grouping on a hand-written full-adder truth table (R4)
 proc fa_groups {} {
     lassign [fn::read {A B CIN VGND VNB VPB VPWR COUT SUM} [case fa.func]] inputs outputs expressions
@@ -174,6 +250,17 @@ test char-window-1 {the netlist's window expressions equal the numeric window} -
     expr {abs($tr + $tset - [deck::window $slew $load $tset0 $tset1]) < 1e-18}
 } -result 1
 
+test char-window-3 {the levels are read at the netlist's t2 and 1 ps before its tstop} -body {
+    set times [deck::times]
+    set slew 1e-10; set load 2e-14; set tset0 1e-9; set tset1 1e5
+    set values [list slew $slew load $load tset0 $tset0 tset1 $tset1 tr [expr {$slew / 0.6}] \
+        tset [expr {$tset0 + $tset1 * $load}] t1 [dict get $times t1]]
+    set t2 [expr [string map $values [dict get $times t2]]]
+    set tstop [expr [string map $values [dict get $times tstop]]]
+    lassign [deck::level_times $slew $load $tset0 $tset1] at2 atlast
+    list [expr {abs($at2 - $t2) < 1e-18}] [expr {abs($atlast - ($tstop - 1e-12)) < 1e-18}]
+} -result {1 1}
+
 test char-window-2 {windows follow the corner delays, linear in load} -body {
     set job [dict create arcs {{Y negative_unate}}]
     set m {}
@@ -248,6 +335,39 @@ test char-lib-1 {a cell is written with its function, pins, leakage states and t
         [regexp -all {leakage_power \(\)} $text] [regexp -all {timing \(\)} $text] \
         [regexp {capacitance : 0.0023;} $text] [regexp {area : 3.7536;} $text]
 } -result {1 1 2 1 1 1}
+
+test char-lib-dont-use-1 {a cell with a reason is written dont_use, with the reason as a comment} -body {
+    set text [lib::cell [inverter_result] 3.7536 "weak levels"]
+    list [regexp {dont_use : true;} $text] [regexp {/\* weak levels \*/} $text] \
+        [regexp {dont_use} [lib::cell [inverter_result] 3.7536]]
+} -result {1 1 0}
+
+test char-lib-dont-use-2 {the reason is read from the cell's folder; a cell without the file has none} -body {
+    set dir [makeDirectory dont_use_cells]
+    file mkdir [file join $dir inv_1] [file join $dir nand_1]
+    set f [open [file join $dir inv_1 inv_1.dont_use] w]
+    puts $f "# why\nweak levels\nat ss"
+    close $f
+    list [lib::dont_use $dir inv_1] [lib::dont_use $dir nand_1]
+} -result {{weak levels at ss} {}}
+
+test char-lib-dont-use-3 {a dont_use file without a reason fails} -body {
+    set dir [makeDirectory dont_use_empty]
+    file mkdir [file join $dir inv_1]
+    set f [open [file join $dir inv_1 inv_1.dont_use] w]
+    puts $f "# comment only"
+    close $f
+    lib::dont_use $dir inv_1
+} -returnCodes error -match glob -result {*gives no reason*}
+
+test char-lib-dont-use-4 {a reason that would close the Liberty comment fails} -body {
+    set dir [makeDirectory dont_use_close]
+    file mkdir [file join $dir inv_1]
+    set f [open [file join $dir inv_1 inv_1.dont_use] w]
+    puts $f "weak */ levels"
+    close $f
+    lib::dont_use $dir inv_1
+} -returnCodes error -match glob -result {*may not hold*}
 
 test char-lib-2 {a result without its tables fails} -body {
     set r [inverter_result]
@@ -344,14 +464,16 @@ test char-gate-4 {no failure, no row needed} -body {
 } -result {}
 
 # A real run whose measures fail: aoi21_1 given the wrong sense (R9)
-test char-run-1 {measures that fail give failure records, never numbers} -body {
+test char-run-1 {measures that fail give failure records with the level reached, never numbers} -body {
     set dir [makeDirectory run_wrong]
     set corner [corners::get [root signoff skafa.limits.toml] tt_025C_1v80]
     set models [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
     set r [ch::run aoi21_1 $corner [root build extracted aoi21_1.spice] [case aoi21_wrong.func] $models $dir]
-    set kinds [lsort -unique [lmap f [dict get $r failures] {lindex $f 3}]]
+    set levels [lmap f [dict get $r failures] {
+        regexp {^[ds][12]_y failed: Y at -?[0-9.]+ V \(-?[0-9.]+% of vdd\) at [0-9.]+ ns \((t2|tlast)\)} [lindex $f 3]
+    }]
     list [dict get $r status] [expr {[llength [dict get $r failures]] > 0}] [dict exists $r groups] \
-        [expr {"no result (failed or missing measure)" in $kinds}]
+        [expr {[llength [dict get $r misses]] == [llength $levels] && 0 ni $levels}]
 } -result {failed 1 0 1}
 
 
@@ -377,10 +499,17 @@ test char-read-4 {the nearest index entry, from below and above} -body {
 
 # Specify delays against their stated entry of the committed tt Liberty
 foreach cell [skafa_cells] {
-    test char-specify-$cell "$cell's specify delays are the committed Liberty's entries" -body {
+    test char-specify-$cell "$cell's specify delays are the committed Liberty's entries, or it has none where that Liberty leaves it out" -body {
         set v [slurp [root verilog $cell.v]]
-        if {![regexp {slew ([0-9.e-]+) ns and load ([0-9.e-]+) pF} $v -> slew load]} { error "no stated entry" }
         set library [libread::parse [slurp [root lib skafa__tt_025C_1v80.lib]]]
+
+        # Expect a functional model where the tt Liberty leaves the cell out
+        if {![llength [libread::children $library cell $cell]]} {
+            set functional [regexp {does not hold the cell, so it has no delays} $v]
+            set specify [regexp {specify} [regsub -all {//[^\n]*} $v ""]]
+            return [list [expr {$functional && !$specify}] {}]
+        }
+        if {![regexp {slew ([0-9.e-]+) ns and load ([0-9.e-]+) pF} $v -> slew load]} { error "no stated entry" }
         set cellgroup [libread::cell $library $cell]
         set bad {}
         set n 0

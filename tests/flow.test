@@ -178,12 +178,12 @@ test flow-showcase-util-hand {showcase: utilisation reached equals cell area ove
     # cells of blocks/showcase.v in sites: 2 aoi21_1 and 2 oai21_1 (5 each),
     # 2 and2_1, 2 or2_1 (5 each), 2 nand2_1, 2 nor2_1 (3 each),
     # 6 xor2_1 (7 each), 2 xnor2_1 (7 each), 2 fa_ccmos_1 (17 each),
-    # 2 fa_mirror_1 (14 each), 3 inv_1 (3 each)
-    set cell_sites [expr {4*5 + 2*5 + 2*5 + 2*3 + 2*3 + 6*7 + 2*7 + 2*17 + 2*14 + 3*3}]
+    # 2 fa_mirror_1 (14 each), 3 inv_1 (3 each), 4 fa_gdi_1 (17 each)
+    set cell_sites [expr {4*5 + 2*5 + 2*5 + 2*3 + 2*3 + 6*7 + 2*7 + 2*17 + 2*14 + 3*3 + 4*17}]
     set r [block_result showcase-u70]
     set hand [expr {100.0 * $cell_sites / ([dict get $r rows] * [dict get $r sites] - [dict get $r taps])}]
     list $cell_sites [expr {abs($hand - [dict get $r util]) < 0.05}]
-} -result {179 1}
+} -result {247 1}
 
 test flow-fa1row8-u80 {fa1row8 asked for 80% routes with zero markers on the best floorplan that holds it} -body {
     set r [block_result fa1row8-u80]

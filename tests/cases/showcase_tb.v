@@ -7,10 +7,13 @@ module showcase_tb;
     wire       cout;
     wire [3:0] s_ripple;
     wire       cout_ripple;
+    wire [3:0] s_gdi;
+    wire       cout_gdi;
     integer    v, checked, errors;
 
     showcase dut (.A(a), .B(b), .CIN(cin), .S(s), .COUT(cout),
-                  .S_RIPPLE(s_ripple), .COUT_RIPPLE(cout_ripple));
+                  .S_RIPPLE(s_ripple), .COUT_RIPPLE(cout_ripple),
+                  .S_GDI(s_gdi), .COUT_GDI(cout_gdi));
 
     initial begin
         checked = 0;
@@ -18,7 +21,7 @@ module showcase_tb;
         for (v = 0; v < 512; v = v + 1) begin
             {cin, b, a} = v[8:0];
             #10;
-            // check both adders against A + B + CIN
+            // check every adder against A + B + CIN
             if ({cout, s} !== a + b + cin) begin
                 $display("FAIL: lookahead %0d + %0d + %0d gave %0d (cout=%b s=%b)",
                          a, b, cin, {cout, s}, cout, s);
@@ -27,6 +30,11 @@ module showcase_tb;
             if ({cout_ripple, s_ripple} !== a + b + cin) begin
                 $display("FAIL: ripple %0d + %0d + %0d gave %0d (cout=%b s=%b)",
                          a, b, cin, {cout_ripple, s_ripple}, cout_ripple, s_ripple);
+                errors = errors + 1;
+            end
+            if ({cout_gdi, s_gdi} !== a + b + cin) begin
+                $display("FAIL: gdi ripple %0d + %0d + %0d gave %0d (cout=%b s=%b)",
+                         a, b, cin, {cout_gdi, s_gdi}, cout_gdi, s_gdi);
                 errors = errors + 1;
             end
             checked = checked + 1;

@@ -565,4 +565,198 @@ library ("adders_fixture") {
             }
         }
     }
+    cell ("fa_gdi_1") {
+        area : 10.0;
+        dont_use : true;
+        cell_leakage_power : 0.0093;
+        pin ("A") {
+            direction : "input";
+            capacitance : 0.002;
+        }
+        pin ("B") {
+            direction : "input";
+            capacitance : 0.002;
+        }
+        pin ("CIN") {
+            direction : "input";
+            capacitance : 0.002;
+        }
+        pin ("COUT") {
+            direction : "output";
+            timing () {
+                related_pin : "CIN";
+                timing_sense : "positive_unate";
+                cell_rise ("delay_2x2") {
+                    index_1 ("0.05, 0.2");
+                    index_2 ("0.005, 0.02");
+                    values ("0.19, 0.38", "0.57, 0.76");
+                }
+                cell_fall ("delay_2x2") {
+                    index_1 ("0.05, 0.2");
+                    index_2 ("0.005, 0.02");
+                    values ("0.11, 0.22", "0.33, 0.44");
+                }
+                rise_transition ("delay_2x2") {
+                    index_1 ("0.05, 0.2");
+                    index_2 ("0.005, 0.02");
+                    values ("0.04, 0.08", "0.12, 0.16");
+                }
+                fall_transition ("delay_2x2") {
+                    index_1 ("0.05, 0.2");
+                    index_2 ("0.005, 0.02");
+                    values ("0.045, 0.09", "0.135, 0.18");
+                }
+            }
+        }
+        pin ("SUM") {
+            direction : "output";
+            timing () {
+                related_pin : "A";
+                timing_sense : "positive_unate";
+                when : "!B&!CIN | B&CIN";
+                cell_rise ("delay_2x2") {
+                    index_1 ("0.05, 0.2");
+                    index_2 ("0.005, 0.02");
+                    values ("0.14, 0.28", "0.42, 0.56");
+                }
+                cell_fall ("delay_2x2") {
+                    index_1 ("0.05, 0.2");
+                    index_2 ("0.005, 0.02");
+                    values ("0.12, 0.24", "0.36, 0.48");
+                }
+                rise_transition ("delay_2x2") {
+                    index_1 ("0.05, 0.2");
+                    index_2 ("0.005, 0.02");
+                    values ("0.04, 0.08", "0.12, 0.16");
+                }
+                fall_transition ("delay_2x2") {
+                    index_1 ("0.05, 0.2");
+                    index_2 ("0.005, 0.02");
+                    values ("0.04, 0.08", "0.12, 0.16");
+                }
+            }
+            timing () {
+                related_pin : "A";
+                timing_sense : "negative_unate";
+                when : "!B&CIN | B&!CIN";
+                cell_rise ("delay_2x2") {
+                    index_1 ("0.05, 0.2");
+                    index_2 ("0.005, 0.02");
+                    values ("0.13, 0.26", "0.39, 0.52");
+                }
+                cell_fall ("delay_2x2") {
+                    index_1 ("0.05, 0.2");
+                    index_2 ("0.005, 0.02");
+                    values ("0.15, 0.3", "0.45, 0.6");
+                }
+                rise_transition ("delay_2x2") {
+                    index_1 ("0.05, 0.2");
+                    index_2 ("0.005, 0.02");
+                    values ("0.04, 0.08", "0.12, 0.16");
+                }
+                fall_transition ("delay_2x2") {
+                    index_1 ("0.05, 0.2");
+                    index_2 ("0.005, 0.02");
+                    values ("0.045, 0.09", "0.135, 0.18");
+                }
+            }
+        }
+    }
+    cell ("bad_dont_use") {
+        area : 10.0;
+        dont_use : "yes";
+        cell_leakage_power : 0.0072;
+        pin ("A") {
+            direction : "input";
+            capacitance : 0.002;
+        }
+        pin ("B") {
+            direction : "input";
+            capacitance : 0.002;
+        }
+        pin ("CIN") {
+            direction : "input";
+            capacitance : 0.002;
+        }
+        pin ("COUT") {
+            direction : "output";
+            timing () {
+                related_pin : "CIN";
+                timing_sense : "positive_unate";
+                cell_rise ("delay_2x2") {
+                    index_1 ("0.05, 0.2");
+                    index_2 ("0.005, 0.02");
+                    values ("0.09, 0.18", "0.27, 0.36");
+                }
+                cell_fall ("delay_2x2") {
+                    index_1 ("0.05, 0.2");
+                    index_2 ("0.005, 0.02");
+                    values ("0.11, 0.22", "0.33, 0.44");
+                }
+                rise_transition ("delay_2x2") {
+                    index_1 ("0.05, 0.2");
+                    index_2 ("0.005, 0.02");
+                    values ("0.04, 0.08", "0.12, 0.16");
+                }
+                fall_transition ("delay_2x2") {
+                    index_1 ("0.05, 0.2");
+                    index_2 ("0.005, 0.02");
+                    values ("0.045, 0.09", "0.135, 0.18");
+                }
+            }
+        }
+        pin ("SUM") {
+            direction : "output";
+            timing () {
+                related_pin : "A";
+                timing_sense : "positive_unate";
+                when : "!B&!CIN | B&CIN";
+                cell_rise ("delay_2x2") {
+                    index_1 ("0.05, 0.2");
+                    index_2 ("0.005, 0.02");
+                    values ("0.14, 0.28", "0.42, 0.56");
+                }
+                cell_fall ("delay_2x2") {
+                    index_1 ("0.05, 0.2");
+                    index_2 ("0.005, 0.02");
+                    values ("0.12, 0.24", "0.36, 0.48");
+                }
+                rise_transition ("delay_2x2") {
+                    index_1 ("0.05, 0.2");
+                    index_2 ("0.005, 0.02");
+                    values ("0.04, 0.08", "0.12, 0.16");
+                }
+                fall_transition ("delay_2x2") {
+                    index_1 ("0.05, 0.2");
+                    index_2 ("0.005, 0.02");
+                    values ("0.04, 0.08", "0.12, 0.16");
+                }
+            }
+            timing () {
+                related_pin : "A";
+                timing_sense : "negative_unate";
+                when : "!B&CIN | B&!CIN";
+                cell_rise ("delay_2x2") {
+                    index_1 ("0.05, 0.2");
+                    index_2 ("0.005, 0.02");
+                    values ("0.13, 0.26", "0.39, 0.52");
+                }
+                cell_fall ("delay_2x2") {
+                    index_1 ("0.05, 0.2");
+                    index_2 ("0.005, 0.02");
+                    values ("0.15, 0.3", "0.45, 0.6");
+                }
+                rise_transition ("delay_2x2") {
+                    index_1 ("0.05, 0.2");
+                    index_2 ("0.005, 0.02");
+                    values ("0.04, 0.08", "0.12, 0.16");
+                }
+                fall_transition ("delay_2x2") {
+                    index_1 ("0.05, 0.2");
+                    index_2 ("0.005, 0.02");
+                    values ("0.045, 0.09", "0.135, 0.18");
+                }
+            }
+        }
+    }
 }

@@ -11,6 +11,12 @@ MACRO fa_ccmos_1
   SIZE 6.440 BY 2.720 ;
   SITE unithd ;
 END fa_ccmos_1
+MACRO fa_gdi_1
+  CLASS CORE ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 6.900 BY 2.720 ;
+  SITE unithd ;
+END fa_gdi_1
 MACRO nosize_1
   CLASS CORE ;
   ORIGIN 0.000 0.000 ;

@@ -88,6 +88,33 @@ report, `skafa:liberty:CELL/CORNER/present` and `skafa:arcs:CELL/CORNER/run`, ea
 with its reason. A cell missing from the tt Liberty gets a Verilog model without
 `specify`.
 
+A delay or slew measure that ngspice reports out of interval inside its own job's
+block is recorded by the level its output reached at the end of that edge's window.
+The first edge is read with `l1` at `t2`, the second with `l2` at `tlast` (1 ps before
+the end of the transient), and a record of the second edge also gives `l1`, the level
+that edge began from. Each such record holds:
+
+| field | content |
+|---|---|
+| arc | job (input and side state), output, edge and grid point, such as `A.00 SUM rise slew=1e-11 load=5e-16` |
+| reason | measure, level in V and in % of vdd, time and read point (`t2` or `tlast`), and whether the level is short of or past the level needed |
+| deck line | the `meas` command as sent |
+
+A delay needs 50% of vdd, a slew 80% on a rising output and 20% on a falling one. A
+level past the one needed means that the output found no crossing after the input
+edge, so it was already past the measure's first level (50% for a delay, 20% for a
+rising and 80% for a falling slew) when the edge began. A failed measure whose block
+has no level, or a garbled one, stops the reader with an error, which becomes a run
+failure. Every other error or warning of ngspice, in a block or outside one, is a run
+failure as well. The same misses are kept as dicts under `misses` in `result.tcl`.
+
+When a (cell, corner) fails, `char/char.tcl` also writes `misses.txt` beside
+`result.tcl` and prints it. It holds one line per arc (input, output, edge) with the
+worst level reached, which is the lowest of a rising output and the highest of a
+falling one, the time at which it was read, the measure, the job and the grid point.
+Copy these lines into the reasons of the cell's rows in `signoff/pending`. The file is
+deleted when the cell passes.
+
 ## Verilog delays
 
 `char/verilog.tcl` writes each model's `specify` block from the committed tt

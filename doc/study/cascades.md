@@ -56,3 +56,100 @@ To add an adder:
 While the cell has no layout, you can run a bench on the schematic:
 
     signoff sim signoff/skafa.toml cascade4_fa_mirror_1 --schematic --corner tt_025C_1v80
+
+## Ramp and read time
+
+The decks of `fa_gdi_1` take the carry-in ramp and the read time as parameters, so
+that you can try another edge or a later read without editing the deck. At the
+defaults they give the same edges and reads as the fixed decks of the other adders.
+
+| parameter | default | what it moves |
+|---|---|---|
+| `ramp` | 100p | both carry-in ramps |
+| `read` | 10n | every level read, `read` after its edge; the falling edge, at `read` + 2 ns; the end of the run, at 2 `read` + 3 ns |
+
+Set a parameter with `--at`. Signoff places its value after the deck's own `.param`,
+and a list gives one run per value:
+
+    signoff sim signoff/skafa.toml cascade4_fa_gdi_1 --corner tt_025C_1v80 \
+      --at read=20n,50n,100n --out build/cascade-gdi/read-tt
+
+Give `--out` a folder of your own, because signoff empties it first. The rows' own
+figures are those at the defaults.
+
+A weak carry can ripple more slowly than the read time, so a falling delay can find
+no edge before the run ends. These decks start every delay at 0 and print only the
+ones that were found, and their `[[bench]]` entries list the falling delays under
+`may_fail`, so the levels are still judged. To give another adder's decks this form,
+add it to `swept` in `benches/cascade.tcl` and run `make benches`.
+
+## fa_gdi_1
+
+The GDI nodes of `fa_gdi_1` pass weak levels (Probes: GDI swing and TG ripple timing,
+case 1), and in a cascade with A = 1 and B = 0 two of them lie on the path:
+
+- A falling carry-in turns on the carry mux's PMOS, which passes the NAND node. The
+  GDI NAND holds that node at a weak 1 through its NMOS, and the output inverter,
+  skewed n 0.42 / p 1.00 to read the sum's weak 0, pulls COUT down slowly from it.
+- SUM_bar arrives as a weak 0 through the sum mux's PMOS, so SUM rises slowly after
+  its carry-in falls.
+
+A stage's sum can only settle once its carry-in has fallen, so the later stages of a
+chain miss first. Every figure below comes from the extracted cell (the layout built on
+2026-12-20 at 10:10 UTC), with these runs:
+
+| attempt | command | date (UTC) |
+|---|---|---|
+| as drawn | `signoff sim signoff/skafa.toml cascade4_fa_gdi_1 cascade8_fa_gdi_1 --corner tt_025C_1v80,ss_100C_1v60 -j 2 --out build/cascade-gdi/extracted-default` | 2026-12-20 10:11 |
+| input slew | the same with `--at ramp=20p,1n --out build/cascade-gdi/extracted-ramp` | 2026-12-20 10:11 |
+| read time | the same with `--at read=20n,50n,100n --out build/cascade-gdi/extracted-read` | 2026-12-20 10:12 |
+
+| delay | tt | ss |
+|---|---|---|
+| stage, rising carry | 103-112 ps | 162-175 ps |
+| stage, falling carry | 2.82-3.23 ns | 7.04-8.40 ns |
+| 4-stage chain, CIN rising / falling | 438 ps / 12.5 ns | 686 ps / 32.1 ns |
+| 8-stage chain, CIN rising / falling | 886 ps / 25.4 ns | 1.38 ns / 65.7 ns |
+
+The falling delays come from the runs at `read=100n`, because the runs at 10 ns end
+before the later stages' carry falls.
+
+Levels are in % of vdd. A high must be at least 90 and a low at most 10. The column
+"as drawn" is the row's own figure, read 10 ns after each edge with the 100 ps ramp.
+
+| row | corner | as drawn | ramp 20 ps | ramp 1 ns | read 20 ns | read 50 ns | read 100 ns |
+|---|---|---|---|---|---|---|---|
+| `cascade4_fa_gdi_1_high` | tt | 1.2 | 1.4 | 0.2 | 66.9 | 97.6 | 99.1 |
+| `cascade4_fa_gdi_1_high` | ss | 0.2 | 0.2 | 0.2 | 0.1 | 99.0 | 99.8 |
+| `cascade4_fa_gdi_1_low` | tt | 100.2 | 100.1 | 100.0 | 0.1 | 0.0 | 0.0 |
+| `cascade4_fa_gdi_1_low` | ss | 100.0 | 100.0 | 100.0 | 100.0 | 0.1 | 0.1 |
+| `cascade8_fa_gdi_1_high` | tt | 0.0 | 0.0 | 0.0 | 0.0 | 96.0 | 98.9 |
+| `cascade8_fa_gdi_1_high` | ss | 0.2 | 0.2 | 0.2 | 0.1 | 0.1 | 99.5 |
+| `cascade8_fa_gdi_1_low` | tt | 100.2 | 100.1 | 100.0 | 100.0 | 0.1 | 0.0 |
+| `cascade8_fa_gdi_1_low` | ss | 100.0 | 100.0 | 100.0 | 100.0 | 100.1 | 0.1 |
+
+A low near 100% or a high near 0% is a stage whose carry-in had not yet fallen at the
+read. Every row misses at both corners at 10 ns, and neither ramp changes that. Read
+later, every row holds at 100 ns, and all but the 8-stage chain at ss hold at 50 ns.
+
+### Attempts
+
+| attempt | what was tried |
+|---|---|
+| sizing | the cell as drawn, with output inverters skewed n 0.42 / p 1.00 (the sizing lines of its schematic); the level reached is the row's own figure |
+| input slew | the carry-in ramp at 20 ps and at 1 ns instead of 100 ps |
+| read time | the levels read 20, 50 and 100 ns after each edge instead of 10 ns, to show when they settle; the row's own figure stays at 10 ns |
+
+The rows are locked, and signoff refuses a second `[[spec]]` of the same name, so the
+attempts cannot stand as `out_of_reach` records on the rows themselves. They go into
+the reasons of the pending rows instead, drafted here:
+
+    skafa:spec:cascade4_fa_gdi_1_high   lowest high 1.2% of vdd at tt, 0.2% at ss, 10 ns after the carry-in edge (at least 90): the later stages' carry has not fallen. Sizing: the cell as drawn, output inverters n 0.42 / p 1.00, gives these figures. Input slew: a 20 ps carry-in ramp gives 1.4 / 0.2% (tt / ss), a 1 ns ramp 0.2 / 0.2%. Read time: 66.9 / 0.1% at 20 ns, 97.6 / 99.0% at 50 ns, 99.1 / 99.8% at 100 ns (Cascade benches, fa_gdi_1)
+    skafa:spec:cascade4_fa_gdi_1_low    highest low 100.2% of vdd at tt, 100.0% at ss, 10 ns after the carry-in edge (at most 10): the later stages' carry has not fallen. Sizing: the cell as drawn, output inverters n 0.42 / p 1.00, gives these figures. Input slew: a 20 ps carry-in ramp gives 100.1 / 100.0% (tt / ss), a 1 ns ramp 100.0 / 100.0%. Read time: 0.1 / 100.0% at 20 ns, 0.0 / 0.1% at 50 ns, 0.0 / 0.1% at 100 ns (Cascade benches, fa_gdi_1)
+    skafa:spec:cascade8_fa_gdi_1_high   lowest high 0.0% of vdd at tt, 0.2% at ss, 10 ns after the carry-in edge (at least 90): the later stages' carry has not fallen. Sizing: the cell as drawn, output inverters n 0.42 / p 1.00, gives these figures. Input slew: a 20 ps carry-in ramp gives 0.0 / 0.2% (tt / ss), a 1 ns ramp 0.0 / 0.2%. Read time: 0.0 / 0.1% at 20 ns, 96.0 / 0.1% at 50 ns, 98.9 / 99.5% at 100 ns (Cascade benches, fa_gdi_1)
+    skafa:spec:cascade8_fa_gdi_1_low    highest low 100.2% of vdd at tt, 100.0% at ss, 10 ns after the carry-in edge (at most 10): the later stages' carry has not fallen. Sizing: the cell as drawn, output inverters n 0.42 / p 1.00, gives these figures. Input slew: a 20 ps carry-in ramp gives 100.1 / 100.0% (tt / ss), a 1 ns ramp 100.0 / 100.0%. Read time: 100.0 / 100.0% at 20 ns, 0.1 / 100.1% at 50 ns, 0.0 / 0.1% at 100 ns (Cascade benches, fa_gdi_1)
+    skafa:spec:cascade*_fa_gdi_1_stage*_carry_fall   not measured where the carry has not fallen 11 ns after the carry-in edge: stage 3 of the 4-stage chain and stages 3-7 of the 8-stage chain at tt, stages 1-3 and 1-7 at ss (stretch rows, listed under the bench's may_fail)
+    skafa:spec:cascade*_fa_gdi_1_chain_cin_fall      not measured for the same reason, in both chains at both corners
+
+The last two rows are needed only if a sign-off run counts an unmeasured stretch row
+as failed, which was not tried here.
