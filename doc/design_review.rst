@@ -6,8 +6,9 @@ reading, before any issue was filed. The second review (S1-S4) was a set of case
 found by reading, and two of them were simulated at schematic level. The third
 review (T1-T5) read the revised plan and backed its findings with small runs. Every
 finding of the reviews has a fix in the plan, and each row below names the test or
-run that shows it. Row C1 was found while the characteriser landed, and rows A1-A4
-while the first adders were drawn; where a row has no fix, it says why. Where the fix has not landed, the row gives the step of the order of work and
+run that shows it. Row C1 was found while the characteriser landed, rows A1-A4
+while the first adders were drawn, and rows A5-A13 while ``fa_gdi_1`` was drawn;
+where a row has no fix, it says why. Where the fix has not landed, the row gives the step of the order of work and
 the row of ``signoff/pending`` that keeps it open, and you replace both with the
 test name when it lands. A test is named by its file and test name, a run by its
 command.
@@ -206,9 +207,10 @@ figure is biased or a budget is at risk, and L that the finding is noted only.
        full-swing form is a cell of its own (see T3). Cascade levels are read at
        a stated time after the last input change, not at DC (the plan,
        sections 1, 7 and 11).
-     - Probe run ``benches/probes/run.sh``. Steps 4 and 5 (pending
-       ``unbuilt:cell:fa_gdi_1``, ``unbuilt:cell:fa_gdifull_1``,
-       ``unbuilt:study:cascades``).
+     - Probe run ``benches/probes/run.sh``; on the drawn cell, the GDI levels
+       study (``make doc/study/gdi-levels.md``) and the cascade rows of
+       ``fa_gdi_1`` (rows A7, A8). The full-swing cell lands in step 5
+       (pending ``unbuilt:cell:fa_gdifull_1``).
    * - S3
      - The comparison leaves out the mirror adders' polarity inverters.
      - In ``ripple8`` an inverting adder needs 12 kit ``inv_1`` (36 sites),
@@ -276,9 +278,10 @@ figure is biased or a budget is at risk, and L that the finding is noted only.
        have, and its misses are listed (swing rows, ``dont_use``). The
        full-swing form is a cell of its own, ``fa_gdifull_1`` (the plan,
        sections 1, 10 and 11).
-     - ``fa_gdi_1`` in step 4 and ``fa_gdifull_1`` in step 5, each with its
-       ``signoff run`` items and its study rows beside the other's (pending
-       ``unbuilt:cell:fa_gdi_1``, ``unbuilt:cell:fa_gdifull_1``).
+     - ``fa_gdi_1`` is drawn with layout, LEF and functional Verilog, and
+       every drawn check passes in ``signoff run signoff/skafa.toml``; its
+       misses are its pending rows (rows A5-A8). ``fa_gdifull_1`` lands in
+       step 5 (pending ``unbuilt:cell:fa_gdifull_1``).
    * - T4
      - A "miss at 80%" rule penalises some adder widths only.
      - Eight adders in 4 rows asked for 80% reach 79.4% at 14 sites, 69.2% at
@@ -394,6 +397,131 @@ figure is biased or a budget is at risk, and L that the finding is noted only.
      - ``make -j2 char-fa_mirror_1 char-fa_ccmos_1`` and ``make char`` in
        ``.ci/run`` (405 s on 2 cores for the four cells at both corners,
        commit 794b5d5), stage times in ``doc/ci-times.md``.
+   * - A5
+     - ``fa_gdi_1`` is 17 sites, not 14 (found while step 4 was drawn).
+     - GDI diffusions carry signals, so the 18 devices cannot share them the
+       way a static adder's rails do. With each GDI gate's PMOS and NMOS in one
+       column, a search over every column order needs seven diffusion breaks.
+       Pairing the PMOS of one A-gated cell with the NMOS of another that has
+       the same source needs four breaks, but then nand/nor and xor/xnor change
+       rows. The three input straps hold the met1 tracks of the head row, so
+       the pairs cross in two li1 lanes of one break, and the output inverters'
+       heads need 0.25 um more. The cell is 7.82 um against 6.44 um.
+     - M
+     - None within this template: a narrower cell needs contacts outside the NPC
+       band (as row A2) or met2 inside the cell. The width stands as
+       ``unmet:width_fa_gdi_1`` and is one site wider than the kit's ``fa_1``.
+     - ``signoff run signoff/skafa.toml``: ``drc``, ``lvs``, ``lef`` and
+       ``abutment`` pass, figure ``fa_gdi_1.area_um2`` = 21.27.
+   * - A6
+     - The plan's mux fault cannot be planted in the cell as drawn.
+     - Both CIN muxes take their select from one poly head between them. The
+       sum_b and cout_b crossings on either side leave no room for a second
+       head, so a patch that swaps one mux's select with a data net in place
+       either breaks the DRC or moves the other mux's select too.
+     - L
+     - The patch widens the copy by one site, gives the carry mux a head of its
+       own, drives it from nand and joins the carry mux's PMOS data node to
+       CIN. The sum mux keeps CIN. The patch's first lines say so.
+     - ``signoff run signoff/skafa.toml``, ``faults`` item
+       ``fa_gdi_1_mux_swap``: caught by ``lvs`` (port CIN lacks one NMOS and
+       one PMOS gate and has one PMOS source/drain).
+   * - A7
+     - The paper's 18-transistor cell does not switch within a few
+       nanoseconds on SKY130.
+     - Every one of the 12 arcs fails the characteriser at both corners. At
+       tt, CIN rising with A = B = 0 leaves SUM at 0.5% of vdd 3.11 ns into
+       the window, where 50% is needed, and at ss a falling A or B leaves SUM
+       at 100% for the whole window. ``logic`` finds 17 to 38 of 96 steps
+       wrong, with SUM at 0.209 V at ss where 1.44 V is needed. A 0 passed by
+       the body-biased hvt PMOS stops near its threshold of about 1 V, and it can
+       pass a second pass device before the output inverter.
+     - H
+     - None for this cell, which is drawn as the paper has it: it is
+       ``dont_use``, left out of both Liberty files, and its Verilog model has
+       no ``specify``. Each arc's level and time stand in the ``char:fa_gdi_1``
+       rows of ``signoff/pending``. The full-swing form ``fa_gdifull_1`` is the
+       repair (step 5).
+     - ``build/char/fa_gdi_1/CORNER/misses.txt`` from ``make char-fa_gdi_1``;
+       ``signoff run signoff/skafa.toml``, ``logic``, ``liberty`` and
+       ``arcs`` items of ``fa_gdi_1`` (all open on their pending rows).
+   * - A8
+     - The skewed output inverters of ``fa_gdi_1`` slow its falling carry.
+     - The output inverters are n 0.42 / p 1.00, so that a weak 0 on sum_b
+       still reads low. The same skew leaves a weak 1 on cout_b (about
+       Vdd - Vtn) to a narrow NMOS, and in the 4- and 8-stage chains a falling
+       carry takes 2.8 to 3.2 ns a stage at tt against about 0.11 ns rising.
+       Every swing row misses at 10 ns, and every row holds when read at 100 ns.
+     - M
+     - None in this cell: the swing rows stay pending with their three
+       attempts (sizing, input slew, read time). The trade-off is for
+       ``fa_gdifull_1`` to avoid, because its pass levels are full.
+     - ``signoff run signoff/skafa.toml``, ``spec`` rows
+       ``cascade{4,8}_fa_gdi_1_{high,low}``; the attempts in the cascade
+       notes (``signoff sim ... --at ramp=...`` and ``--at read=...``).
+   * - A9
+     - ``out_of_reach`` records cannot be attached to a locked row.
+     - The cascade rows are in the locked limits file. ``signoff validate``
+       refuses a second ``[[spec]]`` of the same name in the project file
+       ("needs a name of its own").
+     - L
+     - The three attempts of each swing row of ``fa_gdi_1`` stand in its
+       pending row and in the cascade notes. Attaching them to the rows needs
+       a change to the locked specification.
+     - ``signoff validate`` on a copy of ``signoff/skafa.toml`` with a
+       ``[[spec]]`` named ``cascade4_fa_gdi_1_high`` and ``out_of_reach``.
+   * - A10
+     - ngspice's default charge tolerance puts large errors into GDI levels.
+     - On the schematic at tt, a 100 ps step limit with the default charge
+       tolerance moved levels by up to 56% of vdd at 1 ns and 27% at 10 ns,
+       against a 5 ps limit. The schematic probe of S2 ran with the default
+       settings at a 0.1 ns limit, so its transient figures may carry this
+       error.
+     - M
+     - The GDI levels bench sets ``chgtol=1e-16`` and ``trtol=1`` and checks
+       each corner with a second run at a 20 ps limit (within 0.2% of vdd).
+       The probe's record is left as it was run; the levels study supersedes
+       its figures for the drawn cell.
+     - ``make doc/study/gdi-levels.md`` (its check runs).
+   * - A11
+     - Magic's GDS writer made a psdm step in the routed showcase.
+     - A ``fa_gdi_1`` flipped (MX) over a kit ``tapvpwrvgnd_1`` gave two
+       ``psdm.1`` errors in signoff's ``routed`` check. The cells' own psdm is
+       clean, but Magic's fix-up shapes between the tap's psdm and the cell's
+       psdm band, written in the top cell, left a 0.005 um step.
+     - M
+     - ``flow/gds.tcl`` writes no interaction shapes in the top cell
+       (``cif *hier write disable``), because every cell carries its own
+       implants and is read unchanged.
+     - ``signoff run signoff/skafa.toml``, ``routed`` (the showcase with four
+       ``fa_gdi_1``, two of them over taps).
+   * - A12
+     - A met1 landing beside a strapped pin can block its access vias.
+     - In the first ``fa_gdi_1``, a cout_b landing 0.095 um above the CIN
+       strap's spot at x 5.75 left the router no clean via (the via's met1 is
+       0.32 by 0.26 um), and the showcase kept 5 shorts through 64 iterations.
+       ``tpl::strap`` counts spots on the strap alone. The A strap still has
+       one clean spot of three, because B's landings sit above the others.
+     - M
+     - The sum_b and cout_b runs moved to y 1.53 and 0.51, and the showcase
+       routes with 0 markers. Counting spots against the cell's own met1 is
+       the access counter's job (step 8, pending ``unbuilt:study:access``).
+     - ``tests/flow.test`` flow-showcase-u70 (0 markers).
+   * - A13
+     - signoff's width figure of a row cell is its bounding box, not its site
+       width.
+     - The stretch rows ``width_CELL`` read 6.82 um for the 14-site
+       ``fa_mirror_1`` and 8.2 um for the 17-site cells: the nwell reaches
+       0.19 um past each side, as the kit's does, so every row cell reads
+       0.38 um wide of its LEF ``SIZE``, and a 14-site cell cannot meet a
+       14-site row.
+     - L
+     - tool: the rows gate nothing, so no pending row can hold them (signoff
+       asks for a row under which nothing fails to be removed). The project's
+       own check of width is the LEF ``SIZE``, which ``tpl::begin`` sets from
+       whole sites and the template test compares with the GDS boundary.
+     - ``signoff run signoff/skafa.toml``, ``spec`` notes of
+       ``width_fa_mirror_1``, ``width_fa_ccmos_1`` and ``width_fa_gdi_1``.
 
 Polarity inverters in ripple8
 -----------------------------

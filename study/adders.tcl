@@ -433,7 +433,8 @@ proc adders::spec_rows {path root} {
 # each row of bench cascade4_CELL or cascade8_CELL whose unit is a time. An entry is
 # {value netlist}. Where signoff's report has the row failed, "pending KEY" follows
 # with the pending row that holds it, or "fails" without one. A missing value needs a
-# pending row and gives {"" "" pending KEY}. A row in neither a time nor a level fails.
+# pending row, which gives {"" "" pending KEY}, or a stretch row that signoff reports
+# as not measured. A row in neither a time nor a level fails.
 proc adders::cascade {cell rows values corners {pending ""} {judged {}}} {
     bench_figures $cell $rows $values $corners $pending $judged time
 }
@@ -474,6 +475,10 @@ proc adders::bench_figures {cell rows values corners pending judged kind} {
                 }
                 if {![llength $here] && [llength $held]} {
                     dict set at $corner [list "" "" pending [lindex $held 0]]
+                    continue
+                }
+                if {![llength $here] && [dict exists $judged $name] && [dict get $judged $name] eq "unmeasured"} {
+                    dict set at $corner [list "" "" "no value in the signoff run"]
                     continue
                 }
                 if {[llength $here] != 1} {
@@ -656,7 +661,8 @@ proc adders::signoff_run {path root} {
     return [dict create verdict [dict get $report verdict] changed $changed]
 }
 
-# Read the status of every item of the report's spec check: dict item -> status
+# Read the status of every item of the report's spec check: dict item -> status.
+# A stretch row that signoff's notes call not measured gets the status "unmeasured".
 proc adders::judged {path} {
     package require json
     if {[catch {json::json2dict [libread::slurp $path]} report]} { error "$path is not JSON: $report" }
@@ -665,6 +671,11 @@ proc adders::judged {path} {
     foreach item [dict get $report checks spec items] {
         if {![dict exists $item name] || ![dict exists $item status]} { error "$path: an item of the spec check has no name or status" }
         dict set out [dict get $item name] [dict get $item status]
+    }
+    if {[dict exists $report checks spec notes]} {
+        foreach note [dict get $report checks spec notes] {
+            if {[regexp {^stretch row (\S+), not measured: } $note -> name]} { dict set out $name unmeasured }
+        }
     }
     return $out
 }

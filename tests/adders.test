@@ -323,6 +323,21 @@ test adders-cascade-9 {a measured row that failed in the spec check is marked pe
     list [lmap f $held {dict get [lindex $f 2] tt_025C_1v80}] [lmap f $bare {dict get [lindex $f 2] tt_025C_1v80}]
 } -result {{{125 layout pending skafa:spec:cascade4_fa_x_stage0_*} {120.5 layout} {121 schematic}} {{125 layout fails} {120.5 layout} {121 schematic}}}
 
+test adders-cascade-10 {a missing stage delay that signoff reports as not measured is shown so; a report saying nothing still fails} -body {
+    set rows [adders::spec_rows [case config.toml] [case {}]]
+    set values [adders::spec_values [case values_missing.csv]]
+    set judged {cascade8_fa_x_chain_cin_rise unmeasured}
+    set figure [lindex [adders::cascade fa_x $rows $values {tt_025C_1v80 ss_100C_1v60} "" $judged] end]
+    set shown [adders::shown [dict get [lindex $figure 2] ss_100C_1v60] ps]
+    set other {cascade4_fa_x_stage0_carry_fall unmeasured}
+    list $shown [catch {adders::cascade fa_x $rows $values {tt_025C_1v80 ss_100C_1v60} "" $other}]
+} -result {{not measured (no value in the signoff run)} 1}
+
+test adders-report-5 {a stretch row that signoff notes as not measured is read as unmeasured; other notes are not} -body {
+    set judged [adders::judged [case report_unmeasured.json]]
+    list [dict get $judged cascade8_fa_x_chain_cin_rise] [dict exists $judged width_fa_x]
+} -result {unmeasured 0}
+
 test adders-levels-1 {levels of fa_gdi_1: weak highs shown with their bars, failed rows pending} -body {
     set rows [adders::spec_rows [case config_page.toml] [case {}]]
     set values [adders::spec_values [case values_page.csv]]

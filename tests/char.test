@@ -537,6 +537,75 @@ foreach cell [skafa_cells] {
     } -result {1 {}}
 }
 
+# Pending rows of left-out cells
+proc percent {text} {
+    set value [expr {double($text)}]
+    if {abs($value) < 0.05} { set value 0.0 }
+    format %.1f $value
+}
+
+# Check a pending list against the misses files: returns the problems
+proc miss_rows_problems {pending paths} {
+    set bad {}
+    set keys {}
+    foreach path $paths {
+        set corner [file tail [file dirname $path]]
+        set cell [file tail [file dirname [file dirname $path]]]
+        foreach line [split [slurp $path] \n] {
+            set line [string trim $line]
+            if {$line eq "" || [string index $line 0] eq "#"} continue
+            if {![regexp {^(\S+)>(\S+) (rise|fall)\s+\S+ V \((\S+)% of vdd\) at (\S+) ns \((?:t2|tlast)\), (short of|past) \d+%(?:, from \S+ V \((\S+)% of vdd\) at t2)?,} $line -> in out edge pct t sense from]} {
+                error "misses: $path: unparsed line: $line"
+            }
+            set key "char:$cell:$corner/$in-$out-$edge"
+            lappend keys $key
+            if {![regexp -line "^$key\\s+(.*)\$" $pending -> reason]} { lappend bad "$key has no row"; continue }
+            if {$sense eq "past"} {
+                set want "([percent $from]% of vdd at its end)"
+            } else {
+                set want "[percent $pct]% of vdd at [format %.2f $t] ns"
+            }
+            if {[string first $want $reason] < 0} { lappend bad "$key does not say $want" }
+        }
+    }
+    foreach {- key} [regexp -all -inline -line {^(char:\S+)} $pending] {
+        if {$key ni $keys} { lappend bad "$key names no miss" }
+    }
+    return $bad
+}
+
+test char-pending-rows-1 {every arc that a left-out cell misses has its pending row, with the level and time reached} -body {
+    set paths [glob -nocomplain [root build char * * misses.txt]]
+    set pending [slurp [root signoff pending]]
+    if {[regexp -line {^char:} $pending] && ![llength $paths]} { error "signoff/pending has char: rows and build/char has no misses.txt (make char)" }
+    miss_rows_problems $pending $paths
+} -result {}
+
+test char-pending-rows-2 {a level that moved, a row without its miss and a miss without its row each fail} -body {
+    set dir [makeDirectory misses_cells]
+    file mkdir [file join $dir fa_x tt_025C_1v80]
+    set f [open [file join $dir fa_x tt_025C_1v80 misses.txt] w]
+    puts $f "# fa_x tt_025C_1v80: worst level per arc"
+    puts $f "A>SUM rise     0.0497 V (2.8% of vdd) at 6.20233 ns (tlast), short of 50%, d2_sum of job A.10 at slew 0.01 ns and load 0.0005 pF (3 misses)"
+    puts $f "B>SUM fall     0.0000 V (0.0% of vdd) at 6.20233 ns (tlast), past 50%, from 0.4367 V (24.3% of vdd) at t2, d2_sum of job B.00 at slew 0.01 ns and load 0.0005 pF (2 misses)"
+    close $f
+    set paths [list [file join $dir fa_x tt_025C_1v80 misses.txt]]
+    set good "char:fa_x:tt_025C_1v80/A-SUM-rise  SUM rise: 2.8% of vdd at 6.20 ns\nchar:fa_x:tt_025C_1v80/B-SUM-fall  SUM fall: never rose (24.3% of vdd at its end)\n"
+    set moved [string map {2.8% 2.9%} $good]
+    set stale "$good\nchar:fa_x:tt_025C_1v80/CIN-SUM-rise  gone\n"
+    set short [lindex [split $good \n] 0]
+    list [miss_rows_problems $good $paths] [miss_rows_problems $moved $paths] \
+        [miss_rows_problems $stale $paths] [miss_rows_problems $short $paths]
+} -result {{} {{char:fa_x:tt_025C_1v80/A-SUM-rise does not say 2.8% of vdd at 6.20 ns}} {{char:fa_x:tt_025C_1v80/CIN-SUM-rise names no miss}} {{char:fa_x:tt_025C_1v80/B-SUM-fall has no row}}}
+
+test char-pending-rows-3 {a garbled misses line fails} -body {
+    set path [makeFile "A>SUM rise somewhere\n" misses_garbled.txt]
+    set dir [makeDirectory misses_garbled]
+    file mkdir [file join $dir fa_x tt]
+    file copy -force $path [file join $dir fa_x tt misses.txt]
+    miss_rows_problems "" [list [file join $dir fa_x tt misses.txt]]
+} -returnCodes error -match glob -result {*unparsed line*}
+
 test char-specify-entry {the stated entry is the one nearest 0.05 ns and four kit inv_1 inputs} -body {
     set v [slurp [root verilog aoi21_1.v]]
     regexp {slew ([0-9.e-]+) ns and load ([0-9.e-]+) pF} $v -> slew load

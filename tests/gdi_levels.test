@@ -153,19 +153,19 @@ test gdi-deck-5 {a cell with other ports fails} -body {
 
 # Reader
 test gdi-read-1 {a log's figures are read, other lines left} -body {
-    gdi::read_figures [case good.log] {t1_1_0_sum t10_1_0_sum dc_1_sum}
+    gdi::read_figures [case good.out] {t1_1_0_sum t10_1_0_sum dc_1_sum}
 } -result {t1_1_0_sum 1.712000e+00 t10_1_0_sum 1.799000e+00 dc_1_sum 1.800000e+00}
 
 foreach {id file message} {
-    2 missing.log {*1 figures missing: dc_1_sum}
-    3 garbled.log {*t10_1_0_sum is not a level: '1.79x9e+00'*}
-    4 nan.log {*t10_1_0_sum is not a level: 'nan'*}
-    5 empty.log {*t10_1_0_sum is not a level: ''*}
-    6 twice.log {*t1_1_0_sum is printed twice*}
-    7 stale.log {*dc_2_sum is not a figure of this run*}
-    8 failed.log {*failed!*}
-    9 alarm.log {*Error: no such vector*}
-    10 no_such.log {*cannot read*}
+    2 missing.out {*1 figures missing: dc_1_sum}
+    3 garbled.out {*t10_1_0_sum is not a level: '1.79x9e+00'*}
+    4 nan.out {*t10_1_0_sum is not a level: 'nan'*}
+    5 empty.out {*t10_1_0_sum is not a level: ''*}
+    6 twice.out {*t1_1_0_sum is printed twice*}
+    7 stale.out {*dc_2_sum is not a figure of this run*}
+    8 failed.out {*failed!*}
+    9 alarm.out {*Error: no such vector*}
+    10 no_such.out {*cannot read*}
 } {
     test gdi-read-$id "a log that fails: $file" -body {
         gdi::read_figures [case $file] {t1_1_0_sum t10_1_0_sum dc_1_sum}
@@ -174,13 +174,13 @@ foreach {id file message} {
 
 test gdi-read-14 {an alarm in the stderr log fails, a note does not} -body {
     set names {t1_1_0_sum t10_1_0_sum dc_1_sum}
-    list [dict size [gdi::read_figures [case good.log] $names [case notes.err]]] \
-        [catch {gdi::read_figures [case good.log] $names [case alarm.err]} message] \
+    list [dict size [gdi::read_figures [case good.out] $names [case notes.err]]] \
+        [catch {gdi::read_figures [case good.out] $names [case alarm.err]} message] \
         [string match {*alarm.err: doAnalyses: TRAN:  Timestep too small*; tran simulation(s) aborted} $message]
 } -result {3 1 1}
 
 test gdi-read-15 {a missing stderr log fails} -body {
-    gdi::read_figures [case good.log] {t1_1_0_sum t10_1_0_sum dc_1_sum} [case no_such.err]
+    gdi::read_figures [case good.out] {t1_1_0_sum t10_1_0_sum dc_1_sum} [case no_such.err]
 } -returnCodes error -match glob -result {*cannot read*no_such.err}
 
 test gdi-read-11 {every corner is read into readings in % of vdd} -body {

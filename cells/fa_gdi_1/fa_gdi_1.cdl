@@ -1,8 +1,9 @@
 * fa_gdi_1: hybrid GDI/CCMOS full adder of Hasan et al. (Fig. 4), 18 transistors
 * Sizing: the B_bar inverter and every GDI pass device take the row's full diffusion, n 0.65 / p 1.00 um,
-* sizing (a) of the second review's schematic probe. The output inverters are n 0.42 / p 1.00 um, skewed
-* so that a weak 0 from an hvt PMOS pass device (about |Vtp| above ground) still reads as low: in that
-* probe at tt, 10 ns after each change, the lowest output high rose from 34% to 61% of vdd with this skew.
+* as sizing (a) of the second review's schematic probe. The output inverters are n 0.42 / p 1.00 um, skewed
+* the way the probe's sizing (c) points, so that a weak 0 from an hvt PMOS pass device (about |Vtp| above
+* ground) still reads as low; p 2.00 does not fit the row, so the NMOS is narrowed instead. The skew slows
+* the output's fall from a weak 1 (design review, row A8).
 * A GDI cell is one PMOS and one NMOS on a common gate G, PMOS source P, NMOS source N, drains joined:
 * out = G ? N : P. Bodies are on VPB and VNB, as in every row cell.
 .SUBCKT fa_gdi_1 A B CIN VGND VNB VPB VPWR COUT SUM

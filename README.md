@@ -7,11 +7,12 @@ candidate is drawn as a real `unithd` row cell that abuts the kit's
 placed and routed in real blocks, and its pins' on-grid access points are counted.
 
 Built so far: the row template (`tech/`), the gates `aoi21_1` and `oai21_1`, the
-first two adders `fa_mirror_1` and `fa_ccmos_1` (each with schematic, Magic Tcl
-layout, pin-only LEF, Liberty at tt and ss and Verilog with `specify` delays), the
-characteriser (`char/`), the 4- and 8-stage cascade benches of both adders
-(`benches/`), and the showcase block routed with all four cells among kit cells
-(`blocks/`, `flow/`). Everything else the plan holds is listed, with its reason, in
+adders `fa_mirror_1` and `fa_ccmos_1` (each with schematic, Magic Tcl layout,
+pin-only LEF, Liberty at tt and ss and Verilog with `specify` delays), the GDI adder
+`fa_gdi_1` (schematic, layout, LEF and a functional Verilog model, because it is in
+neither Liberty), the characteriser (`char/`), the 4- and 8-stage cascade benches of
+the three adders (`benches/`), the GDI levels study (`study/`), and the showcase
+block routed with all five cells among kit cells (`blocks/`, `flow/`). Everything else the plan holds is listed, with its reason, in
 `signoff/pending`.
 
 ## Adders
@@ -28,15 +29,27 @@ stage delays, and names its run. Delays are the slower edge at an input slew of
 |---|---|---|---|---|---|---|
 | `fa_mirror_1` | 24 | 14 | 17.52 | 351 | 573 | 185.18, with 12 `inv_1` |
 | `fa_ccmos_1` | 28 | 17 | 21.27 | 345 | 499 | 170.16 |
+| `fa_gdi_1` | 18 | 17 | 21.27 | none: left out | none: left out | 170.16 |
 | kit `fa_1` | 28 | 16 | 20.02 | 429 | 598 | 160.15 |
 
-`fa_mirror_1` meets the 14-site target. `fa_ccmos_1` does not, and is one site
+`fa_mirror_1` meets the 14-site target. (signoff's `width_CELL` figure reads the bounding box, with the nwell's 0.19 um past each side, so it shows 6.82 um for this cell; the design review, row A13.) `fa_ccmos_1` does not, and is one site
 wider than the kit's cell, because all its poly contacts sit in one row (the design
 review, row A2). The kit's delays come from its own Liberty. SKAFA's characteriser
 reads the kit's `fa_1` 3% to 13% slower than that Liberty at tt, so with one method
 for both the tt gap would be wider, not narrower.
-Inputs of both adders are met1 straps, which are the pins, as the kit's `fa_1` does
+Inputs of the adders are met1 straps, which are the pins, as the kit's `fa_1` does
 for A and B.
+
+`fa_gdi_1` is the 18-transistor hybrid adder of Hasan et al., "Full-swing and
+scalable 1-bit hybrid full adder based on the gate diffusion input technique" (Fig. 4),
+drawn as the paper has it and sized for SKY130. Its GDI pass devices pass weak levels,
+and on SKY130 the outputs do not switch within the characteriser's windows: every arc
+fails at both corners, so the cell is in neither Liberty file, its Verilog model has no
+`specify`, and it is marked `dont_use` wherever a Liberty holds it. Each miss, with
+the level and time reached, stands in `signoff/pending`. The GDI levels study
+(`doc/study/gdi-levels.md`) gives every node 1 ns and 10 ns after each of the 56 input
+changes, and at DC. The cell is one site wider than the kit's `fa_1` (the design
+review, row A5).
 
 ## Gates
 
@@ -88,10 +101,10 @@ while it holds a row.
 |---|---|
 | `tech/template.tcl`, `tech/template.md` | Magic Tcl row template and its edges table, read from the kit's GDS |
 | `tech/gds.tcl` | a small GDSII reader the template tests use |
-| `cells/CELL/` | `CELL.cdl` (schematic by hand), `CELL.tcl` (layout script), `CELL.func` (function) |
+| `cells/CELL/` | `CELL.cdl` (schematic by hand), `CELL.tcl` (layout script), `CELL.func` (function), `CELL.dont_use` (the reason, where synthesis must not pick the cell) |
 | `tech/mirror.tcl` | the mirror adder core that both adders' layout scripts draw |
 | `benches/` | cascade decks that signoff runs as benches, and their writer `cascade.tcl` |
-| `study/` | the adder page's writer (`make doc/study/adders.md`, after `make test`) |
+| `study/` | the adder page's writer (`make doc/study/adders.md`, after `make test`) and the GDI levels study (`make doc/study/gdi-levels.md`) |
 | `lef/`, `lib/`, `verilog/` | committed views, rebuilt by `make` and compared by signoff |
 | `char/` | characteriser (deck writer, ngspice runner, measurement reader, Liberty writer), Verilog model writer, comparison with the kit's tables |
 | `blocks/`, `flow/` | structural blocks and the OpenROAD Tcl flow |

@@ -84,3 +84,35 @@ it must keep 0.34 from its gate's contact. Two moves bring the outputs closer. T
 heads of c10, c11, c12 and the SUM gate sit 0.06 left of their columns, which the
 wider c9 to c10 gap allows. The COUT gate's head sits on a poly stub over its own
 rail node, where no column lies beyond it. Each output pad reaches an x track.
+
+## GDI adder
+
+`fa_gdi_1` is drawn in its own script on the template's rows and heads, with the
+mirror core's small procs for columns, heads and vias. A GDI gate's diffusion carries
+its inputs, not the rails, so the 18 devices cannot share diffusion the way a static
+adder does. The columns pair the PMOS of one A-gated GDI gate with the NMOS of another
+that has the same source:
+
+| column | PMOS | NMOS | shared source |
+|---|---|---|---|
+| A1 | NAND (VPWR to nand) | NOR (VGND to nor) | the rails |
+| A2 | XOR (B to xor) | XNOR (B to xnor) | B |
+| A3 | NOR (b_b to nor) | NAND (b_b to nand) | b_b |
+| A4 | XNOR (b_b to xnor) | XOR (b_b to xor) | b_b |
+
+With this pairing the cell has five diffusion islands (B_bar inverter and A1; A2; A3,
+A4 and the sum mux; the carry mux; both output inverters), four breaks instead of the
+seven that one gate per column needs. The cost is that nand/nor and xor/xnor each
+change rows between a GDI gate and its mux. Both pairs cross in the g2 break, which
+holds two li1 lanes 0.43 and 0.34 um apart. xnor rises through lane A from y 0.82 to
+y 1.56, and nand reaches the met1 run at y 1.87 through lane B. Where a node takes two
+landings for two nets, they sit 0.37 um apart in y, the least that keeps their met1
+0.14 um apart.
+
+The four A columns share one poly bridge in the head row and one head, and the two mux
+columns share the CIN head between them. Met1 runs carry b_b (y 2.25), nand (1.87),
+nor (0.51), sum_b (1.53) and cout_b (0.51, right of nor). The inputs are met1 straps:
+A at y 1.19 over its head, B at 1.53 from the B_bar inverter's head to the B node, and
+CIN at 1.19 over its head. A strap's via needs 0.14 um to every met1 landing above and
+below it (the via's met1 is 0.32 by 0.26 um), which `tpl::strap` does not check. The
+output pads widen over the PMOS row to reach an x track, as `tpl::pin` requires.

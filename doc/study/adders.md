@@ -4,31 +4,52 @@
 SKAFA's first two full adders share one mirror core. `fa_ccmos_1` adds an inverter on each
 output, as the kit's `sky130_fd_sc_hd__fa_1` does, so its outputs are true (`COUT`, `SUM`).
 `fa_mirror_1` leaves the inverters out, so both of its outputs are inverted (`COUT_N`,
-`SUM_N`) and a ripple adder built from it needs polarity inverters. This page sets both
-beside the kit's `sky130_fd_sc_hd__fa_1`, the adder you would otherwise use.
+`SUM_N`) and a ripple adder built from it needs polarity inverters.
 
+`fa_gdi_1` is the hybrid GDI/CCMOS adder of "Full-swing and scalable 1-bit hybrid full adder
+based on the gate diffusion input technique" (Hasan et al., 2020), Fig. 4 and Sec. 3.2. GDI
+cells form its XOR, XNOR, NAND and NOR terms and the two multiplexers on `CIN`, and CMOS
+inverters drive its true outputs (`COUT`, `SUM`). A GDI node passes a weak level, so its
+outputs can settle away from the rails. The settled levels of its cascades are listed with
+the other cells' below.
+
+This page sets the three beside the kit's `sky130_fd_sc_hd__fa_1`, the adder you would otherwise use.
 Every figure is read from a view or a sign-off result, and none is simulated for this page.
 
 | figure | read from |
 |---|---|
 | width, area | LEF `SIZE`: SKAFA's `lef/CELL.lef`, the kit's `sky130_fd_sc_hd.lef` |
 | transistors | schematic: `cells/CELL/CELL.cdl`, the kit's `sky130_fd_sc_hd.cdl` |
-| delay, transition, leakage | each corner's Liberty: `lib/skafa__CORNER.lib`, the kit's `sky130_fd_sc_hd__CORNER.lib` |
-| cascade stage delays | spec values of the last `signoff run signoff/skafa.toml` in the work tree |
+| delay, transition, leakage, `dont_use` | each corner's Liberty: `lib/skafa__CORNER.lib`, the kit's `sky130_fd_sc_hd__CORNER.lib` |
+| cascade stage delays and levels | spec values and spec check of the last `signoff run signoff/skafa.toml` in the work tree |
+| cells and figures held open | `signoff/pending` |
 
-The page was made at commit a19cf50 by `make doc/study/adders.md`.
+The page was made at commit 1e0d0f6 with uncommitted changes by `make doc/study/adders.md`.
 
 ## Cells
 
-| cell | outputs | transistors | width (sites) | area (um^2) |
-|---|---|---|---|---|
-| `fa_mirror_1` | COUT_N, SUM_N | 24 | 14 | 17.52 |
-| `fa_ccmos_1` | COUT, SUM | 28 | 17 | 21.27 |
-| `sky130_fd_sc_hd__fa_1` | COUT, SUM | 28 | 16 | 20.02 |
+| cell | outputs | transistors | width (sites) | area (um^2) | Liberty at tt_025C_1v80 | Liberty at ss_100C_1v60 |
+|---|---|---|---|---|---|---|
+| `fa_mirror_1` | COUT_N, SUM_N | 24 | 14 | 17.52 | usable | usable |
+| `fa_ccmos_1` | COUT, SUM | 28 | 17 | 21.27 | usable | usable |
+| `fa_gdi_1` | COUT, SUM | 18 | 17 | 21.27 | left out | left out |
+| `sky130_fd_sc_hd__fa_1` | COUT, SUM | 28 | 16 | 20.02 | usable | usable |
+
+`fa_gdi_1` is left out of SKAFA's Liberty at tt_025C_1v80 and ss_100C_1v60, because a measure failed there
+in characterisation. Its Liberty figures at those corners are marked left out below.
+
+These rows of `signoff/pending` list the corners left out as open items.
+
+| row of `signoff/pending` | reason |
+|---|---|
+| `skafa:liberty:fa_gdi_1/tt_025C_1v80/present` | left out of the tt Liberty: all 12 arcs miss (char:fa_gdi_1:tt_025C_1v80/* rows); the worst is CIN rising with A = B = 0, where SUM is at 0.5% of vdd 3.11 ns into the window and needs 50% |
+| `skafa:arcs:fa_gdi_1/tt_025C_1v80/run` | no tt Liberty entry to compare, for the same reason |
+| `skafa:liberty:fa_gdi_1/ss_100C_1v60/present` | left out of the ss Liberty: all 12 arcs miss (char:fa_gdi_1:ss_100C_1v60/* rows); with A or B falling into a state where SUM should fall, SUM stays at 100% of vdd for the whole window |
+| `skafa:arcs:fa_gdi_1/ss_100C_1v60/run` | no ss Liberty entry to compare, for the same reason |
 
 ## Delay and transition
 
-Every delay and transition is read at one entry, the same for all three cells: an input
+Every delay and transition is read at one entry, the same for every cell: an input
 slew of 0.1 ns (20-80%) and a load of 0.01 pF, about four kit `inv_1` inputs.
 No table holds that entry on its grid, so each figure is interpolated bilinearly
 between the four grid points around it.
@@ -51,6 +72,7 @@ At tt_025C_1v80 (tt, 1.80 V, 25 C):
 |---|---|---|---|---|---|---|
 | `fa_mirror_1` | CIN fall to COUT_N rise | 351 | 398 | A fall to SUM_N fall (when `!B&CIN \| B&!CIN`) | 573 | 212 |
 | `fa_ccmos_1` | CIN fall to COUT fall | 345 | 101 | A fall to SUM rise (when `!B&CIN \| B&!CIN`) | 499 | 150 |
+| `fa_gdi_1` | left out | left out | left out | left out | left out | left out |
 | `sky130_fd_sc_hd__fa_1` | CIN fall to COUT fall | 429 | 108 | A fall to SUM rise | 598 | 117 |
 
 At ss_100C_1v60 (ss, 1.60 V, 100 C):
@@ -59,6 +81,7 @@ At ss_100C_1v60 (ss, 1.60 V, 100 C):
 |---|---|---|---|---|---|---|
 | `fa_mirror_1` | CIN fall to COUT_N rise | 482 | 544 | A fall to SUM_N fall (when `!B&CIN \| B&!CIN`) | 870 | 325 |
 | `fa_ccmos_1` | CIN fall to COUT fall | 496 | 144 | A fall to SUM rise (when `!B&CIN \| B&!CIN`) | 743 | 207 |
+| `fa_gdi_1` | left out | left out | left out | left out | left out | left out |
 | `sky130_fd_sc_hd__fa_1` | CIN fall to COUT fall | 914 | 212 | A fall to SUM rise | 1225 | 191 |
 
 ## Leakage
@@ -72,9 +95,10 @@ so compare the SKAFA cells with each other before comparing them with the kit.
 |---|---|---|
 | `fa_mirror_1` | 0.02603 | 0.03087 |
 | `fa_ccmos_1` | 0.03543 | 0.04635 |
+| `fa_gdi_1` | left out | left out |
 | `sky130_fd_sc_hd__fa_1` | 0.007299 | 9.699 |
 
-## Cascade stage delays
+## Cascade delays and levels
 
 The 4- and 8-stage ripple cascades are signoff benches, simulated on the extracted cells with
 the carry propagating through every stage. Each stage delay runs from the stage's CIN to its
@@ -82,7 +106,12 @@ carry out at 50% of vdd. Rise and fall name the edge of that carry out as it is,
 `fa_mirror_1` they are edges of the inverted carry at even stages. The chain delay runs from
 stage 0's CIN to the last carry out. The figures are signoff's spec values
 (`build/signoff/skafa/spec/values.csv`) from a run whose verdict was OPEN.
-Every source file that run read is unchanged since.
+These source files have changed since that run read them:
+`cells/fa_gdi_1/fa_gdi_1.cdl`.
+A figure marked (pending) failed its row in that run's spec check, and a row of
+`signoff/pending` holds that row open.
+A figure marked not measured has no value in that run, because its measure failed, and a
+row of `signoff/pending` holds it open.
 The kit's `sky130_fd_sc_hd__fa_1` has no cascade bench, so its cascades were not run.
 
 | `cascade4_fa_mirror_1` | tt_025C_1v80 rise | tt_025C_1v80 fall | ss_100C_1v60 rise | ss_100C_1v60 fall |
@@ -125,9 +154,56 @@ The kit's `sky130_fd_sc_hd__fa_1` has no cascade bench, so its cascades were not
 | stage 7 | 183 ps | 282 ps | 286 ps | 423 ps |
 | chain | 1738 ps | 2463 ps | 2674 ps | 3687 ps |
 
+| `cascade4_fa_gdi_1` | tt_025C_1v80 rise | tt_025C_1v80 fall | ss_100C_1v60 rise | ss_100C_1v60 fall |
+|---|---|---|---|---|
+| stage 0 | 112 ps | 2865 ps | 176 ps | 7138 ps |
+| stage 1 | 112 ps | not measured (no value in the signoff run) | 176 ps | not measured (no value in the signoff run) |
+| stage 2 | 112 ps | not measured (no value in the signoff run) | 176 ps | not measured (no value in the signoff run) |
+| stage 3 | 104 ps | not measured (no value in the signoff run) | 163 ps | not measured (no value in the signoff run) |
+| chain | 441 ps | not measured (no value in the signoff run) | 690 ps | not measured (no value in the signoff run) |
+
+| `cascade8_fa_gdi_1` | tt_025C_1v80 rise | tt_025C_1v80 fall | ss_100C_1v60 rise | ss_100C_1v60 fall |
+|---|---|---|---|---|
+| stage 0 | 112 ps | 2865 ps | 176 ps | 7138 ps |
+| stage 1 | 112 ps | not measured (no value in the signoff run) | 176 ps | not measured (no value in the signoff run) |
+| stage 2 | 112 ps | not measured (no value in the signoff run) | 176 ps | not measured (no value in the signoff run) |
+| stage 3 | 112 ps | not measured (no value in the signoff run) | 176 ps | not measured (no value in the signoff run) |
+| stage 4 | 112 ps | not measured (no value in the signoff run) | 176 ps | not measured (no value in the signoff run) |
+| stage 5 | 112 ps | not measured (no value in the signoff run) | 176 ps | not measured (no value in the signoff run) |
+| stage 6 | 112 ps | not measured (no value in the signoff run) | 176 ps | not measured (no value in the signoff run) |
+| stage 7 | 104 ps | not measured (no value in the signoff run) | 163 ps | not measured (no value in the signoff run) |
+| chain | 890 ps | not measured (no value in the signoff run) | 1393 ps | not measured (no value in the signoff run) |
+
 | `sky130_fd_sc_hd__fa_1` | tt_025C_1v80 | ss_100C_1v60 |
 |---|---|---|
 | every stage | not run | not run |
+
+The same benches give the settled levels of every stage output, carry and sum: the lowest
+high level and the highest low level, in % of vdd. The bar is that of the signoff row.
+
+| cell | stages | level | bar | tt_025C_1v80 | ss_100C_1v60 |
+|---|---|---|---|---|---|
+| `fa_mirror_1` | 4 | lowest high | at least 90 | 100.0 | 100.0 |
+| `fa_mirror_1` | 4 | highest low | -5 to 10 | 0.0 | 0.0 |
+| `fa_mirror_1` | 8 | lowest high | at least 90 | 100.0 | 100.0 |
+| `fa_mirror_1` | 8 | highest low | -5 to 10 | 0.0 | 0.0 |
+| `fa_ccmos_1` | 4 | lowest high | at least 90 | 100.0 | 100.0 |
+| `fa_ccmos_1` | 4 | highest low | -5 to 10 | 0.0 | 0.0 |
+| `fa_ccmos_1` | 8 | lowest high | at least 90 | 100.0 | 100.0 |
+| `fa_ccmos_1` | 8 | highest low | -5 to 10 | 0.0 | 0.0 |
+| `fa_gdi_1` | 4 | lowest high | at least 90 | 0.9 (pending) | 0.2 (pending) |
+| `fa_gdi_1` | 4 | highest low | -5 to 10 | 100.2 (pending) | 100.0 (pending) |
+| `fa_gdi_1` | 8 | lowest high | at least 90 | 0.0 (pending) | 0.2 (pending) |
+| `fa_gdi_1` | 8 | highest low | -5 to 10 | 100.2 (pending) | 100.0 (pending) |
+
+These rows of `signoff/pending` list the figures marked pending or not measured as open items.
+
+| row of `signoff/pending` | reason |
+|---|---|
+| `skafa:spec:cascade4_fa_gdi_1_high` | lowest high 1.2% of vdd at tt, 0.2% at ss, 10 ns after the carry-in edge (at least 90): the later stages' carry has not fallen. Sizing: the cell as drawn, output inverters n 0.42 / p 1.00, gives these figures. Input slew: a 20 ps carry-in ramp gives 1.4 / 0.2% (tt / ss), a 1 ns ramp 0.2 / 0.2%. Read time: 66.9 / 0.1% at 20 ns, 97.6 / 99.0% at 50 ns, 99.1 / 99.8% at 100 ns (Cascade benches, fa_gdi_1) |
+| `skafa:spec:cascade4_fa_gdi_1_low` | highest low 100.2% of vdd at tt, 100.0% at ss, 10 ns after the carry-in edge (at most 10): the later stages' carry has not fallen. Sizing: the cell as drawn, output inverters n 0.42 / p 1.00, gives these figures. Input slew: a 20 ps carry-in ramp gives 100.1 / 100.0% (tt / ss), a 1 ns ramp 100.0 / 100.0%. Read time: 0.1 / 100.0% at 20 ns, 0.0 / 0.1% at 50 ns, 0.0 / 0.1% at 100 ns (Cascade benches, fa_gdi_1) |
+| `skafa:spec:cascade8_fa_gdi_1_high` | lowest high 0.0% of vdd at tt, 0.2% at ss, 10 ns after the carry-in edge (at least 90): the later stages' carry has not fallen. Sizing: the cell as drawn, output inverters n 0.42 / p 1.00, gives these figures. Input slew: a 20 ps carry-in ramp gives 0.0 / 0.2% (tt / ss), a 1 ns ramp 0.0 / 0.2%. Read time: 0.0 / 0.1% at 20 ns, 96.0 / 0.1% at 50 ns, 98.9 / 99.5% at 100 ns (Cascade benches, fa_gdi_1) |
+| `skafa:spec:cascade8_fa_gdi_1_low` | highest low 100.2% of vdd at tt, 100.0% at ss, 10 ns after the carry-in edge (at most 10): the later stages' carry has not fallen. Sizing: the cell as drawn, output inverters n 0.42 / p 1.00, gives these figures. Input slew: a 20 ps carry-in ramp gives 100.1 / 100.0% (tt / ss), a 1 ns ramp 100.0 / 100.0%. Read time: 100.0 / 100.0% at 20 ns, 0.1 / 100.1% at 50 ns, 0.0 / 0.1% at 100 ns (Cascade benches, fa_gdi_1) |
 
 ## Eight-bit ripple adder
 
@@ -137,7 +213,7 @@ input inverted, the same cell gives a true carry and a true sum. Stage 0 takes t
 CIN and gives an inverted carry, so stage 1 takes A and B through kit `inv_1` cells and gives
 a true carry, and the stages alternate from there. No inverter sits in the carry path. Each
 stage that takes true inputs gives an inverted sum, which takes an `inv_1` to make it true,
-and the last carry out must be true as well. `fa_ccmos_1` and the kit's cell need no
+and the last carry out must be true as well. `fa_ccmos_1`, `fa_gdi_1` and the kit's cell need no
 inverter. The design review asked for block figures with every polarity inverter counted
 (second review, S3).
 
@@ -149,4 +225,5 @@ the kit `inv_1`'s LEF area (3.7536 um^2).
 |---|---|---|---|---|---|
 | `fa_mirror_1` | 8 | 4 | 0 | 185.18 | +15.6% |
 | `fa_ccmos_1` | 0 | 0 | 0 | 170.16 | +6.3% |
+| `fa_gdi_1` | 0 | 0 | 0 | 170.16 | +6.3% |
 | `sky130_fd_sc_hd__fa_1` | 0 | 0 | 0 | 160.15 | reference |
