@@ -450,7 +450,7 @@ figure is biased or a budget is at risk, and L that the finding is noted only.
      - The output inverters are n 0.42 / p 1.00, so that a weak 0 on sum_b
        still reads low. The same skew leaves a weak 1 on cout_b (about
        Vdd - Vtn) to a narrow NMOS, and in the 4- and 8-stage chains a falling
-       carry takes 2.8 to 3.2 ns a stage at tt against about 0.11 ns rising.
+       carry takes 2.9 to 3.3 ns a stage at tt against about 0.11 ns rising.
        Every swing row misses at 10 ns, and every row holds when read at 100 ns.
      - M
      - None in this cell: the swing rows stay pending with their three

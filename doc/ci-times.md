@@ -3,18 +3,20 @@
 The times below are wall times of each stage of `.ci/run`, as its log printed them
 (`CI stage times` and the `stage time:` lines of `make test`). Each run was a fresh
 clone with `../shared` beside it, HOME unset, `CI=true taskset -c 0,1 bash .ci/run`,
-on 2026-12-20, so `nproc` gave 2. The step 3 column is commit 794b5d5 (both adders at
-tt and ss, their cascade benches, the cut-node fault), the step 2 column commit
-dcbd9db (the characteriser, both gates) and the step 1 column commit 96fed3a.
+on 2026-12-20, so `nproc` gave 2. The step 4 column is commit e672a3f (`fa_gdi_1`, its
+cascades, the GDI levels tests and the mux fault), the step 3 column commit 794b5d5
+(both adders at tt and ss, their cascade benches, the cut-node fault), the step 2
+column commit dcbd9db (the characteriser, both gates) and the step 1 column commit
+96fed3a.
 
-| stage | plan's budget, 2 cores | step 1 | step 2 | step 3 |
-|---|---|---|---|---|
-| layouts, LEF, Verilog (`make cells`) | 3 min | 2 s | 2 s | 2 s |
-| extraction and characterisation, both corners (`make char`) | 20 min | not built | 90 s | 405 s |
-| blocks: showcase at 70%, eight `fa_1` asked for 80% (`make blocks`) | 10 min | 18 s | 35 s | 21 s |
-| unit tests (`tclsh tests/all.tcl`) | 1 min | 6 s (68 tests) | 28 s (130 tests) | 54 s (208 tests) |
-| `signoff run signoff/skafa.toml`, whole | 17 min | 18 s | 46 s | 156 s |
-| study benches (the cascades run inside `signoff run`) | 5 min | not built | not built | in signoff: 139 s of `spec` |
+| stage | plan's budget, 2 cores | step 1 | step 2 | step 3 | step 4 |
+|---|---|---|---|---|---|
+| layouts, LEF, Verilog (`make cells`) | 3 min | 2 s | 2 s | 2 s | 3 s |
+| extraction and characterisation, both corners (`make char`) | 20 min | not built | 90 s | 405 s | 402 s |
+| blocks: showcase at 70%, eight `fa_1` asked for 80% (`make blocks`) | 10 min | 18 s | 35 s | 21 s | 15 s |
+| unit tests (`tclsh tests/all.tcl`) | 1 min | 6 s (68 tests) | 28 s (130 tests) | 54 s (208 tests) | 46 s (333 tests) |
+| `signoff run signoff/skafa.toml`, whole | 17 min | 18 s | 46 s | 156 s | 170 s |
+| study benches (the cascades run inside `signoff run`) | 5 min | not built | not built | in signoff: 139 s of `spec` | in signoff: 148 s of `spec` |
 
 In step 3 the adders take most of the characterisation: each of the four (adder,
 corner) jobs ran 540 transients on the full grid after 48 at the corner points, in
@@ -31,6 +33,14 @@ characterise, 77 s for `make test` and 218 s for the whole `.ci/run`, apt includ
 The unit tests now include one real ngspice run (`char-run-1`, about 15 s). The
 `signoff run` checks overlap in time, so the per-check times it prints do not add up
 to its wall time.
+
+In step 4, `fa_gdi_1` adds little to the characterisation: every arc fails at the
+four corner points, so each corner stops after 48 transients, in 13 s (tt) and 16 s
+(ss). The other cells took what they took in step 3 (`fa_ccmos_1` 183 s and 212 s,
+`fa_mirror_1` 137 s and 155 s). The whole `.ci/run` of e672a3f took under 11 minutes
+with apt. The machine was shared with one other ngspice job on other cores during that
+run. The GDI levels study (`make doc/study/gdi-levels.md`, not in CI) takes about 50 s,
+and the three cascade attempts with `signoff sim` about 6 minutes on 2 cores.
 
 ## Cost of a full adder
 

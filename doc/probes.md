@@ -220,3 +220,9 @@ Step (ii) was not run for the buffered chain, so whether per-stage timing adds u
   - TG draft: a 2 ps step limit against 20 ps moved the chain delays by about 1 % (fall) and under 0.1 % (rise).
   - A 50 ps step limit was 5 % off, so it is not used.
 - Only the hvt PMOS was allowed. The TG rise figures reflect that choice.
+- A later check, made for the GDI levels study of the drawn cell, found that ngspice's default
+  charge tolerance (1e-14 C) with a 100 ps step limit moves the GDI levels by up to 56% of vdd
+  at 1 ns and 27% at 10 ns against a 5 ps limit. The GDI deck above ran with those defaults, so
+  its transient levels may carry errors of that size; its DC levels do not. It was not rerun.
+  The levels of the drawn cell are in the GDI levels study, which sets `chgtol=1e-16` and
+  `trtol=1` and checks each corner at a 20 ps limit (design review, row A10).

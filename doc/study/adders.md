@@ -24,7 +24,7 @@ Every figure is read from a view or a sign-off result, and none is simulated for
 | cascade stage delays and levels | spec values and spec check of the last `signoff run signoff/skafa.toml` in the work tree |
 | cells and figures held open | `signoff/pending` |
 
-The page was made at commit 1e0d0f6 with uncommitted changes by `make doc/study/adders.md`.
+The page was made at commit e672a3f with uncommitted changes by `make doc/study/adders.md`.
 
 ## Cells
 
@@ -200,10 +200,10 @@ These rows of `signoff/pending` list the figures marked pending or not measured 
 
 | row of `signoff/pending` | reason |
 |---|---|
-| `skafa:spec:cascade4_fa_gdi_1_high` | lowest high 1.2% of vdd at tt, 0.2% at ss, 10 ns after the carry-in edge (at least 90): the later stages' carry has not fallen. Sizing: the cell as drawn, output inverters n 0.42 / p 1.00, gives these figures. Input slew: a 20 ps carry-in ramp gives 1.4 / 0.2% (tt / ss), a 1 ns ramp 0.2 / 0.2%. Read time: 66.9 / 0.1% at 20 ns, 97.6 / 99.0% at 50 ns, 99.1 / 99.8% at 100 ns (Cascade benches, fa_gdi_1) |
-| `skafa:spec:cascade4_fa_gdi_1_low` | highest low 100.2% of vdd at tt, 100.0% at ss, 10 ns after the carry-in edge (at most 10): the later stages' carry has not fallen. Sizing: the cell as drawn, output inverters n 0.42 / p 1.00, gives these figures. Input slew: a 20 ps carry-in ramp gives 100.1 / 100.0% (tt / ss), a 1 ns ramp 100.0 / 100.0%. Read time: 0.1 / 100.0% at 20 ns, 0.0 / 0.1% at 50 ns, 0.0 / 0.1% at 100 ns (Cascade benches, fa_gdi_1) |
-| `skafa:spec:cascade8_fa_gdi_1_high` | lowest high 0.0% of vdd at tt, 0.2% at ss, 10 ns after the carry-in edge (at least 90): the later stages' carry has not fallen. Sizing: the cell as drawn, output inverters n 0.42 / p 1.00, gives these figures. Input slew: a 20 ps carry-in ramp gives 0.0 / 0.2% (tt / ss), a 1 ns ramp 0.0 / 0.2%. Read time: 0.0 / 0.1% at 20 ns, 96.0 / 0.1% at 50 ns, 98.9 / 99.5% at 100 ns (Cascade benches, fa_gdi_1) |
-| `skafa:spec:cascade8_fa_gdi_1_low` | highest low 100.2% of vdd at tt, 100.0% at ss, 10 ns after the carry-in edge (at most 10): the later stages' carry has not fallen. Sizing: the cell as drawn, output inverters n 0.42 / p 1.00, gives these figures. Input slew: a 20 ps carry-in ramp gives 100.1 / 100.0% (tt / ss), a 1 ns ramp 100.0 / 100.0%. Read time: 100.0 / 100.0% at 20 ns, 0.1 / 100.1% at 50 ns, 0.0 / 0.1% at 100 ns (Cascade benches, fa_gdi_1) |
+| `skafa:spec:cascade4_fa_gdi_1_high` | lowest high 0.9% of vdd at tt, 0.2% at ss, 10 ns after the carry-in edge (at least 90): the later stages' carry has not fallen. Sizing: the cell as drawn, output inverters n 0.42 / p 1.00, gives these figures. Input slew: a 20 ps carry-in ramp gives 1.1 / 0.2% (tt / ss), a 1 ns ramp 0.2 / 0.2%. Read time: 66.5 / 0.1% at 20 ns, 97.6 / 98.9% at 50 ns, 99.1 / 99.8% at 100 ns (Cascade benches, fa_gdi_1) |
+| `skafa:spec:cascade4_fa_gdi_1_low` | highest low 100.2% of vdd at tt, 100.0% at ss, 10 ns after the carry-in edge (at most 10): the later stages' carry has not fallen. Sizing: the cell as drawn, output inverters n 0.42 / p 1.00, gives these figures. Input slew: a 20 ps carry-in ramp gives 100.2 / 100.0% (tt / ss), a 1 ns ramp 100.0 / 100.0%. Read time: 0.1 / 100.0% at 20 ns, 0.0 / 0.1% at 50 ns, 0.0 / 0.1% at 100 ns (Cascade benches, fa_gdi_1) |
+| `skafa:spec:cascade8_fa_gdi_1_high` | lowest high 0.0% of vdd at tt, 0.2% at ss, 10 ns after the carry-in edge (at least 90): the later stages' carry has not fallen. Sizing: the cell as drawn, output inverters n 0.42 / p 1.00, gives these figures. Input slew: a 20 ps carry-in ramp gives 0.0 / 0.2% (tt / ss), a 1 ns ramp 0.0 / 0.2%. Read time: 0.0 / 0.1% at 20 ns, 95.9 / 0.1% at 50 ns, 98.9 / 99.5% at 100 ns (Cascade benches, fa_gdi_1) |
+| `skafa:spec:cascade8_fa_gdi_1_low` | highest low 100.2% of vdd at tt, 100.0% at ss, 10 ns after the carry-in edge (at most 10): the later stages' carry has not fallen. Sizing: the cell as drawn, output inverters n 0.42 / p 1.00, gives these figures. Input slew: a 20 ps carry-in ramp gives 100.2 / 100.0% (tt / ss), a 1 ns ramp 100.0 / 100.0%. Read time: 100.2 / 100.0% at 20 ns, 0.1 / 100.0% at 50 ns, 0.0 / 0.1% at 100 ns (Cascade benches, fa_gdi_1) |
 
 ## Eight-bit ripple adder
 

@@ -96,20 +96,20 @@ case 1), and in a cascade with A = 1 and B = 0 two of them lie on the path:
 
 A stage's sum can only settle once its carry-in has fallen, so the later stages of a
 chain miss first. Every figure below comes from the extracted cell (the layout built on
-2026-12-20 at 10:10 UTC), with these runs:
+2026-12-20 at 10:50 UTC and extracted at 10:54 UTC), with these runs:
 
 | attempt | command | date (UTC) |
 |---|---|---|
-| as drawn | `signoff sim signoff/skafa.toml cascade4_fa_gdi_1 cascade8_fa_gdi_1 --corner tt_025C_1v80,ss_100C_1v60 -j 2 --out build/cascade-gdi/extracted-default` | 2026-12-20 10:11 |
-| input slew | the same with `--at ramp=20p,1n --out build/cascade-gdi/extracted-ramp` | 2026-12-20 10:11 |
-| read time | the same with `--at read=20n,50n,100n --out build/cascade-gdi/extracted-read` | 2026-12-20 10:12 |
+| as drawn | `signoff sim signoff/skafa.toml cascade4_fa_gdi_1 cascade8_fa_gdi_1 --corner tt_025C_1v80,ss_100C_1v60 -j 2 --out build/cascade-gdi/final-default` | 2026-12-20 10:54 |
+| input slew | the same with `--at ramp=20p,1n --out build/cascade-gdi/final-ramp` | 2026-12-20 10:55 |
+| read time | the same with `--at read=20n,50n,100n --out build/cascade-gdi/final-read` | 2026-12-20 10:55 |
 
 | delay | tt | ss |
 |---|---|---|
-| stage, rising carry | 103-112 ps | 162-175 ps |
-| stage, falling carry | 2.82-3.23 ns | 7.04-8.40 ns |
-| 4-stage chain, CIN rising / falling | 438 ps / 12.5 ns | 686 ps / 32.1 ns |
-| 8-stage chain, CIN rising / falling | 886 ps / 25.4 ns | 1.38 ns / 65.7 ns |
+| stage, rising carry | 104-112 ps | 163-176 ps |
+| stage, falling carry | 2.87-3.28 ns | 7.17-8.51 ns |
+| 4-stage chain, CIN rising / falling | 441 ps / 12.6 ns | 690 ps / 32.5 ns |
+| 8-stage chain, CIN rising / falling | 890 ps / 25.7 ns | 1.39 ns / 66.5 ns |
 
 The falling delays come from the runs at `read=100n`, because the runs at 10 ns end
 before the later stages' carry falls.
@@ -119,14 +119,14 @@ Levels are in % of vdd. A high must be at least 90 and a low at most 10. The col
 
 | row | corner | as drawn | ramp 20 ps | ramp 1 ns | read 20 ns | read 50 ns | read 100 ns |
 |---|---|---|---|---|---|---|---|
-| `cascade4_fa_gdi_1_high` | tt | 1.2 | 1.4 | 0.2 | 66.9 | 97.6 | 99.1 |
-| `cascade4_fa_gdi_1_high` | ss | 0.2 | 0.2 | 0.2 | 0.1 | 99.0 | 99.8 |
-| `cascade4_fa_gdi_1_low` | tt | 100.2 | 100.1 | 100.0 | 0.1 | 0.0 | 0.0 |
+| `cascade4_fa_gdi_1_high` | tt | 0.9 | 1.1 | 0.2 | 66.5 | 97.6 | 99.1 |
+| `cascade4_fa_gdi_1_high` | ss | 0.2 | 0.2 | 0.2 | 0.1 | 98.9 | 99.8 |
+| `cascade4_fa_gdi_1_low` | tt | 100.2 | 100.2 | 100.0 | 0.1 | 0.0 | 0.0 |
 | `cascade4_fa_gdi_1_low` | ss | 100.0 | 100.0 | 100.0 | 100.0 | 0.1 | 0.1 |
-| `cascade8_fa_gdi_1_high` | tt | 0.0 | 0.0 | 0.0 | 0.0 | 96.0 | 98.9 |
+| `cascade8_fa_gdi_1_high` | tt | 0.0 | 0.0 | 0.0 | 0.0 | 95.9 | 98.9 |
 | `cascade8_fa_gdi_1_high` | ss | 0.2 | 0.2 | 0.2 | 0.1 | 0.1 | 99.5 |
-| `cascade8_fa_gdi_1_low` | tt | 100.2 | 100.1 | 100.0 | 100.0 | 0.1 | 0.0 |
-| `cascade8_fa_gdi_1_low` | ss | 100.0 | 100.0 | 100.0 | 100.0 | 100.1 | 0.1 |
+| `cascade8_fa_gdi_1_low` | tt | 100.2 | 100.2 | 100.0 | 100.2 | 0.1 | 0.0 |
+| `cascade8_fa_gdi_1_low` | ss | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 0.1 |
 
 A low near 100% or a high near 0% is a stage whose carry-in had not yet fallen at the
 read. Every row misses at both corners at 10 ns, and neither ramp changes that. Read
@@ -144,12 +144,13 @@ The rows are locked, and signoff refuses a second `[[spec]]` of the same name, s
 attempts cannot stand as `out_of_reach` records on the rows themselves. They go into
 the reasons of the pending rows instead, drafted here:
 
-    skafa:spec:cascade4_fa_gdi_1_high   lowest high 1.2% of vdd at tt, 0.2% at ss, 10 ns after the carry-in edge (at least 90): the later stages' carry has not fallen. Sizing: the cell as drawn, output inverters n 0.42 / p 1.00, gives these figures. Input slew: a 20 ps carry-in ramp gives 1.4 / 0.2% (tt / ss), a 1 ns ramp 0.2 / 0.2%. Read time: 66.9 / 0.1% at 20 ns, 97.6 / 99.0% at 50 ns, 99.1 / 99.8% at 100 ns (Cascade benches, fa_gdi_1)
-    skafa:spec:cascade4_fa_gdi_1_low    highest low 100.2% of vdd at tt, 100.0% at ss, 10 ns after the carry-in edge (at most 10): the later stages' carry has not fallen. Sizing: the cell as drawn, output inverters n 0.42 / p 1.00, gives these figures. Input slew: a 20 ps carry-in ramp gives 100.1 / 100.0% (tt / ss), a 1 ns ramp 100.0 / 100.0%. Read time: 0.1 / 100.0% at 20 ns, 0.0 / 0.1% at 50 ns, 0.0 / 0.1% at 100 ns (Cascade benches, fa_gdi_1)
-    skafa:spec:cascade8_fa_gdi_1_high   lowest high 0.0% of vdd at tt, 0.2% at ss, 10 ns after the carry-in edge (at least 90): the later stages' carry has not fallen. Sizing: the cell as drawn, output inverters n 0.42 / p 1.00, gives these figures. Input slew: a 20 ps carry-in ramp gives 0.0 / 0.2% (tt / ss), a 1 ns ramp 0.0 / 0.2%. Read time: 0.0 / 0.1% at 20 ns, 96.0 / 0.1% at 50 ns, 98.9 / 99.5% at 100 ns (Cascade benches, fa_gdi_1)
-    skafa:spec:cascade8_fa_gdi_1_low    highest low 100.2% of vdd at tt, 100.0% at ss, 10 ns after the carry-in edge (at most 10): the later stages' carry has not fallen. Sizing: the cell as drawn, output inverters n 0.42 / p 1.00, gives these figures. Input slew: a 20 ps carry-in ramp gives 100.1 / 100.0% (tt / ss), a 1 ns ramp 100.0 / 100.0%. Read time: 100.0 / 100.0% at 20 ns, 0.1 / 100.1% at 50 ns, 0.0 / 0.1% at 100 ns (Cascade benches, fa_gdi_1)
+    skafa:spec:cascade4_fa_gdi_1_high   lowest high 0.9% of vdd at tt, 0.2% at ss, 10 ns after the carry-in edge (at least 90): the later stages' carry has not fallen. Sizing: the cell as drawn, output inverters n 0.42 / p 1.00, gives these figures. Input slew: a 20 ps carry-in ramp gives 1.1 / 0.2% (tt / ss), a 1 ns ramp 0.2 / 0.2%. Read time: 66.5 / 0.1% at 20 ns, 97.6 / 98.9% at 50 ns, 99.1 / 99.8% at 100 ns (Cascade benches, fa_gdi_1)
+    skafa:spec:cascade4_fa_gdi_1_low    highest low 100.2% of vdd at tt, 100.0% at ss, 10 ns after the carry-in edge (at most 10): the later stages' carry has not fallen. Sizing: the cell as drawn, output inverters n 0.42 / p 1.00, gives these figures. Input slew: a 20 ps carry-in ramp gives 100.2 / 100.0% (tt / ss), a 1 ns ramp 100.0 / 100.0%. Read time: 0.1 / 100.0% at 20 ns, 0.0 / 0.1% at 50 ns, 0.0 / 0.1% at 100 ns (Cascade benches, fa_gdi_1)
+    skafa:spec:cascade8_fa_gdi_1_high   lowest high 0.0% of vdd at tt, 0.2% at ss, 10 ns after the carry-in edge (at least 90): the later stages' carry has not fallen. Sizing: the cell as drawn, output inverters n 0.42 / p 1.00, gives these figures. Input slew: a 20 ps carry-in ramp gives 0.0 / 0.2% (tt / ss), a 1 ns ramp 0.0 / 0.2%. Read time: 0.0 / 0.1% at 20 ns, 95.9 / 0.1% at 50 ns, 98.9 / 99.5% at 100 ns (Cascade benches, fa_gdi_1)
+    skafa:spec:cascade8_fa_gdi_1_low    highest low 100.2% of vdd at tt, 100.0% at ss, 10 ns after the carry-in edge (at most 10): the later stages' carry has not fallen. Sizing: the cell as drawn, output inverters n 0.42 / p 1.00, gives these figures. Input slew: a 20 ps carry-in ramp gives 100.2 / 100.0% (tt / ss), a 1 ns ramp 100.0 / 100.0%. Read time: 100.2 / 100.0% at 20 ns, 0.1 / 100.0% at 50 ns, 0.0 / 0.1% at 100 ns (Cascade benches, fa_gdi_1)
     skafa:spec:cascade*_fa_gdi_1_stage*_carry_fall   not measured where the carry has not fallen 11 ns after the carry-in edge: stage 3 of the 4-stage chain and stages 3-7 of the 8-stage chain at tt, stages 1-3 and 1-7 at ss (stretch rows, listed under the bench's may_fail)
     skafa:spec:cascade*_fa_gdi_1_chain_cin_fall      not measured for the same reason, in both chains at both corners
 
-The last two rows are needed only if a sign-off run counts an unmeasured stretch row
-as failed, which was not tried here.
+The last two rows are not for the pending list. The full sign-off run of 2026-12-20 at
+10:53 UTC, on this layout, printed every unmeasured stretch row as a note and failed none
+of them, and a pending row under which nothing fails must be removed.
