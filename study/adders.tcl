@@ -507,9 +507,17 @@ proc adders::bench_figures {cell rows values corners pending judged kind} {
 }
 
 # Name the commit of the work tree, and say when it holds changes
-proc adders::commit {root} {
+proc adders::commit {root {page ""}} {
     set head [exec git -C $root rev-parse --short HEAD]
-    if {[exec git -C $root status --porcelain] ne ""} { append head " with uncommitted changes" }
+
+    # Leave the page being written out of the changes
+    set changed {}
+    set page [expr {$page eq "" ? "" : [file normalize $page]}]
+    foreach line [split [exec git -C $root status --porcelain] \n] {
+        if {$line eq ""} continue
+        if {[file normalize [file join $root [string range $line 3 end]]] ne $page} { lappend changed $line }
+    }
+    if {[llength $changed]} { append head " with uncommitted changes" }
     return $head
 }
 
@@ -1051,7 +1059,7 @@ if {[info exists argv0] && [file tail $argv0] eq "adders.tcl"} {
     set out [lindex $argv 0]
     set root [file dirname $adders_here]
     if {[catch {
-        set commit [adders::commit $root]
+        set commit [adders::commit $root $out]
         set data [adders::collect [adders::sources $root]]
         set target doc/study/adders.md
         set page [adders::page $data $commit $target [expr {$out eq $target ? "" : "tclsh study/adders.tcl $out"}]]

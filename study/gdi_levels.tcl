@@ -564,9 +564,17 @@ proc gdi::pour {chan log folder} {
 }
 
 # Name the commit of the work tree, and say when it holds changes
-proc gdi::commit {root} {
+proc gdi::commit {root {page ""}} {
     set head [exec git -C $root rev-parse --short HEAD]
-    if {[exec git -C $root status --porcelain] ne ""} { append head " with uncommitted changes" }
+
+    # Leave the page being written out of the changes
+    set changed {}
+    set page [expr {$page eq "" ? "" : [file normalize $page]}]
+    foreach line [split [exec git -C $root status --porcelain] \n] {
+        if {$line eq ""} continue
+        if {[file normalize [file join $root [string range $line 3 end]]] ne $page} { lappend changed $line }
+    }
+    if {[llength $changed]} { append head " with uncommitted changes" }
     return $head
 }
 
@@ -869,7 +877,7 @@ proc gdi::run {root out netlist command} {
         puts [format "  %s: largest change %.2f%% of vdd at %s" $name {*}[dict get $errors $name]]
     }
 
-    set run [dict create command $command date $date commit [commit $root] ngspice [ngspice_version] \
+    set run [dict create command $command date $date commit [commit $root $out] ngspice [ngspice_version] \
         netlist $netlist corners $corners step_errors $errors \
         extracted [expr {[file normalize $netlist] eq [file normalize [file join build extracted $cell.spice]]}]]
     foreach corner $corners {
