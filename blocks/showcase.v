@@ -1,22 +1,5 @@
 // SKAFA showcase
-//
-// A 4-bit carry-lookahead adder in the style of the 74283 built from the
-// aoi21_1 and oai21_1 cells, beside a 4-bit ripple adder of the two mirror
-// adders, both on the same operands.
-//
-// Lookahead: g_i = a_i & b_i, p_i = a_i | b_i, c_{i+1} = g_i | (p_i & c_i).
-// Each carry is one inverting complex gate, so the polarity alternates:
-// even bits use aoi21_1 on true g, p, c and give c_{i+1} inverted; odd
-// bits use oai21_1 on inverted g, p, c and give c_{i+1} true, since
-// !c_{i+1} = !g_i & (!p_i | !c_i).
-//
-// Ripple: bits 0 and 1 are fa_ccmos_1. Bits 2 and 3 are fa_mirror_1, which
-// inverts both outputs; bit 3 takes inverted A and B, so it turns the
-// inverted carry of bit 2 back into true carry and sum with no inverter in
-// the carry path. Only bit 2's sum needs an inverter.
-//
-// GDI ripple: four fa_gdi_1 in a plain carry chain. The cell is dont_use for
-// synthesis; it is placed here by hand so that every row cell is routed.
+
 module showcase (
     input  [3:0] A,
     input  [3:0] B,
@@ -28,6 +11,9 @@ module showcase (
     output [3:0] S_GDI,
     output       COUT_GDI
 );
+    // Lookahead in the style of the 74283 from aoi21_1 and oai21_1. Each carry is one
+    // inverting gate, so even bits take true g, p, c and give c inverted, and odd bits
+    // take them inverted and give c true, since !c_{i+1} = !g_i & (!p_i | !c_i).
     wire g0, p0, g1_n, p1_n, g2, p2, g3_n, p3_n;  // generate / propagate
     wire c1_n, c2, c3_n;                          // carries, alternating polarity
     wire h0, h1, h2, h3;                          // half sums a_i ^ b_i
@@ -62,7 +48,9 @@ module showcase (
     sky130_fd_sc_hd__xor2_1  s2_xor   (.A(h2), .B(c2),   .X(S[2]));
     sky130_fd_sc_hd__xnor2_1 s3_xnor  (.A(h3), .B(c3_n), .Y(S[3]));
 
-    // ripple: two true-output adders, then two inverting ones
+    // Ripple: two fa_ccmos_1, then two fa_mirror_1, which invert both outputs. Bit 3
+    // takes inverted A and B, so it turns bit 2's inverted carry back into a true carry
+    // and sum with no inverter in the carry path; only bit 2's sum needs one.
     wire r1, r2, r3_n, s2_n, a3_n, b3_n;
     fa_ccmos_1               r0_fa    (.A(A[0]), .B(B[0]), .CIN(CIN), .COUT(r1), .SUM(S_RIPPLE[0]));
     fa_ccmos_1               r1_fa    (.A(A[1]), .B(B[1]), .CIN(r1), .COUT(r2), .SUM(S_RIPPLE[1]));
@@ -72,7 +60,8 @@ module showcase (
     sky130_fd_sc_hd__inv_1   b3_inv   (.A(B[3]), .Y(b3_n));
     fa_mirror_1              r3_fa    (.A(a3_n), .B(b3_n), .CIN(r3_n), .COUT_N(COUT_RIPPLE), .SUM_N(S_RIPPLE[3]));
 
-    // GDI ripple
+    // GDI ripple: four fa_gdi_1 in a plain chain. The cell is dont_use for synthesis and
+    // placed here by hand, so that every row cell is routed.
     wire [3:1] g;
     fa_gdi_1                 g0_fa    (.A(A[0]), .B(B[0]), .CIN(CIN),  .COUT(g[1]),     .SUM(S_GDI[0]));
     fa_gdi_1                 g1_fa    (.A(A[1]), .B(B[1]), .CIN(g[1]), .COUT(g[2]),     .SUM(S_GDI[1]));

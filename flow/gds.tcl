@@ -1,16 +1,13 @@
-# gds.tcl -- Magic script: routed DEF plus cell GDS to one GDS.
-#
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc gds.tcl
-#
-# Environment (set by run.tcl): GDS_TOP GDS_DEF GDS_OUT GDS_TECH_LEF and
-# GDS_CELLS (cell GDS files, kit library first).
+# Block GDS writer
 
+# Stop with a message
 proc gds_fail {msg} {
     puts stderr "gds.tcl: $msg"
     quit -noprompt
     exit 1
 }
 
+# Check the environment that run.tcl sets
 foreach v {GDS_TOP GDS_DEF GDS_OUT GDS_TECH_LEF GDS_CELLS} {
     if {![info exists ::env($v)]} { gds_fail "$v is not set" }
 }
