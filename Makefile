@@ -81,9 +81,6 @@ reference: $(foreach k,$(CORNERS),build/char/$(REFERENCE)/$k/result.tcl)
 	  tclsh char/compare.tcl $(REFERENCE) build/char/$(REFERENCE)/$$k/result.tcl \
 	    $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__$$k.lib || exit 1; \
 	done
-build/extracted/$(REFERENCE).spice: signoff/skafa.toml
-	@mkdir -p build/log
-	signoff extract signoff/skafa.toml $(REFERENCE) > build/log/extract-$(REFERENCE).log 2>&1
 build/char/$(REFERENCE)/%/result.tcl: build/extracted/$(REFERENCE).spice char/reference/$(REFERENCE).func $(CHAR_SRC)
 	tclsh char/char.tcl $(REFERENCE) $* char/reference/$(REFERENCE).func
 
@@ -114,7 +111,7 @@ $(CASCADE_DECKS): benches/cascade%.sp: benches/cascade.tcl char/verilog.tcl char
 
 # Write the adder table from the committed views, the kit's views and the last
 # signoff run's spec values (not in CI: run it after make test)
-doc/study/adders.md: study/adders.tcl char/libread.tcl char/compare.tcl char/liberty.tcl \
+doc/study/adders.md: study/adders.tcl study/run.tcl char/libread.tcl char/compare.tcl char/liberty.tcl \
 		signoff/skafa.toml $(LIMITS) signoff/pending \
 		$(wildcard lib/*.lib lef/fa_*.lef cells/fa_*/*.cdl build/signoff/skafa/spec/values.csv build/signoff/skafa/report.json)
 	tclsh study/adders.tcl $@
@@ -122,10 +119,13 @@ doc/study/adders.md: study/adders.tcl char/libread.tcl char/compare.tcl char/lib
 # Write the GDI levels page: every corner on the extracted fa_gdi_1, driven by kit buf_1 and
 # loaded by kit inv_1, both extracted the same way (not in CI: about a minute in all)
 GDI_KIT := sky130_fd_sc_hd__buf_1 sky130_fd_sc_hd__inv_1
-doc/study/gdi-levels.md: study/gdi_levels.tcl build/extracted/fa_gdi_1.spice $(GDI_KIT:%=build/extracted/%.spice) \
+doc/study/gdi-levels.md: study/gdi_levels.tcl study/run.tcl build/extracted/fa_gdi_1.spice $(GDI_KIT:%=build/extracted/%.spice) \
 		cells/fa_gdi_1/fa_gdi_1.func char/corners.tcl char/func.tcl char/verilog.tcl $(LIMITS)
 	tclsh study/gdi_levels.tcl $@ build/extracted/fa_gdi_1.spice
-$(GDI_KIT:%=build/extracted/%.spice): build/extracted/%.spice: signoff/skafa.toml
+
+# Extract kit cells as signoff does, for the reference and the GDI levels study
+KIT_EXTRACTED := $(sort $(REFERENCE) $(GDI_KIT))
+$(KIT_EXTRACTED:%=build/extracted/%.spice): build/extracted/%.spice: signoff/skafa.toml
 	@mkdir -p build/log
 	signoff extract signoff/skafa.toml $* > build/log/extract-$*.log 2>&1 || { tail -20 build/log/extract-$*.log; exit 1; }
 

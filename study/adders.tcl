@@ -4,6 +4,7 @@ set adders_here [file dirname [file normalize [info script]]]
 source [file join [file dirname $adders_here] char libread.tcl]
 source [file join [file dirname $adders_here] char compare.tcl]
 source [file join [file dirname $adders_here] char liberty.tcl]
+source [file join $adders_here run.tcl]
 
 namespace eval adders {
     # Stated entry of every Liberty figure: 20-80% input slew (ns) and load (pF)
@@ -504,21 +505,6 @@ proc adders::bench_figures {cell rows values corners pending judged kind} {
     }
     if {[llength $problems]} { error "adders: [expr {$kind eq "time" ? "cascade" : "level"}] figures of $cell: [join $problems {; }]" }
     return $out
-}
-
-# Name the commit of the work tree, and say when it holds changes
-proc adders::commit {root {page ""}} {
-    set head [exec git -C $root rev-parse --short HEAD]
-
-    # Leave the page being written out of the changes
-    set changed {}
-    set page [expr {$page eq "" ? "" : [file normalize $page]}]
-    foreach line [split [exec git -C $root status --porcelain] \n] {
-        if {$line eq ""} continue
-        if {[file normalize [file join $root [string range $line 3 end]]] ne $page} { lappend changed $line }
-    }
-    if {[llength $changed]} { append head " with uncommitted changes" }
-    return $head
 }
 
 # Run one step, print its outcome, and keep its error among the problems
@@ -1059,7 +1045,7 @@ if {[info exists argv0] && [file tail $argv0] eq "adders.tcl"} {
     set out [lindex $argv 0]
     set root [file dirname $adders_here]
     if {[catch {
-        set commit [adders::commit $root $out]
+        set commit [study::commit $root $out]
         set data [adders::collect [adders::sources $root]]
         set target doc/study/adders.md
         set page [adders::page $data $commit $target [expr {$out eq $target ? "" : "tclsh study/adders.tcl $out"}]]

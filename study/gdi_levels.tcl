@@ -3,6 +3,7 @@
 set gdi_here [file dirname [file normalize [info script]]]
 source [file join [file dirname $gdi_here] char corners.tcl]
 source [file join [file dirname $gdi_here] char func.tcl]
+source [file join $gdi_here run.tcl]
 
 namespace eval gdi {
     variable cell fa_gdi_1
@@ -563,21 +564,6 @@ proc gdi::pour {chan log folder} {
     dict unset running $folder
 }
 
-# Name the commit of the work tree, and say when it holds changes
-proc gdi::commit {root {page ""}} {
-    set head [exec git -C $root rev-parse --short HEAD]
-
-    # Leave the page being written out of the changes
-    set changed {}
-    set page [expr {$page eq "" ? "" : [file normalize $page]}]
-    foreach line [split [exec git -C $root status --porcelain] \n] {
-        if {$line eq ""} continue
-        if {[file normalize [file join $root [string range $line 3 end]]] ne $page} { lappend changed $line }
-    }
-    if {[llength $changed]} { append head " with uncommitted changes" }
-    return $head
-}
-
 # Give the ngspice version, as "ngspice-45"
 proc gdi::ngspice_version {} {
     if {![regexp {ngspice-[0-9][0-9.]*} [exec ngspice -v] version]} { error "gdi: ngspice -v names no version" }
@@ -877,7 +863,7 @@ proc gdi::run {root out netlist command} {
         puts [format "  %s: largest change %.2f%% of vdd at %s" $name {*}[dict get $errors $name]]
     }
 
-    set run [dict create command $command date $date commit [commit $root $out] ngspice [ngspice_version] \
+    set run [dict create command $command date $date commit [study::commit $root $out] ngspice [ngspice_version] \
         netlist $netlist corners $corners step_errors $errors \
         extracted [expr {[file normalize $netlist] eq [file normalize [file join build extracted $cell.spice]]}]]
     foreach corner $corners {

@@ -308,4 +308,10 @@ test gdi-run-1 {a deck that ngspice cannot run fails} -body {
     gdi::simulate [list $folder]
 } -returnCodes error -match glob -result {*ngspice failed in *broken*}
 
+test gdi-run-1 {a run names a commit of the project, and the folder above it, in no repository, fails} -body {
+    set outside [file dirname [root]]
+    list [regexp {^[0-9a-f]{7,}( with uncommitted changes)?$} [study::commit [root]]] \
+        [catch {study::commit $outside}]
+} -result {1 1}
+
 cleanupTests
