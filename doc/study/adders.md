@@ -24,7 +24,7 @@ Every figure is read from a view or a sign-off result, and none is simulated for
 | cascade stage delays and levels | spec values and spec check of the last `signoff run signoff/skafa.toml` in the work tree |
 | cells and figures held open | `signoff/pending` |
 
-The page was made at commit ab52413 by `make doc/study/adders.md`.
+The page was made at commit dce8ca2 by `make doc/study/adders.md`.
 
 ## Cells
 

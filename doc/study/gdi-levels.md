@@ -66,15 +66,15 @@ Levels are in % of vdd. They are set against the swing of the cascade rows (high
 | item | value |
 |---|---|
 | command | `make doc/study/gdi-levels.md` |
-| date | 2026-12-20 11:22 UTC |
-| commit | 7f6e5cd |
+| date | 2026-12-20 11:40 UTC |
+| commit | dce8ca2 with uncommitted changes |
 | simulator | ngspice-45, one thread, batch mode |
 | netlist | `build/extracted/fa_gdi_1.spice` |
 | output | `build/study/gdi-levels/CORNER/`: `deck.sp`, `deck.log` (stdout), `deck.err` (stderr), and the check run in `check/` |
 | corner tt_025C_1v80 | tt, 1.80 V, 25 C |
-| run time at tt_025C_1v80 | 14 s (check run 22 s), wall time, two runs at once |
+| run time at tt_025C_1v80 | 14 s (check run 28 s), wall time, two runs at once |
 | corner ss_100C_1v60 | ss, 1.60 V, 100 C |
-| run time at ss_100C_1v60 | 16 s (check run 24 s), wall time, two runs at once |
+| run time at ss_100C_1v60 | 14 s (check run 25 s), wall time, two runs at once |
 
 You rebuild this page with `make doc/study/gdi-levels.md`, which first extracts `fa_gdi_1` and the two
 kit cells where needed. It is not part of CI. To try another netlist of the cell, such as the
