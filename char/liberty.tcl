@@ -213,18 +213,26 @@ proc lib::library {corner results areas target {reasons {}}} {
     return $l
 }
 
-# Read the rows of the pending list: a list of keys
-proc lib::pending {path} {
-    if {![file readable $path]} { error "liberty: cannot read $path" }
-    set f [open $path]
-    set keys {}
-    foreach line [split [read $f] \n] {
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} continue
-        lappend keys [lindex [split $line " \t"] 0]
+# Read the rows of the pending list: a list of {key reason}. A row must be a key of
+# the form NAME:CHECK or NAME:CHECK:ITEM followed by its reason.
+proc lib::pending_rows {path} {
+    if {![file readable $path]} { error "liberty: cannot read the pending list $path" }
+    set rows {}
+    set n 0
+    foreach line [split [libread::slurp $path] \n] {
+        incr n
+        set text [string trim $line]
+        if {$text eq "" || [string index $text 0] eq "#"} continue
+        if {![regexp {^(\S+)\s+(\S.*)$} $text -> key reason]} { error "liberty: $path:$n: a row without a reason: $text" }
+        if {![regexp {^[^:]+:[^:]+(:.+)?$} $key]} { error "liberty: $path:$n: $key is not NAME:CHECK or NAME:CHECK:ITEM" }
+        lappend rows [list $key $reason]
     }
-    close $f
-    return $keys
+    return $rows
+}
+
+# Read the keys of the pending list
+proc lib::pending {path} {
+    lmap row [pending_rows $path] {lindex $row 0}
 }
 
 # Give the pending keys of a cell left out of a corner's Liberty: signoff's liberty

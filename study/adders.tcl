@@ -259,18 +259,7 @@ proc adders::dont_use {cell} {
 # Read signoff's pending list: a dict of the run's name and its rows {key reason}.
 # Every row that is not a comment must be NAME:CHECK or NAME:CHECK:ITEM and a reason.
 proc adders::pending {path name} {
-    if {![file readable $path]} { error "adders: cannot read the pending list $path" }
-    set rows {}
-    set n 0
-    foreach line [split [libread::slurp $path] \n] {
-        incr n
-        set text [string trim $line]
-        if {$text eq "" || [string index $text 0] eq "#"} continue
-        if {![regexp {^(\S+)\s+(\S.*)$} $text -> key reason]} { error "adders: $path:$n: a row without a reason: $text" }
-        if {![regexp {^[^:]+:[^:]+(:.+)?$} $key]} { error "adders: $path:$n: $key is not NAME:CHECK or NAME:CHECK:ITEM" }
-        lappend rows [list $key $reason]
-    }
-    return [dict create name $name rows $rows]
+    dict create name $name rows [lib::pending_rows $path]
 }
 
 # Find the first pending row that covers an item of a check: {key reason}, or {}.

@@ -430,6 +430,14 @@ proc gate_dir {status} {
     return $dir
 }
 
+test char-gate-5 {the pending list is read row by row; a row without a reason or with a malformed key fails} -body {
+    set good [makeFile "# open items\n\nskafa:liberty:inv_1/tt/present  left out\n" pending_good.txt]
+    set bare [makeFile "skafa:liberty:inv_1/tt/present\n" pending_bare.txt]
+    set key [makeFile "skafa-liberty  left out\n" pending_key.txt]
+    list [lib::pending $good] [catch {lib::pending $bare} m1] [string match {*a row without a reason*} $m1] \
+        [catch {lib::pending $key} m2] [string match {*is not NAME:CHECK*} $m2] [catch {lib::pending [file join [temporaryDirectory] no_such.txt]}]
+} -result {skafa:liberty:inv_1/tt/present 1 1 1 1 1}
+
 test char-gate-1 {a failed cell without its pending row is returned, and left out} -body {
     set dir [gate_dir failed]
     set pending [makeFile "skafa:logic   something else\n" pending_none]
