@@ -31,7 +31,7 @@ FLOW_SRC := flow/run.tcl flow/floorplan.tcl flow/rows.tcl flow/gds.tcl
 FLOW_CORES ?= 2
 BLOCKS := build/blocks/showcase-u70/6_final.gds build/blocks/fa1row8-u80/6_final.gds
 
-.PHONY: all views cells char blocks test unit signoff probes reference \
+.PHONY: all views cells char blocks test unit test-char test-blocks signoff probes reference \
 	$(CELLS:%=cell-%) $(CELLS:%=char-%)
 all: views blocks
 
@@ -129,11 +129,20 @@ $(KIT_EXTRACTED:%=build/extracted/%.spice): build/extracted/%.spice: signoff/ska
 	@mkdir -p build/log
 	signoff extract signoff/skafa.toml $* > build/log/extract-$*.log 2>&1 || { tail -20 build/log/extract-$*.log; exit 1; }
 
-# Test, then sign off; each stage prints its wall time for doc/ci-times.md
-test: unit signoff
+# Test, then sign off; each stage prints its wall time for doc/ci-times.md.
+# Tests that run ngspice or OpenROAD sit in *.sim.test files and are timed with the
+# stage whose figures they check: characterisation, or the blocks (flow.sim.test).
+test: unit test-char test-blocks signoff
 
-unit: cells blocks char
-	@t0=$$SECONDS; tclsh tests/all.tcl; echo "stage time: unit tests $$((SECONDS - t0)) s"
+unit: cells
+	@t0=$$SECONDS; tclsh tests/all.tcl -notfile '*.sim.test'; echo "stage time: unit tests $$((SECONDS - t0)) s"
+
+test-char: cells char
+	@t0=$$SECONDS; tclsh tests/all.tcl -file '*.sim.test' -notfile flow.sim.test; \
+	  echo "stage time: characterisation tests $$((SECONDS - t0)) s"
+
+test-blocks: cells blocks
+	@t0=$$SECONDS; tclsh tests/all.tcl -file flow.sim.test; echo "stage time: block tests $$((SECONDS - t0)) s"
 
 signoff: cells blocks char
 	@t0=$$SECONDS; signoff run signoff/skafa.toml; echo "stage time: signoff run $$((SECONDS - t0)) s"

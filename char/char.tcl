@@ -623,18 +623,19 @@ proc ch::load {path} {
 }
 
 if {[info exists argv0] && [file tail $argv0] eq "char.tcl"} {
-    if {[llength $argv] < 2} {
-        puts stderr "usage: tclsh char/char.tcl CELL CORNER ?FUNC?"
+    if {[llength $argv] < 2 || [llength $argv] > 4} {
+        puts stderr "usage: tclsh char/char.tcl CELL CORNER ?FUNC? ?NETLIST?"
         exit 2
     }
-    lassign $argv cell name func
+    lassign $argv cell name func netlist
     if {$func eq ""} { set func [file join cells $cell $cell.func] }
+    if {$netlist eq ""} { set netlist [file join build extracted $cell.spice] }
     if {[catch {
         set corner [corners::get signoff/skafa.limits.toml $name]
         set models [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
         set dir [file join build char $cell $name]
         set t0 [clock milliseconds]
-        set result [ch::run $cell $corner [file join build extracted $cell.spice] $func $models $dir]
+        set result [ch::run $cell $corner $netlist $func $models $dir]
         ch::save $result [file join $dir result.tcl]
         set seconds [expr {([clock milliseconds] - $t0) / 1000.0}]
         set summary [file join $dir misses.txt]
