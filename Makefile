@@ -134,7 +134,7 @@ $(KIT_EXTRACTED:%=build/extracted/%.spice): build/extracted/%.spice: signoff/ska
 # stage whose figures they check: characterisation, or the blocks (flow.sim.test).
 test: unit test-char test-blocks signoff
 
-unit: cells
+unit: cells char
 	@t0=$$SECONDS; tclsh tests/all.tcl -notfile '*.sim.test'; echo "stage time: unit tests $$((SECONDS - t0)) s"
 
 test-char: cells char

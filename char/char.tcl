@@ -91,7 +91,7 @@ proc ch::send {session commands marker} {
     fileevent $ng readable [list ch::take $ng [dict get $session log] $marker]
     vwait ch::done
     fileevent $ng readable {}
-    if {$done ne "marker"} { error "ngspice stopped before $marker" }
+    if {$done ne "marker"} { error "stopped before $marker" "" NGSPICE }
     return [join $lines \n]
 }
 
@@ -139,84 +139,118 @@ proc ch::run {cell corner netlist func models dir} {
     file copy -force [file join [file dirname $models] spinit] [file join $dir .spiceinit]
 
     # plan: the window params {tset0 tset1} each (state, point) was simulated with
-    set failures {}
-    set misses {}
-    set results {}
-    set plan {}
+    set run [dict create cell $cell corner $corner inputs $inputs outputs $outputs jobs $jobs \
+        plan {} results {} failures {} misses {} cost {}]
     set here [pwd]
     cd $dir
     set session [session $dir deck.sp]
-    set cost {}
     set t0 [clock milliseconds]
     try {
         set text [send $session "set num_threads=1" init]
-        alarms $text failures $cell $corner
-        dict set cost load_s [lap t0]
+        alarms $text run
+        dict set run cost load_s [lap t0]
 
         # leakage of every input vector
         puts "  $cell [dict get $corner name]: leakage, [expr {1 << [llength $inputs]}] states"
-        set text [send $session [deck::leakage $inputs $vdd] leakage]
-        alarms $text failures $cell $corner
-        set leak [measure::leakage $text]
-        dict set cost leakage_s [lap t0]
+        set text [send $session [deck::leakage $inputs $vdd $deck::leakage_gmins] leakage]
+        alarms $text run
+        set leak [leakage $text $vdd run]
+        dict set run cost leakage_s [lap t0]
 
         # every state at the four corner points of the grid
         puts "  $cell [dict get $corner name]: [llength $jobs] states at the 4 corner points"
-        set commands ""
-        set expected {}
-        set sent {}
         set first [deck::first_window $drive]
+        set points {}
         foreach job $jobs {
-            set id [dict get $job id]
-            set windows [dict create [lindex $corners_s 0] $first [lindex $corners_s 1] $first]
-            foreach s $corners_s { foreach l $corners_l { dict set plan $id [list $s $l] $first } }
-            lassign [deck::loop $id [dict get $job input] [dict get $job values] \
-                $inputs [dict get $job arcs] $vdd $windows $corners_l] c names
-            append commands $c
-            dict set expected $id $names
-            foreach s $corners_s { foreach l $corners_l { dict lappend sent $id [list $s $l] } }
+            foreach s $corners_s {
+                foreach l $corners_l {
+                    lappend points [list [dict get $job id] $s $l]
+                    dict set run plan [dict get $job id] [list $s $l] $first
+                }
+            }
         }
-        phase $session $commands corners $expected $sent $jobs $plan results failures misses cost t0 $cell $corner
+        phase $session $points corners run t0
 
         # the states that fill each table, at every other point
-        if {![llength $failures]} {
+        if {![llength [dict get $run failures]]} {
+            set results [dict get $run results]
             set fill [fills $groups $jobs $results $corners_s $corners_l]
             set needed [lsort -unique [concat {*}[dict values $fill]]]
             puts "  $cell [dict get $corner name]: [llength $needed] states at all 49 points"
-            set commands ""
-            set sent {}
+            set points {}
             foreach job $jobs {
                 set id [dict get $job id]
                 if {$id ni $needed} continue
                 set sized [windows $job [dict get $results $id] $slews $corners_s $corners_l]
                 foreach slew $slews {
-                    set rest $loads
-                    if {$slew in $corners_s} { set rest [lrange $loads 1 end-1] }
-                    set windows [dict create $slew [dict get $sized $slew]]
-                    foreach l $rest { dict set plan $id [list $slew $l] [dict get $sized $slew] }
-                    lassign [deck::loop $id [dict get $job input] [dict get $job values] \
-                        $inputs [dict get $job arcs] $vdd $windows $rest] c names
-                    append commands $c
-                    foreach l $rest { dict lappend sent $id [list $slew $l] }
+                    foreach l $loads {
+                        if {$slew in $corners_s && $l in $corners_l} continue
+                        lappend points [list $id $slew $l]
+                        dict set run plan $id [list $slew $l] [dict get $sized $slew]
+                    }
                 }
             }
-            phase $session $commands grid $expected $sent $jobs $plan results failures misses cost t0 $cell $corner
+            phase $session $points grid run t0
         }
+    } trap {NGSPICE} {message} {
+        dict lappend run failures [list $cell [dict get $corner name] run "ngspice: $message" deck.sp]
     } on error {message} {
-        lappend failures [list $cell [dict get $corner name] "run" "ngspice: $message" deck.sp]
+        dict lappend run failures [list $cell [dict get $corner name] run $message deck.sp]
     } finally {
         close_session $session
         cd $here
     }
 
-    if {[llength $failures]} {
-        return [dict create status failed cell $cell corner [dict get $corner name] failures $failures \
-            misses $misses]
+    if {[llength [dict get $run failures]]} {
+        return [dict create status failed cell $cell corner [dict get $corner name] \
+            failures [dict get $run failures] misses [dict get $run misses]]
     }
-    set result [tables $cell $corner $inputs $outputs $expressions $groups $jobs $results $leak \
-        $fill $slews $loads $plan]
-    dict set result cost $cost
+    set result [tables $cell $corner $inputs $outputs $expressions $groups $jobs [dict get $run results] \
+        $leak $fill $slews $loads [dict get $run plan]]
+    dict set result cost [dict get $run cost]
+    dict set result leakage_moved [dict get $run leakage_moved]
     return $result
+}
+
+# Read the leakage of every state from the operating points: dict bits -> nW, supply
+# power from VPWR and VPB at the first gmin. A state whose figure moves by more than
+# leakage_share at the second gmin is a failure of the run, because the figure would
+# then still hold the simulator's own junction conductance.
+proc ch::leakage {text vdd runVar} {
+    upvar 1 $runVar run
+    lassign $deck::leakage_gmins gmin check
+    set currents [measure::leakage $text]
+    foreach g [list $gmin $check] {
+        if {![dict exists $currents $g]} { error "measure: no leakage at gmin $g" }
+    }
+    set leakage {}
+    dict for {bits pair} [dict get $currents $gmin] {
+        if {![dict exists $currents $check $bits]} { error "measure: no leakage of state $bits at gmin $check" }
+        set power [power $pair $vdd]
+        set moved [moved $power [power [dict get $currents $check $bits] $vdd]]
+        if {$moved > $deck::leakage_share} {
+            dict lappend run failures [list [dict get $run cell] [dict get $run corner name] "leakage $bits" \
+                "moves [format %.1f [expr {100 * $moved}]]% from gmin $gmin to $check, more than [format %g [expr {100 * $deck::leakage_share}]]%" op]
+        }
+        dict set leakage $bits $power
+        dict set run leakage_moved $bits [format %.4g $moved]
+    }
+    return $leakage
+}
+
+# Give the supply power in nW of the branch currents {VPWR VPB} at vdd
+proc ch::power {currents vdd} {
+    lassign $currents ipwr ipb
+    expr {-$vdd * ($ipwr + $ipb) * 1e9}
+}
+
+# Give the share by which a figure moves to another: |b - a| / |a|
+proc ch::moved {a b} {
+    foreach v [list $a $b] {
+        if {![string is double -strict $v]} { error "measure: not a number: $v" }
+    }
+    if {$a == 0} { return [expr {$b == 0 ? 0.0 : "Inf"}] }
+    expr {abs($b - $a) / abs($a)}
 }
 
 # Size the windows of a state from its corner points: dict slew -> {tset0 tset1}.
@@ -253,14 +287,61 @@ proc ch::windows {job measured slews corners_s corners_l} {
     return $windows
 }
 
-# Run one phase of transients and read its results, its failures and its cost
-proc ch::phase {session commands name expected sent jobs plan resultsVar failuresVar missesVar costVar markVar cell corner} {
-    upvar 1 $resultsVar results $failuresVar failures $missesVar misses $costVar cost $markVar mark
-    set text [send $session $commands $name]
-    collect $text $jobs $expected $sent $plan results failures misses $cell $corner
-    dict set cost ${name}_s [lap mark]
-    dict set cost ${name}_n [llength [concat {*}[dict values $sent]]]
-    puts "  $cell [dict get $corner name]: [dict get $cost ${name}_n] transients in [dict get $cost ${name}_s] s"
+# Run one phase of transients, points {id slew load} each at its window of the plan.
+# A point whose output has not crossed or settled by the end of a window is run
+# again with the window lengthened, lengthen_count times at most; the last try
+# records its misses and failures.
+proc ch::phase {session points name runVar markVar} {
+    upvar 1 $runVar run $markVar mark
+    set byid {}
+    foreach job [dict get $run jobs] { dict set byid [dict get $job id] $job }
+    set vdd [dict get $run corner vdd]
+    set count 0
+    set lengthened 0
+    for {set try 0} {[llength $points]} {incr try} {
+        # write every point's transient
+        set commands ""
+        set expected {}
+        set sent {}
+        foreach point $points {
+            lassign $point id slew load
+            set job [dict get $byid $id]
+            lassign [deck::measures [dict get $job input] [dict get $job arcs] $vdd] meas names
+            dict set expected $id $names
+            dict lappend sent $id [list $slew $load]
+            append commands [deck::point $job [dict get $run inputs] [dict get $run outputs] $vdd \
+                $slew $load [dict get $run plan $id [list $slew $load]] $meas]
+        }
+        set text [send $session $commands $name$try]
+        incr count [llength $points]
+
+        # read them; the last try keeps its misses
+        set results [dict get $run results]
+        set failures [dict get $run failures]
+        set misses [dict get $run misses]
+        set retry {}
+        set last [expr {$try >= $deck::lengthen_count}]
+        collect $text [dict get $run jobs] $expected $sent [dict get $run plan] results failures misses \
+            [dict get $run cell] [dict get $run corner] [expr {$last ? "" : "retry"}]
+        dict set run results $results
+        dict set run failures $failures
+        dict set run misses $misses
+
+        # lengthen the windows of the points that must run again
+        set points {}
+        dict for {id keys} $retry {
+            foreach key $keys {
+                dict set run plan $id $key [deck::lengthen {*}[dict get $run plan $id $key]]
+                lappend points [list $id {*}$key]
+            }
+        }
+        incr lengthened [llength $points]
+        if {[llength $points]} { puts "  [dict get $run cell] [dict get $run corner name]: [llength $points] points again, windows x[expr {$deck::lengthen_factor ** ($try + 1)}]" }
+    }
+    dict set run cost ${name}_s [lap mark]
+    dict set run cost ${name}_n $count
+    dict set run cost ${name}_lengthened $lengthened
+    puts "  [dict get $run cell] [dict get $run corner name]: $count transients in [dict get $run cost ${name}_s] s"
 }
 
 # Give the seconds since the mark, and move the mark to now
@@ -273,10 +354,10 @@ proc ch::lap {markVar} {
 }
 
 # Record each error or warning of ngspice as a failure of the run
-proc ch::alarms {text failuresVar cell corner} {
-    upvar 1 $failuresVar failures
+proc ch::alarms {text runVar} {
+    upvar 1 $runVar run
     foreach line [measure::alarms $text] {
-        lappend failures [list $cell [dict get $corner name] run "ngspice: $line" ngspice.out]
+        dict lappend run failures [list [dict get $run cell] [dict get $run corner name] run "ngspice: $line" ngspice.out]
     }
 }
 
@@ -284,46 +365,70 @@ proc ch::alarms {text failuresVar cell corner} {
 # sent: dict id -> the "slew load" points asked for; a point with no block fails.
 # plan: dict id -> "slew load" -> {tset0 tset1}, the window of each point.
 # A delay or slew measure that ngspice reports out of interval inside its own block
-# becomes a miss with the level its output reached. Every other error or warning,
-# in a block or not, fails the run.
-proc ch::collect {text jobs expected sent plan resultsVar failuresVar missesVar cell corner} {
+# becomes a miss with the level its output reached, and an output that ends a window
+# more than 10% of vdd from its rail did not settle. Where retryVar is given, a point
+# whose only faults are these goes to it (dict id -> points) instead. An error line
+# that names a measure of the block with no value is that measure's reason; every other
+# error or warning, in a block or not, fails the run.
+proc ch::collect {text jobs expected sent plan resultsVar failuresVar missesVar cell corner {retryVar ""}} {
     upvar 1 $resultsVar results $failuresVar failures $missesVar misses
+    if {$retryVar ne ""} { upvar 1 $retryVar retry }
     set cname [dict get $corner name]
+    set vdd [dict get $corner vdd]
     set byid {}
     foreach job $jobs { dict set byid [dict get $job id] $job }
     set arrived {}
     foreach block [measure::blocks $text stray] {
         lassign $block id slew load values alarms
         if {![dict exists $expected $id] || ![dict exists $byid $id]} { error "measure: a block for an unknown job $id" }
-        dict set arrived $id [list $slew $load] 1
+        set job [dict get $byid $id]
+        set key [list $slew $load]
+        dict set arrived $id $key 1
         set names [dict get $expected $id]
 
-        # claim the out-of-interval errors of this block's own measures
+        # claim the errors that name this block's own failed measures
         set failed {}
+        set reasons {}
         foreach line $alarms {
-            set measure [measure::interval $line]
+            set measure [measure::named $line]
             if {$measure ne "" && [dict exists $names $measure] && ![dict exists $values $measure] \
-                    && $measure ni $failed} {
-                lappend failed $measure
+                    && ![dict exists $reasons $measure]} {
+                dict set reasons $measure $line
+                if {[measure::interval $line] eq $measure} { lappend failed $measure }
             } else {
                 lappend stray $line
             }
         }
 
+        # sort the faults of the block: misses and unsettled outputs may run again
         lassign [measure::check $values $names] numbers bad
+        set own {}
+        set found {}
+        set others 0
         foreach b $bad {
             lassign $b measure reason line
             if {$measure in $failed && [regexp {^[ds][12]_} $measure]} {
-                if {![dict exists $plan $id [list $slew $load]]} { error "measure: no window for $id at slew=$slew load=$load" }
-                set miss [miss [dict get $byid $id] $measure $line $slew $load $values \
-                    [dict get $plan $id [list $slew $load]] [dict get $corner vdd]]
-                lappend misses $miss
-                lappend failures [record $cell $cname $miss]
+                if {![dict exists $plan $id $key]} { error "measure: no window for $id at slew=$slew load=$load" }
+                set miss [miss $job $measure $line $slew $load $values [dict get $plan $id $key] $vdd]
+                lappend found $miss
+                lappend own [record $cell $cname $miss]
             } else {
-                lappend failures [list $cell $cname "$id $measure slew=$slew load=$load" $reason $line]
+                if {[dict exists $reasons $measure]} { set reason "ngspice: [dict get $reasons $measure]" }
+                lappend own [list $cell $cname "$id $measure slew=$slew load=$load" $reason $line]
+                incr others
             }
         }
-        if {![llength $bad]} { dict set results $id [list $slew $load] $numbers }
+        if {![llength $bad]} {
+            set own [unsettled $job $numbers $slew $load $vdd $cell $cname]
+        }
+        if {![llength $own]} {
+            dict set results $id $key $numbers
+        } elseif {$retryVar ne "" && !$others} {
+            dict lappend retry $id $key
+        } else {
+            lappend failures {*}$own
+            lappend misses {*}$found
+        }
     }
     foreach line $stray {
         lappend failures [list $cell $cname run "ngspice: $line" ngspice.out]
@@ -336,6 +441,26 @@ proc ch::collect {text jobs expected sent plan resultsVar failuresVar missesVar 
             }
         }
     }
+}
+
+# Give the failure records of the outputs of a block that did not settle: at the end of
+# each edge's window an output must lie within 10% of vdd of the rail it switched to
+proc ch::unsettled {job numbers slew load vdd cell corner} {
+    set records {}
+    foreach arc [dict get $job arcs] {
+        lassign $arc output sense
+        set out [string tolower $output]
+        set rises_first [expr {$sense eq "positive_unate"}]
+        foreach edge {1 2} {
+            set want [expr {($edge == 1) == $rises_first ? $vdd : 0.0}]
+            set level [dict get $numbers l${edge}_$out]
+            if {![settled $level $want $vdd]} {
+                lappend records [list $cell $corner "[dict get $job id] $output edge $edge slew=$slew load=$load" \
+                    "did not settle: [format %.3f $level] V at the end of the window, [format %.3f $want] V expected" "l${edge}_$out"]
+            }
+        }
+    }
+    return $records
 }
 
 # Describe a failed delay or slew measure by the level its output reached at the end
@@ -480,16 +605,9 @@ proc ch::settled {level want vdd} {
 }
 
 # Fill the tables of every group and the pin and leakage figures
-proc ch::tables {cell corner inputs outputs expressions groups jobs results leak fill slews loads plan} {
+proc ch::tables {cell corner inputs outputs expressions groups jobs results leakage fill slews loads plan} {
     set vdd [dict get $corner vdd]
     set failures {}
-
-    # leakage: supply power from VPWR and VPB, in nW
-    set leakage {}
-    dict for {bits currents} $leak {
-        lassign $currents ipwr ipb
-        dict set leakage $bits [expr {-$vdd * ($ipwr + $ipb) * 1e9}]
-    }
 
     # pin capacitance: charge over swing at the least slew and load, mean over the input's states
     set key0 [list [lindex $slews 0] [lindex $loads 0]]
@@ -510,7 +628,7 @@ proc ch::tables {cell corner inputs outputs expressions groups jobs results leak
         dict set pins $input [dict create rise $cr fall $cf]
     }
 
-    # per transient: settled levels and internal energy of each edge
+    # internal energy of each edge
     set energy {}
     foreach job $jobs {
         set id [dict get $job id]
@@ -523,19 +641,6 @@ proc ch::tables {cell corner inputs outputs expressions groups jobs results leak
         dict for {key m} [dict get $results $id] {
             lassign $key slew load
             set window [deck::window $slew $load {*}[dict get $plan $id $key]]
-            foreach arc [dict get $job arcs] {
-                lassign $arc output sense
-                set out [string tolower $output]
-                set rises_first [expr {$sense eq "positive_unate"}]
-                foreach edge {1 2} {
-                    set want [expr {($edge == 1) == $rises_first ? $vdd : 0.0}]
-                    set level [dict get $m l${edge}_$out]
-                    if {![settled $level $want $vdd]} {
-                        lappend failures [list $cell [dict get $corner name] "$id $output edge $edge slew=$slew load=$load" \
-                            "did not settle: [format %.3f $level] V at the end of the window, [format %.3f $want] V expected" "l${edge}_$out"]
-                    }
-                }
-            }
             foreach edge {1 2} bits [list $bits_high $bits_low] {
                 set e [expr {-$vdd * ([dict get $m qp$edge] + [dict get $m qb$edge])}]
                 set e [expr {$e - [dict get $leakage $bits] * 1e-9 * $window}]

@@ -16,6 +16,15 @@ namespace eval deck {
 
     # Read the second level this long before tstop
     variable tlast_gap 1e-12
+
+    # Lengthen a window whose output has not crossed or settled: by this factor, at most
+    # this many times
+    variable lengthen_factor 4
+    variable lengthen_count 4
+
+    # Leakage: the figure at the first gmin, which may move by this share at the second
+    variable leakage_gmins {1e-18 1e-19}
+    variable leakage_share 0.05
 }
 
 # Read the drive of a cell from its name (_1, _2, ...)
@@ -38,17 +47,6 @@ proc deck::loads_pf {drive} {
     return $loads
 }
 
-# Give the netlist expressions of the edge times, in seconds, from the slew and load params
-# and the window params tset0 (s) and tset1 (s/F)
-proc deck::times {} {
-    variable start_ns
-    set tr {(slew/0.6)}
-    set tset {(tset0+tset1*load)}
-    set t1 [expr {$start_ns * 1e-9}]
-    return [dict create tr $tr tset $tset t1 $t1 \
-        t2 "($t1+$tr+$tset)" tstop "($t1+2*($tr+$tset))"]
-}
-
 # Give the first window's params of a drive: {tset0 tset1}
 proc deck::first_window {drive} {
     variable settle_ns
@@ -56,59 +54,72 @@ proc deck::first_window {drive} {
     list [expr {$settle_ns * 1e-9}] [expr {$settle_ns_per_pf * 1e-9 / 1e-12 / $drive}]
 }
 
-# Give the length of each edge's window in seconds, as the netlist computes it
+# Give a window's params lengthened once: {tset0 tset1}
+proc deck::lengthen {tset0 tset1} {
+    variable lengthen_factor
+    list [format %.6g [expr {$tset0 * $lengthen_factor}]] [format %.6g [expr {$tset1 * $lengthen_factor}]]
+}
+
+# Give the length of each edge's window in seconds
 proc deck::window {slew load tset0 tset1} {
     expr {$slew / 0.6 + $tset0 + $tset1 * $load}
 }
 
-# Give the times in seconds at which the output levels are read: t2 (l1) and tlast (l2)
-proc deck::level_times {slew load tset0 tset1} {
+# Give the edge times of one point in seconds: the input rises at t1, falls at t2 and
+# the transient ends at tstop; tr is the full ramp, whose 20-80% part is the slew
+proc deck::times {slew load tset0 tset1} {
     variable start_ns
     variable tlast_gap
+    set tr [expr {$slew / 0.6}]
     set window [window $slew $load $tset0 $tset1]
     set t1 [expr {$start_ns * 1e-9}]
-    list [expr {$t1 + $window}] [expr {$t1 + 2 * $window - $tlast_gap}]
+    set t2 [expr {$t1 + $window}]
+    set tstop [expr {$t1 + 2 * $window}]
+    dict create t1 $t1 tr $tr t2 $t2 tstop $tstop tlast [expr {$tstop - $tlast_gap}]
 }
 
-# Write the circuit: models, the cell, ideal supplies, a ramp source per input, a load per output
+# Give the times in seconds at which the output levels are read: t2 (l1) and tlast (l2)
+proc deck::level_times {slew load tset0 tset1} {
+    set times [times $slew $load $tset0 $tset1]
+    list [dict get $times t2] [dict get $times tlast]
+}
+
+# Write the circuit: models, the cell, ideal supplies, a source per input and a load
+# per output. The control commands set every source and load with alter, so the
+# circuit is never parsed again.
 proc deck::circuit {cell netlist models corner ports inputs outputs} {
     set vdd [dict get $corner vdd]
-    set times [times]
     set d "* $cell characterisation, [dict get $corner name]\n"
     append d ".lib \"$models\" [dict get $corner process]\n"
     append d ".include \"[file normalize $netlist]\"\n"
     append d ".temp [dict get $corner temp]\n"
     append d ".option noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15\n"
-    append d ".param vdd=$vdd slew=1e-11 load=5e-16 [join [lmap n {tset0 tset1} v [first_window [drive $cell]] {string cat $n = $v}]]\n"
-    dict for {name value} $times { append d ".param $name={$value}\n" }
-    foreach input [string tolower $inputs] { append d ".param lo_$input=0 hi_$input=0\n" }
     append d "\n* supplies\n"
-    foreach {name level} {VPWR vdd VPB vdd VGND 0 VNB 0} {
+    foreach {name level} [list VPWR $vdd VPB $vdd VGND 0 VNB 0] {
         if {$name ni $ports} { error "deck: $cell has no $name port" }
-        append d "V$name $name 0 {$level}\n"
+        append d "V$name $name 0 $level\n"
     }
-    append d "\n* inputs: low-high-low ramps, or held\n"
+    append d "\n* inputs, set by alter\n"
     foreach input $inputs {
-        set lo "{lo_[string tolower $input]}"; set hi "{hi_[string tolower $input]}"
-        append d "V$input $input 0 pwl(0 $lo {t1} $lo {t1+tr} $hi {t2} $hi {t2+tr} $lo)\n"
+        append d "V$input $input 0 pwl(0 0 1e-9 0)\n"
     }
-    append d "\n* loads\n"
-    foreach output $outputs { append d "CL$output $output 0 {load}\n" }
+    append d "\n* loads, set by alter\n"
+    foreach output $outputs { append d "CL$output $output 0 1e-15\n" }
     append d "\nXDUT [join $ports] $cell\n.end\n"
     return $d
 }
 
-# Write the commands that set a held input vector (dict input -> 0/1) and one switching input
+# Format a time or level for a PWL vector
+proc deck::num {value} { format %.9g $value }
+
+# Write the commands that hold every input of a vector (dict input -> 0/1) except the
+# switching one, whose ramps the point sets
 proc deck::state {inputs values switching vdd} {
     set c ""
     foreach input $inputs {
-        set name [string tolower $input]
-        if {$input eq $switching} {
-            append c "alterparam lo_$name = 0\nalterparam hi_$name = $vdd\n"
-        } else {
-            set level [expr {[dict get $values $input] ? $vdd : 0}]
-            append c "alterparam lo_$name = $level\nalterparam hi_$name = $level\n"
-        }
+        if {$input eq $switching} continue
+        set level [expr {[dict get $values $input] ? $vdd : 0}]
+        append c "alter @v[string tolower $input]\[pwl\] = \[ 0 $level 1e-9 $level \]\n"
     }
     return $c
 }
@@ -148,43 +159,45 @@ proc deck::measures {input arcs vdd} {
     return [list [join $lines \n] $names]
 }
 
-# Write the transients of one state over slew and load points; each opens with "@job ID slew load".
-# Slews are unrolled because the window follows the slew: windows maps each slew to its
-# {tset0 tset1}. The first step is a twentieth of the ramp (2 to 20 ps), the largest a
-# twentieth of a window; the tight truncation tolerance (trtol) keeps the edges fine.
-# Each transient's plot is destroyed after its measures, because kept plots slow
-# every later transient.
-proc deck::loop {id input values inputs arcs vdd windows loads} {
-    variable tlast_gap
-    set times [times]
-    set c [state $inputs $values $input $vdd]
-    lassign [measures $input $arcs $vdd] meas names
-    dict for {slew window} $windows {
-        lassign $window tset0 tset1
-        set step [expr {min(2e-11, max(2e-12, $slew / 0.6 / 20.0))}]
-        append c "alterparam slew = $slew\nalterparam tset0 = $tset0\nalterparam tset1 = $tset1\n"
-        append c "foreach load $loads\nalterparam load = \$load\nreset\n"
+# Write the transient of one state at one point; it opens with "@job ID slew load" and
+# closes with "@end ID". The first step is a twentieth of the ramp (2 to 20 ps), the
+# largest a fortieth of the transient; the tight truncation tolerance (trtol) keeps the
+# edges fine. The plot is destroyed after its measures, because kept plots slow every
+# later transient.
+proc deck::point {job inputs outputs vdd slew load window meas} {
+    lassign $window tset0 tset1
+    set times [times $slew $load $tset0 $tset1]
+    dict with times {}
+    set step [expr {min(2e-11, max(2e-12, $tr / 20.0))}]
+    set in [string tolower [dict get $job input]]
 
-        # keep the nutmeg copies of the edge times equal to the netlist's, in the
-        # const plot, because every transient opens a new plot and hides the last one's
-        append c "setplot const\n"
-        dict for {name value} $times {
-            set value [string map [list slew $slew load \$load tset0 $tset0 tset1 $tset1] $value]
-            append c "let $name = $value\n"
-        }
-        append c "let tlast = tstop-$tlast_gap\nlet tmax = tstop/40\n"
-        append c "echo @job $id $slew \$load\ntran $step \$&tstop 0 \$&tmax\n$meas\necho @end $id\ndestroy all\nend\n"
-    }
-    return [list $c $names]
+    # set the state, the ramps and the loads
+    set c [state $inputs [dict get $job values] [dict get $job input] $vdd]
+    append c "alter @v$in\[pwl\] = \[ 0 0 [num $t1] 0 [num [expr {$t1 + $tr}]] $vdd [num $t2] $vdd [num [expr {$t2 + $tr}]] 0 \]\n"
+    foreach output $outputs { append c "alter cl[string tolower $output] = $load\n" }
+
+    # give the measures the edge times, in the const plot, because every transient
+    # opens a new plot and hides the last one's vectors
+    append c "setplot const\n"
+    foreach name {t1 t2 tstop tlast} { append c "let $name = [num [set $name]]\n" }
+
+    append c "echo @job [dict get $job id] $slew $load\n"
+    append c "tran [num $step] [num $tstop] 0 [num [expr {$tstop / 40.0}]]\n$meas\n"
+    append c "echo @end [dict get $job id]\ndestroy all\n"
+    return $c
 }
 
-# Write the leakage commands: every input vector held, an operating point each
-proc deck::leakage {inputs vdd} {
+# Write the leakage commands: every input vector held, an operating point each at every
+# gmin of the list, then back to ngspice's default for the transients
+proc deck::leakage {inputs vdd gmins} {
     set c ""
-    foreach bits [fn::vectors [llength $inputs]] {
-        set values [fn::vector $inputs $bits]
-        append c [state $inputs $values "" $vdd]
-        append c "reset\nop\necho @leak [join $bits ""]\nprint vvpwr#branch\nprint vvpb#branch\necho @end leak\n"
+    foreach gmin $gmins {
+        append c "option gmin=$gmin\n"
+        foreach bits [fn::vectors [llength $inputs]] {
+            append c [state $inputs [fn::vector $inputs $bits] "" $vdd]
+            append c "op\necho @leak [join $bits ""] $gmin\nprint vvpwr#branch\nprint vvpb#branch\necho @end leak\n"
+        }
     }
+    append c "option gmin=1e-12\n"
     return $c
 }

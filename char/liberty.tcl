@@ -241,13 +241,34 @@ proc lib::missing_keys {cell corner} {
     list "skafa:liberty:$cell/$corner/present" "skafa:arcs:$cell/$corner/run"
 }
 
+# Check whether a pending row's key lists a key: fields NAME:CHECK:ITEM compared one
+# by one, a * matching within NAME or ITEM only and CHECK exactly; a row of NAME:CHECK
+# lists every item of that check
+proc lib::lists {row key} {
+    set pattern [split_key $row]
+    set fields [split_key $key]
+    lassign $pattern name check item
+    if {![string match $name [lindex $fields 0]] || $check ne [lindex $fields 1]} { return 0 }
+    if {[llength $pattern] == 2} { return 1 }
+    expr {[llength $fields] == 3 && [string match $item [lindex $fields 2]]}
+}
+
+# Split a key at its first two colons: {NAME CHECK} or {NAME CHECK ITEM}
+proc lib::split_key {key} {
+    if {![regexp {^([^:]+):([^:]+)(?::(.+))?$} $key -> name check item]} {
+        error "liberty: $key is not NAME:CHECK or NAME:CHECK:ITEM"
+    }
+    if {[string first * $check] >= 0} { error "liberty: $key has a * in its check" }
+    expr {$item eq "" ? [list $name $check] : [list $name $check $item]}
+}
+
 # Check that every failed (cell, corner) has its rows; returns the keys without one
 proc lib::unlisted {failed corner keys} {
     set out {}
     foreach cell $failed {
         foreach key [missing_keys $cell $corner] {
             set listed 0
-            foreach k $keys { if {[string match $k $key]} { set listed 1 } }
+            foreach k $keys { if {[lists $k $key]} { set listed 1 } }
             if {!$listed} { lappend out $key }
         }
     }

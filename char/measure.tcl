@@ -37,12 +37,14 @@ proc measure::blocks {text {strayVar ""}} {
     return $blocks
 }
 
-# Read the "@leak BITS" blocks: a dict BITS -> {pwr vpb} branch currents
+# Read the "@leak BITS GMIN" blocks: a dict GMIN -> BITS -> {pwr vpb} branch currents
 proc measure::leakage {text} {
     set result {}
     set bits ""
     foreach line [split $text \n] {
-        if {[regexp {^@leak ([01]+)\s*$} $line -> bits]} {
+        if {[regexp {^@leak ([01]+) (\S+)\s*$} $line -> next gmin]} {
+            if {$bits ne ""} { error "measure: leakage of state $bits has no @end" }
+            set bits $next
             set got {}
             continue
         }
@@ -52,10 +54,10 @@ proc measure::leakage {text} {
         } elseif {[regexp {^@end leak} $line]} {
             foreach source {vvpwr vvpb} {
                 if {![dict exists $got $source] || ![string is double -strict [dict get $got $source]]} {
-                    error "measure: leakage of state $bits: no number for $source#branch"
+                    error "measure: leakage of state $bits at gmin $gmin: no number for $source#branch"
                 }
             }
-            dict set result $bits [list [dict get $got vvpwr] [dict get $got vvpb]]
+            dict set result $gmin $bits [list [dict get $got vvpwr] [dict get $got vvpb]]
             set bits ""
         }
     }
@@ -103,5 +105,11 @@ proc measure::interval {line} {
     if {[regexp {^Error: measure\s+([a-z][a-z0-9_]*)\s+trig\((?:TRIG|TARG)\)\s*:\s*out of interval$} $line -> name]} {
         return $name
     }
+    return ""
+}
+
+# Give the measure that an error line of any form names, or ""
+proc measure::named {line} {
+    if {[regexp {^Error: measure\s+([a-z][a-z0-9_]*)\M} $line -> name]} { return $name }
     return ""
 }

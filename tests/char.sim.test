@@ -20,4 +20,47 @@ test char-run-1 {measures that fail give failure records with the level reached,
         [expr {[llength [dict get $r misses]] == [llength $levels] && 0 ni $levels}]
 } -result {failed 1 0 1}
 
+# Leakage without the simulator's junction conductance, counted by hand on aoi21_1
+# with A1=0, A2=1, B1=0: Y is high, x (between the series NMOS) is low through A2, and
+# n1 (between the PMOS) is high through A1, so every node sits at a rail. Only the
+# drain junctions on Y of the two off NMOS (A1's X1 and B1's X4, body at VNB) hold vdd,
+# and ngspice puts gmin across each, so the default gmin adds 2 x gmin x vdd^2.
+test char-leak-hand {the default gmin adds 2 x gmin x vdd^2 to aoi21_1 at A1=0 A2=1 B1=0, and the figure holds at a tenth of its gmin} -body {
+    set corner [corners::get [root signoff skafa.limits.toml] tt_025C_1v80]
+    set vdd [dict get $corner vdd]
+    set models [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+    set netlist [root build extracted aoi21_1.spice]
+    set ports [vlog::ports $netlist aoi21_1]
+    lassign [fn::read $ports [root cells aoi21_1 aoi21_1.func]] inputs outputs
+    set dir [makeDirectory leak_hand]
+    set f [open [file join $dir deck.sp] w]
+    puts -nonewline $f [deck::circuit aoi21_1 $netlist $models $corner $ports $inputs $outputs]
+    close $f
+    file copy -force [file join [file dirname $models] spinit] [file join $dir .spiceinit]
+
+    # run the operating points at the default gmin and the characteriser's two
+    lassign $deck::leakage_gmins gmin check
+    set here [pwd]
+    cd $dir
+    set session [ch::session $dir deck.sp]
+    try {
+        ch::send $session "set num_threads=1" init
+        set text [ch::send $session [deck::leakage $inputs $vdd [list 1e-12 $gmin $check]] leak]
+    } finally {
+        ch::close_session $session
+        cd $here
+    }
+    set currents [measure::leakage $text]
+
+    # compare the removed part with the hand count
+    set removed [expr {[ch::power [dict get $currents 1e-12 010] $vdd] - [ch::power [dict get $currents $gmin 010] $vdd]}]
+    set hand [expr {2 * (1e-12 - $gmin) * $vdd * $vdd * 1e9}]
+    puts "  removed [format %.5f $removed] nW, hand count [format %.5f $hand] nW"
+    set moved [lmap bits [dict keys [dict get $currents $gmin]] {
+        ch::moved [ch::power [dict get $currents $gmin $bits] $vdd] [ch::power [dict get $currents $check $bits] $vdd]
+    }]
+    puts "  moved from gmin $gmin to $check: [lmap m $moved {format %.4f $m}]"
+    list [expr {abs($removed - $hand) <= 0.02 * $hand}] [expr {[tcl::mathfunc::max {*}$moved] <= $deck::leakage_share}]
+} -result {1 1}
+
 cleanupTests

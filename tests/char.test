@@ -52,11 +52,11 @@ test char-measure-7 {nan and inf are not numbers} -body {
 
 test char-measure-8 {leakage currents are read per state} -body {
     measure::leakage [slurp [case leak.out]]
-} -result {01 {-3.826890e-12 -2.125040e-17}}
+} -result {1e-15 {01 {-3.826890e-12 -2.125040e-17}}}
 
 test char-measure-9 {a leakage state without a current fails} -body {
     measure::leakage [slurp [case leak_missing.out]]
-} -returnCodes error -match glob -result {*state 01: no number for vvpb#branch*}
+} -returnCodes error -match glob -result {*state 01 at gmin 1e-15: no number for vvpb#branch*}
 
 test char-measure-10 {errors and warnings of ngspice are found, notes are not} -body {
     llength [measure::alarms [slurp [case alarms.out]]]
@@ -141,6 +141,88 @@ test char-miss-9 {the summary gives one line per arc with its worst level, time,
 test char-miss-10 {a summary without misses says so} -body {
     lindex [split [ch::summary fa_gdi_1 tt_025C_1v80 {}] \n] 1
 } -result {# no delay or slew measure failed, so the failure records in result.tcl give the cause}
+
+# Misses and unsettled outputs run again with a longer window
+proc retry_collect {name {retrying 1}} {
+    set corner [corners::get [root signoff skafa.limits.toml] tt_025C_1v80]
+    set job [dict create id A.00 input A state {0 0} values {B 0 CIN 0} arcs {{SUM positive_unate}}]
+    lassign [deck::measures A [dict get $job arcs] 1.8] commands names
+    set point {1e-11 5e-16}
+    set plan [dict create A.00 [dict create $point [deck::first_window 1]]]
+    set results {}
+    set failures {}
+    set misses {}
+    set retry {}
+    set tail [expr {$retrying ? "retry" : ""}]
+    ch::collect [slurp [case $name]] [list $job] [dict create A.00 $names] [dict create A.00 [list $point]] \
+        $plan results failures misses fa_x_1 $corner {*}$tail
+    list [dict size $results] [lmap f $failures {lrange $f 2 3}] [llength $misses] $retry
+}
+
+test char-retry-1 {a block whose only faults are misses runs again, and the last try keeps them} -body {
+    list [retry_collect miss.out] [lrange [retry_collect miss.out 0] 0 0] [llength [lindex [retry_collect miss.out 0] 1]] \
+        [lindex [retry_collect miss.out 0] 2]
+} -result {{0 {} 0 {A.00 {{1e-11 5e-16}}}} 0 4 4}
+
+test char-retry-2 {outputs just inside 10% of their rails have settled; just past it, high or low, they run again} -body {
+    list [retry_collect settled_edge.out] [retry_collect unsettled_high.out] [retry_collect unsettled_low.out]
+} -result {{1 {} 0 {}} {0 {} 0 {A.00 {{1e-11 5e-16}}}} {0 {} 0 {A.00 {{1e-11 5e-16}}}}}
+
+test char-retry-3 {on the last try an output that did not settle is a failure with its level} -body {
+    retry_collect unsettled_high.out 0
+} -result {0 {{{A.00 SUM edge 1 slew=1e-11 load=5e-16} {did not settle: 1.619 V at the end of the window, 1.800 V expected}}} 0 {}}
+
+test char-retry-4 {a failed level measure does not run again, and its error line is its one record} -body {
+    retry_collect miss_find.out
+} -result {0 {{{A.00 l1_sum slew=1e-11 load=5e-16} {ngspice: Error: measure  l1_sum  find(AT) : out of interval}}} 0 {}}
+
+test char-retry-5 {an error line of another form counts once, as its measure's reason} -body {
+    llength [lindex [retry_collect miss_find.out 0] 1]
+} -result 1
+
+# Leakage at two gmin values
+proc leak_text {pairs} {
+    set text ""
+    foreach {gmin bits pwr} $pairs {
+        append text "@leak $bits $gmin\nvvpwr#branch = $pwr\nvvpb#branch = 0\n@end leak\n"
+    }
+    return $text
+}
+proc leak_run {pairs} {
+    set run [dict create cell x_1 corner {name tt_025C_1v80} failures {}]
+    set leak [ch::leakage [leak_text $pairs] 1.8 run]
+    list $leak [lmap f [dict get $run failures] {lindex $f 3}]
+}
+
+test char-leak-1 {the figure is the first gmin's, supply power in nW; a move just inside 5% passes} -body {
+    leak_run {1e-18 0 -1e-12 1e-19 0 -1.049e-12}
+} -result {{0 0.0018} {}}
+
+test char-leak-2 {a move just past 5%, up or down, fails the run} -body {
+    list [lindex [leak_run {1e-18 0 -1e-12 1e-19 0 -1.051e-12}] 1] [lindex [leak_run {1e-18 0 -1e-12 1e-19 0 -0.949e-12}] 1]
+} -result {{{moves 5.1% from gmin 1e-18 to 1e-19, more than 5%}} {{moves 5.1% from gmin 1e-18 to 1e-19, more than 5%}}}
+
+test char-leak-3 {a state missing at the second gmin, or no second gmin at all, fails} -body {
+    list [catch {leak_run {1e-18 0 -1e-12 1e-18 1 -1e-12 1e-19 0 -1e-12}} e1] $e1 [catch {leak_run {1e-18 0 -1e-12}} e2] $e2
+} -result {1 {measure: no leakage of state 1 at gmin 1e-19} 1 {measure: no leakage at gmin 1e-19}}
+
+test char-leak-4 {the moved share is the same size in either order, and a garbled figure fails} -body {
+    list [format %.4f [ch::moved 1.0 1.05]] [format %.4f [ch::moved 1.05 1.0]] [catch {ch::moved 1.0 x}]
+} -result {0.0500 0.0476 1}
+
+# A reader error is not ngspice's: a stand-in ngspice that loses every @end line
+test char-label-1 {an error of the transcript reader is labelled by the reader, not as ngspice's} -setup {
+    set saved $::env(PATH)
+    set ::env(PATH) "[case fake]:$saved"
+} -body {
+    set corner [corners::get [root signoff skafa.limits.toml] tt_025C_1v80]
+    set models [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+    set r [ch::run aoi21_1 $corner [root build extracted aoi21_1.spice] [root cells aoi21_1 aoi21_1.func] $models \
+        [makeDirectory label_fake]]
+    lmap f [dict get $r failures] {lindex $f 3}
+} -cleanup {
+    set ::env(PATH) $saved
+} -result {{measure: leakage of state 000 has no @end}}
 
 # Grouping on a hand-written full-adder truth table (R4)
 proc fa_groups {} {
@@ -241,25 +323,44 @@ test char-pick-6 {an edge goes with the sense} -body {
 } -result {1 2 2 1}
 
 # Windows
-test char-window-1 {the netlist's window expressions equal the numeric window} -body {
-    set times [deck::times]
+test char-window-1 {each edge's window is the ramp and the settling time, and the second edge starts one window after the first} -body {
     set slew 1e-10; set load 2e-14; set tset0 1e-9; set tset1 1e5
-    set values [list slew $slew load $load tset0 $tset0 tset1 $tset1]
-    set tr [expr [string map $values [dict get $times tr]]]
-    set tset [expr [string map $values [dict get $times tset]]]
-    expr {abs($tr + $tset - [deck::window $slew $load $tset0 $tset1]) < 1e-18}
-} -result 1
+    set times [deck::times $slew $load $tset0 $tset1]
+    set window [expr {$slew / 0.6 + $tset0 + $tset1 * $load}]
+    list [expr {abs([dict get $times t2] - [dict get $times t1] - $window) < 1e-18}] \
+        [expr {abs([dict get $times tstop] - [dict get $times t2] - $window) < 1e-18}] \
+        [expr {abs([deck::window $slew $load $tset0 $tset1] - $window) < 1e-18}] \
+        [expr {abs([dict get $times tr] - $slew / 0.6) < 1e-18}]
+} -result {1 1 1 1}
 
-test char-window-3 {the levels are read at the netlist's t2 and 1 ps before its tstop} -body {
-    set times [deck::times]
+test char-window-3 {the levels are read at t2 and 1 ps before tstop} -body {
     set slew 1e-10; set load 2e-14; set tset0 1e-9; set tset1 1e5
-    set values [list slew $slew load $load tset0 $tset0 tset1 $tset1 tr [expr {$slew / 0.6}] \
-        tset [expr {$tset0 + $tset1 * $load}] t1 [dict get $times t1]]
-    set t2 [expr [string map $values [dict get $times t2]]]
-    set tstop [expr [string map $values [dict get $times tstop]]]
+    set times [deck::times $slew $load $tset0 $tset1]
     lassign [deck::level_times $slew $load $tset0 $tset1] at2 atlast
-    list [expr {abs($at2 - $t2) < 1e-18}] [expr {abs($atlast - ($tstop - 1e-12)) < 1e-18}]
-} -result {1 1}
+    list [expr {abs($at2 - [dict get $times t2]) < 1e-18}] \
+        [expr {abs($atlast - ([dict get $times tstop] - 1e-12)) < 1e-18}] \
+        [expr {abs([dict get $times tlast] - $atlast) < 1e-18}]
+} -result {1 1 1}
+
+test char-window-4 {a point's commands hold the side inputs, ramp the input over slew/0.6, load every output and give the measures its times} -body {
+    set job [dict create id A.01 input A values {B 0 CIN 1} arcs {{SUM negative_unate}}]
+    set c [deck::point $job {A B CIN} {COUT SUM} 1.8 6e-11 1e-14 {2e-9 1e5} "meas tran x"]
+    set times [deck::times 6e-11 1e-14 2e-9 1e5]
+    regexp {alter @va\[pwl\] = \[ 0 0 (\S+) 0 (\S+) 1.8 (\S+) 1.8 (\S+) 0 \]} $c -> a b c2 d
+    regexp -line {^let t2 = (\S+)$} $c -> t2
+    list [regexp -all -line {^alter @v(b|cin)\[pwl\] = \[ 0 (0|1.8) 1e-9 (0|1.8) \]$} $c] \
+        [regexp -line {^alter @vcin\[pwl\] = \[ 0 1.8 1e-9 1.8 \]$} $c] \
+        [expr {abs(($b - $a) - 1e-10) < 1e-18 && abs(($d - $c2) - 1e-10) < 1e-18}] \
+        [expr {abs($c2 - [dict get $times t2]) < 1e-18 && abs($t2 - [dict get $times t2]) < 1e-18}] \
+        [regexp -all -line {^alter cl(cout|sum) = 1e-14$} $c] \
+        [regexp -line {^echo @job A.01 6e-11 1e-14$} $c] [regexp -line {^meas tran x$} $c] \
+        [regexp {reset|alterparam} $c]
+} -result {2 1 1 1 2 1 1 0}
+
+test char-window-5 {a lengthened window is the factor times longer, at every load} -body {
+    lassign [deck::lengthen 3e-9 1.5e5] tset0 tset1
+    list $tset0 $tset1 [expr {abs([deck::window 0 1e-14 $tset0 $tset1] - 4 * [deck::window 0 1e-14 3e-9 1.5e5]) < 1e-18}]
+} -result {1.2e-08 600000 1}
 
 test char-window-2 {windows follow the corner delays, linear in load} -body {
     set job [dict create arcs {{Y negative_unate}}]
@@ -463,6 +564,18 @@ test char-gate-3 {rows of another corner, or of one check only, do not list the 
         [lib::build [root signoff skafa.limits.toml] $one [file join $dir char] $dir \
         tt_025C_1v80 [file join $dir lib.lib] {inv_1 bad_1}]
 } -result {2 skafa:arcs:bad_1/tt_025C_1v80/run}
+
+test char-gate-6 {a row's * matches within its own field: it cannot cross a colon, and a check is never a pattern} -body {
+    set key skafa:liberty:bad_1/tt_025C_1v80/present
+    list [lib::lists skafa:liberty:bad_1/* $key] [lib::lists sk*:liberty:bad_1/tt_025C_1v80/present $key] \
+        [lib::lists skafa:liberty $key] [catch {lib::lists skafa:*bad_1/tt_025C_1v80/present $key}] \
+        [lib::lists skafa*:bad_1/tt_025C_1v80/present $key] [lib::lists skafa:arcs:bad_1/* $key] \
+        [catch {lib::lists skafa:lib*:bad_1/* $key}] [catch {lib::lists skafa $key}]
+} -result {1 1 1 1 0 0 1 1}
+
+test char-gate-7 {a row whose NAME pattern would reach across the check lists nothing} -body {
+    lib::unlisted bad_1 tt_025C_1v80 {s*:bad_1/tt_025C_1v80/present s*:bad_1/tt_025C_1v80/run}
+} -result {skafa:liberty:bad_1/tt_025C_1v80/present skafa:arcs:bad_1/tt_025C_1v80/run}
 
 test char-gate-4 {no failure, no row needed} -body {
     set dir [gate_dir ok]

@@ -52,14 +52,25 @@ every output that the state switches. The first windows are long (3 ns plus 150 
 per pF of load per unit of drive). Later windows are sized from the corner points:
 1.5 times the time by which the output should have reached its rail (half the ramp,
 the delay and three transitions) plus 0.1 ns. At the end of each window every output
-must lie within 10% of its rail, or the point is a failure.
+must lie within 10% of its rail.
+
+## Slow cells
+
+A point whose output has not crossed its measure's level, or has not settled within
+10% of its rail, by the end of a window is run again with the window four times
+longer, at most four times (up to 256 times the first window). Only the last try
+records a miss or an unsettled output as a failure. The count is fixed, so a cell that
+never settles costs a known number of transients rather than an unknown time. A slow
+cell such as `fa_gdi_1`, whose GDI nodes creep to the rail, is therefore described by
+its own slow tables instead of being left out. The phase's summary line prints how
+many points ran again and with which factor.
 
 ## Other figures
 
 | figure | how it is measured |
 |---|---|
 | pin capacitance | charge delivered by the input source over the swing, on the rising (`rise_capacitance`) and falling (`fall_capacitance`) edge, at the least slew and load, mean over the input's states; `capacitance` is their mean |
-| leakage | an operating point of every input vector, power from `VPWR` and `VPB`; `cell_leakage_power` is the mean |
+| leakage | an operating point of every input vector at `gmin` 1e-18, power from `VPWR` and `VPB`; `cell_leakage_power` is the mean |
 | internal energy | supply energy of the edge, less leakage over the window and less C*V^2 of the load where the cell charges it, shared equally among the outputs that switch; in pJ |
 
 The equal share matters only where one input edge switches both outputs of an adder.
@@ -72,12 +83,46 @@ edge switches, which the equal share keeps, rather than of the share itself. How
 event's energy divides between two outputs is not defined by the supplies, so a study
 that needs it per output must measure it with its own bench.
 
+## Leakage
+
+ngspice puts its `gmin` conductance across every device junction, 1e-12 S by default.
+A junction that holds vdd then adds gmin x vdd^2 to the supply power, which is far
+more than a cell's own off current: at the default, about 80% of an adder's tt figure
+was this floor, and the figure rose only 1.3 times from tt to ss while a device's off
+current rises 75 to 200 times. The operating points are therefore run at `gmin`
+1e-18, the figure is taken there, and each state is run again at 1e-19. A state whose
+figure moves by more than 5% between the two fails the run, because the figure would
+still hold the simulator's conductance. The transients keep the default `gmin`.
+
+The issue that asked for this named 1e-15, and that is not low enough for every
+cell. In `fa_gdi_1` several GDI nodes sit between the rails in some states, and their
+level, and with it the current in the output inverters, follows any added
+conductance. A sweep of the operating points on the extracted cell at tt gave these
+figures (nW):
+
+| state (A B CIN) | 1e-12 | 1e-15 | 1e-17 | 1e-18 | 1e-19 |
+|---|---|---|---|---|---|
+| 010 | 33.3 | 0.310 | 0.0314 | 0.0298 | 0.0296 |
+| 100 | 10.6 | 0.160 | 0.0732 | 0.0722 | 0.0721 |
+| 001 | 13.6 | 1.71 | 1.68 | 1.68 | 1.68 |
+
+From 1e-18 to 1e-19 every state of every cell so far moves by less than 1%. For
+`fa_ccmos_1` and the gates, 1e-15 and 1e-18 differ by less than 1%.
+
+The removed part can be counted by hand. In `aoi21_1` with A1=0, A2=1 and B1=0, every
+node sits at a rail, and only the two off NMOS drains on Y hold vdd, so the default
+`gmin` adds 2 x 1e-12 S x (1.8 V)^2 = 0.00648 nW at tt. The difference between the
+operating points at 1e-12 and 1e-18 is the same 0.00648 nW (test `char-leak-hand` in
+`tests/char.sim.test`).
+
 ## Jobs and failures
 
 Each (cell, corner) is one ngspice process in `build/char/CELL/CORNER/`, with
 `set num_threads=1`. The models are read once, then the characteriser sends each
-phase (leakage, corner points, full grid) as `alterparam` and `reset` loops and reads
-the results back from the same process. `make -j` runs the jobs side by side.
+phase (leakage, corner points, full grid) and reads the results back from the same
+process. The circuit is parsed once: every point sets its input ramps and loads with
+`alter` on the sources and capacitors, so no `alterparam` and no `reset` is needed.
+`make -j` runs the jobs side by side.
 
 A measure that fails, is missing, is given twice or is not a number, an output that
 does not settle, and any error or warning of ngspice become failure records (cell,
@@ -105,8 +150,11 @@ level past the one needed means that the output found no crossing after the inpu
 edge, so it was already past the measure's first level (50% for a delay, 20% for a
 rising and 80% for a falling slew) when the edge began. A failed measure whose block
 has no level, or a garbled one, stops the reader with an error, which becomes a run
-failure. Every other error or warning of ngspice, in a block or outside one, is a run
-failure as well. The same misses are kept as dicts under `misses` in `result.tcl`.
+failure. An error line that names one of the block's measures with no value (such
+as `find(AT) : out of interval` on a level measure) becomes that measure's one failure
+record. Every other error or warning of ngspice, in a block or outside one, is a run
+failure as well. A run failure is labelled `ngspice:` only where ngspice reported it
+or stopped; an error of the transcript reader keeps its own label (`measure:`). The same misses are kept as dicts under `misses` in `result.tcl`.
 
 When a (cell, corner) fails, `char/char.tcl` also writes `misses.txt` beside
 `result.tcl` and prints it. It holds one line per arc (input, output, edge) with the
