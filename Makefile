@@ -109,10 +109,10 @@ $(CASCADE_DECKS): benches/cascade%.sp: benches/cascade.tcl char/verilog.tcl char
 		cells/$$(call cascade_cell,$$*)/$$(call cascade_cell,$$*).cdl
 	tclsh benches/cascade.tcl $(call cascade_cell,$*) $(firstword $(subst _, ,$*)) > $@
 
-# Write the adder table from the committed views, the kit's views and the last
-# signoff run's spec values (not in CI: run it after make test)
+# Write the adder table from the committed views, the kit reference Liberty of make reference,
+# the kit's views and the last signoff run's spec values (not in CI: run it after make test)
 doc/study/adders.md: study/adders.tcl study/run.tcl char/libread.tcl char/compare.tcl char/liberty.tcl \
-		signoff/skafa.toml $(LIMITS) signoff/pending \
+		signoff/skafa.toml $(LIMITS) signoff/pending $(CORNERS:%=lib/reference/kit__%.lib) \
 		$(wildcard lib/*.lib lef/fa_*.lef cells/fa_*/*.cdl build/signoff/skafa/spec/values.csv build/signoff/skafa/report.json)
 	tclsh study/adders.tcl $@
 

@@ -38,6 +38,7 @@ proc adders::sources {root} {
     foreach corner [corners::read $limits] {
         set name [dict get $corner name]
         dict set s lib skafa $name [file join $root lib skafa__$name.lib]
+        dict set s lib reference $name [file join $root lib reference kit__$name.lib]
         dict set s lib kit $name [file join $kit lib sky130_fd_sc_hd__$name.lib]
     }
     foreach cell [dict keys $cells] {
@@ -508,6 +509,50 @@ proc adders::step {problemsVar label script} {
     return 1
 }
 
+# Read a cell's carry and sum arcs and its leakage from its Liberty group: a dict
+# carry sum leakage of the figures read. Each figure that can't be read is added to
+# the caller's problems.
+proc adders::figures {problemsVar label cell group templates units} {
+    upvar 1 $problemsVar problems
+    variable cells
+    variable slew_ns
+    variable load_pf
+    set out {}
+    foreach {figure input pin} [list carry CIN [dict get $cells $cell carry] sum A [dict get $cells $cell sum]] {
+        step problems "$label $input to $pin" {
+            set arc [arc $group $templates $input $pin $slew_ns $load_pf]
+            dict set out $figure $arc
+            format "%s %s to %s %s, %.1f ps, transition %.1f ps%s" $input [dict get $arc inedge] \
+                $pin [dict get $arc outedge] [expr {1000 * [dict get $arc delay]}] \
+                [expr {1000 * [dict get $arc transition]}] [expr {[dict get $arc interpolated] ? ", interpolated" : ""}]
+        }
+    }
+    step problems "$label leakage" {
+        dict set out leakage [leakage $group $units]
+        format "%.4g nW" [dict get $out leakage]
+    }
+    return $out
+}
+
+# Give a path inside the project from its root, and any other path whole
+proc adders::relative {root path} {
+    set root [file normalize $root]
+    set path [file normalize $path]
+    if {[string first $root/ $path] == 0} { return [string range $path [string length $root/] end] }
+    return $path
+}
+
+# Name the last commit of a file, marked where the work tree changes it. A file that
+# git does not hold fails, because the page could not name the run that made it.
+proc adders::committed {root path} {
+    if {![file exists $path]} { error "adders: $path does not exist" }
+    set name [relative $root $path]
+    set commit [exec git -C $root log -1 --format=%h -- $name]
+    if {$commit eq ""} { error "adders: $name is not committed, so the run that made it can't be named" }
+    if {[exec git -C $root status --porcelain -- $name] ne ""} { append commit " with uncommitted changes" }
+    return $commit
+}
+
 # Read every figure of the table: a data dict, or an error that lists every missing figure
 proc adders::collect {sources} {
     variable cells
@@ -524,7 +569,7 @@ proc adders::collect {sources} {
     }
     dict set data corners $corners
 
-    # pending list
+    # Read the pending list
     set pending ""
     step problems "pending list" {
         set pending [pending [dict get $sources pending] [dict get $sources name]]
@@ -532,7 +577,7 @@ proc adders::collect {sources} {
     }
     dict set data pending $pending
 
-    # views
+    # Read the views
     puts "reading views"
     foreach cell [dict keys $cells] {
         set lef [expr {[kit $cell] ? [dict get $sources kit_lef] : [dict get $sources lef $cell]}]
@@ -556,41 +601,50 @@ proc adders::collect {sources} {
         format "%.4f um^2" [dict get $data inverter_area]
     }
 
-    # Liberty figures
+    # Read the Liberty figures
     puts "reading Liberty at slew $slew_ns ns, load $load_pf pF"
     foreach corner $corners {
         foreach cell [dict keys $cells] {
-            set path [dict get $sources lib [expr {[kit $cell] ? "kit" : "skafa"}] $corner]
+            set path [dict get $sources lib [expr {[kit $cell] ? "reference" : "skafa"}] $corner]
             dict set data cell $cell $corner left_out {}
-            if {![step problems "$cell $corner" {
+            set read [step problems "$cell $corner" {
                 if {![kit $cell] && [absent $path $cell]} {
                     dict set data cell $cell $corner left_out [left_out $pending $cell $corner]
                     format "left out of %s, held by %s" [file tail $path] \
                         [join [lmap row [dict get $data cell $cell $corner left_out] {lindex $row 0}] {, }]
                 } else {
                     lassign [liberty $path $cell] units templates group
-                    dict set data cell $cell $corner dont_use [dont_use $group]
-                    format "%s%s" [file tail $path] [expr {[dict get $data cell $cell $corner dont_use] ? ", dont_use" : ""}]
+                    if {![kit $cell]} { dict set data cell $cell $corner dont_use [dont_use $group] }
+                    format "%s%s" [file tail $path] [expr {![kit $cell] && [dict get $data cell $cell $corner dont_use] ? ", dont_use" : ""}]
                 }
+            }]
+            if {$read && ![llength [dict get $data cell $cell $corner left_out]]} {
+                dict set data cell $cell $corner [dict merge [dict get $data cell $cell $corner] \
+                    [figures problems "$cell $corner" $cell $group $templates $units]]
+            }
+            if {![kit $cell]} continue
+
+            # Read the kit's own tables, which also give the kit cell's dont_use
+            set own [dict get $sources lib kit $corner]
+            if {![step problems "$cell $corner, kit's own tables" {
+                lassign [liberty $own $cell] units templates group
+                dict set data cell $cell $corner dont_use [dont_use $group]
+                format "%s%s" [file tail $own] [expr {[dict get $data cell $cell $corner dont_use] ? ", dont_use" : ""}]
             }]} continue
-            if {[llength [dict get $data cell $cell $corner left_out]]} continue
-            foreach {figure input pin} [list carry CIN [dict get $cells $cell carry] sum A [dict get $cells $cell sum]] {
-                step problems "$cell $corner $input to $pin" {
-                    set arc [arc $group $templates $input $pin $slew_ns $load_pf]
-                    dict set data cell $cell $corner $figure $arc
-                    format "%s %s to %s %s, %.1f ps, transition %.1f ps%s" $input [dict get $arc inedge] \
-                        $pin [dict get $arc outedge] [expr {1000 * [dict get $arc delay]}] \
-                        [expr {1000 * [dict get $arc transition]}] [expr {[dict get $arc interpolated] ? ", interpolated" : ""}]
-                }
-            }
-            step problems "$cell $corner leakage" {
-                dict set data cell $cell $corner leakage [leakage $group $units]
-                format "%.4g nW" [dict get $data cell $cell $corner leakage]
-            }
+            dict set data own $corner [figures problems "$cell $corner, kit's own tables" $cell $group $templates $units]
         }
     }
 
-    # cascade stage delays from signoff's spec values
+    # Name the commit of each kit reference Liberty
+    foreach corner $corners {
+        step problems "kit reference at $corner" {
+            set path [dict get $sources lib reference $corner]
+            dict set data reference $corner [list [relative [dict get $sources root] $path] [committed [dict get $sources root] $path]]
+            join [dict get $data reference $corner] ", commit "
+        }
+    }
+
+    # Read the cascade figures from signoff's spec values
     puts "reading cascade figures"
     set have_values [step problems "spec values" {
         set values [spec_values [dict get $sources values]]
@@ -813,12 +867,16 @@ proc adders::page {data commit target {command ""}} {
     append p "| figure | read from |\n|---|---|\n"
     append p "| width, area | LEF `SIZE`: SKAFA's `lef/CELL.lef`, the kit's `sky130_fd_sc_hd.lef` |\n"
     append p "| transistors | schematic: `cells/CELL/CELL.cdl`, the kit's `sky130_fd_sc_hd.cdl` |\n"
-    append p "| delay, transition, leakage, `dont_use` | each corner's Liberty: `lib/skafa__CORNER.lib`, the kit's `sky130_fd_sc_hd__CORNER.lib` |\n"
+    append p "| delay, transition, leakage | each corner's Liberty from SKAFA's characteriser: `lib/skafa__CORNER.lib` for SKAFA's cells, `lib/reference/kit__CORNER.lib` for the kit's cell |\n"
+    append p "| the kit's own tables | the kit's `sky130_fd_sc_hd__CORNER.lib` |\n"
+    append p "| `dont_use` | `lib/skafa__CORNER.lib`, and the kit's `sky130_fd_sc_hd__CORNER.lib` for the kit's cell |\n"
     append p "| cascade stage delays and levels | spec values and spec check of the last `signoff run signoff/skafa.toml` in the work tree |\n"
     append p "| cells and figures held open | `signoff/pending` |\n\n"
-    append p "The page was made at commit $commit by `[expr {$command eq "" ? "make $target" : $command}]`.\n\n"
+    append p "The page was made at commit $commit by `[expr {$command eq "" ? "make $target" : $command}]`.\n"
+    append p "The kit reference was written by `make reference` and read from\n"
+    append p "[joined [lmap corner $corners {lassign [dict get $data reference $corner] path at; string cat "`" $path "` (commit " $at ")"}]].\n\n"
 
-    # cells
+    # Write the cells table
     append p "## Cells\n\n"
     append p "| cell | outputs | transistors | width (sites) | area (um^2) | [join [lmap c $corners {string cat "Liberty at " $c}] { | }] |\n"
     append p "|---|---|---|---|---|[string repeat ---| [llength $corners]]\n"
@@ -855,18 +913,40 @@ proc adders::page {data commit target {command ""}} {
         append p [pending_table $pending $held]
     }
 
-    # delay and transition
+    # Gather the rows of the figure tables: {cell source figures}, with figures by corner
+    set rows {}
+    foreach cell [dict keys $cells] {
+        set figures {}
+        foreach corner $corners { dict set figures $corner [dict get $data cell $cell $corner] }
+        lappend rows [list $cell [expr {[kit $cell] ? "reference" : "skafa"}] $figures]
+        if {![kit $cell]} continue
+        set figures {}
+        foreach corner $corners { dict set figures $corner [dict merge [dict get $data cell $cell $corner] [dict get $data own $corner]] }
+        lappend rows [list $cell own $figures]
+    }
+    set sources [dict create \
+        skafa "SKAFA's, on `signoff/skafa.toml` R and C" \
+        reference "SKAFA's, on `signoff/reference.toml` R and C" \
+        own "the kit's own tables"]
+
+    # Count the interpolated figures
     set interpolated {}
     set total 0
-    foreach cell [dict keys $cells] {
+    foreach row $rows {
+        lassign $row cell source figures
         foreach corner $corners {
-            if {[llength [dict get $data cell $cell $corner left_out]]} continue
+            if {[llength [dict get $figures $corner left_out]]} continue
             incr total
             foreach figure {carry sum} {
-                if {[dict get $data cell $cell $corner $figure interpolated]} { lappend interpolated "`$cell` at $corner"; break }
+                if {[dict get $figures $corner $figure interpolated]} {
+                    lappend interpolated "`$cell`[expr {$source eq "own" ? " (the kit's own tables)" : ""}] at $corner"
+                    break
+                }
             }
         }
     }
+
+    # Write the delay and transition tables
     append p "\n## Delay and transition\n\n"
     append p "Every delay and transition is read at one entry, the same for every cell: an input\n"
     append p "slew of $slew ns (20-80%) and a load of $load pF, about four kit `inv_1` inputs.\n"
@@ -883,46 +963,58 @@ proc adders::page {data commit target {command ""}} {
     append p "For each arc the table gives the slower output edge over every timing group of that input\n"
     append p "and output, with the input and output edges and the group's `when` condition where it has\n"
     append p "one. The transition is that of the same edge. Delays are 50%-50%, transitions 20-80%.\n\n"
-    append p "Note that the kit's figures are the kit's own tables, not SKAFA's characterisation.\n"
-    append p "SKAFA's characteriser was also run on the kit's `$kitcell` (CI times, \"Second\n"
-    append p "characterisation of the kit's fa_1\"). At tt every one of its tables read slower than the\n"
-    append p "kit's, by a median of 2.8% to 13.3% per table, so the kit's tt delays here are likely\n"
-    append p "optimistic against SKAFA's by about that much. At ss the sign turns: its tables read\n"
-    append p "faster than the kit's, by a median of 0.9% to 18.2% per table and most on falling edges,\n"
-    append p "so the kit's ss delays are likely pessimistic by about that much. Neither difference\n"
-    append p "accounts for the whole gap between the kit's cell and `fa_ccmos_1` at ss.\n"
+    append p "Every row except the kit's own tables comes from SKAFA's characteriser, run on the kit's\n"
+    append p "models with the same measures and grid for the kit's `$kitcell` as for SKAFA's cells.\n"
+    append p "Both netlists are extracted with R and C, so the kit's cell and SKAFA's are compared alike.\n"
+    append p "The row of the kit's own tables is read from the kit's Liberty, from the kit's own\n"
+    append p "characterisation. It is shown for reference only, because the kit's ss tables are slower\n"
+    append p "than the kit's models give on its extracted cell (design review, L2).\n\n"
+    append p "| rows marked | cells | characterised by | netlist |\n|---|---|---|---|\n"
+    append p "| [dict get $sources skafa] | [joined [lmap c $ours {string cat "`" $c "`"}]] | SKAFA's characteriser | `signoff extract signoff/skafa.toml`, R and C |\n"
+    append p "| [dict get $sources reference] | `$kitcell` | SKAFA's characteriser, by `make reference` | `signoff extract signoff/reference.toml`, R and C |\n"
+    append p "| [dict get $sources own] | `$kitcell` | the kit's characterisation | the kit's own |\n"
     foreach corner $corners {
         set c [dict get $data corner $corner]
         append p [format "\nAt %s (%s, %.2f V, %g C):\n" $corner [dict get $c process] [dict get $c vdd] [dict get $c temp]]
-        append p "\n| cell | carry arc | delay (ps) | transition (ps) | sum arc | delay (ps) | transition (ps) |\n"
-        append p "|---|---|---|---|---|---|---|\n"
-        foreach cell [dict keys $cells] {
-            if {[llength [dict get $data cell $cell $corner left_out]]} {
-                append p "| `$cell` | [join [lrepeat 6 {left out}] { | }] |\n"
+        append p "\n| cell | characterisation | carry arc | delay (ps) | transition (ps) | sum arc | delay (ps) | transition (ps) |\n"
+        append p "|---|---|---|---|---|---|---|---|\n"
+        foreach row $rows {
+            lassign $row cell source figures
+            set here [dict get $figures $corner]
+            set name "`$cell`[expr {![llength [dict get $here left_out]] && [dict get $here dont_use] ? " (`dont_use`)" : ""}]"
+            if {[llength [dict get $here left_out]]} {
+                append p "| $name | [dict get $sources $source] | [join [lrepeat 6 {left out}] { | }] |\n"
                 continue
             }
-            set carry [dict get $data cell $cell $corner carry]
-            set sum [dict get $data cell $cell $corner sum]
-            append p "| `$cell` | [arc_name $carry] | [ps [dict get $carry delay]] | [ps [dict get $carry transition]]"
+            set carry [dict get $here carry]
+            set sum [dict get $here sum]
+            append p "| $name | [dict get $sources $source] | [arc_name $carry] | [ps [dict get $carry delay]] | [ps [dict get $carry transition]]"
             append p " | [arc_name $sum] | [ps [dict get $sum delay]] | [ps [dict get $sum transition]] |\n"
         }
     }
 
-    # leakage
+    # Write the leakage table
     append p "\n## Leakage\n\n"
-    append p "Leakage is the Liberty's `cell_leakage_power`, the mean over the input states. SKAFA's comes\n"
-    append p "from an operating point of every input state on the extracted cell under the kit's combined\n"
-    append p "models. The kit's comes from the kit's own characterisation, which this page does not repeat,\n"
-    append p "so compare the SKAFA cells with each other before comparing them with the kit.\n\n"
-    append p "| cell | [join [lmap c $corners {string cat $c " (nW)"}] { | }] |\n|---[string repeat |--- [llength $corners]]|\n"
-    foreach cell [dict keys $cells] {
+    append p "Leakage is the Liberty's `cell_leakage_power`, the mean over the input states. For SKAFA's\n"
+    append p "cells and the kit reference alike, SKAFA's characteriser takes it from an operating point of\n"
+    append p "every input state on the extracted cell, run at an ngspice `gmin` of 1e-15 S, so the figure\n"
+    append p "is the devices' own. At ngspice's default `gmin` of 1e-12 S, the conductance placed across\n"
+    append p "every junction made up about 80% of an adder's tt figure (design review, L1). The two are\n"
+    append p "therefore comparable. The kit's own tables come from the kit's characterisation, which this\n"
+    append p "page does not repeat, and its ss figure for `$kitcell` is far above what the kit's models\n"
+    append p "give (design review, L2).\n\n"
+    append p "| cell | characterisation | [join [lmap c $corners {string cat $c " (nW)"}] { | }] |\n|---|---[string repeat |--- [llength $corners]]|\n"
+    foreach row $rows {
+        lassign $row cell source figures
         set shown [lmap c $corners {
-            expr {[llength [dict get $data cell $cell $c left_out]] ? "left out" : [format %.4g [dict get $data cell $cell $c leakage]]}
+            set here [dict get $figures $c]
+            expr {[llength [dict get $here left_out]] ? "left out" :
+                [format %.4g%s [dict get $here leakage] [expr {[dict get $here dont_use] ? " (`dont_use`)" : ""}]]}
         }]
-        append p "| `$cell` | [join $shown { | }] |\n"
+        append p "| `$cell` | [dict get $sources $source] | [join $shown { | }] |\n"
     }
 
-    # cascades
+    # Write the cascade tables
     set figures {}
     foreach cell $ours { lappend figures {*}[dict get $data cell $cell cascade] {*}[dict get $data cell $cell levels] }
     set states {}
@@ -991,7 +1083,7 @@ proc adders::page {data commit target {command ""}} {
         append p [pending_table $pending $keys]
     }
 
-    # ripple adder
+    # Write the ripple adder table
     set plain [lmap cell [dict keys $cells] {
         expr {[inverting $cell] ? [continue] : [kit $cell] ? "the kit's cell" : "`$cell`"}
     }]
