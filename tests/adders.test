@@ -513,12 +513,12 @@ test adders-reference-1 {the kit's cell is read from the kit reference, its own 
         [regexp {the kit's figures are the kit's own tables} $page]
 } -result {2 2 1 1 1 0}
 
-test adders-reference-2 {the page says which extraction made each kind of row, and that leakage is taken at gmin 1e-15} -body {
+test adders-reference-2 {the page says which extraction made each kind of row, and that leakage is taken at gmin 1e-18} -body {
     set page [fixture_page]
     list [regexp {\| SKAFA's, on `signoff/skafa.toml` R and C \| `fa_mirror_1`, `fa_ccmos_1` and `fa_gdi_1` \| SKAFA's characteriser \| `signoff extract signoff/skafa.toml`, R and C \|} $page] \
         [regexp {\| SKAFA's, on `signoff/reference.toml` R and C \| `sky130_fd_sc_hd__fa_1` \| SKAFA's characteriser, by `make reference` \| `signoff extract signoff/reference.toml`, R and C \|} $page] \
         [regexp {\| the kit's own tables \| `sky130_fd_sc_hd__fa_1` \| the kit's characterisation \| the kit's own \|} $page] \
-        [regexp {`gmin` of 1e-15 S} $page] [regexp {read faster than the kit's|read slower than the kit's} $page]
+        [regexp {`gmin` of 1e-18 S} $page] [regexp {read faster than the kit's|read slower than the kit's} $page]
 } -result {1 1 1 1 0}
 
 test adders-reference-3 {a missing kit reference Liberty fails the page} -body {
