@@ -73,16 +73,27 @@ build/lib/skafa__%.lib: $(foreach c,$(CELLS),build/char/$c/%/result.tcl) $(BUILT
 char: $(BUILT_LIB)
 $(CELLS:%=char-%): char-%: $(foreach k,$(CORNERS),build/char/$$*/$k/result.tcl)
 
-# Characterise the kit's fa_1 as a second characterisation and a cost figure (not in CI)
-REFERENCE := sky130_fd_sc_hd__fa_1
-reference: $(foreach k,$(CORNERS),build/char/$(REFERENCE)/$k/result.tcl)
+# Characterise the kit's counterparts of SKAFA's cells as SKAFA's are, from their R and C
+# netlists, write their Liberty under lib/reference/ and compare each with the kit's own
+# Liberty (not in CI)
+REFERENCES := sky130_fd_sc_hd__fa_1 sky130_fd_sc_hd__a21oi_1 sky130_fd_sc_hd__o21ai_1
+REFERENCE_RESULTS := $(foreach c,$(REFERENCES),$(foreach k,$(CORNERS),build/char/$c/$k/result.tcl))
+REFERENCE_LIB := $(CORNERS:%=lib/reference/kit__%.lib)
+KIT_LIB_DIR := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+reference: $(REFERENCE_LIB)
 	for k in $(CORNERS); do \
-	  echo "== $$k"; \
-	  tclsh char/compare.tcl $(REFERENCE) build/char/$(REFERENCE)/$$k/result.tcl \
-	    $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__$$k.lib || exit 1; \
+	  for c in $(REFERENCES); do \
+	    echo "== $$c $$k"; \
+	    tclsh char/compare.tcl $$c build/char/$$c/$$k/result.tcl $(KIT_LIB_DIR)/lib/sky130_fd_sc_hd__$$k.lib || exit 1; \
+	  done; \
 	done
-build/char/$(REFERENCE)/%/result.tcl: build/extracted/$(REFERENCE).spice char/reference/$(REFERENCE).func $(CHAR_SRC)
-	tclsh char/char.tcl $(REFERENCE) $* char/reference/$(REFERENCE).func
+$(REFERENCE_RESULTS): build/char/%/result.tcl: build/extracted/reference/$$(firstword $$(subst /, ,$$*)).spice \
+		char/reference/$$(firstword $$(subst /, ,$$*)).func $(CHAR_SRC)
+	tclsh char/reference.tcl check $<
+	tclsh char/char.tcl $(subst /, ,$*) char/reference/$(firstword $(subst /, ,$*)).func $<
+lib/reference/kit__%.lib: $(foreach c,$(REFERENCES),build/char/$c/%/result.tcl) char/reference.tcl char/liberty.tcl \
+		$(KIT_LIB_DIR)/lef/sky130_fd_sc_hd.lef
+	tclsh char/reference.tcl liberty $* $@ $(REFERENCES)
 
 # Route the showcase (signoff's routed) and the R1 flow test: eight kit fa_1 asked for 80%
 blocks: $(BLOCKS)
@@ -117,17 +128,21 @@ doc/study/adders.md: study/adders.tcl study/run.tcl char/libread.tcl char/compar
 	tclsh study/adders.tcl $@
 
 # Write the GDI levels page: every corner on the extracted fa_gdi_1, driven by kit buf_1 and
-# loaded by kit inv_1, both extracted the same way (not in CI: about a minute in all)
+# loaded by kit inv_1, both extracted with R and C (not in CI: about a minute in all)
 GDI_KIT := sky130_fd_sc_hd__buf_1 sky130_fd_sc_hd__inv_1
-doc/study/gdi-levels.md: study/gdi_levels.tcl study/run.tcl build/extracted/fa_gdi_1.spice $(GDI_KIT:%=build/extracted/%.spice) \
+doc/study/gdi-levels.md: study/gdi_levels.tcl study/run.tcl char/reference.tcl build/extracted/fa_gdi_1.spice \
+		$(GDI_KIT:%=build/extracted/reference/%.spice) \
 		cells/fa_gdi_1/fa_gdi_1.func char/corners.tcl char/func.tcl char/verilog.tcl $(LIMITS)
 	tclsh study/gdi_levels.tcl $@ build/extracted/fa_gdi_1.spice
 
-# Extract kit cells as signoff does, for the reference and the GDI levels study
-KIT_EXTRACTED := $(sort $(REFERENCE) $(GDI_KIT))
-$(KIT_EXTRACTED:%=build/extracted/%.spice): build/extracted/%.spice: signoff/skafa.toml
+# Extract kit cells with R and C from the kit's layout, for the references and the GDI
+# levels study. Each has its own signoff folder, because every extraction empties its own.
+KIT_NETLISTS := $(patsubst %,build/extracted/reference/%.spice,$(sort $(REFERENCES) $(GDI_KIT)))
+$(KIT_NETLISTS): build/extracted/reference/%.spice: signoff/reference.toml
 	@mkdir -p build/log
-	signoff extract signoff/skafa.toml $* > build/log/extract-$*.log 2>&1 || { tail -20 build/log/extract-$*.log; exit 1; }
+	signoff extract signoff/reference.toml $* --to build/extracted/reference --out build/signoff/reference-$* \
+	  > build/log/extract-reference-$*.log 2>&1 || { tail -20 build/log/extract-reference-$*.log; exit 1; }
+	tclsh char/reference.tcl check $@
 
 # Test, then sign off; each stage prints its wall time for doc/ci-times.md.
 # Tests that run ngspice or OpenROAD sit in *.sim.test files and are timed with the

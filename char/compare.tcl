@@ -20,10 +20,10 @@ proc compare::at {table x y} {
 # Find the index interval holding v: {i0 i1 fraction}
 proc compare::bracket {index v} {
     set last [expr {[llength $index] - 1}]
-    set tol [expr {1e-9 * abs([lindex $index end])}]
-    if {$v < [lindex $index 0] - $tol || $v > [lindex $index end] + $tol} {
+    if {![inside $index $v]} {
         error "compare: $v lies outside the index [lindex $index 0] to [lindex $index end]"
     }
+    set tol [tolerance $index]
     for {set i 0} {$i < $last} {incr i} {
         set a [lindex $index $i]
         set b [lindex $index [expr {$i + 1}]]
@@ -32,6 +32,28 @@ proc compare::bracket {index v} {
         }
     }
     return [list [expr {$last - 1}] $last 1.0]
+}
+
+# Give the rounding allowed at an index's ends
+proc compare::tolerance {index} {
+    expr {1e-9 * abs([lindex $index end])}
+}
+
+# Tell whether v lies within an index, ends included
+proc compare::inside {index v} {
+    set tol [tolerance $index]
+    expr {$v >= [lindex $index 0] - $tol && $v <= [lindex $index end] + $tol}
+}
+
+# Check that a kit table's indices rise, at least two entries each
+proc compare::check_table {table what} {
+    lassign $table xs ys
+    foreach index [list $xs $ys] name {index_1 index_2} {
+        if {[llength $index] < 2} { error "compare: $what: $name has [llength $index] entries" }
+        foreach a [lrange $index 0 end-1] b [lrange $index 1 end] {
+            if {$b <= $a} { error "compare: $what: $name does not rise at $a, $b" }
+        }
+    }
 }
 
 # Give the median of absolute errors and the error of greatest size: {median worst at}
@@ -64,7 +86,10 @@ proc compare::kit_group {cell input output sense} {
     return [lindex $found 0]
 }
 
-# Compare every table of a result with the kit's: rows {arc kind median worst at}
+# Compare every table of a result with the kit's: rows {arc kind median worst at left}.
+# Only grid points within the kit table's indices are compared, because the kit's
+# index may stop short of the grid (o22ai_1's tt loads end at 0.0733 pF, the grid at
+# 0.0742); left counts the points left out.
 proc compare::rows {result kitcell} {
     set rows {}
     set slews [dict get $result slews]
@@ -73,39 +98,54 @@ proc compare::rows {result kitcell} {
         set input [dict get $g input]
         set output [dict get $g output]
         set sense [dict get $g sense]
+        set when [dict get $g when]
+        set arc "$input to $output, [string map {_unate ""} $sense][expr {$when ne "" ? " ($when)" : ""}]"
         set kit [kit_group $kitcell $input $output $sense]
         foreach kind {cell_rise cell_fall rise_transition fall_transition} {
             set tables [libread::children $kit $kind]
             if {[llength $tables] != 1} { error "compare: the kit's $input to $output ($sense) has no $kind" }
             set table [libread::table [lindex $tables 0]]
+            check_table $table "the kit's $kind of $arc"
+            lassign $table xs ys
             set ours [dict get $g $kind]
+            if {[llength $ours] != [llength $slews] * [llength $loads]} {
+                error "compare: the result's $kind of $arc has [llength $ours] values, not [llength $slews] x [llength $loads]"
+            }
+
+            # compare at every grid point the kit's table covers
             set errors {}
             set points {}
-            set k 0
+            set left 0
+            set k -1
             foreach s $slews {
                 foreach l $loads {
+                    incr k
+                    if {![inside $xs $s] || ![inside $ys $l]} { incr left; continue }
                     set theirs [at $table $s $l]
+                    if {$theirs <= 0} { error "compare: the kit's $kind of $arc is $theirs at $s, $l" }
                     lappend errors [expr {([lindex $ours $k] - $theirs) / $theirs}]
                     lappend points [list $s $l]
-                    incr k
                 }
             }
-            set when [dict get $g when]
-            set arc "$input to $output, [string map {_unate ""} $sense][expr {$when ne "" ? " ($when)" : ""}]"
-            lappend rows [list $arc $kind {*}[errors $errors $points]]
+            if {![llength $errors]} { error "compare: the kit's $kind of $arc covers no point of the grid" }
+            lappend rows [list $arc $kind {*}[errors $errors $points] $left]
         }
     }
     return $rows
 }
 
-# Print the rows as a Markdown table, errors in %
+# Print the rows as a Markdown table, errors in %, and the points left out
 proc compare::table {rows} {
-    set t "| arc | table | median error | worst error | at slew (ns), load (pF) |\n|---|---|---|---|---|\n"
+    set t "| arc | table | median error | worst error | at slew (ns), load (pF) | points left out |\n"
+    append t "|---|---|---|---|---|---|\n"
+    set left 0
     foreach row $rows {
-        lassign $row arc kind median worst at
-        append t [format "| %s | %s | %.1f%% | %+.1f%% | %.4g, %.4g |\n" $arc $kind \
-            [expr {100 * $median}] [expr {100 * $worst}] {*}$at]
+        lassign $row arc kind median worst at out
+        append t [format "| %s | %s | %.1f%% | %+.1f%% | %.4g, %.4g | %d |\n" $arc $kind \
+            [expr {100 * $median}] [expr {100 * $worst}] {*}$at $out]
+        incr left $out
     }
+    append t "\n$left points left out in all, where the kit's index stops short of the grid\n"
     return $t
 }
 

@@ -3,7 +3,9 @@
 set gdi_here [file dirname [file normalize [info script]]]
 source [file join [file dirname $gdi_here] char corners.tcl]
 source [file join [file dirname $gdi_here] char func.tcl]
+source [file join [file dirname $gdi_here] char reference.tcl]
 source [file join $gdi_here run.tcl]
+package require sha1
 
 namespace eval gdi {
     variable cell fa_gdi_1
@@ -243,6 +245,28 @@ proc gdi::check_nets {path} {
     set missing [lmap node [lrange $nodes 2 end] {expr {[dict exists $nets $node] ? [continue] : $node}}]
     if {[llength $missing]} { error "gdi: $cell in $path has no net [join $missing {, }]" }
     return [expr {[llength $nodes] - 2}]
+}
+
+# Give a netlist's SHA-1, which tells one extraction from another where path and date cannot
+proc gdi::digest {path} {
+    if {![file readable $path]} { error "gdi: cannot read $path" }
+    sha1::sha1 -hex -filename $path
+}
+
+# Find the kit driver and load in a folder: dict cell -> path. Each must hold a resistor,
+# so that it was extracted with R and C as the cell is, and the ports of its kind.
+proc gdi::kit_netlists {folder} {
+    variable driver
+    variable load
+    set kit {}
+    foreach kitcell [list $driver $load] pin {X Y} {
+        set path [file join $folder $kitcell.spice]
+        ref::parasitics $path $kitcell
+        set ports [vlog::ports $path $kitcell]
+        if {$ports ne [list A VGND VNB VPB VPWR $pin]} { error "gdi: $kitcell in $path has ports '$ports'" }
+        dict set kit $kitcell $path
+    }
+    return $kit
 }
 
 # Map the cell's ports to the nets of the bench
@@ -709,7 +733,7 @@ proc gdi::page {run data sequence} {
     append p "\n## Testbench\n\n"
     append p "The bench places the cell as it sits in a row:\n\n"
     append p "- The cell is the netlist `[dict get $run netlist]`, with VPWR and VPB at vdd and VGND and VNB at ground.\n"
-    append p "- Each input (A, B, CIN) is driven by a kit `$driver`, extracted the same way, from an ideal\n"
+    append p "- Each input (A, B, CIN) is driven by a kit `$driver`, extracted with R and C, from an ideal\n"
     append p "  source with $ramp_ps ps ramps. An ideal source on the cell itself would hide the load, because\n"
     append p "  GDI inputs feed diffusion (B is the N input of the XNOR cell, for example).\n"
     append p "- Each output (SUM, COUT) drives one kit `$load`, as the cascade benches load their sums.\n"
@@ -736,7 +760,11 @@ proc gdi::page {run data sequence} {
     append p "| date | [dict get $run date] |\n"
     append p "| commit | [dict get $run commit] |\n"
     append p "| simulator | [dict get $run ngspice], one thread, batch mode |\n"
-    append p "| netlist | `[dict get $run netlist]` |\n"
+    dict for {name entry} [dict get $run netlists] {
+        lassign $entry path sha
+        if {![regexp {^[0-9a-f]{40}$} $sha]} { error "gdi: the netlist of $name has no SHA-1" }
+        append p "| netlist of $name | `$path`, SHA-1 `$sha` |\n"
+    }
     append p "| output | `build/study/gdi-levels/CORNER/`: `deck.sp`, `deck.log` (stdout), `deck.err` (stderr), and the check run in `check/` |\n"
     foreach corner $corners {
         set name [dict get $corner name]
@@ -799,8 +827,6 @@ proc gdi::relative {root path} {
 # Run every corner and write the page
 proc gdi::run {root out netlist command} {
     variable cell
-    variable driver
-    variable load
     variable max_step_ps
     variable check_step_ps
     cd $root
@@ -816,13 +842,11 @@ proc gdi::run {root out netlist command} {
     connections $ports
     check_nets $netlist
     check_function [file join cells $cell $cell.func] $ports
-    set kit {}
-    foreach kitcell [list $driver $load] pin {X Y} {
-        set path [file join build extracted $kitcell.spice]
-        if {![file readable $path]} { error "gdi: no $path (signoff extract signoff/skafa.toml $kitcell)" }
-        set kports [vlog::ports $path $kitcell]
-        if {$kports ne [list A VGND VNB VPB VPWR $pin]} { error "gdi: $kitcell in $path has ports '$kports'" }
-        dict set kit $kitcell $path
+    set kit [kit_netlists [file join build extracted reference]]
+    set netlists [dict create $cell [list $netlist [digest $netlist]]]
+    dict for {kitcell path} $kit {
+        dict set netlists $kitcell [list $path [digest $path]]
+        puts "  $kitcell: $path, SHA-1 [lindex [dict get $netlists $kitcell] 1]"
     }
     set sequence [sequence 8]
     puts "  [check_sequence $sequence 8] changes: [join $sequence]"
@@ -864,7 +888,7 @@ proc gdi::run {root out netlist command} {
     }
 
     set run [dict create command $command date $date commit [study::commit $root $out] ngspice [ngspice_version] \
-        netlist $netlist corners $corners step_errors $errors \
+        netlist $netlist netlists $netlists corners $corners step_errors $errors \
         extracted [expr {[file normalize $netlist] eq [file normalize [file join build extracted $cell.spice]]}]]
     foreach corner $corners {
         set name [dict get $corner name]

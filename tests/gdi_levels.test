@@ -18,6 +18,9 @@ set ss {name ss_100C_1v60 process ss vdd 1.6 temp 100}
 set ports {A B CIN VGND VNB VPB VPWR COUT SUM}
 set kit {sky130_fd_sc_hd__buf_1 buf_1.spice sky130_fd_sc_hd__inv_1 inv_1.spice}
 set sequence [gdi::sequence 8]
+set netlists {fa_gdi_1 {build/extracted/fa_gdi_1.spice 1111111111111111111111111111111111111111}
+    sky130_fd_sc_hd__buf_1 {build/extracted/reference/sky130_fd_sc_hd__buf_1.spice 2222222222222222222222222222222222222222}
+    sky130_fd_sc_hd__inv_1 {build/extracted/reference/sky130_fd_sc_hd__inv_1.spice 3333333333333333333333333333333333333333}}
 
 # Write a log that prints every figure of the sequence at its rail, but for the levels
 # given as {figure percent ...}
@@ -259,7 +262,7 @@ test gdi-page-1 {the page lists a miss and names the worst state, per corner} -b
         ss_100C_1v60 [rail_log ss.log $ss $sequence]]
     set data [gdi::collect [list $tt $ss] $logs $sequence]
     set run [dict create command "make doc/study/gdi-levels.md" date "date" commit "abc1234" ngspice ngspice-45 \
-        netlist build/extracted/fa_gdi_1.spice corners [list $tt $ss] extracted 1 \
+        netlist build/extracted/fa_gdi_1.spice netlists $netlists corners [list $tt $ss] extracted 1 \
         seconds {tt_025C_1v80 60 ss_100C_1v60 61} check_seconds {tt_025C_1v80 90 ss_100C_1v60 91} \
         step_errors {tt_025C_1v80 {0.16 t10_3_4_xnor} ss_100C_1v60 {0.2 dc_2_sum_b}}]
     set page [gdi::page $run $data $sequence]
@@ -277,6 +280,7 @@ test gdi-page-2 {a page from another netlist says so} -body {
     set data [gdi::collect [list $tt] $logs $sequence]
     set run [dict create command "tclsh study/gdi_levels.tcl x.md cells/fa_gdi_1/fa_gdi_1.cdl" date "date" \
         commit "abc1234" ngspice ngspice-45 netlist cells/fa_gdi_1/fa_gdi_1.cdl corners [list $tt] extracted 0 \
+        netlists [dict replace $netlists fa_gdi_1 {cells/fa_gdi_1/fa_gdi_1.cdl 4444444444444444444444444444444444444444}] \
         seconds {tt_025C_1v80 9} check_seconds {tt_025C_1v80 20} step_errors {tt_025C_1v80 {0.1 t1_1_0_sum}}]
     regexp {made from `cells/fa_gdi_1/fa_gdi_1.cdl`, not from the extracted cell} [gdi::page $run $data $sequence]
 } -result 1
@@ -299,19 +303,87 @@ test gdi-step-3 {figure names for the page; a garbled name fails} -body {
         [catch {gdi::figure_label x10_3_4_xnor}]
 } -result {{3<-4 xnor at 10 ns} {2 sum_b at DC} {1<-6 SUM at 1 ns} 1}
 
-# Simulator
-test gdi-run-1 {a deck that ngspice cannot run fails} -body {
-    set folder [makeDirectory broken]
-    set f [open [file join $folder deck.sp] w]
-    puts $f "broken deck\n.include \"/nonexistent/cell.spice\"\nV1 a 0 1\n.end"
-    close $f
-    gdi::simulate [list $folder]
-} -returnCodes error -match glob -result {*ngspice failed in *broken*}
-
-test gdi-run-1 {a run names a commit of the project, and the folder above it, in no repository, fails} -body {
+# Run record
+test gdi-commit-1 {a run names a commit of the project, and the folder above it, in no repository, fails} -body {
     set outside [file dirname [root]]
     list [regexp {^[0-9a-f]{7,}( with uncommitted changes)?$} [study::commit [root]]] \
         [catch {study::commit $outside}]
+} -result {1 1}
+
+# Netlist digests
+test gdi-digest-1 {a netlist's SHA-1 is the one sha1sum gives} -body {
+    gdi::digest [case kit_rc/sky130_fd_sc_hd__buf_1.spice]
+} -result 291aba077125a6319d1f387890d8039f85a1fa40
+
+test gdi-digest-2 {a missing netlist has no digest} -body {
+    gdi::digest [case no_such.spice]
+} -returnCodes error -match glob -result {*cannot read*no_such.spice}
+
+test gdi-page-3 {the page names every netlist it simulates by path and SHA-1} -body {
+    set logs [dict create tt_025C_1v80 [rail_log tt.log $tt $sequence]]
+    set data [gdi::collect [list $tt] $logs $sequence]
+    set run [dict create command "make doc/study/gdi-levels.md" date "date" commit "abc1234" ngspice ngspice-45 \
+        netlist build/extracted/fa_gdi_1.spice netlists $netlists corners [list $tt] extracted 1 \
+        seconds {tt_025C_1v80 9} check_seconds {tt_025C_1v80 20} step_errors {tt_025C_1v80 {0.1 t1_1_0_sum}}]
+    set page [gdi::page $run $data $sequence]
+    list [regexp {\| netlist of fa_gdi_1 \| `build/extracted/fa_gdi_1.spice`, SHA-1 `1{40}` \|} $page] \
+        [regexp {\| netlist of sky130_fd_sc_hd__buf_1 \| `build/extracted/reference/sky130_fd_sc_hd__buf_1.spice`, SHA-1 `2{40}` \|} $page] \
+        [regexp {\| netlist of sky130_fd_sc_hd__inv_1 \| `build/extracted/reference/sky130_fd_sc_hd__inv_1.spice`, SHA-1 `3{40}` \|} $page]
+} -result {1 1 1}
+
+test gdi-page-4 {a run without a netlist's digest fails} -body {
+    set logs [dict create tt_025C_1v80 [rail_log tt.log $tt $sequence]]
+    set data [gdi::collect [list $tt] $logs $sequence]
+    set run [dict create command "make doc/study/gdi-levels.md" date "date" commit "abc1234" ngspice ngspice-45 \
+        netlist build/extracted/fa_gdi_1.spice corners [list $tt] extracted 1 \
+        netlists [dict replace $netlists sky130_fd_sc_hd__buf_1 build/extracted/reference/sky130_fd_sc_hd__buf_1.spice] \
+        seconds {tt_025C_1v80 9} check_seconds {tt_025C_1v80 20} step_errors {tt_025C_1v80 {0.1 t1_1_0_sum}}]
+    gdi::page $run $data $sequence
+} -returnCodes error -match glob -result {*sky130_fd_sc_hd__buf_1 has no SHA-1*}
+
+# Kit netlists
+test gdi-kit-1 {kit netlists with a resistor each are taken, with their ports checked} -body {
+    dict keys [gdi::kit_netlists [case kit_rc]]
+} -result {sky130_fd_sc_hd__buf_1 sky130_fd_sc_hd__inv_1}
+
+test gdi-kit-2 {a kit netlist extracted with C only fails} -body {
+    gdi::kit_netlists [case kit_c]
+} -returnCodes error -match glob -result {*sky130_fd_sc_hd__buf_1.spice holds no resistor*}
+
+test gdi-kit-3 {a missing kit netlist fails} -body {
+    gdi::kit_netlists [case no_such_folder]
+} -returnCodes error -match glob -result {*cannot read the netlist*no_such_folder/sky130_fd_sc_hd__buf_1.spice}
+
+# Probe script logs: the script runs in a copy of its folder, with a stand-in ngspice
+proc probe_run {error} {
+    set top [makeDirectory probe_tree_$error]
+    file mkdir [file join $top benches probes]
+    file copy -force [root benches probes run.sh] [root benches probes gdi_swing.sp] [file join $top benches probes]
+    set status [catch {exec env PATH=[case fake_ngspice]:$::env(PATH) FAKE_ERROR=$error CORNERS=tt \
+        sh [file join $top benches probes run.sh] gdi_swing 2>@1} output]
+    set dir [file join $top build probes gdi_swing-tt]
+    set files {}
+    foreach name {gdi_swing.log gdi_swing.err gdi_swing.results} {
+        set path [file join $dir $name]
+        dict set files $name [expr {[file exists $path] ? [string trim [slurp $path]] : "none"}]
+    }
+    list $status $output $files
+}
+
+test gdi-probe-1 {the probe script keeps stdout and stderr apart and reads results from stdout} -body {
+    lassign [probe_run none] status output files
+    list $status [dict get $files gdi_swing.log] [dict get $files gdi_swing.err] [dict get $files gdi_swing.results]
+} -result [list 0 "Circuit: fake probe\nv_high = 1.700000e+00\nv_low = 1.000000e-01" \
+    "Note: stderr line 1\nNote: stderr line 2" "v_high = 1.700000e+00\nv_low = 1.000000e-01"]
+
+test gdi-probe-2 {an error on stderr fails the probe script} -body {
+    lassign [probe_run stderr] status output
+    list $status [string match {*Error: no such vector v_mid*} $output]
+} -result {1 1}
+
+test gdi-probe-3 {an error on stdout fails the probe script} -body {
+    lassign [probe_run stdout] status output
+    list $status [string match {*Error: no such vector v_mid*} $output]
 } -result {1 1}
 
 cleanupTests

@@ -1,0 +1,7 @@
+* A resistor whose value is not a number
+.subckt kit_inv_1 A VGND VNB VPB VPWR Y
+X0 Y A_t0 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+X1 Y A_t0 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+Rw0 A A_t0 158.2.75
+Cw0 A VGND 2.384e-17
+.ends kit_inv_1

@@ -1,0 +1,7 @@
+* Capacitors only, as an extraction with C alone gives
+.subckt kit_inv_1 A VGND VNB VPB VPWR Y
+X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+X1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+C0 A VGND 2.384e-17
+C1 Y VGND 4.993e-17
+.ends kit_inv_1

@@ -1,0 +1,9 @@
+* The resistor sits in another subcircuit
+.subckt kit_buf_1 A VGND VNB VPB VPWR X
+R0 A A_t0 158.275
+.ends kit_buf_1
+.subckt kit_inv_1 A VGND VNB VPB VPWR Y
+X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+X1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+C0 A VGND 2.384e-17
+.ends kit_inv_1

@@ -115,6 +115,39 @@ falling one, the time at which it was read, the measure, the job and the grid po
 Copy these lines into the reasons of the cell's rows in `signoff/pending`. The file is
 deleted when the cell passes.
 
+## Kit references
+
+The kit cells that are set beside SKAFA's cells are characterised by the same
+characteriser, from netlists extracted the same way, so that a comparison does not
+mix two methods or two extractions.
+
+| SKAFA cell | kit reference |
+|---|---|
+| `fa_mirror_1`, `fa_ccmos_1`, `fa_gdi_1` | `sky130_fd_sc_hd__fa_1` |
+| `aoi21_1` | `sky130_fd_sc_hd__a21oi_1` |
+| `oai21_1` | `sky130_fd_sc_hd__o21ai_1` |
+
+    make reference            # extract, characterise every corner, write and compare
+
+Each kit cell is extracted with R and C from the kit's GDS and CDL by
+`signoff extract signoff/reference.toml CELL`, into `build/extracted/reference/`.
+That configuration is used for extraction only and is never given to `signoff run`.
+The kit's `buf_1` and `inv_1`, which drive and load the GDI levels bench, are
+extracted the same way. Every kit netlist must hold at least one resistor
+(`tclsh char/reference.tcl check NETLIST`), because a netlist extracted with C alone
+reads 9 to 14% fast. The extraction and `make reference` both run this check.
+
+The function files are in `char/reference/`, with the kit's pin names. `make
+reference` writes `lib/reference/kit__CORNER.lib` with the writer of SKAFA's Liberty,
+taking each cell's area from its `SIZE` in the kit's LEF, and then prints
+`char/compare.tcl`'s comparison of each reference with the kit's own Liberty at that
+corner: the median and the worst relative error of every table, and the grid point of
+the worst. Where a kit table's index stops short of the characteriser's grid (the
+kit's `o22ai_1` tt loads end at 0.0733 pF, the grid's at 0.0742 pF), only the points
+within the kit's index are compared, and the table gives the number of points left
+out. The reference Liberty files are committed and are renewed only by `make
+reference`, which is not part of CI.
+
 ## Verilog delays
 
 `char/verilog.tcl` writes each model's `specify` block from the committed tt

@@ -11,6 +11,7 @@ drawn yet. There is no layout and no extraction in these runs.
 | models | `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`, `tt` and `ss` |
 | corners | tt: 1.80 V, 25 C; ss: 1.60 V, 100 C |
 | output | `build/probes/gdi_swing-{tt,ss}/`, `build/probes/tg_chain-{tt,ss}/`: filled deck, log, `*.results` (`name = value`), `run.txt` |
+| logs | The runs above wrote stdout and stderr into one log. `benches/probes/run.sh` now writes stderr to `DECK.err` beside `DECK.log`, and fails on an error line in either. |
 | CPU | 28 + 27 s (gdi_swing), 68 + 63 s (tg_chain) |
 
 Assumptions for both decks:
