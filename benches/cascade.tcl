@@ -154,11 +154,10 @@ proc cascade::deck {cell stages} {
         append measures " targ v(c$stages) val=\$&half $at [expr {$carry ? "rise" : "fall"}]=1\n"
         lappend delays $name
     }
-    if {$parametric} {
-        append d "* A weak carry can ripple more slowly than the read time, so each delay starts at 0 and a\n"
-        append d "* measure that finds no edge leaves it there. Such a delay is not printed (the bench's may_fail).\n"
-        append d [join [lmap name $delays {string cat "let $name = 0"}] \n]\n
-    }
+    append d "* A late carry can find no edge before the run ends. Each delay starts at -1 s, which no\n"
+    append d "* measure in the run can give, and one still there is left out of the print (the bench's\n"
+    append d "* may_fail), so the levels are printed all the same.\n"
+    append d [join [lmap name $delays {string cat "let $name = -1"}] \n]\n
     append d $measures
 
     # Levels
@@ -187,15 +186,10 @@ proc cascade::deck {cell stages} {
     append d "print high_min_pct\n"
     append d "print low_max_pct\n"
     foreach name $delays {
-        if {$parametric} {
-            append d "if $name > 0\n"
-            append d "let ${name}_ps = 1e12 * $name\n"
-            append d "print ${name}_ps\n"
-            append d "end\n"
-        } else {
-            append d "let ${name}_ps = 1e12 * $name\n"
-            append d "print ${name}_ps\n"
-        }
+        append d "if $name > -1\n"
+        append d "let ${name}_ps = 1e12 * $name\n"
+        append d "print ${name}_ps\n"
+        append d "end\n"
     }
     append d ".endc\n"
     append d "\n.end\n"

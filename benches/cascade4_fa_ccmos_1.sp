@@ -35,6 +35,19 @@ let half = supply / 2
 * A figure is named by the edge at that stage's carry out: stageK_carry_rise_ps is the
 * delay to a rising carry out. The chain figures run from stage 0's CIN to the last carry
 * out and are named by the edge at stage 0's CIN.
+* A late carry can find no edge before the run ends. Each delay starts at -1 s, which no
+* measure in the run can give, and one still there is left out of the print (the bench's
+* may_fail), so the levels are printed all the same.
+let stage0_carry_rise = -1
+let stage1_carry_rise = -1
+let stage2_carry_rise = -1
+let stage3_carry_rise = -1
+let chain_cin_rise = -1
+let stage0_carry_fall = -1
+let stage1_carry_fall = -1
+let stage2_carry_fall = -1
+let stage3_carry_fall = -1
+let chain_cin_fall = -1
 meas tran stage0_carry_rise trig v(c0) val=$&half td=1n rise=1 targ v(c1) val=$&half td=1n rise=1
 meas tran stage1_carry_rise trig v(c1) val=$&half td=1n rise=1 targ v(c2) val=$&half td=1n rise=1
 meas tran stage2_carry_rise trig v(c2) val=$&half td=1n rise=1 targ v(c3) val=$&half td=1n rise=1
@@ -72,26 +85,46 @@ let high_min_pct = 100 * vecmin(highs) / supply
 let low_max_pct = 100 * vecmax(lows) / supply
 print high_min_pct
 print low_max_pct
+if stage0_carry_rise > -1
 let stage0_carry_rise_ps = 1e12 * stage0_carry_rise
 print stage0_carry_rise_ps
+end
+if stage1_carry_rise > -1
 let stage1_carry_rise_ps = 1e12 * stage1_carry_rise
 print stage1_carry_rise_ps
+end
+if stage2_carry_rise > -1
 let stage2_carry_rise_ps = 1e12 * stage2_carry_rise
 print stage2_carry_rise_ps
+end
+if stage3_carry_rise > -1
 let stage3_carry_rise_ps = 1e12 * stage3_carry_rise
 print stage3_carry_rise_ps
+end
+if chain_cin_rise > -1
 let chain_cin_rise_ps = 1e12 * chain_cin_rise
 print chain_cin_rise_ps
+end
+if stage0_carry_fall > -1
 let stage0_carry_fall_ps = 1e12 * stage0_carry_fall
 print stage0_carry_fall_ps
+end
+if stage1_carry_fall > -1
 let stage1_carry_fall_ps = 1e12 * stage1_carry_fall
 print stage1_carry_fall_ps
+end
+if stage2_carry_fall > -1
 let stage2_carry_fall_ps = 1e12 * stage2_carry_fall
 print stage2_carry_fall_ps
+end
+if stage3_carry_fall > -1
 let stage3_carry_fall_ps = 1e12 * stage3_carry_fall
 print stage3_carry_fall_ps
+end
+if chain_cin_fall > -1
 let chain_cin_fall_ps = 1e12 * chain_cin_fall
 print chain_cin_fall_ps
+end
 .endc
 
 .end

@@ -49,6 +49,46 @@ foreach deck $decks {
     } -result $expected
 }
 
+# Delays: one that finds no edge drops out alone. Each starts at -1 s before its measure,
+# and no line but its guarded print reads it.
+proc unguarded {text} {
+    set lines [split $text \n]
+    set names [lmap {- name} [regexp -all -inline -line {^meas tran (\w+) trig } $text] { set name }]
+    set bad {}
+    foreach name $names {
+        set start [lsearch -exact $lines "let $name = -1"]
+        set measure [lsearch -glob $lines "meas tran $name trig *"]
+        set guard [lsearch -exact $lines "if $name > -1"]
+        set print [list "let ${name}_ps = 1e12 * $name" "print ${name}_ps" end]
+        set uses [lsearch -all -regexp $lines "\\m$name\\M"]
+        if {$start < 0 || $start > $measure || $guard < 0 || [lrange $lines $guard+1 $guard+3] ne $print
+                || $uses ne [lsort -integer [list $start $measure $guard [expr {$guard + 1}]]]} {
+            lappend bad $name
+        }
+    }
+    list [llength $names] $bad
+}
+
+foreach deck $decks {
+    set name [file rootname [file tail $deck]]
+    if {![regexp {^cascade([0-9]+)_} $name -> stages]} { continue }
+    test benches-late-$name "$name prints each delay only where its measure found an edge" -body {
+        unguarded [slurp $deck]
+    } -result [list [expr {2 * ($stages + 1)}] {}]
+}
+
+test benches-late-bare {a delay read with no guard is found} -body {
+    unguarded "let d = -1\nmeas tran d trig v(a) val=1 rise=1 targ v(b) val=1 rise=1\nlet d_ps = 1e12 * d\nprint d_ps\n"
+} -result {1 d}
+
+test benches-late-unset {a delay measured with no start value is found} -body {
+    unguarded "meas tran d trig v(a) val=1 rise=1 targ v(b) val=1 rise=1\nif d > -1\nlet d_ps = 1e12 * d\nprint d_ps\nend\n"
+} -result {1 d}
+
+test benches-late-used {a delay that another line reads is found} -body {
+    unguarded "let d = -1\nmeas tran d trig v(a) val=1 rise=1 targ v(b) val=1 rise=1\nlet e = 2 * d\nif d > -1\nlet d_ps = 1e12 * d\nprint d_ps\nend\n"
+} -result {1 d}
+
 # Expected levels: carry in, carry out, sum out of stages 0 to 3
 proc chain {inverting level} {
     lmap stage {0 1 2 3} { cascade::levels $inverting $stage $level }

@@ -34,6 +34,14 @@ Each delay has a `stretch = true` row at the end of `signoff/skafa.toml`, becaus
 signoff writes only figures with a row to `spec/values.csv` and `report.json`. The
 deck also prints its raw measures in seconds and volts, which no row reads.
 
+A carry that has not crossed 50% of vdd by the end of the run leaves its delay out,
+and the deck still prints both levels. Every delay starts at -1 s and is printed only
+if its measure has replaced that value. Signoff voids a run in which a failed measure
+is read by another line, and the print reads every delay, so each `[[bench]]` lists
+all of its delays under `may_fail`. A delay left out shows in the sign-off report as a
+stretch row that was not measured. No level read is listed, so a level that cannot be
+read still voids the run.
+
 ## Inverting adders
 
 An adder whose ports end in `COUT_N SUM_N` (such as `fa_mirror_1`) is chained with
@@ -48,8 +56,9 @@ accepts `A B CIN VGND VNB VPB VPWR` followed by either `COUT SUM` or `COUT_N SUM
 To add an adder:
 
 1. Add the cell to `CASCADE_CELLS` in the Makefile and run `make benches`.
-2. Add a `[[bench]]` for each new deck and a stretch row for each delay figure to the
-   cascade section of `signoff/skafa.toml`, then run `signoff validate signoff/skafa.toml`.
+2. Add a `[[bench]]` for each new deck, with its delays under `may_fail`, and a stretch
+   row for each delay figure to the cascade section of `signoff/skafa.toml`, then run
+   `signoff validate signoff/skafa.toml`.
 3. Run `tclsh tests/all.tcl -file benches.test`, which compares every committed deck
    with the generator's output.
 
@@ -77,11 +86,8 @@ and a list gives one run per value:
 Give `--out` a folder of your own, because signoff empties it first. The rows' own
 figures are those at the defaults.
 
-A weak carry can ripple more slowly than the read time, so a falling delay can find
-no edge before the run ends. These decks start every delay at 0 and print only the
-ones that were found, and their `[[bench]]` entries list the falling delays under
-`may_fail`, so the levels are still judged. To give another adder's decks this form,
-add it to `swept` in `benches/cascade.tcl` and run `make benches`.
+To give another adder's decks these parameters, add it to `swept` in
+`benches/cascade.tcl` and run `make benches`.
 
 ## fa_gdi_1
 
