@@ -140,17 +140,13 @@ later, every row holds at 100 ns, and all but the 8-stage chain at ss hold at 50
 | input slew | the carry-in ramp at 20 ps and at 1 ns instead of 100 ps |
 | read time | the levels read 20, 50 and 100 ns after each edge instead of 10 ns, to show when they settle; the row's own figure stays at 10 ns |
 
-The rows are locked, and signoff refuses a second `[[spec]]` of the same name, so the
-attempts cannot stand as `out_of_reach` records on the rows themselves. They go into
-the reasons of the pending rows instead, drafted here:
+Each attempt has a record of its own: fa_gdi_1 cascade sizing, fa_gdi_1 cascade input
+slew and fa_gdi_1 cascade read time. Each of the four locked rows names the three under
+`out_of_reach`, and the rows stay in the pending list while they are unmet.
 
-    skafa:spec:cascade4_fa_gdi_1_high   lowest high 0.9% of vdd at tt, 0.2% at ss, 10 ns after the carry-in edge (at least 90): the later stages' carry has not fallen. Sizing: the cell as drawn, output inverters n 0.42 / p 1.00, gives these figures. Input slew: a 20 ps carry-in ramp gives 1.1 / 0.2% (tt / ss), a 1 ns ramp 0.2 / 0.2%. Read time: 66.5 / 0.1% at 20 ns, 97.6 / 98.9% at 50 ns, 99.1 / 99.8% at 100 ns (Cascade benches, fa_gdi_1)
-    skafa:spec:cascade4_fa_gdi_1_low    highest low 100.2% of vdd at tt, 100.0% at ss, 10 ns after the carry-in edge (at most 10): the later stages' carry has not fallen. Sizing: the cell as drawn, output inverters n 0.42 / p 1.00, gives these figures. Input slew: a 20 ps carry-in ramp gives 100.2 / 100.0% (tt / ss), a 1 ns ramp 100.0 / 100.0%. Read time: 0.1 / 100.0% at 20 ns, 0.0 / 0.1% at 50 ns, 0.0 / 0.1% at 100 ns (Cascade benches, fa_gdi_1)
-    skafa:spec:cascade8_fa_gdi_1_high   lowest high 0.0% of vdd at tt, 0.2% at ss, 10 ns after the carry-in edge (at least 90): the later stages' carry has not fallen. Sizing: the cell as drawn, output inverters n 0.42 / p 1.00, gives these figures. Input slew: a 20 ps carry-in ramp gives 0.0 / 0.2% (tt / ss), a 1 ns ramp 0.0 / 0.2%. Read time: 0.0 / 0.1% at 20 ns, 95.9 / 0.1% at 50 ns, 98.9 / 99.5% at 100 ns (Cascade benches, fa_gdi_1)
-    skafa:spec:cascade8_fa_gdi_1_low    highest low 100.2% of vdd at tt, 100.0% at ss, 10 ns after the carry-in edge (at most 10): the later stages' carry has not fallen. Sizing: the cell as drawn, output inverters n 0.42 / p 1.00, gives these figures. Input slew: a 20 ps carry-in ramp gives 100.2 / 100.0% (tt / ss), a 1 ns ramp 100.0 / 100.0%. Read time: 100.2 / 100.0% at 20 ns, 0.1 / 100.0% at 50 ns, 0.0 / 0.1% at 100 ns (Cascade benches, fa_gdi_1)
-    skafa:spec:cascade*_fa_gdi_1_stage*_carry_fall   not measured where the carry has not fallen 11 ns after the carry-in edge: stage 3 of the 4-stage chain and stages 3-7 of the 8-stage chain at tt, stages 1-3 and 1-7 at ss (stretch rows, listed under the bench's may_fail)
-    skafa:spec:cascade*_fa_gdi_1_chain_cin_fall      not measured for the same reason, in both chains at both corners
-
-The last two rows are not for the pending list. The full sign-off run of 2026-12-20 at
-10:53 UTC, on this layout, printed every unmeasured stretch row as a note and failed none
-of them, and a pending row under which nothing fails must be removed.
+The falling delays that a 10 ns read does not find (stage 3 of the 4-stage chain and
+stages 3-7 of the 8-stage chain at tt, stages 1-3 and 1-7 of the two chains at ss, and
+the chain's falling delay in both chains at both corners) need no pending row. They are
+stretch rows, and the full sign-off run of 2026-12-20 at 10:53 UTC, on this layout,
+printed each of them as a note and failed none of them. A pending row under which
+nothing fails must be removed.
