@@ -460,16 +460,22 @@ figure is biased or a budget is at risk, and L that the finding is noted only.
        ``cascade{4,8}_fa_gdi_1_{high,low}``; the attempts in the cascade
        notes (``signoff sim ... --at ramp=...`` and ``--at read=...``).
    * - A9
-     - ``out_of_reach`` records cannot be attached to a locked row.
+     - ``out_of_reach`` records could not be attached to a locked row.
      - The cascade rows are in the locked limits file. ``signoff validate``
        refuses a second ``[[spec]]`` of the same name in the project file
        ("needs a name of its own").
      - L
-     - The three attempts of each swing row of ``fa_gdi_1`` stand in its
-       pending row and in the cascade notes. Attaching them to the rows needs
-       a change to the locked specification.
-     - ``signoff validate`` on a copy of ``signoff/skafa.toml`` with a
-       ``[[spec]]`` named ``cascade4_fa_gdi_1_high`` and ``out_of_reach``.
+     - The locked specification now carries them. Each of the four rows
+       ``cascade{4,8}_fa_gdi_1_{high,low}`` names three attempt records under
+       ``out_of_reach``: fa_gdi_1 cascade sizing, fa_gdi_1 cascade input slew
+       and fa_gdi_1 cascade read time, kept in ``doc/study/attempts/``. The
+       rows stay pending while they are unmet, and their pending rows name the
+       same records.
+     - ``signoff lock`` (LOCK PASS) and ``signoff validate
+       signoff/skafa.toml`` on commit 49210a8. ``signoff run
+       signoff/skafa.toml --only spec`` on the same commit notes each of the
+       four rows as unmet and recorded as out of reach, with the three
+       records.
    * - A10
      - ngspice's default charge tolerance puts large errors into GDI levels.
      - On the schematic at tt, a 100 ps step limit with the default charge
@@ -513,15 +519,20 @@ figure is biased or a budget is at risk, and L that the finding is noted only.
      - The stretch rows ``width_CELL`` read 6.82 um for the 14-site
        ``fa_mirror_1`` and 8.2 um for the 17-site cells: the nwell reaches
        0.19 um past each side, as the kit's does, so every row cell reads
-       0.38 um wide of its LEF ``SIZE``, and a 14-site cell cannot meet a
-       14-site row.
+       0.38 um wide of its LEF ``SIZE``. Against the rows' first bound of
+       6.44 um, a 14-site cell could not meet a 14-site row.
      - L
-     - tool: the rows gate nothing, so no pending row can hold them (signoff
-       asks for a row under which nothing fails to be removed). The project's
-       own check of width is the LEF ``SIZE``, which ``tpl::begin`` sets from
-       whole sites and the template test compares with the GDS boundary.
-     - ``signoff run signoff/skafa.toml``, ``spec`` notes of
-       ``width_fa_mirror_1``, ``width_fa_ccmos_1`` and ``width_fa_gdi_1``.
+     - The locked width rows now read the bounding box: at most 6.82 um for
+       14 sites and 7.74 um for the 16 sites of ``fa_gdifull_1``, each being
+       the sites plus the nwell's 0.19 um past each side. ``fa_mirror_1``
+       meets its row. The 17-site cells still miss theirs (pending
+       ``unmet:width_fa_ccmos_1`` and ``unmet:width_fa_gdi_1``). The
+       project's own check of width stays the LEF ``SIZE``, which
+       ``tpl::begin`` sets from whole sites and the template test compares
+       with the GDS boundary.
+     - ``signoff run signoff/skafa.toml --only spec`` on commit 49210a8:
+       ``width_fa_mirror_1`` met at 6.82 um (at most 6.82), and
+       ``width_fa_ccmos_1`` and ``width_fa_gdi_1`` missed at 8.2 um.
 
 Polarity inverters in ripple8
 -----------------------------
