@@ -341,7 +341,7 @@ proc ch::phase {session points name runVar markVar} {
     dict set run cost ${name}_s [lap mark]
     dict set run cost ${name}_n $count
     dict set run cost ${name}_lengthened $lengthened
-    puts "  [dict get $run cell] [dict get $run corner name]: $count transients in [dict get $run cost ${name}_s] s"
+    puts "  [dict get $run cell] [dict get $run corner name]: $count points, [expr {2 * $count}] transients, in [dict get $run cost ${name}_s] s"
 }
 
 # Give the seconds since the mark, and move the mark to now
@@ -464,8 +464,7 @@ proc ch::unsettled {job numbers slew load vdd cell corner} {
 }
 
 # Describe a failed delay or slew measure by the level its output reached at the end
-# of the edge's window: l1 at t2 for the first edge, l2 at tlast for the second. The
-# second edge also gives l1, the level it began from. A missing or garbled level fails.
+# of the edge's window (l1 or l2, read at tlast). A missing or garbled level fails.
 proc ch::miss {job measure line slew load values window vdd} {
     set id [dict get $job id]
     if {![regexp {^([ds])([12])_(.+)$} $measure -> kind edge out]} {
@@ -478,22 +477,16 @@ proc ch::miss {job measure line slew load values window vdd} {
     if {$output eq ""} { error "measure: job $id has no output for $measure" }
     set rising [expr {($edge == 1) == ($sense eq "positive_unate")}]
 
-    # read the levels of the block
-    set levels {}
-    for {set e 1} {$e <= $edge} {incr e} {
-        lassign [measure::check $values [list l${e}_$out ""]] got bad
-        if {[llength $bad]} {
-            error "measure: $id $measure failed at slew=$slew load=$load with no level to report (l${e}_$out: [lindex $bad 0 1])"
-        }
-        dict set levels $e [dict get $got l${e}_$out]
+    # read the level of the edge
+    lassign [measure::check $values [list l${edge}_$out ""]] got bad
+    if {[llength $bad]} {
+        error "measure: $id $measure failed at slew=$slew load=$load with no level to report (l${edge}_$out: [lindex $bad 0 1])"
     }
 
-    lassign [deck::level_times $slew $load {*}$window] t2 tlast
     dict create job $id input [dict get $job input] output $output edge [expr {$rising ? "rise" : "fall"}] \
         measure $measure line $line slew $slew load $load vdd $vdd \
-        need [expr {$kind eq "d" ? 50 : ($rising ? 80 : 20)}] level [dict get $levels $edge] \
-        at [expr {$edge == 1 ? "t2" : "tlast"}] time [expr {$edge == 1 ? $t2 : $tlast}] \
-        start [expr {$edge == 2 ? [dict get $levels 1] : ""}]
+        need [expr {$kind eq "d" ? 50 : ($rising ? 80 : 20)}] level [dict get $got l${edge}_$out] \
+        time [deck::read_time $slew $load {*}$window]
 }
 
 # Check whether a miss ended short of the level its measure needs. One that ended past
@@ -513,9 +506,8 @@ proc ch::volts {level vdd} {
 # Describe the level of a miss, as the record and the summary give it
 proc ch::reached {miss} {
     dict with miss {
-        set text "[volts $level $vdd] at [format %.6g [expr {$time * 1e9}]] ns ($at),"
+        set text "[volts $level $vdd] at [format %.6g [expr {$time * 1e9}]] ns, the window's end,"
         append text " [expr {[short $miss] ? "short of" : "past"}] $need%"
-        if {$start ne ""} { append text ", from [volts $start $vdd] at t2" }
     }
     return $text
 }

@@ -65,23 +65,20 @@ proc deck::window {slew load tset0 tset1} {
     expr {$slew / 0.6 + $tset0 + $tset1 * $load}
 }
 
-# Give the edge times of one point in seconds: the input rises at t1, falls at t2 and
-# the transient ends at tstop; tr is the full ramp, whose 20-80% part is the slew
+# Give the times of one edge's transient in seconds: the input ramps at t1 over tr
+# (the full ramp, whose 20-80% part is the slew), the window ends at t2, where the
+# transient stops, and the output level is read at tlast, just before it
 proc deck::times {slew load tset0 tset1} {
     variable start_ns
     variable tlast_gap
-    set tr [expr {$slew / 0.6}]
-    set window [window $slew $load $tset0 $tset1]
     set t1 [expr {$start_ns * 1e-9}]
-    set t2 [expr {$t1 + $window}]
-    set tstop [expr {$t1 + 2 * $window}]
-    dict create t1 $t1 tr $tr t2 $t2 tstop $tstop tlast [expr {$tstop - $tlast_gap}]
+    set t2 [expr {$t1 + [window $slew $load $tset0 $tset1]}]
+    dict create t1 $t1 tr [expr {$slew / 0.6}] t2 $t2 tlast [expr {$t2 - $tlast_gap}]
 }
 
-# Give the times in seconds at which the output levels are read: t2 (l1) and tlast (l2)
-proc deck::level_times {slew load tset0 tset1} {
-    set times [times $slew $load $tset0 $tset1]
-    list [dict get $times t2] [dict get $times tlast]
+# Give the time in seconds at which an output level is read
+proc deck::read_time {slew load tset0 tset1} {
+    dict get [times $slew $load $tset0 $tset1] tlast
 }
 
 # Write the circuit: models, the cell, ideal supplies, a source per input and a load
@@ -124,46 +121,47 @@ proc deck::state {inputs values switching vdd} {
     return $c
 }
 
-# Write the measures of one transient: input rises at t1 and falls at t2.
-# arcs: list of {output sense}; returns {commands names}, names as {name meas-line}.
+# Write the measures of one state: edge 1 is the input rising, edge 2 falling, each in
+# a transient of its own. arcs: list of {output sense}; returns {{edge1 edge2} names},
+# names as {name meas-line}.
 proc deck::measures {input arcs vdd} {
     set half [format %.6g [expr {$vdd / 2.0}]]
     set v20 [format %.6g [expr {$vdd * 0.2}]]
     set v80 [format %.6g [expr {$vdd * 0.8}]]
     set in [string tolower $input]
-    set lines {}
-    foreach arc $arcs {
-        lassign $arc output sense
-        set out [string tolower $output]
-        foreach edge {1 2} from {t1 t2} inedge {rise fall} {
+    set edges {}
+    set names {}
+    foreach edge {1 2} inedge {rise fall} {
+        set lines {}
+        foreach arc $arcs {
+            lassign $arc output sense
+            set out [string tolower $output]
             set rising [expr {($edge == 1) == ($sense eq "positive_unate")}]
             set outedge [expr {$rising ? "rise" : "fall"}]
-            lappend lines "meas tran d${edge}_$out trig v($in) val=$half td=\$&$from $inedge=1 targ v($out) val=$half td=\$&$from $outedge=1"
+            lappend lines "meas tran d${edge}_$out trig v($in) val=$half td=\$&t1 $inedge=1 targ v($out) val=$half td=\$&t1 $outedge=1"
             if {$rising} {
-                lappend lines "meas tran s${edge}_$out trig v($out) val=$v20 td=\$&$from rise=1 targ v($out) val=$v80 td=\$&$from rise=1"
+                lappend lines "meas tran s${edge}_$out trig v($out) val=$v20 td=\$&t1 rise=1 targ v($out) val=$v80 td=\$&t1 rise=1"
             } else {
-                lappend lines "meas tran s${edge}_$out trig v($out) val=$v80 td=\$&$from fall=1 targ v($out) val=$v20 td=\$&$from fall=1"
+                lappend lines "meas tran s${edge}_$out trig v($out) val=$v80 td=\$&t1 fall=1 targ v($out) val=$v20 td=\$&t1 fall=1"
             }
+            lappend lines "meas tran l${edge}_$out find v($out) at=\$&tlast"
         }
-        lappend lines "meas tran l1_$out find v($out) at=\$&t2" "meas tran l2_$out find v($out) at=\$&tlast"
+        foreach kind {qi qp qb} source [list v$in vvpwr vvpb] {
+            lappend lines "meas tran $kind$edge integ i($source) from=\$&t1 to=\$&t2"
+        }
+        foreach line $lines { lappend names [lindex $line 2] $line }
+        lappend edges [join $lines \n]
     }
-    foreach edge {1 2} from {t1 t2} to {t2 tstop} {
-        lappend lines "meas tran qi$edge integ i(v$in) from=\$&$from to=\$&$to"
-        lappend lines "meas tran qp$edge integ i(vvpwr) from=\$&$from to=\$&$to"
-        lappend lines "meas tran qb$edge integ i(vvpb) from=\$&$from to=\$&$to"
-    }
-    set names {}
-    foreach line $lines {
-        lappend names [lindex $line 2] $line
-    }
-    return [list [join $lines \n] $names]
+    return [list $edges $names]
 }
 
-# Write the transient of one state at one point; it opens with "@job ID slew load" and
-# closes with "@end ID". The first step is a twentieth of the ramp (2 to 20 ps), the
-# largest a fortieth of the transient; the tight truncation tolerance (trtol) keeps the
-# edges fine. The plot is destroyed after its measures, because kept plots slow every
-# later transient.
+# Write the transients of one state at one point, inside "@job ID slew load" and
+# "@end ID": the input rises from the operating point of the low state, then, in a
+# transient of its own, falls from that of the high state, so every edge starts from
+# a settled cell, as the tables mean and as signoff simulates them. The first step is
+# a twentieth of the ramp (2 to 20 ps), the largest a twentieth of the window; the
+# tight truncation tolerance (trtol) keeps the edges fine. Each plot is destroyed after
+# its measures, because kept plots slow every later transient.
 proc deck::point {job inputs outputs vdd slew load window meas} {
     lassign $window tset0 tset1
     set times [times $slew $load $tset0 $tset1]
@@ -171,19 +169,22 @@ proc deck::point {job inputs outputs vdd slew load window meas} {
     set step [expr {min(2e-11, max(2e-12, $tr / 20.0))}]
     set in [string tolower [dict get $job input]]
 
-    # set the state, the ramps and the loads
+    # set the side inputs and the loads
     set c [state $inputs [dict get $job values] [dict get $job input] $vdd]
-    append c "alter @v$in\[pwl\] = \[ 0 0 [num $t1] 0 [num [expr {$t1 + $tr}]] $vdd [num $t2] $vdd [num [expr {$t2 + $tr}]] 0 \]\n"
     foreach output $outputs { append c "alter cl[string tolower $output] = $load\n" }
 
     # give the measures the edge times, in the const plot, because every transient
     # opens a new plot and hides the last one's vectors
     append c "setplot const\n"
-    foreach name {t1 t2 tstop tlast} { append c "let $name = [num [set $name]]\n" }
+    foreach name {t1 t2 tlast} { append c "let $name = [num [set $name]]\n" }
 
+    # run the rising edge, then the falling one
     append c "echo @job [dict get $job id] $slew $load\n"
-    append c "tran [num $step] [num $tstop] 0 [num [expr {$tstop / 40.0}]]\n$meas\n"
-    append c "echo @end [dict get $job id]\ndestroy all\n"
+    foreach {from to} [list 0 $vdd $vdd 0] edge $meas {
+        append c "alter @v$in\[pwl\] = \[ 0 $from [num $t1] $from [num [expr {$t1 + $tr}]] $to \]\n"
+        append c "tran [num $step] [num $t2] 0 [num [expr {($t2 - $t1) / 20.0}]]\n$edge\ndestroy all\n"
+    }
+    append c "echo @end [dict get $job id]\n"
     return $c
 }
 

@@ -81,17 +81,17 @@ proc miss_collect {name} {
     list $results $failures $misses
 }
 
-test char-miss-1 {a failed delay gives one record with the level at t2 and its time, and no run failure} -body {
+test char-miss-1 {a failed delay gives one record with the level at its window's end and its time, and no run failure} -body {
     lassign [miss_collect miss.out] results failures misses
     set miss [lindex $misses 0]
     list [llength $failures] [lindex $failures 0] [dict get $miss level] [format %.6g [dict get $miss time]] \
         [dict size $results]
-} -result {4 {fa_gdi_1 tt_025C_1v80 {A.00 SUM rise slew=1e-11 load=5e-16} {d1_sum failed: SUM at 0.4367 V (24.3% of vdd) at 3.11167 ns (t2), short of 50%} {meas tran d1_sum trig v(a) val=0.9 td=$&t1 rise=1 targ v(sum) val=0.9 td=$&t1 rise=1}} 4.366597e-01 3.11167e-09 0}
+} -result {4 {fa_gdi_1 tt_025C_1v80 {A.00 SUM rise slew=1e-11 load=5e-16} {d1_sum failed: SUM at 0.4367 V (24.3% of vdd) at 3.11067 ns, the window's end, short of 50%} {meas tran d1_sum trig v(a) val=0.9 td=$&t1 rise=1 targ v(sum) val=0.9 td=$&t1 rise=1}} 4.366597e-01 3.11067e-09 0}
 
-test char-miss-2 {a slew needs 80% rising and 20% falling, and the second edge gives its level at tlast and its start} -body {
+test char-miss-2 {a slew needs 80% rising and 20% falling, and the falling edge gives its own level} -body {
     lassign [miss_collect miss.out] results failures misses
     lmap f [lrange $failures 1 3] {lrange $f 2 3}
-} -result {{{A.00 SUM rise slew=1e-11 load=5e-16} {s1_sum failed: SUM at 0.4367 V (24.3% of vdd) at 3.11167 ns (t2), short of 80%}} {{A.00 SUM fall slew=1e-11 load=5e-16} {d2_sum failed: SUM at 0.0000 V (0.0% of vdd) at 6.20233 ns (tlast), past 50%, from 0.4367 V (24.3% of vdd) at t2}} {{A.00 SUM fall slew=1e-11 load=5e-16} {s2_sum failed: SUM at 0.0000 V (0.0% of vdd) at 6.20233 ns (tlast), past 20%, from 0.4367 V (24.3% of vdd) at t2}}}
+} -result {{{A.00 SUM rise slew=1e-11 load=5e-16} {s1_sum failed: SUM at 0.4367 V (24.3% of vdd) at 3.11067 ns, the window's end, short of 80%}} {{A.00 SUM fall slew=1e-11 load=5e-16} {d2_sum failed: SUM at 0.0000 V (0.0% of vdd) at 3.11067 ns, the window's end, past 50%}} {{A.00 SUM fall slew=1e-11 load=5e-16} {s2_sum failed: SUM at 0.0000 V (0.0% of vdd) at 3.11067 ns, the window's end, past 20%}}}
 
 test char-miss-3 {a failed delay without its level measure fails} -body {
     miss_collect miss_nolevel.out
@@ -136,7 +136,7 @@ test char-miss-8 {the worst level is the lowest of a rising output and the highe
 test char-miss-9 {the summary gives one line per arc with its worst level, time, job and point} -body {
     lassign [miss_collect miss.out] results failures misses
     split [string trimright [ch::summary fa_gdi_1 tt_025C_1v80 $misses] \n] \n
-} -result {{# fa_gdi_1 tt_025C_1v80: worst level reached per arc where a delay or slew measure failed} {A>SUM rise     0.4367 V (24.3% of vdd) at 3.11167 ns (t2), short of 50%, d1_sum of job A.00 at slew 0.01 ns and load 0.0005 pF (2 misses)} {A>SUM fall     0.0000 V (0.0% of vdd) at 6.20233 ns (tlast), past 50%, from 0.4367 V (24.3% of vdd) at t2, d2_sum of job A.00 at slew 0.01 ns and load 0.0005 pF (2 misses)}}
+} -result {{# fa_gdi_1 tt_025C_1v80: worst level reached per arc where a delay or slew measure failed} {A>SUM rise     0.4367 V (24.3% of vdd) at 3.11067 ns, the window's end, short of 50%, d1_sum of job A.00 at slew 0.01 ns and load 0.0005 pF (2 misses)} {A>SUM fall     0.0000 V (0.0% of vdd) at 3.11067 ns, the window's end, past 50%, d2_sum of job A.00 at slew 0.01 ns and load 0.0005 pF (2 misses)}}
 
 test char-miss-10 {a summary without misses says so} -body {
     lindex [split [ch::summary fa_gdi_1 tt_025C_1v80 {}] \n] 1
@@ -323,39 +323,41 @@ test char-pick-6 {an edge goes with the sense} -body {
 } -result {1 2 2 1}
 
 # Windows
-test char-window-1 {each edge's window is the ramp and the settling time, and the second edge starts one window after the first} -body {
+test char-window-1 {an edge's window is the ramp and the settling time, and the transient stops at its end} -body {
     set slew 1e-10; set load 2e-14; set tset0 1e-9; set tset1 1e5
     set times [deck::times $slew $load $tset0 $tset1]
     set window [expr {$slew / 0.6 + $tset0 + $tset1 * $load}]
     list [expr {abs([dict get $times t2] - [dict get $times t1] - $window) < 1e-18}] \
-        [expr {abs([dict get $times tstop] - [dict get $times t2] - $window) < 1e-18}] \
         [expr {abs([deck::window $slew $load $tset0 $tset1] - $window) < 1e-18}] \
         [expr {abs([dict get $times tr] - $slew / 0.6) < 1e-18}]
-} -result {1 1 1 1}
-
-test char-window-3 {the levels are read at t2 and 1 ps before tstop} -body {
-    set slew 1e-10; set load 2e-14; set tset0 1e-9; set tset1 1e5
-    set times [deck::times $slew $load $tset0 $tset1]
-    lassign [deck::level_times $slew $load $tset0 $tset1] at2 atlast
-    list [expr {abs($at2 - [dict get $times t2]) < 1e-18}] \
-        [expr {abs($atlast - ([dict get $times tstop] - 1e-12)) < 1e-18}] \
-        [expr {abs([dict get $times tlast] - $atlast) < 1e-18}]
 } -result {1 1 1}
 
-test char-window-4 {a point's commands hold the side inputs, ramp the input over slew/0.6, load every output and give the measures its times} -body {
+test char-window-3 {the level is read 1 ps before the window's end} -body {
+    set slew 1e-10; set load 2e-14; set tset0 1e-9; set tset1 1e5
+    set times [deck::times $slew $load $tset0 $tset1]
+    list [expr {abs([deck::read_time $slew $load $tset0 $tset1] - ([dict get $times t2] - 1e-12)) < 1e-18}] \
+        [expr {abs([dict get $times tlast] - ([dict get $times t2] - 1e-12)) < 1e-18}]
+} -result {1 1}
+
+test char-window-4 {a point holds the side inputs, loads every output, and runs the rising and then the falling edge from its own start, each ramp slew/0.6 long} -body {
     set job [dict create id A.01 input A values {B 0 CIN 1} arcs {{SUM negative_unate}}]
-    set c [deck::point $job {A B CIN} {COUT SUM} 1.8 6e-11 1e-14 {2e-9 1e5} "meas tran x"]
+    lassign [deck::measures A [dict get $job arcs] 1.8] meas names
+    set c [deck::point $job {A B CIN} {COUT SUM} 1.8 6e-11 1e-14 {2e-9 1e5} $meas]
     set times [deck::times 6e-11 1e-14 2e-9 1e5]
-    regexp {alter @va\[pwl\] = \[ 0 0 (\S+) 0 (\S+) 1.8 (\S+) 1.8 (\S+) 0 \]} $c -> a b c2 d
+    set ramps [regexp -all -inline -line {^alter @va\[pwl\] = \[ 0 (\S+) (\S+) (\S+) (\S+) (\S+) \]$} $c]
+    set ok {}
+    foreach {- from t1 from2 t1r to} $ramps {
+        lappend ok [list $from $to [expr {$from == $from2 && abs($t1r - $t1 - 1e-10) < 1e-18 && abs($t1 - [dict get $times t1]) < 1e-18}]]
+    }
     regexp -line {^let t2 = (\S+)$} $c -> t2
     list [regexp -all -line {^alter @v(b|cin)\[pwl\] = \[ 0 (0|1.8) 1e-9 (0|1.8) \]$} $c] \
-        [regexp -line {^alter @vcin\[pwl\] = \[ 0 1.8 1e-9 1.8 \]$} $c] \
-        [expr {abs(($b - $a) - 1e-10) < 1e-18 && abs(($d - $c2) - 1e-10) < 1e-18}] \
-        [expr {abs($c2 - [dict get $times t2]) < 1e-18 && abs($t2 - [dict get $times t2]) < 1e-18}] \
+        [regexp -line {^alter @vcin\[pwl\] = \[ 0 1.8 1e-9 1.8 \]$} $c] $ok \
+        [expr {abs($t2 - [dict get $times t2]) < 1e-18}] \
+        [regexp -all -line "^tran \\S+ [deck::num [dict get $times t2]] 0 \\S+$" $c] \
         [regexp -all -line {^alter cl(cout|sum) = 1e-14$} $c] \
-        [regexp -line {^echo @job A.01 6e-11 1e-14$} $c] [regexp -line {^meas tran x$} $c] \
-        [regexp {reset|alterparam} $c]
-} -result {2 1 1 1 2 1 1 0}
+        [regexp -line {^echo @job A.01 6e-11 1e-14$} $c] [regexp {reset|alterparam} $c] \
+        [expr {[string first d1_sum $c] < [string first "alter @va\[pwl\] = \[ 0 1.8" $c] && [string first "alter @va\[pwl\] = \[ 0 1.8" $c] < [string first d2_sum $c]}]
+} -result {2 1 {{0 1.8 1} {1.8 0 1}} 1 2 2 1 0 1}
 
 test char-window-5 {a lengthened window is the factor times longer, at every load} -body {
     lassign [deck::lengthen 3e-9 1.5e5] tset0 tset1
@@ -663,17 +665,13 @@ proc miss_rows_problems {pending paths} {
         foreach line [split [slurp $path] \n] {
             set line [string trim $line]
             if {$line eq "" || [string index $line 0] eq "#"} continue
-            if {![regexp {^(\S+)>(\S+) (rise|fall)\s+\S+ V \((\S+)% of vdd\) at (\S+) ns \((?:t2|tlast)\), (short of|past) \d+%(?:, from \S+ V \((\S+)% of vdd\) at t2)?,} $line -> in out edge pct t sense from]} {
+            if {![regexp {^(\S+)>(\S+) (rise|fall)\s+\S+ V \((\S+)% of vdd\) at (\S+) ns, the window's end, (short of|past) \d+%,} $line -> in out edge pct t sense]} {
                 error "misses: $path: unparsed line: $line"
             }
             set key "char:$cell:$corner/$in-$out-$edge"
             lappend keys $key
             if {![regexp -line "^$key\\s+(.*)\$" $pending -> reason]} { lappend bad "$key has no row"; continue }
-            if {$sense eq "past"} {
-                set want "([percent $from]% of vdd at its end)"
-            } else {
-                set want "[percent $pct]% of vdd at [format %.2f $t] ns"
-            }
+            set want "[percent $pct]% of vdd at [format %.2f $t] ns"
             if {[string first $want $reason] < 0} { lappend bad "$key does not say $want" }
         }
     }
@@ -695,17 +693,17 @@ test char-pending-rows-2 {a level that moved, a row without its miss and a miss 
     file mkdir [file join $dir fa_x tt_025C_1v80]
     set f [open [file join $dir fa_x tt_025C_1v80 misses.txt] w]
     puts $f "# fa_x tt_025C_1v80: worst level per arc"
-    puts $f "A>SUM rise     0.0497 V (2.8% of vdd) at 6.20233 ns (tlast), short of 50%, d2_sum of job A.10 at slew 0.01 ns and load 0.0005 pF (3 misses)"
-    puts $f "B>SUM fall     0.0000 V (0.0% of vdd) at 6.20233 ns (tlast), past 50%, from 0.4367 V (24.3% of vdd) at t2, d2_sum of job B.00 at slew 0.01 ns and load 0.0005 pF (2 misses)"
+    puts $f "A>SUM rise     0.0497 V (2.8% of vdd) at 3.11067 ns, the window's end, short of 50%, d2_sum of job A.10 at slew 0.01 ns and load 0.0005 pF (3 misses)"
+    puts $f "B>SUM fall     0.0000 V (0.0% of vdd) at 3.11067 ns, the window's end, past 50%, d2_sum of job B.00 at slew 0.01 ns and load 0.0005 pF (2 misses)"
     close $f
     set paths [list [file join $dir fa_x tt_025C_1v80 misses.txt]]
-    set good "char:fa_x:tt_025C_1v80/A-SUM-rise  SUM rise: 2.8% of vdd at 6.20 ns\nchar:fa_x:tt_025C_1v80/B-SUM-fall  SUM fall: never rose (24.3% of vdd at its end)\n"
+    set good "char:fa_x:tt_025C_1v80/A-SUM-rise  SUM rise: 2.8% of vdd at 3.11 ns\nchar:fa_x:tt_025C_1v80/B-SUM-fall  SUM fall: already past 50% at 0.0% of vdd at 3.11 ns\n"
     set moved [string map {2.8% 2.9%} $good]
     set stale "$good\nchar:fa_x:tt_025C_1v80/CIN-SUM-rise  gone\n"
     set short [lindex [split $good \n] 0]
     list [miss_rows_problems $good $paths] [miss_rows_problems $moved $paths] \
         [miss_rows_problems $stale $paths] [miss_rows_problems $short $paths]
-} -result {{} {{char:fa_x:tt_025C_1v80/A-SUM-rise does not say 2.8% of vdd at 6.20 ns}} {{char:fa_x:tt_025C_1v80/CIN-SUM-rise names no miss}} {{char:fa_x:tt_025C_1v80/B-SUM-fall has no row}}}
+} -result {{} {{char:fa_x:tt_025C_1v80/A-SUM-rise does not say 2.8% of vdd at 3.11 ns}} {{char:fa_x:tt_025C_1v80/CIN-SUM-rise names no miss}} {{char:fa_x:tt_025C_1v80/B-SUM-fall has no row}}}
 
 test char-pending-rows-3 {a garbled misses line fails} -body {
     set path [makeFile "A>SUM rise somewhere\n" misses_garbled.txt]

@@ -47,8 +47,15 @@ output edge therefore picks its own state:
    takes the state with the greatest delay at that point. The transition and the
    energy of that entry come from the same state.
 
-One transient carries both input edges (the input rises, then falls) and measures
-every output that the state switches. The first windows are long (3 ns plus 150 ns
+Each point runs two transients, one for each input edge, and each measures every
+output that the state switches. The rising input starts from the operating point of
+the low state and the falling input from that of the high state, so every edge starts
+from a settled cell. This is what a table means, and it is how signoff's `arcs`
+simulates an edge. An earlier version carried both edges in one transient, and the
+falling edge then started from whatever the rising one had left. For `fa_gdi_1`,
+whose GDI nodes creep towards the rail for hundreds of nanoseconds, that start made B
+falling to COUT falling read up to 45% fast against `arcs` at ss (design review,
+row A15). The first windows are long (3 ns plus 150 ns
 per pF of load per unit of drive). Later windows are sized from the corner points:
 1.5 times the time by which the output should have reached its rail (half the ramp,
 the delay and three transitions) plus 0.1 ns. At the end of each window every output
@@ -135,14 +142,13 @@ with its reason. A cell missing from the tt Liberty gets a Verilog model without
 
 A delay or slew measure that ngspice reports out of interval inside its own job's
 block is recorded by the level its output reached at the end of that edge's window.
-The first edge is read with `l1` at `t2`, the second with `l2` at `tlast` (1 ps before
-the end of the transient), and a record of the second edge also gives `l1`, the level
-that edge began from. Each such record holds:
+The level is read 1 ps before the end of the edge's transient (`l1` for the rising
+input, `l2` for the falling one). Each such record holds:
 
 | field | content |
 |---|---|
 | arc | job (input and side state), output, edge and grid point, such as `A.00 SUM rise slew=1e-11 load=5e-16` |
-| reason | measure, level in V and in % of vdd, time and read point (`t2` or `tlast`), and whether the level is short of or past the level needed |
+| reason | measure, level in V and in % of vdd, the time it was read, and whether the level is short of or past the level needed |
 | deck line | the `meas` command as sent |
 
 A delay needs 50% of vdd, a slew 80% on a rising output and 20% on a falling one. A
@@ -154,7 +160,8 @@ failure. An error line that names one of the block's measures with no value (suc
 as `find(AT) : out of interval` on a level measure) becomes that measure's one failure
 record. Every other error or warning of ngspice, in a block or outside one, is a run
 failure as well. A run failure is labelled `ngspice:` only where ngspice reported it
-or stopped; an error of the transcript reader keeps its own label (`measure:`). The same misses are kept as dicts under `misses` in `result.tcl`.
+or stopped; an error of the transcript reader keeps its own label (`measure:`). The
+same misses are kept as dicts under `misses` in `result.tcl`.
 
 When a (cell, corner) fails, `char/char.tcl` also writes `misses.txt` beside
 `result.tcl` and prints it. It holds one line per arc (input, output, edge) with the
