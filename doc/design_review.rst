@@ -364,8 +364,9 @@ figure is biased or a budget is at risk, and L that the finding is noted only.
        would change a row of the edges table for the adders, so the change is
        left for a layout of its own, with ``fa_mirror_2`` in step 5.
        ``fa_mirror_1`` meets its row at 14 sites.
-     - ``signoff run signoff/skafa.toml`` prints ``width_fa_ccmos_1`` (7.82,
-       stretch, not met) and ``width_fa_mirror_1`` (6.44, met). The adder page
+     - ``signoff run signoff/skafa.toml`` prints ``width_fa_ccmos_1`` (8.2 um
+       on the bounding box against 6.82, stretch, not met) and
+       ``width_fa_mirror_1`` (6.82, met; row A13). The adder page
        (``doc/study/adders.md``) gives both beside the kit.
    * - A3
      - The NMOS series node of the carry stage cannot be cut without a DRC

@@ -23,14 +23,14 @@ module fa_ccmos_1 (
     assign SUM = A ^ B ^ CIN;
     specify
         (A +=> COUT) = (0.208, 0.314);
-        (B +=> COUT) = (0.215, 0.330);
+        (B +=> COUT) = (0.215, 0.335);
         (CIN +=> COUT) = (0.205, 0.303);
-        if (!B&!CIN | B&CIN) (A +=> SUM) = (0.224, 0.364);
-        if (!B&CIN | B&!CIN) (A -=> SUM) = (0.449, 0.376);
-        if (!A&!CIN | A&CIN) (B +=> SUM) = (0.233, 0.390);
-        if (!A&CIN | A&!CIN) (B -=> SUM) = (0.482, 0.364);
+        if (!B&!CIN | B&CIN) (A +=> SUM) = (0.224, 0.372);
+        if (!B&CIN | B&!CIN) (A -=> SUM) = (0.456, 0.376);
+        if (!A&!CIN | A&CIN) (B +=> SUM) = (0.233, 0.400);
+        if (!A&CIN | A&!CIN) (B -=> SUM) = (0.487, 0.364);
         if (!A&!B | A&B) (CIN +=> SUM) = (0.222, 0.349);
-        if (!A&B | A&!B) (CIN -=> SUM) = (0.451, 0.365);
+        if (!A&B | A&!B) (CIN -=> SUM) = (0.453, 0.365);
     endspecify
 endmodule
 `default_nettype wire
