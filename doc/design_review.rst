@@ -7,8 +7,10 @@ found by reading, and two of them were simulated at schematic level. The third
 review (T1-T5) read the revised plan and backed its findings with small runs. Every
 finding of the reviews has a fix in the plan, and each row below names the test or
 run that shows it. Row C1 was found while the characteriser landed, rows A1-A4
-while the first adders were drawn, and rows A5-A13 while ``fa_gdi_1`` was drawn;
-where a row has no fix, it says why. Where the fix has not landed, the row gives the step of the order of work and
+while the first adders were drawn, and rows A5-A13 while ``fa_gdi_1`` was drawn.
+Rows L1-L3, U1, U3 and U5 come from the review of results and the fourth review,
+and rows A14-A20 were found while those were repaired. Where a row has no fix, it
+says why. Where the fix has not landed, the row gives the step of the order of work and
 the row of ``signoff/pending`` that keeps it open, and you replace both with the
 test name when it lands. A test is named by its file and test name, a run by its
 command.
@@ -320,12 +322,14 @@ figure is biased or a budget is at risk, and L that the finding is noted only.
        133.1 ps from ngspice for the same arc and passes it, within 2 ps of the
        low end. Against the high end the table reads 7.4% fast.
      - M
-     - None yet: the characteriser measures each edge after the opposite edge
-       of the same input, and the other histories are not simulated. The
-       finding is kept for the adders, whose carry stacks have more inner
-       nodes, and for the energy and delay study of step 9.
+     - In part. Each edge now starts from the operating point of its starting
+       state (row A15), one history and the one that ``arcs`` simulates for
+       its slowest side state. Histories that leave an inner node elsewhere
+       are still not simulated, so a table can read fast against them. The
+       finding is kept for the energy and delay study of step 9.
      - ``signoff run signoff/skafa.toml`` (``arcs``, item
-       ``aoi21_1/ss_100C_1v60/delay/A1-Y/rise``) on commit dcbd9db.
+       ``aoi21_1/ss_100C_1v60/delay/A1-Y/rise``) on commit dcbd9db; ``arcs``
+       on every cell at both corners on commit 322f76b.
    * - A1
      - Input pins on li1 cannot serve the mirror adders (found while step 3 was
        drawn).
@@ -534,6 +538,178 @@ figure is biased or a budget is at risk, and L that the finding is noted only.
      - ``signoff run signoff/skafa.toml --only spec`` on commit 49210a8:
        ``width_fa_mirror_1`` met at 6.82 um (at most 6.82), and
        ``width_fa_ccmos_1`` and ``width_fa_gdi_1`` missed at 8.2 um.
+   * - L1
+     - Leakage was mostly ngspice's ``gmin``.
+     - ``fa_ccmos_1`` at tt: an operating point at the default ``gmin`` (1e-12 S
+       across every junction) gave 0.0354 nW, equal to the Liberty, and 0.0070 nW
+       at 1e-15. The difference is a fixed conductance, (1.8/1.6)^2 apart
+       between tt and ss, so the figure rose 1.3 times from tt to ss while a
+       device's off current rises 75 to 200 times. The README put it down to
+       well junctions, which the extracted netlist does not hold.
+     - M
+     - Leakage comes from operating points at ``gmin`` 1e-18, and each state is
+       run again at 1e-19. A state that moves by more than 5% fails the run. The
+       transients keep the default (row A14 gives why 1e-18 and not 1e-15).
+     - ``tests/char.sim.test`` char-leak-hand: on ``aoi21_1`` at A1=0, A2=1,
+       B1=0 the default ``gmin`` adds 0.00648 nW, which is 2 junctions x 1e-12 S
+       x (1.8 V)^2 counted by hand. ``tests/char.test`` char-leak-1 to
+       char-leak-4 (a move just inside and just past 5%, up and down, a missing
+       state, a garbled figure). ``make char`` on commit 322f76b: no state of
+       any cell moved by more than 0.9% from 1e-18 to 1e-19.
+   * - L2
+     - The kit's own Liberty is not a like-for-like reference.
+     - Kit ``fa_1``, CIN fall to COUT fall, 0.1 ns, 10 fF: a hand deck on the
+       kit's netlist gave 428 ps at tt (kit table 429) and 716 ps at ss (kit
+       table 914). The kit's ss leakage of ``fa_1`` (9.70 nW) is 580 times what
+       its models give. The adder page set SKAFA's cells beside the kit's
+       tables.
+     - H
+     - ``make reference`` runs SKAFA's characteriser on the kit's ``fa_1``,
+       ``a21oi_1`` and ``o21ai_1`` at both corners and writes
+       ``lib/reference/kit__CORNER.lib``. The README and the adder page take the
+       kit's figures from it and show the kit's own tables only as a second,
+       labelled row. ``char/compare.tcl`` compares over the common index range
+       and counts the points it leaves out, instead of stopping.
+     - ``tests/adders.test`` adders-reference-1 to adders-reference-6;
+       ``tests/reference.test`` (the common range, both orders of the worst
+       pick, a garbled kit table). ``make reference`` on commit ef7dd54: the
+       kit's ``fa_1`` reads a median of 7% to 29% slower per table than its
+       own tt Liberty, and at ss 3% to 5% slower rising and 12% to 15% faster
+       falling.
+   * - L3
+     - Kit cells reached the characteriser with C only.
+     - ``signoff extract signoff/skafa.toml`` gives the kit's ``fa_1`` 86
+       capacitors and no resistor, while SKAFA's cells carry R and C, so every
+       comparison favoured the kit. With R and C, CIN fall to COUT fall read
+       463 ps at tt and 757 ps at ss against 428 and 716 ps.
+     - M
+     - ``signoff/reference.toml``, an extraction-only configuration with
+       ``parasitics = "rc"``, the kit's GDS and CDL, for the three references
+       and the benches' ``buf_1`` and ``inv_1``. ``make reference`` and the GDI
+       levels study read their kit netlists from it and fail on one without a
+       resistor.
+     - ``tests/reference.test`` (a netlist with no resistor, a missing one and a
+       garbled one fail); ``tests/reference.sim.test`` (a fresh extraction of
+       ``inv_1`` holds resistors). Counts on commit 9358480: ``fa_1`` 183 R and
+       315 C, ``a21oi_1`` 32 and 125, ``o21ai_1`` 33 and 116, ``buf_1`` 21 and
+       68, ``inv_1`` 9 and 29.
+   * - U1
+     - A slow cell was left out of both Liberty files.
+     - ``fa_gdi_1`` settles at DC in every state, but its outputs do not cross
+       50% within the characteriser's 3 ns windows, so every arc failed and
+       the cell had no tables. ``logic`` then read it at a fixed 5.4 ns and
+       found 17 to 38 of 96 steps wrong.
+     - H
+     - A point whose output has not crossed or settled by the end of a window
+       runs again with the window four times longer, at most four times. Only
+       the last try records a miss.
+     - ``tests/char.test`` char-retry-1 to char-retry-5 and char-window-5.
+       ``make char`` on commit 322f76b: at the corner points 37, 24 and 6 points
+       of ``fa_gdi_1`` ran again at tt (windows x4, x16, x64), and 42 and 12 at
+       ss. The cell is in both Liberty files as ``dont_use``, its rising delays
+       are 6.7 to 22 ns at the Verilog entry at tt, and ``logic``, ``liberty``
+       and ``arcs`` pass on it at both corners in ``signoff run
+       signoff/skafa.toml``. Its four swing rows stay unmet (row A8).
+   * - U3
+     - ``alterparam`` with ``reset`` cost about 0.057 s of each transient.
+     - Each point re-parsed the circuit, a third of an adder's transient cost.
+     - M
+     - The circuit is parsed once; every point sets the input sources and the
+       load capacitors with ``alter``.
+     - ``tests/char.test`` char-window-4 (no ``reset`` or ``alterparam`` in a
+       point's commands). ``fa_ccmos_1`` at ss, each job alone on one core of
+       the shared machine: 540 grid points in 279 s before and 214 s after
+       (``tclsh char/char.tcl fa_ccmos_1 ss_100C_1v60`` on commits be63762 and
+       a8e8372). The stage on 2 cores is in ``doc/ci-times.md``.
+   * - U5
+     - Unit tests that run ngspice and OpenROAD took most of the unit stage.
+     - Three ngspice runs and the flow runs made the unit tests 46 to 54 s, and
+       the repairs add more.
+     - M
+     - Tests that run ngspice or OpenROAD sit in ``tests/*.sim.test`` files.
+       ``make test`` runs the unit tests, the characterisation tests, the block
+       tests and ``signoff run``, each with its own stage time.
+     - ``doc/ci-times.md``, stage lines of ``make test``.
+   * - A14
+     - ``gmin`` 1e-15 is not low enough for ``fa_gdi_1`` (found while L1 was
+       repaired; the measurement wins over the issue's 1e-15).
+     - In ``fa_gdi_1`` some GDI nodes sit between the rails, and their level,
+       and the current of the output inverters with it, follows any added
+       conductance. State A=0, B=1, CIN=0 at tt reads 0.310 nW at 1e-15,
+       0.0314 at 1e-17, 0.0298 at 1e-18 and 0.0296 at 1e-19, so the 1e-16
+       check moved it by 81%.
+     - M
+     - The figure is taken at 1e-18 and checked at 1e-19. For the other cells
+       1e-15 and 1e-18 differ by less than 1%.
+     - The sweep in ``doc/characterisation.md`` (Leakage), and the run of
+       row L1.
+   * - A15
+     - An edge that follows the other edge in one transient starts from an
+       unsettled cell (found while U1 was repaired; it extends row C1).
+     - With both input edges in one transient, B falling to COUT falling in
+       ``fa_gdi_1`` read 1690 ps at tt (slew 282 ps, 6.09 fF) where ``arcs``
+       simulated 1926 ps from the same side state, and 2256 ps against
+       4082 ps at ss (slew 10 ps, 0.5 fF): the rising edge left a GDI node
+       short of its DC level. In ``fa_mirror_1`` the same change moved 50 of
+       441 rising delays at tt by more than 2% (at most 4.5%).
+     - H
+     - Each input edge runs in a transient of its own, from the operating point
+       of its starting state, as ``arcs`` simulates it. The cost rose by about
+       a tenth (``fa_mirror_1`` at tt, one core: 175 s against 193 s).
+     - ``tests/char.test`` char-window-4. ``signoff run signoff/skafa.toml`` on
+       commit 322f76b: ``arcs`` passes every item of ``fa_gdi_1`` at both
+       corners.
+   * - A16
+     - A pending key's ``*`` could match across its colons.
+     - ``lib::unlisted`` matched each row as one pattern, so the row
+       ``s*:bad_1/tt_025C_1v80/present`` listed
+       ``skafa:liberty:bad_1/tt_025C_1v80/present``, a key that signoff would
+       not list under it.
+     - M
+     - Keys are compared field by field: a ``*`` matches within NAME or ITEM,
+       CHECK exactly, and a ``*`` in CHECK fails.
+     - ``tests/char.test`` char-gate-6 and char-gate-7 (char-gate-7 failed
+       before the fix).
+   * - A17
+     - A measure error of another form counted twice.
+     - ``Error: measure l1_sum find(AT) : out of interval`` gave a run failure
+       for the line and a second record for the missing measure.
+     - L
+     - An error line that names one of the block's measures with no value is
+       that measure's one record.
+     - ``tests/char.test`` char-retry-4 and char-retry-5 (char-retry-5 gave 2
+       records before the fix).
+   * - A18
+     - Errors of the transcript reader were labelled as ngspice's.
+     - A job without its ``@end`` line gave the run failure "ngspice: measure:
+       ...", although ngspice had reported nothing.
+     - L
+     - Only an error that ngspice reported, or its stop, is labelled
+       ``ngspice:``; the reader's own errors keep their label.
+     - ``tests/char.test`` char-label-1, on a stand-in ngspice that loses every
+       ``@end`` line (failed before the fix).
+   * - A19
+     - A cascade deck voided its whole run when one delay found no edge.
+     - The decks of ``fa_mirror_1`` and ``fa_ccmos_1`` computed each printed
+       delay from its measure, so one late carry made an ngspice error, and
+       signoff voided the run with its binding levels.
+     - M
+     - Every delay starts at -1 s and is printed only when its measure set it.
+       Every bench lists its delays under ``may_fail``, and no level.
+     - ``tests/benches.sim.test`` benches-stub-late-fixed (failed before the
+       fix); ``tests/benches.test`` benches-late-*; ``signoff run --only spec``
+       gave the same ``values.csv`` before and after.
+   * - A20
+     - The probe script mixed ngspice's stdout and stderr in one log, and the
+       GDI levels page named its netlists by path and date only.
+     - A log in which both streams interleave, and a page that cannot tell
+       which extraction made it.
+     - L
+     - ``benches/probes/run.sh`` writes ``DECK.log`` and ``DECK.err`` and fails
+       on an error in either. The levels page gives each netlist it simulates
+       with its SHA-1.
+     - ``tests/gdi_levels.test`` gdi-probe-1 and gdi-page-3 (each failed before
+       the fix).
 
 Polarity inverters in ripple8
 -----------------------------

@@ -7,12 +7,13 @@ candidate is drawn as a real `unithd` row cell that abuts the kit's
 placed and routed in real blocks, and its pins' on-grid access points are counted.
 
 Built so far: the row template (`tech/`), the gates `aoi21_1` and `oai21_1`, the
-adders `fa_mirror_1` and `fa_ccmos_1` (each with schematic, Magic Tcl layout,
-pin-only LEF, Liberty at tt and ss and Verilog with `specify` delays), the GDI adder
-`fa_gdi_1` (schematic, layout, LEF and a functional Verilog model, because it is in
-neither Liberty), the characteriser (`char/`), the 4- and 8-stage cascade benches of
-the three adders (`benches/`), the GDI levels study (`study/`), and the showcase
-block routed with all five cells among kit cells (`blocks/`, `flow/`). Everything else the plan holds is listed, with its reason, in
+adders `fa_mirror_1`, `fa_ccmos_1` and the GDI adder `fa_gdi_1` (each with schematic,
+Magic Tcl layout, pin-only LEF, Liberty at tt and ss and Verilog with `specify`
+delays; `fa_gdi_1` is `dont_use`), the characteriser (`char/`), the kit references
+characterised the same way (`make reference`, `lib/reference/`), the 4- and 8-stage
+cascade benches of the three adders (`benches/`), the GDI levels study (`study/`),
+and the showcase block routed with all five cells among kit cells (`blocks/`,
+`flow/`). Everything else the plan holds is listed, with its reason, in
 `signoff/pending`.
 
 ## Adders
@@ -25,63 +26,91 @@ page, `doc/study/adders.md`, which gives every arc, both corners and the cascade
 stage delays, and names its run. Delays are the slower edge at an input slew of
 0.1 ns and a load of 0.01 pF, interpolated in each Liberty, at tt.
 
+Every delay in the table comes from SKAFA's characteriser, for the kit's cell too,
+because the kit's own ss tables disagree with its models (the design review, row L2).
+SKAFA's cells are extracted by `signoff extract signoff/skafa.toml` and the kit's
+`fa_1` by `signoff extract signoff/reference.toml`, both with R and C. The kit's own
+Liberty is given in the last row for reference only.
+
 | cell | transistors | sites | area (um^2) | CIN to carry (ps) | A to sum (ps) | eight-bit ripple (um^2) |
 |---|---|---|---|---|---|---|
-| `fa_mirror_1` | 24 | 14 | 17.52 | 351 | 573 | 185.18, with 12 `inv_1` |
-| `fa_ccmos_1` | 28 | 17 | 21.27 | 345 | 499 | 170.16 |
-| `fa_gdi_1` | 18 | 17 | 21.27 | none: left out | none: left out | 170.16 |
-| kit `fa_1` | 28 | 16 | 20.02 | 429 | 598 | 160.15 |
+| `fa_mirror_1` | 24 | 14 | 17.52 | 351 | 586 | 185.18, with 12 `inv_1` |
+| `fa_ccmos_1` | 28 | 17 | 21.27 | 345 | 507 | 170.16 |
+| `fa_gdi_1` (`dont_use`) | 18 | 17 | 21.27 | 13764 | 22635 | 170.16 |
+| kit `fa_1`, SKAFA's characteriser | 28 | 16 | 20.02 | 480 | 701 | 160.15 |
+| kit `fa_1`, the kit's own Liberty | | | | 429 | 598 | |
 
-`fa_mirror_1` meets the 14-site target. (signoff's `width_CELL` figure reads the bounding box, with the nwell's 0.19 um past each side, so it shows 6.82 um for this cell; the design review, row A13.) `fa_ccmos_1` does not, and is one site
-wider than the kit's cell, because all its poly contacts sit in one row (the design
-review, row A2). The kit's delays come from its own Liberty. SKAFA's characteriser
-reads the kit's `fa_1` 3% to 13% slower than that Liberty at tt, so with one method
-for both the tt gap would be wider, not narrower.
-Inputs of the adders are met1 straps, which are the pins, as the kit's `fa_1` does
-for A and B.
+Measured the same way, both mirror adders are 27% to 28% faster on the carry than
+the kit's `fa_1` at tt, and 37% to 39% at ss (482 and 496 ps against 790 ps). The
+kit's own tt table would have put the gap at 18% to 20%.
+
+`fa_mirror_1` meets the 14-site target (signoff's `width_CELL` figure reads the
+bounding box, with the nwell's 0.19 um past each side, so it shows 6.82 um for this
+cell). `fa_ccmos_1` does not, and is one site wider than the kit's cell, because all
+its poly contacts sit in one row (the design review, row A2). Inputs of the adders are
+met1 straps, which are the pins, as the kit's `fa_1` does for A and B.
 
 `fa_gdi_1` is the 18-transistor hybrid adder of Hasan et al., "Full-swing and
 scalable 1-bit hybrid full adder based on the gate diffusion input technique" (Fig. 4),
 drawn as the paper has it and sized for SKY130. Its GDI pass devices pass weak levels,
-and on SKY130 the outputs do not switch within the characteriser's windows: every arc
-fails at both corners, so the cell is in neither Liberty file, its Verilog model has no
-`specify`, and it is marked `dont_use` wherever a Liberty holds it. Each miss, with
-the level and time reached, stands in `signoff/pending`. The GDI levels study
-(`doc/study/gdi-levels.md`) gives every node 1 ns and 10 ns after each of the 56 input
-changes, and at DC. The cell is one site wider than the kit's `fa_1` (the design
-review, row A5).
+which reach the rails only by slow subthreshold conduction. The characteriser
+lengthens its windows until the outputs settle, so the cell has its own tables: CIN
+to carry takes 13.8 ns at tt, forty times as long as in `fa_ccmos_1`. It is in both
+Liberty files and marked `dont_use` there, and signoff's `logic` and `arcs` pass on it
+at its own delays. Its four locked cascade swing rows miss at the 10 ns read and stay
+in `signoff/pending`, each with the records of three attempts under
+`doc/study/attempts/`. The GDI levels study (`doc/study/gdi-levels.md`) gives every
+node 1 ns and 10 ns after each of the 56 input changes, and at DC. The cell is one
+site wider than the kit's `fa_1` (the design review, row A5).
 
 ## Gates
 
 Both gates are one site wider than the kit's `a21oi_1` and `o21ai_1`, so that every
-pin pad sits on a routing track with two access spots. The table gives the tt delays
-at the table entry that the Verilog models use (slew 0.0531329 ns, load 0.00608965 pF,
-an entry of both grids), read from `lib/skafa__tt_025C_1v80.lib` and the kit's
-`sky130_fd_sc_hd__tt_025C_1v80.lib`. Note that the kit's tables come from another
-characterisation: SKAFA's characteriser reads the kit's own `fa_1` 3% to 13% slower
-(median by table) than the kit's Liberty does (`doc/ci-times.md`), so part of each gap
-below is the method and not the cell.
+pin pad sits on a routing track with two access spots. The table gives the delays at
+the table entry that the Verilog models use (slew 0.0531329 ns, load 0.00608965 pF,
+an entry of both grids). SKAFA's rows and the kit rows marked "SKAFA's
+characteriser" come from `lib/skafa__CORNER.lib` and `lib/reference/kit__CORNER.lib`,
+both written by SKAFA's characteriser on netlists extracted with R and C (`make
+reference` on commit ef7dd54). The rows marked "kit's own" are read from the kit's
+`sky130_fd_sc_hd__CORNER.lib`.
 
-| cell | sites | area (um^2) | A1 to Y rise / fall (ps) | B1 to Y rise / fall (ps) | leakage (nW) |
-|---|---|---|---|---|---|
-| `aoi21_1` | 5 | 6.256 | 186.3 / 82.5 | 200.5 / 54.3 | 0.0075 |
-| kit `a21oi_1` | 4 | 5.005 | 167.7 / 74.3 | 159.7 / 51.2 | 0.0017 |
-| `oai21_1` | 5 | 6.256 | 215.8 / 91.7 | 103.6 / 85.0 | 0.0078 |
-| kit `o21ai_1` | 4 | 5.005 | 170.4 / 84.0 | 101.8 / 77.3 | 0.0010 |
+| cell | corner | sites | area (um^2) | A1 to Y rise / fall (ps) | B1 to Y rise / fall (ps) | leakage (nW) |
+|---|---|---|---|---|---|---|
+| `aoi21_1` | tt | 5 | 6.256 | 186.4 / 82.5 | 200.5 / 54.3 | 0.0015 |
+| kit `a21oi_1`, SKAFA's characteriser | tt | 4 | 5.005 | 189.2 / 83.2 | 193.3 / 54.8 | 0.0015 |
+| kit `a21oi_1`, kit's own | tt | 4 | 5.005 | 167.7 / 74.3 | 159.7 / 51.2 | 0.0017 |
+| `oai21_1` | tt | 5 | 6.256 | 215.8 / 91.7 | 103.6 / 85.0 | 0.0018 |
+| kit `o21ai_1`, SKAFA's characteriser | tt | 4 | 5.005 | 202.8 / 91.4 | 122.3 / 83.9 | 0.0018 |
+| kit `o21ai_1`, kit's own | tt | 4 | 5.005 | 170.4 / 84.0 | 101.8 / 77.3 | 0.0010 |
+| `aoi21_1` | ss | 5 | 6.256 | 261.9 / 125.0 | 278.6 / 73.2 | 0.0066 |
+| kit `a21oi_1`, SKAFA's characteriser | ss | 4 | 5.005 | 265.6 / 126.2 | 271.0 / 73.9 | 0.0064 |
+| `oai21_1` | ss | 5 | 6.256 | 302.7 / 139.8 | 134.7 / 126.3 | 0.0059 |
+| kit `o21ai_1`, SKAFA's characteriser | ss | 4 | 5.005 | 287.4 / 139.1 | 166.8 / 124.3 | 0.0061 |
 
-SKAFA's leakage counts the well junctions through `VPB`, as signoff's `arcs` check
-measures it, and is dominated by them.
+Measured the same way, each gate is within 7% of its kit counterpart on every arc but
+one: `oai21_1`'s B1 to Y rise is 15% faster at tt and 19% at ss. The wider site buys
+access, not speed. The kit's own tt tables read faster than SKAFA's characteriser on
+the kit's cells, by a median of 7% to 24% per table, which is why they are not used
+for the comparison.
+
+Leakage is the devices' own: the characteriser takes each input state's operating
+point at ngspice `gmin` 1e-18 S and checks it at 1e-19 S, because the default
+1e-12 S across every junction was most of the figure (the design review, rows L1 and
+A14).
 
 ## Commands
 
     make          # build everything and renew the committed views (lef/, lib/, verilog/)
-    make test     # build what the checks read, run the unit tests, then signoff run
+    make test     # build what the checks read, run the tests, then signoff run
 
-`make cell-CELL` builds one cell's GDS, LEF and Verilog under `build/`, and
-`make char-CELL` characterises it at every corner. `make reference` characterises
-the kit's `fa_1` the same way and compares it with the kit's own tables (not part of
-CI, about 2 minutes on 2 cores). `doc/characterisation.md` describes the
-characteriser.
+`make test` runs the unit tests, then the tests that run ngspice and OpenROAD
+(`tests/*.sim.test`), then `signoff run signoff/skafa.toml`. `make cell-CELL` builds
+one cell's GDS, LEF and Verilog under `build/`, and `make char-CELL` characterises it
+at every corner. `make reference` extracts the kit's `fa_1`, `a21oi_1` and `o21ai_1`
+with R and C (`signoff/reference.toml`), characterises them at every corner the same
+way, writes `lib/reference/kit__CORNER.lib` and compares each with the kit's own
+tables (not part of CI, about 6 minutes on 2 cores). `doc/characterisation.md`
+describes the characteriser.
 
 ## Tools
 
@@ -105,9 +134,9 @@ while it holds a row.
 | `tech/mirror.tcl` | the mirror adder core that both adders' layout scripts draw |
 | `benches/` | cascade decks that signoff runs as benches, and their writer `cascade.tcl` |
 | `study/` | the adder page's writer (`make doc/study/adders.md`, after `make test`) and the GDI levels study (`make doc/study/gdi-levels.md`) |
-| `lef/`, `lib/`, `verilog/` | committed views, rebuilt by `make` and compared by signoff |
+| `lef/`, `lib/`, `verilog/` | committed views, rebuilt by `make` and compared by signoff; `lib/reference/` holds the kit references, rebuilt by `make reference` |
 | `char/` | characteriser (deck writer, ngspice runner, measurement reader, Liberty writer), Verilog model writer, comparison with the kit's tables |
 | `blocks/`, `flow/` | structural blocks and the OpenROAD Tcl flow |
-| `signoff/` | `skafa.toml`, the locked `skafa.limits.toml`, `pending` |
-| `tests/` | tcltest files, `cases/` (own inputs), `fixtures/`, `faults/` (planted-bug patches) |
-| `doc/` | design review table (`design_review.rst`), flow notes, schematic probes, CI times, the adder page and cascade notes (`study/`) |
+| `signoff/` | `skafa.toml`, the locked `skafa.limits.toml`, `pending`, and `reference.toml` (extraction of the kit references only) |
+| `tests/` | tcltest files (`*.sim.test` run ngspice or OpenROAD), `cases/` (own inputs), `fixtures/`, `faults/` (planted-bug patches) |
+| `doc/` | design review table (`design_review.rst`), flow notes, schematic probes, CI times, the adder page, cascade notes and the GDI attempt records (`study/`) |

@@ -20,11 +20,15 @@ Every figure is read from a view or a sign-off result, and none is simulated for
 |---|---|
 | width, area | LEF `SIZE`: SKAFA's `lef/CELL.lef`, the kit's `sky130_fd_sc_hd.lef` |
 | transistors | schematic: `cells/CELL/CELL.cdl`, the kit's `sky130_fd_sc_hd.cdl` |
-| delay, transition, leakage, `dont_use` | each corner's Liberty: `lib/skafa__CORNER.lib`, the kit's `sky130_fd_sc_hd__CORNER.lib` |
+| delay, transition, leakage | each corner's Liberty from SKAFA's characteriser: `lib/skafa__CORNER.lib` for SKAFA's cells, `lib/reference/kit__CORNER.lib` for the kit's cell |
+| the kit's own tables | the kit's `sky130_fd_sc_hd__CORNER.lib` |
+| `dont_use` | `lib/skafa__CORNER.lib`, and the kit's `sky130_fd_sc_hd__CORNER.lib` for the kit's cell |
 | cascade stage delays and levels | spec values and spec check of the last `signoff run signoff/skafa.toml` in the work tree |
 | cells and figures held open | `signoff/pending` |
 
-The page was made at commit dce8ca2 by `make doc/study/adders.md`.
+The page was made at commit 322f76b by `make doc/study/adders.md`.
+The kit reference was written by `make reference` and read from
+`lib/reference/kit__tt_025C_1v80.lib` (commit 322f76b) and `lib/reference/kit__ss_100C_1v60.lib` (commit 322f76b).
 
 ## Cells
 
@@ -32,20 +36,11 @@ The page was made at commit dce8ca2 by `make doc/study/adders.md`.
 |---|---|---|---|---|---|---|
 | `fa_mirror_1` | COUT_N, SUM_N | 24 | 14 | 17.52 | usable | usable |
 | `fa_ccmos_1` | COUT, SUM | 28 | 17 | 21.27 | usable | usable |
-| `fa_gdi_1` | COUT, SUM | 18 | 17 | 21.27 | left out | left out |
+| `fa_gdi_1` | COUT, SUM | 18 | 17 | 21.27 | `dont_use` | `dont_use` |
 | `sky130_fd_sc_hd__fa_1` | COUT, SUM | 28 | 16 | 20.02 | usable | usable |
 
-`fa_gdi_1` is left out of SKAFA's Liberty at tt_025C_1v80 and ss_100C_1v60, because a measure failed there
-in characterisation. Its Liberty figures at those corners are marked left out below.
-
-These rows of `signoff/pending` list the corners left out as open items.
-
-| row of `signoff/pending` | reason |
-|---|---|
-| `skafa:liberty:fa_gdi_1/tt_025C_1v80/present` | left out of the tt Liberty: all 12 arcs miss (char:fa_gdi_1:tt_025C_1v80/* rows); the worst is CIN rising with A = B = 0, where SUM is at 0.5% of vdd 3.11 ns into the window and needs 50% |
-| `skafa:arcs:fa_gdi_1/tt_025C_1v80/run` | no tt Liberty entry to compare, for the same reason |
-| `skafa:liberty:fa_gdi_1/ss_100C_1v60/present` | left out of the ss Liberty: all 12 arcs miss (char:fa_gdi_1:ss_100C_1v60/* rows); with A or B falling into a state where SUM should fall, SUM stays at 100% of vdd for the whole window |
-| `skafa:arcs:fa_gdi_1/ss_100C_1v60/run` | no ss Liberty entry to compare, for the same reason |
+`fa_gdi_1` is marked `dont_use` in SKAFA's Liberty at tt_025C_1v80 and ss_100C_1v60,
+so synthesis and placement will not pick it. Its timing is still read here.
 
 ## Delay and transition
 
@@ -57,46 +52,57 @@ For each arc the table gives the slower output edge over every timing group of t
 and output, with the input and output edges and the group's `when` condition where it has
 one. The transition is that of the same edge. Delays are 50%-50%, transitions 20-80%.
 
-Note that the kit's figures are the kit's own tables, not SKAFA's characterisation.
-SKAFA's characteriser was also run on the kit's `sky130_fd_sc_hd__fa_1` (CI times, "Second
-characterisation of the kit's fa_1"). At tt every one of its tables read slower than the
-kit's, by a median of 2.8% to 13.3% per table, so the kit's tt delays here are likely
-optimistic against SKAFA's by about that much. At ss the sign turns: its tables read
-faster than the kit's, by a median of 0.9% to 18.2% per table and most on falling edges,
-so the kit's ss delays are likely pessimistic by about that much. Neither difference
-accounts for the whole gap between the kit's cell and `fa_ccmos_1` at ss.
+Every row except the kit's own tables comes from SKAFA's characteriser, run on the kit's
+models with the same measures and grid for the kit's `sky130_fd_sc_hd__fa_1` as for SKAFA's cells.
+Both netlists are extracted with R and C, so the kit's cell and SKAFA's are compared alike.
+The row of the kit's own tables is read from the kit's Liberty, from the kit's own
+characterisation. It is shown for reference only, because the kit's ss tables are slower
+than the kit's models give on its extracted cell (design review, L2).
+
+| rows marked | cells | characterised by | netlist |
+|---|---|---|---|
+| SKAFA's, on `signoff/skafa.toml` R and C | `fa_mirror_1`, `fa_ccmos_1` and `fa_gdi_1` | SKAFA's characteriser | `signoff extract signoff/skafa.toml`, R and C |
+| SKAFA's, on `signoff/reference.toml` R and C | `sky130_fd_sc_hd__fa_1` | SKAFA's characteriser, by `make reference` | `signoff extract signoff/reference.toml`, R and C |
+| the kit's own tables | `sky130_fd_sc_hd__fa_1` | the kit's characterisation | the kit's own |
 
 At tt_025C_1v80 (tt, 1.80 V, 25 C):
 
-| cell | carry arc | delay (ps) | transition (ps) | sum arc | delay (ps) | transition (ps) |
-|---|---|---|---|---|---|---|
-| `fa_mirror_1` | CIN fall to COUT_N rise | 351 | 398 | A fall to SUM_N fall (when `!B&CIN \| B&!CIN`) | 573 | 212 |
-| `fa_ccmos_1` | CIN fall to COUT fall | 345 | 101 | A fall to SUM rise (when `!B&CIN \| B&!CIN`) | 499 | 150 |
-| `fa_gdi_1` | left out | left out | left out | left out | left out | left out |
-| `sky130_fd_sc_hd__fa_1` | CIN fall to COUT fall | 429 | 108 | A fall to SUM rise | 598 | 117 |
+| cell | characterisation | carry arc | delay (ps) | transition (ps) | sum arc | delay (ps) | transition (ps) |
+|---|---|---|---|---|---|---|---|
+| `fa_mirror_1` | SKAFA's, on `signoff/skafa.toml` R and C | CIN fall to COUT_N rise | 351 | 399 | A fall to SUM_N fall (when `!B&CIN \| B&!CIN`) | 586 | 219 |
+| `fa_ccmos_1` | SKAFA's, on `signoff/skafa.toml` R and C | CIN fall to COUT fall | 345 | 101 | A fall to SUM rise (when `!B&CIN \| B&!CIN`) | 507 | 151 |
+| `fa_gdi_1` (`dont_use`) | SKAFA's, on `signoff/skafa.toml` R and C | CIN rise to COUT rise | 13764 | 16307 | A fall to SUM rise (when `!B&CIN \| B&!CIN`) | 22635 | 32972 |
+| `sky130_fd_sc_hd__fa_1` | SKAFA's, on `signoff/reference.toml` R and C | CIN fall to COUT fall | 480 | 124 | A fall to SUM rise (when `!B&CIN \| B&!CIN`) | 701 | 152 |
+| `sky130_fd_sc_hd__fa_1` | the kit's own tables | CIN fall to COUT fall | 429 | 108 | A fall to SUM rise | 598 | 117 |
 
 At ss_100C_1v60 (ss, 1.60 V, 100 C):
 
-| cell | carry arc | delay (ps) | transition (ps) | sum arc | delay (ps) | transition (ps) |
-|---|---|---|---|---|---|---|
-| `fa_mirror_1` | CIN fall to COUT_N rise | 482 | 544 | A fall to SUM_N fall (when `!B&CIN \| B&!CIN`) | 870 | 325 |
-| `fa_ccmos_1` | CIN fall to COUT fall | 496 | 144 | A fall to SUM rise (when `!B&CIN \| B&!CIN`) | 743 | 207 |
-| `fa_gdi_1` | left out | left out | left out | left out | left out | left out |
-| `sky130_fd_sc_hd__fa_1` | CIN fall to COUT fall | 914 | 212 | A fall to SUM rise | 1225 | 191 |
+| cell | characterisation | carry arc | delay (ps) | transition (ps) | sum arc | delay (ps) | transition (ps) |
+|---|---|---|---|---|---|---|---|
+| `fa_mirror_1` | SKAFA's, on `signoff/skafa.toml` R and C | CIN fall to COUT_N rise | 482 | 544 | A fall to SUM_N fall (when `!B&CIN \| B&!CIN`) | 892 | 334 |
+| `fa_ccmos_1` | SKAFA's, on `signoff/skafa.toml` R and C | CIN fall to COUT fall | 496 | 144 | A fall to SUM rise (when `!B&CIN \| B&!CIN`) | 757 | 207 |
+| `fa_gdi_1` (`dont_use`) | SKAFA's, on `signoff/skafa.toml` R and C | CIN rise to COUT rise | 14361 | 9860 | A fall to SUM rise (when `!B&CIN \| B&!CIN`) | 14511 | 8180 |
+| `sky130_fd_sc_hd__fa_1` | SKAFA's, on `signoff/reference.toml` R and C | CIN fall to COUT fall | 790 | 189 | A fall to SUM rise (when `!B&CIN \| B&!CIN`) | 1171 | 212 |
+| `sky130_fd_sc_hd__fa_1` | the kit's own tables | CIN fall to COUT fall | 914 | 212 | A fall to SUM rise | 1225 | 191 |
 
 ## Leakage
 
-Leakage is the Liberty's `cell_leakage_power`, the mean over the input states. SKAFA's comes
-from an operating point of every input state on the extracted cell under the kit's combined
-models. The kit's comes from the kit's own characterisation, which this page does not repeat,
-so compare the SKAFA cells with each other before comparing them with the kit.
+Leakage is the Liberty's `cell_leakage_power`, the mean over the input states. For SKAFA's
+cells and the kit reference alike, SKAFA's characteriser takes it from an operating point of
+every input state on the extracted cell, run at an ngspice `gmin` of 1e-18 S and checked at
+1e-19 S, so the figure is the devices' own. At ngspice's default `gmin` of 1e-12 S, the conductance placed across
+every junction made up about 80% of an adder's tt figure (design review, L1). The two are
+therefore comparable. The kit's own tables come from the kit's characterisation, which this
+page does not repeat, and its ss figure for `sky130_fd_sc_hd__fa_1` is far above what the kit's models
+give (design review, L2).
 
-| cell | tt_025C_1v80 (nW) | ss_100C_1v60 (nW) |
-|---|---|---|
-| `fa_mirror_1` | 0.02603 | 0.03087 |
-| `fa_ccmos_1` | 0.03543 | 0.04635 |
-| `fa_gdi_1` | left out | left out |
-| `sky130_fd_sc_hd__fa_1` | 0.007299 | 9.699 |
+| cell | characterisation | tt_025C_1v80 (nW) | ss_100C_1v60 (nW) |
+|---|---|---|---|
+| `fa_mirror_1` | SKAFA's, on `signoff/skafa.toml` R and C | 0.004023 | 0.01327 |
+| `fa_ccmos_1` | SKAFA's, on `signoff/skafa.toml` R and C | 0.006936 | 0.02363 |
+| `fa_gdi_1` | SKAFA's, on `signoff/skafa.toml` R and C | 0.4132 (`dont_use`) | 0.2558 (`dont_use`) |
+| `sky130_fd_sc_hd__fa_1` | SKAFA's, on `signoff/reference.toml` R and C | 0.0087 | 0.01671 |
+| `sky130_fd_sc_hd__fa_1` | the kit's own tables | 0.007299 | 9.699 |
 
 ## Cascade delays and levels
 
@@ -106,8 +112,7 @@ carry out at 50% of vdd. Rise and fall name the edge of that carry out as it is,
 `fa_mirror_1` they are edges of the inverted carry at even stages. The chain delay runs from
 stage 0's CIN to the last carry out. The figures are signoff's spec values
 (`build/signoff/skafa/spec/values.csv`) from a run whose verdict was OPEN.
-These source files have changed since that run read them:
-`cells/fa_gdi_1/fa_gdi_1.cdl`.
+Every source file that run read is unchanged since.
 A figure marked (pending) failed its row in that run's spec check, and a row of
 `signoff/pending` holds that row open.
 A figure marked not measured has no value in that run, because its measure failed, and a
@@ -200,10 +205,10 @@ These rows of `signoff/pending` list the figures marked pending or not measured 
 
 | row of `signoff/pending` | reason |
 |---|---|
-| `skafa:spec:cascade4_fa_gdi_1_high` | lowest high 0.9% of vdd at tt, 0.2% at ss, 10 ns after the carry-in edge (at least 90): the later stages' carry has not fallen. Sizing: the cell as drawn, output inverters n 0.42 / p 1.00, gives these figures. Input slew: a 20 ps carry-in ramp gives 1.1 / 0.2% (tt / ss), a 1 ns ramp 0.2 / 0.2%. Read time: 66.5 / 0.1% at 20 ns, 97.6 / 98.9% at 50 ns, 99.1 / 99.8% at 100 ns (Cascade benches, fa_gdi_1) |
-| `skafa:spec:cascade4_fa_gdi_1_low` | highest low 100.2% of vdd at tt, 100.0% at ss, 10 ns after the carry-in edge (at most 10): the later stages' carry has not fallen. Sizing: the cell as drawn, output inverters n 0.42 / p 1.00, gives these figures. Input slew: a 20 ps carry-in ramp gives 100.2 / 100.0% (tt / ss), a 1 ns ramp 100.0 / 100.0%. Read time: 0.1 / 100.0% at 20 ns, 0.0 / 0.1% at 50 ns, 0.0 / 0.1% at 100 ns (Cascade benches, fa_gdi_1) |
-| `skafa:spec:cascade8_fa_gdi_1_high` | lowest high 0.0% of vdd at tt, 0.2% at ss, 10 ns after the carry-in edge (at least 90): the later stages' carry has not fallen. Sizing: the cell as drawn, output inverters n 0.42 / p 1.00, gives these figures. Input slew: a 20 ps carry-in ramp gives 0.0 / 0.2% (tt / ss), a 1 ns ramp 0.0 / 0.2%. Read time: 0.0 / 0.1% at 20 ns, 95.9 / 0.1% at 50 ns, 98.9 / 99.5% at 100 ns (Cascade benches, fa_gdi_1) |
-| `skafa:spec:cascade8_fa_gdi_1_low` | highest low 100.2% of vdd at tt, 100.0% at ss, 10 ns after the carry-in edge (at most 10): the later stages' carry has not fallen. Sizing: the cell as drawn, output inverters n 0.42 / p 1.00, gives these figures. Input slew: a 20 ps carry-in ramp gives 100.2 / 100.0% (tt / ss), a 1 ns ramp 100.0 / 100.0%. Read time: 100.2 / 100.0% at 20 ns, 0.1 / 100.0% at 50 ns, 0.0 / 0.1% at 100 ns (Cascade benches, fa_gdi_1) |
+| `skafa:spec:cascade4_fa_gdi_1_high` | lowest high 0.9% of vdd at tt, 0.2% at ss, 10 ns after the carry-in edge (at least 90): the later stages' carry has not fallen. Out of reach after three attempts, recorded in fa_gdi_1 cascade sizing, fa_gdi_1 cascade input slew and fa_gdi_1 cascade read time; of the later reads tried (20, 50 and 100 ns), it holds at both corners from 50 ns on |
+| `skafa:spec:cascade4_fa_gdi_1_low` | highest low 100.2% of vdd at tt, 100.0% at ss, 10 ns after the carry-in edge (at most 10): the later stages' carry has not fallen. Out of reach after three attempts, recorded in fa_gdi_1 cascade sizing, fa_gdi_1 cascade input slew and fa_gdi_1 cascade read time; of the later reads tried (20, 50 and 100 ns), it holds at both corners from 50 ns on |
+| `skafa:spec:cascade8_fa_gdi_1_high` | lowest high 0.0% of vdd at tt, 0.2% at ss, 10 ns after the carry-in edge (at least 90): the later stages' carry has not fallen. Out of reach after three attempts, recorded in fa_gdi_1 cascade sizing, fa_gdi_1 cascade input slew and fa_gdi_1 cascade read time; of the later reads tried (20, 50 and 100 ns), it holds at both corners only at 100 ns |
+| `skafa:spec:cascade8_fa_gdi_1_low` | highest low 100.2% of vdd at tt, 100.0% at ss, 10 ns after the carry-in edge (at most 10): the later stages' carry has not fallen. Out of reach after three attempts, recorded in fa_gdi_1 cascade sizing, fa_gdi_1 cascade input slew and fa_gdi_1 cascade read time; of the later reads tried (20, 50 and 100 ns), it holds at both corners only at 100 ns |
 
 ## Eight-bit ripple adder
 

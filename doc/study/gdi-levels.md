@@ -38,7 +38,7 @@ or the node passes a weak level on.
 The bench places the cell as it sits in a row:
 
 - The cell is the netlist `build/extracted/fa_gdi_1.spice`, with VPWR and VPB at vdd and VGND and VNB at ground.
-- Each input (A, B, CIN) is driven by a kit `sky130_fd_sc_hd__buf_1`, extracted the same way, from an ideal
+- Each input (A, B, CIN) is driven by a kit `sky130_fd_sc_hd__buf_1`, extracted with R and C, from an ideal
   source with 100 ps ramps. An ideal source on the cell itself would hide the load, because
   GDI inputs feed diffusion (B is the N input of the XNOR cell, for example).
 - Each output (SUM, COUT) drives one kit `sky130_fd_sc_hd__inv_1`, as the cascade benches load their sums.
@@ -66,15 +66,17 @@ Levels are in % of vdd. They are set against the swing of the cascade rows (high
 | item | value |
 |---|---|
 | command | `make doc/study/gdi-levels.md` |
-| date | 2026-12-20 11:40 UTC |
-| commit | dce8ca2 with uncommitted changes |
+| date | 2026-12-20 16:14 UTC |
+| commit | 322f76b with uncommitted changes |
 | simulator | ngspice-45, one thread, batch mode |
-| netlist | `build/extracted/fa_gdi_1.spice` |
+| netlist of fa_gdi_1 | `build/extracted/fa_gdi_1.spice`, SHA-1 `a8423ab9f22d3a5bf9d10d75d5e090305d704fda` |
+| netlist of sky130_fd_sc_hd__buf_1 | `build/extracted/reference/sky130_fd_sc_hd__buf_1.spice`, SHA-1 `3fe833062a8418d9f6c639568f69e015267a5bd1` |
+| netlist of sky130_fd_sc_hd__inv_1 | `build/extracted/reference/sky130_fd_sc_hd__inv_1.spice`, SHA-1 `3ccf58a91542af94133f23fd0c535a3172de05b8` |
 | output | `build/study/gdi-levels/CORNER/`: `deck.sp`, `deck.log` (stdout), `deck.err` (stderr), and the check run in `check/` |
 | corner tt_025C_1v80 | tt, 1.80 V, 25 C |
-| run time at tt_025C_1v80 | 14 s (check run 28 s), wall time, two runs at once |
+| run time at tt_025C_1v80 | 41 s (check run 79 s), wall time, two runs at once |
 | corner ss_100C_1v60 | ss, 1.60 V, 100 C |
-| run time at ss_100C_1v60 | 14 s (check run 25 s), wall time, two runs at once |
+| run time at ss_100C_1v60 | 33 s (check run 60 s), wall time, two runs at once |
 
 You rebuild this page with `make doc/study/gdi-levels.md`, which first extracts `fa_gdi_1` and the two
 kit cells where needed. It is not part of CI. To try another netlist of the cell, such as the
@@ -83,7 +85,7 @@ schematic before the layout exists, you can pass it after the page:
 
 ## Levels at tt_025C_1v80
 
-Process tt, 1.80 V, 25 C. With a 20 ps step limit, no reading moved by more than 0.29% of vdd (4<-3 COUT at 1 ns).
+Process tt, 1.80 V, 25 C. With a 20 ps step limit, no reading moved by more than 0.46% of vdd (1<-6 SUM at 1 ns).
 
 | output readings | taken | missing the swing |
 |---|---|---|
@@ -97,14 +99,14 @@ that gave it, where k<-j is state k entered from state j. Levels past the swing 
 | node | 1 ns lowest high | 1 ns highest low | 10 ns lowest high | 10 ns highest low | DC lowest high | DC highest low |
 |---|---|---|---|---|---|---|
 | SUM | **-0.0** (1<-0) | **100.1** (6<-7) | **19.3** (2<-6) | 0.1 (6<-2) | 100.0 (2) | 0.0 (5) |
-| COUT | **-0.0** (3<-0) | **100.1** (4<-7) | **32.4** (3<-1) | 0.1 (4<-5) | 100.0 (3) | 0.0 (2) |
-| `sum_b` | **6.0** (6<-7) | **88.8** (1<-0) | **61.2** (5<-1) | **46.9** (2<-6) | **76.9** (5) | **27.5** (2) |
-| `cout_b` | **4.9** (4<-7) | **101.1** (3<-0) | **61.7** (4<-7) | **46.1** (3<-1) | **79.1** (4) | **25.5** (3) |
-| `nand` | **54.8** (4<-7) | 0.1 (6<-2) | **61.8** (4<-7) | 0.0 (6<-2) | **79.1** (4) | 0.0 (7) |
-| `nor` | 99.3 (0<-7) | **54.7** (3<-0) | 100.0 (1<-4) | **46.0** (3<-1) | 100.0 (0) | **25.5** (3) |
+| COUT | **-0.0** (3<-0) | **100.1** (4<-7) | **32.3** (3<-1) | 0.1 (4<-5) | 100.0 (3) | 0.0 (2) |
+| `sum_b` | **6.0** (6<-7) | **88.9** (1<-0) | **61.2** (5<-1) | **46.9** (2<-6) | **76.9** (5) | **27.5** (2) |
+| `cout_b` | **5.2** (4<-7) | **101.1** (3<-0) | **61.7** (4<-7) | **46.1** (3<-1) | **79.1** (4) | **25.5** (3) |
+| `nand` | **54.8** (4<-7) | 0.1 (6<-2) | **61.8** (4<-7) | 0.0 (6<-4) | **79.1** (4) | 0.0 (7) |
+| `nor` | 99.2 (0<-7) | **54.7** (3<-0) | 100.0 (1<-4) | **46.0** (3<-1) | 100.0 (0) | **25.5** (3) |
 | `xnor` | **54.8** (6<-7) | **52.4** (2<-0) | **62.0** (6<-7) | **44.2** (2<-6) | **79.1** (6) | **26.7** (2) |
-| `xor` | **56.1** (5<-1) | **54.2** (1<-0) | **63.4** (5<-1) | **45.5** (1<-0) | **78.1** (5) | **25.6** (1) |
-| `b_b` | 99.4 (0<-7) | 0.2 (3<-1) | 100.0 (4<-7) | 0.0 (3<-0) | 100.0 (0) | 0.0 (7) |
+| `xor` | **56.0** (5<-1) | **54.2** (1<-0) | **63.4** (5<-1) | **45.5** (1<-0) | **78.1** (5) | **25.6** (1) |
+| `b_b` | 99.3 (0<-7) | 0.2 (3<-1) | 100.0 (4<-7) | 0.0 (3<-1) | 100.0 (0) | 0.0 (7) |
 
 The worst state at each time is the reading furthest from its rail:
 
@@ -114,29 +116,29 @@ The worst state at each time is the reading furthest from its rail:
 | 10 ns | 2<-6 SUM 19.3 | 2<-6 sum_b 46.9 |
 | DC | 2 SUM 100.0 | 2 sum_b 27.5 |
 
-The lowest level read on any node is 4<-7 sum_b -11.2 at 1 ns, and the highest 3<-0 sum_b 116.6 at 1 ns.
+The lowest level read on any node is 4<-7 sum_b -10.9 at 1 ns, and the highest 3<-0 sum_b 116.4 at 1 ns.
 
 Every miss, as k<-j node level (k node level at DC):
 
 | time | node | misses | readings |
 |---|---|---|---|
-| 1 ns | SUM | 19 of 56 | 1<-0 SUM -0.0, 2<-0 SUM 0.4, 4<-0 SUM 2.1, 1<-2 SUM 19.0, 1<-3 SUM 0.1, 4<-1 SUM 5.6, 1<-4 SUM 1.2, 1<-5 SUM 0.1, 1<-6 SUM 60.6, 2<-3 SUM 1.5, 4<-2 SUM 42.7, 2<-5 SUM 1.8, 6<-2 SUM 76.4, 2<-6 SUM 0.4, 4<-3 SUM 4.0, 4<-5 SUM 5.3, 6<-4 SUM 68.3, 4<-6 SUM 2.6, 6<-7 SUM 100.1 |
-| 1 ns | COUT | 11 of 56 | 3<-0 COUT -0.0, 6<-0 COUT 2.0, 3<-1 COUT -0.0, 6<-1 COUT 2.1, 3<-2 COUT -0.0, 6<-2 COUT 2.0, 4<-3 COUT 66.7, 4<-7 COUT 100.1, 4<-5 COUT 100.0, 6<-4 COUT 2.3, 4<-6 COUT 35.5 |
-| 1 ns | `sum_b` | 37 of 56 | 1<-0 sum_b 88.8, 2<-0 sum_b 55.1, 4<-0 sum_b 50.3, 2<-1 sum_b 20.6, 1<-2 sum_b 48.0, 3<-1 sum_b 58.0, 1<-3 sum_b 60.2, 4<-1 sum_b 48.2, 1<-4 sum_b 52.1, 5<-1 sum_b 53.1, 1<-5 sum_b 60.1, 6<-1 sum_b 55.7, 1<-6 sum_b 44.0, 2<-7 sum_b 13.5, 3<-2 sum_b 57.9, 2<-3 sum_b 51.4, 4<-2 sum_b 45.2, 2<-4 sum_b 42.2, 5<-2 sum_b 57.0, 2<-5 sum_b 50.8, 6<-2 sum_b 45.9, 2<-6 sum_b 55.0, 3<-7 sum_b 57.7, 4<-3 sum_b 48.7, 3<-4 sum_b 59.0, 5<-3 sum_b 62.8, 3<-5 sum_b 64.6, 6<-3 sum_b 54.4, 3<-6 sum_b 59.0, 5<-4 sum_b 53.5, 4<-5 sum_b 48.3, 6<-4 sum_b 46.7, 4<-6 sum_b 49.8, 5<-7 sum_b 53.0, 6<-5 sum_b 53.1, 5<-6 sum_b 54.6, 6<-7 sum_b 6.0 |
-| 1 ns | `cout_b` | 20 of 56 | 3<-0 cout_b 101.1, 6<-0 cout_b 50.4, 1<-7 cout_b 56.7, 3<-1 cout_b 99.4, 1<-3 cout_b 58.2, 4<-1 cout_b 72.0, 1<-4 cout_b 58.9, 1<-5 cout_b 56.7, 6<-1 cout_b 50.3, 1<-6 cout_b 57.5, 3<-2 cout_b 67.6, 6<-2 cout_b 50.4, 4<-3 cout_b 46.6, 3<-4 cout_b 36.2, 6<-3 cout_b 12.2, 3<-6 cout_b 13.1, 4<-7 cout_b 4.9, 4<-5 cout_b 11.7, 6<-4 cout_b 50.1, 4<-6 cout_b 49.1 |
-| 1 ns | `nand` | 8 of 56 | 4<-1 nand 72.0, 4<-3 nand 55.9, 4<-7 nand 54.8, 5<-4 nand 70.1, 4<-5 nand 54.9, 4<-6 nand 56.0, 5<-7 nand 60.1, 5<-6 nand 60.1 |
-| 1 ns | `nor` | 8 of 56 | 2<-0 nor 49.1, 3<-0 nor 54.7, 2<-1 nor 49.3, 3<-1 nor 54.7, 3<-2 nor 53.5, 2<-3 nor 37.5, 3<-4 nor 36.2, 3<-6 nor 13.1 |
-| 1 ns | `xnor` | 26 of 56 | 2<-0 xnor 52.4, 3<-0 xnor 48.8, 2<-1 xnor 47.5, 3<-1 xnor 49.0, 6<-1 xnor 57.1, 7<-1 xnor 86.8, 2<-7 xnor 47.7, 3<-2 xnor 45.5, 2<-3 xnor 41.8, 2<-4 xnor 14.4, 2<-5 xnor 26.1, 6<-2 xnor 55.9, 2<-6 xnor 52.3, 7<-2 xnor 59.4, 3<-7 xnor 49.5, 3<-4 xnor 21.6, 3<-5 xnor 13.4, 6<-3 xnor 56.6, 3<-6 xnor 49.0, 7<-3 xnor 59.4, 6<-4 xnor 55.9, 7<-4 xnor 59.5, 6<-5 xnor 56.3, 7<-5 xnor 59.5, 6<-7 xnor 54.8, 7<-6 xnor 68.0 |
-| 1 ns | `xor` | 22 of 56 | 1<-0 xor 54.2, 0<-1 xor 36.5, 0<-2 xor 50.0, 0<-3 xor 49.6, 4<-0 xor 59.7, 0<-4 xor 50.0, 5<-0 xor 61.3, 0<-5 xor 49.6, 1<-2 xor 47.9, 1<-3 xor 53.1, 4<-1 xor 59.8, 1<-4 xor 51.3, 5<-1 xor 56.1, 1<-5 xor 53.1, 1<-6 xor 44.0, 5<-2 xor 74.8, 4<-7 xor 60.3, 5<-4 xor 56.4, 4<-5 xor 60.7, 4<-6 xor 60.2, 5<-7 xor 56.1, 5<-6 xor 57.2 |
+| 1 ns | SUM | 19 of 56 | 1<-0 SUM -0.0, 2<-0 SUM 0.4, 4<-0 SUM 2.0, 1<-2 SUM 21.2, 1<-3 SUM 0.0, 4<-1 SUM 5.1, 1<-4 SUM 1.1, 1<-5 SUM 0.1, 1<-6 SUM 58.1, 2<-3 SUM 1.5, 4<-2 SUM 42.6, 2<-5 SUM 1.8, 6<-2 SUM 78.7, 2<-6 SUM 0.4, 4<-3 SUM 4.0, 4<-5 SUM 5.3, 6<-4 SUM 70.0, 4<-6 SUM 2.6, 6<-7 SUM 100.1 |
+| 1 ns | COUT | 11 of 56 | 3<-0 COUT -0.0, 6<-0 COUT 2.0, 3<-1 COUT -0.0, 6<-1 COUT 2.1, 3<-2 COUT -0.0, 6<-2 COUT 2.0, 4<-3 COUT 65.1, 4<-7 COUT 100.1, 4<-5 COUT 100.0, 6<-4 COUT 2.2, 4<-6 COUT 35.3 |
+| 1 ns | `sum_b` | 37 of 56 | 1<-0 sum_b 88.9, 2<-0 sum_b 55.1, 4<-0 sum_b 50.4, 2<-1 sum_b 20.4, 1<-2 sum_b 47.9, 3<-1 sum_b 58.0, 1<-3 sum_b 60.4, 4<-1 sum_b 48.3, 1<-4 sum_b 52.1, 5<-1 sum_b 52.8, 1<-5 sum_b 60.4, 6<-1 sum_b 55.5, 1<-6 sum_b 44.2, 2<-7 sum_b 13.8, 3<-2 sum_b 57.9, 2<-3 sum_b 51.4, 4<-2 sum_b 45.2, 2<-4 sum_b 42.2, 5<-2 sum_b 56.9, 2<-5 sum_b 50.8, 6<-2 sum_b 45.7, 2<-6 sum_b 55.1, 3<-7 sum_b 57.6, 4<-3 sum_b 48.7, 3<-4 sum_b 59.0, 5<-3 sum_b 62.7, 3<-5 sum_b 64.6, 6<-3 sum_b 54.2, 3<-6 sum_b 58.9, 5<-4 sum_b 53.4, 4<-5 sum_b 48.3, 6<-4 sum_b 46.6, 4<-6 sum_b 49.8, 5<-7 sum_b 53.0, 6<-5 sum_b 52.9, 5<-6 sum_b 54.5, 6<-7 sum_b 6.0 |
+| 1 ns | `cout_b` | 20 of 56 | 3<-0 cout_b 101.1, 6<-0 cout_b 50.4, 1<-7 cout_b 56.7, 3<-1 cout_b 99.6, 1<-3 cout_b 58.2, 4<-1 cout_b 72.1, 1<-4 cout_b 58.8, 1<-5 cout_b 56.6, 6<-1 cout_b 50.3, 1<-6 cout_b 57.5, 3<-2 cout_b 67.8, 6<-2 cout_b 50.5, 4<-3 cout_b 46.7, 3<-4 cout_b 36.3, 6<-3 cout_b 12.4, 3<-6 cout_b 13.2, 4<-7 cout_b 5.2, 4<-5 cout_b 11.7, 6<-4 cout_b 50.2, 4<-6 cout_b 49.1 |
+| 1 ns | `nand` | 8 of 56 | 4<-1 nand 72.1, 4<-3 nand 55.9, 4<-7 nand 54.8, 5<-4 nand 70.1, 4<-5 nand 54.9, 4<-6 nand 56.0, 5<-7 nand 60.1, 5<-6 nand 60.1 |
+| 1 ns | `nor` | 8 of 56 | 2<-0 nor 49.1, 3<-0 nor 54.7, 2<-1 nor 49.4, 3<-1 nor 54.7, 3<-2 nor 53.5, 2<-3 nor 37.5, 3<-4 nor 36.3, 3<-6 nor 13.2 |
+| 1 ns | `xnor` | 26 of 56 | 2<-0 xnor 52.4, 3<-0 xnor 48.8, 2<-1 xnor 47.6, 3<-1 xnor 49.1, 6<-1 xnor 57.0, 7<-1 xnor 86.2, 2<-7 xnor 47.8, 3<-2 xnor 45.6, 2<-3 xnor 41.8, 2<-4 xnor 14.4, 2<-5 xnor 25.9, 6<-2 xnor 55.9, 2<-6 xnor 52.4, 7<-2 xnor 59.3, 3<-7 xnor 49.6, 3<-4 xnor 21.7, 3<-5 xnor 13.4, 6<-3 xnor 56.6, 3<-6 xnor 49.1, 7<-3 xnor 59.3, 6<-4 xnor 55.9, 7<-4 xnor 59.4, 6<-5 xnor 56.3, 7<-5 xnor 59.4, 6<-7 xnor 54.8, 7<-6 xnor 68.0 |
+| 1 ns | `xor` | 22 of 56 | 1<-0 xor 54.2, 0<-1 xor 36.5, 0<-2 xor 50.1, 0<-3 xor 49.7, 4<-0 xor 59.6, 0<-4 xor 50.1, 5<-0 xor 61.2, 0<-5 xor 49.7, 1<-2 xor 47.8, 1<-3 xor 53.1, 4<-1 xor 59.7, 1<-4 xor 51.4, 5<-1 xor 56.0, 1<-5 xor 53.2, 1<-6 xor 44.1, 5<-2 xor 74.6, 4<-7 xor 60.3, 5<-4 xor 56.4, 4<-5 xor 60.7, 4<-6 xor 60.2, 5<-7 xor 56.1, 5<-6 xor 57.2 |
 | 1 ns | `b_b` | 0 of 56 | none |
-| 10 ns | SUM | 16 of 56 | 1<-0 SUM 41.1, 2<-0 SUM 19.7, 4<-0 SUM 70.6, 1<-2 SUM 65.7, 1<-3 SUM 49.0, 4<-1 SUM 73.9, 1<-4 SUM 54.8, 1<-5 SUM 48.9, 1<-6 SUM 89.2, 2<-3 SUM 26.0, 4<-2 SUM 87.8, 2<-5 SUM 38.4, 2<-6 SUM 19.3, 4<-3 SUM 70.4, 4<-5 SUM 67.3, 4<-6 SUM 68.5 |
-| 10 ns | COUT | 7 of 56 | 3<-0 COUT 32.6, 6<-0 COUT 61.7, 3<-1 COUT 32.4, 6<-1 COUT 60.8, 3<-2 COUT 40.4, 6<-2 COUT 59.7, 6<-4 COUT 60.1 |
-| 10 ns | `sum_b` | 37 of 56 | 1<-0 sum_b 45.5, 2<-0 sum_b 46.9, 4<-0 sum_b 44.0, 2<-1 sum_b 22.4, 1<-2 sum_b 44.3, 3<-1 sum_b 64.1, 1<-3 sum_b 45.0, 4<-1 sum_b 43.8, 1<-4 sum_b 44.8, 5<-1 sum_b 61.2, 1<-5 sum_b 45.0, 6<-1 sum_b 63.2, 1<-6 sum_b 42.9, 2<-7 sum_b 15.9, 3<-2 sum_b 64.4, 2<-3 sum_b 46.5, 4<-2 sum_b 43.0, 2<-4 sum_b 41.3, 5<-2 sum_b 62.2, 2<-5 sum_b 45.8, 6<-2 sum_b 62.9, 2<-6 sum_b 46.9, 3<-7 sum_b 64.4, 4<-3 sum_b 44.0, 3<-4 sum_b 64.5, 5<-3 sum_b 64.8, 3<-5 sum_b 65.8, 6<-3 sum_b 63.1, 3<-6 sum_b 64.4, 5<-4 sum_b 61.2, 4<-5 sum_b 44.2, 6<-4 sum_b 62.9, 4<-6 sum_b 44.1, 5<-7 sum_b 61.2, 6<-5 sum_b 63.0, 5<-6 sum_b 61.3, 6<-7 sum_b 62.0 |
-| 10 ns | `cout_b` | 20 of 56 | 3<-0 cout_b 46.0, 6<-0 cout_b 44.5, 1<-7 cout_b 64.5, 3<-1 cout_b 46.1, 1<-3 cout_b 64.4, 4<-1 cout_b 71.9, 1<-4 cout_b 64.5, 1<-5 cout_b 64.4, 6<-1 cout_b 44.5, 1<-6 cout_b 64.5, 3<-2 cout_b 45.6, 6<-2 cout_b 44.6, 4<-3 cout_b 62.6, 3<-4 cout_b 36.3, 6<-3 cout_b 12.7, 3<-6 cout_b 13.2, 4<-7 cout_b 61.7, 4<-5 cout_b 61.8, 6<-4 cout_b 44.6, 4<-6 cout_b 62.7 |
-| 10 ns | `nand` | 8 of 56 | 4<-1 nand 71.9, 4<-3 nand 62.6, 4<-7 nand 61.8, 5<-4 nand 70.7, 4<-5 nand 61.9, 4<-6 nand 62.7, 5<-7 nand 65.0, 5<-6 nand 64.9 |
-| 10 ns | `nor` | 8 of 56 | 2<-0 nor 41.5, 3<-0 nor 46.0, 2<-1 nor 41.6, 3<-1 nor 46.0, 3<-2 nor 45.6, 2<-3 nor 37.1, 3<-4 nor 36.3, 3<-6 nor 13.2 |
-| 10 ns | `xnor` | 26 of 56 | 2<-0 xnor 44.1, 3<-0 xnor 40.9, 2<-1 xnor 40.0, 3<-1 xnor 41.0, 6<-1 xnor 63.2, 7<-1 xnor 86.8, 2<-7 xnor 39.9, 3<-2 xnor 40.7, 2<-3 xnor 43.7, 2<-4 xnor 16.7, 2<-5 xnor 38.6, 6<-2 xnor 62.9, 2<-6 xnor 44.2, 7<-2 xnor 65.2, 3<-7 xnor 41.2, 3<-4 xnor 21.8, 3<-5 xnor 13.4, 6<-3 xnor 63.1, 3<-6 xnor 41.2, 7<-3 xnor 65.2, 6<-4 xnor 62.9, 7<-4 xnor 65.2, 6<-5 xnor 63.1, 7<-5 xnor 65.2, 6<-7 xnor 62.0, 7<-6 xnor 68.3 |
-| 10 ns | `xor` | 22 of 56 | 1<-0 xor 45.5, 0<-1 xor 36.2, 0<-2 xor 41.1, 0<-3 xor 41.1, 4<-0 xor 65.3, 0<-4 xor 41.1, 5<-0 xor 66.5, 0<-5 xor 41.1, 1<-2 xor 44.3, 1<-3 xor 45.0, 4<-1 xor 65.3, 1<-4 xor 44.8, 5<-1 xor 63.4, 1<-5 xor 45.0, 1<-6 xor 42.9, 5<-2 xor 66.3, 4<-7 xor 65.5, 5<-4 xor 63.4, 4<-5 xor 65.4, 4<-6 xor 65.4, 5<-7 xor 63.4, 5<-6 xor 63.5 |
+| 10 ns | SUM | 16 of 56 | 1<-0 SUM 41.0, 2<-0 SUM 19.7, 4<-0 SUM 70.5, 1<-2 SUM 66.3, 1<-3 SUM 48.8, 4<-1 SUM 73.6, 1<-4 SUM 54.7, 1<-5 SUM 48.7, 1<-6 SUM 88.3, 2<-3 SUM 26.0, 4<-2 SUM 87.8, 2<-5 SUM 38.5, 2<-6 SUM 19.3, 4<-3 SUM 70.3, 4<-5 SUM 67.2, 4<-6 SUM 68.4 |
+| 10 ns | COUT | 7 of 56 | 3<-0 COUT 32.6, 6<-0 COUT 61.7, 3<-1 COUT 32.3, 6<-1 COUT 60.7, 3<-2 COUT 40.4, 6<-2 COUT 59.7, 6<-4 COUT 60.0 |
+| 10 ns | `sum_b` | 37 of 56 | 1<-0 sum_b 45.5, 2<-0 sum_b 46.9, 4<-0 sum_b 44.0, 2<-1 sum_b 22.3, 1<-2 sum_b 44.3, 3<-1 sum_b 64.1, 1<-3 sum_b 45.0, 4<-1 sum_b 43.8, 1<-4 sum_b 44.8, 5<-1 sum_b 61.2, 1<-5 sum_b 45.0, 6<-1 sum_b 63.2, 1<-6 sum_b 43.0, 2<-7 sum_b 16.2, 3<-2 sum_b 64.4, 2<-3 sum_b 46.5, 4<-2 sum_b 43.0, 2<-4 sum_b 41.3, 5<-2 sum_b 62.2, 2<-5 sum_b 45.8, 6<-2 sum_b 62.9, 2<-6 sum_b 46.9, 3<-7 sum_b 64.4, 4<-3 sum_b 44.0, 3<-4 sum_b 64.5, 5<-3 sum_b 64.8, 3<-5 sum_b 65.8, 6<-3 sum_b 63.1, 3<-6 sum_b 64.4, 5<-4 sum_b 61.2, 4<-5 sum_b 44.2, 6<-4 sum_b 62.9, 4<-6 sum_b 44.1, 5<-7 sum_b 61.2, 6<-5 sum_b 63.0, 5<-6 sum_b 61.3, 6<-7 sum_b 62.0 |
+| 10 ns | `cout_b` | 20 of 56 | 3<-0 cout_b 46.0, 6<-0 cout_b 44.5, 1<-7 cout_b 64.5, 3<-1 cout_b 46.1, 1<-3 cout_b 64.4, 4<-1 cout_b 72.1, 1<-4 cout_b 64.5, 1<-5 cout_b 64.4, 6<-1 cout_b 44.5, 1<-6 cout_b 64.5, 3<-2 cout_b 45.6, 6<-2 cout_b 44.6, 4<-3 cout_b 62.6, 3<-4 cout_b 36.4, 6<-3 cout_b 12.9, 3<-6 cout_b 13.3, 4<-7 cout_b 61.7, 4<-5 cout_b 61.8, 6<-4 cout_b 44.6, 4<-6 cout_b 62.7 |
+| 10 ns | `nand` | 8 of 56 | 4<-1 nand 72.1, 4<-3 nand 62.6, 4<-7 nand 61.8, 5<-4 nand 70.7, 4<-5 nand 61.9, 4<-6 nand 62.7, 5<-7 nand 65.0, 5<-6 nand 64.9 |
+| 10 ns | `nor` | 8 of 56 | 2<-0 nor 41.5, 3<-0 nor 46.0, 2<-1 nor 41.6, 3<-1 nor 46.0, 3<-2 nor 45.6, 2<-3 nor 37.1, 3<-4 nor 36.4, 3<-6 nor 13.3 |
+| 10 ns | `xnor` | 26 of 56 | 2<-0 xnor 44.1, 3<-0 xnor 40.9, 2<-1 xnor 40.0, 3<-1 xnor 41.1, 6<-1 xnor 63.2, 7<-1 xnor 86.2, 2<-7 xnor 40.0, 3<-2 xnor 40.7, 2<-3 xnor 43.7, 2<-4 xnor 16.7, 2<-5 xnor 38.5, 6<-2 xnor 62.9, 2<-6 xnor 44.2, 7<-2 xnor 65.2, 3<-7 xnor 41.2, 3<-4 xnor 21.9, 3<-5 xnor 13.4, 6<-3 xnor 63.1, 3<-6 xnor 41.2, 7<-3 xnor 65.2, 6<-4 xnor 62.9, 7<-4 xnor 65.2, 6<-5 xnor 63.1, 7<-5 xnor 65.2, 6<-7 xnor 62.0, 7<-6 xnor 68.3 |
+| 10 ns | `xor` | 22 of 56 | 1<-0 xor 45.5, 0<-1 xor 36.2, 0<-2 xor 41.1, 0<-3 xor 41.1, 4<-0 xor 65.3, 0<-4 xor 41.1, 5<-0 xor 66.5, 0<-5 xor 41.1, 1<-2 xor 44.2, 1<-3 xor 45.0, 4<-1 xor 65.3, 1<-4 xor 44.8, 5<-1 xor 63.4, 1<-5 xor 45.0, 1<-6 xor 43.0, 5<-2 xor 66.1, 4<-7 xor 65.5, 5<-4 xor 63.4, 4<-5 xor 65.4, 4<-6 xor 65.4, 5<-7 xor 63.4, 5<-6 xor 63.5 |
 | 10 ns | `b_b` | 0 of 56 | none |
 | DC | SUM | 0 of 8 | none |
 | DC | COUT | 0 of 8 | none |
@@ -150,7 +152,7 @@ Every miss, as k<-j node level (k node level at DC):
 
 ## Levels at ss_100C_1v60
 
-Process ss, 1.60 V, 100 C. With a 20 ps step limit, no reading moved by more than 0.15% of vdd (4<-5 COUT at 10 ns).
+Process ss, 1.60 V, 100 C. With a 20 ps step limit, no reading moved by more than 0.14% of vdd (5<-7 SUM at 1 ns).
 
 | output readings | taken | missing the swing |
 |---|---|---|
@@ -163,47 +165,47 @@ that gave it, where k<-j is state k entered from state j. Levels past the swing 
 
 | node | 1 ns lowest high | 1 ns highest low | 10 ns lowest high | 10 ns highest low | DC lowest high | DC highest low |
 |---|---|---|---|---|---|---|
-| SUM | **-0.0** (1<-0) | **100.0** (6<-7) | **8.9** (1<-0) | **83.7** (6<-7) | 100.0 (2) | 0.0 (6) |
-| COUT | **-0.0** (3<-0) | **100.0** (4<-7) | **1.9** (3<-0) | **82.2** (4<-7) | 100.0 (3) | 0.0 (4) |
-| `sum_b` | **-5.1** (6<-7) | **97.3** (1<-0) | **48.3** (6<-7) | **49.5** (1<-0) | **80.6** (6) | **23.4** (2) |
-| `cout_b` | **-6.5** (4<-7) | **113.2** (3<-0) | **48.3** (4<-7) | **52.6** (3<-0) | **82.9** (4) | **19.9** (3) |
-| `nand` | **53.1** (4<-7) | 0.2 (6<-2) | **54.3** (4<-7) | 0.0 (6<-2) | **82.9** (4) | 0.0 (7) |
-| `nor` | 94.9 (0<-7) | **54.0** (3<-0) | 100.0 (1<-5) | **51.0** (3<-0) | 100.0 (0) | **19.9** (3) |
-| `xnor` | **53.2** (6<-2) | **56.5** (2<-0) | **54.4** (6<-7) | **45.4** (2<-6) | **80.6** (6) | **22.3** (2) |
-| `xor` | **51.6** (5<-1) | **53.9** (1<-5) | **60.2** (5<-1) | **49.1** (1<-0) | **81.7** (5) | **22.3** (1) |
-| `b_b` | 95.4 (0<-7) | 0.3 (2<-0) | 99.9 (4<-7) | 0.1 (3<-0) | 100.0 (0) | 0.0 (7) |
+| SUM | **-0.0** (1<-0) | **100.0** (6<-7) | **9.0** (1<-0) | **83.4** (6<-7) | 100.0 (2) | 0.0 (6) |
+| COUT | **-0.0** (3<-0) | **100.0** (4<-7) | **1.9** (3<-0) | **81.6** (4<-7) | 100.0 (3) | 0.0 (4) |
+| `sum_b` | **-5.0** (6<-7) | **97.3** (1<-0) | **48.4** (6<-7) | **49.5** (1<-0) | **80.6** (6) | **23.4** (2) |
+| `cout_b` | **-6.4** (4<-7) | **113.1** (3<-0) | **48.4** (4<-7) | **52.5** (3<-0) | **82.9** (4) | **19.9** (3) |
+| `nand` | **53.2** (4<-7) | 0.2 (6<-2) | **54.3** (4<-7) | 0.0 (6<-2) | **82.9** (4) | 0.0 (7) |
+| `nor` | 94.6 (0<-7) | **54.0** (3<-0) | 100.0 (1<-5) | **50.9** (3<-0) | 100.0 (0) | **19.9** (3) |
+| `xnor` | **53.1** (6<-2) | **56.6** (2<-0) | **54.4** (6<-7) | **45.4** (2<-6) | **80.6** (6) | **22.3** (2) |
+| `xor` | **51.4** (5<-1) | **54.0** (1<-5) | **60.2** (5<-1) | **49.0** (1<-0) | **81.7** (5) | **22.3** (1) |
+| `b_b` | 95.2 (0<-7) | 0.3 (2<-0) | 99.9 (4<-7) | 0.1 (3<-0) | 100.0 (0) | 0.0 (7) |
 
 The worst state at each time is the reading furthest from its rail:
 
 | time | worst output | worst inner node |
 |---|---|---|
-| 1 ns | 4<-7 COUT 100.0 | 3<-0 cout_b 113.2 |
-| 10 ns | 3<-0 COUT 1.9 | 3<-0 cout_b 52.6 |
+| 1 ns | 4<-7 COUT 100.0 | 3<-0 cout_b 113.1 |
+| 10 ns | 3<-0 COUT 1.9 | 3<-0 cout_b 52.5 |
 | DC | 2 SUM 100.0 | 2 sum_b 23.4 |
 
-The lowest level read on any node is 4<-7 sum_b -11.5 at 1 ns, and the highest 3<-0 sum_b 116.8 at 1 ns.
+The lowest level read on any node is 4<-7 sum_b -11.4 at 1 ns, and the highest 3<-0 sum_b 116.6 at 1 ns.
 
 Every miss, as k<-j node level (k node level at DC):
 
 | time | node | misses | readings |
 |---|---|---|---|
-| 1 ns | SUM | 31 of 56 | 1<-0 SUM -0.0, 2<-0 SUM 0.1, 4<-0 SUM 1.1, 1<-2 SUM 69.5, 3<-1 SUM 51.1, 1<-3 SUM 0.1, 4<-1 SUM 39.2, 1<-4 SUM 24.2, 5<-1 SUM 88.5, 1<-5 SUM 0.1, 6<-1 SUM 14.9, 1<-6 SUM 52.1, 3<-2 SUM 57.0, 2<-3 SUM 3.3, 4<-2 SUM 81.9, 5<-2 SUM 50.5, 2<-5 SUM 3.1, 6<-2 SUM 99.3, 2<-6 SUM 0.2, 3<-7 SUM 66.4, 4<-3 SUM 8.2, 3<-4 SUM 24.6, 6<-3 SUM 10.2, 5<-4 SUM 84.5, 4<-5 SUM 23.9, 6<-4 SUM 98.5, 4<-6 SUM 1.9, 5<-7 SUM 88.7, 6<-5 SUM 31.1, 5<-6 SUM 42.1, 6<-7 SUM 100.0 |
-| 1 ns | COUT | 14 of 56 | 3<-0 COUT -0.0, 6<-0 COUT 1.0, 1<-7 COUT 76.0, 3<-1 COUT 0.0, 1<-5 COUT 74.8, 6<-1 COUT 1.3, 1<-6 COUT 65.3, 3<-2 COUT 0.0, 6<-2 COUT 1.0, 4<-3 COUT 96.8, 4<-7 COUT 100.0, 4<-5 COUT 100.0, 6<-4 COUT 3.8, 4<-6 COUT 91.6 |
-| 1 ns | `sum_b` | 37 of 56 | 1<-0 sum_b 97.3, 2<-0 sum_b 59.3, 4<-0 sum_b 53.5, 2<-1 sum_b 22.7, 1<-2 sum_b 49.9, 3<-1 sum_b 53.1, 1<-3 sum_b 62.4, 4<-1 sum_b 50.2, 1<-4 sum_b 53.6, 5<-1 sum_b 48.8, 1<-5 sum_b 63.1, 6<-1 sum_b 54.5, 1<-6 sum_b 44.1, 2<-7 sum_b 13.6, 3<-2 sum_b 52.9, 2<-3 sum_b 51.2, 4<-2 sum_b 45.5, 2<-4 sum_b 41.3, 5<-2 sum_b 52.7, 2<-5 sum_b 51.3, 6<-2 sum_b 40.5, 2<-6 sum_b 58.4, 3<-7 sum_b 52.5, 4<-3 sum_b 49.2, 3<-4 sum_b 55.0, 5<-3 sum_b 60.4, 3<-5 sum_b 62.7, 6<-3 sum_b 50.2, 3<-6 sum_b 54.5, 5<-4 sum_b 49.4, 4<-5 sum_b 47.5, 6<-4 sum_b 42.7, 4<-6 sum_b 52.2, 5<-7 sum_b 48.9, 6<-5 sum_b 47.8, 5<-6 sum_b 50.0, 6<-7 sum_b -5.1 |
-| 1 ns | `cout_b` | 20 of 56 | 3<-0 cout_b 113.2, 6<-0 cout_b 53.8, 1<-7 cout_b 51.7, 3<-1 cout_b 112.2, 1<-3 cout_b 54.0, 4<-1 cout_b 71.4, 1<-4 cout_b 54.6, 1<-5 cout_b 51.8, 6<-1 cout_b 53.0, 1<-6 cout_b 52.2, 3<-2 cout_b 73.9, 6<-2 cout_b 53.6, 4<-3 cout_b 45.4, 3<-4 cout_b 36.3, 6<-3 cout_b 12.3, 3<-6 cout_b 13.9, 4<-7 cout_b -6.5, 4<-5 cout_b -2.3, 6<-4 cout_b 50.7, 4<-6 cout_b 46.5 |
-| 1 ns | `nand` | 8 of 56 | 4<-1 nand 71.4, 4<-3 nand 55.3, 4<-7 nand 53.1, 5<-4 nand 61.1, 4<-5 nand 53.4, 4<-6 nand 53.9, 5<-7 nand 55.8, 5<-6 nand 55.9 |
-| 1 ns | `nor` | 8 of 56 | 2<-0 nor 52.0, 3<-0 nor 54.0, 2<-1 nor 52.4, 3<-1 nor 54.0, 3<-2 nor 52.2, 2<-3 nor 40.0, 3<-4 nor 36.3, 3<-6 nor 13.9 |
-| 1 ns | `xnor` | 26 of 56 | 2<-0 xnor 56.5, 3<-0 xnor 51.6, 2<-1 xnor 50.0, 3<-1 xnor 51.7, 6<-1 xnor 55.9, 7<-1 xnor 89.7, 2<-7 xnor 50.4, 3<-2 xnor 45.2, 2<-3 xnor 38.7, 2<-4 xnor 13.7, 2<-5 xnor 20.2, 6<-2 xnor 53.2, 2<-6 xnor 55.7, 7<-2 xnor 54.2, 3<-7 xnor 52.8, 3<-4 xnor 21.1, 3<-5 xnor 12.8, 6<-3 xnor 53.7, 3<-6 xnor 52.0, 7<-3 xnor 54.1, 6<-4 xnor 53.5, 7<-4 xnor 54.5, 6<-5 xnor 53.7, 7<-5 xnor 54.4, 6<-7 xnor 53.3, 7<-6 xnor 59.4 |
-| 1 ns | `xor` | 22 of 56 | 1<-0 xor 53.1, 0<-1 xor 40.3, 0<-2 xor 53.8, 0<-3 xor 53.0, 4<-0 xor 54.8, 0<-4 xor 53.8, 5<-0 xor 57.2, 0<-5 xor 52.8, 1<-2 xor 50.2, 1<-3 xor 53.5, 4<-1 xor 55.0, 1<-4 xor 52.7, 5<-1 xor 51.6, 1<-5 xor 53.9, 1<-6 xor 44.1, 5<-2 xor 87.0, 4<-7 xor 55.9, 5<-4 xor 52.2, 4<-5 xor 57.2, 4<-6 xor 55.9, 5<-7 xor 51.7, 5<-6 xor 52.7 |
+| 1 ns | SUM | 31 of 56 | 1<-0 SUM -0.0, 2<-0 SUM 0.1, 4<-0 SUM 1.0, 1<-2 SUM 70.3, 3<-1 SUM 52.1, 1<-3 SUM 0.1, 4<-1 SUM 38.6, 1<-4 SUM 24.6, 5<-1 SUM 89.6, 1<-5 SUM 0.1, 6<-1 SUM 15.6, 1<-6 SUM 51.7, 3<-2 SUM 58.2, 2<-3 SUM 3.2, 4<-2 SUM 81.7, 5<-2 SUM 52.1, 2<-5 SUM 3.0, 6<-2 SUM 99.3, 2<-6 SUM 0.2, 3<-7 SUM 67.8, 4<-3 SUM 8.1, 3<-4 SUM 25.4, 6<-3 SUM 10.4, 5<-4 SUM 85.0, 4<-5 SUM 23.7, 6<-4 SUM 98.5, 4<-6 SUM 1.9, 5<-7 SUM 88.9, 6<-5 SUM 31.0, 5<-6 SUM 42.5, 6<-7 SUM 100.0 |
+| 1 ns | COUT | 14 of 56 | 3<-0 COUT -0.0, 6<-0 COUT 0.9, 1<-7 COUT 76.6, 3<-1 COUT 0.0, 1<-5 COUT 75.5, 6<-1 COUT 1.3, 1<-6 COUT 66.0, 3<-2 COUT 0.0, 6<-2 COUT 1.0, 4<-3 COUT 96.6, 4<-7 COUT 100.0, 4<-5 COUT 100.0, 6<-4 COUT 3.7, 4<-6 COUT 91.5 |
+| 1 ns | `sum_b` | 37 of 56 | 1<-0 sum_b 97.3, 2<-0 sum_b 59.4, 4<-0 sum_b 53.7, 2<-1 sum_b 22.6, 1<-2 sum_b 49.9, 3<-1 sum_b 53.1, 1<-3 sum_b 62.4, 4<-1 sum_b 50.3, 1<-4 sum_b 53.6, 5<-1 sum_b 48.6, 1<-5 sum_b 63.1, 6<-1 sum_b 54.4, 1<-6 sum_b 44.2, 2<-7 sum_b 13.8, 3<-2 sum_b 52.9, 2<-3 sum_b 51.3, 4<-2 sum_b 45.5, 2<-4 sum_b 41.3, 5<-2 sum_b 52.6, 2<-5 sum_b 51.4, 6<-2 sum_b 40.4, 2<-6 sum_b 58.6, 3<-7 sum_b 52.5, 4<-3 sum_b 49.2, 3<-4 sum_b 55.0, 5<-3 sum_b 60.4, 3<-5 sum_b 62.7, 6<-3 sum_b 50.1, 3<-6 sum_b 54.4, 5<-4 sum_b 49.3, 4<-5 sum_b 47.5, 6<-4 sum_b 42.6, 4<-6 sum_b 52.2, 5<-7 sum_b 48.9, 6<-5 sum_b 47.7, 5<-6 sum_b 50.0, 6<-7 sum_b -5.0 |
+| 1 ns | `cout_b` | 20 of 56 | 3<-0 cout_b 113.1, 6<-0 cout_b 53.9, 1<-7 cout_b 51.7, 3<-1 cout_b 112.2, 1<-3 cout_b 54.0, 4<-1 cout_b 71.5, 1<-4 cout_b 54.6, 1<-5 cout_b 51.7, 6<-1 cout_b 53.0, 1<-6 cout_b 52.2, 3<-2 cout_b 74.0, 6<-2 cout_b 53.7, 4<-3 cout_b 45.5, 3<-4 cout_b 36.3, 6<-3 cout_b 12.5, 3<-6 cout_b 14.0, 4<-7 cout_b -6.4, 4<-5 cout_b -2.2, 6<-4 cout_b 50.8, 4<-6 cout_b 46.5 |
+| 1 ns | `nand` | 8 of 56 | 4<-1 nand 71.5, 4<-3 nand 55.3, 4<-7 nand 53.2, 5<-4 nand 61.1, 4<-5 nand 53.5, 4<-6 nand 53.9, 5<-7 nand 55.9, 5<-6 nand 55.9 |
+| 1 ns | `nor` | 8 of 56 | 2<-0 nor 52.1, 3<-0 nor 54.0, 2<-1 nor 52.5, 3<-1 nor 54.0, 3<-2 nor 52.2, 2<-3 nor 40.0, 3<-4 nor 36.3, 3<-6 nor 14.0 |
+| 1 ns | `xnor` | 26 of 56 | 2<-0 xnor 56.6, 3<-0 xnor 51.7, 2<-1 xnor 50.1, 3<-1 xnor 51.8, 6<-1 xnor 55.8, 7<-1 xnor 89.2, 2<-7 xnor 50.6, 3<-2 xnor 45.2, 2<-3 xnor 38.7, 2<-4 xnor 13.8, 2<-5 xnor 20.1, 6<-2 xnor 53.1, 2<-6 xnor 55.9, 7<-2 xnor 54.0, 3<-7 xnor 53.0, 3<-4 xnor 21.2, 3<-5 xnor 12.9, 6<-3 xnor 53.6, 3<-6 xnor 52.1, 7<-3 xnor 53.9, 6<-4 xnor 53.5, 7<-4 xnor 54.3, 6<-5 xnor 53.6, 7<-5 xnor 54.2, 6<-7 xnor 53.3, 7<-6 xnor 59.5 |
+| 1 ns | `xor` | 22 of 56 | 1<-0 xor 53.0, 0<-1 xor 40.3, 0<-2 xor 54.0, 0<-3 xor 53.2, 4<-0 xor 54.6, 0<-4 xor 54.0, 5<-0 xor 57.1, 0<-5 xor 52.9, 1<-2 xor 50.2, 1<-3 xor 53.6, 4<-1 xor 54.8, 1<-4 xor 52.8, 5<-1 xor 51.4, 1<-5 xor 54.0, 1<-6 xor 44.1, 5<-2 xor 86.9, 4<-7 xor 55.9, 5<-4 xor 52.2, 4<-5 xor 57.2, 4<-6 xor 55.9, 5<-7 xor 51.7, 5<-6 xor 52.6 |
 | 1 ns | `b_b` | 0 of 56 | none |
-| 10 ns | SUM | 9 of 56 | 1<-0 SUM 8.9, 2<-0 SUM 40.0, 1<-3 SUM 58.9, 1<-4 SUM 79.5, 1<-5 SUM 57.8, 2<-3 SUM 63.8, 2<-5 SUM 78.9, 2<-6 SUM 39.9, 6<-7 SUM 83.7 |
-| 10 ns | COUT | 9 of 56 | 3<-0 COUT 1.9, 6<-0 COUT 84.5, 3<-1 COUT 1.9, 6<-1 COUT 84.1, 3<-2 COUT 38.3, 6<-2 COUT 82.3, 4<-7 COUT 82.2, 4<-5 COUT 65.8, 6<-4 COUT 86.4 |
-| 10 ns | `sum_b` | 37 of 56 | 1<-0 sum_b 49.5, 2<-0 sum_b 47.9, 4<-0 sum_b 45.1, 2<-1 sum_b 25.6, 1<-2 sum_b 44.9, 3<-1 sum_b 60.6, 1<-3 sum_b 46.6, 4<-1 sum_b 44.2, 1<-4 sum_b 46.0, 5<-1 sum_b 58.0, 1<-5 sum_b 46.6, 6<-1 sum_b 60.5, 1<-6 sum_b 43.2, 2<-7 sum_b 17.2, 3<-2 sum_b 61.6, 2<-3 sum_b 46.9, 4<-2 sum_b 42.3, 2<-4 sum_b 40.2, 5<-2 sum_b 60.1, 2<-5 sum_b 46.1, 6<-2 sum_b 58.8, 2<-6 sum_b 47.9, 3<-7 sum_b 61.7, 4<-3 sum_b 44.6, 3<-4 sum_b 62.0, 5<-3 sum_b 62.8, 3<-5 sum_b 64.1, 6<-3 sum_b 60.0, 3<-6 sum_b 62.0, 5<-4 sum_b 58.0, 4<-5 sum_b 44.7, 6<-4 sum_b 59.0, 4<-6 sum_b 45.1, 5<-7 sum_b 58.0, 6<-5 sum_b 59.8, 5<-6 sum_b 58.3, 6<-7 sum_b 48.3 |
-| 10 ns | `cout_b` | 20 of 56 | 3<-0 cout_b 52.6, 6<-0 cout_b 45.8, 1<-7 cout_b 61.7, 3<-1 cout_b 52.5, 1<-3 cout_b 62.0, 4<-1 cout_b 71.3, 1<-4 cout_b 62.1, 1<-5 cout_b 61.7, 6<-1 cout_b 45.8, 1<-6 cout_b 61.7, 3<-2 cout_b 47.7, 6<-2 cout_b 45.9, 4<-3 cout_b 58.7, 3<-4 cout_b 36.5, 6<-3 cout_b 12.8, 3<-6 cout_b 14.0, 4<-7 cout_b 48.3, 4<-5 cout_b 49.4, 6<-4 cout_b 45.7, 4<-6 cout_b 58.9 |
-| 10 ns | `nand` | 8 of 56 | 4<-1 nand 71.3, 4<-3 nand 58.9, 4<-7 nand 54.3, 5<-4 nand 63.8, 4<-5 nand 54.4, 4<-6 nand 59.0, 5<-7 nand 62.6, 5<-6 nand 62.6 |
-| 10 ns | `nor` | 8 of 56 | 2<-0 nor 41.9, 3<-0 nor 51.0, 2<-1 nor 42.0, 3<-1 nor 50.9, 3<-2 nor 47.5, 2<-3 nor 38.9, 3<-4 nor 36.5, 3<-6 nor 14.0 |
-| 10 ns | `xnor` | 26 of 56 | 2<-0 xnor 45.4, 3<-0 xnor 41.3, 2<-1 xnor 39.8, 3<-1 xnor 41.4, 6<-1 xnor 60.6, 7<-1 xnor 89.6, 2<-7 xnor 39.8, 3<-2 xnor 40.7, 2<-3 xnor 44.2, 2<-4 xnor 15.8, 2<-5 xnor 36.1, 6<-2 xnor 58.9, 2<-6 xnor 45.4, 7<-2 xnor 62.9, 3<-7 xnor 41.5, 3<-4 xnor 21.4, 3<-5 xnor 12.9, 6<-3 xnor 60.1, 3<-6 xnor 41.5, 7<-3 xnor 62.9, 6<-4 xnor 59.2, 7<-4 xnor 62.9, 6<-5 xnor 59.8, 7<-5 xnor 62.9, 6<-7 xnor 54.4, 7<-6 xnor 63.4 |
-| 10 ns | `xor` | 22 of 56 | 1<-0 xor 49.1, 0<-1 xor 38.8, 0<-2 xor 41.4, 0<-3 xor 41.3, 4<-0 xor 63.0, 0<-4 xor 41.4, 5<-0 xor 64.8, 0<-5 xor 41.3, 1<-2 xor 44.9, 1<-3 xor 46.4, 4<-1 xor 63.0, 1<-4 xor 45.9, 5<-1 xor 60.2, 1<-5 xor 46.5, 1<-6 xor 43.1, 5<-2 xor 69.4, 4<-7 xor 63.1, 5<-4 xor 60.3, 4<-5 xor 63.2, 4<-6 xor 63.2, 5<-7 xor 60.3, 5<-6 xor 60.5 |
+| 10 ns | SUM | 9 of 56 | 1<-0 SUM 9.0, 2<-0 SUM 39.9, 1<-3 SUM 58.7, 1<-4 SUM 79.3, 1<-5 SUM 57.6, 2<-3 SUM 63.8, 2<-5 SUM 78.8, 2<-6 SUM 39.8, 6<-7 SUM 83.4 |
+| 10 ns | COUT | 9 of 56 | 3<-0 COUT 1.9, 6<-0 COUT 84.4, 3<-1 COUT 1.9, 6<-1 COUT 84.0, 3<-2 COUT 38.2, 6<-2 COUT 82.2, 4<-7 COUT 81.6, 4<-5 COUT 65.3, 6<-4 COUT 86.2 |
+| 10 ns | `sum_b` | 37 of 56 | 1<-0 sum_b 49.5, 2<-0 sum_b 47.9, 4<-0 sum_b 45.1, 2<-1 sum_b 25.5, 1<-2 sum_b 44.9, 3<-1 sum_b 60.6, 1<-3 sum_b 46.6, 4<-1 sum_b 44.2, 1<-4 sum_b 46.0, 5<-1 sum_b 58.0, 1<-5 sum_b 46.6, 6<-1 sum_b 60.5, 1<-6 sum_b 43.2, 2<-7 sum_b 17.4, 3<-2 sum_b 61.6, 2<-3 sum_b 46.9, 4<-2 sum_b 42.3, 2<-4 sum_b 40.2, 5<-2 sum_b 60.1, 2<-5 sum_b 46.2, 6<-2 sum_b 58.8, 2<-6 sum_b 47.9, 3<-7 sum_b 61.7, 4<-3 sum_b 44.6, 3<-4 sum_b 62.0, 5<-3 sum_b 62.8, 3<-5 sum_b 64.1, 6<-3 sum_b 60.0, 3<-6 sum_b 62.0, 5<-4 sum_b 58.0, 4<-5 sum_b 44.7, 6<-4 sum_b 59.0, 4<-6 sum_b 45.1, 5<-7 sum_b 58.0, 6<-5 sum_b 59.7, 5<-6 sum_b 58.3, 6<-7 sum_b 48.4 |
+| 10 ns | `cout_b` | 20 of 56 | 3<-0 cout_b 52.5, 6<-0 cout_b 45.8, 1<-7 cout_b 61.7, 3<-1 cout_b 52.5, 1<-3 cout_b 62.0, 4<-1 cout_b 71.4, 1<-4 cout_b 62.1, 1<-5 cout_b 61.6, 6<-1 cout_b 45.8, 1<-6 cout_b 61.7, 3<-2 cout_b 47.8, 6<-2 cout_b 45.9, 4<-3 cout_b 58.8, 3<-4 cout_b 36.5, 6<-3 cout_b 13.0, 3<-6 cout_b 14.1, 4<-7 cout_b 48.4, 4<-5 cout_b 49.4, 6<-4 cout_b 45.7, 4<-6 cout_b 58.9 |
+| 10 ns | `nand` | 8 of 56 | 4<-1 nand 71.4, 4<-3 nand 58.9, 4<-7 nand 54.3, 5<-4 nand 63.8, 4<-5 nand 54.4, 4<-6 nand 59.0, 5<-7 nand 62.6, 5<-6 nand 62.6 |
+| 10 ns | `nor` | 8 of 56 | 2<-0 nor 41.9, 3<-0 nor 50.9, 2<-1 nor 42.0, 3<-1 nor 50.9, 3<-2 nor 47.5, 2<-3 nor 38.9, 3<-4 nor 36.4, 3<-6 nor 14.1 |
+| 10 ns | `xnor` | 26 of 56 | 2<-0 xnor 45.4, 3<-0 xnor 41.3, 2<-1 xnor 39.8, 3<-1 xnor 41.4, 6<-1 xnor 60.6, 7<-1 xnor 89.2, 2<-7 xnor 39.8, 3<-2 xnor 40.7, 2<-3 xnor 44.2, 2<-4 xnor 15.9, 2<-5 xnor 36.1, 6<-2 xnor 58.9, 2<-6 xnor 45.4, 7<-2 xnor 62.9, 3<-7 xnor 41.6, 3<-4 xnor 21.5, 3<-5 xnor 13.0, 6<-3 xnor 60.1, 3<-6 xnor 41.5, 7<-3 xnor 62.9, 6<-4 xnor 59.2, 7<-4 xnor 62.9, 6<-5 xnor 59.8, 7<-5 xnor 62.9, 6<-7 xnor 54.4, 7<-6 xnor 63.4 |
+| 10 ns | `xor` | 22 of 56 | 1<-0 xor 49.0, 0<-1 xor 38.8, 0<-2 xor 41.4, 0<-3 xor 41.3, 4<-0 xor 63.0, 0<-4 xor 41.4, 5<-0 xor 64.7, 0<-5 xor 41.3, 1<-2 xor 44.8, 1<-3 xor 46.5, 4<-1 xor 63.0, 1<-4 xor 45.9, 5<-1 xor 60.2, 1<-5 xor 46.5, 1<-6 xor 43.2, 5<-2 xor 69.0, 4<-7 xor 63.1, 5<-4 xor 60.3, 4<-5 xor 63.2, 4<-6 xor 63.2, 5<-7 xor 60.3, 5<-6 xor 60.5 |
 | 10 ns | `b_b` | 0 of 56 | none |
 | DC | SUM | 0 of 8 | none |
 | DC | COUT | 0 of 8 | none |
