@@ -66,17 +66,17 @@ Levels are in % of vdd. They are set against the swing of the cascade rows (high
 | item | value |
 |---|---|
 | command | `make doc/study/gdi-levels.md` |
-| date | 2026-12-20 16:14 UTC |
-| commit | 322f76b with uncommitted changes |
+| date | 2026-12-20 16:17 UTC |
+| commit | afe6447 |
 | simulator | ngspice-45, one thread, batch mode |
 | netlist of fa_gdi_1 | `build/extracted/fa_gdi_1.spice`, SHA-1 `a8423ab9f22d3a5bf9d10d75d5e090305d704fda` |
 | netlist of sky130_fd_sc_hd__buf_1 | `build/extracted/reference/sky130_fd_sc_hd__buf_1.spice`, SHA-1 `3fe833062a8418d9f6c639568f69e015267a5bd1` |
 | netlist of sky130_fd_sc_hd__inv_1 | `build/extracted/reference/sky130_fd_sc_hd__inv_1.spice`, SHA-1 `3ccf58a91542af94133f23fd0c535a3172de05b8` |
 | output | `build/study/gdi-levels/CORNER/`: `deck.sp`, `deck.log` (stdout), `deck.err` (stderr), and the check run in `check/` |
 | corner tt_025C_1v80 | tt, 1.80 V, 25 C |
-| run time at tt_025C_1v80 | 41 s (check run 79 s), wall time, two runs at once |
+| run time at tt_025C_1v80 | 29 s (check run 62 s), wall time, two runs at once |
 | corner ss_100C_1v60 | ss, 1.60 V, 100 C |
-| run time at ss_100C_1v60 | 33 s (check run 60 s), wall time, two runs at once |
+| run time at ss_100C_1v60 | 29 s (check run 52 s), wall time, two runs at once |
 
 You rebuild this page with `make doc/study/gdi-levels.md`, which first extracts `fa_gdi_1` and the two
 kit cells where needed. It is not part of CI. To try another netlist of the cell, such as the
