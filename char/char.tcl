@@ -464,7 +464,7 @@ proc ch::unsettled {job numbers slew load vdd cell corner} {
 }
 
 # Describe a failed delay or slew measure by the level its output reached at the end
-# of the edge's window (l1 or l2, read at tlast). A missing or garbled level fails.
+# of the edge's window (l1 or l2, read at t2). A missing or garbled level fails.
 proc ch::miss {job measure line slew load values window vdd} {
     set id [dict get $job id]
     if {![regexp {^([ds])([12])_(.+)$} $measure -> kind edge out]} {

@@ -14,8 +14,9 @@ namespace eval deck {
     # Edge of the first input change
     variable start_ns 0.02
 
-    # Read the second level this long before tstop
-    variable tlast_gap 1e-12
+    # Run each transient past the window's end by this share of it, at least 1 ps,
+    # because ngspice substitutes a time into a measure with six digits only
+    variable overrun 1e-5
 
     # Lengthen a window whose output has not crossed or settled: by this factor, at most
     # this many times
@@ -67,18 +68,18 @@ proc deck::window {slew load tset0 tset1} {
 
 # Give the times of one edge's transient in seconds: the input ramps at t1 over tr
 # (the full ramp, whose 20-80% part is the slew), the window ends at t2, where the
-# transient stops, and the output level is read at tlast, just before it
+# output level is read, and the transient stops at tstop, just after it
 proc deck::times {slew load tset0 tset1} {
     variable start_ns
-    variable tlast_gap
+    variable overrun
     set t1 [expr {$start_ns * 1e-9}]
     set t2 [expr {$t1 + [window $slew $load $tset0 $tset1]}]
-    dict create t1 $t1 tr [expr {$slew / 0.6}] t2 $t2 tlast [expr {$t2 - $tlast_gap}]
+    dict create t1 $t1 tr [expr {$slew / 0.6}] t2 $t2 tstop [expr {$t2 + max(1e-12, $overrun * $t2)}]
 }
 
 # Give the time in seconds at which an output level is read
 proc deck::read_time {slew load tset0 tset1} {
-    dict get [times $slew $load $tset0 $tset1] tlast
+    dict get [times $slew $load $tset0 $tset1] t2
 }
 
 # Write the circuit: models, the cell, ideal supplies, a source per input and a load
@@ -144,7 +145,7 @@ proc deck::measures {input arcs vdd} {
             } else {
                 lappend lines "meas tran s${edge}_$out trig v($out) val=$v80 td=\$&t1 fall=1 targ v($out) val=$v20 td=\$&t1 fall=1"
             }
-            lappend lines "meas tran l${edge}_$out find v($out) at=\$&tlast"
+            lappend lines "meas tran l${edge}_$out find v($out) at=\$&t2"
         }
         foreach kind {qi qp qb} source [list v$in vvpwr vvpb] {
             lappend lines "meas tran $kind$edge integ i($source) from=\$&t1 to=\$&t2"
@@ -176,13 +177,13 @@ proc deck::point {job inputs outputs vdd slew load window meas} {
     # give the measures the edge times, in the const plot, because every transient
     # opens a new plot and hides the last one's vectors
     append c "setplot const\n"
-    foreach name {t1 t2 tlast} { append c "let $name = [num [set $name]]\n" }
+    foreach name {t1 t2} { append c "let $name = [num [set $name]]\n" }
 
     # run the rising edge, then the falling one
     append c "echo @job [dict get $job id] $slew $load\n"
     foreach {from to} [list 0 $vdd $vdd 0] edge $meas {
         append c "alter @v$in\[pwl\] = \[ 0 $from [num $t1] $from [num [expr {$t1 + $tr}]] $to \]\n"
-        append c "tran [num $step] [num $t2] 0 [num [expr {($t2 - $t1) / 20.0}]]\n$edge\ndestroy all\n"
+        append c "tran [num $step] [num $tstop] 0 [num [expr {($t2 - $t1) / 20.0}]]\n$edge\ndestroy all\n"
     }
     append c "echo @end [dict get $job id]\n"
     return $c

@@ -164,6 +164,10 @@ proc kit_cells {dir} {
 
 proc within {value reference share} { expr {abs($value - $reference) <= $share * abs($reference)} }
 
+test benches-kit-within {a figure just inside 2% of its reference matches and one just past does not, above or below} -body {
+    list [within 101.99 100 0.02] [within 102.01 100 0.02] [within 98.01 100 0.02] [within 97.99 100 0.02]
+} -result {1 0 1 0}
+
 test benches-kit-nonetlist {a missing netlist fails the run} -body {
     kit_run [dict create missing [slurp_case stage1_ccmos.sp]] [corners::get [root signoff skafa.limits.toml] tt_025C_1v80] \
         [list [root build extracted nokit_fa.spice]] [makeDirectory kit_missing]

@@ -14,7 +14,7 @@ test char-run-1 {measures that fail give failure records with the level reached,
     set models [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
     set r [ch::run aoi21_1 $corner [root build extracted aoi21_1.spice] [case aoi21_wrong.func] $models $dir]
     set levels [lmap f [dict get $r failures] {
-        regexp {^[ds][12]_y failed: Y at -?[0-9.]+ V \(-?[0-9.]+% of vdd\) at [0-9.]+ ns \((t2|tlast)\)} [lindex $f 3]
+        regexp {^[ds][12]_y failed: Y at -?[0-9.]+ V \(-?[0-9.]+% of vdd\) at [0-9.]+ ns, the window's end,} [lindex $f 3]
     }]
     list [dict get $r status] [expr {[llength [dict get $r failures]] > 0}] [dict exists $r groups] \
         [expr {[llength [dict get $r misses]] == [llength $levels] && 0 ni $levels}]

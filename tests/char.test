@@ -86,12 +86,12 @@ test char-miss-1 {a failed delay gives one record with the level at its window's
     set miss [lindex $misses 0]
     list [llength $failures] [lindex $failures 0] [dict get $miss level] [format %.6g [dict get $miss time]] \
         [dict size $results]
-} -result {4 {fa_gdi_1 tt_025C_1v80 {A.00 SUM rise slew=1e-11 load=5e-16} {d1_sum failed: SUM at 0.4367 V (24.3% of vdd) at 3.11067 ns, the window's end, short of 50%} {meas tran d1_sum trig v(a) val=0.9 td=$&t1 rise=1 targ v(sum) val=0.9 td=$&t1 rise=1}} 4.366597e-01 3.11067e-09 0}
+} -result {4 {fa_gdi_1 tt_025C_1v80 {A.00 SUM rise slew=1e-11 load=5e-16} {d1_sum failed: SUM at 0.4367 V (24.3% of vdd) at 3.11167 ns, the window's end, short of 50%} {meas tran d1_sum trig v(a) val=0.9 td=$&t1 rise=1 targ v(sum) val=0.9 td=$&t1 rise=1}} 4.366597e-01 3.11167e-09 0}
 
 test char-miss-2 {a slew needs 80% rising and 20% falling, and the falling edge gives its own level} -body {
     lassign [miss_collect miss.out] results failures misses
     lmap f [lrange $failures 1 3] {lrange $f 2 3}
-} -result {{{A.00 SUM rise slew=1e-11 load=5e-16} {s1_sum failed: SUM at 0.4367 V (24.3% of vdd) at 3.11067 ns, the window's end, short of 80%}} {{A.00 SUM fall slew=1e-11 load=5e-16} {d2_sum failed: SUM at 0.0000 V (0.0% of vdd) at 3.11067 ns, the window's end, past 50%}} {{A.00 SUM fall slew=1e-11 load=5e-16} {s2_sum failed: SUM at 0.0000 V (0.0% of vdd) at 3.11067 ns, the window's end, past 20%}}}
+} -result {{{A.00 SUM rise slew=1e-11 load=5e-16} {s1_sum failed: SUM at 0.4367 V (24.3% of vdd) at 3.11167 ns, the window's end, short of 80%}} {{A.00 SUM fall slew=1e-11 load=5e-16} {d2_sum failed: SUM at 0.0000 V (0.0% of vdd) at 3.11167 ns, the window's end, past 50%}} {{A.00 SUM fall slew=1e-11 load=5e-16} {s2_sum failed: SUM at 0.0000 V (0.0% of vdd) at 3.11167 ns, the window's end, past 20%}}}
 
 test char-miss-3 {a failed delay without its level measure fails} -body {
     miss_collect miss_nolevel.out
@@ -136,7 +136,7 @@ test char-miss-8 {the worst level is the lowest of a rising output and the highe
 test char-miss-9 {the summary gives one line per arc with its worst level, time, job and point} -body {
     lassign [miss_collect miss.out] results failures misses
     split [string trimright [ch::summary fa_gdi_1 tt_025C_1v80 $misses] \n] \n
-} -result {{# fa_gdi_1 tt_025C_1v80: worst level reached per arc where a delay or slew measure failed} {A>SUM rise     0.4367 V (24.3% of vdd) at 3.11067 ns, the window's end, short of 50%, d1_sum of job A.00 at slew 0.01 ns and load 0.0005 pF (2 misses)} {A>SUM fall     0.0000 V (0.0% of vdd) at 3.11067 ns, the window's end, past 50%, d2_sum of job A.00 at slew 0.01 ns and load 0.0005 pF (2 misses)}}
+} -result {{# fa_gdi_1 tt_025C_1v80: worst level reached per arc where a delay or slew measure failed} {A>SUM rise     0.4367 V (24.3% of vdd) at 3.11167 ns, the window's end, short of 50%, d1_sum of job A.00 at slew 0.01 ns and load 0.0005 pF (2 misses)} {A>SUM fall     0.0000 V (0.0% of vdd) at 3.11167 ns, the window's end, past 50%, d2_sum of job A.00 at slew 0.01 ns and load 0.0005 pF (2 misses)}}
 
 test char-miss-10 {a summary without misses says so} -body {
     lindex [split [ch::summary fa_gdi_1 tt_025C_1v80 {}] \n] 1
@@ -332,12 +332,14 @@ test char-window-1 {an edge's window is the ramp and the settling time, and the 
         [expr {abs([dict get $times tr] - $slew / 0.6) < 1e-18}]
 } -result {1 1 1}
 
-test char-window-3 {the level is read 1 ps before the window's end} -body {
-    set slew 1e-10; set load 2e-14; set tset0 1e-9; set tset1 1e5
-    set times [deck::times $slew $load $tset0 $tset1]
-    list [expr {abs([deck::read_time $slew $load $tset0 $tset1] - ([dict get $times t2] - 1e-12)) < 1e-18}] \
-        [expr {abs([dict get $times tlast] - ([dict get $times t2] - 1e-12)) < 1e-18}]
-} -result {1 1}
+test char-window-3 {the level is read at the window's end, and the transient runs just past it, by 1 ps or by the share that six printed digits can round} -body {
+    set short [deck::times 1e-10 2e-14 1e-9 1e5]
+    set long [deck::times 1e-10 2e-14 1e-6 1e5]
+    list [expr {abs([deck::read_time 1e-10 2e-14 1e-9 1e5] - [dict get $short t2]) < 1e-18}] \
+        [expr {abs([dict get $short tstop] - [dict get $short t2] - 1e-12) < 1e-18}] \
+        [expr {[format %.6g [dict get $long t2]] < [dict get $long tstop]}] \
+        [expr {abs([dict get $long tstop] - [dict get $long t2] * (1 + 1e-5)) < 1e-18}]
+} -result {1 1 1 1}
 
 test char-window-4 {a point holds the side inputs, loads every output, and runs the rising and then the falling edge from its own start, each ramp slew/0.6 long} -body {
     set job [dict create id A.01 input A values {B 0 CIN 1} arcs {{SUM negative_unate}}]
@@ -353,7 +355,7 @@ test char-window-4 {a point holds the side inputs, loads every output, and runs 
     list [regexp -all -line {^alter @v(b|cin)\[pwl\] = \[ 0 (0|1.8) 1e-9 (0|1.8) \]$} $c] \
         [regexp -line {^alter @vcin\[pwl\] = \[ 0 1.8 1e-9 1.8 \]$} $c] $ok \
         [expr {abs($t2 - [dict get $times t2]) < 1e-18}] \
-        [regexp -all -line "^tran \\S+ [deck::num [dict get $times t2]] 0 \\S+$" $c] \
+        [regexp -all -line "^tran \\S+ [deck::num [dict get $times tstop]] 0 \\S+$" $c] \
         [regexp -all -line {^alter cl(cout|sum) = 1e-14$} $c] \
         [regexp -line {^echo @job A.01 6e-11 1e-14$} $c] [regexp {reset|alterparam} $c] \
         [expr {[string first d1_sum $c] < [string first "alter @va\[pwl\] = \[ 0 1.8" $c] && [string first "alter @va\[pwl\] = \[ 0 1.8" $c] < [string first d2_sum $c]}]
