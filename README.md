@@ -109,7 +109,8 @@ one cell's GDS, LEF and Verilog under `build/`, and `make char-CELL` characteris
 at every corner. `make reference` extracts the kit's `fa_1`, `a21oi_1` and `o21ai_1`
 with R and C (`signoff/reference.toml`), characterises them at every corner the same
 way, writes `lib/reference/kit__CORNER.lib` and compares each with the kit's own
-tables (not part of CI, about 6 minutes on 2 cores). `doc/characterisation.md`
+tables (not part of CI; `make -j2 reference` took 6 minutes on commit 9358480, and
+each transient has cost about a tenth more since). `doc/characterisation.md`
 describes the characteriser.
 
 ## Tools

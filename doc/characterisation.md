@@ -142,8 +142,11 @@ with its reason. A cell missing from the tt Liberty gets a Verilog model without
 
 A delay or slew measure that ngspice reports out of interval inside its own job's
 block is recorded by the level its output reached at the end of that edge's window.
-The level is read 1 ps before the end of the edge's transient (`l1` for the rising
-input, `l2` for the falling one). Each such record holds:
+The level is read at the end of the edge's window (`l1` for the rising input, `l2`
+for the falling one). The transient runs a little past that point (1 ps, or 1e-5 of
+its length if that is more), because ngspice substitutes the read time into the
+measure with six digits, which can round it past the end of a long window. Each
+such record holds:
 
 | field | content |
 |---|---|

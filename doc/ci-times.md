@@ -3,20 +3,30 @@
 The times below are wall times of each stage of `.ci/run`, as its log printed them
 (`CI stage times` and the `stage time:` lines of `make test`). Each run was a fresh
 clone with `../shared` beside it, HOME unset, `CI=true taskset -c 0,1 bash .ci/run`,
-on 2026-12-20, so `nproc` gave 2. The step 4 column is commit e672a3f (`fa_gdi_1`, its
+on 2026-12-20, so `nproc` gave 2. The step 5 column is commit 67099d5 (the review
+repairs: leakage at `gmin` 1e-18, each input edge in a transient of its own, windows
+lengthened for slow cells, `alter` without `reset`, and the tests that run ngspice or
+OpenROAD timed apart). The step 4 column is commit e672a3f (`fa_gdi_1`, its
 cascades, the GDI levels tests and the mux fault), the step 3 column commit 794b5d5
 (both adders at tt and ss, their cascade benches, the cut-node fault), the step 2
 column commit dcbd9db (the characteriser, both gates) and the step 1 column commit
 96fed3a.
 
-| stage | plan's budget, 2 cores | step 1 | step 2 | step 3 | step 4 |
-|---|---|---|---|---|---|
-| layouts, LEF, Verilog (`make cells`) | 3 min | 2 s | 2 s | 2 s | 3 s |
-| extraction and characterisation, both corners (`make char`) | 20 min | not built | 90 s | 405 s | 402 s |
-| blocks: showcase at 70%, eight `fa_1` asked for 80% (`make blocks`) | 10 min | 18 s | 35 s | 21 s | 15 s |
-| unit tests (`tclsh tests/all.tcl`) | 1 min | 6 s (68 tests) | 28 s (130 tests) | 54 s (208 tests) | 46 s (333 tests) |
-| `signoff run signoff/skafa.toml`, whole | 17 min | 18 s | 46 s | 156 s | 170 s |
-| study benches (the cascades run inside `signoff run`) | 5 min | not built | not built | in signoff: 139 s of `spec` | in signoff: 148 s of `spec` |
+| stage | plan's budget, 2 cores | step 1 | step 2 | step 3 | step 4 | step 5 |
+|---|---|---|---|---|---|---|
+| layouts, LEF, Verilog (`make cells`) | 3 min | 2 s | 2 s | 2 s | 3 s | 5 s |
+| extraction and characterisation, both corners (`make char`) | 20 min | not built | 90 s | 405 s | 402 s | 839 s |
+| characterisation tests (`tests/*.sim.test` but the flow's, in `make test`) | in the line above | | | | | 106 s (18 tests) |
+| blocks: showcase at 70%, eight `fa_1` asked for 80% (`make blocks`) | 10 min | 18 s | 35 s | 21 s | 15 s | 30 s |
+| block tests (`tests/flow.sim.test`, in `make test`) | in the line above | | | | | 20 s (7 tests) |
+| unit tests (pure Tcl) | 1 min | 6 s (68 tests) | 28 s (130 tests) | 54 s (208 tests) | 46 s (333 tests) | 15 s (391 tests) |
+| `signoff run signoff/skafa.toml`, whole | 17 min | 18 s | 46 s | 156 s | 170 s | 282 s |
+| study benches (the cascades run inside `signoff run`) | 5 min | not built | not built | in signoff: 139 s of `spec` | in signoff: 148 s of `spec` | in signoff: 260 s of `spec` |
+
+Up to step 4 the unit tests held every test, including those that run ngspice and
+OpenROAD. From step 5 those sit in `*.sim.test` files and are timed apart, with the
+stage whose figures they check, so the unit line holds pure Tcl only. The whole
+`.ci/run` of step 5 took 1297 s for its four stages, apt not counted.
 
 In step 3 the adders take most of the characterisation: each of the four (adder,
 corner) jobs ran 540 transients on the full grid after 48 at the corner points, in
@@ -41,6 +51,45 @@ four corner points, so each corner stops after 48 transients, in 13 s (tt) and 1
 with apt. The machine was shared with one other ngspice job on other cores during that
 run. The GDI levels study (`make doc/study/gdi-levels.md`, not in CI) takes about 50 s,
 and the three cascade attempts with `signoff sim` about 6 minutes on 2 cores.
+
+## Step 5: the review repairs
+
+The characterisation stage doubled from step 4 (402 s to 839 s on 2 cores). Most of
+the rise is `fa_gdi_1`, which now gets its own tables: at step 4 every arc failed at
+the corner points and each corner stopped after 13 to 16 s, and now each corner runs
+the corner points with lengthened windows and then all 49 points, 189 s (ss) and
+193 s (tt). The jobs of the step 5 run:
+
+| cell | tt | ss |
+|---|---|---|
+| `aoi21_1` | 22 s | 26 s |
+| `oai21_1` | 17 s | 26 s |
+| `fa_mirror_1` | 214 s | 209 s |
+| `fa_ccmos_1` | 305 s | 285 s |
+| `fa_gdi_1` | 193 s | 189 s |
+
+Two changes to each transient pull in opposite directions. Changing the sources and
+loads with `alter`, without `alterparam` and `reset`, made `fa_ccmos_1` at ss cheaper:
+540 grid points took 279 s before and 214 s after (0.52 and 0.40 s a point), the
+whole job 309 s and 248 s (`tclsh char/char.tcl fa_ccmos_1 ss_100C_1v60`, on commits
+be63762 and a8e8372, each pinned to one core of the 8-core machine while other jobs
+ran on the rest). Running each input edge in a transient of its own, from a settled
+start (design review, row A15), then cost about a tenth more: `fa_mirror_1` at tt took
+193 s against 175 s with both edges in one transient, the two jobs side by side on
+two cores. In the step 5 run `fa_ccmos_1` took 285 s at ss on the 2-core machine
+against 212 s in step 4.
+
+The 20 minutes of the plan hold for these five cells. They will not hold for twelve:
+three more adders at about 250 s a job and four gates at about 25 to 50 s a job add
+some 1,700 to 1,900 core-seconds to the 1,486 measured here, about 27 to 28 minutes
+on 2 cores. The
+next saving has to come from the transients themselves (fewer steps on the long
+windows, or fewer states on the full grid where the corner points show one slowest
+state), never from a corner, a state or a check.
+
+The kit references are not part of CI. `make -j8 char reference` on commit ef7dd54,
+with SKAFA's cells alongside on the 8-core machine, took 234 s (tt) and 253 s (ss)
+for the kit's `fa_1` and 17 to 27 s for each job of `a21oi_1` and `o21ai_1`.
 
 ## Cost of a full adder
 
