@@ -110,7 +110,8 @@ at every corner. `make reference` extracts the kit's `fa_1`, `a21oi_1` and `o21a
 with R and C (`signoff/reference.toml`), characterises them at every corner the same
 way, writes `lib/reference/kit__CORNER.lib` and compares each with the kit's own
 tables (not part of CI; `make -j2 reference` took 6 minutes on commit 9358480, and
-each transient has cost about a tenth more since). `doc/characterisation.md`
+the characteriser's cost has changed since, as the design review's rows U3 and A15
+give). `doc/characterisation.md`
 describes the characteriser.
 
 ## Tools
