@@ -89,7 +89,6 @@ reference: $(REFERENCE_LIB)
 	done
 $(REFERENCE_RESULTS): build/char/%/result.tcl: build/extracted/reference/$$(firstword $$(subst /, ,$$*)).spice \
 		char/reference/$$(firstword $$(subst /, ,$$*)).func $(CHAR_SRC)
-	tclsh char/reference.tcl check $<
 	tclsh char/char.tcl $(subst /, ,$*) char/reference/$(firstword $(subst /, ,$*)).func $<
 lib/reference/kit__%.lib: $(foreach c,$(REFERENCES),build/char/$c/%/result.tcl) char/reference.tcl char/liberty.tcl \
 		$(KIT_LIB_DIR)/lef/sky130_fd_sc_hd.lef

@@ -11,7 +11,7 @@ namespace eval deck {
     variable settle_ns 3.0
     variable settle_ns_per_pf 150.0
 
-    # Edge of the first input change
+    # Input edge of each transient
     variable start_ns 0.02
 
     # Run each transient past the window's end by this share of it, at least 1 ps,
