@@ -110,7 +110,7 @@ probes:
 	benches/probes/run.sh
 
 # Write the cascade benches that signoff runs as [[bench]]; the decks are committed
-CASCADE_CELLS := fa_mirror_1 fa_ccmos_1 fa_gdi_1
+CASCADE_CELLS := fa_mirror_1 fa_ccmos_1 fa_gdi_1 fa_gdifull_1
 CASCADE_DECKS := $(foreach c,$(CASCADE_CELLS),$(foreach n,4 8,benches/cascade$(n)_$(c).sp))
 cascade_cell = $(patsubst $(firstword $(subst _, ,$1))_%,%,$1)
 .PHONY: benches

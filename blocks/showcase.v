@@ -9,7 +9,9 @@ module showcase (
     output [3:0] S_RIPPLE,
     output       COUT_RIPPLE,
     output [3:0] S_GDI,
-    output       COUT_GDI
+    output       COUT_GDI,
+    output [3:0] S_GDIFULL,
+    output       COUT_GDIFULL
 );
     // Lookahead in the style of the 74283 from aoi21_1 and oai21_1. Each carry is one
     // inverting gate, so even bits take true g, p, c and give c inverted, and odd bits
@@ -67,4 +69,11 @@ module showcase (
     fa_gdi_1                 g1_fa    (.A(A[1]), .B(B[1]), .CIN(g[1]), .COUT(g[2]),     .SUM(S_GDI[1]));
     fa_gdi_1                 g2_fa    (.A(A[2]), .B(B[2]), .CIN(g[2]), .COUT(g[3]),     .SUM(S_GDI[2]));
     fa_gdi_1                 g3_fa    (.A(A[3]), .B(B[3]), .CIN(g[3]), .COUT(COUT_GDI), .SUM(S_GDI[3]));
+
+    // Full-swing GDI ripple: four fa_gdifull_1 in a plain chain
+    wire [3:1] full;
+    fa_gdifull_1             full0_fa (.A(A[0]), .B(B[0]), .CIN(CIN),     .COUT(full[1]),      .SUM(S_GDIFULL[0]));
+    fa_gdifull_1             full1_fa (.A(A[1]), .B(B[1]), .CIN(full[1]), .COUT(full[2]),      .SUM(S_GDIFULL[1]));
+    fa_gdifull_1             full2_fa (.A(A[2]), .B(B[2]), .CIN(full[2]), .COUT(full[3]),      .SUM(S_GDIFULL[2]));
+    fa_gdifull_1             full3_fa (.A(A[3]), .B(B[3]), .CIN(full[3]), .COUT(COUT_GDIFULL), .SUM(S_GDIFULL[3]));
 endmodule

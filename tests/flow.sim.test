@@ -8,6 +8,7 @@ namespace import ::tcltest::*
 source [file join [file dirname [info script]] lib.tcl]
 source [root flow rows.tcl]
 source [root flow floorplan.tcl]
+source [root study adders.tcl]
 
 proc flow_work {args} {
     file mkdir [root build tests]
@@ -62,6 +63,32 @@ test showcase-sim-models {showcase with the SKAFA cells' own models adds right} 
 
 # --- flow runs ----------------------------------------------------------
 
+# Give a macro's width in unithd sites from its LEF, or fail where it is no whole number
+proc lef_sites {lef macro} {
+    lassign [adders::lef_size $lef $macro] width
+    set sites [expr {round($width / 0.46)}]
+    if {abs($sites * 0.46 - $width) > 1e-6} { error "$macro is $width um wide, not a whole number of 0.46 um sites" }
+    return $sites
+}
+
+test flow-sites-whole {a LEF width of 16 sites gives 16} -body {
+    lef_sites [root tests cases flow sites.lef] whole_1
+} -result 16
+
+test flow-sites-off {a width 0.1 nm above or below 16 sites fails} -body {
+    lmap macro {over_1 under_1} {
+        list [catch {lef_sites [root tests cases flow sites.lef] $macro} message] $message
+    }
+} -result {{1 {over_1 is 7.3601 um wide, not a whole number of 0.46 um sites}} {1 {under_1 is 7.3599 um wide, not a whole number of 0.46 um sites}}}
+
+test flow-sites-nosize {a macro without SIZE fails} -body {
+    lef_sites [root tests cases flow sites.lef] nosize_1
+} -returnCodes error -match glob -result {*has no SIZE line}
+
+test flow-sites-nolef {a missing LEF fails} -body {
+    lef_sites [root tests cases flow nokit.lef] nokit
+} -returnCodes error -match glob -result {*nokit.lef*}
+
 # The routed blocks are made by `make blocks` (the Makefile's flow runs);
 # these tests read their results rather than route them a second time.
 proc block_result {run} {
@@ -92,14 +119,61 @@ test flow-showcase-u70 {showcase with the SKAFA cells at UTIL=70 routes with zer
          [dict get $r markers] [expr {abs([dict get $r util] - 70) <= 2.0}]
 } -result {1 0 1}
 
+# Count the instances of each master in a routed netlist, kit fill, decap and taps left out
+proc routed_cells {path} {
+    set f [open $path]; set text [read $f]; close $f
+    set counts {}
+    set ended 0
+    foreach line [split $text \n] {
+        if {[regexp {^\s*$} $line] || [regexp {^ (input|output|inout|wire) } $line]
+                || [regexp {^module \w+ \(} $line] || [regexp {^    [\w\[\]:]+[,)]?;?$} $line]
+                || [regexp {^    \.\w+\(.*\)[,)]?;?$} $line]} {
+            continue
+        }
+        if {$line eq "endmodule"} { set ended 1; continue }
+        if {![regexp {^ (\w+) \S+ \(} $line -> master]} { error "$path: unparsed line '$line'" }
+        if {[regexp {^sky130_fd_sc_hd__(fill|decap|tapvpwrvgnd)_} $master]} { continue }
+        dict incr counts $master
+    }
+    if {!$ended} { error "$path: no endmodule" }
+    if {![dict size $counts]} { error "$path: no instance" }
+    return [lsort -stride 2 $counts]
+}
+
+test flow-routed-count {instances are counted per master, fill and taps left out} -body {
+    routed_cells [root tests cases flow routed.v]
+} -result {fa_gdifull_1 2 sky130_fd_sc_hd__inv_1 1}
+
+test flow-routed-garbled {an unparsed line fails} -body {
+    routed_cells [root tests cases flow routed_garbled.v]
+} -returnCodes error -match glob -result {*routed_garbled.v: unparsed line ' assign S = A;'}
+
+test flow-routed-cut {a netlist cut short fails} -body {
+    routed_cells [root tests cases flow routed_cut.v]
+} -returnCodes error -match glob -result {*routed_cut.v: no endmodule}
+
+test flow-routed-missing {a missing netlist fails} -body {
+    routed_cells [root tests cases flow nokit.v]
+} -returnCodes error -match glob -result {*nokit.v*}
+
+test flow-showcase-cells {the routed showcase holds the instances of blocks/showcase.v, every row cell among them} -body {
+    block_result showcase-u70
+    set counts [routed_cells [root build blocks showcase-u70 6_final.v]]
+    list $counts [lmap cell [skafa_cells] {expr {[dict exists $counts $cell] ? [continue] : $cell}}]
+} -result {{aoi21_1 2 fa_ccmos_1 2 fa_gdi_1 4 fa_gdifull_1 4 fa_mirror_1 2 oai21_1 2 sky130_fd_sc_hd__and2_1 2 sky130_fd_sc_hd__inv_1 3 sky130_fd_sc_hd__nand2_1 2 sky130_fd_sc_hd__nor2_1 2 sky130_fd_sc_hd__or2_1 2 sky130_fd_sc_hd__xnor2_1 2 sky130_fd_sc_hd__xor2_1 6} {}}
+
 test flow-showcase-util-hand {showcase: utilisation reached equals cell area over row area less taps, counted by hand} -body {
     # cells of blocks/showcase.v in sites: 2 aoi21_1 and 2 oai21_1 (5 each),
     # 2 and2_1, 2 or2_1 (5 each), 2 nand2_1, 2 nor2_1 (3 each),
     # 6 xor2_1 (7 each), 2 xnor2_1 (7 each), 2 fa_ccmos_1 (17 each),
     # 2 fa_mirror_1 (14 each), 3 inv_1 (3 each), 4 fa_gdi_1 (17 each)
     set cell_sites [expr {4*5 + 2*5 + 2*5 + 2*3 + 2*3 + 6*7 + 2*7 + 2*17 + 2*14 + 3*3 + 4*17}]
+
+    # Add 4 fa_gdifull_1 at the width of their LEF
+    set full_sites [lef_sites [root lef fa_gdifull_1.lef] fa_gdifull_1]
+    puts "  fa_gdifull_1: $full_sites sites"
     set r [block_result showcase-u70]
-    set hand [expr {100.0 * $cell_sites / ([dict get $r rows] * [dict get $r sites] - [dict get $r taps])}]
+    set hand [expr {100.0 * ($cell_sites + 4 * $full_sites) / ([dict get $r rows] * [dict get $r sites] - [dict get $r taps])}]
     list $cell_sites [expr {abs($hand - [dict get $r util]) < 0.05}]
 } -result {247 1}
 

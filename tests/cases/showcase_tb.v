@@ -9,11 +9,14 @@ module showcase_tb;
     wire       cout_ripple;
     wire [3:0] s_gdi;
     wire       cout_gdi;
+    wire [3:0] s_gdifull;
+    wire       cout_gdifull;
     integer    v, checked, errors;
 
     showcase dut (.A(a), .B(b), .CIN(cin), .S(s), .COUT(cout),
                   .S_RIPPLE(s_ripple), .COUT_RIPPLE(cout_ripple),
-                  .S_GDI(s_gdi), .COUT_GDI(cout_gdi));
+                  .S_GDI(s_gdi), .COUT_GDI(cout_gdi),
+                  .S_GDIFULL(s_gdifull), .COUT_GDIFULL(cout_gdifull));
 
     initial begin
         checked = 0;
@@ -35,6 +38,11 @@ module showcase_tb;
             if ({cout_gdi, s_gdi} !== a + b + cin) begin
                 $display("FAIL: gdi ripple %0d + %0d + %0d gave %0d (cout=%b s=%b)",
                          a, b, cin, {cout_gdi, s_gdi}, cout_gdi, s_gdi);
+                errors = errors + 1;
+            end
+            if ({cout_gdifull, s_gdifull} !== a + b + cin) begin
+                $display("FAIL: full-swing gdi ripple %0d + %0d + %0d gave %0d (cout=%b s=%b)",
+                         a, b, cin, {cout_gdifull, s_gdifull}, cout_gdifull, s_gdifull);
                 errors = errors + 1;
             end
             checked = checked + 1;
