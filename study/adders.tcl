@@ -21,6 +21,7 @@ namespace eval adders {
         fa_mirror_1 {carry COUT_N sum SUM_N}
         fa_ccmos_1 {carry COUT sum SUM}
         fa_gdi_1 {carry COUT sum SUM}
+        fa_gdifull_1 {carry COUT sum SUM}
         sky130_fd_sc_hd__fa_1 {carry COUT sum SUM}
     }
 }
@@ -862,7 +863,10 @@ proc adders::page {data commit target {command ""}} {
     append p "inverters drive its true outputs (`COUT`, `SUM`). A GDI node passes a weak level, so its\n"
     append p "outputs can settle away from the rails. The settled levels of its cascades are listed with\n"
     append p "the other cells' below.\n\n"
-    append p "This page sets the three beside the kit's `$kitcell`, the adder you would otherwise use.\n"
+    append p "`fa_gdifull_1` keeps that structure and adds a pass device of the other type wherever a GDI\n"
+    append p "node would pass a weak level, so that every node reaches a rail. Its XNOR is an inverter\n"
+    append p "of XOR, which gives it 26 transistors.\n\n"
+    append p "This page sets the four beside the kit's `$kitcell`, the adder you would otherwise use.\n"
     append p "Every figure is read from a view or a sign-off result, and none is simulated for this page.\n\n"
     append p "| figure | read from |\n|---|---|\n"
     append p "| width, area | LEF `SIZE`: SKAFA's `lef/CELL.lef`, the kit's `sky130_fd_sc_hd.lef` |\n"
