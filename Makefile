@@ -126,13 +126,17 @@ doc/study/adders.md: study/adders.tcl study/run.tcl char/libread.tcl char/compar
 		$(wildcard lib/*.lib lef/fa_*.lef cells/fa_*/*.cdl build/signoff/skafa/spec/values.csv build/signoff/skafa/report.json)
 	tclsh study/adders.tcl $@
 
-# Write the GDI levels page: every corner on the extracted fa_gdi_1, driven by kit buf_1 and
-# loaded by kit inv_1, both extracted with R and C (not in CI: about a minute in all)
+# Write the GDI levels page: the extracted fa_gdi_1 and fa_gdifull_1, the forms of fa_gdifull_1
+# and the PMOS types of fa_gdi_1 on their schematics, every corner, driven by kit buf_1 and
+# loaded by kit inv_1, both extracted with R and C (not in CI: 40 ngspice runs, two at a time)
 GDI_KIT := sky130_fd_sc_hd__buf_1 sky130_fd_sc_hd__inv_1
-doc/study/gdi-levels.md: study/gdi_levels.tcl study/run.tcl char/reference.tcl build/extracted/fa_gdi_1.spice \
-		$(GDI_KIT:%=build/extracted/reference/%.spice) \
-		cells/fa_gdi_1/fa_gdi_1.func char/corners.tcl char/func.tcl char/verilog.tcl $(LIMITS)
-	tclsh study/gdi_levels.tcl $@ build/extracted/fa_gdi_1.spice
+doc/study/gdi-levels.md: study/gdi_levels.tcl study/run.tcl char/reference.tcl \
+		build/extracted/fa_gdi_1.spice build/extracted/fa_gdifull_1.spice \
+		$(GDI_KIT:%=build/extracted/reference/%.spice) benches/probes/fa_gdifull_forms.cdl \
+		cells/fa_gdi_1/fa_gdi_1.cdl cells/fa_gdi_1/fa_gdi_1.func \
+		cells/fa_gdifull_1/fa_gdifull_1.cdl cells/fa_gdifull_1/fa_gdifull_1.func \
+		char/corners.tcl char/func.tcl char/verilog.tcl $(LIMITS)
+	tclsh study/gdi_levels.tcl $@ fa_gdi_1=build/extracted/fa_gdi_1.spice fa_gdifull_1=build/extracted/fa_gdifull_1.spice
 
 # Extract kit cells with R and C from the kit's layout, for the references and the GDI
 # levels study. Each has its own signoff folder, because every extraction empties its own.

@@ -13,6 +13,8 @@ proc reading {pct high {k 1} {j 0} {node SUM} {time 10}} {
 }
 proc tags {readings} { lmap r $readings {gdi::label $r} }
 
+set gdi_wiring [dict get $gdi::wirings fa_gdi_1]
+set full_wiring [dict get $gdi::wirings fa_gdifull_1]
 set tt {name tt_025C_1v80 process tt vdd 1.8 temp 25}
 set ss {name ss_100C_1v60 process ss vdd 1.6 temp 100}
 set ports {A B CIN VGND VNB VPB VPWR COUT SUM}
@@ -24,13 +26,14 @@ set netlists {fa_gdi_1 {build/extracted/fa_gdi_1.spice 1111111111111111111111111
 
 # Write a log that prints every figure of the sequence at its rail, but for the levels
 # given as {figure percent ...}
-proc rail_log {name corner sequence {levels {}}} {
+proc rail_log {name corner sequence {levels {}} {wiring ""}} {
+    if {$wiring eq ""} { set wiring $::gdi_wiring }
     set vdd [dict get $corner vdd]
     set text "Circuit: gdi_levels\n"
     foreach figure [gdi::figures $sequence] {
-        regexp {^(?:t[0-9]+|dc)_([0-7])_(?:[0-7]_)?(.+)$} $figure -> k node
+        regexp {^(?:t[0-9p]+|dc)_([0-7])_(?:[0-7]_)?(.+)$} $figure -> k node
         set node [expr {$node in {sum cout} ? [string toupper $node] : $node}]
-        set pct [expr {100 * [lindex [dict get [gdi::logic $k] $node] 0]}]
+        set pct [expr {100 * [lindex [dict get [gdi::logic $k $wiring] $node] 0]}]
         if {[dict exists $levels $figure]} { set pct [dict get $levels $figure] }
         append text [format "%-20s=  %e\n" $figure [expr {$pct * $vdd / 100.0}]]
     }
@@ -64,53 +67,197 @@ test gdi-sequence-6 {a state out of range fails} -body {
 } -returnCodes error -match glob -result {*holds '8', not a state from 0 to 7}
 
 # Wiring
-test gdi-logic-1 {the wiring gives the cell's function in every state} -body {
-    gdi::check_function [root cells fa_gdi_1 fa_gdi_1.func] $ports
-} -result 2
+test gdi-logic-1 {each wiring gives its cell's function in every state} -body {
+    list [gdi::check_function [root cells fa_gdi_1 fa_gdi_1.func] $ports $gdi_wiring] \
+        [gdi::check_function [root cells fa_gdifull_1 fa_gdifull_1.func] $ports $full_wiring]
+} -result {2 2}
 
 test gdi-logic-2 {a function file with SUM and COUT exchanged fails} -body {
-    gdi::check_function [case swapped.func] $ports
+    gdi::check_function [case swapped.func] $ports $gdi_wiring
 } -returnCodes error -match glob -result {*the wiring gives SUM = 1 in state 1, * gives 0}
 
 test gdi-logic-3 {a function file without CIN fails} -body {
-    gdi::check_function [case two_inputs.func] {A B VGND VNB VPB VPWR COUT SUM}
+    gdi::check_function [case two_inputs.func] {A B VGND VNB VPB VPWR COUT SUM} $gdi_wiring
 } -returnCodes error -match glob -result {*has inputs 'A B', not 'A B CIN'}
 
-test gdi-logic-4 {weak states of the probe's table: sum_b, cout_b, xor, nand} -body {
-    lmap node {sum_b cout_b xor nand SUM} {
+proc weak_states {wiring nodes} {
+    lmap node $nodes {
         set weak {}
         for {set k 0} {$k < 8} {incr k} {
-            if {[lindex [dict get [gdi::logic $k] $node] 1]} { lappend weak $k }
+            if {[lindex [dict get [gdi::logic $k $wiring] $node] 1]} { lappend weak $k }
         }
         set weak
     }
+}
+
+test gdi-logic-4 {weak states of the probe's table: sum_b, cout_b, xor, nand} -body {
+    weak_states $gdi_wiring {sum_b cout_b xor nand SUM}
 } -result {{1 2 3 4 5 6} {1 3 4 6} {0 1 4 5} {4 5} {}}
 
+test gdi-logic-5 {the full-swing wiring passes no weak level} -body {
+    concat {*}[weak_states $full_wiring $gdi::nodes]
+} -result {}
+
+test gdi-logic-6 {each 24-transistor form is weak where its dropped pair would restore} -body {
+    lmap form [lrange $gdi::forms 1 end] {
+        set wiring [gdi::reduce $full_wiring [dict get $form drop]]
+        list [dict get $form name] {*}[weak_states $wiring {nand nor xor cout_b sum_b}]
+    }
+} -result {{24a {4 5} {2 3} {} {3 4} {}} {24b {} {} {} {1 6} {}} {24c {} {} {} {} {2 3 4 5}} {24d {} {} {0 1 4 5} {} 1}}
+
+test gdi-logic-7 {two devices that drive a node both ways fail} -body {
+    gdi::logic 0 [dict replace $full_wiring nand {{gdi A VPWR b_b} {pmos B VGND}}]
+} -returnCodes error -match glob -result {*node nand is driven both ways in state 0}
+
+test gdi-logic-8 {a node that no device drives fails} -body {
+    gdi::logic 4 [dict replace $gdi_wiring nand {{pmos A VPWR}}]
+} -returnCodes error -match glob -result {*node nand floats in state 4}
+
+test gdi-logic-9 {a node taken before it is made fails, and so does an unknown element} -body {
+    list [catch {gdi::logic 0 [dict create nand {{gdi A VPWR b_b}} b_b {{inv B}}]} one] $one \
+        [catch {gdi::logic 0 [dict create b_b {{buf B}}]} two] $two
+} -result {1 {gdi: node nand takes b_b before it is made} 1 {gdi: element {buf B} is not inv, gdi, pmos or nmos}}
+
+test gdi-logic-10 {dropping an element that is not there fails} -body {
+    list [catch {gdi::reduce $full_wiring {nand {nmos B VGND}}} one] $one \
+        [catch {gdi::reduce $full_wiring {nandx {pmos B VPWR}}} two] $two
+} -result {1 {gdi: node nand has no element {nmos B VGND}} 1 {gdi: the wiring has no node nandx}}
+
+test gdi-logic-11 {a function file checked against a wiring without a read node fails} -body {
+    gdi::check_function [root cells fa_gdi_1 fa_gdi_1.func] $ports [dict remove $gdi_wiring xnor]
+} -returnCodes error -match glob -result {*the wiring has no node xnor}
+
 test gdi-nets-1 {the schematic holds every inner node as a net} -body {
-    gdi::check_nets [root cells fa_gdi_1 fa_gdi_1.cdl]
+    gdi::check_nets [root cells fa_gdi_1 fa_gdi_1.cdl] fa_gdi_1
 } -result 7
 
 test gdi-nets-2 {a netlist that names a net otherwise fails} -body {
-    gdi::check_nets [case renamed.cdl]
+    gdi::check_nets [case renamed.cdl] fa_gdi_1
 } -returnCodes error -match glob -result {*fa_gdi_1 in * has no net nor}
 
 test gdi-nets-3 {a netlist without the cell fails} -body {
-    gdi::check_nets [case swapped.func]
+    gdi::check_nets [case swapped.func] fa_gdi_1
 } -returnCodes error -match glob -result {*has no subcircuit fa_gdi_1}
 
+test gdi-nets-4 {a subcircuit without its .ends fails} -body {
+    gdi::check_nets [case no_ends.cdl] fa_gdi_1
+} -returnCodes error -match glob -result {*the subcircuit fa_gdi_1 in * has no .ends}
+
+# Devices
+test gdi-devices-1 {both cells' schematics match their wirings, device for device} -body {
+    list [gdi::check_devices [root cells fa_gdi_1 fa_gdi_1.cdl] fa_gdi_1 $gdi_wiring] \
+        [gdi::check_devices [root cells fa_gdifull_1 fa_gdifull_1.cdl] fa_gdifull_1 $full_wiring]
+} -result {18 26}
+
+test gdi-devices-2 {every form in the forms netlist is the full wiring less its pair} -body {
+    lmap form [lrange $gdi::forms 1 end] {
+        gdi::check_devices [root [dict get $form netlist]] [dict get $form cell] [gdi::reduce $full_wiring [dict get $form drop]]
+    }
+} -result {24 24 24 24}
+
+test gdi-devices-3 {a form checked against another form's wiring fails} -body {
+    gdi::check_devices [root benches probes fa_gdifull_forms.cdl] fa_gdifull_24a \
+        [gdi::reduce $full_wiring [dict get [lindex $gdi::forms 2] drop]]
+} -returnCodes error -match glob -result {*fa_gdifull_24a in * does not match its wiring: pmos on b between nand and vpwr missing, nmos on b between nor and vgnd missing, pmos on xor between cout_b and nor not in the wiring, nmos on xnor between cout_b and nand not in the wiring}
+
+test gdi-devices-4 {a device on the wrong gate fails, both ways} -body {
+    gdi::check_devices [case wrong_gate.cdl] fa_gdifull_1 $full_wiring
+} -returnCodes error -match glob -result {*pmos on xor between cout_b and nor missing, pmos on xnor between cout_b and nor not in the wiring}
+
+test gdi-devices-5 {a PMOS with its body off VPB fails} -body {
+    gdi::check_devices [case wrong_body.cdl] fa_gdi_1 $gdi_wiring
+} -returnCodes error -match glob -result {*XMP2 has its body on vpwr, not vpb}
+
+test gdi-devices-6 {a device without a length fails} -body {
+    gdi::check_devices [case no_length.cdl] fa_gdi_1 $gdi_wiring
+} -returnCodes error -match glob -result {*XMP8 has no length}
+
+test gdi-devices-7 {a device of another model fails} -body {
+    set text [string map {sky130_fd_pr__nfet_01v8 sky130_fd_pr__res_generic_po} [slurp [root cells fa_gdi_1 fa_gdi_1.cdl]]]
+    gdi::check_devices [makeFile $text resistor.cdl] fa_gdi_1 $gdi_wiring
+} -returnCodes error -match glob -result {*XMN1 has model sky130_fd_pr__res_generic_po, neither nfet nor pfet}
+
+test gdi-devices-8 {device lines continued with + are joined} -body {
+    gdi::check_devices [case continued.cdl] fa_gdi_1 $gdi_wiring
+} -result 18
+
+# PMOS types
+test gdi-pmos-1 {every PMOS is retyped and given the new length, the NMOS devices kept} -body {
+    set text [gdi::retype [slurp [root cells fa_gdi_1 fa_gdi_1.cdl]] sky130_fd_pr__pfet_01v8_lvt 0.35]
+    set path [makeFile $text retyped.cdl]
+    list [gdi::pmos_kinds $path fa_gdi_1] [gdi::check_devices $path fa_gdi_1 $gdi_wiring] \
+        [llength [regexp -all -inline {nfet_01v8 w=0.65 l=0.15} $text]] [gdi::pmos_kinds [root cells fa_gdi_1 fa_gdi_1.cdl] fa_gdi_1]
+} -result {{{sky130_fd_pr__pfet_01v8_lvt 0.35}} 18 7 {{sky130_fd_pr__pfet_01v8_hvt 0.15}}}
+
+test gdi-pmos-2 {continued device lines are retyped too} -body {
+    gdi::pmos_kinds [makeFile [gdi::retype [slurp [case continued.cdl]] sky130_fd_pr__pfet_01v8 0.15] retyped.cdl] fa_gdi_1
+} -result {{sky130_fd_pr__pfet_01v8 0.15}}
+
+test gdi-pmos-3 {a netlist with a PMOS of another type fails, and its kinds are both listed} -body {
+    list [catch {gdi::retype [slurp [case lvt_already.cdl]] sky130_fd_pr__pfet_01v8 0.15} message] $message \
+        [gdi::pmos_kinds [case lvt_already.cdl] fa_gdi_1]
+} -result {1 {gdi: XMP7 is a sky130_fd_pr__pfet_01v8_lvt, not an hvt PMOS} {{sky130_fd_pr__pfet_01v8_hvt 0.15} {sky130_fd_pr__pfet_01v8_lvt 0.35}}}
+
+test gdi-pmos-6 {a schematic whose PMOS are not all of the wanted kind fails} -body {
+    list [gdi::check_pmos [root cells fa_gdi_1 fa_gdi_1.cdl] fa_gdi_1 {sky130_fd_pr__pfet_01v8_hvt 0.15}] \
+        [catch {gdi::check_pmos [case lvt_already.cdl] fa_gdi_1 {sky130_fd_pr__pfet_01v8_hvt 0.15}} message] [file tail $message] \
+        [catch {gdi::check_pmos [root cells fa_gdi_1 fa_gdi_1.cdl] fa_gdi_1 {sky130_fd_pr__pfet_01v8_hvt 0.35}}]
+} -result {{sky130_fd_pr__pfet_01v8_hvt 0.15} 1 {lvt_already.cdl has PMOS sky130_fd_pr__pfet_01v8_hvt of L 0.15, sky130_fd_pr__pfet_01v8_lvt of L 0.35, not sky130_fd_pr__pfet_01v8_hvt of L 0.15} 1}
+
+test gdi-pmos-4 {a PMOS without a length fails} -body {
+    gdi::retype [slurp [case no_length.cdl]] sky130_fd_pr__pfet_01v8 0.15
+} -returnCodes error -match glob -result {*XMP8 has no single length}
+
+test gdi-pmos-5 {a netlist without PMOS fails} -body {
+    gdi::retype [slurp [case swapped.func]] sky130_fd_pr__pfet_01v8 0.15
+} -returnCodes error -match glob -result {*has no PMOS to retype}
+
+# Benches and command line
+test gdi-benches-1 {the cells, five forms and three PMOS types, drawn type on the schematic itself} -body {
+    set benches [gdi::benches {fa_gdi_1 build/extracted/fa_gdi_1.spice fa_gdifull_1 cells/fa_gdifull_1/fa_gdifull_1.cdl}]
+    lmap bench $benches {list [dict get $bench key] [dict get $bench title] [dict get $bench netlist]}
+} -result {{fa_gdi_1 fa_gdi_1 build/extracted/fa_gdi_1.spice} {fa_gdifull_1 {fa_gdifull_1 (schematic)} cells/fa_gdifull_1/fa_gdifull_1.cdl} {form-26 {form 26 (schematic)} cells/fa_gdifull_1/fa_gdifull_1.cdl} {form-24a {form 24a (schematic)} benches/probes/fa_gdifull_forms.cdl} {form-24b {form 24b (schematic)} benches/probes/fa_gdifull_forms.cdl} {form-24c {form 24c (schematic)} benches/probes/fa_gdifull_forms.cdl} {form-24d {form 24d (schematic)} benches/probes/fa_gdifull_forms.cdl} {pmos-pfet_01v8_hvt {fa_gdi_1 with pfet_01v8_hvt (schematic)} cells/fa_gdi_1/fa_gdi_1.cdl} {pmos-pfet_01v8 {fa_gdi_1 with pfet_01v8 (schematic)} build/study/gdi-levels/pmos-pfet_01v8/fa_gdi_1.cdl} {pmos-pfet_01v8_lvt {fa_gdi_1 with pfet_01v8_lvt (schematic)} build/study/gdi-levels/pmos-pfet_01v8_lvt/fa_gdi_1.cdl}}
+
+test gdi-benches-2 {a cell without a netlist, or a netlist of no cell here, fails} -body {
+    list [catch {gdi::benches {fa_gdi_1 a.spice}} one] $one \
+        [catch {gdi::benches {fa_gdi_1 a.spice fa_gdifull_1 b.spice fa_tg_1 c.spice}} two] $two
+} -result {1 {gdi: no netlist of fa_gdifull_1} 1 {gdi: fa_tg_1 is not a cell of this study}}
+
+test gdi-args-1 {the extracted netlists by default, and make as the command for the page itself} -body {
+    lassign [gdi::arguments /top {/top/doc/study/gdi-levels.md}] out netlists command
+    list $out $netlists $command
+} -result {/top/doc/study/gdi-levels.md {fa_gdi_1 /top/build/extracted/fa_gdi_1.spice fa_gdifull_1 /top/build/extracted/fa_gdifull_1.spice} {make doc/study/gdi-levels.md}}
+
+test gdi-args-2 {a cell's netlist given after the page replaces the extracted one} -body {
+    lassign [gdi::arguments /top {/top/doc/study/gdi-levels.md fa_gdifull_1=/top/cells/fa_gdifull_1/fa_gdifull_1.cdl}] out netlists command
+    list [dict get $netlists fa_gdifull_1] $command
+} -result {/top/cells/fa_gdifull_1/fa_gdifull_1.cdl {tclsh study/gdi_levels.tcl /top/doc/study/gdi-levels.md fa_gdifull_1=/top/cells/fa_gdifull_1/fa_gdifull_1.cdl}}
+
+foreach {id argv message} {
+    3 {} {gdi: no page to write}
+    4 {fa_gdi_1=x.spice} {gdi: no page to write}
+    5 {page.md cells/fa_gdi_1/fa_gdi_1.cdl} {gdi: 'cells/fa_gdi_1/fa_gdi_1.cdl' is not CELL=NETLIST for a cell of fa_gdi_1 or fa_gdifull_1}
+    6 {page.md fa_tg_1=x.spice} {gdi: 'fa_tg_1=x.spice' is not CELL=NETLIST for a cell of fa_gdi_1 or fa_gdifull_1}
+    7 {page.md fa_gdi_1=x.spice fa_gdi_1=y.spice} {gdi: the netlist of fa_gdi_1 is given twice}
+} {
+    test gdi-args-$id "a command line that fails: $argv" -body {
+        gdi::arguments /top $argv
+    } -returnCodes error -result $message
+}
+
 # Deck
-test gdi-deck-1 {every figure is read exactly once, 56 changes at two times and 8 operating points} -body {
-    set deck [gdi::deck $tt cell.spice $ports $kit models.lib $sequence]
+test gdi-deck-1 {every figure is read exactly once, 56 changes at four times and 8 operating points} -body {
+    set deck [gdi::deck $tt fa_gdi_1 cell.spice $ports $kit models.lib $sequence]
     set read {}
     foreach line [split $deck \n] {
         if {[regexp {^meas tran (\S+) find } $line -> name] || [regexp {^print (\S+)$} $line -> name]} { dict incr read $name }
     }
     set names [gdi::figures $sequence]
     list [llength $names] [expr {[lsort [dict keys $read]] eq [lsort $names]}] [lsort -unique [dict values $read]]
-} -result {1080 1 1}
+} -result {2088 1 1}
 
 test gdi-deck-2 {the sources hold state k at every read of a change to k} -body {
-    set deck [gdi::deck $tt cell.spice $ports $kit models.lib $sequence]
+    set deck [gdi::deck $tt fa_gdi_1 cell.spice $ports $kit models.lib $sequence]
     set waves {}
     foreach input {a b cin} {
         regexp "\nV$input ${input}_source 0 dc 0 pwl\\((\[^)\]*)\\)" $deck -> pwl
@@ -121,7 +268,7 @@ test gdi-deck-2 {the sources hold state k at every read of a change to k} -body 
     set wrong {}
     set count 0
     foreach line [split $deck \n] {
-        if {![regexp {^meas tran t[0-9]+_([0-7])_([0-7])_sum find v\(sum\) at=([0-9.]+)n$} $line -> k j at]} continue
+        if {![regexp {^meas tran t[0-9p]+_([0-7])_([0-7])_sum find v\(sum\) at=([0-9.]+)n$} $line -> k j at]} continue
         incr count
         set want [gdi::bits $k]
         foreach input {A B CIN} {
@@ -129,30 +276,39 @@ test gdi-deck-2 {the sources hold state k at every read of a change to k} -body 
         }
     }
     list $count $wrong
-} -result {112 {}}
+} -result {224 {}}
 
-test gdi-deck-3 {a read is 1 or 10 ns after its change, and no change falls between} -body {
-    set deck [gdi::deck $tt cell.spice $ports $kit models.lib $sequence]
+test gdi-deck-3 {a read is 0.5, 1, 1.8 or 10 ns after its change, and no change falls between} -body {
+    set deck [gdi::deck $tt fa_gdi_1 cell.spice $ports $kit models.lib $sequence]
     set late {}
+    set after {}
     foreach line [split $deck \n] {
-        if {![regexp {^meas tran t([0-9]+)_[0-7]_[0-7]_sum find v\(sum\) at=([0-9.]+)n$} $line -> after at]} continue
+        if {![regexp {^meas tran t([0-9p]+)_[0-7]_[0-7]_sum find v\(sum\) at=([0-9.]+)n$} $line -> token at]} continue
+        set time [string map {p .} $token]
+        dict incr after $time
         set since [expr {fmod($at, $gdi::hold_ns)}]
-        if {abs($since - $after) > 1e-9} { lappend late "$after ns read at $at ns" }
+        if {abs($since - $time) > 1e-9} { lappend late "$time ns read at $at ns" }
     }
-    set late
-} -result {}
+    list $late $after
+} -result {{} {0.5 56 1 56 1.8 56 10 56}}
 
 test gdi-deck-4 {the cell is placed in its port order, outputs probed on the bench, inner nets under xdut} -body {
-    set deck [gdi::deck $tt cell.spice {A B CIN VGND VNB VPB VPWR SUM COUT} $kit models.lib $sequence]
-    list [regexp {\nXdut a b cin 0 0 vpwr vpwr sum cout fa_gdi_1\n} $deck] \
+    set deck [gdi::deck $tt fa_gdifull_24b cell.spice {A B CIN VGND VNB VPB VPWR SUM COUT} $kit models.lib $sequence]
+    list [regexp {\nXdut a b cin 0 0 vpwr vpwr sum cout fa_gdifull_24b\n} $deck] \
         [regexp {\nmeas tran t1_1_0_sum find v\(sum\) at=13n\n} $deck] \
-        [regexp {\nmeas tran t1_1_0_sum_b find v\(xdut.sum_b\) at=13n\n} $deck] \
+        [regexp {\nmeas tran t0p5_1_0_sum_b find v\(xdut.sum_b\) at=12.5n\n} $deck] \
+        [regexp {\nmeas tran t1p8_0_1_cout find v\(cout\) at=25.8n\n} $deck] \
         [regexp {\n\.lib "models.lib" tt\n} $deck] [regexp {\n\.temp 25\n} $deck]
-} -result {1 1 1 1 1}
+} -result {1 1 1 1 1 1}
 
 test gdi-deck-5 {a cell with other ports fails} -body {
-    gdi::deck $tt cell.spice {A B CIN VGND VPWR COUT SUM} $kit models.lib $sequence
+    gdi::deck $tt fa_gdi_1 cell.spice {A B CIN VGND VPWR COUT SUM} $kit models.lib $sequence
 } -returnCodes error -match glob -result {*has ports 'A B CIN VGND VPWR COUT SUM', not*}
+
+test gdi-figure-1 {a read time with a decimal point names its figure with a p, and back} -body {
+    set names [lmap time {0.5 1 1.8 10} {gdi::figure $time 3 4 COUT}]
+    list $names [lmap name $names {gdi::figure_label $name}]
+} -result {{t0p5_3_4_cout t1_3_4_cout t1p8_3_4_cout t10_3_4_cout} {{3<-4 COUT at 0.5 ns} {3<-4 COUT at 1 ns} {3<-4 COUT at 1.8 ns} {3<-4 COUT at 10 ns}}}
 
 # Reader
 test gdi-read-1 {a log's figures are read, other lines left} -body {
@@ -188,20 +344,29 @@ test gdi-read-15 {a missing stderr log fails} -body {
 
 test gdi-read-11 {every corner is read into readings in % of vdd} -body {
     set logs [dict create tt_025C_1v80 [rail_log tt.log $tt $sequence] ss_100C_1v60 [rail_log ss.log $ss $sequence]]
-    set data [gdi::collect [list $tt $ss] $logs $sequence]
+    set data [gdi::collect [list $tt $ss] $logs $sequence $gdi_wiring]
     set all [concat [dict get $data tt_025C_1v80] [dict get $data ss_100C_1v60]]
     list [llength [dict get $data tt_025C_1v80]] [llength [dict get $data ss_100C_1v60]] \
         [llength [lmap r $all {expr {[gdi::miss $r] ? $r : [continue]}}]]
-} -result {1080 1080 0}
+} -result {2088 2088 0}
+
+test gdi-read-16 {a reading knows whether its level is weak, from the wiring it is read with} -body {
+    set log [rail_log tt.log $tt $sequence]
+    set weak [dict get [gdi::collect [list $tt] [dict create tt_025C_1v80 $log] $sequence $gdi_wiring] tt_025C_1v80]
+    set full [dict get [gdi::collect [list $tt] [dict create tt_025C_1v80 $log] $sequence $full_wiring] tt_025C_1v80]
+    lmap readings [list $weak $full] {
+        lmap r [gdi::select $readings dc {nand}] {dict get $r weak}
+    }
+} -result {{0 0 0 0 1 1 0 0} {0 0 0 0 0 0 0 0}}
 
 test gdi-read-12 {a corner without results fails} -body {
-    gdi::collect [list $tt $ss] [dict create tt_025C_1v80 [rail_log tt.log $tt $sequence]] $sequence
+    gdi::collect [list $tt $ss] [dict create tt_025C_1v80 [rail_log tt.log $tt $sequence]] $sequence $gdi_wiring
 } -returnCodes error -match glob -result {gdi: no results at corner ss_100C_1v60}
 
 test gdi-read-13 {a corner whose log lacks a figure fails} -body {
     set text [slurp [rail_log tt.log $tt $sequence]]
     regsub -line {^t10_2_5_sum .*$} $text "" text
-    gdi::collect [list $tt] [dict create tt_025C_1v80 [makeFile $text cut.log]] $sequence
+    gdi::collect [list $tt] [dict create tt_025C_1v80 [makeFile $text cut.log]] $sequence $gdi_wiring
 } -returnCodes error -match glob -result {*1 figures missing: t10_2_5_sum}
 
 # Misses
@@ -256,34 +421,135 @@ test gdi-label-1 {a DC reading is named by its state alone} -body {
     gdi::label [dict create time dc k 4 j "" node sum_b pct 25.04 high 0]
 } -result {4 sum_b 25.0}
 
-# Page
-test gdi-page-1 {the page lists a miss and names the worst state, per corner} -body {
-    set logs [dict create tt_025C_1v80 [rail_log tt.log $tt $sequence {t10_2_5_sum 89.9 t1_3_4_cout_b 10.5}] \
-        ss_100C_1v60 [rail_log ss.log $ss $sequence]]
-    set data [gdi::collect [list $tt $ss] $logs $sequence]
-    set run [dict create command "make doc/study/gdi-levels.md" date "date" commit "abc1234" ngspice ngspice-45 \
-        netlist build/extracted/fa_gdi_1.spice netlists $netlists corners [list $tt $ss] extracted 1 \
-        seconds {tt_025C_1v80 60 ss_100C_1v60 61} check_seconds {tt_025C_1v80 90 ss_100C_1v60 91} \
-        step_errors {tt_025C_1v80 {0.16 t10_3_4_xnor} ss_100C_1v60 {0.2 dc_2_sum_b}}]
+# Spans and counts
+test gdi-span-1 {the lowest and highest level win, in either order} -body {
+    set a [reading 77.3 1 5 "" sum_b dc]
+    set b [reading 83.0 1 4 "" nand dc]
+    set c [reading 80.0 1 6 "" xnor dc]
+    list [gdi::span [list $a $b $c]] [gdi::span [list $c $b $a]] [gdi::span {}]
+} -result {{77.3 (5 sum_b) to 83.0 (4 nand)} {77.3 (5 sum_b) to 83.0 (4 nand)} none}
+
+test gdi-span-2 {inner-node misses at DC are counted and their nodes named, outputs left out} -body {
+    set readings [list [reading 89.99 1 4 "" nand dc] [reading 10.01 0 3 "" nor dc] [reading 10 0 2 "" nor dc] \
+        [reading 50 1 1 "" SUM dc] [reading 20 0 1 0 nand 10]]
+    list [gdi::inner_misses $readings] [gdi::inner_misses [lrange $readings 2 end]]
+} -result {{2 of 3 (`nand`, `nor`)} {0 of 1}}
+
+# Page: every bench with its readings at its rails, but for levels given as
+# {key {corner {figure percent ...}}}
+proc fake_run {netlists corners {levels {}}} {
+    set benches {}
+    set data {}
+    set errors {}
+    set seconds {}
+    foreach bench [gdi::benches $netlists] {
+        set key [dict get $bench key]
+        set count 0
+        dict for {node elements} [dict get $bench wiring] {
+            foreach element $elements { incr count [llength [gdi::expand $element]] }
+        }
+        dict set bench devices $count
+        lappend benches $bench
+        set logs {}
+        foreach corner $corners {
+            set name [dict get $corner name]
+            set planted [expr {[dict exists $levels $key $name] ? [dict get $levels $key $name] : {}}]
+            dict set logs $name [rail_log $key-$name.log $corner $::sequence $planted [dict get $bench wiring]]
+            dict set errors $key $name {0.12 t1p8_1_0_sum}
+            dict set seconds $key $name {9 20}
+        }
+        dict set data $key [gdi::collect $corners $logs $::sequence [dict get $bench wiring]]
+    }
+    set listed {}
+    foreach path [lsort -unique [lmap bench $benches {dict get $bench netlist}]] {
+        lappend listed [list $path [string repeat 1 40] {a bench}]
+    }
+    set run [dict create command "make doc/study/gdi-levels.md" date date commit abc1234 ngspice ngspice-45 \
+        netlists $listed corners $corners benches $benches step_errors $errors seconds $seconds wall 600 runs 40 jobs 2]
+    list $run $data
+}
+proc section {page title} {
+    set at [string first "\n## $title\n" $page]
+    if {$at < 0} { error "no section $title" }
+    set end [string first "\n## " $page [expr {$at + 4}]]
+    string range $page $at [expr {$end < 0 ? "end" : $end}]
+}
+set extracted {fa_gdi_1 build/extracted/fa_gdi_1.spice fa_gdifull_1 build/extracted/fa_gdifull_1.spice}
+
+test gdi-page-1 {the page lists a miss and names the worst state, per cell and corner} -body {
+    lassign [fake_run $extracted [list $tt $ss] {fa_gdi_1 {tt_025C_1v80 {t10_2_5_sum 89.9 t1_3_4_cout_b 10.5}} fa_gdifull_1 {tt_025C_1v80 {t1p8_6_4_cout 12}}}] run data
     set page [gdi::page $run $data $sequence]
     list [regexp {\| 10 ns \| SUM \| 1 of 56 \| 2<-5 SUM 89.9 \|} $page] \
         [regexp {\| 1 ns \| `cout_b` \| 1 of 56 \| 3<-4 cout_b 10.5 \|} $page] \
         [regexp {\| 10 ns \| 2<-5 SUM 89.9 \|} $page] \
-        [regexp {\| 10 ns after a change \| 112 \| 1 \|} $page] \
-        [regexp {## Levels at ss_100C_1v60.*\| 10 ns after a change \| 112 \| 0 \|} $page] \
-        [regexp {With a 20 ps step limit, no reading moved by more than 0.16% of vdd \(3<-4 xnor at 10 ns\)} $page] \
-        [regexp {not from the extracted cell} $page]
-} -result {1 1 1 1 1 1 0}
+        [regexp {\| 10 ns after a change \| 112 \| 1 \|} [section $page {Levels of fa_gdi_1 at tt_025C_1v80}]] \
+        [regexp {\| 10 ns after a change \| 112 \| 0 \|} [section $page {Levels of fa_gdi_1 at ss_100C_1v60}]] \
+        [regexp {\| 1.8 ns after a change \| 112 \| 1 \|} [section $page {Levels of fa_gdifull_1 at tt_025C_1v80}]] \
+        [regexp {\| 1.8 ns after a change \| 112 \| 0 \|} [section $page {Levels of fa_gdifull_1 at ss_100C_1v60}]] \
+        [regexp {\| 1.8 ns \| 6<-4 COUT 12.0 \| } $page] \
+        [regexp {With a 20 ps step limit, no reading moved by more than 0.12% of vdd \(1<-0 SUM at 1.8 ns\)} $page] \
+        [regexp {not from the extracted} $page] [regexp {schematic\)} [section $page {fa_gdi_1 beside fa_gdifull_1}]]
+} -result {1 1 1 1 1 1 1 1 1 0 0}
 
-test gdi-page-2 {a page from another netlist says so} -body {
-    set logs [dict create tt_025C_1v80 [rail_log tt.log $tt $sequence]]
-    set data [gdi::collect [list $tt] $logs $sequence]
-    set run [dict create command "tclsh study/gdi_levels.tcl x.md cells/fa_gdi_1/fa_gdi_1.cdl" date "date" \
-        commit "abc1234" ngspice ngspice-45 netlist cells/fa_gdi_1/fa_gdi_1.cdl corners [list $tt] extracted 0 \
-        netlists [dict replace $netlists fa_gdi_1 {cells/fa_gdi_1/fa_gdi_1.cdl 4444444444444444444444444444444444444444}] \
-        seconds {tt_025C_1v80 9} check_seconds {tt_025C_1v80 20} step_errors {tt_025C_1v80 {0.1 t1_1_0_sum}}]
-    regexp {made from `cells/fa_gdi_1/fa_gdi_1.cdl`, not from the extracted cell} [gdi::page $run $data $sequence]
-} -result 1
+test gdi-page-2 {fa_gdi_1 beside fa_gdifull_1 counts output misses per time and inner misses at DC} -body {
+    lassign [fake_run $extracted [list $tt $ss] {fa_gdi_1 {tt_025C_1v80 {t0p5_2_5_sum 50 t0p5_2_6_cout 70 dc_4_nand 80}} fa_gdifull_1 {tt_025C_1v80 {t10_7_6_sum 85}}}] run data
+    set page [gdi::page $run $data $sequence]
+    list [regexp {\| fa_gdi_1 \| tt_025C_1v80 \| 2 \| 0 \| 0 \| 0 \| 0 \| 1 of 56 \(`nand`\) \|} $page] \
+        [regexp {\| fa_gdi_1 \| ss_100C_1v60 \| 0 \| 0 \| 0 \| 0 \| 0 \| 0 of 56 \|} $page] \
+        [regexp {\| fa_gdifull_1 \| tt_025C_1v80 \| 0 \| 0 \| 0 \| 1 \| 0 \| 0 of 56 \|} $page]
+} -result {1 1 1}
+
+test gdi-page-3 {a page from the schematic of a cell says so, and names its figures schematic} -body {
+    lassign [fake_run [dict replace $extracted fa_gdifull_1 cells/fa_gdifull_1/fa_gdifull_1.cdl] [list $tt]] run data
+    set page [gdi::page $run $data $sequence]
+    list [regexp {made from `cells/fa_gdifull_1/fa_gdifull_1.cdl`, not from the extracted `fa_gdifull_1`} $page] \
+        [regexp {\| fa_gdifull_1 \(schematic\) \| tt_025C_1v80 \|} $page] \
+        [regexp {## Levels of fa_gdifull_1 \(schematic\) at tt_025C_1v80} $page] \
+        [regexp {## Levels of fa_gdi_1 at tt_025C_1v80} $page]
+} -result {1 1 1 1}
+
+test gdi-page-4 {the page names every netlist it simulates by path and SHA-1} -body {
+    lassign [fake_run $extracted [list $tt]] run data
+    set page [gdi::page $run $data $sequence]
+    lmap path {build/extracted/fa_gdi_1.spice build/extracted/fa_gdifull_1.spice cells/fa_gdifull_1/fa_gdifull_1.cdl
+        benches/probes/fa_gdifull_forms.cdl cells/fa_gdi_1/fa_gdi_1.cdl build/study/gdi-levels/pmos-pfet_01v8/fa_gdi_1.cdl
+        build/study/gdi-levels/pmos-pfet_01v8_lvt/fa_gdi_1.cdl} {
+        regexp "\\| `$path` \\| `1{40}` \\|" $page
+    }
+} -result {1 1 1 1 1 1 1}
+
+test gdi-page-5 {a run without a netlist's digest fails} -body {
+    lassign [fake_run $extracted [list $tt]] run data
+    dict set run netlists [lreplace [dict get $run netlists] 0 0 {build/extracted/fa_gdi_1.spice "" {a bench}}]
+    gdi::page $run $data $sequence
+} -returnCodes error -match glob -result {*the netlist build/extracted/fa_gdi_1.spice has no SHA-1*}
+
+test gdi-page-6 {a bench without readings at a corner fails} -body {
+    lassign [fake_run $extracted [list $tt $ss]] run data
+    dict unset data form-24c ss_100C_1v60
+    gdi::page $run $data $sequence
+} -returnCodes error -result {gdi: no readings of form-24c at ss_100C_1v60}
+
+test gdi-page-7 {the forms table counts each form's misses per time, and names its worst reading} -body {
+    lassign [fake_run $extracted [list $tt $ss] {form-24b {tt_025C_1v80 {t1p8_3_4_cout 40 t1p8_6_1_cout 30 dc_1_cout_b 70}} form-26 {tt_025C_1v80 {t0p5_1_0_sum 50}}}] run data
+    set page [gdi::page $run $data $sequence]
+    set forms [section $page {Forms of fa_gdifull_1 (schematic)}]
+    list [regexp {\| 24b \| tt_025C_1v80 \| 0 \| 0 \| 2 \| 0 \| 0 \| 1 of 56 \(`cout_b`\) \| 0.12% \(1<-0 SUM at 1.8 ns\) \|} $forms] \
+        [regexp {\| 26 \| tt_025C_1v80 \| 1 \| 0 \| 0 \| 0 \| 0 \| 0 of 56 \|} $forms] \
+        [regexp {\| 24b \| tt_025C_1v80 \| [^|]+ \| [^|]+ \| 6<-1 COUT 30.0 \|} $forms] \
+        [regexp {\| 24a \| `fa_gdifull_24a` \| `benches/probes/fa_gdifull_forms.cdl` \| NAND and NOR partners \(XMP3, XMN3\) \| 24 \|} $forms] \
+        [regexp {\| 26 \| `fa_gdifull_1` \| `cells/fa_gdifull_1/fa_gdifull_1.cdl` \| none \| 26 \|} $forms] \
+        [regexp {\| 24b \| ss_100C_1v60 \| 0 \| 0 \| 0 \| 0 \| 0 \| 0 of 56 \|} $forms]
+} -result {1 1 1 1 1 1}
+
+test gdi-page-8 {the PMOS table gives the weak 1s and weak 0s at DC, lowest and highest} -body {
+    lassign [fake_run $extracted [list $tt] {pmos-pfet_01v8_lvt {tt_025C_1v80 {dc_5_nand 77.5 dc_6_xnor 83.1 dc_2_nor 30 dc_3_sum_b 95 t10_3_0_cout 40}}}] run data
+    set page [gdi::page $run $data $sequence]
+    set pmos [section $page {PMOS type of fa_gdi_1 (schematic)}]
+    list [regexp {\| `sky130_fd_pr__pfet_01v8_lvt` \| tt_025C_1v80 \| 0 \| 0 \| 0 \| 1 \| 0 \| 77.5 \(5 nand\) to 100.0 \([0-7] [a-z_]+\) \| 0.0 \([0-7] [a-z_]+\) to 30.0 \(2 nor\) \|} $pmos] \
+        [regexp {\| `sky130_fd_pr__pfet_01v8_lvt` \| 0.35 \| `build/study/gdi-levels/pmos-pfet_01v8_lvt/fa_gdi_1.cdl` \| 18 \|} $pmos] \
+        [regexp {\| `sky130_fd_pr__pfet_01v8_hvt` \| 0.15 \| `cells/fa_gdi_1/fa_gdi_1.cdl` \| 18 \|} $pmos]
+} -result {1 1 1}
 
 # Step check
 test gdi-step-1 {the largest difference between two runs wins, in either order} -body {
@@ -318,28 +584,6 @@ test gdi-digest-1 {a netlist's SHA-1 is the one sha1sum gives} -body {
 test gdi-digest-2 {a missing netlist has no digest} -body {
     gdi::digest [case no_such.spice]
 } -returnCodes error -match glob -result {*cannot read*no_such.spice}
-
-test gdi-page-3 {the page names every netlist it simulates by path and SHA-1} -body {
-    set logs [dict create tt_025C_1v80 [rail_log tt.log $tt $sequence]]
-    set data [gdi::collect [list $tt] $logs $sequence]
-    set run [dict create command "make doc/study/gdi-levels.md" date "date" commit "abc1234" ngspice ngspice-45 \
-        netlist build/extracted/fa_gdi_1.spice netlists $netlists corners [list $tt] extracted 1 \
-        seconds {tt_025C_1v80 9} check_seconds {tt_025C_1v80 20} step_errors {tt_025C_1v80 {0.1 t1_1_0_sum}}]
-    set page [gdi::page $run $data $sequence]
-    list [regexp {\| netlist of fa_gdi_1 \| `build/extracted/fa_gdi_1.spice`, SHA-1 `1{40}` \|} $page] \
-        [regexp {\| netlist of sky130_fd_sc_hd__buf_1 \| `build/extracted/reference/sky130_fd_sc_hd__buf_1.spice`, SHA-1 `2{40}` \|} $page] \
-        [regexp {\| netlist of sky130_fd_sc_hd__inv_1 \| `build/extracted/reference/sky130_fd_sc_hd__inv_1.spice`, SHA-1 `3{40}` \|} $page]
-} -result {1 1 1}
-
-test gdi-page-4 {a run without a netlist's digest fails} -body {
-    set logs [dict create tt_025C_1v80 [rail_log tt.log $tt $sequence]]
-    set data [gdi::collect [list $tt] $logs $sequence]
-    set run [dict create command "make doc/study/gdi-levels.md" date "date" commit "abc1234" ngspice ngspice-45 \
-        netlist build/extracted/fa_gdi_1.spice corners [list $tt] extracted 1 \
-        netlists [dict replace $netlists sky130_fd_sc_hd__buf_1 build/extracted/reference/sky130_fd_sc_hd__buf_1.spice] \
-        seconds {tt_025C_1v80 9} check_seconds {tt_025C_1v80 20} step_errors {tt_025C_1v80 {0.1 t1_1_0_sum}}]
-    gdi::page $run $data $sequence
-} -returnCodes error -match glob -result {*sky130_fd_sc_hd__buf_1 has no SHA-1*}
 
 # Kit netlists
 test gdi-kit-1 {kit netlists with a resistor each are taken, with their ports checked} -body {
