@@ -18,45 +18,70 @@ reach their rails only once SUM_bar and COUT_bar are well past the inverters' sw
 points. The output inverters have a narrow NMOS, so that a weak 0 on SUM_bar or COUT_bar
 still reads as low.
 
-The state k is 4 A + 2 B + CIN. A level is weak where an NMOS passes a 1, a PMOS passes a 0,
-or the node passes a weak level on.
+The state k is 4 A + 2 B + CIN. A level is weak where every device that passes it is an NMOS
+passing a 1 or a PMOS passing a 0, or passes a weak level on.
 
 | node | made by | level in states 0-7 | weak in states |
 |---|---|---|---|
 | `b_b` | inverter of B | 11001100 | none |
-| `nand` | GDI, G = A, P = VPWR, N = b_b | 11111100 | 4, 5 |
-| `nor` | GDI, G = A, P = b_b, N = VGND | 11000000 | 2, 3 |
-| `xnor` | GDI, G = A, P = b_b, N = B | 11000011 | 2, 3, 6, 7 |
-| `xor` | GDI, G = A, P = B, N = b_b | 00111100 | 0, 1, 4, 5 |
-| `cout_b` | GDI, G = CIN, P = nand, N = nor | 11101000 | 1, 3, 4, 6 |
-| `sum_b` | GDI, G = CIN, P = xnor, N = xor | 10010110 | 1, 2, 3, 4, 5, 6 |
+| `nand` | GDI (G = A, P = VPWR, N = b_b) | 11111100 | 4, 5 |
+| `nor` | GDI (G = A, P = b_b, N = VGND) | 11000000 | 2, 3 |
+| `xnor` | GDI (G = A, P = b_b, N = B) | 11000011 | 2, 3, 6, 7 |
+| `xor` | GDI (G = A, P = B, N = b_b) | 00111100 | 0, 1, 4, 5 |
+| `cout_b` | GDI (G = CIN, P = nand, N = nor) | 11101000 | 1, 3, 4, 6 |
+| `sum_b` | GDI (G = CIN, P = xnor, N = xor) | 10010110 | 1, 2, 3, 4, 5, 6 |
+| COUT | inverter of cout_b | 00010111 | none |
+| SUM | inverter of sum_b | 01101001 | none |
+
+`fa_gdifull_1` is the full-swing form of the same adder, with 26 transistors. It keeps the
+B_bar inverter, the GDI cells on A and the two GDI multiplexers on CIN, and adds a partner
+wherever a GDI device would pass a weak level. A partner is a pass device of the other type
+that conducts in those states and passes the same level at full swing. XNOR is a static
+inverter of XOR, and the output inverters are not skewed. No node passes a weak level:
+
+| node | made by | level in states 0-7 | weak in states |
+|---|---|---|---|
+| `b_b` | inverter of B | 11001100 | none |
+| `nand` | GDI (G = A, P = VPWR, N = b_b) and PMOS (G = B, S = VPWR) | 11111100 | none |
+| `nor` | GDI (G = A, P = b_b, N = VGND) and NMOS (G = B, S = VGND) | 11000000 | none |
+| `xor` | GDI (G = A, P = B, N = b_b), NMOS (G = b_b, S = A) and PMOS (G = B, S = A) | 00111100 | none |
+| `xnor` | inverter of xor | 11000011 | none |
+| `cout_b` | GDI (G = CIN, P = nand, N = nor), PMOS (G = xor, S = nor) and NMOS (G = xnor, S = nand) | 11101000 | none |
+| `sum_b` | GDI (G = CIN, P = xnor, N = xor), NMOS (G = xor, S = CIN) and PMOS (G = xnor, S = CIN) | 10010110 | none |
 | COUT | inverter of cout_b | 00010111 | none |
 | SUM | inverter of sum_b | 01101001 | none |
 
 ## Testbench
 
-The bench places the cell as it sits in a row:
+The bench places a cell as it sits in a row:
 
-- The cell is the netlist `build/extracted/fa_gdi_1.spice`, with VPWR and VPB at vdd and VGND and VNB at ground.
+- The cell's netlist has VPWR and VPB at vdd and VGND and VNB at ground.
 - Each input (A, B, CIN) is driven by a kit `sky130_fd_sc_hd__buf_1`, extracted with R and C, from an ideal
   source with 100 ps ramps. An ideal source on the cell itself would hide the load, because
   GDI inputs feed diffusion (B is the N input of the XNOR cell, for example).
 - Each output (SUM, COUT) drives one kit `sky130_fd_sc_hd__inv_1`, as the cascade benches load their sums.
 - The models are the kit's combined library at the corner's process.
 
-One transient per corner walks the 57 states
+An extracted netlist carries the wiring and the diffusion of the layout. A schematic (CDL)
+gives each transistor its width and length alone, and the kit's models then take no drain or
+source area, so its nodes carry gate capacitance only. Every figure from a schematic is named
+as such.
+
+One transient per corner and netlist walks the 57 states
 0 1 0 2 0 3 0 4 0 5 0 6 0 7 1 2 1 3 1 4 1 5 1 6 1 7 2 3 2 4 2 5 2 6 2 7 3 4 3 5 3 6 3 7 4 5 4 6 4 7 5 6 5 7 6 7 0,
 which take each of the 56 ordered changes between the 8 states exactly once.
-Each state is held 12 ns, and every node is read 1 and 10 ns after each change,
-timed from the start of the source ramp, so the buffer's delay is inside those times. An
-operating point of each state gives the DC level, the level after infinite time. Inner nodes
-are read on the net of their schematic name.
+Each state is held 12 ns, and every node is read 0.5, 1, 1.8 and 10 ns after each change,
+timed from the start of the source ramp, so the buffer's delay is inside those times. The
+characteriser's shortest window ends near 0.5 ns, signoff's `logic` check reads at
+0.9 x max(2 ns, 4 x delay + 5 x transition), about 1.8 ns for a fast cell, and the cascade
+rows read at 10 ns. An operating point of each state gives the DC level, the level after
+infinite time. Inner nodes are read on the net of their schematic name.
 
 The transient step is at most 100 ps, with `.option chgtol=1e-16 trtol=1`. The charge tolerance
 is lowered from ngspice's default of 1e-14 C, because with the default the step control does
-not follow the charge on nodes of a few fF. To bound the step error, each corner is run a
+not follow the charge on nodes of a few fF. To bound the step error, every transient is run a
 second time with a 20 ps limit, and the largest change of any reading is given with
-the corner's levels.
+the levels.
 
 Levels are in % of vdd. They are set against the swing of the cascade rows (high at least
 90, low at most 10) only to list the misses, and this page passes or fails nothing.
@@ -65,63 +90,116 @@ Levels are in % of vdd. They are set against the swing of the cascade rows (high
 
 | item | value |
 |---|---|
-| command | `make doc/study/gdi-levels.md` |
-| date | 2026-12-20 16:17 UTC |
-| commit | afe6447 |
+| command | `tclsh study/gdi_levels.tcl doc/study/gdi-levels.md fa_gdifull_1=cells/fa_gdifull_1/fa_gdifull_1.cdl` |
+| date | 2026-12-20 17:59 UTC |
+| commit | 611d20c |
 | simulator | ngspice-45, one thread, batch mode |
-| netlist of fa_gdi_1 | `build/extracted/fa_gdi_1.spice`, SHA-1 `a8423ab9f22d3a5bf9d10d75d5e090305d704fda` |
-| netlist of sky130_fd_sc_hd__buf_1 | `build/extracted/reference/sky130_fd_sc_hd__buf_1.spice`, SHA-1 `3fe833062a8418d9f6c639568f69e015267a5bd1` |
-| netlist of sky130_fd_sc_hd__inv_1 | `build/extracted/reference/sky130_fd_sc_hd__inv_1.spice`, SHA-1 `3ccf58a91542af94133f23fd0c535a3172de05b8` |
-| output | `build/study/gdi-levels/CORNER/`: `deck.sp`, `deck.log` (stdout), `deck.err` (stderr), and the check run in `check/` |
+| output | `build/study/gdi-levels/NETLIST/CORNER/`: `deck.sp`, `deck.log` (stdout), `deck.err` (stderr), and the check run in `check/` |
 | corner tt_025C_1v80 | tt, 1.80 V, 25 C |
-| run time at tt_025C_1v80 | 29 s (check run 62 s), wall time, two runs at once |
 | corner ss_100C_1v60 | ss, 1.60 V, 100 C |
-| run time at ss_100C_1v60 | 29 s (check run 52 s), wall time, two runs at once |
+| wall time | 796 s for 40 ngspice runs, 2 at once |
 
-You rebuild this page with `make doc/study/gdi-levels.md`, which first extracts `fa_gdi_1` and the two
-kit cells where needed. It is not part of CI. To try another netlist of the cell, such as the
-schematic before the layout exists, you can pass it after the page:
-`tclsh study/gdi_levels.tcl OUTPUT.md cells/fa_gdi_1/fa_gdi_1.cdl`.
+The netlists, each named by its SHA-1:
 
-## Levels at tt_025C_1v80
+| netlist | SHA-1 | read as |
+|---|---|---|
+| `build/extracted/fa_gdi_1.spice` | `a8423ab9f22d3a5bf9d10d75d5e090305d704fda` | fa_gdi_1 |
+| `cells/fa_gdifull_1/fa_gdifull_1.cdl` | `07e2164f05a3e66e546094dd2aa4c7374a989a4e` | fa_gdifull_1 (schematic), form 26 (schematic) |
+| `benches/probes/fa_gdifull_forms.cdl` | `7da28bb7132cd861fea2d926201fbe5d5d6d7191` | form 24a (schematic), form 24b (schematic), form 24c (schematic), form 24d (schematic) |
+| `cells/fa_gdi_1/fa_gdi_1.cdl` | `5085edc02a871e88ef659102c9e548cef0b06409` | fa_gdi_1 with pfet_01v8_hvt (schematic) |
+| `build/study/gdi-levels/pmos-pfet_01v8/fa_gdi_1.cdl` | `e51e6b7c95c38e1abeab88b9d7df54d20143d4e7` | fa_gdi_1 with pfet_01v8 (schematic) |
+| `build/study/gdi-levels/pmos-pfet_01v8_lvt/fa_gdi_1.cdl` | `5d7c5e63754f33c7b0464654f31d47bbf6573c6e` | fa_gdi_1 with pfet_01v8_lvt (schematic) |
+| `build/extracted/reference/sky130_fd_sc_hd__buf_1.spice` | `3fe833062a8418d9f6c639568f69e015267a5bd1` | `sky130_fd_sc_hd__buf_1` on every bench |
+| `build/extracted/reference/sky130_fd_sc_hd__inv_1.spice` | `3ccf58a91542af94133f23fd0c535a3172de05b8` | `sky130_fd_sc_hd__inv_1` on every bench |
+
+The wall time of each transient and of its check run, with 2 runs at once:
+
+| netlist read as | tt_025C_1v80 | ss_100C_1v60 |
+|---|---|---|
+| fa_gdi_1 | 31 s (check run 75 s) | 38 s (check run 72 s) |
+| fa_gdifull_1 (schematic) | 25 s (check run 43 s) | 23 s (check run 43 s) |
+| form 26 (schematic) | 25 s (check run 55 s) | 29 s (check run 64 s) |
+| form 24a (schematic) | 36 s (check run 57 s) | 26 s (check run 67 s) |
+| form 24b (schematic) | 29 s (check run 79 s) | 39 s (check run 63 s) |
+| form 24c (schematic) | 32 s (check run 49 s) | 25 s (check run 48 s) |
+| form 24d (schematic) | 27 s (check run 50 s) | 29 s (check run 47 s) |
+| fa_gdi_1 with pfet_01v8_hvt (schematic) | 23 s (check run 39 s) | 23 s (check run 34 s) |
+| fa_gdi_1 with pfet_01v8 (schematic) | 19 s (check run 32 s) | 15 s (check run 34 s) |
+| fa_gdi_1 with pfet_01v8_lvt (schematic) | 19 s (check run 36 s) | 19 s (check run 31 s) |
+
+This page was made from `cells/fa_gdifull_1/fa_gdifull_1.cdl`, not from the extracted `fa_gdifull_1`,
+so its figures of `fa_gdifull_1` hold for that netlist alone.
+
+You rebuild this page with `make doc/study/gdi-levels.md`, which first extracts `fa_gdi_1`,
+`fa_gdifull_1` and the two kit cells where needed. It is not part of CI. To try another netlist
+of a cell, such as the schematic before the layout exists, you can pass it after the page:
+`tclsh study/gdi_levels.tcl OUTPUT.md fa_gdifull_1=cells/fa_gdifull_1/fa_gdifull_1.cdl`.
+
+## fa_gdi_1 beside fa_gdifull_1
+
+At each time after a change a cell gives 112 output readings (SUM and COUT after each of the
+56 changes), and 16 at DC. The table counts those that miss the swing, and the inner-node
+readings at DC (7 nodes in 8 states) that miss it.
+
+| cell | corner | 0.5 ns | 1 ns | 1.8 ns | 10 ns | DC | inner nodes at DC |
+|---|---|---|---|---|---|---|---|
+| fa_gdi_1 | tt_025C_1v80 | 43 | 30 | 26 | 23 | 0 | 22 of 56 (`sum_b`, `cout_b`, `nand`, `nor`, `xnor`, `xor`) |
+| fa_gdi_1 | ss_100C_1v60 | 64 | 45 | 41 | 18 | 0 | 20 of 56 (`sum_b`, `cout_b`, `nand`, `nor`, `xnor`, `xor`) |
+| fa_gdifull_1 (schematic) | tt_025C_1v80 | 0 | 0 | 0 | 0 | 0 | 0 of 56 |
+| fa_gdifull_1 (schematic) | ss_100C_1v60 | 35 | 0 | 0 | 0 | 0 | 0 of 56 |
+
+## Levels of fa_gdi_1 at tt_025C_1v80
 
 Process tt, 1.80 V, 25 C. With a 20 ps step limit, no reading moved by more than 0.46% of vdd (1<-6 SUM at 1 ns).
 
 | output readings | taken | missing the swing |
 |---|---|---|
+| 0.5 ns after a change | 112 | 43 |
 | 1 ns after a change | 112 | 30 |
+| 1.8 ns after a change | 112 | 26 |
 | 10 ns after a change | 112 | 23 |
 | at DC | 16 | 0 |
 
 Each entry gives the lowest high or the highest low of the node in % of vdd, and the state
 that gave it, where k<-j is state k entered from state j. Levels past the swing are in bold.
 
-| node | 1 ns lowest high | 1 ns highest low | 10 ns lowest high | 10 ns highest low | DC lowest high | DC highest low |
-|---|---|---|---|---|---|---|
-| SUM | **-0.0** (1<-0) | **100.1** (6<-7) | **19.3** (2<-6) | 0.1 (6<-2) | 100.0 (2) | 0.0 (5) |
-| COUT | **-0.0** (3<-0) | **100.1** (4<-7) | **32.3** (3<-1) | 0.1 (4<-5) | 100.0 (3) | 0.0 (2) |
-| `sum_b` | **6.0** (6<-7) | **88.9** (1<-0) | **61.2** (5<-1) | **46.9** (2<-6) | **76.9** (5) | **27.5** (2) |
-| `cout_b` | **5.2** (4<-7) | **101.1** (3<-0) | **61.7** (4<-7) | **46.1** (3<-1) | **79.1** (4) | **25.5** (3) |
-| `nand` | **54.8** (4<-7) | 0.1 (6<-2) | **61.8** (4<-7) | 0.0 (6<-4) | **79.1** (4) | 0.0 (7) |
-| `nor` | 99.2 (0<-7) | **54.7** (3<-0) | 100.0 (1<-4) | **46.0** (3<-1) | 100.0 (0) | **25.5** (3) |
-| `xnor` | **54.8** (6<-7) | **52.4** (2<-0) | **62.0** (6<-7) | **44.2** (2<-6) | **79.1** (6) | **26.7** (2) |
-| `xor` | **56.0** (5<-1) | **54.2** (1<-0) | **63.4** (5<-1) | **45.5** (1<-0) | **78.1** (5) | **25.6** (1) |
-| `b_b` | 99.3 (0<-7) | 0.2 (3<-1) | 100.0 (4<-7) | 0.0 (3<-1) | 100.0 (0) | 0.0 (7) |
+| node | 0.5 ns lowest high | 0.5 ns highest low | 1 ns lowest high | 1 ns highest low | 1.8 ns lowest high | 1.8 ns highest low | 10 ns lowest high | 10 ns highest low | DC lowest high | DC highest low |
+|---|---|---|---|---|---|---|---|---|---|---|
+| SUM | **-0.0** (2<-0) | **100.1** (6<-7) | **-0.0** (1<-0) | **100.1** (6<-7) | **-0.0** (1<-0) | **100.1** (6<-7) | **19.3** (2<-6) | 0.1 (6<-2) | 100.0 (2) | 0.0 (5) |
+| COUT | **-0.0** (3<-0) | **100.1** (4<-7) | **-0.0** (3<-0) | **100.1** (4<-7) | **-0.0** (3<-0) | **100.1** (4<-7) | **32.3** (3<-1) | 0.1 (4<-5) | 100.0 (3) | 0.0 (2) |
+| `sum_b` | **-4.0** (6<-7) | **99.7** (1<-0) | **6.0** (6<-7) | **88.9** (1<-0) | **20.6** (6<-7) | **73.7** (1<-0) | **61.2** (5<-1) | **46.9** (2<-6) | **76.9** (5) | **27.5** (2) |
+| `cout_b` | **-5.4** (4<-7) | **113.2** (3<-0) | **5.2** (4<-7) | **101.1** (3<-0) | **20.4** (4<-7) | **83.3** (3<-0) | **61.7** (4<-7) | **46.1** (3<-1) | **79.1** (4) | **25.5** (3) |
+| `nand` | **54.8** (4<-5) | 1.6 (7<-0) | **54.8** (4<-7) | 0.1 (6<-2) | **55.1** (4<-7) | 0.1 (6<-4) | **61.8** (4<-7) | 0.0 (6<-4) | **79.1** (4) | 0.0 (7) |
+| `nor` | **84.9** (1<-7) | **55.3** (3<-1) | 99.2 (0<-7) | **54.7** (3<-0) | 99.9 (1<-5) | **54.1** (3<-0) | 100.0 (1<-4) | **46.0** (3<-1) | 100.0 (0) | **25.5** (3) |
+| `xnor` | **52.9** (6<-2) | **57.9** (2<-0) | **54.8** (6<-7) | **52.4** (2<-0) | **55.2** (6<-7) | **49.7** (2<-6) | **62.0** (6<-7) | **44.2** (2<-6) | **79.1** (6) | **26.7** (2) |
+| `xor` | **51.1** (5<-1) | **56.3** (1<-5) | **56.0** (5<-1) | **54.2** (1<-0) | **58.8** (5<-1) | **53.7** (1<-0) | **63.4** (5<-1) | **45.5** (1<-0) | **78.1** (5) | **25.6** (1) |
+| `b_b` | **86.3** (0<-7) | 1.3 (7<-0) | 99.3 (0<-7) | 0.2 (3<-1) | 99.6 (4<-7) | 0.2 (3<-0) | 100.0 (4<-7) | 0.0 (3<-1) | 100.0 (0) | 0.0 (7) |
 
 The worst state at each time is the reading furthest from its rail:
 
 | time | worst output | worst inner node |
 |---|---|---|
+| 0.5 ns | 6<-7 SUM 100.1 | 3<-0 cout_b 113.2 |
 | 1 ns | 4<-7 COUT 100.1 | 3<-0 cout_b 101.1 |
+| 1.8 ns | 4<-7 COUT 100.1 | 3<-0 cout_b 83.3 |
 | 10 ns | 2<-6 SUM 19.3 | 2<-6 sum_b 46.9 |
 | DC | 2 SUM 100.0 | 2 sum_b 27.5 |
 
-The lowest level read on any node is 4<-7 sum_b -10.9 at 1 ns, and the highest 3<-0 sum_b 116.4 at 1 ns.
+The lowest level read on any node is 4<-7 sum_b -11.4 at 0.5 ns, and the highest 3<-0 sum_b 117.1 at 0.5 ns.
 
 Every miss, as k<-j node level (k node level at DC):
 
 | time | node | misses | readings |
 |---|---|---|---|
+| 0.5 ns | SUM | 28 of 56 | 1<-0 SUM -0.0, 2<-0 SUM -0.0, 4<-0 SUM 0.3, 1<-2 SUM 52.8, 3<-1 SUM 20.2, 1<-3 SUM 0.1, 4<-1 SUM 15.1, 1<-4 SUM 1.5, 5<-1 SUM 66.7, 1<-5 SUM 0.1, 1<-6 SUM 43.2, 3<-2 SUM 32.9, 2<-3 SUM 0.8, 4<-2 SUM 35.4, 5<-2 SUM 23.7, 2<-5 SUM 0.8, 6<-2 SUM 78.2, 2<-6 SUM -0.0, 3<-7 SUM 55.1, 4<-3 SUM 1.8, 5<-4 SUM 60.1, 4<-5 SUM 3.7, 6<-4 SUM 91.6, 4<-6 SUM 0.6, 5<-7 SUM 73.2, 5<-6 SUM 21.2, 6<-7 SUM 100.1, 0<-7 SUM 99.7 |
+| 0.5 ns | COUT | 15 of 56 | 3<-0 COUT -0.0, 6<-0 COUT 0.3, 1<-7 COUT 77.9, 3<-1 COUT 0.1, 1<-3 COUT 10.3, 1<-5 COUT 73.7, 6<-1 COUT 0.6, 1<-6 COUT 48.6, 3<-2 COUT 0.1, 6<-2 COUT 0.3, 4<-3 COUT 95.3, 4<-7 COUT 100.1, 4<-5 COUT 100.0, 6<-4 COUT 0.6, 4<-6 COUT 61.8 |
+| 0.5 ns | `sum_b` | 42 of 56 | 1<-0 sum_b 99.7, 2<-0 sum_b 61.4, 0<-2 sum_b 82.5, 0<-3 sum_b 89.8, 4<-0 sum_b 55.1, 0<-4 sum_b 81.5, 0<-5 sum_b 89.7, 2<-1 sum_b 18.9, 1<-2 sum_b 49.3, 3<-1 sum_b 54.6, 1<-3 sum_b 65.9, 4<-1 sum_b 50.5, 1<-4 sum_b 54.4, 5<-1 sum_b 48.2, 1<-5 sum_b 65.9, 6<-1 sum_b 52.7, 1<-6 sum_b 43.3, 2<-7 sum_b 11.4, 3<-2 sum_b 54.1, 2<-3 sum_b 53.3, 4<-2 sum_b 45.2, 2<-4 sum_b 42.4, 5<-2 sum_b 53.6, 2<-5 sum_b 53.3, 6<-2 sum_b 40.1, 2<-6 sum_b 61.0, 3<-7 sum_b 53.0, 4<-3 sum_b 50.6, 3<-4 sum_b 55.9, 5<-3 sum_b 62.5, 3<-5 sum_b 64.5, 6<-3 sum_b 50.2, 3<-6 sum_b 55.7, 5<-4 sum_b 50.2, 4<-5 sum_b 49.0, 6<-4 sum_b 42.1, 4<-6 sum_b 53.2, 5<-7 sum_b 49.5, 6<-5 sum_b 48.4, 5<-6 sum_b 50.8, 6<-7 sum_b -4.0, 0<-7 sum_b 50.1 |
+| 0.5 ns | `cout_b` | 20 of 56 | 3<-0 cout_b 113.2, 6<-0 cout_b 55.6, 1<-7 cout_b 51.4, 3<-1 cout_b 111.2, 1<-3 cout_b 53.6, 4<-1 cout_b 72.1, 1<-4 cout_b 55.4, 1<-5 cout_b 51.6, 6<-1 cout_b 54.3, 1<-6 cout_b 52.7, 3<-2 cout_b 76.3, 6<-2 cout_b 55.4, 4<-3 cout_b 43.0, 3<-4 cout_b 35.6, 6<-3 cout_b 12.1, 3<-6 cout_b 13.2, 4<-7 cout_b -5.4, 4<-5 cout_b 1.8, 6<-4 cout_b 54.0, 4<-6 cout_b 45.3 |
+| 0.5 ns | `nand` | 8 of 56 | 4<-1 nand 72.2, 4<-3 nand 56.5, 4<-7 nand 55.0, 5<-4 nand 69.8, 4<-5 nand 54.8, 4<-6 nand 56.0, 5<-7 nand 58.0, 5<-6 nand 58.0 |
+| 0.5 ns | `nor` | 13 of 56 | 2<-0 nor 53.2, 0<-2 nor 90.0, 3<-0 nor 55.3, 0<-4 nor 89.7, 1<-7 nor 84.9, 2<-1 nor 53.8, 3<-1 nor 55.3, 1<-5 nor 86.5, 3<-2 nor 53.7, 2<-3 nor 37.4, 3<-4 nor 35.4, 3<-6 nor 13.2, 0<-7 nor 85.4 |
+| 0.5 ns | `xnor` | 31 of 56 | 2<-0 xnor 57.9, 0<-2 xnor 86.0, 3<-0 xnor 53.1, 0<-4 xnor 85.4, 1<-7 xnor 88.2, 2<-1 xnor 52.2, 3<-1 xnor 53.4, 1<-5 xnor 89.1, 6<-1 xnor 54.8, 7<-1 xnor 86.3, 2<-7 xnor 52.8, 3<-2 xnor 46.0, 2<-3 xnor 38.4, 2<-4 xnor 14.2, 2<-5 xnor 20.8, 6<-2 xnor 52.9, 2<-6 xnor 57.6, 7<-2 xnor 52.9, 3<-7 xnor 55.3, 3<-4 xnor 21.4, 3<-5 xnor 13.3, 6<-3 xnor 53.6, 3<-6 xnor 53.7, 7<-3 xnor 52.9, 6<-4 xnor 54.3, 7<-4 xnor 54.2, 6<-5 xnor 54.5, 7<-5 xnor 54.2, 6<-7 xnor 54.6, 7<-6 xnor 68.0, 0<-7 xnor 75.6 |
+| 0.5 ns | `xor` | 22 of 56 | 1<-0 xor 54.5, 0<-1 xor 35.8, 0<-2 xor 55.5, 0<-3 xor 55.0, 4<-0 xor 54.3, 0<-4 xor 55.4, 5<-0 xor 57.3, 0<-5 xor 54.9, 1<-2 xor 49.8, 1<-3 xor 55.7, 4<-1 xor 54.6, 1<-4 xor 54.7, 5<-1 xor 51.1, 1<-5 xor 56.3, 1<-6 xor 43.4, 5<-2 xor 83.4, 4<-7 xor 57.9, 5<-4 xor 53.5, 4<-5 xor 58.8, 4<-6 xor 57.7, 5<-7 xor 53.1, 5<-6 xor 54.0 |
+| 0.5 ns | `b_b` | 2 of 56 | 1<-7 b_b 89.7, 0<-7 b_b 86.3 |
 | 1 ns | SUM | 19 of 56 | 1<-0 SUM -0.0, 2<-0 SUM 0.4, 4<-0 SUM 2.0, 1<-2 SUM 21.2, 1<-3 SUM 0.0, 4<-1 SUM 5.1, 1<-4 SUM 1.1, 1<-5 SUM 0.1, 1<-6 SUM 58.1, 2<-3 SUM 1.5, 4<-2 SUM 42.6, 2<-5 SUM 1.8, 6<-2 SUM 78.7, 2<-6 SUM 0.4, 4<-3 SUM 4.0, 4<-5 SUM 5.3, 6<-4 SUM 70.0, 4<-6 SUM 2.6, 6<-7 SUM 100.1 |
 | 1 ns | COUT | 11 of 56 | 3<-0 COUT -0.0, 6<-0 COUT 2.0, 3<-1 COUT -0.0, 6<-1 COUT 2.1, 3<-2 COUT -0.0, 6<-2 COUT 2.0, 4<-3 COUT 65.1, 4<-7 COUT 100.1, 4<-5 COUT 100.0, 6<-4 COUT 2.2, 4<-6 COUT 35.3 |
 | 1 ns | `sum_b` | 37 of 56 | 1<-0 sum_b 88.9, 2<-0 sum_b 55.1, 4<-0 sum_b 50.4, 2<-1 sum_b 20.4, 1<-2 sum_b 47.9, 3<-1 sum_b 58.0, 1<-3 sum_b 60.4, 4<-1 sum_b 48.3, 1<-4 sum_b 52.1, 5<-1 sum_b 52.8, 1<-5 sum_b 60.4, 6<-1 sum_b 55.5, 1<-6 sum_b 44.2, 2<-7 sum_b 13.8, 3<-2 sum_b 57.9, 2<-3 sum_b 51.4, 4<-2 sum_b 45.2, 2<-4 sum_b 42.2, 5<-2 sum_b 56.9, 2<-5 sum_b 50.8, 6<-2 sum_b 45.7, 2<-6 sum_b 55.1, 3<-7 sum_b 57.6, 4<-3 sum_b 48.7, 3<-4 sum_b 59.0, 5<-3 sum_b 62.7, 3<-5 sum_b 64.6, 6<-3 sum_b 54.2, 3<-6 sum_b 58.9, 5<-4 sum_b 53.4, 4<-5 sum_b 48.3, 6<-4 sum_b 46.6, 4<-6 sum_b 49.8, 5<-7 sum_b 53.0, 6<-5 sum_b 52.9, 5<-6 sum_b 54.5, 6<-7 sum_b 6.0 |
@@ -131,6 +209,15 @@ Every miss, as k<-j node level (k node level at DC):
 | 1 ns | `xnor` | 26 of 56 | 2<-0 xnor 52.4, 3<-0 xnor 48.8, 2<-1 xnor 47.6, 3<-1 xnor 49.1, 6<-1 xnor 57.0, 7<-1 xnor 86.2, 2<-7 xnor 47.8, 3<-2 xnor 45.6, 2<-3 xnor 41.8, 2<-4 xnor 14.4, 2<-5 xnor 25.9, 6<-2 xnor 55.9, 2<-6 xnor 52.4, 7<-2 xnor 59.3, 3<-7 xnor 49.6, 3<-4 xnor 21.7, 3<-5 xnor 13.4, 6<-3 xnor 56.6, 3<-6 xnor 49.1, 7<-3 xnor 59.3, 6<-4 xnor 55.9, 7<-4 xnor 59.4, 6<-5 xnor 56.3, 7<-5 xnor 59.4, 6<-7 xnor 54.8, 7<-6 xnor 68.0 |
 | 1 ns | `xor` | 22 of 56 | 1<-0 xor 54.2, 0<-1 xor 36.5, 0<-2 xor 50.1, 0<-3 xor 49.7, 4<-0 xor 59.6, 0<-4 xor 50.1, 5<-0 xor 61.2, 0<-5 xor 49.7, 1<-2 xor 47.8, 1<-3 xor 53.1, 4<-1 xor 59.7, 1<-4 xor 51.4, 5<-1 xor 56.0, 1<-5 xor 53.2, 1<-6 xor 44.1, 5<-2 xor 74.6, 4<-7 xor 60.3, 5<-4 xor 56.4, 4<-5 xor 60.7, 4<-6 xor 60.2, 5<-7 xor 56.1, 5<-6 xor 57.2 |
 | 1 ns | `b_b` | 0 of 56 | none |
+| 1.8 ns | SUM | 17 of 56 | 1<-0 SUM -0.0, 2<-0 SUM 1.1, 4<-0 SUM 5.7, 1<-2 SUM 17.6, 1<-3 SUM 0.9, 4<-1 SUM 12.1, 1<-4 SUM 2.8, 1<-5 SUM 0.9, 1<-6 SUM 66.1, 2<-3 SUM 2.5, 4<-2 SUM 48.1, 2<-5 SUM 3.5, 2<-6 SUM 1.1, 4<-3 SUM 11.2, 4<-5 SUM 9.1, 4<-6 SUM 6.5, 6<-7 SUM 100.1 |
+| 1.8 ns | COUT | 9 of 56 | 3<-0 COUT -0.0, 6<-0 COUT 5.6, 3<-1 COUT -0.0, 6<-1 COUT 5.5, 3<-2 COUT 0.2, 6<-2 COUT 5.5, 4<-7 COUT 100.1, 4<-5 COUT 100.0, 6<-4 COUT 6.0 |
+| 1.8 ns | `sum_b` | 37 of 56 | 1<-0 sum_b 73.7, 2<-0 sum_b 52.2, 4<-0 sum_b 48.1, 2<-1 sum_b 21.1, 1<-2 sum_b 46.9, 3<-1 sum_b 59.7, 1<-3 sum_b 52.7, 4<-1 sum_b 47.2, 1<-4 sum_b 49.7, 5<-1 sum_b 56.3, 1<-5 sum_b 52.8, 6<-1 sum_b 58.3, 1<-6 sum_b 44.2, 2<-7 sum_b 14.7, 3<-2 sum_b 59.9, 2<-3 sum_b 50.0, 4<-2 sum_b 44.9, 2<-4 sum_b 42.1, 5<-2 sum_b 58.8, 2<-5 sum_b 49.1, 6<-2 sum_b 51.1, 2<-6 sum_b 52.3, 3<-7 sum_b 60.2, 4<-3 sum_b 47.2, 3<-4 sum_b 60.7, 5<-3 sum_b 63.1, 3<-5 sum_b 64.7, 6<-3 sum_b 57.9, 3<-6 sum_b 60.7, 5<-4 sum_b 56.5, 4<-5 sum_b 47.6, 6<-4 sum_b 51.8, 4<-6 sum_b 47.9, 5<-7 sum_b 56.4, 6<-5 sum_b 57.4, 5<-6 sum_b 56.9, 6<-7 sum_b 20.6 |
+| 1.8 ns | `cout_b` | 20 of 56 | 3<-0 cout_b 83.3, 6<-0 cout_b 48.1, 1<-7 cout_b 60.1, 3<-1 cout_b 82.2, 1<-3 cout_b 60.2, 4<-1 cout_b 72.1, 1<-4 cout_b 60.6, 1<-5 cout_b 59.8, 6<-1 cout_b 48.1, 1<-6 cout_b 60.3, 3<-2 cout_b 56.6, 6<-2 cout_b 48.2, 4<-3 cout_b 50.6, 3<-4 cout_b 36.3, 6<-3 cout_b 12.6, 3<-6 cout_b 13.2, 4<-7 cout_b 20.4, 4<-5 cout_b 26.1, 6<-4 cout_b 48.1, 4<-6 cout_b 54.2 |
+| 1.8 ns | `nand` | 8 of 56 | 4<-1 nand 72.1, 4<-3 nand 56.1, 4<-7 nand 55.1, 5<-4 nand 70.3, 4<-5 nand 55.3, 4<-6 nand 56.5, 5<-7 nand 61.6, 5<-6 nand 61.5 |
+| 1.8 ns | `nor` | 8 of 56 | 2<-0 nor 46.8, 3<-0 nor 54.1, 2<-1 nor 47.0, 3<-1 nor 54.1, 3<-2 nor 52.8, 2<-3 nor 37.5, 3<-4 nor 36.3, 3<-6 nor 13.2 |
+| 1.8 ns | `xnor` | 26 of 56 | 2<-0 xnor 49.7, 3<-0 xnor 46.4, 2<-1 xnor 45.2, 3<-1 xnor 46.6, 6<-1 xnor 58.7, 7<-1 xnor 86.2, 2<-7 xnor 45.3, 3<-2 xnor 44.6, 2<-3 xnor 43.9, 2<-4 xnor 14.7, 2<-5 xnor 29.3, 6<-2 xnor 56.1, 2<-6 xnor 49.7, 7<-2 xnor 61.3, 3<-7 xnor 46.9, 3<-4 xnor 21.7, 3<-5 xnor 13.4, 6<-3 xnor 58.4, 3<-6 xnor 46.6, 7<-3 xnor 61.3, 6<-4 xnor 56.2, 7<-4 xnor 61.4, 6<-5 xnor 58.0, 7<-5 xnor 61.4, 6<-7 xnor 55.2, 7<-6 xnor 68.0 |
+| 1.8 ns | `xor` | 22 of 56 | 1<-0 xor 53.7, 0<-1 xor 36.5, 0<-2 xor 46.9, 0<-3 xor 46.7, 4<-0 xor 61.5, 0<-4 xor 46.9, 5<-0 xor 62.9, 0<-5 xor 46.8, 1<-2 xor 46.9, 1<-3 xor 51.7, 4<-1 xor 61.5, 1<-4 xor 49.4, 5<-1 xor 58.8, 1<-5 xor 51.7, 1<-6 xor 44.2, 5<-2 xor 71.3, 4<-7 xor 61.8, 5<-4 xor 58.9, 4<-5 xor 62.0, 4<-6 xor 61.8, 5<-7 xor 58.9, 5<-6 xor 59.3 |
+| 1.8 ns | `b_b` | 0 of 56 | none |
 | 10 ns | SUM | 16 of 56 | 1<-0 SUM 41.0, 2<-0 SUM 19.7, 4<-0 SUM 70.5, 1<-2 SUM 66.3, 1<-3 SUM 48.8, 4<-1 SUM 73.6, 1<-4 SUM 54.7, 1<-5 SUM 48.7, 1<-6 SUM 88.3, 2<-3 SUM 26.0, 4<-2 SUM 87.8, 2<-5 SUM 38.5, 2<-6 SUM 19.3, 4<-3 SUM 70.3, 4<-5 SUM 67.2, 4<-6 SUM 68.4 |
 | 10 ns | COUT | 7 of 56 | 3<-0 COUT 32.6, 6<-0 COUT 61.7, 3<-1 COUT 32.3, 6<-1 COUT 60.7, 3<-2 COUT 40.4, 6<-2 COUT 59.7, 6<-4 COUT 60.0 |
 | 10 ns | `sum_b` | 37 of 56 | 1<-0 sum_b 45.5, 2<-0 sum_b 46.9, 4<-0 sum_b 44.0, 2<-1 sum_b 22.3, 1<-2 sum_b 44.3, 3<-1 sum_b 64.1, 1<-3 sum_b 45.0, 4<-1 sum_b 43.8, 1<-4 sum_b 44.8, 5<-1 sum_b 61.2, 1<-5 sum_b 45.0, 6<-1 sum_b 63.2, 1<-6 sum_b 43.0, 2<-7 sum_b 16.2, 3<-2 sum_b 64.4, 2<-3 sum_b 46.5, 4<-2 sum_b 43.0, 2<-4 sum_b 41.3, 5<-2 sum_b 62.2, 2<-5 sum_b 45.8, 6<-2 sum_b 62.9, 2<-6 sum_b 46.9, 3<-7 sum_b 64.4, 4<-3 sum_b 44.0, 3<-4 sum_b 64.5, 5<-3 sum_b 64.8, 3<-5 sum_b 65.8, 6<-3 sum_b 63.1, 3<-6 sum_b 64.4, 5<-4 sum_b 61.2, 4<-5 sum_b 44.2, 6<-4 sum_b 62.9, 4<-6 sum_b 44.1, 5<-7 sum_b 61.2, 6<-5 sum_b 63.0, 5<-6 sum_b 61.3, 6<-7 sum_b 62.0 |
@@ -150,45 +237,58 @@ Every miss, as k<-j node level (k node level at DC):
 | DC | `xor` | 4 of 8 | 0 xor 24.1, 1 xor 25.6, 4 xor 78.6, 5 xor 78.1 |
 | DC | `b_b` | 0 of 8 | none |
 
-## Levels at ss_100C_1v60
+## Levels of fa_gdi_1 at ss_100C_1v60
 
-Process ss, 1.60 V, 100 C. With a 20 ps step limit, no reading moved by more than 0.14% of vdd (5<-7 SUM at 1 ns).
+Process ss, 1.60 V, 100 C. With a 20 ps step limit, no reading moved by more than 0.20% of vdd (3<-1 SUM at 1.8 ns).
 
 | output readings | taken | missing the swing |
 |---|---|---|
+| 0.5 ns after a change | 112 | 64 |
 | 1 ns after a change | 112 | 45 |
+| 1.8 ns after a change | 112 | 41 |
 | 10 ns after a change | 112 | 18 |
 | at DC | 16 | 0 |
 
 Each entry gives the lowest high or the highest low of the node in % of vdd, and the state
 that gave it, where k<-j is state k entered from state j. Levels past the swing are in bold.
 
-| node | 1 ns lowest high | 1 ns highest low | 10 ns lowest high | 10 ns highest low | DC lowest high | DC highest low |
-|---|---|---|---|---|---|---|
-| SUM | **-0.0** (1<-0) | **100.0** (6<-7) | **9.0** (1<-0) | **83.4** (6<-7) | 100.0 (2) | 0.0 (6) |
-| COUT | **-0.0** (3<-0) | **100.0** (4<-7) | **1.9** (3<-0) | **81.6** (4<-7) | 100.0 (3) | 0.0 (4) |
-| `sum_b` | **-5.0** (6<-7) | **97.3** (1<-0) | **48.4** (6<-7) | **49.5** (1<-0) | **80.6** (6) | **23.4** (2) |
-| `cout_b` | **-6.4** (4<-7) | **113.1** (3<-0) | **48.4** (4<-7) | **52.5** (3<-0) | **82.9** (4) | **19.9** (3) |
-| `nand` | **53.2** (4<-7) | 0.2 (6<-2) | **54.3** (4<-7) | 0.0 (6<-2) | **82.9** (4) | 0.0 (7) |
-| `nor` | 94.6 (0<-7) | **54.0** (3<-0) | 100.0 (1<-5) | **50.9** (3<-0) | 100.0 (0) | **19.9** (3) |
-| `xnor` | **53.1** (6<-2) | **56.6** (2<-0) | **54.4** (6<-7) | **45.4** (2<-6) | **80.6** (6) | **22.3** (2) |
-| `xor` | **51.4** (5<-1) | **54.0** (1<-5) | **60.2** (5<-1) | **49.0** (1<-0) | **81.7** (5) | **22.3** (1) |
-| `b_b` | 95.2 (0<-7) | 0.3 (2<-0) | 99.9 (4<-7) | 0.1 (3<-0) | 100.0 (0) | 0.0 (7) |
+| node | 0.5 ns lowest high | 0.5 ns highest low | 1 ns lowest high | 1 ns highest low | 1.8 ns lowest high | 1.8 ns highest low | 10 ns lowest high | 10 ns highest low | DC lowest high | DC highest low |
+|---|---|---|---|---|---|---|---|---|---|---|
+| SUM | **-0.2** (4<-0) | **101.5** (5<-7) | **-0.0** (1<-0) | **100.0** (6<-7) | **-0.0** (1<-0) | **100.0** (6<-7) | **9.0** (1<-0) | **83.4** (6<-7) | 100.0 (2) | 0.0 (6) |
+| COUT | **-0.7** (6<-0) | **105.2** (0<-7) | **-0.0** (3<-0) | **100.0** (4<-7) | **-0.0** (3<-0) | **100.0** (4<-7) | **1.9** (3<-0) | **81.6** (4<-7) | 100.0 (3) | 0.0 (4) |
+| `sum_b` | **-9.1** (6<-7) | **102.8** (1<-0) | **-5.0** (6<-7) | **97.3** (1<-0) | **0.7** (6<-7) | **91.2** (1<-0) | **48.4** (6<-7) | **49.5** (1<-0) | **80.6** (6) | **23.4** (2) |
+| `cout_b` | **-8.9** (4<-7) | **115.4** (3<-0) | **-6.4** (4<-7) | **113.1** (3<-0) | **-0.5** (4<-7) | **106.4** (3<-0) | **48.4** (4<-7) | **52.5** (3<-0) | **82.9** (4) | **19.9** (3) |
+| `nand` | **50.5** (5<-7) | **13.4** (6<-0) | **53.2** (4<-7) | 0.2 (6<-2) | **53.3** (4<-7) | 0.1 (6<-2) | **54.3** (4<-7) | 0.0 (6<-2) | **82.9** (4) | 0.0 (7) |
+| `nor` | **35.9** (1<-7) | **59.8** (2<-1) | 94.6 (0<-7) | **54.0** (3<-0) | 99.6 (1<-5) | **53.4** (3<-0) | 100.0 (1<-5) | **50.9** (3<-0) | 100.0 (0) | **19.9** (3) |
+| `xnor` | **39.9** (6<-2) | **65.7** (2<-0) | **53.1** (6<-2) | **56.6** (2<-0) | **53.3** (6<-7) | **52.5** (2<-0) | **54.4** (6<-7) | **45.4** (2<-6) | **80.6** (6) | **22.3** (2) |
+| `xor` | **41.2** (4<-0) | **61.6** (1<-3) | **51.4** (5<-1) | **54.0** (1<-5) | **54.1** (5<-1) | **53.0** (1<-0) | **60.2** (5<-1) | **49.0** (1<-0) | **81.7** (5) | **22.3** (1) |
+| `b_b` | **80.0** (5<-7) | 9.5 (7<-0) | 95.2 (0<-7) | 0.3 (2<-0) | 99.8 (4<-7) | 0.1 (3<-0) | 99.9 (4<-7) | 0.1 (3<-0) | 100.0 (0) | 0.0 (7) |
 
 The worst state at each time is the reading furthest from its rail:
 
 | time | worst output | worst inner node |
 |---|---|---|
+| 0.5 ns | 0<-7 COUT 105.2 | 3<-0 cout_b 115.4 |
 | 1 ns | 4<-7 COUT 100.0 | 3<-0 cout_b 113.1 |
+| 1.8 ns | 4<-7 COUT 100.0 | 3<-0 cout_b 106.4 |
 | 10 ns | 3<-0 COUT 1.9 | 3<-0 cout_b 52.5 |
 | DC | 2 SUM 100.0 | 2 sum_b 23.4 |
 
-The lowest level read on any node is 4<-7 sum_b -11.4 at 1 ns, and the highest 3<-0 sum_b 116.6 at 1 ns.
+The lowest level read on any node is 4<-7 sum_b -11.4 at 1 ns, and the highest 3<-0 sum_b 116.9 at 0.5 ns.
 
 Every miss, as k<-j node level (k node level at DC):
 
 | time | node | misses | readings |
 |---|---|---|---|
+| 0.5 ns | SUM | 36 of 56 | 1<-0 SUM -0.1, 2<-0 SUM -0.1, 0<-2 SUM 49.2, 4<-0 SUM -0.2, 0<-4 SUM 91.8, 7<-0 SUM 3.8, 3<-1 SUM 91.6, 1<-3 SUM 0.1, 4<-1 SUM 57.0, 1<-4 SUM 58.9, 5<-1 SUM 96.1, 1<-5 SUM 0.3, 6<-1 SUM 47.2, 1<-6 SUM 29.1, 3<-2 SUM 96.4, 2<-3 SUM 2.4, 4<-2 SUM 74.5, 5<-2 SUM 85.7, 2<-5 SUM 4.0, 6<-2 SUM 95.4, 2<-6 SUM 0.0, 7<-2 SUM 63.0, 3<-7 SUM 101.3, 4<-3 SUM 2.8, 3<-4 SUM 64.3, 7<-3 SUM 32.2, 5<-4 SUM 99.2, 4<-5 SUM 11.1, 6<-4 SUM 98.6, 4<-6 SUM 0.0, 5<-7 SUM 101.5, 6<-5 SUM 14.0, 5<-6 SUM 43.7, 7<-5 SUM 37.3, 6<-7 SUM 100.1, 0<-7 SUM 101.4 |
+| 0.5 ns | COUT | 28 of 56 | 3<-0 COUT 0.0, 5<-0 COUT 30.2, 0<-5 COUT 55.1, 6<-0 COUT -0.7, 0<-6 COUT 35.0, 7<-0 COUT 31.6, 1<-7 COUT 102.2, 3<-1 COUT 0.1, 1<-3 COUT 14.8, 5<-1 COUT 69.5, 1<-5 COUT 102.2, 6<-1 COUT 0.1, 1<-6 COUT 99.3, 7<-1 COUT 69.1, 2<-7 COUT 105.1, 3<-2 COUT -0.1, 5<-2 COUT 83.6, 2<-5 COUT 35.8, 6<-2 COUT -0.5, 2<-6 COUT 31.1, 7<-2 COUT 81.1, 4<-3 COUT 100.6, 3<-4 COUT 56.1, 4<-7 COUT 99.8, 4<-5 COUT 100.0, 6<-4 COUT 2.8, 4<-6 COUT 92.4, 0<-7 COUT 105.2 |
+| 0.5 ns | `sum_b` | 48 of 56 | 1<-0 sum_b 102.8, 2<-0 sum_b 70.3, 0<-2 sum_b 54.8, 0<-3 sum_b 77.1, 4<-0 sum_b 62.7, 0<-4 sum_b 54.9, 0<-5 sum_b 76.8, 0<-6 sum_b 85.5, 7<-0 sum_b 26.6, 2<-1 sum_b 19.3, 1<-2 sum_b 48.4, 3<-1 sum_b 50.3, 1<-3 sum_b 62.9, 4<-1 sum_b 53.6, 1<-4 sum_b 55.2, 5<-1 sum_b 40.6, 1<-5 sum_b 62.8, 6<-1 sum_b 55.9, 1<-6 sum_b 42.5, 7<-1 sum_b 11.6, 3<-2 sum_b 49.0, 2<-3 sum_b 52.5, 4<-2 sum_b 45.6, 2<-4 sum_b 41.4, 5<-2 sum_b 49.2, 2<-5 sum_b 52.5, 6<-2 sum_b 39.0, 2<-6 sum_b 63.9, 7<-2 sum_b 13.9, 3<-7 sum_b 45.0, 4<-3 sum_b 50.3, 3<-4 sum_b 54.5, 5<-3 sum_b 60.2, 3<-5 sum_b 62.6, 6<-3 sum_b 48.8, 3<-6 sum_b 50.9, 7<-3 sum_b 15.9, 5<-4 sum_b 44.2, 4<-5 sum_b 47.3, 6<-4 sum_b 41.2, 4<-6 sum_b 56.6, 7<-4 sum_b 13.3, 5<-7 sum_b 40.2, 6<-5 sum_b 45.1, 5<-6 sum_b 44.3, 7<-5 sum_b 14.1, 6<-7 sum_b -9.1, 0<-7 sum_b 3.8 |
+| 0.5 ns | `cout_b` | 26 of 56 | 3<-0 cout_b 115.4, 0<-5 cout_b 79.7, 6<-0 cout_b 65.0, 0<-6 cout_b 81.5, 1<-7 cout_b 30.4, 3<-1 cout_b 114.5, 1<-3 cout_b 51.2, 4<-1 cout_b 71.4, 1<-4 cout_b 51.3, 1<-5 cout_b 36.3, 6<-1 cout_b 59.6, 1<-6 cout_b 46.4, 2<-7 cout_b 51.7, 3<-2 cout_b 79.6, 2<-5 cout_b 83.7, 6<-2 cout_b 63.4, 2<-6 cout_b 82.2, 4<-3 cout_b 39.4, 3<-4 cout_b 33.6, 6<-3 cout_b 12.0, 3<-6 cout_b 14.1, 4<-7 cout_b -8.9, 4<-5 cout_b -6.9, 6<-4 cout_b 52.6, 4<-6 cout_b 45.4, 0<-7 cout_b 50.4 |
+| 0.5 ns | `nand` | 12 of 56 | 6<-0 nand 13.4, 7<-0 nand 11.5, 4<-1 nand 71.4, 2<-7 nand 86.4, 4<-3 nand 61.0, 4<-7 nand 51.3, 5<-4 nand 60.5, 4<-5 nand 55.1, 4<-6 nand 51.5, 5<-7 nand 50.5, 5<-6 nand 52.4, 0<-7 nand 86.2 |
+| 0.5 ns | `nor` | 20 of 56 | 2<-0 nor 58.8, 0<-2 nor 77.6, 3<-0 nor 59.1, 0<-3 nor 81.1, 0<-4 nor 76.4, 0<-5 nor 79.0, 0<-6 nor 74.9, 1<-7 nor 35.9, 2<-1 nor 59.8, 1<-2 nor 80.7, 3<-1 nor 59.0, 1<-3 nor 79.9, 1<-4 nor 84.9, 1<-5 nor 42.8, 1<-6 nor 72.6, 3<-2 nor 49.4, 2<-3 nor 39.8, 3<-4 nor 33.5, 3<-6 nor 14.1, 0<-7 nor 52.1 |
+| 0.5 ns | `xnor` | 37 of 56 | 2<-0 xnor 65.7, 0<-2 xnor 73.1, 3<-0 xnor 58.7, 0<-3 xnor 80.8, 0<-4 xnor 73.4, 0<-5 xnor 80.3, 0<-6 xnor 85.7, 1<-7 xnor 83.0, 2<-1 xnor 57.8, 1<-2 xnor 80.7, 3<-1 xnor 58.8, 1<-3 xnor 80.3, 1<-4 xnor 85.2, 1<-5 xnor 78.6, 6<-1 xnor 54.4, 1<-6 xnor 84.5, 2<-7 xnor 58.1, 3<-2 xnor 45.3, 2<-3 xnor 36.2, 2<-4 xnor 13.0, 2<-5 xnor 14.6, 6<-2 xnor 39.9, 2<-6 xnor 61.6, 7<-2 xnor 41.8, 3<-7 xnor 62.0, 3<-4 xnor 20.7, 3<-5 xnor 12.3, 6<-3 xnor 41.3, 3<-6 xnor 60.5, 7<-3 xnor 40.8, 6<-4 xnor 44.9, 7<-4 xnor 44.4, 6<-5 xnor 44.9, 7<-5 xnor 44.8, 6<-7 xnor 54.5, 7<-6 xnor 59.1, 0<-7 xnor 71.4 |
+| 0.5 ns | `xor` | 28 of 56 | 1<-0 xor 50.5, 0<-1 xor 38.9, 0<-2 xor 60.8, 0<-3 xor 60.2, 4<-0 xor 41.2, 0<-4 xor 59.5, 5<-0 xor 48.1, 0<-5 xor 56.8, 7<-0 xor 18.6, 2<-1 xor 88.9, 1<-2 xor 55.7, 1<-3 xor 61.6, 4<-1 xor 42.3, 1<-4 xor 61.1, 5<-1 xor 42.2, 1<-5 xor 58.8, 1<-6 xor 42.7, 7<-2 xor 11.1, 3<-7 xor 70.2, 7<-3 xor 12.5, 4<-7 xor 51.6, 5<-4 xor 47.5, 4<-5 xor 55.2, 4<-6 xor 51.6, 7<-4 xor 10.5, 5<-7 xor 44.7, 5<-6 xor 47.8, 7<-5 xor 11.1 |
+| 0.5 ns | `b_b` | 14 of 56 | 0<-2 b_b 83.6, 0<-3 b_b 86.4, 0<-4 b_b 83.4, 0<-5 b_b 85.5, 0<-6 b_b 86.3, 1<-7 b_b 83.2, 1<-2 b_b 85.9, 1<-3 b_b 85.6, 1<-4 b_b 88.7, 1<-5 b_b 81.6, 1<-6 b_b 85.8, 4<-7 b_b 89.8, 5<-7 b_b 80.0, 0<-7 b_b 80.3 |
 | 1 ns | SUM | 31 of 56 | 1<-0 SUM -0.0, 2<-0 SUM 0.1, 4<-0 SUM 1.0, 1<-2 SUM 70.3, 3<-1 SUM 52.1, 1<-3 SUM 0.1, 4<-1 SUM 38.6, 1<-4 SUM 24.6, 5<-1 SUM 89.6, 1<-5 SUM 0.1, 6<-1 SUM 15.6, 1<-6 SUM 51.7, 3<-2 SUM 58.2, 2<-3 SUM 3.2, 4<-2 SUM 81.7, 5<-2 SUM 52.1, 2<-5 SUM 3.0, 6<-2 SUM 99.3, 2<-6 SUM 0.2, 3<-7 SUM 67.8, 4<-3 SUM 8.1, 3<-4 SUM 25.4, 6<-3 SUM 10.4, 5<-4 SUM 85.0, 4<-5 SUM 23.7, 6<-4 SUM 98.5, 4<-6 SUM 1.9, 5<-7 SUM 88.9, 6<-5 SUM 31.0, 5<-6 SUM 42.5, 6<-7 SUM 100.0 |
 | 1 ns | COUT | 14 of 56 | 3<-0 COUT -0.0, 6<-0 COUT 0.9, 1<-7 COUT 76.6, 3<-1 COUT 0.0, 1<-5 COUT 75.5, 6<-1 COUT 1.3, 1<-6 COUT 66.0, 3<-2 COUT 0.0, 6<-2 COUT 1.0, 4<-3 COUT 96.6, 4<-7 COUT 100.0, 4<-5 COUT 100.0, 6<-4 COUT 3.7, 4<-6 COUT 91.5 |
 | 1 ns | `sum_b` | 37 of 56 | 1<-0 sum_b 97.3, 2<-0 sum_b 59.4, 4<-0 sum_b 53.7, 2<-1 sum_b 22.6, 1<-2 sum_b 49.9, 3<-1 sum_b 53.1, 1<-3 sum_b 62.4, 4<-1 sum_b 50.3, 1<-4 sum_b 53.6, 5<-1 sum_b 48.6, 1<-5 sum_b 63.1, 6<-1 sum_b 54.4, 1<-6 sum_b 44.2, 2<-7 sum_b 13.8, 3<-2 sum_b 52.9, 2<-3 sum_b 51.3, 4<-2 sum_b 45.5, 2<-4 sum_b 41.3, 5<-2 sum_b 52.6, 2<-5 sum_b 51.4, 6<-2 sum_b 40.4, 2<-6 sum_b 58.6, 3<-7 sum_b 52.5, 4<-3 sum_b 49.2, 3<-4 sum_b 55.0, 5<-3 sum_b 60.4, 3<-5 sum_b 62.7, 6<-3 sum_b 50.1, 3<-6 sum_b 54.4, 5<-4 sum_b 49.3, 4<-5 sum_b 47.5, 6<-4 sum_b 42.6, 4<-6 sum_b 52.2, 5<-7 sum_b 48.9, 6<-5 sum_b 47.7, 5<-6 sum_b 50.0, 6<-7 sum_b -5.0 |
@@ -198,6 +298,15 @@ Every miss, as k<-j node level (k node level at DC):
 | 1 ns | `xnor` | 26 of 56 | 2<-0 xnor 56.6, 3<-0 xnor 51.7, 2<-1 xnor 50.1, 3<-1 xnor 51.8, 6<-1 xnor 55.8, 7<-1 xnor 89.2, 2<-7 xnor 50.6, 3<-2 xnor 45.2, 2<-3 xnor 38.7, 2<-4 xnor 13.8, 2<-5 xnor 20.1, 6<-2 xnor 53.1, 2<-6 xnor 55.9, 7<-2 xnor 54.0, 3<-7 xnor 53.0, 3<-4 xnor 21.2, 3<-5 xnor 12.9, 6<-3 xnor 53.6, 3<-6 xnor 52.1, 7<-3 xnor 53.9, 6<-4 xnor 53.5, 7<-4 xnor 54.3, 6<-5 xnor 53.6, 7<-5 xnor 54.2, 6<-7 xnor 53.3, 7<-6 xnor 59.5 |
 | 1 ns | `xor` | 22 of 56 | 1<-0 xor 53.0, 0<-1 xor 40.3, 0<-2 xor 54.0, 0<-3 xor 53.2, 4<-0 xor 54.6, 0<-4 xor 54.0, 5<-0 xor 57.1, 0<-5 xor 52.9, 1<-2 xor 50.2, 1<-3 xor 53.6, 4<-1 xor 54.8, 1<-4 xor 52.8, 5<-1 xor 51.4, 1<-5 xor 54.0, 1<-6 xor 44.1, 5<-2 xor 86.9, 4<-7 xor 55.9, 5<-4 xor 52.2, 4<-5 xor 57.2, 4<-6 xor 55.9, 5<-7 xor 51.7, 5<-6 xor 52.6 |
 | 1 ns | `b_b` | 0 of 56 | none |
+| 1.8 ns | SUM | 27 of 56 | 1<-0 SUM -0.0, 2<-0 SUM 0.8, 4<-0 SUM 4.8, 1<-2 SUM 52.4, 1<-3 SUM 0.2, 4<-1 SUM 35.9, 1<-4 SUM 5.3, 5<-1 SUM 52.2, 1<-5 SUM 0.2, 1<-6 SUM 76.9, 3<-2 SUM 11.0, 2<-3 SUM 6.7, 4<-2 SUM 89.8, 5<-2 SUM 11.0, 2<-5 SUM 7.4, 6<-2 SUM 97.7, 2<-6 SUM 0.9, 3<-7 SUM 17.2, 4<-3 SUM 19.2, 5<-4 SUM 47.1, 4<-5 SUM 37.0, 6<-4 SUM 94.9, 4<-6 SUM 6.6, 5<-7 SUM 50.8, 6<-5 SUM 25.8, 5<-6 SUM 20.4, 6<-7 SUM 100.0 |
+| 1.8 ns | COUT | 14 of 56 | 3<-0 COUT -0.0, 6<-0 COUT 4.6, 1<-7 COUT 29.5, 3<-1 COUT 0.0, 1<-5 COUT 29.3, 6<-1 COUT 5.3, 1<-6 COUT 20.9, 3<-2 COUT 0.0, 6<-2 COUT 4.5, 4<-3 COUT 82.0, 4<-7 COUT 100.0, 4<-5 COUT 100.0, 6<-4 COUT 9.8, 4<-6 COUT 75.5 |
+| 1.8 ns | `sum_b` | 37 of 56 | 1<-0 sum_b 91.2, 2<-0 sum_b 55.0, 4<-0 sum_b 50.2, 2<-1 sum_b 23.7, 1<-2 sum_b 48.4, 3<-1 sum_b 54.5, 1<-3 sum_b 59.0, 4<-1 sum_b 48.3, 1<-4 sum_b 51.0, 5<-1 sum_b 51.1, 1<-5 sum_b 59.4, 6<-1 sum_b 55.2, 1<-6 sum_b 44.7, 2<-7 sum_b 15.2, 3<-2 sum_b 54.5, 2<-3 sum_b 50.0, 4<-2 sum_b 45.3, 2<-4 sum_b 41.2, 5<-2 sum_b 54.0, 2<-5 sum_b 49.7, 6<-2 sum_b 44.0, 2<-6 sum_b 54.7, 3<-7 sum_b 54.5, 4<-3 sum_b 48.2, 3<-4 sum_b 56.2, 5<-3 sum_b 60.8, 3<-5 sum_b 62.9, 6<-3 sum_b 52.5, 3<-6 sum_b 56.8, 5<-4 sum_b 51.3, 4<-5 sum_b 47.4, 6<-4 sum_b 46.0, 4<-6 sum_b 49.6, 5<-7 sum_b 51.2, 6<-5 sum_b 50.9, 5<-6 sum_b 52.0, 6<-7 sum_b 0.7 |
+| 1.8 ns | `cout_b` | 20 of 56 | 3<-0 cout_b 106.4, 6<-0 cout_b 50.2, 1<-7 cout_b 53.9, 3<-1 cout_b 105.6, 1<-3 cout_b 56.5, 4<-1 cout_b 71.5, 1<-4 cout_b 56.8, 1<-5 cout_b 53.9, 6<-1 cout_b 50.0, 1<-6 cout_b 54.0, 3<-2 cout_b 68.6, 6<-2 cout_b 50.3, 4<-3 cout_b 48.4, 3<-4 cout_b 36.4, 6<-3 cout_b 12.6, 3<-6 cout_b 14.0, 4<-7 cout_b -0.5, 4<-5 cout_b 3.7, 6<-4 cout_b 49.2, 4<-6 cout_b 48.7 |
+| 1.8 ns | `nand` | 8 of 56 | 4<-1 nand 71.5, 4<-3 nand 54.4, 4<-7 nand 53.3, 5<-4 nand 61.5, 4<-5 nand 53.4, 4<-6 nand 54.3, 5<-7 nand 57.8, 5<-6 nand 57.8 |
+| 1.8 ns | `nor` | 8 of 56 | 2<-0 nor 48.8, 3<-0 nor 53.4, 2<-1 nor 49.0, 3<-1 nor 53.4, 3<-2 nor 52.3, 2<-3 nor 39.9, 3<-4 nor 36.4, 3<-6 nor 14.0 |
+| 1.8 ns | `xnor` | 26 of 56 | 2<-0 xnor 52.5, 3<-0 xnor 48.3, 2<-1 xnor 46.6, 3<-1 xnor 48.4, 6<-1 xnor 56.1, 7<-1 xnor 89.2, 2<-7 xnor 46.7, 3<-2 xnor 44.5, 2<-3 xnor 41.0, 2<-4 xnor 14.0, 2<-5 xnor 23.5, 6<-2 xnor 54.2, 2<-6 xnor 52.3, 7<-2 xnor 57.4, 3<-7 xnor 48.9, 3<-4 xnor 21.3, 3<-5 xnor 12.9, 6<-3 xnor 54.9, 3<-6 xnor 48.5, 7<-3 xnor 57.4, 6<-4 xnor 54.2, 7<-4 xnor 57.5, 6<-5 xnor 54.6, 7<-5 xnor 57.5, 6<-7 xnor 53.3, 7<-6 xnor 60.2 |
+| 1.8 ns | `xor` | 22 of 56 | 1<-0 xor 53.0, 0<-1 xor 40.2, 0<-2 xor 49.2, 0<-3 xor 48.9, 4<-0 xor 57.7, 0<-4 xor 49.2, 5<-0 xor 59.7, 0<-5 xor 48.8, 1<-2 xor 48.2, 1<-3 xor 51.9, 4<-1 xor 57.7, 1<-4 xor 50.2, 5<-1 xor 54.1, 1<-5 xor 51.9, 1<-6 xor 44.6, 5<-2 xor 80.4, 4<-7 xor 58.2, 5<-4 xor 54.3, 4<-5 xor 58.8, 4<-6 xor 58.1, 5<-7 xor 54.2, 5<-6 xor 54.9 |
+| 1.8 ns | `b_b` | 0 of 56 | none |
 | 10 ns | SUM | 9 of 56 | 1<-0 SUM 9.0, 2<-0 SUM 39.9, 1<-3 SUM 58.7, 1<-4 SUM 79.3, 1<-5 SUM 57.6, 2<-3 SUM 63.8, 2<-5 SUM 78.8, 2<-6 SUM 39.8, 6<-7 SUM 83.4 |
 | 10 ns | COUT | 9 of 56 | 3<-0 COUT 1.9, 6<-0 COUT 84.4, 3<-1 COUT 1.9, 6<-1 COUT 84.0, 3<-2 COUT 38.2, 6<-2 COUT 82.2, 4<-7 COUT 81.6, 4<-5 COUT 65.3, 6<-4 COUT 86.2 |
 | 10 ns | `sum_b` | 37 of 56 | 1<-0 sum_b 49.5, 2<-0 sum_b 47.9, 4<-0 sum_b 45.1, 2<-1 sum_b 25.5, 1<-2 sum_b 44.9, 3<-1 sum_b 60.6, 1<-3 sum_b 46.6, 4<-1 sum_b 44.2, 1<-4 sum_b 46.0, 5<-1 sum_b 58.0, 1<-5 sum_b 46.6, 6<-1 sum_b 60.5, 1<-6 sum_b 43.2, 2<-7 sum_b 17.4, 3<-2 sum_b 61.6, 2<-3 sum_b 46.9, 4<-2 sum_b 42.3, 2<-4 sum_b 40.2, 5<-2 sum_b 60.1, 2<-5 sum_b 46.2, 6<-2 sum_b 58.8, 2<-6 sum_b 47.9, 3<-7 sum_b 61.7, 4<-3 sum_b 44.6, 3<-4 sum_b 62.0, 5<-3 sum_b 62.8, 3<-5 sum_b 64.1, 6<-3 sum_b 60.0, 3<-6 sum_b 62.0, 5<-4 sum_b 58.0, 4<-5 sum_b 44.7, 6<-4 sum_b 59.0, 4<-6 sum_b 45.1, 5<-7 sum_b 58.0, 6<-5 sum_b 59.7, 5<-6 sum_b 58.3, 6<-7 sum_b 48.4 |
@@ -217,22 +326,308 @@ Every miss, as k<-j node level (k node level at DC):
 | DC | `xor` | 4 of 8 | 0 xor 20.6, 1 xor 22.3, 4 xor 82.3, 5 xor 81.7 |
 | DC | `b_b` | 0 of 8 | none |
 
+## Levels of fa_gdifull_1 (schematic) at tt_025C_1v80
+
+Process tt, 1.80 V, 25 C. With a 20 ps step limit, no reading moved by more than 0.09% of vdd (4<-1 xor at 0.5 ns).
+
+| output readings | taken | missing the swing |
+|---|---|---|
+| 0.5 ns after a change | 112 | 0 |
+| 1 ns after a change | 112 | 0 |
+| 1.8 ns after a change | 112 | 0 |
+| 10 ns after a change | 112 | 0 |
+| at DC | 16 | 0 |
+
+Each entry gives the lowest high or the highest low of the node in % of vdd, and the state
+that gave it, where k<-j is state k entered from state j. Levels past the swing are in bold.
+
+| node | 0.5 ns lowest high | 0.5 ns highest low | 1 ns lowest high | 1 ns highest low | 1.8 ns lowest high | 1.8 ns highest low | 10 ns lowest high | 10 ns highest low | DC lowest high | DC highest low |
+|---|---|---|---|---|---|---|---|---|---|---|
+| SUM | 98.1 (2<-0) | 4.1 (3<-1) | 100.0 (2<-1) | 0.0 (3<-0) | 100.0 (2<-1) | 0.0 (3<-0) | 100.0 (2<-1) | 0.0 (3<-6) | 100.0 (1) | 0.0 (0) |
+| COUT | 99.8 (6<-4) | 0.7 (1<-3) | 100.0 (5<-2) | 0.0 (0<-7) | 100.0 (5<-2) | 0.0 (0<-7) | 100.0 (5<-2) | 0.0 (0<-7) | 100.0 (3) | 0.0 (0) |
+| `sum_b` | **81.9** (3<-1) | 2.7 (1<-3) | 100.0 (0<-5) | 0.0 (1<-3) | 100.0 (0<-5) | 0.0 (4<-2) | 100.0 (0<-5) | 0.0 (1<-2) | 100.0 (0) | 0.0 (7) |
+| `cout_b` | **83.7** (1<-3) | 0.9 (6<-4) | 100.0 (1<-3) | 0.0 (5<-4) | 100.0 (1<-4) | 0.0 (5<-4) | 100.0 (1<-4) | 0.0 (5<-4) | 100.0 (0) | 0.0 (6) |
+| `nand` | 99.7 (2<-0) | 0.8 (6<-4) | 100.0 (5<-3) | 0.0 (7<-1) | 100.0 (5<-3) | 0.0 (7<-5) | 100.0 (5<-3) | 0.0 (7<-5) | 100.0 (0) | 0.0 (6) |
+| `nor` | **88.0** (1<-3) | 0.3 (3<-1) | 100.0 (1<-3) | 0.0 (4<-2) | 100.0 (1<-4) | 0.0 (4<-2) | 100.0 (1<-4) | 0.0 (4<-2) | 100.0 (0) | 0.0 (5) |
+| `xnor` | 96.4 (6<-4) | 0.7 (3<-1) | 100.0 (1<-4) | 0.0 (3<-6) | 100.0 (1<-4) | 0.0 (3<-6) | 100.0 (1<-4) | 0.0 (3<-6) | 100.0 (0) | 0.0 (3) |
+| `xor` | **84.1** (3<-1) | 2.5 (1<-3) | 100.0 (3<-1) | 0.0 (1<-3) | 100.0 (2<-4) | 0.0 (1<-4) | 100.0 (5<-7) | 0.0 (1<-4) | 100.0 (2) | 0.0 (7) |
+| `b_b` | 93.8 (1<-3) | 0.5 (6<-4) | 100.0 (1<-3) | 0.0 (2<-1) | 100.0 (5<-3) | 0.0 (7<-1) | 100.0 (0<-7) | 0.0 (7<-1) | 100.0 (0) | 0.0 (6) |
+
+The worst state at each time is the reading furthest from its rail:
+
+| time | worst output | worst inner node |
+|---|---|---|
+| 0.5 ns | 3<-1 SUM 4.1 | 3<-1 sum_b 81.9 |
+| 1 ns | 2<-1 SUM 100.0 | 3<-1 xor 100.0 |
+| 1.8 ns | 2<-1 SUM 100.0 | 5<-3 nand 100.0 |
+| 10 ns | 2<-1 SUM 100.0 | 5<-3 nand 100.0 |
+| DC | 0 SUM 0.0 | 7 sum_b 0.0 |
+
+The lowest level read on any node is 3<-2 b_b -0.0 at 0.5 ns, and the highest 3<-2 xor 100.3 at 0.5 ns.
+
+Every miss, as k<-j node level (k node level at DC):
+
+| time | node | misses | readings |
+|---|---|---|---|
+| 0.5 ns | SUM | 0 of 56 | none |
+| 0.5 ns | COUT | 0 of 56 | none |
+| 0.5 ns | `sum_b` | 1 of 56 | 3<-1 sum_b 81.9 |
+| 0.5 ns | `cout_b` | 2 of 56 | 1<-3 cout_b 83.7, 1<-5 cout_b 89.3 |
+| 0.5 ns | `nand` | 0 of 56 | none |
+| 0.5 ns | `nor` | 1 of 56 | 1<-3 nor 88.0 |
+| 0.5 ns | `xnor` | 0 of 56 | none |
+| 0.5 ns | `xor` | 1 of 56 | 3<-1 xor 84.1 |
+| 0.5 ns | `b_b` | 0 of 56 | none |
+| 1 ns | SUM | 0 of 56 | none |
+| 1 ns | COUT | 0 of 56 | none |
+| 1 ns | `sum_b` | 0 of 56 | none |
+| 1 ns | `cout_b` | 0 of 56 | none |
+| 1 ns | `nand` | 0 of 56 | none |
+| 1 ns | `nor` | 0 of 56 | none |
+| 1 ns | `xnor` | 0 of 56 | none |
+| 1 ns | `xor` | 0 of 56 | none |
+| 1 ns | `b_b` | 0 of 56 | none |
+| 1.8 ns | SUM | 0 of 56 | none |
+| 1.8 ns | COUT | 0 of 56 | none |
+| 1.8 ns | `sum_b` | 0 of 56 | none |
+| 1.8 ns | `cout_b` | 0 of 56 | none |
+| 1.8 ns | `nand` | 0 of 56 | none |
+| 1.8 ns | `nor` | 0 of 56 | none |
+| 1.8 ns | `xnor` | 0 of 56 | none |
+| 1.8 ns | `xor` | 0 of 56 | none |
+| 1.8 ns | `b_b` | 0 of 56 | none |
+| 10 ns | SUM | 0 of 56 | none |
+| 10 ns | COUT | 0 of 56 | none |
+| 10 ns | `sum_b` | 0 of 56 | none |
+| 10 ns | `cout_b` | 0 of 56 | none |
+| 10 ns | `nand` | 0 of 56 | none |
+| 10 ns | `nor` | 0 of 56 | none |
+| 10 ns | `xnor` | 0 of 56 | none |
+| 10 ns | `xor` | 0 of 56 | none |
+| 10 ns | `b_b` | 0 of 56 | none |
+| DC | SUM | 0 of 8 | none |
+| DC | COUT | 0 of 8 | none |
+| DC | `sum_b` | 0 of 8 | none |
+| DC | `cout_b` | 0 of 8 | none |
+| DC | `nand` | 0 of 8 | none |
+| DC | `nor` | 0 of 8 | none |
+| DC | `xnor` | 0 of 8 | none |
+| DC | `xor` | 0 of 8 | none |
+| DC | `b_b` | 0 of 8 | none |
+
+## Levels of fa_gdifull_1 (schematic) at ss_100C_1v60
+
+Process ss, 1.60 V, 100 C. With a 20 ps step limit, no reading moved by more than 0.61% of vdd (0<-4 SUM at 0.5 ns).
+
+| output readings | taken | missing the swing |
+|---|---|---|
+| 0.5 ns after a change | 112 | 35 |
+| 1 ns after a change | 112 | 0 |
+| 1.8 ns after a change | 112 | 0 |
+| 10 ns after a change | 112 | 0 |
+| at DC | 16 | 0 |
+
+Each entry gives the lowest high or the highest low of the node in % of vdd, and the state
+that gave it, where k<-j is state k entered from state j. Levels past the swing are in bold.
+
+| node | 0.5 ns lowest high | 0.5 ns highest low | 1 ns lowest high | 1 ns highest low | 1.8 ns lowest high | 1.8 ns highest low | 10 ns lowest high | 10 ns highest low | DC lowest high | DC highest low |
+|---|---|---|---|---|---|---|---|---|---|---|
+| SUM | **-1.5** (4<-0) | **105.1** (6<-5) | 100.0 (1<-3) | 0.0 (3<-1) | 100.0 (2<-0) | 0.0 (3<-1) | 100.0 (2<-0) | 0.0 (3<-1) | 100.0 (1) | 0.0 (6) |
+| COUT | **-2.5** (6<-4) | **102.3** (1<-3) | 100.0 (3<-1) | 0.0 (1<-3) | 100.0 (6<-1) | 0.0 (0<-5) | 100.0 (6<-1) | 0.0 (0<-5) | 100.0 (3) | 0.0 (1) |
+| `sum_b` | **7.9** (6<-4) | **83.9** (2<-0) | 99.6 (3<-1) | 0.4 (1<-3) | 100.0 (3<-6) | 0.0 (7<-3) | 100.0 (3<-6) | 0.0 (7<-3) | 100.0 (0) | 0.0 (1) |
+| `cout_b` | **42.1** (1<-3) | **40.1** (6<-4) | 98.8 (1<-3) | 0.0 (3<-1) | 100.0 (1<-4) | 0.0 (3<-6) | 100.0 (1<-4) | 0.0 (3<-6) | 100.0 (0) | 0.0 (6) |
+| `nand` | **73.1** (3<-1) | **12.8** (6<-4) | 100.0 (1<-3) | 0.0 (6<-4) | 100.0 (4<-2) | 0.0 (7<-3) | 100.0 (4<-2) | 0.0 (7<-3) | 100.0 (0) | 0.0 (6) |
+| `nor` | **64.3** (1<-3) | **14.2** (3<-1) | 99.1 (1<-3) | 0.0 (3<-1) | 100.0 (1<-7) | 0.0 (4<-2) | 100.0 (1<-7) | 0.0 (4<-2) | 100.0 (0) | 0.0 (5) |
+| `xnor` | **72.1** (7<-5) | **102.7** (3<-1) | 100.0 (6<-4) | 0.0 (3<-1) | 100.0 (0<-3) | 0.0 (2<-4) | 100.0 (0<-3) | 0.0 (2<-0) | 100.0 (0) | 0.0 (3) |
+| `xor` | **42.5** (3<-1) | **21.4** (1<-3) | 99.3 (3<-1) | 0.3 (1<-3) | 100.0 (3<-5) | 0.0 (0<-6) | 100.0 (5<-3) | 0.0 (0<-6) | 100.0 (2) | 0.0 (1) |
+| `b_b` | 90.0 (1<-3) | 7.5 (7<-5) | 99.5 (1<-3) | 0.0 (3<-1) | 100.0 (4<-2) | 0.0 (3<-5) | 100.0 (4<-2) | 0.0 (3<-5) | 100.0 (0) | 0.0 (6) |
+
+The worst state at each time is the reading furthest from its rail:
+
+| time | worst output | worst inner node |
+|---|---|---|
+| 0.5 ns | 6<-5 SUM 105.1 | 3<-1 xnor 102.7 |
+| 1 ns | 1<-3 SUM 100.0 | 1<-3 cout_b 98.8 |
+| 1.8 ns | 0<-5 COUT 0.0 | 4<-2 b_b 100.0 |
+| 10 ns | 2<-0 SUM 100.0 | 4<-2 b_b 100.0 |
+| DC | 1 COUT 0.0 | 1 sum_b 0.0 |
+
+The lowest level read on any node is 6<-4 COUT -2.5 at 0.5 ns, and the highest 6<-5 SUM 105.1 at 0.5 ns.
+
+Every miss, as k<-j node level (k node level at DC):
+
+| time | node | misses | readings |
+|---|---|---|---|
+| 0.5 ns | SUM | 25 of 56 | 2<-0 SUM -0.9, 0<-2 SUM 104.0, 3<-0 SUM 22.8, 4<-0 SUM -1.5, 0<-4 SUM 103.6, 7<-0 SUM 62.0, 2<-1 SUM -1.3, 1<-2 SUM 28.9, 3<-1 SUM 102.1, 1<-3 SUM 4.9, 5<-1 SUM 97.6, 1<-5 SUM 36.0, 2<-7 SUM 25.5, 6<-2 SUM 103.9, 2<-6 SUM 6.1, 7<-2 SUM 59.1, 3<-7 SUM 98.8, 6<-3 SUM 98.5, 7<-3 SUM 25.7, 6<-4 SUM 102.3, 4<-6 SUM 79.4, 7<-4 SUM 19.9, 5<-7 SUM 46.0, 6<-5 SUM 105.1, 7<-5 SUM 5.8 |
+| 0.5 ns | COUT | 10 of 56 | 5<-0 COUT 84.3, 6<-0 COUT 51.1, 3<-1 COUT 64.0, 1<-3 COUT 102.3, 5<-1 COUT 41.4, 1<-5 COUT 98.8, 6<-1 COUT 36.2, 1<-6 COUT 19.1, 6<-2 COUT 5.7, 6<-4 COUT -2.5 |
+| 0.5 ns | `sum_b` | 26 of 56 | 2<-0 sum_b 83.9, 0<-2 sum_b 27.4, 3<-0 sum_b 60.8, 0<-3 sum_b 73.6, 4<-0 sum_b 29.7, 0<-4 sum_b 55.0, 2<-1 sum_b 67.2, 1<-2 sum_b 20.0, 3<-1 sum_b 36.9, 1<-3 sum_b 26.5, 4<-1 sum_b 14.6, 1<-4 sum_b 11.2, 5<-1 sum_b 43.2, 1<-5 sum_b 17.3, 2<-7 sum_b 13.7, 6<-2 sum_b 25.6, 2<-6 sum_b 19.7, 7<-2 sum_b 11.0, 3<-7 sum_b 44.9, 6<-3 sum_b 60.4, 7<-3 sum_b 14.8, 6<-4 sum_b 7.9, 7<-4 sum_b 17.2, 5<-7 sum_b 76.5, 6<-5 sum_b 40.1, 7<-5 sum_b 22.1 |
+| 0.5 ns | `cout_b` | 9 of 56 | 1<-7 cout_b 78.9, 3<-1 cout_b 27.0, 1<-3 cout_b 42.1, 1<-5 cout_b 48.5, 6<-1 cout_b 11.8, 1<-6 cout_b 73.7, 6<-2 cout_b 22.7, 3<-7 cout_b 13.0, 6<-4 cout_b 40.1 |
+| 0.5 ns | `nand` | 4 of 56 | 3<-1 nand 73.1, 6<-2 nand 11.6, 3<-7 nand 86.9, 6<-4 nand 12.8 |
+| 0.5 ns | `nor` | 5 of 56 | 1<-7 nor 85.8, 3<-1 nor 14.2, 1<-3 nor 64.3, 1<-5 nor 81.9, 1<-6 nor 84.5 |
+| 0.5 ns | `xnor` | 17 of 56 | 2<-0 xnor 80.0, 0<-2 xnor 83.6, 0<-3 xnor 87.3, 0<-4 xnor 85.4, 2<-1 xnor 59.0, 1<-2 xnor 88.4, 3<-1 xnor 102.7, 1<-3 xnor 75.6, 5<-1 xnor 45.8, 6<-2 xnor 82.4, 3<-7 xnor 67.7, 6<-3 xnor 85.8, 7<-3 xnor 86.3, 6<-4 xnor 81.5, 7<-4 xnor 83.2, 6<-5 xnor 84.3, 7<-5 xnor 72.1 |
+| 0.5 ns | `xor` | 19 of 56 | 2<-0 xor 65.1, 3<-0 xor 76.9, 4<-0 xor 75.7, 5<-0 xor 79.4, 2<-1 xor 66.9, 1<-2 xor 16.7, 3<-1 xor 42.5, 1<-3 xor 21.4, 4<-1 xor 72.3, 5<-1 xor 66.1, 1<-5 xor 15.0, 2<-7 xor 80.1, 2<-6 xor 80.5, 3<-7 xor 65.0, 7<-3 xor 11.6, 4<-6 xor 90.0, 7<-4 xor 13.2, 5<-7 xor 85.0, 7<-5 xor 16.2 |
+| 0.5 ns | `b_b` | 0 of 56 | none |
+| 1 ns | SUM | 0 of 56 | none |
+| 1 ns | COUT | 0 of 56 | none |
+| 1 ns | `sum_b` | 0 of 56 | none |
+| 1 ns | `cout_b` | 0 of 56 | none |
+| 1 ns | `nand` | 0 of 56 | none |
+| 1 ns | `nor` | 0 of 56 | none |
+| 1 ns | `xnor` | 0 of 56 | none |
+| 1 ns | `xor` | 0 of 56 | none |
+| 1 ns | `b_b` | 0 of 56 | none |
+| 1.8 ns | SUM | 0 of 56 | none |
+| 1.8 ns | COUT | 0 of 56 | none |
+| 1.8 ns | `sum_b` | 0 of 56 | none |
+| 1.8 ns | `cout_b` | 0 of 56 | none |
+| 1.8 ns | `nand` | 0 of 56 | none |
+| 1.8 ns | `nor` | 0 of 56 | none |
+| 1.8 ns | `xnor` | 0 of 56 | none |
+| 1.8 ns | `xor` | 0 of 56 | none |
+| 1.8 ns | `b_b` | 0 of 56 | none |
+| 10 ns | SUM | 0 of 56 | none |
+| 10 ns | COUT | 0 of 56 | none |
+| 10 ns | `sum_b` | 0 of 56 | none |
+| 10 ns | `cout_b` | 0 of 56 | none |
+| 10 ns | `nand` | 0 of 56 | none |
+| 10 ns | `nor` | 0 of 56 | none |
+| 10 ns | `xnor` | 0 of 56 | none |
+| 10 ns | `xor` | 0 of 56 | none |
+| 10 ns | `b_b` | 0 of 56 | none |
+| DC | SUM | 0 of 8 | none |
+| DC | COUT | 0 of 8 | none |
+| DC | `sum_b` | 0 of 8 | none |
+| DC | `cout_b` | 0 of 8 | none |
+| DC | `nand` | 0 of 8 | none |
+| DC | `nor` | 0 of 8 | none |
+| DC | `xnor` | 0 of 8 | none |
+| DC | `xor` | 0 of 8 | none |
+| DC | `b_b` | 0 of 8 | none |
+
+## Forms of fa_gdifull_1 (schematic)
+
+The 26-transistor form is the schematic of `fa_gdifull_1`. Each 24-transistor form drops
+one partner pair from it. The devices of every form are checked against its wiring, one
+for one, before it runs. The forms ran on the bench above, from their schematics, in the run
+of this page (`tclsh study/gdi_levels.tcl doc/study/gdi-levels.md fa_gdifull_1=cells/fa_gdifull_1/fa_gdifull_1.cdl`, commit 611d20c).
+
+| form | subcircuit | netlist | dropped | transistors |
+|---|---|---|---|---|
+| 26 | `fa_gdifull_1` | `cells/fa_gdifull_1/fa_gdifull_1.cdl` | none | 26 |
+| 24a | `fa_gdifull_24a` | `benches/probes/fa_gdifull_forms.cdl` | NAND and NOR partners (XMP3, XMN3) | 24 |
+| 24b | `fa_gdifull_24b` | `benches/probes/fa_gdifull_forms.cdl` | carry partners (XMP9, XMN9) | 24 |
+| 24c | `fa_gdifull_24c` | `benches/probes/fa_gdifull_forms.cdl` | sum partner transmission gate (XMN11, XMP11) | 24 |
+| 24d | `fa_gdifull_24d` | `benches/probes/fa_gdifull_forms.cdl` | XOR partner transmission gate (XMN6, XMP6) | 24 |
+
+The output misses are counted of 112 readings at each time after a change and of 16 at DC,
+and the inner-node readings of 56 at DC. The step check gives the largest change of any
+reading in a second run with a 20 ps step limit, in % of vdd.
+
+| form | corner | 0.5 ns | 1 ns | 1.8 ns | 10 ns | DC | inner nodes at DC | step check |
+|---|---|---|---|---|---|---|---|---|
+| 26 | tt_025C_1v80 | 0 | 0 | 0 | 0 | 0 | 0 of 56 | 0.09% (4<-1 xor at 0.5 ns) |
+| 26 | ss_100C_1v60 | 35 | 0 | 0 | 0 | 0 | 0 of 56 | 0.61% (0<-4 SUM at 0.5 ns) |
+| 24a | tt_025C_1v80 | 8 | 8 | 8 | 5 | 0 | 6 of 56 (`cout_b`, `nand`, `nor`) | 0.35% (4<-7 COUT at 1.8 ns) |
+| 24a | ss_100C_1v60 | 42 | 8 | 8 | 4 | 0 | 6 of 56 (`cout_b`, `nand`, `nor`) | 0.21% (0<-4 SUM at 0.5 ns) |
+| 24b | tt_025C_1v80 | 7 | 4 | 4 | 4 | 0 | 2 of 56 (`cout_b`) | 0.08% (4<-1 xor at 0.5 ns) |
+| 24b | ss_100C_1v60 | 32 | 8 | 4 | 4 | 0 | 2 of 56 (`cout_b`) | 0.22% (6<-3 SUM at 0.5 ns) |
+| 24c | tt_025C_1v80 | 16 | 13 | 13 | 12 | 0 | 4 of 56 (`sum_b`) | 0.46% (4<-1 SUM at 0.5 ns) |
+| 24c | ss_100C_1v60 | 39 | 16 | 12 | 11 | 0 | 4 of 56 (`sum_b`) | 0.30% (3<-7 xnor at 0.5 ns) |
+| 24d | tt_025C_1v80 | 12 | 11 | 11 | 11 | 1 | 6 of 56 (`sum_b`, `xnor`, `xor`) | 2.05% (1<-6 SUM at 1 ns) |
+| 24d | ss_100C_1v60 | 33 | 15 | 11 | 10 | 0 | 5 of 56 (`sum_b`, `xor`) | 1.93% (5<-7 SUM at 1 ns) |
+
+The worst output reading at each time, the one furthest from its rail, as k<-j node level
+in % of vdd (k node level at DC):
+
+| form | corner | 0.5 ns | 1 ns | 1.8 ns | 10 ns | DC |
+|---|---|---|---|---|---|---|
+| 26 | tt_025C_1v80 | 3<-1 SUM 4.1 | 2<-1 SUM 100.0 | 2<-1 SUM 100.0 | 2<-1 SUM 100.0 | 0 SUM 0.0 |
+| 26 | ss_100C_1v60 | 6<-5 SUM 105.1 | 1<-3 SUM 100.0 | 0<-5 COUT 0.0 | 2<-0 SUM 100.0 | 1 COUT 0.0 |
+| 24a | tt_025C_1v80 | 4<-5 COUT 100.1 | 4<-7 COUT 100.1 | 4<-5 COUT 100.1 | 3<-2 COUT 39.1 | 3 COUT 100.0 |
+| 24a | ss_100C_1v60 | 0<-2 SUM 105.6 | 4<-6 COUT 100.1 | 4<-7 COUT 100.1 | 3<-0 COUT 22.1 | 3 COUT 100.0 |
+| 24b | tt_025C_1v80 | 6<-4 COUT 0.4 | 6<-4 COUT 2.0 | 6<-4 COUT 5.5 | 6<-4 COUT 62.1 | 6 COUT 100.0 |
+| 24b | ss_100C_1v60 | 6<-2 SUM 105.8 | 6<-4 COUT 1.1 | 6<-4 COUT 3.9 | 6<-4 COUT 79.5 | 6 COUT 100.0 |
+| 24c | tt_025C_1v80 | 2<-0 SUM 0.1 | 2<-0 SUM 1.8 | 2<-0 SUM 5.0 | 2<-0 SUM 61.8 | 2 SUM 100.0 |
+| 24c | ss_100C_1v60 | 3<-1 SUM 102.2 | 2<-0 SUM 0.8 | 2<-0 SUM 3.4 | 2<-0 SUM 78.8 | 2 SUM 100.0 |
+| 24d | tt_025C_1v80 | 1<-3 SUM -0.0 | 0<-4 SUM 100.0 | 0<-1 SUM 100.0 | 0<-1 SUM 100.0 | 1 SUM 0.0 |
+| 24d | ss_100C_1v60 | 6<-2 SUM 105.2 | 1<-2 SUM -0.0 | 1<-2 SUM -0.0 | 0<-5 SUM 100.0 | 1 SUM 100.0 |
+
+The worst inner-node reading at each time:
+
+| form | corner | 0.5 ns | 1 ns | 1.8 ns | 10 ns | DC |
+|---|---|---|---|---|---|---|
+| 26 | tt_025C_1v80 | 3<-1 sum_b 81.9 | 3<-1 xor 100.0 | 5<-3 nand 100.0 | 5<-3 nand 100.0 | 7 sum_b 0.0 |
+| 26 | ss_100C_1v60 | 3<-1 xnor 102.7 | 1<-3 cout_b 98.8 | 4<-2 b_b 100.0 | 4<-2 b_b 100.0 | 1 sum_b 0.0 |
+| 24a | tt_025C_1v80 | 4<-5 cout_b 0.2 | 4<-5 cout_b 13.0 | 4<-5 cout_b 31.0 | 3<-2 cout_b 44.5 | 3 cout_b 26.9 |
+| 24a | ss_100C_1v60 | 4<-5 cout_b -6.4 | 4<-5 cout_b -1.3 | 4<-5 cout_b 6.1 | 3<-0 cout_b 46.5 | 3 cout_b 22.6 |
+| 24b | tt_025C_1v80 | 6<-4 cout_b 53.1 | 6<-4 cout_b 49.0 | 6<-4 cout_b 46.9 | 6<-4 cout_b 43.2 | 6 cout_b 25.0 |
+| 24b | ss_100C_1v60 | 3<-1 xnor 98.6 | 6<-4 cout_b 51.6 | 6<-4 cout_b 48.5 | 6<-4 cout_b 44.0 | 6 cout_b 18.4 |
+| 24c | tt_025C_1v80 | 2<-0 sum_b 54.9 | 2<-0 sum_b 49.4 | 2<-0 sum_b 47.1 | 2<-0 sum_b 43.3 | 2 sum_b 25.0 |
+| 24c | ss_100C_1v60 | 3<-1 xnor 102.0 | 2<-0 sum_b 52.5 | 2<-0 sum_b 48.8 | 2<-0 sum_b 44.0 | 2 sum_b 20.1 |
+| 24d | tt_025C_1v80 | 0<-2 sum_b -0.1 | 0<-2 sum_b -0.0 | 0<-2 sum_b -0.0 | 0<-2 sum_b 0.1 | 1 xnor 0.4 |
+| 24d | ss_100C_1v60 | 1<-3 sum_b 101.3 | 0<-2 sum_b -0.1 | 0<-2 sum_b -0.0 | 1<-6 sum_b 99.6 | 1 sum_b 22.6 |
+
+## PMOS type of fa_gdi_1 (schematic)
+
+The template allows only `sky130_fd_pr__pfet_01v8_hvt` in a cell, so this section is a study
+of the schematic alone. The schematic of `fa_gdi_1` ran as drawn, and again with every PMOS
+turned into another type at that type's shortest length, with the NMOS devices unchanged.
+The runs are part of the run of this page (`tclsh study/gdi_levels.tcl doc/study/gdi-levels.md fa_gdifull_1=cells/fa_gdifull_1/fa_gdifull_1.cdl`, commit
+611d20c), on the bench above.
+
+| PMOS | L (um) | netlist | transistors |
+|---|---|---|---|
+| `sky130_fd_pr__pfet_01v8_hvt` | 0.15 | `cells/fa_gdi_1/fa_gdi_1.cdl` | 18 |
+| `sky130_fd_pr__pfet_01v8` | 0.15 | `build/study/gdi-levels/pmos-pfet_01v8/fa_gdi_1.cdl` | 18 |
+| `sky130_fd_pr__pfet_01v8_lvt` | 0.35 | `build/study/gdi-levels/pmos-pfet_01v8_lvt/fa_gdi_1.cdl` | 18 |
+
+A weak 1 is a high level that an NMOS passes, directly or through a multiplexer, and a weak 0
+a low level that a PMOS passes. The states of each are in the first table of this page. The
+table gives the output misses as in the forms section, and the lowest and highest DC level
+of the weak 1s and of the weak 0s on the inner nodes, in % of vdd.
+
+| PMOS | corner | 0.5 ns | 1 ns | 1.8 ns | 10 ns | DC | weak 1s at DC | weak 0s at DC | step check |
+|---|---|---|---|---|---|---|---|---|---|
+| `sky130_fd_pr__pfet_01v8_hvt` | tt_025C_1v80 | 35 | 26 | 25 | 17 | 0 | 76.9 (5 sum_b) to 80.5 (5 nand) | 24.0 (2 nor) to 27.5 (2 sum_b) | 0.22% (4<-3 COUT at 1.8 ns) |
+| `sky130_fd_pr__pfet_01v8_hvt` | ss_100C_1v60 | 46 | 39 | 30 | 6 | 0 | 79.9 (5 sum_b) to 84.3 (5 nand) | 16.9 (2 nor) to 23.2 (2 sum_b) | 0.16% (5<-4 SUM at 1.8 ns) |
+| `sky130_fd_pr__pfet_01v8` | tt_025C_1v80 | 40 | 11 | 0 | 0 | 0 | 76.9 (5 sum_b) to 97.2 (1 cout_b) | 11.5 (2 nor) to 20.4 (1 sum_b) | 0.26% (6<-7 SUM at 1 ns) |
+| `sky130_fd_pr__pfet_01v8` | ss_100C_1v60 | 43 | 31 | 28 | 0 | 0 | 79.7 (5 sum_b) to 100.0 (1 cout_b) | 4.9 (6 cout_b) to 21.0 (1 sum_b) | 0.29% (3<-6 SUM at 1 ns) |
+| `sky130_fd_pr__pfet_01v8_lvt` | tt_025C_1v80 | 31 | 22 | 8 | 0 | 0 | 76.9 (5 sum_b) to 100.0 (1 cout_b) | 6.0 (2 nor) to 17.1 (3 cout_b) | 0.31% (4<-7 COUT at 1 ns) |
+| `sky130_fd_pr__pfet_01v8_lvt` | ss_100C_1v60 | 51 | 27 | 23 | 18 | 0 | 79.0 (5 sum_b) to 100.0 (1 cout_b) | 2.3 (6 cout_b) to 19.1 (3 cout_b) | 0.18% (3<-4 COUT at 0.5 ns) |
+
+The worst output reading at each time:
+
+| PMOS | corner | 0.5 ns | 1 ns | 1.8 ns | 10 ns | DC |
+|---|---|---|---|---|---|---|
+| `sky130_fd_pr__pfet_01v8_hvt` | tt_025C_1v80 | 4<-3 COUT 100.1 | 4<-3 COUT 100.2 | 3<-0 COUT -0.0 | 2<-0 SUM 37.1 | 2 SUM 100.0 |
+| `sky130_fd_pr__pfet_01v8_hvt` | ss_100C_1v60 | 0<-7 SUM 104.7 | 4<-3 COUT 100.1 | 4<-3 COUT 100.1 | 3<-0 COUT 60.3 | 2 SUM 100.0 |
+| `sky130_fd_pr__pfet_01v8` | tt_025C_1v80 | 4<-5 COUT 100.4 | 6<-7 SUM 75.1 | 2<-0 SUM 92.6 | 5<-1 SUM 1.2 | 5 SUM 0.0 |
+| `sky130_fd_pr__pfet_01v8` | ss_100C_1v60 | 4<-6 COUT 100.2 | 4<-5 COUT 100.2 | 6<-7 SUM 97.6 | 5<-1 SUM 5.0 | 5 SUM 0.0 |
+| `sky130_fd_pr__pfet_01v8_lvt` | tt_025C_1v80 | 4<-7 COUT 100.4 | 6<-2 SUM 64.0 | 5<-1 SUM 24.1 | 5<-1 SUM 4.9 | 5 SUM 0.5 |
+| `sky130_fd_pr__pfet_01v8_lvt` | ss_100C_1v60 | 0<-7 SUM 105.8 | 4<-7 COUT 100.0 | 4<-7 COUT 93.0 | 5<-1 SUM 50.2 | 5 SUM 0.5 |
+
 ## Context
 
 The second review's schematic probe (Probes: GDI swing and TG ripple timing, Case 1) found the
-same weak levels on the schematic, with estimated diffusion, no wiring, ideal inputs, 100 ns
-holds and 11 of the changes. Its sizing (a), which this cell keeps for the B_bar inverter and
-the pass devices but not for the output inverters' NMOS (0.65 um there), gave a lowest output
-high of 33.7% at tt and 62.8% at ss 10 ns after a change, 94.9% and 98.9% after 99 ns, and
-full swing at DC. It ran with ngspice's default charge tolerance, which this study does not
-use for the reason given under Testbench. Those figures come from another netlist and bench
-and are context only. On this page's bench the lowest output high 10 ns after a change is
+same weak levels on the schematic of `fa_gdi_1`, with estimated diffusion, no wiring, ideal
+inputs, 100 ns holds and 11 of the changes. Its sizing (a), which this cell keeps for the
+B_bar inverter and the pass devices but not for the output inverters' NMOS (0.65 um there),
+gave a lowest output high of 33.7% at tt and 62.8% at ss 10 ns after a change, 94.9% and
+98.9% after 99 ns, and full swing at DC. It ran with ngspice's default charge tolerance, which
+this study does not use for the reason given under Testbench. Those figures come from another
+netlist and bench and are context only. On this page's bench the lowest output high of
+`fa_gdi_1` 10 ns after a change is
 19.3% at tt_025C_1v80 (SUM in 2<-6) and 1.9% at ss_100C_1v60 (COUT in 3<-0).
+
+The design review's review of results (L4) reports a schematic probe on a rougher bench, in
+which the 26-transistor form of `fa_gdifull_1` missed no output at 10 ns at tt and ss, and
+every 24-transistor form missed 4 to 13 outputs. The SKAFA architecture (Known risks) reports
+that the outputs of `fa_gdi_1` with `pfet_01v8` passed at both corners, and that its
+NMOS-passed weak 1s sat at 77-83% of vdd at DC with any PMOS type. Where those figures and
+this page differ, the figures of this page's bench stand.
 
 The paper ranks its cell against other full adders. That ranking is context only and sets no
 mark here.
-
-`fa_gdifull_1`, the full-swing form of this cell, is not built yet, so its column comes later.
 
 ## Limits
 
@@ -241,3 +636,12 @@ held. Here every state before a change was held 12 ns, so a weak node may not ha
 as far as it would in a slower clock. The one exception is state 0 before the first
 change, which starts from its operating point. The creep is subthreshold conduction and
 depends strongly on temperature, and no cold corner was run.
+
+The schematic figures hold for the schematics alone. Without drain and source areas their
+nodes carry no junction capacitance or junction leakage, and no wiring, so a drawn cell can
+settle more slowly. The lvt PMOS runs at L 0.35 um, its shortest, so it differs from the
+other types in length as well as in threshold.
+
+At DC a weak node is held by subthreshold and leakage currents alone, so its DC level also
+depends on ngspice's minimum conductance (gmin), which the bench leaves at its default of
+1e-12 S.
