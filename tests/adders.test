@@ -6,6 +6,14 @@ source [file join [file dirname [info script]] lib.tcl]
 source [root study adders.tcl]
 
 proc case {name} { root tests cases adders $name }
+
+# Hold the fixtures' cells only
+# The fixture views and results were cut for the first three adders and the kit's fa_1, so the
+# page's later cells are left out of every test that reads them.
+test adders-cells-1 {the page lists every adder of the library and the kit's fa_1} -body {
+    dict keys $adders::cells
+} -result {fa_mirror_1 fa_ccmos_1 fa_gdi_1 fa_gdifull_1 sky130_fd_sc_hd__fa_1}
+dict unset adders::cells fa_gdifull_1
 proc slurp {path} { set f [open $path]; set t [read $f]; close $f; return $t }
 proc kit_file {args} { file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd {*}$args }
 proc fixture_arc {cell input output {slew 0.1} {load 0.01}} {
