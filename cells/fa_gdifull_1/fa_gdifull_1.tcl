@@ -2,24 +2,25 @@
 source [file join [file dirname [info script]] .. .. tech template.tcl]
 source [file join [file dirname [info script]] .. .. tech mirror.tcl]
 
-tpl::begin fa_gdifull_1 28
+tpl::begin fa_gdifull_1 27
 
 # Place columns and nodes
-# Island 1 is the B_bar inverter with the NAND/NOR rail devices (B B A).
-# Island 2 runs from the XOR pass gate through the A columns to the carry
-# mux: P  A bp xor A2 B | bb A3 nor xp cout C6 nand
-#      N  A bn xor A2 bb  bb A3 nand xn cout C6 nor
-# bp, bn, xp and xn are half columns (gates B, B_bar, xor, xnor). Island 3
-# holds the XNOR inverter and the sum mux (halves sp, sn), island 4 the output
-# inverters.
+# Island 1 holds the B_bar inverter and the NAND/NOR rail devices, island 3
+# the XNOR inverter and the sum mux, island 4 the output inverters. Island 2
+# runs from the XOR pass gate through two A columns to the carry mux:
+#   P  A -  bp xor A2 B | bb A3 nor -  xp cout C6 nand
+#   N  A bn -  xor A2 bb   bb A3 nand xn -  cout C6 nor
+# bn, bp, xn and xp are half columns: one device, with the poly ending at
+# its own head. Vias on neighbouring met1 tracks need 0.14 between their pads
+# in x too, so the column next to a crossing takes its via two tracks away.
 set places {
     bbar_end 0.26 b_inv 0.475 rail_b 0.69 b_nand 0.905 nand_nor 1.12 a_nand 1.335 rail_a 1.55
-    a_node 2.07 b_pass 2.50 bbar_pass 2.98 xor_node 3.32 a_xor 3.535 b_node 3.75 a_head 4.18
-    bbar_node 4.52 a_nor 4.735 nor_node 4.95 nand_node 5.29 xnor_pass 5.72 xor_pass 6.20
-    cout_node 6.54 cin_carry 6.755 carry_head 6.97
-    rail_x 7.49 xnor_inv 7.705 xnor_node 8.045 xor_tap 8.565 cin_sum 8.995 sum_node 9.335
-    xnor_pass_sum 9.675 xor_pass_sum 10.155 cin_node 10.585
-    cout_end 11.105 cout_inv 11.32 rail_out 11.685 sum_inv 12.05 sum_end 12.265
+    a_node 2.07 bbar_pass 2.41 b_pass 2.89 xor_node 3.23 a_xor 3.445 b_node 3.66 a_head 4.09
+    bbar_node 4.43 a_nor 4.645 nand_node 4.86 nor_node 5.20 xnor_pass 5.54 xor_pass 6.02
+    cout_node 6.36 cin_carry 6.575 carry_head 6.79
+    rail_x 7.31 xnor_inv 7.525 xnor_node 7.865 xor_tap 8.385 cin_sum 8.815 sum_node 9.155
+    xor_pass_sum 9.495 xnor_pass_sum 9.975 cin_node 10.315
+    cout_end 10.835 cout_inv 11.05 rail_out 11.415 sum_inv 11.78 sum_end 11.995
 }
 proc where {name} { dict get $::places $name }
 
@@ -61,11 +62,12 @@ proc node {name rows {low 0.275} {high 2.375}} {
     }
 }
 
-# Paint diffusion islands
-foreach {from to} {0.135 1.675 1.945 7.095 7.365 8.17 8.44 10.71 10.98 12.39} {
+# Paint diffusion islands; the P row of island 2 breaks at the B node and
+# the N row of island 3 between xnor and xor
+foreach {from to} {0.135 1.675 1.945 6.915 7.185 7.99 8.26 10.44 10.71 12.12} {
     tpl::diff n $from 0.235 $to 0.885
 }
-foreach {from to} {0.135 1.675 1.945 3.875 4.395 7.095 7.365 10.71 10.98 12.39} {
+foreach {from to} {0.135 1.675 1.945 3.785 4.305 6.915 7.185 10.44 10.71 12.12} {
     tpl::diff p $from 1.485 $to 2.485
 }
 
@@ -107,12 +109,10 @@ foreach r {rail_b rail_a rail_x rail_out} {
 foreach n {bbar_end a_node xor_node bbar_node cout_node xnor_node sum_node cin_node cout_end sum_end} {
     node $n both
 }
-node nand_nor p 1.785
-node nand_nor n 0.275 0.605
-tpl::contact pd [where carry_head] 2.21
-mirror::vli [where carry_head] 1.785 2.375
-tpl::contact nd [where carry_head] 0.44
-mirror::vli [where carry_head] 0.275 0.605
+foreach n {nand_nor carry_head} {
+    node $n p 1.785
+    node $n n 0.275 0.605
+}
 node b_node p 0.765
 node nor_node p 0.425
 node nand_node n 0.275 1.955
@@ -191,6 +191,7 @@ foreach x [list $carry_cin [where cin_sum] [where cin_node]] {
 }
 mirror::strap CIN $carry_cin [where cin_node] 1.19
 
-# Label the outputs; each pad widens over the PMOS to reach an x track
-tpl::pin COUT output [expr {[where cout_end] - 0.085}] 1.785 11.355 2.375
-tpl::pin SUM output 12.105 1.785 [expr {[where sum_end] + 0.085}] 2.375
+# Label the outputs; the pads widen over the PMOS to the x tracks at 10.81
+# and 12.19
+tpl::pin COUT output 10.725 1.785 [expr {[where cout_end] + 0.085}] 2.375
+tpl::pin SUM output [expr {[where sum_end] - 0.085}] 1.785 12.275 2.375
