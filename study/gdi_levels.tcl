@@ -28,6 +28,12 @@ namespace eval gdi {
     variable check_step_ps 20
     variable options "chgtol=1e-16 trtol=1"
 
+    # Operating points run after the transient, first at ngspice's default gmin, then at
+    # each of these. The DC level is the one at the first, and a level that moves by more
+    # than gmin_limit_pct of vdd at the second is not settled by gmin.
+    variable gmins {1e-18 1e-19}
+    variable gmin_limit_pct 1
+
     # Swing of the cascade rows, in % of vdd
     variable high_pct 90
     variable low_pct 10
@@ -246,11 +252,20 @@ proc gdi::changes {sequence} {
 }
 
 # Name a figure: tT_K_J_NODE for a transient read T ns after the change j to k, with a p
-# for the decimal point (t0p5), and dc_K_NODE at DC
+# for the decimal point (t0p5), and SET_K_NODE for an operating point of a set from op_sets
 proc gdi::figure {time k j node} {
     set node [string tolower $node]
-    if {$time eq "dc"} { return dc_${k}_$node }
+    if {$time in [dict keys [op_sets]]} { return ${time}_${k}_$node }
     return t[string map {. p} $time]_${k}_${j}_$node
+}
+
+# Give the sets of operating points in the order they run: dict prefix -> gmin, where
+# dcdefault keeps ngspice's default, dc is the DC level and dccheck its check
+proc gdi::op_sets {} {
+    variable gmins
+    if {[llength $gmins] != 2} { error "gdi: gmins must hold the level's gmin and its check's, not '$gmins'" }
+    lassign $gmins level check
+    dict create dcdefault default dc $level dccheck $check
 }
 
 # List every figure the deck prints, in order
@@ -264,8 +279,10 @@ proc gdi::figures {sequence} {
             foreach node $nodes { lappend names [figure $time $k $j $node] }
         }
     }
-    for {set k 0} {$k < 8} {incr k} {
-        foreach node $nodes { lappend names [figure dc $k "" $node] }
+    foreach set [dict keys [op_sets]] {
+        for {set k 0} {$k < 8} {incr k} {
+            foreach node $nodes { lappend names [figure $set $k "" $node] }
+        }
     }
     return $names
 }
@@ -528,16 +545,25 @@ proc gdi::deck {corner cell netlist ports kit models sequence {step_ps ""}} {
         }
     }
 
-    append d "\n* Solve the operating point of every state\n"
-    for {set k 0} {$k < 8} {incr k} {
-        foreach input $inputs {
-            set level [expr {[dict get [bits $k] $input] ? $vdd : 0}]
-            append d "alter v[string tolower $input] dc = $level\n"
+    # An option set here changes the defaults that each later op or tran copies when it
+    # starts, so the ops at another gmin must follow the transient, never precede it.
+    dict for {set gmin} [op_sets] {
+        if {$gmin eq "default"} {
+            append d "\n* Solve the operating point of every state at the default gmin\n"
+        } else {
+            append d "\n* Solve the operating point of every state at gmin $gmin\n"
+            append d "option gmin=$gmin\n"
         }
-        append d "op\n"
-        foreach node $nodes {
-            set name [figure dc $k "" $node]
-            append d "let $name = [probe $node $ports]\nprint $name\n"
+        for {set k 0} {$k < 8} {incr k} {
+            foreach input $inputs {
+                set level [expr {[dict get [bits $k] $input] ? $vdd : 0}]
+                append d "alter v[string tolower $input] dc = $level\n"
+            }
+            append d "op\n"
+            foreach node $nodes {
+                set name [figure $set $k "" $node]
+                append d "let $name = [probe $node $ports]\nprint $name\n"
+            }
         }
     }
     append d ".endc\n.end\n"
@@ -574,7 +600,7 @@ proc gdi::read_figures {path names {errors ""}} {
         incr n
         if {![regexp {^\s*([A-Za-z][A-Za-z0-9_]*)\s*=\s*(.*?)\s*$} $line -> name value]} continue
         if {![dict exists $wanted $name]} {
-            if {[regexp {^(t[0-9p]+_[0-9]+_[0-9]+|dc_[0-9]+)_} $name]} { lappend problems "line $n: $name is not a figure of this run" }
+            if {[regexp {^(t[0-9p]+_[0-9]+_[0-9]+|dc[a-z]*_[0-9]+)_} $name]} { lappend problems "line $n: $name is not a figure of this run" }
             continue
         }
         if {[dict exists $values $name]} { lappend problems "line $n: $name is printed twice"; continue }
@@ -599,23 +625,36 @@ proc gdi::readings {values vdd sequence wiring} {
     variable reads_ns
     variable nodes
     set out {}
-    set points {}
     foreach change [changes $sequence] {
         lassign $change k j
-        foreach time $reads_ns { lappend points [list $time $k $j] }
+        set nets [logic $k $wiring]
+        foreach time $reads_ns {
+            foreach node $nodes {
+                lappend out [reading $time $k $j $node [dict get $values [figure $time $k $j $node]] $vdd $nets]
+            }
+        }
     }
-    for {set k 0} {$k < 8} {incr k} { lappend points [list dc $k ""] }
-    for {set k 0} {$k < 8} {incr k} { set nets($k) [logic $k $wiring] }
-    foreach point $points {
-        lassign $point time k j
+    concat $out [dc_readings $values $vdd $wiring dc]
+}
+
+# Turn the operating points of one set from op_sets into readings of time dc
+proc gdi::dc_readings {values vdd wiring set} {
+    variable nodes
+    if {![dict exists [op_sets] $set]} { error "gdi: $set is not a set of operating points" }
+    set out {}
+    for {set k 0} {$k < 8} {incr k} {
+        set nets [logic $k $wiring]
         foreach node $nodes {
-            set volts [dict get $values [figure $time $k $j $node]]
-            lassign [dict get $nets($k) $node] high weak
-            lappend out [dict create time $time k $k j $j node $node \
-                pct [expr {100.0 * $volts / $vdd}] high $high weak $weak]
+            lappend out [reading dc $k "" $node [dict get $values [figure $set $k "" $node]] $vdd $nets]
         }
     }
     return $out
+}
+
+# Make one reading from a level in volts and the nets of its state
+proc gdi::reading {time k j node volts vdd nets} {
+    lassign [dict get $nets $node] high weak
+    dict create time $time k $k j $j node $node pct [expr {100.0 * $volts / $vdd}] high $high weak $weak
 }
 
 # Tell a miss: a high under high_pct or a low over low_pct
@@ -687,10 +726,41 @@ proc gdi::figure_label {name} {
     if {[regexp {^t([0-9]+(?:p[0-9]+)?)_([0-7])_([0-7])_(.+)$} $name -> time k j node]} {
         return "$k<-$j [expr {$node in {sum cout} ? [string toupper $node] : $node}] at [string map {p .} $time] ns"
     }
-    if {[regexp {^dc_([0-7])_(.+)$} $name -> k node]} {
-        return "$k [expr {$node in {sum cout} ? [string toupper $node] : $node}] at DC"
+    if {[regexp {^(dc[a-z]*)_([0-7])_(.+)$} $name -> set k node] && [dict exists [op_sets] $set]} {
+        set gmin [dict get [op_sets] $set]
+        set at [expr {$set eq "dc" ? "DC" : $gmin eq "default" ? "DC, default gmin" : "DC, gmin $gmin"}]
+        return "$k [expr {$node in {sum cout} ? [string toupper $node] : $node}] at $at"
     }
     error "gdi: $name is not a figure name"
+}
+
+# Compare every DC level with its check at the second gmin: dict pct name unsettled, the
+# largest move in % of vdd and its figure (the first wins a tie), and {k node level check}
+# in % of vdd for every level that moves by more than gmin_limit_pct. A level or check
+# that is missing or not a number fails.
+proc gdi::gmin_check {values vdd} {
+    variable nodes
+    variable gmin_limit_pct
+    set most -1
+    set at ""
+    set unsettled {}
+    for {set k 0} {$k < 8} {incr k} {
+        foreach node $nodes {
+            set pair {}
+            foreach set {dc dccheck} {
+                set name [figure $set $k "" $node]
+                if {![dict exists $values $name]} { error "gdi: no figure $name to check the DC levels by" }
+                set volts [dict get $values $name]
+                if {![string is double -strict $volts]} { error "gdi: $name is not a level: '$volts'" }
+                lappend pair [expr {100.0 * $volts / $vdd}]
+            }
+            lassign $pair level check
+            set moved [expr {abs($check - $level)}]
+            if {$moved > $most} { set most $moved; set at [figure dc $k "" $node] }
+            if {$moved > $gmin_limit_pct} { lappend unsettled [list $k $node $level $check] }
+        }
+    }
+    dict create pct $most name $at unsettled $unsettled
 }
 
 # Give the stderr log beside a stdout log, where it exists
@@ -778,13 +848,48 @@ proc gdi::ngspice_version {} {
     return $version
 }
 
-# Format one reading for a table cell: level and state, bold where it misses
-proc gdi::cell_text {reading} {
+# Format one reading for a table cell: level and state, bold where it misses, and marked
+# where it is a DC level that the gmin check found not settled
+proc gdi::cell_text {reading {gmin_check {}}} {
     set state [dict get $reading k]
     if {[dict get $reading j] ne ""} { append state "<-[dict get $reading j]" }
+    if {[unsettled $reading $gmin_check]} { append state ", not settled" }
     set level [format %.1f [dict get $reading pct]]
     if {[miss $reading]} { set level "**$level**" }
     return "$level ($state)"
+}
+
+# Tell whether a reading is a DC level that a gmin check found not settled
+proc gdi::unsettled {reading gmin_check} {
+    if {[dict get $reading time] ne "dc" || ![dict size $gmin_check]} { return 0 }
+    foreach entry [dict get $gmin_check unsettled] {
+        lassign $entry k node
+        if {$k == [dict get $reading k] && $node eq [dict get $reading node]} { return 1 }
+    }
+    return 0
+}
+
+# Give the result of a gmin check for a table: "pct% (label)", and how many levels are not settled
+proc gdi::gmin_text {gmin_check} {
+    set text [format "%.2f%% (%s)" [dict get $gmin_check pct] [figure_label [dict get $gmin_check name]]]
+    set count [llength [dict get $gmin_check unsettled]]
+    if {$count} { append text ", $count not settled" }
+    return $text
+}
+
+# List the levels of a gmin check that are not settled, as "k node level and check"
+proc gdi::unsettled_text {gmin_check} {
+    lassign [gmin_names] level check
+    join [lmap entry [dict get $gmin_check unsettled] {
+        lassign $entry k node from to
+        format "%s %s %.1f at %s and %.1f at %s" $k $node $from $level $to $check
+    }] {, }
+}
+
+# Give the two gmins as written on the page
+proc gdi::gmin_names {} {
+    set sets [op_sets]
+    list [dict get $sets dc] [dict get $sets dccheck]
 }
 
 # Name a time for the page
@@ -797,12 +902,18 @@ proc gdi::misses {readings} {
     llength [lmap r $readings {expr {[miss $r] ? $r : [continue]}}]
 }
 
-# Give the lowest and highest of some readings as "low (label) to high (label)"
-proc gdi::span {readings} {
+# Give the lowest and highest of some readings as "low (label) to high (label)", each
+# marked where a gmin check found it not settled
+proc gdi::span {readings {gmin_check {}}} {
     if {![llength $readings]} { return none }
-    set low [extreme $readings lowest]
-    set high [extreme $readings highest]
-    format "%.1f (%s) to %.1f (%s)" [dict get $low pct] [lrange [label $low] 0 1] [dict get $high pct] [lrange [label $high] 0 1]
+    set parts {}
+    foreach which {lowest highest} {
+        set r [extreme $readings $which]
+        set tag [lrange [label $r] 0 1]
+        if {[unsettled $r $gmin_check]} { append tag ", not settled" }
+        lappend parts [format "%.1f (%s)" [dict get $r pct] $tag]
+    }
+    join $parts " to "
 }
 
 # Count the inner-node readings at DC that miss the swing, and name their nodes
@@ -842,9 +953,10 @@ proc gdi::node_table {wiring} {
 }
 
 # Write the tables of one cell at one corner
-proc gdi::corner_section {title corner readings step_error check_step_ps} {
+proc gdi::corner_section {title corner readings step_error check_step_ps gmin_check} {
     variable nodes
     variable reads_ns
+    variable gmin_limit_pct
     set times [concat $reads_ns dc]
     set outputs {SUM COUT}
     set inner [lrange $nodes 2 end]
@@ -853,6 +965,14 @@ proc gdi::corner_section {title corner readings step_error check_step_ps} {
     lassign $step_error pct name
     append p [format "With a %d ps step limit, no reading moved by more than %.2f%% of vdd (%s).\n" \
         $check_step_ps $pct [figure_label $name]]
+    lassign [gmin_names] level check
+    append p [format "From gmin %s to %s, no DC level moved by more than %.2f%% of vdd (%s).\n" \
+        $level $check [dict get $gmin_check pct] [figure_label [dict get $gmin_check name]]]
+    set count [llength [dict get $gmin_check unsettled]]
+    if {$count} {
+        append p "[expr {$count == 1 ? "One DC level moved" : "$count DC levels moved"}] by more than $gmin_limit_pct% of vdd\n"
+        append p "and [expr {$count == 1 ? "is" : "are"}] not settled by gmin: [unsettled_text $gmin_check].\n"
+    }
 
     # count the output misses
     append p "\n| output readings | taken | missing the swing |\n|---|---|---|\n"
@@ -878,7 +998,7 @@ proc gdi::corner_section {title corner readings step_error check_step_ps} {
         foreach time $times {
             foreach high {1 0} {
                 set some [select $readings $time [list $node] $high]
-                append row " [expr {[llength $some] ? [cell_text [worst $some]] : "none"}] |"
+                append row " [expr {[llength $some] ? [cell_text [worst $some] $gmin_check] : "none"}] |"
             }
         }
         append p "$row\n"
@@ -979,15 +1099,17 @@ proc gdi::forms_section {run data} {
 
     append p "\nThe output misses are counted of 112 readings at each time after a change and of 16 at DC,\n"
     append p "and the inner-node readings of 56 at DC. The step check gives the largest change of any\n"
-    append p "reading in a second run with a [dict get $run check_step_ps] ps step limit, in % of vdd.\n\n"
-    append p [time_head {form corner} {{inner nodes at DC} {step check}}]
+    append p "reading in a second run with a [dict get $run check_step_ps] ps step limit, and the gmin check the\n"
+    append p "largest move of any DC level from gmin [join [gmin_names] { to }], both in % of vdd.\n\n"
+    append p [time_head {form corner} {{inner nodes at DC} {step check} {gmin check}}]
     foreach bench [dict get $run benches] {
         if {[dict get $bench group] ne "form"} continue
         foreach corner [dict get $run corners] {
             set name [dict get $corner name]
-            set readings [dict get $data [dict get $bench key] $name]
+            set key [dict get $bench key]
+            set readings [dict get $data $key $name]
             append p "| [dict get $bench name] | $name |[miss_cells $readings] [inner_misses $readings] |"
-            append p " [step_text [dict get $run step_errors [dict get $bench key] $name]] |\n"
+            append p " [step_text [dict get $run step_errors $key $name]] | [gmin_text [dict get $run gmin_checks $key $name]] |\n"
         }
     }
 
@@ -998,6 +1120,74 @@ proc gdi::forms_section {run data} {
     append p "\nThe worst inner-node reading at each time:\n\n"
     append p [time_head {form corner}]
     append p [worst_rows $run $data form [lrange $nodes 2 end] name]
+    return $p
+}
+
+# Select the weak 1s (high 1) or weak 0s (high 0) of the inner nodes at DC
+proc gdi::weak_levels {readings high} {
+    variable nodes
+    lmap r [select $readings dc [lrange $nodes 2 end] $high] {expr {[dict get $r weak] ? $r : [continue]}}
+}
+
+# Write the gmin checks of every netlist, and the weak levels of fa_gdi_1 at the default
+# gmin beside those at the first gmin
+proc gdi::gmin_section {run data} {
+    variable gmin_limit_pct
+    lassign [gmin_names] level check
+    set p "\n## DC levels and gmin\n\n"
+    append p "Every operating point on this page was solved at gmin $level and again at $check, after the\n"
+    append p "transient, and every DC level in the tables above is the one at $level. A level that moves by\n"
+    append p "more than $gmin_limit_pct% of vdd between the two is not settled by gmin. "
+
+    # gather the unsettled levels
+    set most {}
+    set rows {}
+    foreach bench [dict get $run benches] {
+        foreach corner [dict get $run corners] {
+            set name [dict get $corner name]
+            set gmin_check [dict get $run gmin_checks [dict get $bench key] $name]
+            if {![llength $most] || [dict get $gmin_check pct] > [dict get [lindex $most 2] pct]} {
+                set most [list [dict get $bench title] $name $gmin_check]
+            }
+            foreach entry [dict get $gmin_check unsettled] {
+                lassign $entry k node from to
+                lappend rows [format "| %s | %s | %s | `%s` | %.1f | %.1f |" [dict get $bench title] $name $k $node $from $to]
+            }
+        }
+    }
+    if {![llength $most]} { error "gdi: no gmin check to report" }
+    lassign $most title name gmin_check
+    append p [format "The largest move of any DC level is\n%.2f%% of vdd (%s, %s, %s).\n" \
+        [dict get $gmin_check pct] $title $name [figure_label [dict get $gmin_check name]]]
+    if {[llength $rows]} {
+        append p "\nThese DC levels are not settled by gmin (levels in % of vdd):\n\n"
+        append p "| netlist read as | corner | state | node | gmin $level | gmin $check |\n|---|---|---|---|---|---|\n"
+        append p "[join $rows \n]\n"
+    } else {
+        append p "Every DC level is settled by gmin.\n"
+    }
+
+    # compare the weak levels of fa_gdi_1 with the default gmin
+    append p "\nThe weak levels of `fa_gdi_1` were also solved at ngspice's default gmin (1e-12 S). The\n"
+    append p "table gives the lowest and highest DC level of its weak 1s and weak 0s on the inner nodes\n"
+    append p "at each gmin, in % of vdd.\n\n"
+    append p "| netlist read as | corner | weak 1s, default gmin | weak 1s, gmin $level | weak 0s, default gmin | weak 0s, gmin $level |\n"
+    append p "|---|---|---|---|---|---|\n"
+    set count 0
+    foreach bench [dict get $run benches] {
+        if {[dict get $bench cell] ne "fa_gdi_1"} continue
+        foreach corner [dict get $run corners] {
+            set name [dict get $corner name]
+            set key [dict get $bench key]
+            set default [dict get $run defaults $key $name]
+            set readings [dict get $data $key $name]
+            set gmin_check [dict get $run gmin_checks $key $name]
+            append p "| [dict get $bench title] | $name | [span [weak_levels $default 1]] | [span [weak_levels $readings 1] $gmin_check] |"
+            append p " [span [weak_levels $default 0]] | [span [weak_levels $readings 0] $gmin_check] |\n"
+            incr count
+        }
+    }
+    if {!$count} { error "gdi: no netlist of fa_gdi_1 to compare at the default gmin" }
     return $p
 }
 
@@ -1020,18 +1210,20 @@ proc gdi::pmos_section {run data} {
 
     append p "\nA weak 1 is a high level that an NMOS passes, directly or through a multiplexer, and a weak 0\n"
     append p "a low level that a PMOS passes. The states of each are in the first table of this page. The\n"
-    append p "table gives the output misses as in the forms section, and the lowest and highest DC level\n"
-    append p "of the weak 1s and of the weak 0s on the inner nodes, in % of vdd.\n\n"
-    append p [time_head {PMOS corner} {{weak 1s at DC} {weak 0s at DC} {step check}}]
+    append p "table gives the output misses, the step check and the gmin check as in the forms section,\n"
+    append p "and the lowest and highest DC level of the weak 1s and of the weak 0s on the inner nodes,\n"
+    append p "in % of vdd.\n\n"
+    append p [time_head {PMOS corner} {{weak 1s at DC} {weak 0s at DC} {step check} {gmin check}}]
     foreach bench [dict get $run benches] {
         if {[dict get $bench group] ne "pmos"} continue
         foreach corner [dict get $run corners] {
             set name [dict get $corner name]
-            set readings [dict get $data [dict get $bench key] $name]
-            set weak1 [lmap r [select $readings dc $inner 1] {expr {[dict get $r weak] ? $r : [continue]}}]
-            set weak0 [lmap r [select $readings dc $inner 0] {expr {[dict get $r weak] ? $r : [continue]}}]
-            append p "| `[lindex [dict get $bench pmos] 0]` | $name |[miss_cells $readings] [span $weak1] | [span $weak0] |"
-            append p " [step_text [dict get $run step_errors [dict get $bench key] $name]] |\n"
+            set key [dict get $bench key]
+            set readings [dict get $data $key $name]
+            set gmin_check [dict get $run gmin_checks $key $name]
+            append p "| `[lindex [dict get $bench pmos] 0]` | $name |[miss_cells $readings]"
+            append p " [span [weak_levels $readings 1] $gmin_check] | [span [weak_levels $readings 0] $gmin_check] |"
+            append p " [step_text [dict get $run step_errors $key $name]] | [gmin_text $gmin_check] |\n"
         }
     }
 
@@ -1054,12 +1246,18 @@ proc gdi::page {run data sequence} {
     variable options
     variable high_pct
     variable low_pct
+    variable gmin_limit_pct
     set corners [dict get $run corners]
     set benches [dict get $run benches]
     foreach bench $benches {
         foreach corner $corners {
             if {![dict exists $data [dict get $bench key] [dict get $corner name]]} {
                 error "gdi: no readings of [dict get $bench key] at [dict get $corner name]"
+            }
+            foreach part {gmin_checks defaults} what {{gmin check} {levels at the default gmin}} {
+                if {![dict exists $run $part [dict get $bench key] [dict get $corner name]]} {
+                    error "gdi: no $what of [dict get $bench key] at [dict get $corner name]"
+                }
             }
         }
     }
@@ -1115,6 +1313,16 @@ proc gdi::page {run data sequence} {
     append p "0.9 x max(2 ns, 4 x delay + 5 x transition), about 1.8 ns for a fast cell, and the cascade\n"
     append p "rows read at 10 ns. An operating point of each state gives the DC level, the level after\n"
     append p "infinite time. Inner nodes are read on the net of their schematic name.\n\n"
+    lassign [gmin_names] level check
+    append p "At DC a weak node is held by subthreshold and leakage currents alone. ngspice adds its minimum\n"
+    append p "conductance (gmin, 1e-12 S by default) across every device junction, so at the default a weak\n"
+    append p "node's DC level follows that conductance as well as the devices. The operating points are\n"
+    append p "therefore solved at gmin $level, which gives the DC level, and again at $check. A DC level that\n"
+    append p "moves by more than $gmin_limit_pct% of vdd between the two is not settled by gmin, and is marked\n"
+    append p "\"not settled\" where it is given. The gmin is set in the control block after the transient,\n"
+    append p "because ngspice copies its options into each analysis when that analysis starts. The\n"
+    append p "transient therefore keeps the default gmin. Each state is also solved at the default gmin,\n"
+    append p "before the others, for comparison with earlier figures.\n\n"
     append p "The transient step is at most $max_step_ps ps, with `.option $options`. The charge tolerance\n"
     append p "is lowered from ngspice's default of 1e-14 C, because with the default the step control does\n"
     append p "not follow the charge on nodes of a few fF. To bound the step error, every transient is run a\n"
@@ -1173,13 +1381,15 @@ proc gdi::page {run data sequence} {
         foreach corner $corners {
             set name [dict get $corner name]
             append p [corner_section [dict get $bench title] $corner [dict get $data [dict get $bench key] $name] \
-                [dict get $run step_errors [dict get $bench key] $name] $check_step_ps]
+                [dict get $run step_errors [dict get $bench key] $name] $check_step_ps \
+                [dict get $run gmin_checks [dict get $bench key] $name]]
         }
     }
 
     # schematic studies
     append p [forms_section $run $data]
     append p [pmos_section $run $data]
+    append p [gmin_section $run $data]
 
     # context
     append p "\n## Context\n\n"
@@ -1203,8 +1413,10 @@ proc gdi::page {run data sequence} {
     append p "which the 26-transistor form of `fa_gdifull_1` missed no output at 10 ns at tt and ss, and\n"
     append p "every 24-transistor form missed 4 to 13 outputs. The SKAFA architecture (Known risks) reports\n"
     append p "that the outputs of `fa_gdi_1` with `pfet_01v8` passed at both corners, and that its\n"
-    append p "NMOS-passed weak 1s sat at 77-83% of vdd at DC with any PMOS type. Where those figures and\n"
-    append p "this page differ, the figures of this page's bench stand.\n\n"
+    append p "NMOS-passed weak 1s sat at 77-83% of vdd at DC with any PMOS type. Those DC levels were solved\n"
+    append p "at ngspice's default gmin, and the section on DC levels and gmin sets this bench's weak levels\n"
+    append p "at the default beside those at [lindex [gmin_names] 0]. Where those figures and this page differ, the figures of\n"
+    append p "this page's bench stand.\n\n"
     append p "The paper ranks its cell against other full adders. That ranking is context only and sets no\n"
     append p "mark here.\n"
 
@@ -1219,9 +1431,9 @@ proc gdi::page {run data sequence} {
     append p "nodes carry no junction capacitance or junction leakage, and no wiring, so a drawn cell can\n"
     append p "settle more slowly. The lvt PMOS runs at L 0.35 um, its shortest, so it differs from the\n"
     append p "other types in length as well as in threshold.\n\n"
-    append p "At DC a weak node is held by subthreshold and leakage currents alone, so its DC level also\n"
-    append p "depends on ngspice's minimum conductance (gmin), which the bench leaves at its default of\n"
-    append p "1e-12 S.\n"
+    append p "A DC level solved at gmin [lindex [gmin_names] 0] still holds that conductance across every junction, and the\n"
+    append p "check at [lindex [gmin_names] 1] shows how far it moves the level. The transient readings keep the default gmin\n"
+    append p "of 1e-12 S, so a weak node's transient level holds the pull of that conductance as well.\n"
     return $p
 }
 
@@ -1397,6 +1609,8 @@ proc gdi::run {root out netlists command} {
     set names [figures $sequence]
     set data {}
     set errors {}
+    set gmin_checks {}
+    set defaults {}
     set times {}
     foreach bench $benches {
         set key [dict get $bench key]
@@ -1411,15 +1625,18 @@ proc gdi::run {root out netlists command} {
             set values [read_figures [file join $folder deck.log] $names [file join $folder deck.err]]
             set reference [read_figures [file join $folder check deck.log] $names [file join $folder check deck.err]]
             dict set errors $key $name [step_error $values $reference [dict get $corner vdd]]
+            dict set gmin_checks $key $name [gmin_check $values [dict get $corner vdd]]
+            dict set defaults $key $name [dc_readings $values [dict get $corner vdd] [dict get $bench wiring] dcdefault]
             dict set times $key $name [list [format %.0f [dict get $seconds $folder]] [format %.0f [dict get $seconds [file join $folder check]]]]
             set outputs [lmap r [dict get $data $key $name] {expr {[dict get $r node] in {SUM COUT} ? $r : [continue]}}]
-            puts [format "  %s at %s: %d output misses, step check %s" $key $name [misses $outputs] [step_text [dict get $errors $key $name]]]
+            puts [format "  %s at %s: %d output misses, step check %s, gmin check %s" $key $name [misses $outputs] \
+                [step_text [dict get $errors $key $name]] [gmin_text [dict get $gmin_checks $key $name]]]
         }
     }
 
     set run [dict create command $command date $date commit [study::commit $root $out] ngspice [ngspice_version] \
-        netlists $listed corners $corners benches $benches step_errors $errors seconds $times \
-        wall $wall runs [llength $folders] jobs $jobs]
+        netlists $listed corners $corners benches $benches step_errors $errors gmin_checks $gmin_checks \
+        defaults $defaults seconds $times wall $wall runs [llength $folders] jobs $jobs]
     set page [page $run $data $sequence]
     file mkdir [file dirname $out]
     set f [open $out.tmp w]

@@ -31,7 +31,7 @@ proc rail_log {name corner sequence {levels {}} {wiring ""}} {
     set vdd [dict get $corner vdd]
     set text "Circuit: gdi_levels\n"
     foreach figure [gdi::figures $sequence] {
-        regexp {^(?:t[0-9p]+|dc)_([0-7])_(?:[0-7]_)?(.+)$} $figure -> k node
+        if {![regexp {^(?:t[0-9p]+|dc[a-z]*)_([0-7])_(?:[0-7]_)?(.+)$} $figure -> k node]} { error "rail_log: $figure" }
         set node [expr {$node in {sum cout} ? [string toupper $node] : $node}]
         set pct [expr {100 * [lindex [dict get [gdi::logic $k $wiring] $node] 0]}]
         if {[dict exists $levels $figure]} { set pct [dict get $levels $figure] }
@@ -246,7 +246,7 @@ foreach {id argv message} {
 }
 
 # Deck
-test gdi-deck-1 {every figure is read exactly once, 56 changes at four times and 8 operating points} -body {
+test gdi-deck-1 {every figure is read exactly once, 56 changes at four times and 8 operating points at three gmins} -body {
     set deck [gdi::deck $tt fa_gdi_1 cell.spice $ports $kit models.lib $sequence]
     set read {}
     foreach line [split $deck \n] {
@@ -254,7 +254,7 @@ test gdi-deck-1 {every figure is read exactly once, 56 changes at four times and
     }
     set names [gdi::figures $sequence]
     list [llength $names] [expr {[lsort [dict keys $read]] eq [lsort $names]}] [lsort -unique [dict values $read]]
-} -result {2088 1 1}
+} -result {2232 1 1}
 
 test gdi-deck-2 {the sources hold state k at every read of a change to k} -body {
     set deck [gdi::deck $tt fa_gdi_1 cell.spice $ports $kit models.lib $sequence]
@@ -441,6 +441,8 @@ proc fake_run {netlists corners {levels {}}} {
     set benches {}
     set data {}
     set errors {}
+    set gmin_checks {}
+    set defaults {}
     set seconds {}
     foreach bench [gdi::benches $netlists] {
         set key [dict get $bench key]
@@ -454,9 +456,13 @@ proc fake_run {netlists corners {levels {}}} {
         foreach corner $corners {
             set name [dict get $corner name]
             set planted [expr {[dict exists $levels $key $name] ? [dict get $levels $key $name] : {}}]
-            dict set logs $name [rail_log $key-$name.log $corner $::sequence $planted [dict get $bench wiring]]
+            set log [rail_log $key-$name.log $corner $::sequence $planted [dict get $bench wiring]]
+            dict set logs $name $log
             dict set errors $key $name {0.12 t1p8_1_0_sum}
             dict set seconds $key $name {9 20}
+            set values [gdi::read_figures $log [gdi::figures $::sequence]]
+            dict set gmin_checks $key $name [gdi::gmin_check $values [dict get $corner vdd]]
+            dict set defaults $key $name [gdi::dc_readings $values [dict get $corner vdd] [dict get $bench wiring] dcdefault]
         }
         dict set data $key [gdi::collect $corners $logs $::sequence [dict get $bench wiring]]
     }
@@ -465,7 +471,8 @@ proc fake_run {netlists corners {levels {}}} {
         lappend listed [list $path [string repeat 1 40] {a bench}]
     }
     set run [dict create command "make doc/study/gdi-levels.md" date date commit abc1234 ngspice ngspice-45 \
-        netlists $listed corners $corners benches $benches step_errors $errors seconds $seconds wall 600 runs 40 jobs 2]
+        netlists $listed corners $corners benches $benches step_errors $errors gmin_checks $gmin_checks \
+        defaults $defaults seconds $seconds wall 600 runs 40 jobs 2]
     list $run $data
 }
 proc section {page title} {
@@ -543,13 +550,150 @@ test gdi-page-7 {the forms table counts each form's misses per time, and names i
 } -result {1 1 1 1 1 1}
 
 test gdi-page-8 {the PMOS table gives the weak 1s and weak 0s at DC, lowest and highest} -body {
-    lassign [fake_run $extracted [list $tt] {pmos-pfet_01v8_lvt {tt_025C_1v80 {dc_5_nand 77.5 dc_6_xnor 83.1 dc_2_nor 30 dc_3_sum_b 95 t10_3_0_cout 40}}}] run data
+    lassign [fake_run $extracted [list $tt] {pmos-pfet_01v8_lvt {tt_025C_1v80 {dc_5_nand 77.5 dc_6_xnor 83.1 dc_2_nor 30 dc_3_sum_b 95
+        dccheck_5_nand 77.5 dccheck_6_xnor 83.1 dccheck_2_nor 30 dccheck_3_sum_b 95 t10_3_0_cout 40}}}] run data
     set page [gdi::page $run $data $sequence]
     set pmos [section $page {PMOS type of fa_gdi_1 (schematic)}]
     list [regexp {\| `sky130_fd_pr__pfet_01v8_lvt` \| tt_025C_1v80 \| 0 \| 0 \| 0 \| 1 \| 0 \| 77.5 \(5 nand\) to 100.0 \([0-7] [a-z_]+\) \| 0.0 \([0-7] [a-z_]+\) to 30.0 \(2 nor\) \|} $pmos] \
         [regexp {\| `sky130_fd_pr__pfet_01v8_lvt` \| 0.35 \| `build/study/gdi-levels/pmos-pfet_01v8_lvt/fa_gdi_1.cdl` \| 18 \|} $pmos] \
         [regexp {\| `sky130_fd_pr__pfet_01v8_hvt` \| 0.15 \| `cells/fa_gdi_1/fa_gdi_1.cdl` \| 18 \|} $pmos]
 } -result {1 1 1}
+
+test gdi-page-9 {a DC level past the gmin limit is named in its corner, marked in its column and listed} -body {
+    lassign [fake_run $extracted [list $tt $ss] {fa_gdi_1 {tt_025C_1v80 {dc_5_nand 80 dccheck_5_nand 81.5 dcdefault_5_nand 70
+        dc_2_nor 20 dccheck_2_nor 20.4}}}] run data
+    set page [gdi::page $run $data $sequence]
+    set tt_part [section $page {Levels of fa_gdi_1 at tt_025C_1v80}]
+    set ss_part [section $page {Levels of fa_gdi_1 at ss_100C_1v60}]
+    set gmin [section $page {DC levels and gmin}]
+    list [regexp {From gmin 1e-18 to 1e-19, no DC level moved by more than 1.50% of vdd \(5 nand at DC\)\.\nOne DC level moved by more than 1% of vdd\nand is not settled by gmin: 5 nand 80.0 at 1e-18 and 81.5 at 1e-19\.} $tt_part] \
+        [regexp {\| `nand` \|( [^|]+ \|){8} \*\*80.0\*\* \(5, not settled\) \|} $tt_part] \
+        [regexp {no DC level moved by more than 0.00% of vdd \(0 SUM at DC\)\.\n\n} $ss_part] [regexp {not settled} $ss_part] \
+        [regexp {\| fa_gdi_1 \| tt_025C_1v80 \| 5 \| `nand` \| 80.0 \| 81.5 \|} $gmin] \
+        [regexp {largest move of any DC level is\n1.50% of vdd \(fa_gdi_1, tt_025C_1v80, 5 nand at DC\)} $gmin] \
+        [regexp {\| fa_gdi_1 \| tt_025C_1v80 \| 70.0 \(5 nand\) to 100.0 \([0-7] [a-z_]+\) \| 80.0 \(5 nand, not settled\) to 100.0 \([0-7] [a-z_]+\) \| 0.0 \([0-7] [a-z_]+\) to 0.0 \([0-7] [a-z_]+\) \| 0.0 \([0-7] [a-z_]+\) to 20.0 \(2 nor\) \|} $gmin] \
+        [regexp {Every DC level is settled} $gmin]
+} -result {1 1 1 0 1 1 1 0}
+
+test gdi-page-10 {the forms and PMOS tables give each gmin check and count the levels not settled} -body {
+    lassign [fake_run $extracted [list $tt] {form-24b {tt_025C_1v80 {dc_1_cout_b 70 dccheck_1_cout_b 68.9}}
+        pmos-pfet_01v8_hvt {tt_025C_1v80 {dc_4_nand 79 dccheck_4_nand 79.5}}}] run data
+    set page [gdi::page $run $data $sequence]
+    set forms [section $page {Forms of fa_gdifull_1 (schematic)}]
+    set pmos [section $page {PMOS type of fa_gdi_1 (schematic)}]
+    list [regexp {\| 24b \| tt_025C_1v80 \|( [^|]+ \|){6} 0.12% \(1<-0 SUM at 1.8 ns\) \| 1.10% \(1 cout_b at DC\), 1 not settled \|} $forms] \
+        [regexp {\| 26 \| tt_025C_1v80 \|( [^|]+ \|){6} 0.12% \(1<-0 SUM at 1.8 ns\) \| 0.00% \(0 SUM at DC\) \|} $forms] \
+        [regexp {\| `sky130_fd_pr__pfet_01v8_hvt` \| tt_025C_1v80 \|( [^|]+ \|){5} 79.0 \(4 nand\) to 100.0 \([^)]+\) \|[^|]+\| 0.12% \(1<-0 SUM at 1.8 ns\) \| 0.50% \(4 nand at DC\) \|} $pmos] \
+        [regexp {\| form 24b \(schematic\) \| tt_025C_1v80 \| 1 \| `cout_b` \| 70.0 \| 68.9 \|} [section $page {DC levels and gmin}]]
+} -result {1 1 1 1}
+
+test gdi-page-11 {with every level settled the page says so; a run without a gmin check or default levels fails} -body {
+    lassign [fake_run $extracted [list $tt]] run data
+    set gmin [section [gdi::page $run $data $sequence] {DC levels and gmin}]
+    set no_check $run
+    dict unset no_check gmin_checks form-24c tt_025C_1v80
+    set no_default $run
+    dict unset no_default defaults pmos-pfet_01v8 tt_025C_1v80
+    list [regexp {0.00% of vdd \(fa_gdi_1, tt_025C_1v80, 0 SUM at DC\)\.\nEvery DC level is settled by gmin\.} $gmin] \
+        [catch {gdi::page $no_check $data $sequence} one] $one [catch {gdi::page $no_default $data $sequence} two] $two
+} -result {1 1 {gdi: no gmin check of form-24c at tt_025C_1v80} 1 {gdi: no levels at the default gmin of pmos-pfet_01v8 at tt_025C_1v80}}
+
+# gmin check: every DC level and its check at half vdd, but for levels given as {figure percent ...}
+proc op_values {vdd {levels {}}} {
+    set values {}
+    foreach set {dc dccheck} {
+        for {set k 0} {$k < 8} {incr k} {
+            foreach node $gdi::nodes {
+                set name [gdi::figure $set $k "" $node]
+                set pct [expr {[dict exists $levels $name] ? [dict get $levels $name] : 50}]
+                dict set values $name [expr {$pct * $vdd / 100.0}]
+            }
+        }
+    }
+    return $values
+}
+proc moves {check} {
+    list [format %.2f [dict get $check pct]] [dict get $check name] [lmap entry [dict get $check unsettled] {format "%s %s %.2f %.2f" {*}$entry}]
+}
+
+test gdi-gmin-1 {a DC level moving just past 1% of vdd either way is not settled, just under either way is} -body {
+    moves [gdi::gmin_check [op_values 1.8 {dc_4_nand 80 dccheck_4_nand 78.99 dc_5_nand 80 dccheck_5_nand 81.02
+        dc_2_nor 20 dccheck_2_nor 20.99 dc_3_nor 20 dccheck_3_nor 19.01}] 1.8]
+} -result {1.02 dc_5_nand {{4 nand 80.00 78.99} {5 nand 80.00 81.02}}}
+
+test gdi-gmin-2 {the largest move wins, in either order} -body {
+    list [moves [gdi::gmin_check [op_values 1.8 {dc_1_sum_b 30 dccheck_1_sum_b 30.5 dc_6_xor 40 dccheck_6_xor 40.8}] 1.8]] \
+        [moves [gdi::gmin_check [op_values 1.8 {dc_1_sum_b 30 dccheck_1_sum_b 30.8 dc_6_xor 40 dccheck_6_xor 40.5}] 1.8]]
+} -result {{0.80 dc_6_xor {}} {0.80 dc_1_sum_b {}}}
+
+test gdi-gmin-3 {a move is taken in % of the corner's vdd: 16.8 mV is past the limit at 1.6 V, not at 1.8 V} -body {
+    lmap vdd {1.6 1.8} {
+        set values [op_values $vdd]
+        dict set values dccheck_3_cout_b [expr {[dict get $values dc_3_cout_b] + 0.0168}]
+        moves [gdi::gmin_check $values $vdd]
+    }
+} -result {{1.05 dc_3_cout_b {{3 cout_b 50.00 51.05}}} {0.93 dc_3_cout_b {}}}
+
+test gdi-gmin-4 {a DC level missing at either gmin, or one that is not a number, fails} -body {
+    set values [op_values 1.8]
+    list [catch {gdi::gmin_check [dict remove $values dc_3_nand] 1.8} one] $one \
+        [catch {gdi::gmin_check [dict remove $values dccheck_3_nand] 1.8} two] $two \
+        [catch {gdi::gmin_check [dict replace $values dccheck_7_sum 1.7x] 1.8} three] $three \
+        [catch {gdi::gmin_check {} 1.8}]
+} -result {1 {gdi: no figure dc_3_nand to check the DC levels by} 1 {gdi: no figure dccheck_3_nand to check the DC levels by} 1 {gdi: dccheck_7_sum is not a level: '1.7x'} 1}
+
+test gdi-gmin-5 {a log without a DC level at either gmin, or at the default, fails} -body {
+    set text [slurp [rail_log tt.log $tt $sequence]]
+    lmap figure {dc_2_nor dccheck_2_nor dcdefault_2_nor} {
+        regsub -line "^$figure .*$" $text "" cut
+        catch {gdi::collect [list $tt] [dict create tt_025C_1v80 [makeFile $cut cut.log]] $sequence $gdi_wiring} message
+        string match "*1 figures missing: $figure" $message
+    }
+} -result {1 1 1}
+
+test gdi-gmin-6 {the ops run after the transient, first at the default gmin, then at 1e-18 and 1e-19} -body {
+    set deck [gdi::deck $tt fa_gdi_1 cell.spice $ports $kit models.lib $sequence]
+    set steps {}
+    foreach line [split $deck \n] {
+        set step ""
+        if {[regexp {^tran } $line]} { set step tran }
+        if {[regexp {^[^*].*gmin} $line]} { set step $line }
+        if {[regexp {^print (dc[a-z]*)_} $line -> set]} { set step $set }
+        if {$step ne "" && $step ne [lindex $steps end]} { lappend steps $step }
+    }
+    set steps
+} -result {tran dcdefault {option gmin=1e-18} dc {option gmin=1e-19} dccheck}
+
+test gdi-gmin-7 {figures of every gmin are named for the page; a stray one in a log fails} -body {
+    set log [makeFile "t1_1_0_sum = 1.7\nt10_1_0_sum = 1.8\ndc_1_sum = 1.8\ndccheck_1_sum = 1.8\n" stray.log]
+    list [lmap name {dc_2_sum_b dccheck_2_sum_b dcdefault_5_nand} {gdi::figure_label $name}] \
+        [catch {gdi::figure_label dcx_2_sum_b}] \
+        [catch {gdi::read_figures $log {t1_1_0_sum t10_1_0_sum dc_1_sum}} message] [string match {*dccheck_1_sum is not a figure of this run*} $message]
+} -result {{{2 sum_b at DC} {2 sum_b at DC, gmin 1e-19} {5 nand at DC, default gmin}} 1 1 1}
+
+test gdi-gmin-8 {the levels at the default gmin are read from their own figures; an unknown set fails} -body {
+    set values [gdi::read_figures [rail_log tt.log $tt $sequence {dcdefault_5_nand 80.5 dc_5_nand 98.5}] [gdi::figures $sequence]]
+    set default [gdi::dc_readings $values 1.8 $gdi_wiring dcdefault]
+    set level [gdi::dc_readings $values 1.8 $gdi_wiring dc]
+    list [llength $default] [tags [gdi::select $default dc nand 1]] [tags [gdi::select $level dc nand 1]] \
+        [catch {gdi::dc_readings $values 1.8 $gdi_wiring dcx} message] $message
+} -result {72 {{0 nand 100.0} {1 nand 100.0} {2 nand 100.0} {3 nand 100.0} {4 nand 100.0} {5 nand 80.5}} {{0 nand 100.0} {1 nand 100.0} {2 nand 100.0} {3 nand 100.0} {4 nand 100.0} {5 nand 98.5}} 1 {gdi: dcx is not a set of operating points}}
+
+test gdi-gmin-9 {only a DC level named by the check is marked not settled} -body {
+    set check [dict create pct 1.5 name dc_5_nand unsettled {{5 nand 80.0 81.5}}]
+    list [gdi::cell_text [reading 80 1 5 "" nand dc] $check] [gdi::cell_text [reading 80 1 5 0 nand 10] $check] \
+        [gdi::cell_text [reading 80 1 4 "" nand dc] $check] [gdi::cell_text [reading 80 1 5 "" nand dc]] \
+        [gdi::gmin_text $check] [gdi::gmin_text [dict create pct 0.4 name dc_2_nor unsettled {}]] \
+        [gdi::span [list [reading 80 1 5 "" nand dc] [reading 85 1 4 "" nand dc]] $check]
+} -result {{**80.0** (5, not settled)} {**80.0** (5<-0)} {**80.0** (4)} {**80.0** (5)} {1.50% (5 nand at DC), 1 not settled} {0.40% (2 nor at DC)} {80.0 (5 nand, not settled) to 85.0 (4 nand)}}
+
+test gdi-gmin-10 {a gmin list of other than two values fails} -body {
+    set saved $gdi::gmins
+    set gdi::gmins {1e-18}
+    gdi::op_sets
+} -cleanup {
+    set gdi::gmins $saved
+} -returnCodes error -result {gdi: gmins must hold the level's gmin and its check's, not '1e-18'}
 
 # Step check
 test gdi-step-1 {the largest difference between two runs wins, in either order} -body {
