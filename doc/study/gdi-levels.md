@@ -77,6 +77,16 @@ characteriser's shortest window ends near 0.5 ns, signoff's `logic` check reads 
 rows read at 10 ns. An operating point of each state gives the DC level, the level after
 infinite time. Inner nodes are read on the net of their schematic name.
 
+At DC a weak node is held by subthreshold and leakage currents alone. ngspice adds its minimum
+conductance (gmin, 1e-12 S by default) across every device junction, so at the default a weak
+node's DC level follows that conductance as well as the devices. The operating points are
+therefore solved at gmin 1e-18, which gives the DC level, and again at 1e-19. A DC level that
+moves by more than 1% of vdd between the two is not settled by gmin, and is marked
+"not settled" where it is given. The gmin is set in the control block after the transient,
+because ngspice copies its options into each analysis when that analysis starts. The
+transient therefore keeps the default gmin. Each state is also solved at the default gmin,
+before the others, for comparison with earlier figures.
+
 The transient step is at most 100 ps, with `.option chgtol=1e-16 trtol=1`. The charge tolerance
 is lowered from ngspice's default of 1e-14 C, because with the default the step control does
 not follow the charge on nodes of a few fF. To bound the step error, every transient is run a
@@ -91,13 +101,13 @@ Levels are in % of vdd. They are set against the swing of the cascade rows (high
 | item | value |
 |---|---|
 | command | `tclsh study/gdi_levels.tcl doc/study/gdi-levels.md fa_gdifull_1=cells/fa_gdifull_1/fa_gdifull_1.cdl` |
-| date | 2026-12-20 17:59 UTC |
-| commit | 611d20c |
+| date | 2026-12-20 18:48 UTC |
+| commit | 0a32141 |
 | simulator | ngspice-45, one thread, batch mode |
 | output | `build/study/gdi-levels/NETLIST/CORNER/`: `deck.sp`, `deck.log` (stdout), `deck.err` (stderr), and the check run in `check/` |
 | corner tt_025C_1v80 | tt, 1.80 V, 25 C |
 | corner ss_100C_1v60 | ss, 1.60 V, 100 C |
-| wall time | 796 s for 40 ngspice runs, 2 at once |
+| wall time | 667 s for 40 ngspice runs, 2 at once |
 
 The netlists, each named by its SHA-1:
 
@@ -116,16 +126,16 @@ The wall time of each transient and of its check run, with 2 runs at once:
 
 | netlist read as | tt_025C_1v80 | ss_100C_1v60 |
 |---|---|---|
-| fa_gdi_1 | 31 s (check run 75 s) | 38 s (check run 72 s) |
-| fa_gdifull_1 (schematic) | 25 s (check run 43 s) | 23 s (check run 43 s) |
-| form 26 (schematic) | 25 s (check run 55 s) | 29 s (check run 64 s) |
-| form 24a (schematic) | 36 s (check run 57 s) | 26 s (check run 67 s) |
-| form 24b (schematic) | 29 s (check run 79 s) | 39 s (check run 63 s) |
-| form 24c (schematic) | 32 s (check run 49 s) | 25 s (check run 48 s) |
-| form 24d (schematic) | 27 s (check run 50 s) | 29 s (check run 47 s) |
-| fa_gdi_1 with pfet_01v8_hvt (schematic) | 23 s (check run 39 s) | 23 s (check run 34 s) |
-| fa_gdi_1 with pfet_01v8 (schematic) | 19 s (check run 32 s) | 15 s (check run 34 s) |
-| fa_gdi_1 with pfet_01v8_lvt (schematic) | 19 s (check run 36 s) | 19 s (check run 31 s) |
+| fa_gdi_1 | 30 s (check run 62 s) | 31 s (check run 61 s) |
+| fa_gdifull_1 (schematic) | 22 s (check run 37 s) | 19 s (check run 44 s) |
+| form 26 (schematic) | 21 s (check run 41 s) | 24 s (check run 42 s) |
+| form 24a (schematic) | 22 s (check run 44 s) | 24 s (check run 42 s) |
+| form 24b (schematic) | 23 s (check run 45 s) | 23 s (check run 41 s) |
+| form 24c (schematic) | 24 s (check run 41 s) | 22 s (check run 40 s) |
+| form 24d (schematic) | 21 s (check run 43 s) | 25 s (check run 39 s) |
+| fa_gdi_1 with pfet_01v8_hvt (schematic) | 19 s (check run 34 s) | 20 s (check run 36 s) |
+| fa_gdi_1 with pfet_01v8 (schematic) | 20 s (check run 37 s) | 21 s (check run 39 s) |
+| fa_gdi_1 with pfet_01v8_lvt (schematic) | 20 s (check run 35 s) | 22 s (check run 38 s) |
 
 This page was made from `cells/fa_gdifull_1/fa_gdifull_1.cdl`, not from the extracted `fa_gdifull_1`,
 so its figures of `fa_gdifull_1` hold for that netlist alone.
@@ -143,14 +153,15 @@ readings at DC (7 nodes in 8 states) that miss it.
 
 | cell | corner | 0.5 ns | 1 ns | 1.8 ns | 10 ns | DC | inner nodes at DC |
 |---|---|---|---|---|---|---|---|
-| fa_gdi_1 | tt_025C_1v80 | 43 | 30 | 26 | 23 | 0 | 22 of 56 (`sum_b`, `cout_b`, `nand`, `nor`, `xnor`, `xor`) |
-| fa_gdi_1 | ss_100C_1v60 | 64 | 45 | 41 | 18 | 0 | 20 of 56 (`sum_b`, `cout_b`, `nand`, `nor`, `xnor`, `xor`) |
+| fa_gdi_1 | tt_025C_1v80 | 43 | 30 | 26 | 23 | 0 | 12 of 56 (`sum_b`, `cout_b`, `nand`, `nor`, `xnor`, `xor`) |
+| fa_gdi_1 | ss_100C_1v60 | 64 | 45 | 41 | 18 | 0 | 8 of 56 (`sum_b`, `xnor`, `xor`) |
 | fa_gdifull_1 (schematic) | tt_025C_1v80 | 0 | 0 | 0 | 0 | 0 | 0 of 56 |
 | fa_gdifull_1 (schematic) | ss_100C_1v60 | 35 | 0 | 0 | 0 | 0 | 0 of 56 |
 
 ## Levels of fa_gdi_1 at tt_025C_1v80
 
 Process tt, 1.80 V, 25 C. With a 20 ps step limit, no reading moved by more than 0.46% of vdd (1<-6 SUM at 1 ns).
+From gmin 1e-18 to 1e-19, no DC level moved by more than 0.07% of vdd (5 xor at DC).
 
 | output readings | taken | missing the swing |
 |---|---|---|
@@ -165,14 +176,14 @@ that gave it, where k<-j is state k entered from state j. Levels past the swing 
 
 | node | 0.5 ns lowest high | 0.5 ns highest low | 1 ns lowest high | 1 ns highest low | 1.8 ns lowest high | 1.8 ns highest low | 10 ns lowest high | 10 ns highest low | DC lowest high | DC highest low |
 |---|---|---|---|---|---|---|---|---|---|---|
-| SUM | **-0.0** (2<-0) | **100.1** (6<-7) | **-0.0** (1<-0) | **100.1** (6<-7) | **-0.0** (1<-0) | **100.1** (6<-7) | **19.3** (2<-6) | 0.1 (6<-2) | 100.0 (2) | 0.0 (5) |
-| COUT | **-0.0** (3<-0) | **100.1** (4<-7) | **-0.0** (3<-0) | **100.1** (4<-7) | **-0.0** (3<-0) | **100.1** (4<-7) | **32.3** (3<-1) | 0.1 (4<-5) | 100.0 (3) | 0.0 (2) |
-| `sum_b` | **-4.0** (6<-7) | **99.7** (1<-0) | **6.0** (6<-7) | **88.9** (1<-0) | **20.6** (6<-7) | **73.7** (1<-0) | **61.2** (5<-1) | **46.9** (2<-6) | **76.9** (5) | **27.5** (2) |
-| `cout_b` | **-5.4** (4<-7) | **113.2** (3<-0) | **5.2** (4<-7) | **101.1** (3<-0) | **20.4** (4<-7) | **83.3** (3<-0) | **61.7** (4<-7) | **46.1** (3<-1) | **79.1** (4) | **25.5** (3) |
-| `nand` | **54.8** (4<-5) | 1.6 (7<-0) | **54.8** (4<-7) | 0.1 (6<-2) | **55.1** (4<-7) | 0.1 (6<-4) | **61.8** (4<-7) | 0.0 (6<-4) | **79.1** (4) | 0.0 (7) |
-| `nor` | **84.9** (1<-7) | **55.3** (3<-1) | 99.2 (0<-7) | **54.7** (3<-0) | 99.9 (1<-5) | **54.1** (3<-0) | 100.0 (1<-4) | **46.0** (3<-1) | 100.0 (0) | **25.5** (3) |
-| `xnor` | **52.9** (6<-2) | **57.9** (2<-0) | **54.8** (6<-7) | **52.4** (2<-0) | **55.2** (6<-7) | **49.7** (2<-6) | **62.0** (6<-7) | **44.2** (2<-6) | **79.1** (6) | **26.7** (2) |
-| `xor` | **51.1** (5<-1) | **56.3** (1<-5) | **56.0** (5<-1) | **54.2** (1<-0) | **58.8** (5<-1) | **53.7** (1<-0) | **63.4** (5<-1) | **45.5** (1<-0) | **78.1** (5) | **25.6** (1) |
+| SUM | **-0.0** (2<-0) | **100.1** (6<-7) | **-0.0** (1<-0) | **100.1** (6<-7) | **-0.0** (1<-0) | **100.1** (6<-7) | **19.3** (2<-6) | 0.1 (6<-2) | 100.0 (1) | 0.0 (3) |
+| COUT | **-0.0** (3<-0) | **100.1** (4<-7) | **-0.0** (3<-0) | **100.1** (4<-7) | **-0.0** (3<-0) | **100.1** (4<-7) | **32.3** (3<-1) | 0.1 (4<-5) | 100.0 (3) | 0.0 (1) |
+| `sum_b` | **-4.0** (6<-7) | **99.7** (1<-0) | **6.0** (6<-7) | **88.9** (1<-0) | **20.6** (6<-7) | **73.7** (1<-0) | **61.2** (5<-1) | **46.9** (2<-6) | **83.8** (6) | **21.3** (1) |
+| `cout_b` | **-5.4** (4<-7) | **113.2** (3<-0) | **5.2** (4<-7) | **101.1** (3<-0) | **20.4** (4<-7) | **83.3** (3<-0) | **61.7** (4<-7) | **46.1** (3<-1) | **83.8** (4) | **20.9** (3) |
+| `nand` | **54.8** (4<-5) | 1.6 (7<-0) | **54.8** (4<-7) | 0.1 (6<-2) | **55.1** (4<-7) | 0.1 (6<-4) | **61.8** (4<-7) | 0.0 (6<-4) | **83.8** (4) | 0.0 (7) |
+| `nor` | **84.9** (1<-7) | **55.3** (3<-1) | 99.2 (0<-7) | **54.7** (3<-0) | 99.9 (1<-5) | **54.1** (3<-0) | 100.0 (1<-4) | **46.0** (3<-1) | 100.0 (0) | **20.9** (3) |
+| `xnor` | **52.9** (6<-2) | **57.9** (2<-0) | **54.8** (6<-7) | **52.4** (2<-0) | **55.2** (6<-7) | **49.7** (2<-6) | **62.0** (6<-7) | **44.2** (2<-6) | **83.8** (6) | **21.2** (3) |
+| `xor` | **51.1** (5<-1) | **56.3** (1<-5) | **56.0** (5<-1) | **54.2** (1<-0) | **58.8** (5<-1) | **53.7** (1<-0) | **63.4** (5<-1) | **45.5** (1<-0) | 94.4 (4) | **21.3** (1) |
 | `b_b` | **86.3** (0<-7) | 1.3 (7<-0) | 99.3 (0<-7) | 0.2 (3<-1) | 99.6 (4<-7) | 0.2 (3<-0) | 100.0 (4<-7) | 0.0 (3<-1) | 100.0 (0) | 0.0 (7) |
 
 The worst state at each time is the reading furthest from its rail:
@@ -183,7 +194,7 @@ The worst state at each time is the reading furthest from its rail:
 | 1 ns | 4<-7 COUT 100.1 | 3<-0 cout_b 101.1 |
 | 1.8 ns | 4<-7 COUT 100.1 | 3<-0 cout_b 83.3 |
 | 10 ns | 2<-6 SUM 19.3 | 2<-6 sum_b 46.9 |
-| DC | 2 SUM 100.0 | 2 sum_b 27.5 |
+| DC | 1 SUM 100.0 | 1 sum_b 21.3 |
 
 The lowest level read on any node is 4<-7 sum_b -11.4 at 0.5 ns, and the highest 3<-0 sum_b 117.1 at 0.5 ns.
 
@@ -229,17 +240,18 @@ Every miss, as k<-j node level (k node level at DC):
 | 10 ns | `b_b` | 0 of 56 | none |
 | DC | SUM | 0 of 8 | none |
 | DC | COUT | 0 of 8 | none |
-| DC | `sum_b` | 6 of 8 | 1 sum_b 25.6, 2 sum_b 27.5, 3 sum_b 79.9, 4 sum_b 25.0, 5 sum_b 76.9, 6 sum_b 79.1 |
-| DC | `cout_b` | 4 of 8 | 1 cout_b 79.9, 3 cout_b 25.5, 4 cout_b 79.1, 6 cout_b 25.0 |
-| DC | `nand` | 2 of 8 | 4 nand 79.1, 5 nand 80.4 |
-| DC | `nor` | 2 of 8 | 2 nor 24.1, 3 nor 25.5 |
-| DC | `xnor` | 4 of 8 | 2 xnor 26.7, 3 xnor 26.3, 6 xnor 79.1, 7 xnor 80.4 |
-| DC | `xor` | 4 of 8 | 0 xor 24.1, 1 xor 25.6, 4 xor 78.6, 5 xor 78.1 |
+| DC | `sum_b` | 4 of 8 | 1 sum_b 21.3, 2 sum_b 12.5, 4 sum_b 11.9, 6 sum_b 83.8 |
+| DC | `cout_b` | 2 of 8 | 3 cout_b 20.9, 4 cout_b 83.8 |
+| DC | `nand` | 1 of 8 | 4 nand 83.8 |
+| DC | `nor` | 1 of 8 | 3 nor 20.9 |
+| DC | `xnor` | 2 of 8 | 3 xnor 21.2, 6 xnor 83.8 |
+| DC | `xor` | 2 of 8 | 0 xor 13.0, 1 xor 21.3 |
 | DC | `b_b` | 0 of 8 | none |
 
 ## Levels of fa_gdi_1 at ss_100C_1v60
 
 Process ss, 1.60 V, 100 C. With a 20 ps step limit, no reading moved by more than 0.20% of vdd (3<-1 SUM at 1.8 ns).
+From gmin 1e-18 to 1e-19, no DC level moved by more than 0.00% of vdd (2 xnor at DC).
 
 | output readings | taken | missing the swing |
 |---|---|---|
@@ -254,14 +266,14 @@ that gave it, where k<-j is state k entered from state j. Levels past the swing 
 
 | node | 0.5 ns lowest high | 0.5 ns highest low | 1 ns lowest high | 1 ns highest low | 1.8 ns lowest high | 1.8 ns highest low | 10 ns lowest high | 10 ns highest low | DC lowest high | DC highest low |
 |---|---|---|---|---|---|---|---|---|---|---|
-| SUM | **-0.2** (4<-0) | **101.5** (5<-7) | **-0.0** (1<-0) | **100.0** (6<-7) | **-0.0** (1<-0) | **100.0** (6<-7) | **9.0** (1<-0) | **83.4** (6<-7) | 100.0 (2) | 0.0 (6) |
-| COUT | **-0.7** (6<-0) | **105.2** (0<-7) | **-0.0** (3<-0) | **100.0** (4<-7) | **-0.0** (3<-0) | **100.0** (4<-7) | **1.9** (3<-0) | **81.6** (4<-7) | 100.0 (3) | 0.0 (4) |
-| `sum_b` | **-9.1** (6<-7) | **102.8** (1<-0) | **-5.0** (6<-7) | **97.3** (1<-0) | **0.7** (6<-7) | **91.2** (1<-0) | **48.4** (6<-7) | **49.5** (1<-0) | **80.6** (6) | **23.4** (2) |
-| `cout_b` | **-8.9** (4<-7) | **115.4** (3<-0) | **-6.4** (4<-7) | **113.1** (3<-0) | **-0.5** (4<-7) | **106.4** (3<-0) | **48.4** (4<-7) | **52.5** (3<-0) | **82.9** (4) | **19.9** (3) |
-| `nand` | **50.5** (5<-7) | **13.4** (6<-0) | **53.2** (4<-7) | 0.2 (6<-2) | **53.3** (4<-7) | 0.1 (6<-2) | **54.3** (4<-7) | 0.0 (6<-2) | **82.9** (4) | 0.0 (7) |
-| `nor` | **35.9** (1<-7) | **59.8** (2<-1) | 94.6 (0<-7) | **54.0** (3<-0) | 99.6 (1<-5) | **53.4** (3<-0) | 100.0 (1<-5) | **50.9** (3<-0) | 100.0 (0) | **19.9** (3) |
-| `xnor` | **39.9** (6<-2) | **65.7** (2<-0) | **53.1** (6<-2) | **56.6** (2<-0) | **53.3** (6<-7) | **52.5** (2<-0) | **54.4** (6<-7) | **45.4** (2<-6) | **80.6** (6) | **22.3** (2) |
-| `xor` | **41.2** (4<-0) | **61.6** (1<-3) | **51.4** (5<-1) | **54.0** (1<-5) | **54.1** (5<-1) | **53.0** (1<-0) | **60.2** (5<-1) | **49.0** (1<-0) | **81.7** (5) | **22.3** (1) |
+| SUM | **-0.2** (4<-0) | **101.5** (5<-7) | **-0.0** (1<-0) | **100.0** (6<-7) | **-0.0** (1<-0) | **100.0** (6<-7) | **9.0** (1<-0) | **83.4** (6<-7) | 100.0 (1) | 0.0 (6) |
+| COUT | **-0.7** (6<-0) | **105.2** (0<-7) | **-0.0** (3<-0) | **100.0** (4<-7) | **-0.0** (3<-0) | **100.0** (4<-7) | **1.9** (3<-0) | **81.6** (4<-7) | 100.0 (3) | 0.0 (1) |
+| `sum_b` | **-9.1** (6<-7) | **102.8** (1<-0) | **-5.0** (6<-7) | **97.3** (1<-0) | **0.7** (6<-7) | **91.2** (1<-0) | **48.4** (6<-7) | **49.5** (1<-0) | **81.7** (6) | **20.9** (1) |
+| `cout_b` | **-8.9** (4<-7) | **115.4** (3<-0) | **-6.4** (4<-7) | **113.1** (3<-0) | **-0.5** (4<-7) | **106.4** (3<-0) | **48.4** (4<-7) | **52.5** (3<-0) | 91.6 (4) | 8.6 (6) |
+| `nand` | **50.5** (5<-7) | **13.4** (6<-0) | **53.2** (4<-7) | 0.2 (6<-2) | **53.3** (4<-7) | 0.1 (6<-2) | **54.3** (4<-7) | 0.0 (6<-2) | 91.6 (4) | 0.0 (7) |
+| `nor` | **35.9** (1<-7) | **59.8** (2<-1) | 94.6 (0<-7) | **54.0** (3<-0) | 99.6 (1<-5) | **53.4** (3<-0) | 100.0 (1<-5) | **50.9** (3<-0) | 100.0 (0) | 6.1 (3) |
+| `xnor` | **39.9** (6<-2) | **65.7** (2<-0) | **53.1** (6<-2) | **56.6** (2<-0) | **53.3** (6<-7) | **52.5** (2<-0) | **54.4** (6<-7) | **45.4** (2<-6) | **81.7** (6) | 7.7 (2) |
+| `xor` | **41.2** (4<-0) | **61.6** (1<-3) | **51.4** (5<-1) | **54.0** (1<-5) | **54.1** (5<-1) | **53.0** (1<-0) | **60.2** (5<-1) | **49.0** (1<-0) | 97.0 (5) | **20.9** (1) |
 | `b_b` | **80.0** (5<-7) | 9.5 (7<-0) | 95.2 (0<-7) | 0.3 (2<-0) | 99.8 (4<-7) | 0.1 (3<-0) | 99.9 (4<-7) | 0.1 (3<-0) | 100.0 (0) | 0.0 (7) |
 
 The worst state at each time is the reading furthest from its rail:
@@ -272,7 +284,7 @@ The worst state at each time is the reading furthest from its rail:
 | 1 ns | 4<-7 COUT 100.0 | 3<-0 cout_b 113.1 |
 | 1.8 ns | 4<-7 COUT 100.0 | 3<-0 cout_b 106.4 |
 | 10 ns | 3<-0 COUT 1.9 | 3<-0 cout_b 52.5 |
-| DC | 2 SUM 100.0 | 2 sum_b 23.4 |
+| DC | 1 SUM 100.0 | 1 sum_b 20.9 |
 
 The lowest level read on any node is 4<-7 sum_b -11.4 at 1 ns, and the highest 3<-0 sum_b 116.9 at 0.5 ns.
 
@@ -318,17 +330,18 @@ Every miss, as k<-j node level (k node level at DC):
 | 10 ns | `b_b` | 0 of 56 | none |
 | DC | SUM | 0 of 8 | none |
 | DC | COUT | 0 of 8 | none |
-| DC | `sum_b` | 6 of 8 | 1 sum_b 22.3, 2 sum_b 23.4, 3 sum_b 84.2, 4 sum_b 20.8, 5 sum_b 80.8, 6 sum_b 80.6 |
-| DC | `cout_b` | 4 of 8 | 1 cout_b 84.7, 3 cout_b 19.9, 4 cout_b 82.9, 6 cout_b 19.6 |
-| DC | `nand` | 1 of 8 | 4 nand 82.9 |
-| DC | `nor` | 1 of 8 | 3 nor 19.9 |
-| DC | `xnor` | 4 of 8 | 2 xnor 22.3, 3 xnor 21.2, 6 xnor 80.6, 7 xnor 82.9 |
-| DC | `xor` | 4 of 8 | 0 xor 20.6, 1 xor 22.3, 4 xor 82.3, 5 xor 81.7 |
+| DC | `sum_b` | 4 of 8 | 1 sum_b 20.9, 2 sum_b 18.7, 4 sum_b 18.4, 6 sum_b 81.7 |
+| DC | `cout_b` | 0 of 8 | none |
+| DC | `nand` | 0 of 8 | none |
+| DC | `nor` | 0 of 8 | none |
+| DC | `xnor` | 2 of 8 | 6 xnor 81.7, 7 xnor 84.7 |
+| DC | `xor` | 2 of 8 | 0 xor 19.3, 1 xor 20.9 |
 | DC | `b_b` | 0 of 8 | none |
 
 ## Levels of fa_gdifull_1 (schematic) at tt_025C_1v80
 
 Process tt, 1.80 V, 25 C. With a 20 ps step limit, no reading moved by more than 0.09% of vdd (4<-1 xor at 0.5 ns).
+From gmin 1e-18 to 1e-19, no DC level moved by more than 0.00% of vdd (6 nand at DC).
 
 | output readings | taken | missing the swing |
 |---|---|---|
@@ -351,7 +364,7 @@ that gave it, where k<-j is state k entered from state j. Levels past the swing 
 | `nor` | **88.0** (1<-3) | 0.3 (3<-1) | 100.0 (1<-3) | 0.0 (4<-2) | 100.0 (1<-4) | 0.0 (4<-2) | 100.0 (1<-4) | 0.0 (4<-2) | 100.0 (0) | 0.0 (5) |
 | `xnor` | 96.4 (6<-4) | 0.7 (3<-1) | 100.0 (1<-4) | 0.0 (3<-6) | 100.0 (1<-4) | 0.0 (3<-6) | 100.0 (1<-4) | 0.0 (3<-6) | 100.0 (0) | 0.0 (3) |
 | `xor` | **84.1** (3<-1) | 2.5 (1<-3) | 100.0 (3<-1) | 0.0 (1<-3) | 100.0 (2<-4) | 0.0 (1<-4) | 100.0 (5<-7) | 0.0 (1<-4) | 100.0 (2) | 0.0 (7) |
-| `b_b` | 93.8 (1<-3) | 0.5 (6<-4) | 100.0 (1<-3) | 0.0 (2<-1) | 100.0 (5<-3) | 0.0 (7<-1) | 100.0 (0<-7) | 0.0 (7<-1) | 100.0 (0) | 0.0 (6) |
+| `b_b` | 93.8 (1<-3) | 0.5 (6<-4) | 100.0 (1<-3) | 0.0 (2<-1) | 100.0 (5<-3) | 0.0 (7<-1) | 100.0 (0<-7) | 0.0 (7<-1) | 100.0 (0) | 0.0 (7) |
 
 The worst state at each time is the reading furthest from its rail:
 
@@ -418,6 +431,7 @@ Every miss, as k<-j node level (k node level at DC):
 ## Levels of fa_gdifull_1 (schematic) at ss_100C_1v60
 
 Process ss, 1.60 V, 100 C. With a 20 ps step limit, no reading moved by more than 0.61% of vdd (0<-4 SUM at 0.5 ns).
+From gmin 1e-18 to 1e-19, no DC level moved by more than 0.00% of vdd (6 cout_b at DC).
 
 | output readings | taken | missing the swing |
 |---|---|---|
@@ -509,7 +523,7 @@ Every miss, as k<-j node level (k node level at DC):
 The 26-transistor form is the schematic of `fa_gdifull_1`. Each 24-transistor form drops
 one partner pair from it. The devices of every form are checked against its wiring, one
 for one, before it runs. The forms ran on the bench above, from their schematics, in the run
-of this page (`tclsh study/gdi_levels.tcl doc/study/gdi-levels.md fa_gdifull_1=cells/fa_gdifull_1/fa_gdifull_1.cdl`, commit 611d20c).
+of this page (`tclsh study/gdi_levels.tcl doc/study/gdi-levels.md fa_gdifull_1=cells/fa_gdifull_1/fa_gdifull_1.cdl`, commit 0a32141).
 
 | form | subcircuit | netlist | dropped | transistors |
 |---|---|---|---|---|
@@ -521,20 +535,21 @@ of this page (`tclsh study/gdi_levels.tcl doc/study/gdi-levels.md fa_gdifull_1=c
 
 The output misses are counted of 112 readings at each time after a change and of 16 at DC,
 and the inner-node readings of 56 at DC. The step check gives the largest change of any
-reading in a second run with a 20 ps step limit, in % of vdd.
+reading in a second run with a 20 ps step limit, and the gmin check the
+largest move of any DC level from gmin 1e-18 to 1e-19, both in % of vdd.
 
-| form | corner | 0.5 ns | 1 ns | 1.8 ns | 10 ns | DC | inner nodes at DC | step check |
-|---|---|---|---|---|---|---|---|---|
-| 26 | tt_025C_1v80 | 0 | 0 | 0 | 0 | 0 | 0 of 56 | 0.09% (4<-1 xor at 0.5 ns) |
-| 26 | ss_100C_1v60 | 35 | 0 | 0 | 0 | 0 | 0 of 56 | 0.61% (0<-4 SUM at 0.5 ns) |
-| 24a | tt_025C_1v80 | 8 | 8 | 8 | 5 | 0 | 6 of 56 (`cout_b`, `nand`, `nor`) | 0.35% (4<-7 COUT at 1.8 ns) |
-| 24a | ss_100C_1v60 | 42 | 8 | 8 | 4 | 0 | 6 of 56 (`cout_b`, `nand`, `nor`) | 0.21% (0<-4 SUM at 0.5 ns) |
-| 24b | tt_025C_1v80 | 7 | 4 | 4 | 4 | 0 | 2 of 56 (`cout_b`) | 0.08% (4<-1 xor at 0.5 ns) |
-| 24b | ss_100C_1v60 | 32 | 8 | 4 | 4 | 0 | 2 of 56 (`cout_b`) | 0.22% (6<-3 SUM at 0.5 ns) |
-| 24c | tt_025C_1v80 | 16 | 13 | 13 | 12 | 0 | 4 of 56 (`sum_b`) | 0.46% (4<-1 SUM at 0.5 ns) |
-| 24c | ss_100C_1v60 | 39 | 16 | 12 | 11 | 0 | 4 of 56 (`sum_b`) | 0.30% (3<-7 xnor at 0.5 ns) |
-| 24d | tt_025C_1v80 | 12 | 11 | 11 | 11 | 1 | 6 of 56 (`sum_b`, `xnor`, `xor`) | 2.05% (1<-6 SUM at 1 ns) |
-| 24d | ss_100C_1v60 | 33 | 15 | 11 | 10 | 0 | 5 of 56 (`sum_b`, `xor`) | 1.93% (5<-7 SUM at 1 ns) |
+| form | corner | 0.5 ns | 1 ns | 1.8 ns | 10 ns | DC | inner nodes at DC | step check | gmin check |
+|---|---|---|---|---|---|---|---|---|---|
+| 26 | tt_025C_1v80 | 0 | 0 | 0 | 0 | 0 | 0 of 56 | 0.09% (4<-1 xor at 0.5 ns) | 0.00% (6 nand at DC) |
+| 26 | ss_100C_1v60 | 35 | 0 | 0 | 0 | 0 | 0 of 56 | 0.61% (0<-4 SUM at 0.5 ns) | 0.00% (6 cout_b at DC) |
+| 24a | tt_025C_1v80 | 8 | 8 | 8 | 5 | 0 | 6 of 56 (`cout_b`, `nand`, `nor`) | 0.35% (4<-7 COUT at 1.8 ns) | 0.00% (5 nand at DC) |
+| 24a | ss_100C_1v60 | 42 | 8 | 8 | 4 | 0 | 6 of 56 (`cout_b`, `nand`, `nor`) | 0.21% (0<-4 SUM at 0.5 ns) | 0.00% (3 cout_b at DC) |
+| 24b | tt_025C_1v80 | 7 | 4 | 4 | 4 | 0 | 0 of 56 | 0.08% (4<-1 xor at 0.5 ns) | 0.01% (1 cout_b at DC) |
+| 24b | ss_100C_1v60 | 32 | 8 | 4 | 4 | 0 | 0 of 56 | 0.22% (6<-3 SUM at 0.5 ns) | 0.00% (6 cout_b at DC) |
+| 24c | tt_025C_1v80 | 16 | 13 | 13 | 12 | 0 | 2 of 56 (`sum_b`) | 0.46% (4<-1 SUM at 0.5 ns) | 0.01% (4 sum_b at DC) |
+| 24c | ss_100C_1v60 | 39 | 16 | 12 | 11 | 0 | 2 of 56 (`sum_b`) | 0.30% (3<-7 xnor at 0.5 ns) | 0.00% (5 sum_b at DC) |
+| 24d | tt_025C_1v80 | 12 | 11 | 11 | 11 | 1 | 5 of 56 (`sum_b`, `xnor`, `xor`) | 2.05% (1<-6 SUM at 1 ns) | 0.00% (5 xor at DC) |
+| 24d | ss_100C_1v60 | 33 | 15 | 11 | 10 | 0 | 4 of 56 (`sum_b`, `xor`) | 1.93% (5<-7 SUM at 1 ns) | 0.00% (5 xor at DC) |
 
 The worst output reading at each time, the one furthest from its rail, as k<-j node level
 in % of vdd (k node level at DC):
@@ -544,10 +559,10 @@ in % of vdd (k node level at DC):
 | 26 | tt_025C_1v80 | 3<-1 SUM 4.1 | 2<-1 SUM 100.0 | 2<-1 SUM 100.0 | 2<-1 SUM 100.0 | 0 SUM 0.0 |
 | 26 | ss_100C_1v60 | 6<-5 SUM 105.1 | 1<-3 SUM 100.0 | 0<-5 COUT 0.0 | 2<-0 SUM 100.0 | 1 COUT 0.0 |
 | 24a | tt_025C_1v80 | 4<-5 COUT 100.1 | 4<-7 COUT 100.1 | 4<-5 COUT 100.1 | 3<-2 COUT 39.1 | 3 COUT 100.0 |
-| 24a | ss_100C_1v60 | 0<-2 SUM 105.6 | 4<-6 COUT 100.1 | 4<-7 COUT 100.1 | 3<-0 COUT 22.1 | 3 COUT 100.0 |
-| 24b | tt_025C_1v80 | 6<-4 COUT 0.4 | 6<-4 COUT 2.0 | 6<-4 COUT 5.5 | 6<-4 COUT 62.1 | 6 COUT 100.0 |
-| 24b | ss_100C_1v60 | 6<-2 SUM 105.8 | 6<-4 COUT 1.1 | 6<-4 COUT 3.9 | 6<-4 COUT 79.5 | 6 COUT 100.0 |
-| 24c | tt_025C_1v80 | 2<-0 SUM 0.1 | 2<-0 SUM 1.8 | 2<-0 SUM 5.0 | 2<-0 SUM 61.8 | 2 SUM 100.0 |
+| 24a | ss_100C_1v60 | 0<-2 SUM 105.6 | 4<-6 COUT 100.1 | 4<-7 COUT 100.1 | 3<-0 COUT 22.1 | 4 COUT 0.0 |
+| 24b | tt_025C_1v80 | 6<-4 COUT 0.4 | 6<-4 COUT 2.0 | 6<-4 COUT 5.5 | 6<-4 COUT 62.1 | 0 SUM 0.0 |
+| 24b | ss_100C_1v60 | 6<-2 SUM 105.8 | 6<-4 COUT 1.1 | 6<-4 COUT 3.9 | 6<-4 COUT 79.5 | 1 COUT 0.0 |
+| 24c | tt_025C_1v80 | 2<-0 SUM 0.1 | 2<-0 SUM 1.8 | 2<-0 SUM 5.0 | 2<-0 SUM 61.8 | 0 SUM 0.0 |
 | 24c | ss_100C_1v60 | 3<-1 SUM 102.2 | 2<-0 SUM 0.8 | 2<-0 SUM 3.4 | 2<-0 SUM 78.8 | 2 SUM 100.0 |
 | 24d | tt_025C_1v80 | 1<-3 SUM -0.0 | 0<-4 SUM 100.0 | 0<-1 SUM 100.0 | 0<-1 SUM 100.0 | 1 SUM 0.0 |
 | 24d | ss_100C_1v60 | 6<-2 SUM 105.2 | 1<-2 SUM -0.0 | 1<-2 SUM -0.0 | 0<-5 SUM 100.0 | 1 SUM 100.0 |
@@ -558,14 +573,14 @@ The worst inner-node reading at each time:
 |---|---|---|---|---|---|---|
 | 26 | tt_025C_1v80 | 3<-1 sum_b 81.9 | 3<-1 xor 100.0 | 5<-3 nand 100.0 | 5<-3 nand 100.0 | 7 sum_b 0.0 |
 | 26 | ss_100C_1v60 | 3<-1 xnor 102.7 | 1<-3 cout_b 98.8 | 4<-2 b_b 100.0 | 4<-2 b_b 100.0 | 1 sum_b 0.0 |
-| 24a | tt_025C_1v80 | 4<-5 cout_b 0.2 | 4<-5 cout_b 13.0 | 4<-5 cout_b 31.0 | 3<-2 cout_b 44.5 | 3 cout_b 26.9 |
-| 24a | ss_100C_1v60 | 4<-5 cout_b -6.4 | 4<-5 cout_b -1.3 | 4<-5 cout_b 6.1 | 3<-0 cout_b 46.5 | 3 cout_b 22.6 |
-| 24b | tt_025C_1v80 | 6<-4 cout_b 53.1 | 6<-4 cout_b 49.0 | 6<-4 cout_b 46.9 | 6<-4 cout_b 43.2 | 6 cout_b 25.0 |
-| 24b | ss_100C_1v60 | 3<-1 xnor 98.6 | 6<-4 cout_b 51.6 | 6<-4 cout_b 48.5 | 6<-4 cout_b 44.0 | 6 cout_b 18.4 |
-| 24c | tt_025C_1v80 | 2<-0 sum_b 54.9 | 2<-0 sum_b 49.4 | 2<-0 sum_b 47.1 | 2<-0 sum_b 43.3 | 2 sum_b 25.0 |
-| 24c | ss_100C_1v60 | 3<-1 xnor 102.0 | 2<-0 sum_b 52.5 | 2<-0 sum_b 48.8 | 2<-0 sum_b 44.0 | 2 sum_b 20.1 |
+| 24a | tt_025C_1v80 | 4<-5 cout_b 0.2 | 4<-5 cout_b 13.0 | 4<-5 cout_b 31.0 | 3<-2 cout_b 44.5 | 3 cout_b 22.3 |
+| 24a | ss_100C_1v60 | 4<-5 cout_b -6.4 | 4<-5 cout_b -1.3 | 4<-5 cout_b 6.1 | 3<-0 cout_b 46.5 | 5 nand 82.0 |
+| 24b | tt_025C_1v80 | 6<-4 cout_b 53.1 | 6<-4 cout_b 49.0 | 6<-4 cout_b 46.9 | 6<-4 cout_b 43.2 | 1 cout_b 94.9 |
+| 24b | ss_100C_1v60 | 3<-1 xnor 98.6 | 6<-4 cout_b 51.6 | 6<-4 cout_b 48.5 | 6<-4 cout_b 44.0 | 1 cout_b 99.8 |
+| 24c | tt_025C_1v80 | 2<-0 sum_b 54.9 | 2<-0 sum_b 49.4 | 2<-0 sum_b 47.1 | 2<-0 sum_b 43.3 | 2 sum_b 11.9 |
+| 24c | ss_100C_1v60 | 3<-1 xnor 102.0 | 2<-0 sum_b 52.5 | 2<-0 sum_b 48.8 | 2<-0 sum_b 44.0 | 2 sum_b 11.7 |
 | 24d | tt_025C_1v80 | 0<-2 sum_b -0.1 | 0<-2 sum_b -0.0 | 0<-2 sum_b -0.0 | 0<-2 sum_b 0.1 | 1 xnor 0.4 |
-| 24d | ss_100C_1v60 | 1<-3 sum_b 101.3 | 0<-2 sum_b -0.1 | 0<-2 sum_b -0.0 | 1<-6 sum_b 99.6 | 1 sum_b 22.6 |
+| 24d | ss_100C_1v60 | 1<-3 sum_b 101.3 | 0<-2 sum_b -0.1 | 0<-2 sum_b -0.0 | 1<-6 sum_b 99.6 | 1 sum_b 20.4 |
 
 ## PMOS type of fa_gdi_1 (schematic)
 
@@ -573,7 +588,7 @@ The template allows only `sky130_fd_pr__pfet_01v8_hvt` in a cell, so this sectio
 of the schematic alone. The schematic of `fa_gdi_1` ran as drawn, and again with every PMOS
 turned into another type at that type's shortest length, with the NMOS devices unchanged.
 The runs are part of the run of this page (`tclsh study/gdi_levels.tcl doc/study/gdi-levels.md fa_gdifull_1=cells/fa_gdifull_1/fa_gdifull_1.cdl`, commit
-611d20c), on the bench above.
+0a32141), on the bench above.
 
 | PMOS | L (um) | netlist | transistors |
 |---|---|---|---|
@@ -583,28 +598,52 @@ The runs are part of the run of this page (`tclsh study/gdi_levels.tcl doc/study
 
 A weak 1 is a high level that an NMOS passes, directly or through a multiplexer, and a weak 0
 a low level that a PMOS passes. The states of each are in the first table of this page. The
-table gives the output misses as in the forms section, and the lowest and highest DC level
-of the weak 1s and of the weak 0s on the inner nodes, in % of vdd.
+table gives the output misses, the step check and the gmin check as in the forms section,
+and the lowest and highest DC level of the weak 1s and of the weak 0s on the inner nodes,
+in % of vdd.
 
-| PMOS | corner | 0.5 ns | 1 ns | 1.8 ns | 10 ns | DC | weak 1s at DC | weak 0s at DC | step check |
-|---|---|---|---|---|---|---|---|---|---|
-| `sky130_fd_pr__pfet_01v8_hvt` | tt_025C_1v80 | 35 | 26 | 25 | 17 | 0 | 76.9 (5 sum_b) to 80.5 (5 nand) | 24.0 (2 nor) to 27.5 (2 sum_b) | 0.22% (4<-3 COUT at 1.8 ns) |
-| `sky130_fd_pr__pfet_01v8_hvt` | ss_100C_1v60 | 46 | 39 | 30 | 6 | 0 | 79.9 (5 sum_b) to 84.3 (5 nand) | 16.9 (2 nor) to 23.2 (2 sum_b) | 0.16% (5<-4 SUM at 1.8 ns) |
-| `sky130_fd_pr__pfet_01v8` | tt_025C_1v80 | 40 | 11 | 0 | 0 | 0 | 76.9 (5 sum_b) to 97.2 (1 cout_b) | 11.5 (2 nor) to 20.4 (1 sum_b) | 0.26% (6<-7 SUM at 1 ns) |
-| `sky130_fd_pr__pfet_01v8` | ss_100C_1v60 | 43 | 31 | 28 | 0 | 0 | 79.7 (5 sum_b) to 100.0 (1 cout_b) | 4.9 (6 cout_b) to 21.0 (1 sum_b) | 0.29% (3<-6 SUM at 1 ns) |
-| `sky130_fd_pr__pfet_01v8_lvt` | tt_025C_1v80 | 31 | 22 | 8 | 0 | 0 | 76.9 (5 sum_b) to 100.0 (1 cout_b) | 6.0 (2 nor) to 17.1 (3 cout_b) | 0.31% (4<-7 COUT at 1 ns) |
-| `sky130_fd_pr__pfet_01v8_lvt` | ss_100C_1v60 | 51 | 27 | 23 | 18 | 0 | 79.0 (5 sum_b) to 100.0 (1 cout_b) | 2.3 (6 cout_b) to 19.1 (3 cout_b) | 0.18% (3<-4 COUT at 0.5 ns) |
+| PMOS | corner | 0.5 ns | 1 ns | 1.8 ns | 10 ns | DC | weak 1s at DC | weak 0s at DC | step check | gmin check |
+|---|---|---|---|---|---|---|---|---|---|---|
+| `sky130_fd_pr__pfet_01v8_hvt` | tt_025C_1v80 | 35 | 26 | 25 | 17 | 0 | 84.0 (6 sum_b) to 98.5 (5 nand) | 1.3 (6 cout_b) to 21.4 (3 xnor) | 0.22% (4<-3 COUT at 1.8 ns) | 0.01% (3 sum_b at DC) |
+| `sky130_fd_pr__pfet_01v8_hvt` | ss_100C_1v60 | 46 | 39 | 30 | 6 | 0 | 81.9 (6 sum_b) to 99.8 (1 cout_b) | 0.1 (6 cout_b) to 18.2 (1 sum_b) | 0.16% (5<-4 SUM at 1.8 ns) | 0.00% (5 xor at DC) |
+| `sky130_fd_pr__pfet_01v8` | tt_025C_1v80 | 40 | 11 | 0 | 0 | 0 | 83.8 (6 sum_b) to 100.0 (1 cout_b) | 1.2 (6 cout_b) to 20.3 (1 sum_b) | 0.26% (6<-7 SUM at 1 ns) | 0.00% (2 sum_b at DC) |
+| `sky130_fd_pr__pfet_01v8` | ss_100C_1v60 | 43 | 31 | 28 | 0 | 0 | 81.5 (6 sum_b) to 100.0 (1 cout_b) | 0.0 (6 cout_b) to 21.0 (1 sum_b) | 0.29% (3<-6 SUM at 1 ns) | 0.00% (6 cout_b at DC) |
+| `sky130_fd_pr__pfet_01v8_lvt` | tt_025C_1v80 | 31 | 22 | 8 | 0 | 0 | 82.3 (5 sum_b) to 100.0 (1 cout_b) | 0.5 (6 cout_b) to 17.1 (3 cout_b) | 0.31% (4<-7 COUT at 1 ns) | 0.00% (6 cout_b at DC) |
+| `sky130_fd_pr__pfet_01v8_lvt` | ss_100C_1v60 | 51 | 27 | 23 | 18 | 0 | 80.1 (5 sum_b) to 100.0 (1 cout_b) | 0.0 (6 cout_b) to 19.1 (3 cout_b) | 0.18% (3<-4 COUT at 0.5 ns) | 0.00% (6 cout_b at DC) |
 
 The worst output reading at each time:
 
 | PMOS | corner | 0.5 ns | 1 ns | 1.8 ns | 10 ns | DC |
 |---|---|---|---|---|---|---|
-| `sky130_fd_pr__pfet_01v8_hvt` | tt_025C_1v80 | 4<-3 COUT 100.1 | 4<-3 COUT 100.2 | 3<-0 COUT -0.0 | 2<-0 SUM 37.1 | 2 SUM 100.0 |
-| `sky130_fd_pr__pfet_01v8_hvt` | ss_100C_1v60 | 0<-7 SUM 104.7 | 4<-3 COUT 100.1 | 4<-3 COUT 100.1 | 3<-0 COUT 60.3 | 2 SUM 100.0 |
-| `sky130_fd_pr__pfet_01v8` | tt_025C_1v80 | 4<-5 COUT 100.4 | 6<-7 SUM 75.1 | 2<-0 SUM 92.6 | 5<-1 SUM 1.2 | 5 SUM 0.0 |
-| `sky130_fd_pr__pfet_01v8` | ss_100C_1v60 | 4<-6 COUT 100.2 | 4<-5 COUT 100.2 | 6<-7 SUM 97.6 | 5<-1 SUM 5.0 | 5 SUM 0.0 |
-| `sky130_fd_pr__pfet_01v8_lvt` | tt_025C_1v80 | 4<-7 COUT 100.4 | 6<-2 SUM 64.0 | 5<-1 SUM 24.1 | 5<-1 SUM 4.9 | 5 SUM 0.5 |
-| `sky130_fd_pr__pfet_01v8_lvt` | ss_100C_1v60 | 0<-7 SUM 105.8 | 4<-7 COUT 100.0 | 4<-7 COUT 93.0 | 5<-1 SUM 50.2 | 5 SUM 0.5 |
+| `sky130_fd_pr__pfet_01v8_hvt` | tt_025C_1v80 | 4<-3 COUT 100.1 | 4<-3 COUT 100.2 | 3<-0 COUT -0.0 | 2<-0 SUM 37.1 | 1 SUM 100.0 |
+| `sky130_fd_pr__pfet_01v8_hvt` | ss_100C_1v60 | 0<-7 SUM 104.7 | 4<-3 COUT 100.1 | 4<-3 COUT 100.1 | 3<-0 COUT 60.3 | 6 SUM 0.0 |
+| `sky130_fd_pr__pfet_01v8` | tt_025C_1v80 | 4<-5 COUT 100.4 | 6<-7 SUM 75.1 | 2<-0 SUM 92.6 | 5<-1 SUM 1.2 | 6 SUM 0.0 |
+| `sky130_fd_pr__pfet_01v8` | ss_100C_1v60 | 4<-6 COUT 100.2 | 4<-5 COUT 100.2 | 6<-7 SUM 97.6 | 5<-1 SUM 5.0 | 6 SUM 0.0 |
+| `sky130_fd_pr__pfet_01v8_lvt` | tt_025C_1v80 | 4<-7 COUT 100.4 | 6<-2 SUM 64.0 | 5<-1 SUM 24.1 | 5<-1 SUM 4.9 | 5 SUM 0.2 |
+| `sky130_fd_pr__pfet_01v8_lvt` | ss_100C_1v60 | 0<-7 SUM 105.8 | 4<-7 COUT 100.0 | 4<-7 COUT 93.0 | 5<-1 SUM 50.2 | 5 SUM 0.4 |
+
+## DC levels and gmin
+
+Every operating point on this page was solved at gmin 1e-18 and again at 1e-19, after the
+transient, and every DC level in the tables above is the one at 1e-18. A level that moves by
+more than 1% of vdd between the two is not settled by gmin. The largest move of any DC level is
+0.07% of vdd (fa_gdi_1, tt_025C_1v80, 5 xor at DC).
+Every DC level is settled by gmin.
+
+The weak levels of `fa_gdi_1` were also solved at ngspice's default gmin (1e-12 S). The
+table gives the lowest and highest DC level of its weak 1s and weak 0s on the inner nodes
+at each gmin, in % of vdd.
+
+| netlist read as | corner | weak 1s, default gmin | weak 1s, gmin 1e-18 | weak 0s, default gmin | weak 0s, gmin 1e-18 |
+|---|---|---|---|---|---|
+| fa_gdi_1 | tt_025C_1v80 | 76.9 (5 sum_b) to 80.4 (5 nand) | 83.8 (6 sum_b) to 98.7 (1 cout_b) | 24.1 (2 nor) to 27.5 (2 sum_b) | 0.1 (6 cout_b) to 21.3 (1 sum_b) |
+| fa_gdi_1 | ss_100C_1v60 | 80.6 (6 sum_b) to 96.2 (5 nand) | 81.7 (6 sum_b) to 98.6 (5 nand) | 8.6 (2 nor) to 23.4 (2 sum_b) | 3.5 (2 nor) to 20.9 (1 sum_b) |
+| fa_gdi_1 with pfet_01v8_hvt (schematic) | tt_025C_1v80 | 76.9 (5 sum_b) to 80.5 (5 nand) | 84.0 (6 sum_b) to 98.5 (5 nand) | 24.0 (2 nor) to 27.5 (2 sum_b) | 1.3 (6 cout_b) to 21.4 (3 xnor) |
+| fa_gdi_1 with pfet_01v8_hvt (schematic) | ss_100C_1v60 | 79.9 (5 sum_b) to 84.3 (5 nand) | 81.9 (6 sum_b) to 99.8 (1 cout_b) | 16.9 (2 nor) to 23.2 (2 sum_b) | 0.1 (6 cout_b) to 18.2 (1 sum_b) |
+| fa_gdi_1 with pfet_01v8 (schematic) | tt_025C_1v80 | 76.9 (5 sum_b) to 97.2 (1 cout_b) | 83.8 (6 sum_b) to 100.0 (1 cout_b) | 11.5 (2 nor) to 20.4 (1 sum_b) | 1.2 (6 cout_b) to 20.3 (1 sum_b) |
+| fa_gdi_1 with pfet_01v8 (schematic) | ss_100C_1v60 | 79.7 (5 sum_b) to 100.0 (1 cout_b) | 81.5 (6 sum_b) to 100.0 (1 cout_b) | 4.9 (6 cout_b) to 21.0 (1 sum_b) | 0.0 (6 cout_b) to 21.0 (1 sum_b) |
+| fa_gdi_1 with pfet_01v8_lvt (schematic) | tt_025C_1v80 | 76.9 (5 sum_b) to 100.0 (1 cout_b) | 82.3 (5 sum_b) to 100.0 (1 cout_b) | 6.0 (2 nor) to 17.1 (3 cout_b) | 0.5 (6 cout_b) to 17.1 (3 cout_b) |
+| fa_gdi_1 with pfet_01v8_lvt (schematic) | ss_100C_1v60 | 79.0 (5 sum_b) to 100.0 (1 cout_b) | 80.1 (5 sum_b) to 100.0 (1 cout_b) | 2.3 (6 cout_b) to 19.1 (3 cout_b) | 0.0 (6 cout_b) to 19.1 (3 cout_b) |
 
 ## Context
 
@@ -623,8 +662,10 @@ The design review's review of results (L4) reports a schematic probe on a roughe
 which the 26-transistor form of `fa_gdifull_1` missed no output at 10 ns at tt and ss, and
 every 24-transistor form missed 4 to 13 outputs. The SKAFA architecture (Known risks) reports
 that the outputs of `fa_gdi_1` with `pfet_01v8` passed at both corners, and that its
-NMOS-passed weak 1s sat at 77-83% of vdd at DC with any PMOS type. Where those figures and
-this page differ, the figures of this page's bench stand.
+NMOS-passed weak 1s sat at 77-83% of vdd at DC with any PMOS type. Those DC levels were solved
+at ngspice's default gmin, and the section on DC levels and gmin sets this bench's weak levels
+at the default beside those at 1e-18. Where those figures and this page differ, the figures of
+this page's bench stand.
 
 The paper ranks its cell against other full adders. That ranking is context only and sets no
 mark here.
@@ -642,6 +683,6 @@ nodes carry no junction capacitance or junction leakage, and no wiring, so a dra
 settle more slowly. The lvt PMOS runs at L 0.35 um, its shortest, so it differs from the
 other types in length as well as in threshold.
 
-At DC a weak node is held by subthreshold and leakage currents alone, so its DC level also
-depends on ngspice's minimum conductance (gmin), which the bench leaves at its default of
-1e-12 S.
+A DC level solved at gmin 1e-18 still holds that conductance across every junction, and the
+check at 1e-19 shows how far it moves the level. The transient readings keep the default gmin
+of 1e-12 S, so a weak node's transient level holds the pull of that conductance as well.
