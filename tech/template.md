@@ -123,17 +123,18 @@ output pads widen over the PMOS row to reach an x track, as `tpl::pin` requires.
 cell's pairing of the NAND and NOR devices on A, with the rail pair in one column and
 the pair on b_b in another. The two XOR devices on A share a third column. The six
 partner devices come in pairs with different gates (B with B_bar, xor with xnor), so
-no pair can share a straight column, and each partner is drawn as a half column
-instead. Its poly runs from its own diffusion to its own head, and the other row's
-diffusion continues under or over that head.
+no pair can share a straight column. Five partners are drawn as half columns instead.
+A half column's poly runs from its own diffusion to its own head, and the other row's
+diffusion continues under or over that head. The XOR partner PMOS on B needs no head
+of its own (see below).
 
 | island | column | gate | PMOS | NMOS |
 |---|---|---|---|---|
-| 1 | B0 | B | B_bar inverter (b_b to VPWR) | B_bar inverter (b_b to VGND) |
-| 1 | B1 | B | NAND partner (VPWR to nand) | NOR partner (VGND to nor) |
 | 1 | A1 | A | NAND (VPWR to nand) | NOR (VGND to nor) |
+| 1 | B1 | B | NAND partner (VPWR to nand) | NOR partner (VGND to nor) |
+| 1 | B0 | B | B_bar inverter (b_b to VPWR) | B_bar inverter (b_b to VGND) |
+| 2 | lane | B | XOR partner (A to xor) | |
 | 2 | half | B_bar | | XOR partner (A to xor) |
-| 2 | half | B | XOR partner (A to xor) | |
 | 2 | A2 | A | XOR (B to xor) | XOR (b_b to xor) |
 | 2 | A3 | A | NOR (b_b to nor) | NAND (b_b to nand) |
 | 2 | half | xnor | | carry partner (nand to cout_b) |
@@ -146,7 +147,14 @@ diffusion continues under or over that head.
 | 4 | | cout_b, sum_b | output inverters | output inverters |
 
 B0 and B1 share one head over their rail node, and A2 and A3 share one head between
-them. The PMOS row of island 2 breaks at the B node, and the NMOS row of island 3 breaks
+them. B0 ends island 1 so that the XOR partner PMOS on B can reach it. That device's
+poly leaves the PMOS row downward and runs left at y 1.26 to 1.41 um, 0.075 um below
+the PMOS diffusion, past the b_b crossing and the break into B0's gate. The B_bar half
+stands 0.42 um to its right, so that its head keeps 0.21 um from that poly. The XNOR
+inverter's head sits 0.125 um left of its column, over its rail node, so that the xnor
+node can cross the head row right beside the column.
+
+The PMOS row of island 2 breaks at the B node, and the NMOS row of island 3 breaks
 between xnor and xor. A net that joins both rows crosses the head row on li1 at a node
 that is at least 0.34 um from every head. These crossings carry b_b (twice), A, xor,
 xnor, cout_b, sum_b, CIN and both outputs. The node right of A3 holds nor in the PMOS
@@ -155,19 +163,25 @@ its net's run on the far side.
 
 | net | met1 y (um) | joins |
 |---|---|---|
-| b_b | 2.21 | island 1's left node, island 2's b_b node and the B_bar half's head |
+| b_b | 2.21 | island 1's right node, island 2's b_b node and the B_bar half's head |
 | nand | 1.87 | PMOS of island 1, NMOS right of A3, the carry mux's outer node |
 | nor | 0.51 | NMOS of island 1, PMOS right of A3, the carry mux's outer node |
 | xor | 1.53 | the XOR node, every xor head and the sum mux's NMOS source |
 | xnor | 2.21 | the inverter's node and both xnor heads |
 | cout_b | 0.85 | the carry mux's node and the COUT inverter's head |
 | sum_b | 0.51 | the sum mux's node and the SUM inverter's head |
-| B (pin) | 0.85 | both B heads and the XOR's B node |
+| B (pin) | 0.85 | the B head and the XOR's B node |
 | A (pin) | 1.19 | both A heads and the XOR partners' A node |
 | CIN (pin) | 1.19 | both CIN heads and the sum partners' CIN node |
 
 Vias on neighbouring met1 tracks need 0.14 um between their pads in x as well as in y,
 because Magic checks the corner as a square. A head next to a crossing therefore takes
 its via two tracks away from the crossing's via. This sets the order of the halves in
-each pair and of the two contacts right of A3. The cell is 27 sites wide, against the 16 of the stretch target. The
-half columns, each a head pitch of 0.48 um for one device, and the crossings set the width.
+each pair and of the two contacts right of A3.
+
+The cell is 26 sites wide, against the 16 of the stretch target. The half columns, each
+a head pitch of 0.48 um for one device, and the crossings set the width. A split column
+(a PMOS and an NMOS with different gates on one x, each poly stepping to a head on its
+own side) is not used. Each of its heads lies 0.42 um from the column, so the next
+column on either side must stand 0.84 um away unless it carries the same gate, and the
+node between them cannot cross the head row.
