@@ -9,7 +9,8 @@ finding of the reviews has a fix in the plan, and each row below names the test 
 run that shows it. Row C1 was found while the characteriser landed, rows A1-A4
 while the first adders were drawn, and rows A5-A13 while ``fa_gdi_1`` was drawn.
 Rows L1-L3, U1, U3 and U5 come from the review of results and the fourth review,
-and rows A14-A20 were found while those were repaired. Where a row has no fix, it
+rows A14-A20 were found while those were repaired, and rows A21-A25 while
+``fa_gdifull_1`` was drawn. Where a row has no fix, it
 says why. Where the fix has not landed, the row gives the step of the order of work and
 the row of ``signoff/pending`` that keeps it open, and you replace both with the
 test name when it lands. A test is named by its file and test name, a run by its
@@ -710,6 +711,77 @@ figure is biased or a budget is at risk, and L that the finding is noted only.
        with its SHA-1.
      - ``tests/gdi_levels.test`` gdi-probe-1 and gdi-page-3 (each failed before
        the fix).
+   * - A21
+     - Every 24-transistor reduction of the full-swing GDI adder misses outputs
+       at the checks' read times, so the 26-transistor form is the smallest
+       that holds.
+     - On the driven schematic bench (kit ``buf_1`` drivers, kit ``inv_1``
+       loads, the 56 ordered changes), output misses of 112 at 1.8 ns, tt / ss:
+       without the NAND and NOR partners 8 / 8, without the carry partners
+       4 / 4, without the sum partner 13 / 12, without the XOR partner 11 / 11.
+       The 26-transistor form has none at 1, 1.8 and 10 ns and at DC at either
+       corner.
+     - H
+     - ``fa_gdifull_1`` is drawn from the 26-transistor form. After extraction
+       it passes ``logic``, ``liberty`` and ``arcs`` at both corners and its
+       four locked cascade swing rows.
+     - ``tclsh study/gdi_levels.tcl doc/study/gdi-levels.md
+       fa_gdifull_1=cells/fa_gdifull_1/fa_gdifull_1.cdl`` (section "Forms of
+       fa_gdifull_1"); ``signoff run signoff/skafa.toml`` (``make test``).
+   * - A22
+     - The full-swing GDI adder is 26 sites wide, against the 16 of the kit's
+       ``fa_1`` and of the stretch row.
+     - Each of the six partners pairs with a device of another gate (B with
+       B_bar, xor with xnor), so no pair shares a straight gate column. Drawn as
+       half columns, each takes a head pitch of 0.48 um in the one head row, and
+       every net that joins both rows crosses that row 0.34 um from each head.
+       A column order with split columns (two heads on one column) came out
+       wider than 12.42 um when worked through column by column, because a
+       split column's heads sit 0.42 um either side of it.
+     - M
+     - None that lands here: the cell is drawn at 26 sites (11.96 um,
+       32.53 um^2), one site under the first draw. The XOR partner's PMOS runs
+       its poly into the B_bar inverter's gate, so it needs no head. Getting
+       to 25 sites would need a full redraw of the order and its wiring, so
+       the width stays on the pending list as ``unmet:width_fa_gdifull_1``.
+     - ``signoff run signoff/skafa.toml``, stretch row ``width_fa_gdifull_1``.
+   * - A23
+     - A weak node's DC level was set by ngspice's default gmin, so the levels
+       study and the plan's weak 1s at 77-83% of vdd at DC rested on the
+       1e-12 S placed across each junction.
+     - The drawn ``fa_gdi_1`` schematic at tt: ``nand`` in state 5 reads 80.5%
+       of vdd at the default gmin and 98.5% at 1e-18 S. On the extracted cell
+       at tt the weak 1s span 76.9-80.4% at the default and 83.8-98.7% at
+       1e-18 S. The measurement holds over the plan's figure.
+     - M
+     - Each state's operating point is solved at gmin 1e-18 S and again at
+       1e-19 S, and a level that moves by more than 1% of vdd is named as not
+       settled; the largest move on the page is 0.07%. The transient keeps its
+       settings, because ngspice applies an ``option`` line to the analyses
+       after it only. The default-gmin levels stay in one table for comparison.
+     - ``tests/gdi_levels.test`` gdi-gmin-1 to gdi-gmin-10;
+       ``tests/gdi_levels.sim.test`` gdi-run-2.
+   * - A24
+     - The showcase flow test passed on a route made before a cell was added.
+     - With ``fa_gdifull_1`` in ``blocks/showcase.v`` and the route left from
+       before, ``flow-showcase-u70`` passed, because it read the routed design
+       and not the cells it should hold.
+     - M
+     - ``flow-showcase-cells`` counts each cell's instances in the routed
+       netlist against the showcase's Verilog and needs every cell under
+       ``cells/``.
+     - ``tests/flow.sim.test`` flow-showcase-cells (failed on the old route).
+   * - A25
+     - The levels study times its reads from the source ramp, so its 0.5 ns
+       column counts outputs that have not switched yet.
+     - The 26-transistor form at ss misses 35 of 112 outputs at 0.5 ns and
+       none at 1 ns; its worst 0.5 ns reading, 105% of vdd on an output that
+       should be low, is an output still at its old level.
+     - L
+     - None: the column is kept, and the page says that each read includes the
+       kit ``buf_1``'s delay. The characteriser's windows are timed from the
+       cell's own input edge, so this column is no read time of a check.
+     - Section "Forms of fa_gdifull_1" of the levels page.
 
 Polarity inverters in ripple8
 -----------------------------

@@ -22,13 +22,13 @@ module fa_gdifull_1 (
     assign COUT = (A & B) | (CIN & (A | B));
     assign SUM = A ^ B ^ CIN;
     specify
-        (A +=> COUT) = (0.409, 0.400);
-        (B +=> COUT) = (0.443, 0.495);
-        (CIN +=> COUT) = (0.171, 0.232);
-        if (!B&!CIN | B&CIN) (A +=> SUM) = (0.385, 0.360);
-        if (!B&CIN | B&!CIN) (A -=> SUM) = (0.290, 0.465);
-        if (!A&!CIN | A&CIN) (B +=> SUM) = (0.417, 0.431);
-        if (!A&CIN | A&!CIN) (B -=> SUM) = (0.361, 0.495);
+        (A +=> COUT) = (0.407, 0.403);
+        (B +=> COUT) = (0.439, 0.493);
+        (CIN +=> COUT) = (0.171, 0.231);
+        if (!B&!CIN | B&CIN) (A +=> SUM) = (0.382, 0.358);
+        if (!B&CIN | B&!CIN) (A -=> SUM) = (0.291, 0.462);
+        if (!A&!CIN | A&CIN) (B +=> SUM) = (0.414, 0.427);
+        if (!A&CIN | A&!CIN) (B -=> SUM) = (0.359, 0.490);
         if (!A&!B | A&B) (CIN +=> SUM) = (0.186, 0.195);
         if (!A&B | A&!B) (CIN -=> SUM) = (0.128, 0.093);
     endspecify
