@@ -13,7 +13,11 @@ inverters drive its true outputs (`COUT`, `SUM`). A GDI node passes a weak level
 outputs can settle away from the rails. The settled levels of its cascades are listed with
 the other cells' below.
 
-This page sets the three beside the kit's `sky130_fd_sc_hd__fa_1`, the adder you would otherwise use.
+`fa_gdifull_1` keeps that structure and adds a pass device of the other type wherever a GDI
+node would pass a weak level, so that every node reaches a rail. Its XNOR is an inverter
+of XOR, which gives it 26 transistors.
+
+This page sets the four beside the kit's `sky130_fd_sc_hd__fa_1`, the adder you would otherwise use.
 Every figure is read from a view or a sign-off result, and none is simulated for this page.
 
 | figure | read from |
@@ -26,9 +30,9 @@ Every figure is read from a view or a sign-off result, and none is simulated for
 | cascade stage delays and levels | spec values and spec check of the last `signoff run signoff/skafa.toml` in the work tree |
 | cells and figures held open | `signoff/pending` |
 
-The page was made at commit 322f76b by `make doc/study/adders.md`.
+The page was made at commit 58b67ca by `make doc/study/adders.md`.
 The kit reference was written by `make reference` and read from
-`lib/reference/kit__tt_025C_1v80.lib` (commit 322f76b) and `lib/reference/kit__ss_100C_1v60.lib` (commit 322f76b).
+`lib/reference/kit__tt_025C_1v80.lib` (commit 6d272d0) and `lib/reference/kit__ss_100C_1v60.lib` (commit 6d272d0).
 
 ## Cells
 
@@ -37,6 +41,7 @@ The kit reference was written by `make reference` and read from
 | `fa_mirror_1` | COUT_N, SUM_N | 24 | 14 | 17.52 | usable | usable |
 | `fa_ccmos_1` | COUT, SUM | 28 | 17 | 21.27 | usable | usable |
 | `fa_gdi_1` | COUT, SUM | 18 | 17 | 21.27 | `dont_use` | `dont_use` |
+| `fa_gdifull_1` | COUT, SUM | 26 | 26 | 32.53 | usable | usable |
 | `sky130_fd_sc_hd__fa_1` | COUT, SUM | 28 | 16 | 20.02 | usable | usable |
 
 `fa_gdi_1` is marked `dont_use` in SKAFA's Liberty at tt_025C_1v80 and ss_100C_1v60,
@@ -61,7 +66,7 @@ than the kit's models give on its extracted cell (design review, L2).
 
 | rows marked | cells | characterised by | netlist |
 |---|---|---|---|
-| SKAFA's, on `signoff/skafa.toml` R and C | `fa_mirror_1`, `fa_ccmos_1` and `fa_gdi_1` | SKAFA's characteriser | `signoff extract signoff/skafa.toml`, R and C |
+| SKAFA's, on `signoff/skafa.toml` R and C | `fa_mirror_1`, `fa_ccmos_1`, `fa_gdi_1` and `fa_gdifull_1` | SKAFA's characteriser | `signoff extract signoff/skafa.toml`, R and C |
 | SKAFA's, on `signoff/reference.toml` R and C | `sky130_fd_sc_hd__fa_1` | SKAFA's characteriser, by `make reference` | `signoff extract signoff/reference.toml`, R and C |
 | the kit's own tables | `sky130_fd_sc_hd__fa_1` | the kit's characterisation | the kit's own |
 
@@ -72,6 +77,7 @@ At tt_025C_1v80 (tt, 1.80 V, 25 C):
 | `fa_mirror_1` | SKAFA's, on `signoff/skafa.toml` R and C | CIN fall to COUT_N rise | 351 | 399 | A fall to SUM_N fall (when `!B&CIN \| B&!CIN`) | 586 | 219 |
 | `fa_ccmos_1` | SKAFA's, on `signoff/skafa.toml` R and C | CIN fall to COUT fall | 345 | 101 | A fall to SUM rise (when `!B&CIN \| B&!CIN`) | 507 | 151 |
 | `fa_gdi_1` (`dont_use`) | SKAFA's, on `signoff/skafa.toml` R and C | CIN rise to COUT rise | 13764 | 16307 | A fall to SUM rise (when `!B&CIN \| B&!CIN`) | 22635 | 32972 |
+| `fa_gdifull_1` | SKAFA's, on `signoff/skafa.toml` R and C | CIN fall to COUT fall | 269 | 87 | A rise to SUM fall (when `!B&CIN \| B&!CIN`) | 499 | 87 |
 | `sky130_fd_sc_hd__fa_1` | SKAFA's, on `signoff/reference.toml` R and C | CIN fall to COUT fall | 480 | 124 | A fall to SUM rise (when `!B&CIN \| B&!CIN`) | 701 | 152 |
 | `sky130_fd_sc_hd__fa_1` | the kit's own tables | CIN fall to COUT fall | 429 | 108 | A fall to SUM rise | 598 | 117 |
 
@@ -82,6 +88,7 @@ At ss_100C_1v60 (ss, 1.60 V, 100 C):
 | `fa_mirror_1` | SKAFA's, on `signoff/skafa.toml` R and C | CIN fall to COUT_N rise | 482 | 544 | A fall to SUM_N fall (when `!B&CIN \| B&!CIN`) | 892 | 334 |
 | `fa_ccmos_1` | SKAFA's, on `signoff/skafa.toml` R and C | CIN fall to COUT fall | 496 | 144 | A fall to SUM rise (when `!B&CIN \| B&!CIN`) | 757 | 207 |
 | `fa_gdi_1` (`dont_use`) | SKAFA's, on `signoff/skafa.toml` R and C | CIN rise to COUT rise | 14361 | 9860 | A fall to SUM rise (when `!B&CIN \| B&!CIN`) | 14511 | 8180 |
+| `fa_gdifull_1` | SKAFA's, on `signoff/skafa.toml` R and C | CIN fall to COUT fall | 390 | 127 | A rise to SUM fall (when `!B&CIN \| B&!CIN`) | 757 | 128 |
 | `sky130_fd_sc_hd__fa_1` | SKAFA's, on `signoff/reference.toml` R and C | CIN fall to COUT fall | 790 | 189 | A fall to SUM rise (when `!B&CIN \| B&!CIN`) | 1171 | 212 |
 | `sky130_fd_sc_hd__fa_1` | the kit's own tables | CIN fall to COUT fall | 914 | 212 | A fall to SUM rise | 1225 | 191 |
 
@@ -101,6 +108,7 @@ give (design review, L2).
 | `fa_mirror_1` | SKAFA's, on `signoff/skafa.toml` R and C | 0.004023 | 0.01327 |
 | `fa_ccmos_1` | SKAFA's, on `signoff/skafa.toml` R and C | 0.006936 | 0.02363 |
 | `fa_gdi_1` | SKAFA's, on `signoff/skafa.toml` R and C | 0.4132 (`dont_use`) | 0.2558 (`dont_use`) |
+| `fa_gdifull_1` | SKAFA's, on `signoff/skafa.toml` R and C | 0.0184 | 0.0567 |
 | `sky130_fd_sc_hd__fa_1` | SKAFA's, on `signoff/reference.toml` R and C | 0.0087 | 0.01671 |
 | `sky130_fd_sc_hd__fa_1` | the kit's own tables | 0.007299 | 9.699 |
 
@@ -179,6 +187,26 @@ The kit's `sky130_fd_sc_hd__fa_1` has no cascade bench, so its cascades were not
 | stage 7 | 104 ps | not measured (no value in the signoff run) | 163 ps | not measured (no value in the signoff run) |
 | chain | 890 ps | not measured (no value in the signoff run) | 1393 ps | not measured (no value in the signoff run) |
 
+| `cascade4_fa_gdifull_1` | tt_025C_1v80 rise | tt_025C_1v80 fall | ss_100C_1v60 rise | ss_100C_1v60 fall |
+|---|---|---|---|---|
+| stage 0 | 247 ps | 268 ps | 380 ps | 418 ps |
+| stage 1 | 247 ps | 274 ps | 377 ps | 422 ps |
+| stage 2 | 247 ps | 274 ps | 377 ps | 422 ps |
+| stage 3 | 174 ps | 232 ps | 274 ps | 358 ps |
+| chain | 915 ps | 1046 ps | 1408 ps | 1620 ps |
+
+| `cascade8_fa_gdifull_1` | tt_025C_1v80 rise | tt_025C_1v80 fall | ss_100C_1v60 rise | ss_100C_1v60 fall |
+|---|---|---|---|---|
+| stage 0 | 247 ps | 268 ps | 380 ps | 418 ps |
+| stage 1 | 247 ps | 274 ps | 377 ps | 422 ps |
+| stage 2 | 247 ps | 274 ps | 377 ps | 422 ps |
+| stage 3 | 247 ps | 274 ps | 377 ps | 422 ps |
+| stage 4 | 247 ps | 274 ps | 377 ps | 422 ps |
+| stage 5 | 247 ps | 274 ps | 377 ps | 422 ps |
+| stage 6 | 247 ps | 274 ps | 377 ps | 422 ps |
+| stage 7 | 174 ps | 232 ps | 274 ps | 358 ps |
+| chain | 1903 ps | 2141 ps | 2915 ps | 3306 ps |
+
 | `sky130_fd_sc_hd__fa_1` | tt_025C_1v80 | ss_100C_1v60 |
 |---|---|---|
 | every stage | not run | not run |
@@ -200,6 +228,10 @@ high level and the highest low level, in % of vdd. The bar is that of the signof
 | `fa_gdi_1` | 4 | highest low | -5 to 10 | 100.2 (pending) | 100.0 (pending) |
 | `fa_gdi_1` | 8 | lowest high | at least 90 | 0.0 (pending) | 0.2 (pending) |
 | `fa_gdi_1` | 8 | highest low | -5 to 10 | 100.2 (pending) | 100.0 (pending) |
+| `fa_gdifull_1` | 4 | lowest high | at least 90 | 100.0 | 100.0 |
+| `fa_gdifull_1` | 4 | highest low | -5 to 10 | 0.0 | 0.0 |
+| `fa_gdifull_1` | 8 | lowest high | at least 90 | 100.0 | 100.0 |
+| `fa_gdifull_1` | 8 | highest low | -5 to 10 | 0.0 | 0.0 |
 
 These rows of `signoff/pending` list the figures marked pending or not measured as open items.
 
@@ -218,7 +250,7 @@ input inverted, the same cell gives a true carry and a true sum. Stage 0 takes t
 CIN and gives an inverted carry, so stage 1 takes A and B through kit `inv_1` cells and gives
 a true carry, and the stages alternate from there. No inverter sits in the carry path. Each
 stage that takes true inputs gives an inverted sum, which takes an `inv_1` to make it true,
-and the last carry out must be true as well. `fa_ccmos_1`, `fa_gdi_1` and the kit's cell need no
+and the last carry out must be true as well. `fa_ccmos_1`, `fa_gdi_1`, `fa_gdifull_1` and the kit's cell need no
 inverter. The design review asked for block figures with every polarity inverter counted
 (second review, S3).
 
@@ -231,4 +263,5 @@ the kit `inv_1`'s LEF area (3.7536 um^2).
 | `fa_mirror_1` | 8 | 4 | 0 | 185.18 | +15.6% |
 | `fa_ccmos_1` | 0 | 0 | 0 | 170.16 | +6.3% |
 | `fa_gdi_1` | 0 | 0 | 0 | 170.16 | +6.3% |
+| `fa_gdifull_1` | 0 | 0 | 0 | 260.25 | +62.5% |
 | `sky130_fd_sc_hd__fa_1` | 0 | 0 | 0 | 160.15 | reference |
