@@ -7,13 +7,13 @@ candidate is drawn as a real `unithd` row cell that abuts the kit's
 placed and routed in real blocks, and its pins' on-grid access points are counted.
 
 Built so far: the row template (`tech/`), the gates `aoi21_1` and `oai21_1`, the
-adders `fa_mirror_1`, `fa_ccmos_1` and the GDI adder `fa_gdi_1` (each with schematic,
-Magic Tcl layout, pin-only LEF, Liberty at tt and ss and Verilog with `specify`
-delays; `fa_gdi_1` is `dont_use`), the characteriser (`char/`), the kit references
-characterised the same way (`make reference`, `lib/reference/`), the 4- and 8-stage
-cascade benches of the three adders (`benches/`), the GDI levels study (`study/`),
-and the showcase block routed with all five cells among kit cells (`blocks/`,
-`flow/`). Everything else the plan holds is listed, with its reason, in
+adders `fa_mirror_1`, `fa_ccmos_1`, the GDI adder `fa_gdi_1` and its full-swing form
+`fa_gdifull_1` (each with schematic, Magic Tcl layout, pin-only LEF, Liberty at tt and
+ss and Verilog with `specify` delays; `fa_gdi_1` is `dont_use`), the characteriser
+(`char/`), the kit references characterised the same way (`make reference`,
+`lib/reference/`), the 4- and 8-stage cascade benches of the four adders
+(`benches/`), the GDI levels study (`study/`), and the showcase block routed with all
+six cells among kit cells (`blocks/`, `flow/`). Everything else the plan holds is listed, with its reason, in
 `signoff/pending`.
 
 ## Adders
@@ -37,6 +37,7 @@ Liberty is given in the last row for reference only.
 | `fa_mirror_1` | 24 | 14 | 17.52 | 351 | 586 | 185.18, with 12 `inv_1` |
 | `fa_ccmos_1` | 28 | 17 | 21.27 | 345 | 507 | 170.16 |
 | `fa_gdi_1` (`dont_use`) | 18 | 17 | 21.27 | 13764 | 22635 | 170.16 |
+| `fa_gdifull_1` | 26 | 26 | 32.53 | 269 | 499 | 260.25 |
 | kit `fa_1`, SKAFA's characteriser | 28 | 16 | 20.02 | 480 | 701 | 160.15 |
 | kit `fa_1`, the kit's own Liberty | | | | 429 | 598 | |
 
@@ -63,6 +64,17 @@ in `signoff/pending`, each with the records of three attempts under
 node 1 ns and 10 ns after each of the 56 input changes, and at DC. The cell is one
 site wider than the kit's `fa_1` (the design review, row A5).
 
+`fa_gdifull_1` keeps the GDI stages and the two multiplexers on CIN and adds a pass
+device of the other type wherever a GDI node would pass a weak level, with XNOR made by
+an inverter of XOR. Every node then reaches a rail, and each 24-transistor reduction
+of it misses outputs at the checks' read times (the levels study's forms section; the
+design review, row A21). It passes every check at both corners, and its cascades meet
+the locked swing rows. It is the fastest adder here on the carry, 269 ps against the
+kit `fa_1`'s 480 ps at tt and 390 ps against 790 ps at ss, measured the same way, and
+the largest: 26 sites, because each of its six partner devices pairs with a device on
+another gate and needs a head of its own (the design review, row A22). Its leakage is
+about twice the kit cell's at tt and three times at ss (`doc/study/adders.md`).
+
 ## Gates
 
 Both gates are one site wider than the kit's `a21oi_1` and `o21ai_1`, so that every
@@ -71,7 +83,7 @@ the table entry that the Verilog models use (slew 0.0531329 ns, load 0.00608965 
 an entry of both grids). SKAFA's rows and the kit rows marked "SKAFA's
 characteriser" come from `lib/skafa__CORNER.lib` and `lib/reference/kit__CORNER.lib`,
 both written by SKAFA's characteriser on netlists extracted with R and C (`make
-reference` on commit ef7dd54). The rows marked "kit's own" are read from the kit's
+reference`, whose Liberty was last renewed on commit 6d272d0). The rows marked "kit's own" are read from the kit's
 `sky130_fd_sc_hd__CORNER.lib`.
 
 | cell | corner | sites | area (um^2) | A1 to Y rise / fall (ps) | B1 to Y rise / fall (ps) | leakage (nW) |
