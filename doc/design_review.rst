@@ -774,14 +774,18 @@ figure is biased or a budget is at risk, and L that the finding is noted only.
    * - A25
      - The levels study times its reads from the source ramp, so its 0.5 ns
        column counts outputs that have not switched yet.
-     - The 26-transistor form at ss misses 35 of 112 outputs at 0.5 ns and
-       none at 1 ns; its worst 0.5 ns reading, 105% of vdd on an output that
-       should be low, is an output still at its old level.
+     - The 26-transistor schematic at ss misses 35 of 112 outputs at 0.5 ns
+       and none at 1 ns; its worst 0.5 ns reading, 105% of vdd on an output
+       that should be low, is an output still at its old level. The extracted
+       ``fa_gdifull_1`` misses 37 (tt) and 73 (ss) at 0.5 ns, 0 and 10 at
+       1 ns, and none at 1.8 ns, 10 ns or DC; its 1 ns misses at ss are
+       outputs still moving towards their rails.
      - L
      - None: the column is kept, and the page says that each read includes the
        kit ``buf_1``'s delay. The characteriser's windows are timed from the
        cell's own input edge, so this column is no read time of a check.
-     - Section "Forms of fa_gdifull_1" of the levels page.
+     - Sections "Forms of fa_gdifull_1" and "fa_gdi_1 beside fa_gdifull_1"
+       of the levels page (``make doc/study/gdi-levels.md``).
 
 Polarity inverters in ripple8
 -----------------------------

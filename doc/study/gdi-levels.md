@@ -100,21 +100,22 @@ Levels are in % of vdd. They are set against the swing of the cascade rows (high
 
 | item | value |
 |---|---|
-| command | `tclsh study/gdi_levels.tcl doc/study/gdi-levels.md fa_gdifull_1=cells/fa_gdifull_1/fa_gdifull_1.cdl` |
-| date | 2026-12-20 18:48 UTC |
-| commit | 0a32141 |
+| command | `make doc/study/gdi-levels.md` |
+| date | 2026-12-20 19:13 UTC |
+| commit | 3f99a6d |
 | simulator | ngspice-45, one thread, batch mode |
 | output | `build/study/gdi-levels/NETLIST/CORNER/`: `deck.sp`, `deck.log` (stdout), `deck.err` (stderr), and the check run in `check/` |
 | corner tt_025C_1v80 | tt, 1.80 V, 25 C |
 | corner ss_100C_1v60 | ss, 1.60 V, 100 C |
-| wall time | 667 s for 40 ngspice runs, 2 at once |
+| wall time | 687 s for 40 ngspice runs, 2 at once |
 
 The netlists, each named by its SHA-1:
 
 | netlist | SHA-1 | read as |
 |---|---|---|
 | `build/extracted/fa_gdi_1.spice` | `a8423ab9f22d3a5bf9d10d75d5e090305d704fda` | fa_gdi_1 |
-| `cells/fa_gdifull_1/fa_gdifull_1.cdl` | `07e2164f05a3e66e546094dd2aa4c7374a989a4e` | fa_gdifull_1 (schematic), form 26 (schematic) |
+| `build/extracted/fa_gdifull_1.spice` | `00d9588b079e2b23c410a6150ddcfa2433f8b988` | fa_gdifull_1 |
+| `cells/fa_gdifull_1/fa_gdifull_1.cdl` | `07e2164f05a3e66e546094dd2aa4c7374a989a4e` | form 26 (schematic) |
 | `benches/probes/fa_gdifull_forms.cdl` | `7da28bb7132cd861fea2d926201fbe5d5d6d7191` | form 24a (schematic), form 24b (schematic), form 24c (schematic), form 24d (schematic) |
 | `cells/fa_gdi_1/fa_gdi_1.cdl` | `5085edc02a871e88ef659102c9e548cef0b06409` | fa_gdi_1 with pfet_01v8_hvt (schematic) |
 | `build/study/gdi-levels/pmos-pfet_01v8/fa_gdi_1.cdl` | `e51e6b7c95c38e1abeab88b9d7df54d20143d4e7` | fa_gdi_1 with pfet_01v8 (schematic) |
@@ -126,19 +127,16 @@ The wall time of each transient and of its check run, with 2 runs at once:
 
 | netlist read as | tt_025C_1v80 | ss_100C_1v60 |
 |---|---|---|
-| fa_gdi_1 | 30 s (check run 62 s) | 31 s (check run 61 s) |
-| fa_gdifull_1 (schematic) | 22 s (check run 37 s) | 19 s (check run 44 s) |
-| form 26 (schematic) | 21 s (check run 41 s) | 24 s (check run 42 s) |
-| form 24a (schematic) | 22 s (check run 44 s) | 24 s (check run 42 s) |
-| form 24b (schematic) | 23 s (check run 45 s) | 23 s (check run 41 s) |
-| form 24c (schematic) | 24 s (check run 41 s) | 22 s (check run 40 s) |
-| form 24d (schematic) | 21 s (check run 43 s) | 25 s (check run 39 s) |
-| fa_gdi_1 with pfet_01v8_hvt (schematic) | 19 s (check run 34 s) | 20 s (check run 36 s) |
-| fa_gdi_1 with pfet_01v8 (schematic) | 20 s (check run 37 s) | 21 s (check run 39 s) |
-| fa_gdi_1 with pfet_01v8_lvt (schematic) | 20 s (check run 35 s) | 22 s (check run 38 s) |
-
-This page was made from `cells/fa_gdifull_1/fa_gdifull_1.cdl`, not from the extracted `fa_gdifull_1`,
-so its figures of `fa_gdifull_1` hold for that netlist alone.
+| fa_gdi_1 | 26 s (check run 54 s) | 25 s (check run 56 s) |
+| fa_gdifull_1 | 43 s (check run 103 s) | 46 s (check run 106 s) |
+| form 26 (schematic) | 25 s (check run 53 s) | 26 s (check run 49 s) |
+| form 24a (schematic) | 23 s (check run 47 s) | 20 s (check run 32 s) |
+| form 24b (schematic) | 19 s (check run 39 s) | 26 s (check run 28 s) |
+| form 24c (schematic) | 15 s (check run 26 s) | 14 s (check run 29 s) |
+| form 24d (schematic) | 18 s (check run 37 s) | 15 s (check run 26 s) |
+| fa_gdi_1 with pfet_01v8_hvt (schematic) | 25 s (check run 29 s) | 16 s (check run 28 s) |
+| fa_gdi_1 with pfet_01v8 (schematic) | 15 s (check run 27 s) | 16 s (check run 31 s) |
+| fa_gdi_1 with pfet_01v8_lvt (schematic) | 17 s (check run 31 s) | 17 s (check run 32 s) |
 
 You rebuild this page with `make doc/study/gdi-levels.md`, which first extracts `fa_gdi_1`,
 `fa_gdifull_1` and the two kit cells where needed. It is not part of CI. To try another netlist
@@ -155,8 +153,8 @@ readings at DC (7 nodes in 8 states) that miss it.
 |---|---|---|---|---|---|---|---|
 | fa_gdi_1 | tt_025C_1v80 | 43 | 30 | 26 | 23 | 0 | 12 of 56 (`sum_b`, `cout_b`, `nand`, `nor`, `xnor`, `xor`) |
 | fa_gdi_1 | ss_100C_1v60 | 64 | 45 | 41 | 18 | 0 | 8 of 56 (`sum_b`, `xnor`, `xor`) |
-| fa_gdifull_1 (schematic) | tt_025C_1v80 | 0 | 0 | 0 | 0 | 0 | 0 of 56 |
-| fa_gdifull_1 (schematic) | ss_100C_1v60 | 35 | 0 | 0 | 0 | 0 | 0 of 56 |
+| fa_gdifull_1 | tt_025C_1v80 | 37 | 0 | 0 | 0 | 0 | 0 of 56 |
+| fa_gdifull_1 | ss_100C_1v60 | 73 | 10 | 0 | 0 | 0 | 0 of 56 |
 
 ## Levels of fa_gdi_1 at tt_025C_1v80
 
@@ -338,14 +336,14 @@ Every miss, as k<-j node level (k node level at DC):
 | DC | `xor` | 2 of 8 | 0 xor 19.3, 1 xor 20.9 |
 | DC | `b_b` | 0 of 8 | none |
 
-## Levels of fa_gdifull_1 (schematic) at tt_025C_1v80
+## Levels of fa_gdifull_1 at tt_025C_1v80
 
-Process tt, 1.80 V, 25 C. With a 20 ps step limit, no reading moved by more than 0.09% of vdd (4<-1 xor at 0.5 ns).
+Process tt, 1.80 V, 25 C. With a 20 ps step limit, no reading moved by more than 0.20% of vdd (2<-1 xnor at 0.5 ns).
 From gmin 1e-18 to 1e-19, no DC level moved by more than 0.00% of vdd (6 nand at DC).
 
 | output readings | taken | missing the swing |
 |---|---|---|
-| 0.5 ns after a change | 112 | 0 |
+| 0.5 ns after a change | 112 | 37 |
 | 1 ns after a change | 112 | 0 |
 | 1.8 ns after a change | 112 | 0 |
 | 10 ns after a change | 112 | 0 |
@@ -356,41 +354,41 @@ that gave it, where k<-j is state k entered from state j. Levels past the swing 
 
 | node | 0.5 ns lowest high | 0.5 ns highest low | 1 ns lowest high | 1 ns highest low | 1.8 ns lowest high | 1.8 ns highest low | 10 ns lowest high | 10 ns highest low | DC lowest high | DC highest low |
 |---|---|---|---|---|---|---|---|---|---|---|
-| SUM | 98.1 (2<-0) | 4.1 (3<-1) | 100.0 (2<-1) | 0.0 (3<-0) | 100.0 (2<-1) | 0.0 (3<-0) | 100.0 (2<-1) | 0.0 (3<-6) | 100.0 (1) | 0.0 (0) |
-| COUT | 99.8 (6<-4) | 0.7 (1<-3) | 100.0 (5<-2) | 0.0 (0<-7) | 100.0 (5<-2) | 0.0 (0<-7) | 100.0 (5<-2) | 0.0 (0<-7) | 100.0 (3) | 0.0 (0) |
-| `sum_b` | **81.9** (3<-1) | 2.7 (1<-3) | 100.0 (0<-5) | 0.0 (1<-3) | 100.0 (0<-5) | 0.0 (4<-2) | 100.0 (0<-5) | 0.0 (1<-2) | 100.0 (0) | 0.0 (7) |
-| `cout_b` | **83.7** (1<-3) | 0.9 (6<-4) | 100.0 (1<-3) | 0.0 (5<-4) | 100.0 (1<-4) | 0.0 (5<-4) | 100.0 (1<-4) | 0.0 (5<-4) | 100.0 (0) | 0.0 (6) |
-| `nand` | 99.7 (2<-0) | 0.8 (6<-4) | 100.0 (5<-3) | 0.0 (7<-1) | 100.0 (5<-3) | 0.0 (7<-5) | 100.0 (5<-3) | 0.0 (7<-5) | 100.0 (0) | 0.0 (6) |
-| `nor` | **88.0** (1<-3) | 0.3 (3<-1) | 100.0 (1<-3) | 0.0 (4<-2) | 100.0 (1<-4) | 0.0 (4<-2) | 100.0 (1<-4) | 0.0 (4<-2) | 100.0 (0) | 0.0 (5) |
-| `xnor` | 96.4 (6<-4) | 0.7 (3<-1) | 100.0 (1<-4) | 0.0 (3<-6) | 100.0 (1<-4) | 0.0 (3<-6) | 100.0 (1<-4) | 0.0 (3<-6) | 100.0 (0) | 0.0 (3) |
-| `xor` | **84.1** (3<-1) | 2.5 (1<-3) | 100.0 (3<-1) | 0.0 (1<-3) | 100.0 (2<-4) | 0.0 (1<-4) | 100.0 (5<-7) | 0.0 (1<-4) | 100.0 (2) | 0.0 (7) |
-| `b_b` | 93.8 (1<-3) | 0.5 (6<-4) | 100.0 (1<-3) | 0.0 (2<-1) | 100.0 (5<-3) | 0.0 (7<-1) | 100.0 (0<-7) | 0.0 (7<-1) | 100.0 (0) | 0.0 (7) |
+| SUM | **-1.5** (7<-5) | **103.1** (0<-4) | 100.0 (1<-3) | 0.0 (3<-1) | 100.0 (2<-0) | 0.0 (6<-2) | 100.0 (2<-0) | 0.0 (0<-3) | 100.0 (1) | 0.0 (0) |
+| COUT | **-0.5** (6<-2) | **101.2** (1<-3) | 100.0 (6<-4) | 0.1 (1<-3) | 100.0 (7<-2) | 0.0 (1<-3) | 100.0 (7<-2) | 0.0 (4<-3) | 100.0 (3) | 0.0 (0) |
+| `sum_b` | **-4.5** (6<-4) | **93.7** (2<-0) | 97.2 (3<-1) | 1.2 (1<-3) | 100.0 (3<-1) | 0.0 (1<-3) | 100.0 (0<-1) | 0.0 (1<-0) | 100.0 (0) | 0.0 (7) |
+| `cout_b` | **25.4** (1<-3) | **59.7** (6<-4) | 90.7 (1<-3) | 0.5 (6<-4) | 99.9 (1<-3) | 0.0 (6<-4) | 100.0 (0<-5) | 0.0 (5<-4) | 100.0 (0) | 0.0 (6) |
+| `nand` | **55.0** (3<-7) | **13.1** (6<-1) | 99.8 (1<-3) | 0.4 (6<-4) | 100.0 (1<-3) | 0.0 (6<-1) | 100.0 (2<-0) | 0.0 (6<-1) | 100.0 (0) | 0.0 (6) |
+| `nor` | **29.2** (1<-3) | **14.2** (3<-1) | 92.4 (1<-3) | 0.1 (3<-1) | 99.9 (1<-3) | 0.0 (7<-5) | 100.0 (1<-6) | 0.0 (3<-0) | 100.0 (0) | 0.0 (5) |
+| `xnor` | **39.8** (7<-5) | **102.3** (3<-1) | 98.9 (6<-4) | 0.1 (3<-1) | 100.0 (0<-3) | 0.0 (4<-5) | 100.0 (7<-3) | 0.0 (4<-5) | 100.0 (0) | 0.0 (3) |
+| `xor` | **34.8** (3<-1) | **25.7** (1<-3) | 96.1 (3<-1) | 1.1 (1<-3) | 100.0 (3<-1) | 0.0 (1<-3) | 100.0 (2<-0) | 0.0 (6<-1) | 100.0 (2) | 0.0 (7) |
+| `b_b` | **87.1** (1<-3) | **10.4** (7<-5) | 95.7 (1<-3) | 0.3 (6<-4) | 100.0 (1<-3) | 0.0 (6<-4) | 100.0 (0<-6) | 0.0 (3<-6) | 100.0 (0) | 0.0 (7) |
 
 The worst state at each time is the reading furthest from its rail:
 
 | time | worst output | worst inner node |
 |---|---|---|
-| 0.5 ns | 3<-1 SUM 4.1 | 3<-1 sum_b 81.9 |
-| 1 ns | 2<-1 SUM 100.0 | 3<-1 xor 100.0 |
-| 1.8 ns | 2<-1 SUM 100.0 | 5<-3 nand 100.0 |
-| 10 ns | 2<-1 SUM 100.0 | 5<-3 nand 100.0 |
+| 0.5 ns | 0<-4 SUM 103.1 | 6<-4 sum_b -4.5 |
+| 1 ns | 1<-3 COUT 0.1 | 1<-3 cout_b 90.7 |
+| 1.8 ns | 2<-0 SUM 100.0 | 1<-3 cout_b 99.9 |
+| 10 ns | 2<-0 SUM 100.0 | 0<-1 sum_b 100.0 |
 | DC | 0 SUM 0.0 | 7 sum_b 0.0 |
 
-The lowest level read on any node is 3<-2 b_b -0.0 at 0.5 ns, and the highest 3<-2 xor 100.3 at 0.5 ns.
+The lowest level read on any node is 6<-4 sum_b -4.5 at 0.5 ns, and the highest 0<-4 SUM 103.1 at 0.5 ns.
 
 Every miss, as k<-j node level (k node level at DC):
 
 | time | node | misses | readings |
 |---|---|---|---|
-| 0.5 ns | SUM | 0 of 56 | none |
-| 0.5 ns | COUT | 0 of 56 | none |
-| 0.5 ns | `sum_b` | 1 of 56 | 3<-1 sum_b 81.9 |
-| 0.5 ns | `cout_b` | 2 of 56 | 1<-3 cout_b 83.7, 1<-5 cout_b 89.3 |
-| 0.5 ns | `nand` | 0 of 56 | none |
-| 0.5 ns | `nor` | 1 of 56 | 1<-3 nor 88.0 |
-| 0.5 ns | `xnor` | 0 of 56 | none |
-| 0.5 ns | `xor` | 1 of 56 | 3<-1 xor 84.1 |
-| 0.5 ns | `b_b` | 0 of 56 | none |
+| 0.5 ns | SUM | 27 of 56 | 2<-0 SUM -0.5, 0<-2 SUM 101.0, 3<-0 SUM 19.8, 0<-3 SUM 23.8, 4<-0 SUM 0.4, 0<-4 SUM 103.1, 7<-0 SUM 66.2, 2<-1 SUM -0.6, 1<-2 SUM 20.9, 3<-1 SUM 100.7, 1<-3 SUM -1.1, 4<-1 SUM 60.8, 5<-1 SUM 92.8, 1<-5 SUM 32.8, 2<-7 SUM 10.7, 6<-2 SUM 100.5, 2<-6 SUM 0.7, 7<-2 SUM 42.3, 3<-7 SUM 90.6, 6<-3 SUM 102.0, 7<-3 SUM 1.6, 6<-4 SUM 100.4, 4<-6 SUM 73.9, 7<-4 SUM 3.1, 5<-7 SUM 53.2, 6<-5 SUM 101.4, 7<-5 SUM -1.5 |
+| 0.5 ns | COUT | 10 of 56 | 3<-0 COUT 81.7, 5<-0 COUT 68.8, 6<-0 COUT 50.3, 3<-1 COUT 62.8, 1<-3 COUT 101.2, 5<-1 COUT 13.1, 1<-5 COUT 99.2, 6<-1 COUT 29.4, 6<-2 COUT -0.5, 6<-4 COUT 0.1 |
+| 0.5 ns | `sum_b` | 33 of 56 | 2<-0 sum_b 93.7, 0<-2 sum_b 4.2, 3<-0 sum_b 46.7, 0<-3 sum_b 52.5, 4<-0 sum_b 38.1, 0<-4 sum_b 34.1, 0<-5 sum_b 86.2, 7<-0 sum_b 11.0, 2<-1 sum_b 76.3, 1<-2 sum_b 25.6, 3<-1 sum_b 31.7, 1<-3 sum_b 43.6, 4<-1 sum_b 22.4, 1<-4 sum_b 11.2, 5<-1 sum_b 42.2, 1<-5 sum_b 21.5, 6<-1 sum_b 89.1, 2<-7 sum_b 26.3, 3<-2 sum_b 88.8, 5<-2 sum_b 88.0, 6<-2 sum_b -2.4, 2<-6 sum_b 36.7, 7<-2 sum_b 21.2, 3<-7 sum_b 45.3, 3<-4 sum_b 87.6, 6<-3 sum_b 27.4, 7<-3 sum_b 34.3, 5<-4 sum_b 88.9, 6<-4 sum_b -4.5, 7<-4 sum_b 32.5, 5<-7 sum_b 55.5, 6<-5 sum_b 15.4, 7<-5 sum_b 47.5 |
+| 0.5 ns | `cout_b` | 22 of 56 | 0<-3 cout_b 88.1, 6<-0 cout_b 13.2, 1<-7 cout_b 68.2, 1<-2 cout_b 80.5, 3<-1 cout_b 28.5, 1<-3 cout_b 25.4, 1<-4 cout_b 89.3, 5<-1 cout_b 19.6, 1<-5 cout_b 43.6, 6<-1 cout_b 17.8, 1<-6 cout_b 61.4, 2<-7 cout_b 75.8, 2<-3 cout_b 85.2, 2<-5 cout_b 81.8, 6<-2 cout_b 53.6, 2<-6 cout_b 78.2, 3<-7 cout_b 19.8, 4<-3 cout_b 84.9, 4<-7 cout_b 77.8, 4<-5 cout_b 86.1, 6<-4 cout_b 59.7, 4<-6 cout_b 80.3 |
+| 0.5 ns | `nand` | 10 of 56 | 6<-0 nand 10.4, 3<-1 nand 64.3, 6<-1 nand 13.1, 2<-7 nand 89.3, 6<-2 nand 10.6, 2<-6 nand 89.7, 3<-7 nand 55.0, 7<-3 nand 11.5, 7<-4 nand 11.3, 7<-5 nand 12.5 |
+| 0.5 ns | `nor` | 12 of 56 | 0<-2 nor 89.1, 0<-3 nor 82.8, 0<-6 nor 89.9, 1<-7 nor 79.0, 1<-2 nor 84.0, 3<-1 nor 14.2, 1<-3 nor 29.2, 5<-1 nor 11.0, 1<-5 nor 53.3, 1<-6 nor 79.9, 3<-7 nor 10.2, 0<-7 nor 89.1 |
+| 0.5 ns | `xnor` | 24 of 56 | 2<-0 xnor 92.4, 0<-2 xnor 74.4, 3<-0 xnor 40.1, 0<-3 xnor 78.9, 4<-0 xnor 21.2, 0<-4 xnor 81.4, 2<-1 xnor 74.3, 1<-2 xnor 55.8, 3<-1 xnor 102.3, 1<-3 xnor 43.5, 4<-1 xnor 16.8, 1<-4 xnor 89.4, 5<-1 xnor 65.4, 1<-5 xnor 74.2, 6<-2 xnor 69.6, 2<-6 xnor 15.6, 7<-2 xnor 60.4, 3<-7 xnor 84.3, 6<-3 xnor 78.3, 7<-3 xnor 48.4, 6<-4 xnor 58.5, 7<-4 xnor 48.1, 6<-5 xnor 75.1, 7<-5 xnor 39.8 |
+| 0.5 ns | `xor` | 23 of 56 | 2<-0 xor 55.1, 3<-0 xor 66.5, 4<-0 xor 67.6, 5<-0 xor 71.4, 2<-1 xor 57.1, 1<-2 xor 20.2, 3<-1 xor 34.8, 1<-3 xor 25.7, 4<-1 xor 64.7, 5<-1 xor 55.3, 1<-5 xor 17.9, 2<-7 xor 70.0, 2<-6 xor 70.8, 7<-2 xor 16.4, 3<-7 xor 54.1, 3<-6 xor 84.8, 7<-3 xor 21.7, 4<-7 xor 84.7, 4<-6 xor 83.8, 7<-4 xor 20.6, 5<-7 xor 71.4, 5<-6 xor 88.9, 7<-5 xor 22.9 |
+| 0.5 ns | `b_b` | 5 of 56 | 0<-3 b_b 89.4, 1<-7 b_b 89.6, 1<-3 b_b 87.1, 1<-5 b_b 87.2, 7<-5 b_b 10.4 |
 | 1 ns | SUM | 0 of 56 | none |
 | 1 ns | COUT | 0 of 56 | none |
 | 1 ns | `sum_b` | 0 of 56 | none |
@@ -428,15 +426,15 @@ Every miss, as k<-j node level (k node level at DC):
 | DC | `xor` | 0 of 8 | none |
 | DC | `b_b` | 0 of 8 | none |
 
-## Levels of fa_gdifull_1 (schematic) at ss_100C_1v60
+## Levels of fa_gdifull_1 at ss_100C_1v60
 
-Process ss, 1.60 V, 100 C. With a 20 ps step limit, no reading moved by more than 0.61% of vdd (0<-4 SUM at 0.5 ns).
-From gmin 1e-18 to 1e-19, no DC level moved by more than 0.00% of vdd (6 cout_b at DC).
+Process ss, 1.60 V, 100 C. With a 20 ps step limit, no reading moved by more than 0.34% of vdd (0<-5 COUT at 0.5 ns).
+From gmin 1e-18 to 1e-19, no DC level moved by more than 0.00% of vdd (1 sum_b at DC).
 
 | output readings | taken | missing the swing |
 |---|---|---|
-| 0.5 ns after a change | 112 | 35 |
-| 1 ns after a change | 112 | 0 |
+| 0.5 ns after a change | 112 | 73 |
+| 1 ns after a change | 112 | 10 |
 | 1.8 ns after a change | 112 | 0 |
 | 10 ns after a change | 112 | 0 |
 | at DC | 16 | 0 |
@@ -446,50 +444,50 @@ that gave it, where k<-j is state k entered from state j. Levels past the swing 
 
 | node | 0.5 ns lowest high | 0.5 ns highest low | 1 ns lowest high | 1 ns highest low | 1.8 ns lowest high | 1.8 ns highest low | 10 ns lowest high | 10 ns highest low | DC lowest high | DC highest low |
 |---|---|---|---|---|---|---|---|---|---|---|
-| SUM | **-1.5** (4<-0) | **105.1** (6<-5) | 100.0 (1<-3) | 0.0 (3<-1) | 100.0 (2<-0) | 0.0 (3<-1) | 100.0 (2<-0) | 0.0 (3<-1) | 100.0 (1) | 0.0 (6) |
-| COUT | **-2.5** (6<-4) | **102.3** (1<-3) | 100.0 (3<-1) | 0.0 (1<-3) | 100.0 (6<-1) | 0.0 (0<-5) | 100.0 (6<-1) | 0.0 (0<-5) | 100.0 (3) | 0.0 (1) |
-| `sum_b` | **7.9** (6<-4) | **83.9** (2<-0) | 99.6 (3<-1) | 0.4 (1<-3) | 100.0 (3<-6) | 0.0 (7<-3) | 100.0 (3<-6) | 0.0 (7<-3) | 100.0 (0) | 0.0 (1) |
-| `cout_b` | **42.1** (1<-3) | **40.1** (6<-4) | 98.8 (1<-3) | 0.0 (3<-1) | 100.0 (1<-4) | 0.0 (3<-6) | 100.0 (1<-4) | 0.0 (3<-6) | 100.0 (0) | 0.0 (6) |
-| `nand` | **73.1** (3<-1) | **12.8** (6<-4) | 100.0 (1<-3) | 0.0 (6<-4) | 100.0 (4<-2) | 0.0 (7<-3) | 100.0 (4<-2) | 0.0 (7<-3) | 100.0 (0) | 0.0 (6) |
-| `nor` | **64.3** (1<-3) | **14.2** (3<-1) | 99.1 (1<-3) | 0.0 (3<-1) | 100.0 (1<-7) | 0.0 (4<-2) | 100.0 (1<-7) | 0.0 (4<-2) | 100.0 (0) | 0.0 (5) |
-| `xnor` | **72.1** (7<-5) | **102.7** (3<-1) | 100.0 (6<-4) | 0.0 (3<-1) | 100.0 (0<-3) | 0.0 (2<-4) | 100.0 (0<-3) | 0.0 (2<-0) | 100.0 (0) | 0.0 (3) |
-| `xor` | **42.5** (3<-1) | **21.4** (1<-3) | 99.3 (3<-1) | 0.3 (1<-3) | 100.0 (3<-5) | 0.0 (0<-6) | 100.0 (5<-3) | 0.0 (0<-6) | 100.0 (2) | 0.0 (1) |
-| `b_b` | 90.0 (1<-3) | 7.5 (7<-5) | 99.5 (1<-3) | 0.0 (3<-1) | 100.0 (4<-2) | 0.0 (3<-5) | 100.0 (4<-2) | 0.0 (3<-5) | 100.0 (0) | 0.0 (6) |
+| SUM | **-1.0** (7<-0) | **101.4** (3<-7) | **68.1** (2<-0) | **93.0** (3<-1) | 100.0 (1<-3) | 0.0 (6<-4) | 100.0 (2<-3) | 0.0 (6<-3) | 100.0 (1) | 0.0 (5) |
+| COUT | **-2.7** (3<-0) | **103.1** (2<-5) | **76.2** (6<-4) | **91.9** (1<-3) | 100.0 (3<-1) | 0.0 (1<-3) | 100.0 (7<-2) | 0.0 (2<-3) | 100.0 (3) | 0.0 (4) |
+| `sum_b` | **-5.9** (6<-2) | **107.0** (2<-6) | **44.3** (3<-1) | **10.5** (1<-3) | 99.8 (3<-1) | 0.3 (1<-3) | 100.0 (6<-4) | 0.0 (7<-3) | 100.0 (0) | 0.0 (1) |
+| `cout_b` | **-0.5** (1<-3) | **101.0** (5<-1) | **50.0** (1<-3) | 9.5 (6<-4) | 98.0 (1<-3) | 0.1 (6<-4) | 100.0 (0<-6) | 0.0 (3<-2) | 100.0 (0) | 0.0 (6) |
+| `nand` | **45.9** (3<-7) | **62.6** (6<-1) | 95.1 (3<-1) | 6.7 (6<-4) | 100.0 (1<-3) | 0.1 (6<-4) | 100.0 (3<-5) | 0.0 (6<-4) | 100.0 (0) | 0.0 (6) |
+| `nor` | **1.3** (1<-3) | **75.0** (5<-1) | **77.9** (1<-3) | 1.9 (3<-1) | 98.3 (1<-3) | 0.0 (3<-1) | 100.0 (0<-7) | 0.0 (5<-3) | 100.0 (0) | 0.0 (5) |
+| `xnor` | **-4.9** (7<-2) | **106.6** (2<-6) | **84.0** (6<-4) | **33.8** (3<-1) | 99.9 (6<-4) | 0.0 (3<-1) | 100.0 (6<-3) | 0.0 (4<-5) | 100.0 (0) | 0.0 (3) |
+| `xor` | **8.5** (3<-1) | **63.4** (7<-4) | **71.3** (3<-1) | 8.9 (1<-3) | 99.6 (3<-1) | 0.3 (1<-3) | 100.0 (3<-2) | 0.0 (1<-2) | 100.0 (2) | 0.0 (1) |
+| `b_b` | **83.2** (0<-7) | **20.7** (6<-4) | **89.9** (1<-3) | 3.9 (6<-4) | 99.0 (1<-3) | 0.0 (6<-4) | 100.0 (5<-3) | 0.0 (3<-0) | 100.0 (0) | 0.0 (6) |
 
 The worst state at each time is the reading furthest from its rail:
 
 | time | worst output | worst inner node |
 |---|---|---|
-| 0.5 ns | 6<-5 SUM 105.1 | 3<-1 xnor 102.7 |
-| 1 ns | 1<-3 SUM 100.0 | 1<-3 cout_b 98.8 |
-| 1.8 ns | 0<-5 COUT 0.0 | 4<-2 b_b 100.0 |
-| 10 ns | 2<-0 SUM 100.0 | 4<-2 b_b 100.0 |
-| DC | 1 COUT 0.0 | 1 sum_b 0.0 |
+| 0.5 ns | 2<-5 COUT 103.1 | 2<-6 sum_b 107.0 |
+| 1 ns | 3<-1 SUM 93.0 | 3<-1 sum_b 44.3 |
+| 1.8 ns | 1<-3 COUT 0.0 | 1<-3 cout_b 98.0 |
+| 10 ns | 2<-3 SUM 100.0 | 0<-6 cout_b 100.0 |
+| DC | 5 SUM 0.0 | 1 sum_b 0.0 |
 
-The lowest level read on any node is 6<-4 COUT -2.5 at 0.5 ns, and the highest 6<-5 SUM 105.1 at 0.5 ns.
+The lowest level read on any node is 6<-3 cout_b -7.2 at 0.5 ns, and the highest 5<-0 sum_b 107.7 at 0.5 ns.
 
 Every miss, as k<-j node level (k node level at DC):
 
 | time | node | misses | readings |
 |---|---|---|---|
-| 0.5 ns | SUM | 25 of 56 | 2<-0 SUM -0.9, 0<-2 SUM 104.0, 3<-0 SUM 22.8, 4<-0 SUM -1.5, 0<-4 SUM 103.6, 7<-0 SUM 62.0, 2<-1 SUM -1.3, 1<-2 SUM 28.9, 3<-1 SUM 102.1, 1<-3 SUM 4.9, 5<-1 SUM 97.6, 1<-5 SUM 36.0, 2<-7 SUM 25.5, 6<-2 SUM 103.9, 2<-6 SUM 6.1, 7<-2 SUM 59.1, 3<-7 SUM 98.8, 6<-3 SUM 98.5, 7<-3 SUM 25.7, 6<-4 SUM 102.3, 4<-6 SUM 79.4, 7<-4 SUM 19.9, 5<-7 SUM 46.0, 6<-5 SUM 105.1, 7<-5 SUM 5.8 |
-| 0.5 ns | COUT | 10 of 56 | 5<-0 COUT 84.3, 6<-0 COUT 51.1, 3<-1 COUT 64.0, 1<-3 COUT 102.3, 5<-1 COUT 41.4, 1<-5 COUT 98.8, 6<-1 COUT 36.2, 1<-6 COUT 19.1, 6<-2 COUT 5.7, 6<-4 COUT -2.5 |
-| 0.5 ns | `sum_b` | 26 of 56 | 2<-0 sum_b 83.9, 0<-2 sum_b 27.4, 3<-0 sum_b 60.8, 0<-3 sum_b 73.6, 4<-0 sum_b 29.7, 0<-4 sum_b 55.0, 2<-1 sum_b 67.2, 1<-2 sum_b 20.0, 3<-1 sum_b 36.9, 1<-3 sum_b 26.5, 4<-1 sum_b 14.6, 1<-4 sum_b 11.2, 5<-1 sum_b 43.2, 1<-5 sum_b 17.3, 2<-7 sum_b 13.7, 6<-2 sum_b 25.6, 2<-6 sum_b 19.7, 7<-2 sum_b 11.0, 3<-7 sum_b 44.9, 6<-3 sum_b 60.4, 7<-3 sum_b 14.8, 6<-4 sum_b 7.9, 7<-4 sum_b 17.2, 5<-7 sum_b 76.5, 6<-5 sum_b 40.1, 7<-5 sum_b 22.1 |
-| 0.5 ns | `cout_b` | 9 of 56 | 1<-7 cout_b 78.9, 3<-1 cout_b 27.0, 1<-3 cout_b 42.1, 1<-5 cout_b 48.5, 6<-1 cout_b 11.8, 1<-6 cout_b 73.7, 6<-2 cout_b 22.7, 3<-7 cout_b 13.0, 6<-4 cout_b 40.1 |
-| 0.5 ns | `nand` | 4 of 56 | 3<-1 nand 73.1, 6<-2 nand 11.6, 3<-7 nand 86.9, 6<-4 nand 12.8 |
-| 0.5 ns | `nor` | 5 of 56 | 1<-7 nor 85.8, 3<-1 nor 14.2, 1<-3 nor 64.3, 1<-5 nor 81.9, 1<-6 nor 84.5 |
-| 0.5 ns | `xnor` | 17 of 56 | 2<-0 xnor 80.0, 0<-2 xnor 83.6, 0<-3 xnor 87.3, 0<-4 xnor 85.4, 2<-1 xnor 59.0, 1<-2 xnor 88.4, 3<-1 xnor 102.7, 1<-3 xnor 75.6, 5<-1 xnor 45.8, 6<-2 xnor 82.4, 3<-7 xnor 67.7, 6<-3 xnor 85.8, 7<-3 xnor 86.3, 6<-4 xnor 81.5, 7<-4 xnor 83.2, 6<-5 xnor 84.3, 7<-5 xnor 72.1 |
-| 0.5 ns | `xor` | 19 of 56 | 2<-0 xor 65.1, 3<-0 xor 76.9, 4<-0 xor 75.7, 5<-0 xor 79.4, 2<-1 xor 66.9, 1<-2 xor 16.7, 3<-1 xor 42.5, 1<-3 xor 21.4, 4<-1 xor 72.3, 5<-1 xor 66.1, 1<-5 xor 15.0, 2<-7 xor 80.1, 2<-6 xor 80.5, 3<-7 xor 65.0, 7<-3 xor 11.6, 4<-6 xor 90.0, 7<-4 xor 13.2, 5<-7 xor 85.0, 7<-5 xor 16.2 |
-| 0.5 ns | `b_b` | 0 of 56 | none |
-| 1 ns | SUM | 0 of 56 | none |
-| 1 ns | COUT | 0 of 56 | none |
-| 1 ns | `sum_b` | 0 of 56 | none |
-| 1 ns | `cout_b` | 0 of 56 | none |
+| 0.5 ns | SUM | 41 of 56 | 1<-0 SUM 37.9, 0<-1 SUM 49.8, 2<-0 SUM 0.2, 0<-2 SUM 99.8, 4<-0 SUM -0.2, 0<-4 SUM 100.3, 7<-0 SUM -1.0, 2<-1 SUM 56.3, 1<-2 SUM 79.1, 3<-1 SUM 100.4, 1<-3 SUM -0.1, 4<-1 SUM 85.8, 5<-1 SUM 99.9, 1<-5 SUM -0.2, 6<-1 SUM 76.2, 1<-6 SUM -0.1, 2<-7 SUM 22.6, 3<-2 SUM 55.4, 2<-3 SUM 83.8, 5<-2 SUM 64.3, 2<-5 SUM 34.6, 6<-2 SUM 99.7, 2<-6 SUM 0.1, 7<-2 SUM 75.5, 3<-7 SUM 101.4, 4<-3 SUM 68.8, 3<-4 SUM 84.0, 6<-3 SUM 78.8, 7<-3 SUM -0.1, 4<-7 SUM 59.3, 5<-4 SUM 55.2, 4<-5 SUM 83.6, 6<-4 SUM 99.7, 4<-6 SUM -1.0, 7<-4 SUM 60.5, 5<-7 SUM 99.6, 6<-5 SUM 87.5, 7<-5 SUM -0.1, 6<-7 SUM 46.6, 7<-6 SUM 45.7, 0<-7 SUM 16.6 |
+| 0.5 ns | COUT | 32 of 56 | 3<-0 COUT -2.7, 0<-3 COUT 85.5, 5<-0 COUT -0.6, 0<-5 COUT 83.1, 6<-0 COUT -0.5, 0<-6 COUT 38.9, 7<-0 COUT 9.0, 1<-7 COUT 96.4, 3<-1 COUT -1.1, 1<-3 COUT 100.2, 5<-1 COUT -0.2, 1<-5 COUT 101.1, 6<-1 COUT -0.0, 1<-6 COUT 91.2, 7<-1 COUT 14.0, 2<-7 COUT 101.7, 3<-2 COUT 2.2, 2<-3 COUT 102.6, 5<-2 COUT 2.2, 2<-5 COUT 103.1, 6<-2 COUT -0.6, 2<-6 COUT 96.8, 7<-2 COUT 4.5, 4<-3 COUT 102.3, 3<-4 COUT -1.8, 4<-7 COUT 100.5, 5<-4 COUT 1.8, 4<-5 COUT 102.6, 6<-4 COUT -0.6, 4<-6 COUT 89.1, 7<-4 COUT 1.1, 0<-7 COUT 61.7 |
+| 0.5 ns | `sum_b` | 43 of 56 | 1<-0 sum_b 15.3, 0<-1 sum_b 73.0, 2<-0 sum_b 101.7, 0<-2 sum_b -2.5, 3<-0 sum_b 43.4, 0<-3 sum_b 44.9, 4<-0 sum_b 96.9, 0<-4 sum_b -3.0, 0<-5 sum_b 62.7, 7<-0 sum_b 70.9, 2<-1 sum_b 73.0, 1<-2 sum_b 60.6, 3<-1 sum_b 6.4, 1<-3 sum_b 97.1, 4<-1 sum_b 54.1, 1<-4 sum_b 51.7, 5<-1 sum_b 37.0, 1<-5 sum_b 84.8, 6<-1 sum_b 66.1, 1<-6 sum_b 34.5, 2<-7 sum_b 75.0, 3<-2 sum_b 63.3, 5<-2 sum_b 61.4, 2<-5 sum_b 17.1, 6<-2 sum_b -5.9, 2<-6 sum_b 107.0, 7<-2 sum_b 57.0, 3<-7 sum_b 26.8, 3<-4 sum_b 60.0, 6<-3 sum_b 14.0, 3<-6 sum_b 83.9, 7<-3 sum_b 95.1, 4<-7 sum_b 44.7, 5<-4 sum_b 63.3, 6<-4 sum_b -5.1, 4<-6 sum_b 80.7, 7<-4 sum_b 59.3, 5<-7 sum_b 42.2, 6<-5 sum_b 5.6, 7<-5 sum_b 95.8, 6<-7 sum_b 73.6, 7<-6 sum_b 12.3, 0<-7 sum_b 78.0 |
+| 0.5 ns | `cout_b` | 38 of 56 | 2<-0 cout_b 85.0, 3<-0 cout_b 42.5, 0<-3 cout_b 65.3, 5<-0 cout_b 98.2, 0<-5 cout_b 68.6, 6<-0 cout_b 74.5, 0<-6 cout_b 72.2, 7<-0 cout_b 21.0, 1<-7 cout_b 46.5, 2<-1 cout_b 85.6, 1<-2 cout_b 82.9, 3<-1 cout_b 37.8, 1<-3 cout_b -0.5, 5<-1 cout_b 101.0, 1<-5 cout_b 17.3, 6<-1 cout_b 74.7, 1<-6 cout_b 45.7, 7<-1 cout_b 20.8, 2<-7 cout_b 40.6, 3<-2 cout_b 26.4, 2<-3 cout_b 46.6, 5<-2 cout_b 25.9, 2<-5 cout_b 39.4, 6<-2 cout_b 68.3, 2<-6 cout_b 51.9, 7<-2 cout_b 22.8, 3<-7 cout_b 23.6, 4<-3 cout_b 45.6, 3<-4 cout_b 36.1, 3<-6 cout_b 18.0, 4<-7 cout_b 41.2, 5<-4 cout_b 26.9, 4<-5 cout_b 47.4, 6<-4 cout_b 75.1, 4<-6 cout_b 50.8, 7<-4 cout_b 27.5, 5<-7 cout_b 23.7, 0<-7 cout_b 69.8 |
+| 0.5 ns | `nand` | 24 of 56 | 6<-0 nand 58.1, 7<-0 nand 38.2, 6<-1 nand 62.6, 7<-1 nand 38.4, 2<-7 nand 83.4, 2<-3 nand 87.8, 2<-5 nand 88.6, 6<-2 nand 38.4, 2<-6 nand 81.1, 7<-2 nand 16.9, 3<-7 nand 45.9, 4<-3 nand 88.4, 6<-3 nand 14.8, 3<-6 nand 52.7, 7<-3 nand 16.5, 4<-7 nand 85.2, 4<-5 nand 88.2, 6<-4 nand 54.5, 4<-6 nand 84.9, 7<-4 nand 30.0, 5<-7 nand 48.3, 6<-5 nand 20.1, 5<-6 nand 75.1, 7<-5 nand 27.3 |
+| 0.5 ns | `nor` | 20 of 56 | 0<-2 nor 4.4, 3<-0 nor 16.5, 0<-3 nor 4.7, 4<-0 nor 36.6, 0<-4 nor 60.8, 5<-0 nor 29.2, 0<-5 nor 50.7, 0<-6 nor 27.9, 1<-7 nor 56.2, 1<-2 nor 36.3, 3<-1 nor 17.7, 1<-3 nor 1.3, 4<-1 nor 65.9, 1<-4 nor 63.8, 5<-1 nor 75.0, 1<-5 nor 20.7, 1<-6 nor 54.0, 3<-7 nor 12.1, 5<-7 nor 12.1, 0<-7 nor 23.5 |
+| 0.5 ns | `xnor` | 36 of 56 | 0<-1 xnor 87.3, 2<-0 xnor 101.8, 0<-2 xnor -2.3, 3<-0 xnor 100.9, 0<-3 xnor -1.0, 4<-0 xnor 96.9, 0<-4 xnor 21.0, 5<-0 xnor 91.5, 0<-5 xnor 36.8, 2<-1 xnor 86.4, 1<-2 xnor -2.0, 3<-1 xnor 99.7, 1<-3 xnor -2.4, 4<-1 xnor 68.2, 1<-4 xnor 14.3, 5<-1 xnor 99.1, 1<-5 xnor 12.5, 6<-1 xnor 82.3, 2<-7 xnor 83.5, 6<-2 xnor -4.8, 2<-6 xnor 106.6, 7<-2 xnor -4.9, 3<-7 xnor 103.6, 6<-3 xnor -3.3, 3<-6 xnor 82.7, 7<-3 xnor -4.7, 4<-7 xnor 50.1, 6<-4 xnor -3.2, 4<-6 xnor 76.3, 7<-4 xnor -3.4, 5<-7 xnor 100.3, 6<-5 xnor -4.5, 5<-6 xnor 53.2, 7<-5 xnor -3.7, 6<-7 xnor 87.4, 0<-7 xnor 89.2 |
+| 0.5 ns | `xor` | 41 of 56 | 1<-0 xor 12.0, 2<-0 xor 19.6, 0<-2 xor 42.9, 3<-0 xor 44.0, 0<-3 xor 37.8, 4<-0 xor 47.1, 0<-4 xor 18.4, 5<-0 xor 50.6, 0<-5 xor 16.0, 6<-0 xor 13.2, 7<-0 xor 23.6, 2<-1 xor 20.7, 1<-2 xor 46.9, 3<-1 xor 8.5, 1<-3 xor 41.5, 4<-1 xor 43.7, 1<-4 xor 23.2, 5<-1 xor 40.5, 1<-5 xor 27.5, 6<-1 xor 11.4, 1<-6 xor 23.8, 2<-7 xor 41.7, 2<-4 xor 86.3, 2<-5 xor 81.2, 6<-2 xor 46.1, 2<-6 xor 47.4, 7<-2 xor 45.3, 3<-7 xor 30.2, 3<-4 xor 89.4, 3<-5 xor 86.1, 6<-3 xor 32.9, 3<-6 xor 64.1, 7<-3 xor 40.8, 4<-7 xor 65.7, 6<-4 xor 60.7, 4<-6 xor 67.2, 7<-4 xor 63.4, 5<-7 xor 50.8, 6<-5 xor 44.3, 5<-6 xor 71.2, 7<-5 xor 56.3 |
+| 0.5 ns | `b_b` | 23 of 56 | 0<-2 b_b 84.5, 0<-3 b_b 85.1, 0<-4 b_b 88.8, 0<-5 b_b 87.9, 6<-0 b_b 11.0, 0<-6 b_b 83.5, 7<-0 b_b 12.7, 1<-7 b_b 84.9, 1<-2 b_b 83.7, 1<-3 b_b 84.7, 1<-4 b_b 89.6, 1<-5 b_b 88.6, 1<-6 b_b 87.4, 6<-2 b_b 17.3, 7<-2 b_b 13.6, 6<-3 b_b 12.4, 7<-3 b_b 13.3, 6<-4 b_b 20.7, 7<-4 b_b 18.7, 5<-7 b_b 89.3, 6<-5 b_b 15.9, 7<-5 b_b 18.0, 0<-7 b_b 83.2 |
+| 1 ns | SUM | 7 of 56 | 2<-0 SUM 68.1, 0<-2 SUM 27.5, 2<-1 SUM 84.7, 3<-1 SUM 93.0, 6<-2 SUM 59.0, 3<-7 SUM 12.6, 6<-4 SUM 87.9 |
+| 1 ns | COUT | 3 of 56 | 1<-3 COUT 91.9, 1<-5 COUT 40.2, 6<-4 COUT 76.2 |
+| 1 ns | `sum_b` | 10 of 56 | 0<-2 sum_b 75.1, 0<-4 sum_b 89.2, 3<-1 sum_b 44.3, 1<-3 sum_b 10.5, 5<-1 sum_b 80.7, 6<-2 sum_b 69.4, 3<-7 sum_b 78.8, 6<-3 sum_b 88.4, 6<-4 sum_b 61.4, 6<-5 sum_b 81.5 |
+| 1 ns | `cout_b` | 4 of 56 | 1<-7 cout_b 89.9, 1<-3 cout_b 50.0, 1<-5 cout_b 66.2, 1<-6 cout_b 86.7 |
 | 1 ns | `nand` | 0 of 56 | none |
-| 1 ns | `nor` | 0 of 56 | none |
-| 1 ns | `xnor` | 0 of 56 | none |
-| 1 ns | `xor` | 0 of 56 | none |
-| 1 ns | `b_b` | 0 of 56 | none |
+| 1 ns | `nor` | 3 of 56 | 1<-3 nor 77.9, 1<-5 nor 81.7, 1<-6 nor 89.6 |
+| 1 ns | `xnor` | 5 of 56 | 0<-2 xnor 87.6, 3<-1 xnor 33.8, 6<-2 xnor 85.4, 6<-4 xnor 84.0, 6<-5 xnor 89.9 |
+| 1 ns | `xor` | 5 of 56 | 2<-0 xor 85.3, 2<-1 xor 86.9, 3<-1 xor 71.3, 5<-1 xor 87.0, 3<-7 xor 86.2 |
+| 1 ns | `b_b` | 1 of 56 | 1<-3 b_b 89.9 |
 | 1.8 ns | SUM | 0 of 56 | none |
 | 1.8 ns | COUT | 0 of 56 | none |
 | 1.8 ns | `sum_b` | 0 of 56 | none |
@@ -523,7 +521,7 @@ Every miss, as k<-j node level (k node level at DC):
 The 26-transistor form is the schematic of `fa_gdifull_1`. Each 24-transistor form drops
 one partner pair from it. The devices of every form are checked against its wiring, one
 for one, before it runs. The forms ran on the bench above, from their schematics, in the run
-of this page (`tclsh study/gdi_levels.tcl doc/study/gdi-levels.md fa_gdifull_1=cells/fa_gdifull_1/fa_gdifull_1.cdl`, commit 0a32141).
+of this page (`make doc/study/gdi-levels.md`, commit 3f99a6d).
 
 | form | subcircuit | netlist | dropped | transistors |
 |---|---|---|---|---|
@@ -587,8 +585,8 @@ The worst inner-node reading at each time:
 The template allows only `sky130_fd_pr__pfet_01v8_hvt` in a cell, so this section is a study
 of the schematic alone. The schematic of `fa_gdi_1` ran as drawn, and again with every PMOS
 turned into another type at that type's shortest length, with the NMOS devices unchanged.
-The runs are part of the run of this page (`tclsh study/gdi_levels.tcl doc/study/gdi-levels.md fa_gdifull_1=cells/fa_gdifull_1/fa_gdifull_1.cdl`, commit
-0a32141), on the bench above.
+The runs are part of the run of this page (`make doc/study/gdi-levels.md`, commit
+3f99a6d), on the bench above.
 
 | PMOS | L (um) | netlist | transistors |
 |---|---|---|---|
