@@ -26,10 +26,12 @@ test gdi-run-2 {option gmin moves the operating points after it and leaves the t
     puts $f "option gmin=1e-18\nop\nlet vlow = v(n)\nprint vlow\n.endc\n.end"
     close $f
     set log [exec ngspice -b [file join $folder deck.sp] 2>@1]
+    set levels {}
     foreach name {vt vdef vlow} {
-        if {![regexp "(?n)^$name\\s+=\\s+(\\S+)" $log -> value($name)]} { error "no $name in the log" }
+        if {![regexp "(?n)^$name\\s+=\\s+(\\S+)" $log -> level]} { error "no $name in the log" }
+        dict set levels $name $level
     }
-    list [expr {$value(vt) < 0.01}] [expr {$value(vdef) < 0.01}] [expr {$value(vlow) > 1.79}]
+    list [expr {[dict get $levels vt] < 0.01}] [expr {[dict get $levels vdef] < 0.01}] [expr {[dict get $levels vlow] > 1.79}]
 } -result {1 1 1}
 
 cleanupTests
