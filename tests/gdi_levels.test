@@ -437,6 +437,7 @@ test gdi-span-2 {inner-node misses at DC are counted and their nodes named, outp
 
 # Page: every bench with its readings at its rails, but for levels given as
 # {key {corner {figure percent ...}}}
+set fake_benches {}
 proc fake_run {netlists corners {levels {}}} {
     set benches {}
     set data {}
@@ -446,6 +447,22 @@ proc fake_run {netlists corners {levels {}}} {
     set seconds {}
     foreach bench [gdi::benches $netlists] {
         set key [dict get $bench key]
+
+        # Reuse a bench with nothing planted, written once for every test
+        set reuse [list $key [dict get $bench netlist] $corners]
+        if {![dict exists $levels $key] && [dict exists $::fake_benches $reuse]} {
+            lassign [dict get $::fake_benches $reuse] bench entry
+            lappend benches $bench
+            dict set data $key [dict get $entry data]
+            foreach corner $corners {
+                set name [dict get $corner name]
+                dict set errors $key $name {0.12 t1p8_1_0_sum}
+                dict set seconds $key $name {9 20}
+                dict set gmin_checks $key $name [dict get $entry gmin $name]
+                dict set defaults $key $name [dict get $entry defaults $name]
+            }
+            continue
+        }
         set count 0
         dict for {node elements} [dict get $bench wiring] {
             foreach element $elements { incr count [llength [gdi::expand $element]] }
@@ -465,6 +482,15 @@ proc fake_run {netlists corners {levels {}}} {
             dict set defaults $key $name [gdi::dc_readings $values [dict get $corner vdd] [dict get $bench wiring] dcdefault]
         }
         dict set data $key [gdi::collect $corners $logs $::sequence [dict get $bench wiring]]
+        if {![dict exists $levels $key]} {
+            set entry [dict create data [dict get $data $key]]
+            foreach corner $corners {
+                set name [dict get $corner name]
+                dict set entry gmin $name [dict get $gmin_checks $key $name]
+                dict set entry defaults $name [dict get $defaults $key $name]
+            }
+            dict set ::fake_benches $reuse [list $bench $entry]
+        }
     }
     set listed {}
     foreach path [lsort -unique [lmap bench $benches {dict get $bench netlist}]] {

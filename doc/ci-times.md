@@ -3,7 +3,9 @@
 The times below are wall times of each stage of `.ci/run`, as its log printed them
 (`CI stage times` and the `stage time:` lines of `make test`). Each run was a fresh
 clone with `../shared` beside it, HOME unset, `CI=true taskset -c 0,1 bash .ci/run`,
-on 2026-12-20, so `nproc` gave 2. The step 5 column is commit 67099d5 (the review
+on 2026-12-20, so `nproc` gave 2. The `fa_gdifull_1` column is commit 7be7c92 (the
+full-swing GDI adder, drawn and characterised, with its cascades and a fourth ripple in
+the showcase). The step 5 column is commit 67099d5 (the review
 repairs: leakage at `gmin` 1e-18, each input edge in a transient of its own, windows
 lengthened for slow cells, `alter` without `reset`, and the tests that run ngspice or
 OpenROAD timed apart). The step 4 column is commit e672a3f (`fa_gdi_1`, its
@@ -12,16 +14,16 @@ cascades, the GDI levels tests and the mux fault), the step 3 column commit 794b
 column commit dcbd9db (the characteriser, both gates) and the step 1 column commit
 96fed3a.
 
-| stage | plan's budget, 2 cores | step 1 | step 2 | step 3 | step 4 | step 5 |
-|---|---|---|---|---|---|---|
-| layouts, LEF, Verilog (`make cells`) | 3 min | 2 s | 2 s | 2 s | 3 s | 5 s |
-| extraction and characterisation, both corners (`make char`) | 20 min | not built | 90 s | 405 s | 402 s | 839 s |
-| characterisation tests (`tests/*.sim.test` but the flow's, in `make test`) | in the line above | | | | | 106 s (18 tests) |
-| blocks: showcase at 70%, eight `fa_1` asked for 80% (`make blocks`) | 10 min | 18 s | 35 s | 21 s | 15 s | 30 s |
-| block tests (`tests/flow.sim.test`, in `make test`) | in the line above | | | | | 20 s (7 tests) |
-| unit tests (pure Tcl) | 1 min | 6 s (68 tests) | 28 s (130 tests) | 54 s (208 tests) | 46 s (333 tests) | 15 s (391 tests) |
-| `signoff run signoff/skafa.toml`, whole | 17 min | 18 s | 46 s | 156 s | 170 s | 282 s |
-| study benches (the cascades run inside `signoff run`) | 5 min | not built | not built | in signoff: 139 s of `spec` | in signoff: 148 s of `spec` | in signoff: 260 s of `spec` |
+| stage | plan's budget, 2 cores | step 1 | step 2 | step 3 | step 4 | step 5 | `fa_gdifull_1` |
+|---|---|---|---|---|---|---|---|
+| layouts, LEF, Verilog (`make cells`) | 3 min | 2 s | 2 s | 2 s | 3 s | 5 s | 5 s |
+| extraction and characterisation, both corners (`make char`) | 20 min | not built | 90 s | 405 s | 402 s | 839 s | 938 s |
+| characterisation tests (`tests/*.sim.test` but the flow's, in `make test`) | in the line above | | | | | 106 s (18 tests) | 97 s (19 tests) |
+| blocks: showcase at 70%, eight `fa_1` asked for 80% (`make blocks`) | 10 min | 18 s | 35 s | 21 s | 15 s | 30 s | 36 s |
+| block tests (`tests/flow.sim.test`, in `make test`) | in the line above | | | | | 20 s (7 tests) | 17 s (16 tests) |
+| unit tests (pure Tcl) | 1 min | 6 s (68 tests) | 28 s (130 tests) | 54 s (208 tests) | 46 s (333 tests) | 15 s (391 tests) | 97 s (456 tests) |
+| `signoff run signoff/skafa.toml`, whole | 17 min | 18 s | 46 s | 156 s | 170 s | 282 s | 330 s |
+| study benches (the cascades run inside `signoff run`) | 5 min | not built | not built | in signoff: 139 s of `spec` | in signoff: 148 s of `spec` | in signoff: 260 s of `spec` | in signoff: 294 s of `spec` |
 
 Up to step 4 the unit tests held every test, including those that run ngspice and
 OpenROAD. From step 5 those sit in `*.sim.test` files and are timed apart, with the
@@ -214,3 +216,32 @@ factor of 2. That the two corners differ in sign points at the kit's ss
 characterisation, whose conditions this run cannot see, rather than at SKAFA's
 measure, which `arcs` re-simulates at both corners. The jobs took 99.9 s (tt) and
 99.2 s (ss), one after the other.
+
+## fa_gdifull_1
+
+The sixth cell adds about 100 s to the characterisation stage on 2 cores (839 s to
+938 s), below the plan's 20 minutes. Its two jobs took 213 s (tt) and 262 s (ss), close
+to `fa_ccmos_1`'s 266 s and 273 s, because every arc holds at the first window and no
+window is lengthened. The jobs of the run:
+
+| cell | tt | ss |
+|---|---|---|
+| `aoi21_1` | 21 s | 24 s |
+| `oai21_1` | 19 s | 26 s |
+| `fa_mirror_1` | 169 s | 188 s |
+| `fa_ccmos_1` | 266 s | 273 s |
+| `fa_gdi_1` | 197 s | 192 s |
+| `fa_gdifull_1` | 213 s | 262 s |
+
+The unit tests rose from 15 s to 97 s. Most of the rise was the GDI levels tests,
+whose page tests wrote and read the logs of ten netlists at two corners for every page:
+`tclsh tests/all.tcl -file gdi_levels.test` took 81 s on the 8-core machine. The page
+tests now write a bench with nothing planted in it once and reuse it, which brings that
+file to 28 s on the same machine. That change came after the run in the table and has
+not been timed in a CI run.
+The whole `.ci/run` of 7be7c92 took 1520 s for its four stages, apt not counted.
+
+The GDI levels study (`make doc/study/gdi-levels.md`, not in CI) now runs ten netlists
+(both GDI adders, four reduced forms and three PMOS types of `fa_gdi_1`, and the
+26-transistor schematic) at both corners, each with its 20 ps check run: 40 ngspice runs,
+two at a time, in 11 min 35 s of wall time on commit 3f99a6d.
