@@ -61,7 +61,9 @@ Liberty files and marked `dont_use` there, and signoff's `logic` and `arcs` pass
 at its own delays. Its four locked cascade swing rows miss at the 10 ns read and stay
 in `signoff/pending`, each with the records of three attempts under
 `doc/study/attempts/`. The GDI levels study (`doc/study/gdi-levels.md`) gives every
-node 1 ns and 10 ns after each of the 56 input changes, and at DC. The cell is one
+node 0.5, 1, 1.8 and 10 ns after each of the 56 input changes, and at DC with the
+operating points solved at `gmin` 1e-18 S, for both GDI adders, the reduced forms of
+`fa_gdifull_1` and `fa_gdi_1` with other PMOS types. The cell is one
 site wider than the kit's `fa_1` (the design review, row A5).
 
 `fa_gdifull_1` keeps the GDI stages and the two multiplexers on CIN and adds a pass
