@@ -10,6 +10,28 @@ proc libread::slurp {path} {
     return $text
 }
 
+# Read the element lines of one subcircuit of a CDL or SPICE file: a list of word
+# lists, continuation lines joined, comments and blank lines left out. The name is
+# matched without case, as SPICE does.
+proc libread::subckt {path cell} {
+    set text [string map [list "\n+" " "] [slurp $path]]
+    set inside 0
+    set lines {}
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        set first [string tolower [lindex $words 0]]
+        if {!$inside} {
+            if {$first eq ".subckt" && [string equal -nocase [lindex $words 1] $cell]} { set inside 1 }
+            continue
+        }
+        if {$first eq ".ends"} { return $lines }
+        if {$first eq "" || [string index $first 0] eq "*"} continue
+        lappend lines $words
+    }
+    if {!$inside} { error "libread: $path has no subcircuit $cell" }
+    error "libread: the subcircuit $cell in $path has no .ends"
+}
+
 # Split Liberty text into tokens: words, quoted strings and { } ( ) : ; ,
 proc libread::tokens {text} {
     regsub -all {/\*.*?\*/} $text " " text

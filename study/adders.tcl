@@ -86,19 +86,9 @@ proc adders::lef_size {path macro} {
 # transistors; X lines count only where they call a sky130_fd_pr fet, and any
 # other X line fails, because a hierarchical cell would be undercounted.
 proc adders::transistors {path subckt} {
-    set text [string map [list "\n+" " "] [libread::slurp $path]]
-    set inside 0
-    set found 0
     set count 0
-    foreach line [split $text \n] {
-        set words [regexp -all -inline {\S+} $line]
-        set first [string tolower [lindex $words 0]]
-        if {!$inside} {
-            if {$first eq ".subckt" && [lindex $words 1] eq $subckt} { set inside 1; set found 1 }
-            continue
-        }
-        if {$first eq ".ends"} { set inside 0; break }
-        switch -glob -- $first {
+    foreach words [libread::subckt $path $subckt] {
+        switch -glob -- [string tolower [lindex $words 0]] {
             m* { incr count }
             x* {
                 set model [lindex [lsearch -all -inline -not -glob [lrange $words 1 end] *=*] end]
@@ -109,8 +99,6 @@ proc adders::transistors {path subckt} {
             }
         }
     }
-    if {!$found} { error "adders: $path has no subcircuit $subckt" }
-    if {$inside} { error "adders: subcircuit $subckt in $path has no .ends" }
     if {$count == 0} { error "adders: subcircuit $subckt in $path has no transistors" }
     return $count
 }

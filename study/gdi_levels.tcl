@@ -324,31 +324,12 @@ proc gdi::level_at {points time} {
     return $level
 }
 
-# Give the lines of a subcircuit as word lists, with continuations joined and comments left out
-proc gdi::subckt {path cell} {
-    set text [string map [list "\n+" " "] [libread::slurp $path]]
-    set inside 0
-    set lines {}
-    foreach line [split $text \n] {
-        set words [regexp -all -inline {\S+} $line]
-        set first [string tolower [lindex $words 0]]
-        if {!$inside} {
-            if {$first eq ".subckt" && [string equal -nocase [lindex $words 1] $cell]} { set inside 1 }
-            continue
-        }
-        if {$first eq ".ends"} { return $lines }
-        if {$first eq "" || [string index $first 0] eq "*"} continue
-        lappend lines $words
-    }
-    if {!$inside} { error "gdi: $path has no subcircuit $cell" }
-    error "gdi: the subcircuit $cell in $path has no .ends"
-}
 
 # Check that every inner node is a net of the cell's subcircuit, by its own name
 proc gdi::check_nets {path cell} {
     variable nodes
     set nets {}
-    foreach words [subckt $path $cell] {
+    foreach words [libread::subckt $path $cell] {
         foreach word [lrange $words 1 end] { dict set nets [string tolower $word] 1 }
     }
     set missing [lmap node [lrange $nodes 2 end] {expr {[dict exists $nets $node] ? [continue] : $node}}]
@@ -359,7 +340,7 @@ proc gdi::check_nets {path cell} {
 # Read the transistors of a schematic: list of {name type gate drain source body model length}
 proc gdi::devices {path cell} {
     set found {}
-    foreach words [subckt $path $cell] {
+    foreach words [libread::subckt $path $cell] {
         set name [lindex $words 0]
         if {![string match -nocase {[xm]*} $name]} continue
         if {[llength $words] < 6} { error "gdi: $cell in $path: '[join $words]' is not a device line" }
