@@ -18,6 +18,9 @@ namespace eval tpl {
     variable cell ""
     variable width 0
     variable nport 0
+
+    # Mirror axis while a mirrored part is drawn
+    variable axis ""
 }
 
 # Convert um to internal units
@@ -33,10 +36,25 @@ proc tpl::iu {v} {
 
 # Set the box in um
 proc tpl::box {x1 y1 x2 y2} {
+    variable axis
     if {$x2 <= $x1 || $y2 <= $y1} {
         error "tpl: empty box $x1 $y1 $x2 $y2"
     }
+    if {$axis ne ""} {
+        lassign [list [expr {2 * $axis - $x2}] [expr {2 * $axis - $x1}]] x1 x2
+    }
     magic::box values [iu $x1] [iu $y1] [iu $x2] [iu $y2]
+}
+
+# Draw a part of the cell mirrored about the vertical line at x
+proc tpl::mirrored {x script} {
+    variable axis
+    if {$axis ne ""} { error "tpl: a mirrored part may not hold another" }
+    iu $x
+    set axis $x
+    set code [catch {uplevel 1 $script} result options]
+    set axis ""
+    return -options $options $result
 }
 
 # Paint a rectangle
