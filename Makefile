@@ -76,7 +76,7 @@ $(CELLS:%=char-%): char-%: $(foreach k,$(CORNERS),build/char/$$*/$k/result.tcl)
 # Characterise the kit's counterparts of SKAFA's cells as SKAFA's are, from their R and C
 # netlists, write their Liberty under lib/reference/ and compare each with the kit's own
 # Liberty (not in CI)
-REFERENCES := sky130_fd_sc_hd__fa_1 sky130_fd_sc_hd__a21oi_1 sky130_fd_sc_hd__o21ai_1
+REFERENCES := sky130_fd_sc_hd__fa_1 sky130_fd_sc_hd__fa_2 sky130_fd_sc_hd__a21oi_1 sky130_fd_sc_hd__o21ai_1
 REFERENCE_RESULTS := $(foreach c,$(REFERENCES),$(foreach k,$(CORNERS),build/char/$c/$k/result.tcl))
 REFERENCE_LIB := $(CORNERS:%=lib/reference/kit__%.lib)
 KIT_LIB_DIR := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
@@ -110,7 +110,7 @@ probes:
 	benches/probes/run.sh
 
 # Write the cascade benches that signoff runs as [[bench]]; the decks are committed
-CASCADE_CELLS := fa_mirror_1 fa_ccmos_1 fa_gdi_1 fa_gdifull_1
+CASCADE_CELLS := fa_mirror_1 fa_ccmos_1 fa_gdi_1 fa_gdifull_1 fa_tg_1 fa_mirror_2
 CASCADE_DECKS := $(foreach c,$(CASCADE_CELLS),$(foreach n,4 8,benches/cascade$(n)_$(c).sp))
 cascade_cell = $(patsubst $(firstword $(subst _, ,$1))_%,%,$1)
 .PHONY: benches
