@@ -277,12 +277,13 @@ proc chain::read_values {path} {
     return $values
 }
 
-# Give one delay figure in ps and the netlist it was simulated on
-proc chain::figure {values row corner} {
-    if {![dict exists $values $row $corner]} { error "chain: no figure $row at $corner" }
-    lassign [dict get $values $row $corner] value unit netlist
-    if {$unit ne "ps"} { error "chain: $row at $corner is in '$unit', not ps" }
-    if {![finite $value] || $value <= 0} { error "chain: $row at $corner is not a delay: '$value'" }
+# Give one delay figure in ps and the netlist it was simulated on. Where is the corner,
+# followed by the parameters of a run of signoff sim --at (tt_025C_1v80 read=100n).
+proc chain::figure {values row where} {
+    if {![dict exists $values $row $where]} { error "chain: no figure $row at $where" }
+    lassign [dict get $values $row $where] value unit netlist
+    if {$unit ne "ps"} { error "chain: $row at $where is in '$unit', not ps" }
+    if {![finite $value] || $value <= 0} { error "chain: $row at $where is not a delay: '$value'" }
     list $value $netlist
 }
 
@@ -330,16 +331,17 @@ proc chain::timing {root cell stages corner folder {text ""}} {
 }
 
 # Set one chain's STA timing beside the bench's figures
-proc chain::measure {root cell stages corner values} {
+proc chain::measure {root cell stages corner values {at ""}} {
     # Read the simulated figures first, so that a missing one costs no STA run
     set name [module $cell $stages]
+    set where [string trim "$corner $at"]
     set simulated {}
     foreach edge {rise fall} {
-        dict set simulated $edge [figure $values ${name}_chain_cin_$edge $corner]
+        dict set simulated $edge [figure $values ${name}_chain_cin_$edge $where]
     }
 
     set timed [timing $root $cell $stages $corner [file join $root build chain-sta $corner]]
-    dict create cell $cell stages $stages corner $corner sta $timed simulated $simulated
+    dict create cell $cell stages $stages corner $where sta $timed simulated $simulated
 }
 
 proc chain::ps {value} { format %.1f $value }
@@ -385,7 +387,7 @@ proc chain::summary {measured_list} {
 }
 
 proc chain::usage {} {
-    return "usage: tclsh study/chain.tcl VALUES.csv CELL... \[--stages 4,8\] \[--corners CORNER,...\]"
+    return "usage: tclsh study/chain.tcl VALUES.csv CELL... \[--stages 4,8\] \[--corners CORNER,...\] \[--at NAME=VALUE\]"
 }
 
 proc chain::main {argv} {
@@ -393,6 +395,7 @@ proc chain::main {argv} {
     set root [file dirname [file dirname [file normalize [info script]]]]
     set stage_list $stage_counts
     set corner_list {}
+    set at ""
     set positional {}
 
     # Read the options
@@ -401,6 +404,7 @@ proc chain::main {argv} {
         switch -- $word {
             --stages { set argv [lassign $argv value]; set stage_list [split $value ,] }
             --corners { set argv [lassign $argv value]; set corner_list [split $value ,] }
+            --at { set argv [lassign $argv at] }
             default {
                 if {[string match -* $word]} { error "chain: unknown option $word\n[usage]" }
                 lappend positional $word
@@ -420,8 +424,8 @@ proc chain::main {argv} {
     foreach cell $cells {
         foreach stages $stage_list {
             foreach corner $corner_list {
-                puts "\n[module $cell $stages] at $corner"
-                set measured [measure $root $cell $stages $corner $values]
+                puts "\n[module $cell $stages] at [string trim "$corner $at"]"
+                set measured [measure $root $cell $stages $corner $values $at]
                 puts -nonewline [stage_table $measured]
                 lappend measured_list $measured
             }

@@ -135,6 +135,12 @@ test chain-values-blank {a blank line in values.csv fails} -body {
     chain::read_values $path
 } -returnCodes error -match glob -result {*:2: blank line}
 
+test chain-figure-at {a figure of a run with parameters is found by its corner and parameters} -body {
+    set values [chain::read_values [chain_case good.csv]]
+    list [chain::figure $values cascade4_fa_gdi_1_chain_cin_fall {tt_025C_1v80 read=100n}] \
+        [catch {chain::figure $values cascade4_fa_gdi_1_chain_cin_fall tt_025C_1v80} message] $message
+} -result {{12637.38 layout} 1 {chain: no figure cascade4_fa_gdi_1_chain_cin_fall at tt_025C_1v80}}
+
 test chain-figure-absent {a figure not in values.csv fails} -body {
     chain::figure [chain::read_values [chain_case good.csv]] cascade8_fa_mirror_1_chain_cin_rise tt_025C_1v80
 } -returnCodes error -result {chain: no figure cascade8_fa_mirror_1_chain_cin_rise at tt_025C_1v80}
