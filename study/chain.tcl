@@ -15,8 +15,10 @@ namespace eval chain {
     variable slew_fraction 0.6
 
     # Largest gap between the sum of the stage delays and STA's own arrival at the
-    # last carry, in ps; a larger one means an edge was followed wrongly
+    # last carry: 0.01 ps, or 1e-6 of the sum where that is more, because OpenSTA keeps
+    # delays in single precision. A larger gap means an edge was followed wrongly.
     variable sum_tolerance_ps 0.01
+    variable sum_tolerance_fraction 1e-6
 }
 
 proc chain::slew_ps {} {
@@ -158,6 +160,12 @@ proc chain::run_sta {script} {
     return $out
 }
 
+proc chain::sums_agree {sum span} {
+    variable sum_tolerance_ps
+    variable sum_tolerance_fraction
+    expr {abs($span - $sum) <= max($sum_tolerance_ps, $sum_tolerance_fraction * abs($sum))}
+}
+
 proc chain::finite {value} {
     expr {[string is double -strict $value] && ![catch {expr {abs($value) < 1e30}} small] && $small}
 }
@@ -165,7 +173,6 @@ proc chain::finite {value} {
 # Follow both edges of stage 0's carry-in through what STA printed: a dict with, for
 # each chain edge (rise, fall), stage delays, slews, the sum and STA's own arrivals
 proc chain::read_sta {out stages inverting} {
-    variable sum_tolerance_ps
     set arcs {}
     set arrivals {}
     foreach line [split $out \n] {
@@ -220,7 +227,7 @@ proc chain::read_sta {out stages inverting} {
             if {![finite $value]} { error "chain: STA finds no path to a $net_edge at $net (arrival $value)" }
         }
         set span [expr {[dict get $arrivals c$stages $last] - [dict get $arrivals c0 $chain_edge]}]
-        if {abs($span - $sum) > $sum_tolerance_ps} {
+        if {![sums_agree $sum $span]} {
             error "chain: with CIN $chain_edge, the stage delays add to $sum ps but STA's arrivals span $span ps"
         }
         dict set result $chain_edge [dict create stages $rows sum $sum last $last]

@@ -106,6 +106,20 @@ test chain-sta-warning {a warning from STA fails} -body {
     chain::read_sta "Warning: module nokit_fa not found.\n[chain_slurp [chain_case sta_good.txt]]" 2 1
 } -returnCodes error -match glob -result {*unread STA line: Warning: module nokit_fa not found.}
 
+# Sum against arrivals: 0.01 ps, or 1e-6 of the sum where that is more
+foreach {sum span agree} {
+    326.0 326.009 1
+    326.0 326.011 0
+    326.0 325.989 0
+    126451.236 126451.110 1
+    126451.236 126451.100 0
+    126451.236 126451.372 0
+} {
+    test chain-sta-sum-$sum-$span "a sum of $sum ps against arrivals $span ps apart [expr {$agree ? "agrees" : "fails"}]" -body {
+        chain::sums_agree $sum $span
+    } -result $agree
+}
+
 test chain-sta-empty {STA output without figures fails} -body {
     chain::read_sta "done\n" 2 1
 } -returnCodes error -match glob -result {*no arc for stage0*}
