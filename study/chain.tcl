@@ -387,7 +387,7 @@ proc chain::summary {measured_list} {
             lassign [dict get $measured simulated $edge] simulated netlist
             set timed [dict get $measured sta $edge sum]
             append t "| `[module [dict get $measured cell] [dict get $measured stages]]` | [dict get $measured corner]\
-| $netlist | $edge | [ps $simulated] | [ps $timed] | [format %.2f [expr {$simulated / $timed}]] |\n"
+| $netlist | $edge | [ps $simulated] | [ps $timed] | [format %#.3g [expr {$simulated / $timed}]] |\n"
         }
     }
     return $t

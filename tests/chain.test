@@ -196,14 +196,14 @@ test chain-liberty-absent {a chain of a cell absent from SKAFA's Liberty fails b
 } -returnCodes error -match glob -result {*skafa__tt_025C_1v80.lib has no cell fa_mirror_1}
 
 # Tables
-test chain-summary {the table gives simulated over STA, by hand 480.5 / 326.0 = 1.47 and 402.25 / 410.0 = 0.98} -body {
+test chain-summary {the table gives simulated over STA, by hand 480.5 / 326.0 = 1.47 and 402.25 / 410.0 = 0.981} -body {
     set timed [chain::read_sta [chain_slurp [chain_case sta_good.txt]] 2 1]
     set measured [dict create cell fa_mirror_1 stages 2 corner tt_025C_1v80 sta $timed \
         simulated {rise {480.5 layout} fall {402.25 layout}}]
     lrange [split [chain::summary [list $measured]] \n] 2 3
 } -result [list \
     {| `cascade2_fa_mirror_1` | tt_025C_1v80 | layout | rise | 480.5 | 326.0 | 1.47 |} \
-    {| `cascade2_fa_mirror_1` | tt_025C_1v80 | layout | fall | 402.2 | 410.0 | 0.98 |}]
+    {| `cascade2_fa_mirror_1` | tt_025C_1v80 | layout | fall | 402.2 | 410.0 | 0.981 |}]
 
 test chain-stage-table {the stage table sets each stage's two carry edges side by side} -body {
     set timed [chain::read_sta [chain_slurp [chain_case sta_good.txt]] 2 1]
