@@ -156,3 +156,92 @@ the chain's falling delay in both chains at both corners) need no pending row. T
 stretch rows, and the full sign-off run of 2026-12-20 at 10:53 UTC, on this layout,
 printed each of them as a note and failed none of them. A pending row under which
 nothing fails must be removed.
+
+## Chain against per-stage timing
+
+Liberty gives each stage's delay at the slew and load that the stage sees on its own.
+A carry that passes through a transmission gate also drives the series resistance of
+the stages behind it, which no per-stage table holds, so static timing can put such a
+chain faster than it is (Probes: GDI swing and TG ripple timing, case 2). The script
+`study/chain.tcl` sets the simulated chain delay of each cascade bench beside the sum of
+the stage delays that OpenSTA gives for the same chain.
+
+For each adder, stage count and corner, the script writes the bench's chain as a
+structural Verilog netlist to `build/chain-sta/CORNER/`. The kit `buf_1` drives stage 0's
+carry-in, A and B are tied as in the bench, and one kit `inv_1` loads every sum and the
+last carry. OpenSTA reads `lib/skafa__CORNER.lib` and, for `buf_1` and `inv_1` only, the
+kit's Liberty of the same corner. The input of `buf_1` gets a 60 ps transition, the
+20-80% part of the bench's 100 ps linear ramp, because both Liberty files measure slew
+from 20% to 80%. STA propagates the slews down the chain with no wire load.
+
+Each stage's figure is the delay of its CIN-to-carry arc for the edge that the bench
+measures at that stage, and the STA chain delay is their sum from stage 0's carry-in to
+the last carry out. The sum must agree with STA's own arrivals at the two ends. The
+script stops with a message when a figure is missing from `values.csv`, a cell is
+missing from the Liberty, STA finds no path to the last carry, or a stage's arc under the
+tied A and B has another sense than the bench's.
+
+Give it the `spec/values.csv` of a `signoff sim` or `signoff run` that ran the cascade
+benches, and the adders:
+
+    tclsh study/chain.tcl build/chain-sta/sim/spec/values.csv fa_ccmos_1 fa_mirror_1 fa_gdifull_1
+
+It prints every stage's delay and carry-in slew for both carry edges, then the chain
+table. Both stage counts and both corners run by default, and `--stages 8` or
+`--corners tt_025C_1v80` narrows them. Add `--at read=100n` to read the figures of a
+`signoff sim --at read=100n` run.
+
+### Runs
+
+| step | command |
+|---|---|
+| simulated chains | `signoff sim signoff/skafa.toml cascade4_fa_ccmos_1 cascade8_fa_ccmos_1 cascade4_fa_mirror_1 cascade8_fa_mirror_1 cascade4_fa_gdi_1 cascade8_fa_gdi_1 cascade4_fa_gdifull_1 cascade8_fa_gdifull_1 --corner tt_025C_1v80,ss_100C_1v60 -j 2 --out build/chain-sta/sim` |
+| `fa_gdi_1`, falling carry | `signoff sim signoff/skafa.toml cascade4_fa_gdi_1 cascade8_fa_gdi_1 --corner tt_025C_1v80,ss_100C_1v60 -j 2 --at read=100n --out build/chain-sta/sim-gdi-read100` |
+| STA | `tclsh study/chain.tcl build/chain-sta/sim/spec/values.csv fa_ccmos_1 fa_mirror_1 fa_gdifull_1` and `tclsh study/chain.tcl build/chain-sta/sim-gdi-read100/spec/values.csv fa_gdi_1 --at read=100n` |
+
+Both simulations ran at commit a77394b on the extracted layouts whose hashes the
+sign-off run of 2026-12-20 at 21:44 UTC lists. That run stopped before the spec check
+and left no `values.csv`. The STA runs are those of commit 95ae707. The `fa_gdi_1` rows
+take both edges from the run at `read=100n`, because the runs read at 10 ns end before
+its chain's carry falls.
+
+### Results
+
+| chain | corner | CIN rising, simulated (ps) | STA (ps) | simulated / STA | CIN falling, simulated (ps) | STA (ps) | simulated / STA |
+|---|---|---|---|---|---|---|---|
+| `cascade4_fa_ccmos_1` | tt | 848.6 | 848.7 | 1.00 | 1210.5 | 1208.2 | 1.00 |
+| `cascade4_fa_ccmos_1` | ss | 1308.9 | 1296.9 | 1.01 | 1814.4 | 1807.3 | 1.00 |
+| `cascade8_fa_ccmos_1` | tt | 1738.0 | 1744.1 | 0.997 | 2463.2 | 2463.3 | 1.00 |
+| `cascade8_fa_ccmos_1` | ss | 2674.3 | 2652.4 | 1.01 | 3687.0 | 3673.0 | 1.00 |
+| `cascade4_fa_mirror_1` | tt | 747.1 | 806.0 | 0.927 | 920.0 | 887.0 | 1.04 |
+| `cascade4_fa_mirror_1` | ss | 1154.8 | 1201.8 | 0.961 | 1380.3 | 1318.7 | 1.05 |
+| `cascade8_fa_mirror_1` | tt | 1629.6 | 1764.4 | 0.924 | 1924.2 | 1845.5 | 1.04 |
+| `cascade8_fa_mirror_1` | ss | 2524.2 | 2615.6 | 0.965 | 2888.8 | 2732.5 | 1.06 |
+| `cascade4_fa_gdifull_1` | tt | 915.2 | 857.3 | 1.07 | 1046.3 | 1000.2 | 1.05 |
+| `cascade4_fa_gdifull_1` | ss | 1408.0 | 1319.0 | 1.07 | 1619.6 | 1531.4 | 1.06 |
+| `cascade8_fa_gdifull_1` | tt | 1903.2 | 1790.3 | 1.06 | 2140.6 | 2057.0 | 1.04 |
+| `cascade8_fa_gdifull_1` | ss | 2915.0 | 2736.5 | 1.07 | 3306.2 | 3135.3 | 1.05 |
+| `cascade4_fa_gdi_1` | tt | 440.8 | 81803.4 | 0.00539 | 12637.4 | 13942.5 | 0.906 |
+| `cascade4_fa_gdi_1` | ss | 690.0 | 61081.1 | 0.0113 | 32487.9 | 30399.7 | 1.07 |
+| `cascade8_fa_gdi_1` | tt | 890.3 | 173936.9 | 0.00512 | 25749.0 | 28221.3 | 0.912 |
+| `cascade8_fa_gdi_1` | ss | 1392.7 | 126451.2 | 0.0110 | 66521.4 | 61952.9 | 1.07 |
+
+The chains of `fa_ccmos_1` lie within 1% of STA. Those of `fa_mirror_1` are 4-8% faster
+than STA with the carry-in rising and 4-6% slower with it falling, and those of
+`fa_gdifull_1` are 4-7% slower on both edges.
+
+STA cannot time the rising chain of `fa_gdi_1`. Its Liberty takes each carry edge's
+tables from the slowest side-input state (Characterisation, Slowest states), and for a
+rising carry that is A = 0, B = 1, in which its tt tables give 12.3 to 13.1 ns. The
+bench holds A = 1, B = 0, in which a stage's carry rises in 104-112 ps at tt. The carry-in slews of the later
+stages (8 to 16 ns) also lie far beyond the last slew of the tables (1.5 ns), so STA
+extrapolates, and its rising figures for this cell are no estimate. The falling chain,
+timed in the bench's own state, comes within 10%. The cell is `dont_use`.
+
+### fa_tg_1
+
+`fa_tg_1` has a schematic but no layout or Liberty yet. Its rows will be added here, with
+the same commands, once its Liberty is in `lib/`, and the script takes the cell as it
+is. Until then, the only measure of its gap is the schematic probe (Probes: GDI swing and
+TG ripple timing, case 2), which found its 8-stage chain 2.2-2.7 times slower than
+per-stage timing with propagated slews.
