@@ -232,7 +232,7 @@ than STA with the carry-in rising and 4-6% slower with it falling, and those of
 
 STA cannot time the rising chain of `fa_gdi_1`. Its Liberty takes each carry edge's
 tables from the slowest side-input state (Characterisation, Slowest states), and for a
-rising carry that is A = 0, B = 1, in which its tt tables give 12.3 to 13.1 ns. The
+rising carry that is A = 0, B = 1, from which STA gives stage 0 12.9 ns at tt. The
 bench holds A = 1, B = 0, in which a stage's carry rises in 104-112 ps at tt. The carry-in slews of the later
 stages (8 to 16 ns) also lie far beyond the last slew of the tables (1.5 ns), so STA
 extrapolates, and its rising figures for this cell are no estimate. The falling chain,
