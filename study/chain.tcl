@@ -227,6 +227,7 @@ proc chain::read_sta {out stages inverting} {
             if {![finite $value]} { error "chain: STA finds no path to a $net_edge at $net (arrival $value)" }
         }
         set span [expr {[dict get $arrivals c$stages $last] - [dict get $arrivals c0 $chain_edge]}]
+        if {$sum <= 0} { error "chain: STA gives the chain with CIN $chain_edge no delay ($sum ps)" }
         if {![sums_agree $sum $span]} {
             error "chain: with CIN $chain_edge, the stage delays add to $sum ps but STA's arrivals span $span ps"
         }

@@ -96,6 +96,7 @@ foreach {name file pattern} {
     missing sta_missing_stage.txt {*no arc for stage1*}
     garbled sta_garbled.txt {*unread STA line*}
     span sta_span.txt {*add to 326.0 ps but STA's arrivals span 388.0 ps*}
+    zero sta_zero.txt {*the chain with CIN rise no delay (0.0 ps)}
 } {
     test chain-sta-$name "STA output $file fails" -body {
         chain::read_sta [chain_slurp [chain_case $file]] 2 1
