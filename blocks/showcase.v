@@ -11,7 +11,11 @@ module showcase (
     output [3:0] S_GDI,
     output       COUT_GDI,
     output [3:0] S_GDIFULL,
-    output       COUT_GDIFULL
+    output       COUT_GDIFULL,
+    output [3:0] S_TG,
+    output       COUT_TG,
+    output [3:0] S_MIRROR2,
+    output       COUT_MIRROR2
 );
     // Lookahead in the style of the 74283 from aoi21_1 and oai21_1. Each carry is one
     // inverting gate, so even bits take true g, p, c and give c inverted, and odd bits
@@ -76,4 +80,27 @@ module showcase (
     fa_gdifull_1             full1_fa (.A(A[1]), .B(B[1]), .CIN(full[1]), .COUT(full[2]),      .SUM(S_GDIFULL[1]));
     fa_gdifull_1             full2_fa (.A(A[2]), .B(B[2]), .CIN(full[2]), .COUT(full[3]),      .SUM(S_GDIFULL[2]));
     fa_gdifull_1             full3_fa (.A(A[3]), .B(B[3]), .CIN(full[3]), .COUT(COUT_GDIFULL), .SUM(S_GDIFULL[3]));
+
+    // Transmission-gate ripple: four fa_tg_1 in a plain chain. The cell is dont_use, so it
+    // is placed here by hand, and its carry passes through four gates unbuffered.
+    wire [3:1] tg;
+    fa_tg_1                  tg0_fa   (.A(A[0]), .B(B[0]), .CIN(CIN),   .COUT(tg[1]),   .SUM(S_TG[0]));
+    fa_tg_1                  tg1_fa   (.A(A[1]), .B(B[1]), .CIN(tg[1]), .COUT(tg[2]),   .SUM(S_TG[1]));
+    fa_tg_1                  tg2_fa   (.A(A[2]), .B(B[2]), .CIN(tg[2]), .COUT(tg[3]),   .SUM(S_TG[2]));
+    fa_tg_1                  tg3_fa   (.A(A[3]), .B(B[3]), .CIN(tg[3]), .COUT(COUT_TG), .SUM(S_TG[3]));
+
+    // Drive-2 mirror ripple: four fa_mirror_2 with no inverter in the carry path. Odd bits
+    // take A and B inverted and turn the inverted carry back into a true one; the even
+    // bits' sums are inverted.
+    wire m1_n, m2, m3_n, ms0_n, ms2_n, ma1_n, mb1_n, ma3_n, mb3_n;
+    sky130_fd_sc_hd__inv_1   ma1_inv  (.A(A[1]), .Y(ma1_n));
+    sky130_fd_sc_hd__inv_1   mb1_inv  (.A(B[1]), .Y(mb1_n));
+    sky130_fd_sc_hd__inv_1   ma3_inv  (.A(A[3]), .Y(ma3_n));
+    sky130_fd_sc_hd__inv_1   mb3_inv  (.A(B[3]), .Y(mb3_n));
+    fa_mirror_2              m0_fa    (.A(A[0]), .B(B[0]), .CIN(CIN),  .COUT_N(m1_n),         .SUM_N(ms0_n));
+    fa_mirror_2              m1_fa    (.A(ma1_n), .B(mb1_n), .CIN(m1_n), .COUT_N(m2),         .SUM_N(S_MIRROR2[1]));
+    fa_mirror_2              m2_fa    (.A(A[2]), .B(B[2]), .CIN(m2),   .COUT_N(m3_n),         .SUM_N(ms2_n));
+    fa_mirror_2              m3_fa    (.A(ma3_n), .B(mb3_n), .CIN(m3_n), .COUT_N(COUT_MIRROR2), .SUM_N(S_MIRROR2[3]));
+    sky130_fd_sc_hd__inv_1   ms0_inv  (.A(ms0_n), .Y(S_MIRROR2[0]));
+    sky130_fd_sc_hd__inv_1   ms2_inv  (.A(ms2_n), .Y(S_MIRROR2[2]));
 endmodule

@@ -11,12 +11,18 @@ module showcase_tb;
     wire       cout_gdi;
     wire [3:0] s_gdifull;
     wire       cout_gdifull;
+    wire [3:0] s_tg;
+    wire       cout_tg;
+    wire [3:0] s_mirror2;
+    wire       cout_mirror2;
     integer    v, checked, errors;
 
     showcase dut (.A(a), .B(b), .CIN(cin), .S(s), .COUT(cout),
                   .S_RIPPLE(s_ripple), .COUT_RIPPLE(cout_ripple),
                   .S_GDI(s_gdi), .COUT_GDI(cout_gdi),
-                  .S_GDIFULL(s_gdifull), .COUT_GDIFULL(cout_gdifull));
+                  .S_GDIFULL(s_gdifull), .COUT_GDIFULL(cout_gdifull),
+                  .S_TG(s_tg), .COUT_TG(cout_tg),
+                  .S_MIRROR2(s_mirror2), .COUT_MIRROR2(cout_mirror2));
 
     initial begin
         checked = 0;
@@ -43,6 +49,16 @@ module showcase_tb;
             if ({cout_gdifull, s_gdifull} !== a + b + cin) begin
                 $display("FAIL: full-swing gdi ripple %0d + %0d + %0d gave %0d (cout=%b s=%b)",
                          a, b, cin, {cout_gdifull, s_gdifull}, cout_gdifull, s_gdifull);
+                errors = errors + 1;
+            end
+            if ({cout_tg, s_tg} !== a + b + cin) begin
+                $display("FAIL: tg ripple %0d + %0d + %0d gave %0d (cout=%b s=%b)",
+                         a, b, cin, {cout_tg, s_tg}, cout_tg, s_tg);
+                errors = errors + 1;
+            end
+            if ({cout_mirror2, s_mirror2} !== a + b + cin) begin
+                $display("FAIL: drive-2 mirror ripple %0d + %0d + %0d gave %0d (cout=%b s=%b)",
+                         a, b, cin, {cout_mirror2, s_mirror2}, cout_mirror2, s_mirror2);
                 errors = errors + 1;
             end
             checked = checked + 1;
