@@ -185,3 +185,74 @@ a head pitch of 0.48 um for one device, and the crossings set the width. A split
 own side) is not used. Each of its heads lies 0.42 um from the column, so the next
 column on either side must stand 0.84 um away unless it carries the same gate, and the
 node between them cannot cross the head row.
+
+## Transmission-gate adder
+
+`fa_tg_1` is drawn in its own script in the way of `fa_gdi_1`. In each pass-gate mux
+the NMOS of one gate and the PMOS of the other take the same control, so the twelve
+pass devices pair into six straight columns. With the four inverters the cell has ten
+columns in five islands:
+
+| island | gate | PMOS | NMOS |
+|---|---|---|---|
+| 1 | A | A inverter (a_b to VPWR) | A inverter (a_b to VGND) |
+| 1 | B | B inverter (VPWR to b_b) | B inverter (VGND to b_b) |
+| 2 | a_b | P mux (b_b to p) | P mux (B to p) |
+| 2 | A | P mux (p to B) | P mux (p to b_b) |
+| 3 | p_b | COUT mux (CIN to COUT) | COUT mux (A to COUT) |
+| 3 | p | COUT mux (COUT to A) | COUT mux (COUT to CIN) |
+| 4 | p | P inverter (p_b to VPWR) | P inverter (p_b to VGND) |
+| 4 | CIN | CIN inverter (VPWR to cin_b) | CIN inverter (VGND to cin_b) |
+| 5 | p | SUM mux (CIN to SUM) | SUM mux (cin_b to SUM) |
+| 5 | p_b | SUM mux (SUM to cin_b) | SUM mux (SUM to CIN) |
+
+Each row has four nodes that only one device reaches (a_b, p_b, A and B), so each row
+needs at least one break. The PMOS row runs on from island 1 into island 2 over b_b,
+and the NMOS row from island 4 into island 5 over cin_b. The other row breaks at both
+places, and both rows break between islands 2, 3 and 4, which makes four breaks.
+
+Every mux passes its two inputs in opposite rows (B and b_b, A and CIN, CIN and cin_b),
+so at each end of a mux the two rows hold different nets. The head of the next column
+stands 0.215 um away, so neither net can cross the head row there. One of them leaves
+its node sideways on li1 at its own row's contact height and changes rows in a free
+column of the break beside it:
+
+| column | net | joins |
+|---|---|---|
+| b_jog | b_b | the B inverter's N node to the P row, and the P mux's far N node over met1 |
+| b_pin | B | the P mux's near N node to the B runs at y 1.19 and 2.21 |
+| a_jog | A | the COUT mux's near N node to the A strap and the far P node |
+| cinb_jog | cin_b | the CIN inverter's P node to the shared N node and the SUM mux's far P node |
+
+The COUT mux's p column and the P inverter share one poly bridge across the break
+between islands 3 and 4, with one head over the COUT mux's far node. The p_b node
+crosses the head row on li1 over that bridge. The P mux's p node and both outputs cross
+the head row between their columns, which therefore stand 0.68 um apart.
+
+| net | met1 y (um) | joins |
+|---|---|---|
+| a_b | 0.85 | the A inverter's node and the a_b head |
+| b_b | 0.51 | b_jog and the P mux's far N node |
+| B (pin) | 2.21 | b_pin and the P mux's far P node; the head joins b_pin at y 1.19 |
+| A (pin) | 1.53 | both A heads and a_jog; a_jog reaches the COUT mux's far P node at y 2.21 |
+| p | 1.19 | the P mux's node, the bridge head and the SUM mux's p head |
+| p_b | 0.85 | the COUT mux's p_b head, the P inverter's node and the SUM mux's p_b head |
+| CIN (pin) | 1.87 | the near P nodes of both muxes and the CIN head |
+| CIN | 0.51 | the far N nodes of both muxes and the CIN head, whose li1 runs from y 0.43 to 1.96 |
+| cin_b | 1.53 | cinb_jog and the SUM mux's far P node |
+
+Vias on neighbouring tracks need 0.43 um between centres. Where two would stand closer,
+one landing moves off its track inside its li1: the a_b landing 0.1 um left of its head,
+the A landing on the P mux's A head 0.05 um up, the SUM mux's p_b landing 0.05 um up
+and the CIN landing on the SUM mux's near node 0.07 um right. A met1 run over an output
+pad blocks the spots under it, so the runs are laid out to leave two tracks free over
+each output. The COUT pad spans y 0.425 to 1.615 on its crossing, and its free spots are
+at y 0.51 and 1.53 (p_b and p pass at 0.85 and 1.19). The SUM pad is the crossing's
+part from y 1.785 to 2.295 at x 8.05, with its spots at y 1.87 and 2.21. SUM's li1 there
+is 0.23 um wider on the right, and the nearest other li1 (the SUM mux's far P node)
+stands 0.17 um from that edge. SUM is therefore the pin that the access test moves half
+a track: the moved pad stays on SUM's li1 and DRC clean, and holds no on-grid spot.
+
+The cell is 20 sites wide, against the 14 of the stretch target. The four breaks, the
+four jog columns and the three crossings set most of the width. Both outputs must sit
+on x tracks, which adds 0.2 um before the COUT mux and leaves 0.32 um past the SUM mux.
