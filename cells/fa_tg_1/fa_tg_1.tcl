@@ -2,7 +2,7 @@
 source [file join [file dirname [info script]] .. .. tech template.tcl]
 source [file join [file dirname [info script]] .. .. tech mirror.tcl]
 
-tpl::begin fa_tg_1 20
+tpl::begin fa_tg_1 19
 
 # Place columns and nodes
 # Five islands: the A and B inverters, the P mux, the COUT mux, the P and
@@ -16,14 +16,14 @@ tpl::begin fa_tg_1 20
 set places {
     ab_node 0.26 a_inv 0.475 rail_ab 0.745 b_inv 1.02 bb_node 1.235 b_jog 1.42
     b_pin 1.76 b_node 2.10 ab_gate 2.315 p_node 2.655 a_gate 2.995 bb_end 3.21
-    a_jog 3.845 cout_left 4.275 pb_carry 4.49 cout_node 4.83 p_carry 5.17 cout_right 5.385
-    pb_node 5.905 p_inv 6.12 rail_pc 6.335 cin_inv 6.64 cinb_node 6.855 cinb_jog 7.13
-    sum_left 7.495 p_sum 7.71 sum_node 8.05 pb_sum 8.405 sum_right 8.62
+    a_jog 3.55 cout_left 3.815 pb_carry 4.03 cout_node 4.37 p_carry 4.71 cout_right 4.925
+    pb_node 5.445 p_inv 5.66 rail_pc 5.875 cin_inv 6.18 cinb_node 6.395 cinb_jog 6.67
+    sum_left 7.035 p_sum 7.25 sum_node 7.59 pb_sum 7.945 sum_right 8.16
 }
 proc where {name} { dict get $::places $name }
 
 # Heads off their columns
-set heads {a_inv 0.60 b_inv 1.08 p_carry 5.23 cin_inv 6.70}
+set heads {a_inv 0.60 b_inv 1.08 p_carry 4.79 cin_inv 6.24}
 proc head_x {name} { dict get $::heads $name }
 
 # Contact a node: nd at y 0.44, pd at y 2.29, li1 over the contact only
@@ -53,10 +53,10 @@ proc rails {x} {
 
 # Paint diffusion islands; the P row runs on from the B inverter into the P
 # mux, and the N row from the CIN inverter into the SUM mux
-foreach {from to} {0.135 1.36 1.975 3.335 4.15 5.51 5.78 8.745} {
+foreach {from to} {0.135 1.36 1.975 3.335 3.69 5.05 5.32 8.285} {
     tpl::diff n $from 0.235 $to 0.885
 }
-foreach {from to} {0.135 3.335 4.15 5.51 5.78 6.98 7.37 8.745} {
+foreach {from to} {0.135 3.335 3.69 5.05 5.32 6.52 6.91 8.285} {
     tpl::diff p $from 1.485 $to 2.485
 }
 
@@ -68,10 +68,16 @@ foreach g {a_inv b_inv ab_gate a_gate pb_carry p_carry p_inv cin_inv p_sum pb_su
 # Bridge the COUT mux's p column to the P inverter
 tpl::poly [expr {[where p_carry] - 0.075}] 1.085 [expr {[where p_inv] + 0.075}] 1.235
 
-# Paint heads
-foreach g {a_inv b_inv p_carry cin_inv} {
+# Paint heads. The bridge head's li1 lies flat over its contact, so that
+# the COUT mux's far P node can drop past it to the A strap.
+foreach g {a_inv b_inv cin_inv} {
     mirror::head [where $g] [expr {[head_x $g] - [where $g]}]
 }
+set x [head_x p_carry]
+tpl::poly [expr {$x - 0.135}] 0.995 [expr {$x + 0.135}] 1.325
+tpl::poly [where p_carry] 0.995 $x 1.325
+tpl::contact pc $x 1.16
+tpl::li [expr {$x - 0.165}] 1.075 [expr {$x + 0.165}] 1.245
 foreach g {ab_gate a_gate pb_carry p_sum pb_sum} {
     mirror::head [where $g]
 }
@@ -123,43 +129,44 @@ mirror::via $x 2.21
 mirror::via [where bb_end] 2.21
 tpl::strap B input [expr {$x - 0.145}] [expr {[where bb_end] + 0.145}] 2.21
 
-# Strap A over met1 at y 1.53 from its two heads to a_jog. The COUT mux's
-# near N node steps left to a_jog, and its far P node joins over met1 at
-# y 2.21. The a_gate landing sits 0.05 high to keep 0.14 from the p landing.
+# Strap A over met1 at y 1.53 from its two heads through a_jog to the COUT
+# mux's far P node. The COUT mux's near N node steps left to a_jog. The
+# a_gate landing sits 0.05 high to keep 0.14 from the p landing.
 mirror::vli [head_x a_inv] 1.16 1.615
 mirror::via [head_x a_inv] 1.53
 mirror::vli [where a_gate] 1.16 1.665
 mirror::via [where a_gate] 1.58
 set x [where a_jog]
 tpl::li [expr {$x - 0.085}] 0.275 [expr {[where cout_left] + 0.085}] 0.605
-mirror::vli $x 0.275 2.295
+mirror::vli $x 0.275 1.615
 mirror::via $x 1.53
-mirror::via $x 2.21
-mirror::via [where cout_right] 2.21
-tpl::rect met1 $x 2.14 [where cout_right] 2.28
-tpl::strap A input [expr {[head_x a_inv] - 0.145}] [expr {$x + 0.145}] 1.53
+mirror::vli [where cout_right] 1.445 2.455
+mirror::via [where cout_right] 1.53
+tpl::strap A input [expr {[head_x a_inv] - 0.145}] [expr {[where cout_right] + 0.145}] 1.53
 
-# Run p over met1 at y 1.19 from the P mux to the bridge head and the SUM
-# mux's p head
+# Run p over met1 at y 1.19 from the P mux to the bridge head, whose
+# landing sits on its flat li1 at y 1.16, and the SUM mux's p head
 mirror::via [where p_node] 1.19
-mirror::via [head_x p_carry] 1.19
+mirror::via [head_x p_carry] 1.16
 mirror::via [where p_sum] 1.19
 tpl::rect met1 [where p_node] 1.12 [where p_sum] 1.26
 
-# Run p_bar over met1 at y 0.85 from the COUT mux's head through the P
-# inverter's node to the SUM mux's head
+# Run p_bar over met1 from the COUT mux's head through the P inverter's
+# node to the SUM mux's head. The run lies 0.015 below its track, and the
+# SUM mux's landing 0.05 above it, to keep 0.14 from the landings of p.
 mirror::vli [where pb_carry] 0.775 1.16
 mirror::via [where pb_carry] 0.86
 mirror::vli [where pb_sum] 0.815 1.16
 mirror::via [where pb_sum] 0.90
 mirror::via [where pb_node] 0.86
-tpl::rect met1 [where pb_carry] 0.78 [where pb_sum] 0.92
+tpl::rect met1 [where pb_carry] 0.765 [where pb_sum] 0.905
 
 # Strap CIN over met1 at y 1.87 from the COUT mux's near P node through the
-# CIN head to the SUM mux's near P node. The far N nodes of both muxes join
-# over met1 at y 0.51 through the same head.
-mirror::vli [where cout_left] 1.785 2.455
-mirror::via [where cout_left] 1.87
+# CIN head to the SUM mux's near P node. The COUT mux's landing sits 0.04
+# high to keep 0.14 from a_jog's. The far N nodes of both muxes join over
+# met1 at y 0.51 through the same head.
+mirror::vli [where cout_left] 1.825 2.455
+mirror::via [where cout_left] 1.91
 set cin_end [expr {[where sum_left] + 0.07}]
 tpl::li [expr {[where sum_left] - 0.085}] 1.785 [expr {$cin_end + 0.085}] 2.455
 mirror::via $cin_end 1.87
@@ -182,10 +189,11 @@ mirror::vli [where sum_right] 1.495 2.455
 mirror::via [where sum_right] 1.58
 tpl::rect met1 $x 1.46 [where sum_right] 1.60
 
-# Label the outputs. The SUM pad's li1 run is 0.23 wider on its right, so
-# that the pad can move half a track along it.
+# Label the outputs. SUM is the pin that the access test moves: its li1
+# run is 0.23 wider on the right of the pad, so that the pad can move half
+# a track along it and stay joined and 0.17 from the far P node.
 set x [where sum_node]
 tpl::li [expr {$x - 0.085}] 1.785 [expr {$x + 0.315}] 2.295
 tpl::pin SUM output [expr {$x - 0.085}] 1.785 [expr {$x + 0.085}] 2.295
 set x [where cout_node]
-tpl::pin COUT output [expr {$x - 0.085}] 0.425 [expr {$x + 0.085}] 1.615
+tpl::pin COUT output [expr {$x - 0.085}] 0.425 [expr {$x + 0.085}] 2.295

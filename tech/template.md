@@ -225,16 +225,20 @@ column of the break beside it:
 | cinb_jog | cin_b | the CIN inverter's P node to the shared N node and the SUM mux's far P node |
 
 The COUT mux's p column and the P inverter share one poly bridge across the break
-between islands 3 and 4, with one head over the COUT mux's far node. The p_b node
-crosses the head row on li1 over that bridge. The P mux's p node and both outputs cross
-the head row between their columns, which therefore stand 0.68 um apart.
+between islands 3 and 4. Its head sits 0.08 um right of the column over the COUT mux's
+far node, and its li1 lies flat over the contact (y 1.075 to 1.245), so that the far
+node's PMOS contact can drop past it to the A strap. The p_b node crosses the head row
+on li1 over the bridge. The P mux's p node and both outputs cross the head row between
+their columns, which therefore stand 0.68 um apart. The a_jog column reaches only the A
+strap, so it keeps clear of the CIN landing on the COUT mux's near P node above it and
+stands 0.18 um left of that node.
 
 | net | met1 y (um) | joins |
 |---|---|---|
 | a_b | 0.85 | the A inverter's node and the a_b head |
 | b_b | 0.51 | b_jog and the P mux's far N node |
 | B (pin) | 2.21 | b_pin and the P mux's far P node; the head joins b_pin at y 1.19 |
-| A (pin) | 1.53 | both A heads and a_jog; a_jog reaches the COUT mux's far P node at y 2.21 |
+| A (pin) | 1.53 | both A heads, a_jog and the COUT mux's far P node |
 | p | 1.19 | the P mux's node, the bridge head and the SUM mux's p head |
 | p_b | 0.85 | the COUT mux's p_b head, the P inverter's node and the SUM mux's p_b head |
 | CIN (pin) | 1.87 | the near P nodes of both muxes and the CIN head |
@@ -243,16 +247,19 @@ the head row between their columns, which therefore stand 0.68 um apart.
 
 Vias on neighbouring tracks need 0.43 um between centres. Where two would stand closer,
 one landing moves off its track inside its li1: the a_b landing 0.1 um left of its head,
-the A landing on the P mux's A head 0.05 um up, the SUM mux's p_b landing 0.05 um up
-and the CIN landing on the SUM mux's near node 0.07 um right. A met1 run over an output
+the A landing on the P mux's A head 0.05 um up, the CIN landing on the COUT mux's near
+node 0.04 um up, the SUM mux's p_b landing 0.05 um up and the CIN landing on the SUM
+mux's near node 0.07 um right. The p_b run lies 0.015 um below its track, so that it
+keeps 0.14 um from the bridge head's landing. A met1 run over an output
 pad blocks the spots under it, so the runs are laid out to leave two tracks free over
-each output. The COUT pad spans y 0.425 to 1.615 on its crossing, and its free spots are
-at y 0.51 and 1.53 (p_b and p pass at 0.85 and 1.19). The SUM pad is the crossing's
-part from y 1.785 to 2.295 at x 8.05, with its spots at y 1.87 and 2.21. SUM's li1 there
+each output. The COUT pad is its whole crossing from y 0.425 to 2.295, and its free spots are
+at y 0.51 and 2.21 (p_b, p, A and CIN pass between). The SUM pad is the crossing's part
+from y 1.785 to 2.295 at x 7.59, with its spots at y 1.87 and 2.21. SUM's li1 there
 is 0.23 um wider on the right, and the nearest other li1 (the SUM mux's far P node)
 stands 0.17 um from that edge. SUM is therefore the pin that the access test moves half
 a track: the moved pad stays on SUM's li1 and DRC clean, and holds no on-grid spot.
 
-The cell is 20 sites wide, against the 14 of the stretch target. The four breaks, the
+The cell is 19 sites wide, against the 14 of the stretch target. The four breaks, the
 four jog columns and the three crossings set most of the width. Both outputs must sit
-on x tracks, which adds 0.2 um before the COUT mux and leaves 0.32 um past the SUM mux.
+on x tracks, which adds 0.085 um before the COUT mux and leaves 0.32 um past the SUM
+mux.
