@@ -153,13 +153,16 @@ tpl::rect met1 [where p_node] 1.12 [where p_sum] 1.26
 
 # Run p_bar over met1 from the COUT mux's head through the P inverter's
 # node to the SUM mux's head. The run lies 0.015 below its track, and the
-# SUM mux's landing 0.05 above it, to keep 0.14 from the landings of p.
+# SUM mux's landing 0.05 above it, to keep 0.14 from the landings of p. The
+# COUT mux's landing sits 0.1 left to keep 0.14 from COUT's spot at y 0.51.
+set x [expr {[where pb_carry] - 0.1}]
+tpl::li [expr {$x - 0.085}] 0.775 [expr {[where pb_carry] + 0.085}] 0.945
 mirror::vli [where pb_carry] 0.775 1.16
-mirror::via [where pb_carry] 0.86
+mirror::via $x 0.86
 mirror::vli [where pb_sum] 0.815 1.16
 mirror::via [where pb_sum] 0.90
 mirror::via [where pb_node] 0.86
-tpl::rect met1 [where pb_carry] 0.765 [where pb_sum] 0.905
+tpl::rect met1 $x 0.765 [where pb_sum] 0.905
 
 # Strap CIN over met1 at y 1.87 from the COUT mux's near P node through the
 # CIN head to the SUM mux's near P node. The COUT mux's landing sits 0.04

@@ -247,8 +247,9 @@ stands 0.18 um left of that node.
 
 Vias on neighbouring tracks need 0.43 um between centres. Where two would stand closer,
 one landing moves off its track inside its li1: the a_b landing 0.1 um left of its head,
-the A landing on the P mux's A head 0.05 um up, the CIN landing on the COUT mux's near
-node 0.04 um up, the SUM mux's p_b landing 0.05 um up and the CIN landing on the SUM
+the A landing on the P mux's A head 0.05 um up, the COUT mux's p_b landing 0.1 um left
+(which clears COUT's spot at y 0.51), the CIN landing on the COUT mux's near node
+0.04 um up, the SUM mux's p_b landing 0.05 um up and the CIN landing on the SUM
 mux's near node 0.07 um right. The p_b run lies 0.015 um below its track, so that it
 keeps 0.14 um from the bridge head's landing. A met1 run over an output
 pad blocks the spots under it, so the runs are laid out to leave two tracks free over
