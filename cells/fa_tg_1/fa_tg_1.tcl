@@ -2,7 +2,7 @@
 source [file join [file dirname [info script]] .. .. tech template.tcl]
 source [file join [file dirname [info script]] .. .. tech mirror.tcl]
 
-tpl::begin fa_tg_1 19
+tpl::begin fa_tg_1 18
 
 # Place columns and nodes
 # Five islands: the A and B inverters, the P mux, the COUT mux, the P and
@@ -17,13 +17,13 @@ set places {
     ab_node 0.26 a_inv 0.475 rail_ab 0.745 b_inv 1.02 bb_node 1.235 b_jog 1.42
     b_pin 1.76 b_node 2.10 ab_gate 2.315 p_node 2.655 a_gate 2.995 bb_end 3.21
     a_jog 3.55 cout_left 3.815 pb_carry 4.03 cout_node 4.37 p_carry 4.71 cout_right 4.925
-    pb_node 5.445 p_inv 5.66 rail_pc 5.875 cin_inv 6.18 cinb_node 6.395 cinb_jog 6.67
-    sum_left 7.035 p_sum 7.25 sum_node 7.59 pb_sum 7.945 sum_right 8.16
+    pb_node 5.445 p_inv 5.66 rail_pc 5.875 cin_inv 6.14 cinb_node 6.355 cinb_jog 6.555
+    sum_left 6.895 p_sum 7.11 sum_node 7.45 sum_pad 7.59 pb_sum 7.79 sum_right 8.005
 }
 proc where {name} { dict get $::places $name }
 
 # Heads off their columns
-set heads {a_inv 0.60 b_inv 1.08 p_carry 4.79 cin_inv 6.24}
+set heads {a_inv 0.60 b_inv 1.08 p_carry 4.79 cin_inv 6.215}
 proc head_x {name} { dict get $::heads $name }
 
 # Contact a node: nd at y 0.44, pd at y 2.29, li1 over the contact only
@@ -53,10 +53,10 @@ proc rails {x} {
 
 # Paint diffusion islands; the P row runs on from the B inverter into the P
 # mux, and the N row from the CIN inverter into the SUM mux
-foreach {from to} {0.135 1.36 1.975 3.335 3.69 5.05 5.32 8.285} {
+foreach {from to} {0.135 1.36 1.975 3.335 3.69 5.05 5.32 8.13} {
     tpl::diff n $from 0.235 $to 0.885
 }
-foreach {from to} {0.135 3.335 3.69 5.05 5.32 6.52 6.91 8.285} {
+foreach {from to} {0.135 3.335 3.69 5.05 5.32 6.48 6.77 8.13} {
     tpl::diff p $from 1.485 $to 2.485
 }
 
@@ -93,7 +93,7 @@ foreach n {ab_node p_node cout_node pb_node sum_node} {
 foreach n {bb_node b_node cout_left cout_right cinb_jog sum_right} {
     n_node [where $n]
 }
-foreach n {b_jog bb_end cout_left cout_right cinb_node sum_left sum_right} {
+foreach n {b_jog bb_end cout_left cout_right sum_left sum_right} {
     p_node [where $n]
 }
 n_node [where bb_end]
@@ -165,38 +165,43 @@ mirror::via [where pb_node] 0.86
 tpl::rect met1 $x 0.765 [where pb_sum] 0.905
 
 # Strap CIN over met1 at y 1.87 from the COUT mux's near P node through the
-# CIN head to the SUM mux's near P node. The COUT mux's landing sits 0.04
-# high to keep 0.14 from a_jog's. The far N nodes of both muxes join over
-# met1 at y 0.51 through the same head.
+# CIN head to the SUM mux's near P node. The landings on the COUT mux's
+# node and on the head sit 0.04 high, and the SUM mux's 0.09 right, to keep
+# 0.14 from the jog columns' landings. The far N nodes of both muxes join
+# over met1 at y 0.51 through the same head.
 mirror::vli [where cout_left] 1.825 2.455
 mirror::via [where cout_left] 1.91
-set cin_end [expr {[where sum_left] + 0.07}]
+set cin_end [expr {[where sum_left] + 0.09}]
 tpl::li [expr {[where sum_left] - 0.085}] 1.785 [expr {$cin_end + 0.085}] 2.455
 mirror::via $cin_end 1.87
 set x [head_x cin_inv]
-mirror::vli $x 0.425 1.955
-mirror::via $x 1.87
+mirror::vli $x 0.425 1.995
+mirror::via $x 1.91
 mirror::via $x 0.51
 mirror::via [where cout_right] 0.51
 mirror::via [where sum_right] 0.51
 tpl::rect met1 [where cout_right] 0.44 [where sum_right] 0.58
 tpl::strap CIN input [expr {[where cout_left] - 0.145}] [expr {$cin_end + 0.145}] 1.87
 
-# Join cin_bar: the P node steps right to cinb_jog at y 2.29 and crosses
-# there; the SUM mux's far P node joins over met1 at y 1.53
+# Join cin_bar: the P node steps right to cinb_jog and crosses there; the
+# SUM mux's far P node joins over met1 at y 1.53. The step's li1 lies flat
+# over the contact to keep 0.17 from the CIN head's li1 below it, and the
+# far landing sits 0.04 right to keep 0.14 from SUM's spot at y 1.87.
 set x [where cinb_jog]
-tpl::li [expr {[where cinb_node] - 0.085}] 2.125 [expr {$x + 0.085}] 2.455
-mirror::vli $x 0.275 2.455
+tpl::contact pd [where cinb_node] 2.29
+tpl::li [expr {[where cinb_node] - 0.165}] 2.205 [expr {$x + 0.085}] 2.375
+mirror::vli $x 0.275 2.375
 mirror::via $x 1.53
-mirror::vli [where sum_right] 1.495 2.455
-mirror::via [where sum_right] 1.58
-tpl::rect met1 $x 1.46 [where sum_right] 1.60
+set far [expr {[where sum_right] + 0.04}]
+tpl::li [expr {[where sum_right] - 0.085}] 1.495 [expr {$far + 0.085}] 2.455
+mirror::via $far 1.58
+tpl::rect met1 $x 1.46 $far 1.60
 
-# Label the outputs. SUM is the pin that the access test moves: its li1
-# run is 0.23 wider on the right of the pad, so that the pad can move half
-# a track along it and stay joined and 0.17 from the far P node.
-set x [where sum_node]
-tpl::li [expr {$x - 0.085}] 1.785 [expr {$x + 0.315}] 2.295
+# Label the outputs. SUM is the pin that the access test moves: its pad
+# sits on the x track right of its crossing, and can move half a track left
+# onto the crossing and stay clear of the near P node.
+set x [where sum_pad]
+tpl::li [expr {[where sum_node] - 0.085}] 1.785 [expr {$x + 0.085}] 2.295
 tpl::pin SUM output [expr {$x - 0.085}] 1.785 [expr {$x + 0.085}] 2.295
 set x [where cout_node]
 tpl::pin COUT output [expr {$x - 0.085}] 0.425 [expr {$x + 0.085}] 2.295

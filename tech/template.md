@@ -227,11 +227,12 @@ column of the break beside it:
 The COUT mux's p column and the P inverter share one poly bridge across the break
 between islands 3 and 4. Its head sits 0.08 um right of the column over the COUT mux's
 far node, and its li1 lies flat over the contact (y 1.075 to 1.245), so that the far
-node's PMOS contact can drop past it to the A strap. The p_b node crosses the head row
+node's PMOS contact can drop past it to the A strap. The p landing on it sits at
+y 1.16, 0.03 um below the p track. The p_b node crosses the head row
 on li1 over the bridge. The P mux's p node and both outputs cross the head row between
 their columns, which therefore stand 0.68 um apart. The a_jog column reaches only the A
 strap, so it keeps clear of the CIN landing on the COUT mux's near P node above it and
-stands 0.18 um left of that node.
+stands only 0.265 um left of that node.
 
 | net | met1 y (um) | joins |
 |---|---|---|
@@ -242,25 +243,43 @@ stands 0.18 um left of that node.
 | p | 1.19 | the P mux's node, the bridge head and the SUM mux's p head |
 | p_b | 0.85 | the COUT mux's p_b head, the P inverter's node and the SUM mux's p_b head |
 | CIN (pin) | 1.87 | the near P nodes of both muxes and the CIN head |
-| CIN | 0.51 | the far N nodes of both muxes and the CIN head, whose li1 runs from y 0.43 to 1.96 |
+| CIN | 0.51 | the far N nodes of both muxes and the CIN head, whose li1 runs from y 0.43 to 2.0 |
 | cin_b | 1.53 | cinb_jog and the SUM mux's far P node |
 
-Vias on neighbouring tracks need 0.43 um between centres. Where two would stand closer,
-one landing moves off its track inside its li1: the a_b landing 0.1 um left of its head,
-the A landing on the P mux's A head 0.05 um up, the COUT mux's p_b landing 0.1 um left
-(which clears COUT's spot at y 0.51), the CIN landing on the COUT mux's near node
-0.04 um up, the SUM mux's p_b landing 0.05 um up and the CIN landing on the SUM
-mux's near node 0.07 um right. The p_b run lies 0.015 um below its track, so that it
-keeps 0.14 um from the bridge head's landing. A met1 run over an output
-pad blocks the spots under it, so the runs are laid out to leave two tracks free over
-each output. The COUT pad is its whole crossing from y 0.425 to 2.295, and its free spots are
-at y 0.51 and 2.21 (p_b, p, A and CIN pass between). The SUM pad is the crossing's part
-from y 1.785 to 2.295 at x 7.59, with its spots at y 1.87 and 2.21. SUM's li1 there
-is 0.23 um wider on the right, and the nearest other li1 (the SUM mux's far P node)
-stands 0.17 um from that edge. SUM is therefore the pin that the access test moves half
-a track: the moved pad stays on SUM's li1 and DRC clean, and holds no on-grid spot.
+The CIN inverter stands 0.48 um from the P inverter, with its rail node 0.215 um from the
+P inverter's gate and its head 0.075 um right of its column, so that the head's long li1
+keeps 0.17 um from the rail node's narrow li1. The CIN inverter's PMOS contact steps
+right to cinb_jog on li1 that lies flat over the contact (y 2.205 to 2.375), 0.21 um
+above the CIN head's li1.
 
-The cell is 19 sites wide, against the 14 of the stretch target. The four breaks, the
-four jog columns and the three crossings set most of the width. Both outputs must sit
-on x tracks, which adds 0.085 um before the COUT mux and leaves 0.32 um past the SUM
-mux.
+Vias on neighbouring tracks need 0.43 um between centres. Where two would stand closer,
+one landing moves off its track inside its li1:
+
+| landing | moved | keeps 0.14 um from |
+|---|---|---|
+| a_b on its head | 0.1 um left | p on the P mux's node |
+| A on the P mux's A head | 0.05 um up | p on the P mux's node |
+| p_b on the COUT mux's head | 0.1 um left | COUT's spot at y 0.51 |
+| CIN on the COUT mux's near node | 0.04 um up | A on a_jog |
+| CIN on the CIN head | 0.04 um up | cin_b on cinb_jog |
+| CIN on the SUM mux's near node | 0.09 um right | cin_b on cinb_jog |
+| p_b on the SUM mux's head | 0.05 um up | CIN on the SUM mux's far node |
+| cin_b on the SUM mux's far node | 0.04 um right, and 0.05 um up to clear its head's li1 | SUM's spot at y 1.87 |
+
+The p_b run lies 0.015 um below its track, so that it keeps 0.14 um from that p
+landing. A met1 run over an output pad blocks the spots under it, so the runs
+leave two tracks free over each output. The COUT pad is its whole crossing from y 0.425
+to 2.295 at x 4.37, and its free spots are at y 0.51 and 2.21 (p_b, p, A and CIN pass
+between). SUM crosses at x 7.45, and its li1 reaches right over y 1.785 to 2.295 to the
+x track at 7.59, where the pad stands with its spots at y 1.87 and 2.21. SUM is the pin
+that the access test moves. Half a track left (0.23 um), the pad lands on the crossing
+itself, so it stays joined, keeps 0.21 um from the SUM mux's near P node and holds no
+on-grid spot. Half a track right it would come within 0.17 um of the far P node.
+
+The cell is 18 sites wide, against the 14 of the stretch target. Between the first and
+last column, the four gaps that hold a break take 4.25 um, where the head pitch would
+take 1.92 um. A break alone needs 0.95 um, and the jog columns and the COUT track add
+the rest. The three crossings add 0.6 um over the head pitch. These two items together
+exceed the 1.17 um that 14 sites leave over ten columns at the head pitch, which is what
+blocks the target with this order of islands. Both outputs sit on x tracks, which adds
+0.085 um before the COUT mux and leaves 0.015 um past the SUM mux.
