@@ -51,8 +51,8 @@ proc rails {x} {
     mirror::vli $x 2.175 2.805
 }
 
-# Paint diffusion islands; the P row runs on from the B inverter into the P
-# mux, and the N row from the CIN inverter into the SUM mux
+# Paint diffusion islands. The P row runs on from the B inverter into the P
+# mux, and the N row from the CIN inverter into the SUM mux.
 foreach {from to} {0.135 1.36 1.975 3.335 3.69 5.05 5.32 8.13} {
     tpl::diff n $from 0.235 $to 0.885
 }
@@ -98,8 +98,8 @@ foreach n {b_jog bb_end cout_left cout_right sum_left sum_right} {
 }
 n_node [where bb_end]
 
-# Join b_bar: the N node steps right to b_jog and crosses there; the P mux's
-# far N node joins it over met1 at y 0.51
+# Join b_bar: the N node steps right to b_jog and crosses there, and the P
+# mux's far N node joins it over met1 at y 0.51
 set x [where b_jog]
 tpl::li [expr {[where bb_node] - 0.085}] 0.275 [expr {$x + 0.085}] 0.605
 mirror::vli $x 0.275 2.455
@@ -183,8 +183,8 @@ mirror::via [where sum_right] 0.51
 tpl::rect met1 [where cout_right] 0.44 [where sum_right] 0.58
 tpl::strap CIN input [expr {[where cout_left] - 0.145}] [expr {$cin_end + 0.145}] 1.87
 
-# Join cin_bar: the P node steps right to cinb_jog and crosses there; the
-# SUM mux's far P node joins over met1 at y 1.53. The step's li1 lies flat
+# Join cin_bar: the P node steps right to cinb_jog and crosses there, and
+# the SUM mux's far P node joins over met1 at y 1.53. The step's li1 lies flat
 # over the contact to keep 0.17 from the CIN head's li1 below it, and the
 # far landing sits 0.04 right to keep 0.14 from SUM's spot at y 1.87.
 set x [where cinb_jog]

@@ -238,7 +238,7 @@ stands only 0.265 um left of that node.
 |---|---|---|
 | a_b | 0.85 | the A inverter's node and the a_b head |
 | b_b | 0.51 | b_jog and the P mux's far N node |
-| B (pin) | 2.21 | b_pin and the P mux's far P node; the head joins b_pin at y 1.19 |
+| B (pin) | 2.21 | b_pin and the P mux's far P node (the head joins b_pin at y 1.19) |
 | A (pin) | 1.53 | both A heads, a_jog and the COUT mux's far P node |
 | p | 1.19 | the P mux's node, the bridge head and the SUM mux's p head |
 | p_b | 0.85 | the COUT mux's p_b head, the P inverter's node and the SUM mux's p_b head |
