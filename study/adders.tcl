@@ -22,7 +22,10 @@ namespace eval adders {
         fa_ccmos_1 {carry COUT sum SUM}
         fa_gdi_1 {carry COUT sum SUM}
         fa_gdifull_1 {carry COUT sum SUM}
+        fa_tg_1 {carry COUT sum SUM}
+        fa_mirror_2 {carry COUT_N sum SUM_N}
         sky130_fd_sc_hd__fa_1 {carry COUT sum SUM}
+        sky130_fd_sc_hd__fa_2 {carry COUT sum SUM}
     }
 }
 
@@ -60,6 +63,42 @@ proc adders::kit {cell} {
     string match $kit_prefix* $cell
 }
 
+# Read a cell's drive from the end of its name: fa_mirror_2 gives 2
+proc adders::drive {cell} {
+    if {![regexp {_([0-9]+)$} $cell -> drive]} { error "adders: $cell has no drive at the end of its name" }
+    scan $drive %d
+}
+
+# Give the kit cells of the table by drive, least first: {drive cell ...}. Two kit
+# cells of one drive fail, because a SKAFA cell could then be set beside either.
+proc adders::kit_drives {} {
+    variable cells
+    set drives {}
+    foreach cell [dict keys $cells] {
+        if {![kit $cell]} continue
+        set drive [drive $cell]
+        if {[dict exists $drives $drive]} { error "adders: [dict get $drives $drive] and $cell are both kit cells of drive $drive" }
+        dict set drives $drive $cell
+    }
+    if {![dict size $drives]} { error "adders: the table holds no kit cell" }
+    set out {}
+    foreach drive [lsort -integer [dict keys $drives]] { lappend out $drive [dict get $drives $drive] }
+    return $out
+}
+
+# Pick the kit cell of the least drive, which every adder is set beside
+proc adders::baseline {} {
+    lindex [kit_drives] 1
+}
+
+# Give the kit cell of a SKAFA cell's own drive where that is not the baseline, or ""
+proc adders::partner {cell} {
+    set drives [kit_drives]
+    set drive [drive $cell]
+    if {![dict exists $drives $drive] || [dict get $drives $drive] eq [baseline]} { return "" }
+    dict get $drives $drive
+}
+
 proc adders::inverting {cell} {
     variable cells
     string match *_N [dict get $cells $cell carry]
@@ -82,25 +121,148 @@ proc adders::lef_size {path macro} {
     return [list $width $height]
 }
 
-# Count the transistors of a subcircuit in a CDL or SPICE file. M lines are
-# transistors; X lines count only where they call a sky130_fd_pr fet, and any
-# other X line fails, because a hierarchical cell would be undercounted.
-proc adders::transistors {path subckt} {
-    set count 0
-    foreach words [libread::subckt $path $subckt] {
-        switch -glob -- [string tolower [lindex $words 0]] {
-            m* { incr count }
-            x* {
-                set model [lindex [lsearch -all -inline -not -glob [lrange $words 1 end] *=*] end]
-                if {![regexp {^sky130_fd_pr__[np]fet_} $model]} {
-                    error "adders: $subckt in $path calls $model, which is not a transistor"
-                }
-                incr count
-            }
+# Read a number in SPICE form: 0.65, 650000u and 1e+06u all give a number
+proc adders::spice_number {text} {
+    if {![regexp -nocase {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)(meg|[tgkmunpf])?$} $text -> number scale]} {
+        error "adders: $text is not a number"
+    }
+    set scales {"" 1 t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
+    expr {$number * [dict get $scales [string tolower $scale]]}
+}
+
+# Read a subcircuit's ports from its .SUBCKT line
+proc adders::ports {path subckt} {
+    set text [string map [list "\n+" " "] [libread::slurp $path]]
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[string tolower [lindex $words 0]] eq ".subckt" && [string equal -nocase [lindex $words 1] $subckt]} {
+            return [lsearch -all -inline -not -glob [lrange $words 2 end] *=*]
         }
     }
-    if {$count == 0} { error "adders: subcircuit $subckt in $path has no transistors" }
-    return $count
+    error "adders: $path has no subcircuit $subckt"
+}
+
+# Read the transistors of a subcircuit in a CDL or SPICE file: a list of dicts with
+# name, model, drain, gate, source, bulk, w, l and fingers (m times mult times nf).
+# M lines are transistors. X lines count only where they call a sky130_fd_pr fet, and
+# any other X line fails, because a hierarchical cell would be undercounted.
+proc adders::devices {path subckt} {
+    set devices {}
+    foreach words [libread::subckt $path $subckt] {
+        set name [lindex $words 0]
+        set kind [string tolower [string index $name 0]]
+        if {$kind ni {m x}} continue
+        set plain [lsearch -all -inline -not -glob [lrange $words 1 end] *=*]
+        set model [lindex $plain end]
+        if {$kind eq "x" && ![regexp {^sky130_fd_pr__[np]fet_} $model]} {
+            error "adders: $subckt in $path calls $model, which is not a transistor"
+        }
+        if {[llength $plain] != 5} {
+            error "adders: $subckt in $path: $name has [expr {[llength $plain] - 1}] nets, not drain, gate, source and bulk"
+        }
+
+        # Read the size and the finger count
+        set params {}
+        foreach word [lsearch -all -inline -glob [lrange $words 1 end] *=*] {
+            lassign [split $word =] key value
+            dict set params [string tolower $key] $value
+        }
+        set device [dict create name $name model $model]
+        foreach key {drain gate source bulk} net [lrange $plain 0 3] { dict set device $key $net }
+        foreach key {w l} {
+            if {![dict exists $params $key]} { error "adders: $subckt in $path: $name has no $key" }
+            if {[catch {spice_number [dict get $params $key]} size] || $size <= 0} {
+                error "adders: $subckt in $path: $name has $key=[dict get $params $key], not a width or length"
+            }
+            dict set device $key $size
+        }
+        set fingers 1
+        foreach key {m mult nf} {
+            if {![dict exists $params $key]} continue
+            set value [dict get $params $key]
+            if {![string is integer -strict $value] || $value < 1} {
+                error "adders: $subckt in $path: $name has $key=$value, not a whole number of at least 1"
+            }
+            set fingers [expr {$fingers * $value}]
+        }
+        dict set device fingers $fingers
+        lappend devices $device
+    }
+    if {![llength $devices]} { error "adders: subcircuit $subckt in $path has no transistors" }
+    return $devices
+}
+
+# Give each device of a subcircuit a class: {device class ...}. Devices share a class
+# where the netlist can't tell them apart once every port is named, as fingers of one
+# transistor drawn as separate devices or two mirrored halves of a cell are. Classes are
+# refined by their neighbours until they stop splitting. Sizes are compared to nine
+# significant digits, because the same width may be written 0.65 or 650000u.
+# Each round keeps a device's or net's last class, so classes only ever split.
+proc adders::classes {path subckt} {
+    set devices [devices $path $subckt]
+    set ports [ports $path $subckt]
+
+    # Colour nets by port name and devices by type and size
+    set nets {}
+    foreach device $devices {
+        foreach key {drain gate source bulk} { dict set nets [dict get $device $key] {} }
+    }
+    set netcolour {}
+    foreach net [dict keys $nets] {
+        dict set netcolour $net [expr {$net in $ports ? "port $net" : "internal"}]
+    }
+    set colour {}
+    foreach device $devices {
+        set size [lmap key {w l} {format %.9g [dict get $device $key]}]
+        dict set colour [dict get $device name] [list [dict get $device model] {*}$size]
+    }
+
+    # Refine until the number of classes stops growing
+    set count 0
+    while 1 {
+        foreach device $devices {
+            set name [dict get $device name]
+            set ends [lsort [list [dict get $netcolour [dict get $device drain]] [dict get $netcolour [dict get $device source]]]]
+            dict set colour $name [list [dict get $colour $name] [dict get $netcolour [dict get $device gate]] \
+                [dict get $netcolour [dict get $device bulk]] $ends]
+        }
+        set colour [renumber $colour d]
+        set links {}
+        foreach net [dict keys $nets] { dict set links $net {} }
+        foreach device $devices {
+            set name [dict get $device name]
+            foreach key {drain gate source bulk} role {channel gate channel bulk} {
+                dict lappend links [dict get $device $key] [list [dict get $colour $name] $role]
+            }
+        }
+        dict for {net link} $links {
+            dict set netcolour $net [list [dict get $netcolour $net] [lsort $link]]
+        }
+        set netcolour [renumber $netcolour n]
+        set now [llength [lsort -unique [concat [dict values $colour] [dict values $netcolour]]]]
+        if {$now == $count} break
+        set count $now
+    }
+    return $colour
+}
+
+# Replace each distinct value of a dict by a short name
+proc adders::renumber {values prefix} {
+    set names {}
+    foreach value [lsort -unique [dict values $values]] { dict set names $value $prefix[dict size $names] }
+    dict map {key value} $values { dict get $names $value }
+}
+
+# Count the transistors of a subcircuit, each set of fingers or copies once
+proc adders::transistors {path subckt} {
+    llength [lsort -unique [dict values [classes $path $subckt]]]
+}
+
+# Count the fingers of a subcircuit: every device, times its m, mult and nf
+proc adders::fingers {path subckt} {
+    set total 0
+    foreach device [devices $path $subckt] { incr total [dict get $device fingers] }
+    return $total
 }
 
 # Read a Liberty file's header: {units templates}. units: time in ns, load in pF,
@@ -558,6 +720,11 @@ proc adders::collect {sources} {
     }
     dict set data corners $corners
 
+    # Pair the kit cells by drive
+    step problems "kit cells" {
+        join [lmap {drive cell} [kit_drives] {string cat $cell " (drive " $drive ")"}] {, }
+    }
+
     # Read the pending list
     set pending ""
     step problems "pending list" {
@@ -581,7 +748,8 @@ proc adders::collect {sources} {
         }
         step problems "$cell transistors" {
             dict set data cell $cell transistors [transistors $cdl $cell]
-            format "%d (%s)" [dict get $data cell $cell transistors] $cdl
+            dict set data cell $cell fingers [fingers $cdl $cell]
+            format "%d, %d fingers (%s)" [dict get $data cell $cell transistors] [dict get $data cell $cell fingers] $cdl
         }
     }
     step problems "$inverter size" {
@@ -620,7 +788,7 @@ proc adders::collect {sources} {
                 dict set data cell $cell $corner dont_use [dont_use $group]
                 format "%s%s" [file tail $own] [expr {[dict get $data cell $cell $corner dont_use] ? ", dont_use" : ""}]
             }]} continue
-            dict set data own $corner [figures problems "$cell $corner, kit's own tables" $cell $group $templates $units]
+            dict set data own $cell $corner [figures problems "$cell $corner, kit's own tables" $cell $group $templates $units]
         }
     }
 
@@ -836,13 +1004,15 @@ proc adders::page {data commit target {command ""}} {
     set slew [dict get $data slew]
     set load [dict get $data load]
     set pending [dict get $data pending]
-    set kitcell [lindex [lsearch -all -inline -glob [dict keys $cells] $adders::kit_prefix*] 0]
+    set base [baseline]
+    set kits [dict values [kit_drives]]
     set ours [lsearch -all -inline -not -glob [dict keys $cells] $adders::kit_prefix*]
+    set quoted [lmap cell $kits {string cat "`" $cell "`"}]
 
     set p "<!-- Generated by study/adders.tcl; rebuild with: make $target -->\n"
     append p "# Adders\n\n"
     append p "SKAFA's first two full adders share one mirror core. `fa_ccmos_1` adds an inverter on each\n"
-    append p "output, as the kit's `$kitcell` does, so its outputs are true (`COUT`, `SUM`).\n"
+    append p "output, as the kit's `$base` does, so its outputs are true (`COUT`, `SUM`).\n"
     append p "`fa_mirror_1` leaves the inverters out, so both of its outputs are inverted (`COUT_N`,\n"
     append p "`SUM_N`) and a ripple adder built from it needs polarity inverters.\n\n"
     append p "`fa_gdi_1` is the hybrid GDI/CCMOS adder of \"Full-swing and scalable 1-bit hybrid full adder\n"
@@ -854,14 +1024,38 @@ proc adders::page {data commit target {command ""}} {
     append p "`fa_gdifull_1` keeps that structure and adds a pass device of the other type wherever a GDI\n"
     append p "node would pass a weak level, so that every node reaches a rail. Its XNOR is an inverter\n"
     append p "of XOR, which gives it 26 transistors.\n\n"
-    append p "This page sets the four beside the kit's `$kitcell`, the adder you would otherwise use.\n"
+    if {[dict exists $cells fa_tg_1]} {
+        append p "`fa_tg_1` is the 20-transistor transmission-gate adder of the adder lecture notes of Peking\n"
+        append p "University, \"Principles and Design of Integrated Circuits\", Chapter 5.2 \"Adders\".\n"
+        append p "Transmission gates form P = A xor B, and two transmission-gate multiplexers give\n"
+        append p "SUM = P ? CIN_bar : CIN and COUT = P ? CIN : A. Its outputs are not buffered, so `COUT`\n"
+        append p "passes the carry-in straight on, and a chain of these cells drives the series resistance\n"
+        append p "of every gate before it. No per-stage Liberty table holds that resistance, so the cell is\n"
+        append p "`dont_use`. Its chain delay is set against per-stage timing in \"Cascade benches\",\n"
+        append p "section \"Chain against per-stage timing\".\n\n"
+    }
+    if {[dict exists $cells fa_mirror_2]} {
+        set c [dict get $data cell fa_mirror_2]
+        append p "`fa_mirror_2` is the topology of `fa_mirror_1` at drive 2, with inverted outputs (`COUT_N`,\n"
+        append p "`SUM_N`) as well. Every device is twice as wide and is drawn as two fingers, which form two\n"
+        append p "mirrored halves of one adder. The halves share every input and output, but not their inner\n"
+        append p "stack nodes, which they hold at the same voltage. The cell has [dict get $c transistors] transistors in\n"
+        append p "[dict get $c fingers] fingers and is [dict get $c sites] sites wide.\n\n"
+    }
+    append p "This page sets every adder beside the kit's `$base`, the adder you would otherwise use.\n"
+    foreach cell $ours {
+        set kitcell [partner $cell]
+        if {$kitcell eq ""} continue
+        append p "`$cell` is also set beside `$kitcell`, the kit's drive-[drive $cell] adder\n"
+        append p "([dict get $data cell $kitcell sites] sites), which you would use at that drive.\n"
+    }
     append p "Every figure is read from a view or a sign-off result, and none is simulated for this page.\n\n"
     append p "| figure | read from |\n|---|---|\n"
     append p "| width, area | LEF `SIZE`: SKAFA's `lef/CELL.lef`, the kit's `sky130_fd_sc_hd.lef` |\n"
-    append p "| transistors | schematic: `cells/CELL/CELL.cdl`, the kit's `sky130_fd_sc_hd.cdl` |\n"
-    append p "| delay, transition, leakage | each corner's Liberty from SKAFA's characteriser: `lib/skafa__CORNER.lib` for SKAFA's cells, `lib/reference/kit__CORNER.lib` for the kit's cell |\n"
+    append p "| transistors, fingers | schematic: `cells/CELL/CELL.cdl`, the kit's `sky130_fd_sc_hd.cdl` |\n"
+    append p "| delay, transition, leakage | each corner's Liberty from SKAFA's characteriser: `lib/skafa__CORNER.lib` for SKAFA's cells, `lib/reference/kit__CORNER.lib` for the kit's cells |\n"
     append p "| the kit's own tables | the kit's `sky130_fd_sc_hd__CORNER.lib` |\n"
-    append p "| `dont_use` | `lib/skafa__CORNER.lib`, and the kit's `sky130_fd_sc_hd__CORNER.lib` for the kit's cell |\n"
+    append p "| `dont_use` | `lib/skafa__CORNER.lib`, and the kit's `sky130_fd_sc_hd__CORNER.lib` for the kit's cells |\n"
     append p "| cascade stage delays and levels | spec values and spec check of the last `signoff run signoff/skafa.toml` in the work tree |\n"
     append p "| cells and figures held open | `signoff/pending` |\n\n"
     append p "The page was made at commit $commit by `[expr {$command eq "" ? "make $target" : $command}]`.\n"
@@ -878,8 +1072,19 @@ proc adders::page {data commit target {command ""}} {
         set states [lmap corner $corners {
             expr {[llength [dict get $c $corner left_out]] ? "left out" : [dict get $c $corner dont_use] ? "`dont_use`" : "usable"}
         }]
-        append p [format "| `%s` | %s, %s | %d | %d | %.2f | %s |\n" $cell [dict get $cells $cell carry] \
-            [dict get $cells $cell sum] [dict get $c transistors] [dict get $c sites] [dict get $c area] [join $states { | }]]
+        set count [dict get $c transistors]
+        if {[dict get $c fingers] != $count} { append count " ([dict get $c fingers] fingers)" }
+        append p [format "| `%s` | %s, %s | %s | %d | %.2f | %s |\n" $cell [dict get $cells $cell carry] \
+            [dict get $cells $cell sum] $count [dict get $c sites] [dict get $c area] [join $states { | }]]
+    }
+    set fingered [lmap cell [dict keys $cells] {
+        expr {[dict get $data cell $cell fingers] != [dict get $data cell $cell transistors] ? "`$cell`" : [continue]}
+    }]
+    if {[llength $fingered]} {
+        append p "\nA transistor drawn as several fingers counts once, whether the CDL gives it as one device\n"
+        append p "with `m` above 1 or as separate devices, such as two mirrored halves of one cell. Devices\n"
+        append p "count as one transistor where the netlist can't tell them apart once every port is named.\n"
+        append p "The fingers, every gate drawn, follow in parentheses for [joined $fingered].\n"
     }
     foreach cell [dict keys $cells] {
         set marked [lmap corner $corners {
@@ -913,7 +1118,7 @@ proc adders::page {data commit target {command ""}} {
         lappend rows [list $cell [expr {[kit $cell] ? "reference" : "skafa"}] $figures]
         if {![kit $cell]} continue
         set figures {}
-        foreach corner $corners { dict set figures $corner [dict merge [dict get $data cell $cell $corner] [dict get $data own $corner]] }
+        foreach corner $corners { dict set figures $corner [dict merge [dict get $data cell $cell $corner] [dict get $data own $cell $corner]] }
         lappend rows [list $cell own $figures]
     }
     set sources [dict create \
@@ -956,15 +1161,15 @@ proc adders::page {data commit target {command ""}} {
     append p "and output, with the input and output edges and the group's `when` condition where it has\n"
     append p "one. The transition is that of the same edge. Delays are 50%-50%, transitions 20-80%.\n\n"
     append p "Every row except the kit's own tables comes from SKAFA's characteriser, run on the kit's\n"
-    append p "models with the same measures and grid for the kit's `$kitcell` as for SKAFA's cells.\n"
-    append p "Both netlists are extracted with R and C, so the kit's cell and SKAFA's are compared alike.\n"
-    append p "The row of the kit's own tables is read from the kit's Liberty, from the kit's own\n"
-    append p "characterisation. It is shown for reference only, because the kit's ss tables are slower\n"
-    append p "than the kit's models give on its extracted cell (design review, L2).\n\n"
+    append p "models with the same measures and grid for the kit's [joined $quoted] as for SKAFA's cells.\n"
+    append p "Both netlists are extracted with R and C, so the kit's cells and SKAFA's are compared alike.\n"
+    append p "The rows of the kit's own tables are read from the kit's Liberty, from the kit's own\n"
+    append p "characterisation. They are shown for reference only, because the kit's ss tables of `$base`\n"
+    append p "are slower than the kit's models give on its extracted cell (design review, L2).\n\n"
     append p "| rows marked | cells | characterised by | netlist |\n|---|---|---|---|\n"
     append p "| [dict get $sources skafa] | [joined [lmap c $ours {string cat "`" $c "`"}]] | SKAFA's characteriser | `signoff extract signoff/skafa.toml`, R and C |\n"
-    append p "| [dict get $sources reference] | `$kitcell` | SKAFA's characteriser, by `make reference` | `signoff extract signoff/reference.toml`, R and C |\n"
-    append p "| [dict get $sources own] | `$kitcell` | the kit's characterisation | the kit's own |\n"
+    append p "| [dict get $sources reference] | [joined $quoted] | SKAFA's characteriser, by `make reference` | `signoff extract signoff/reference.toml`, R and C |\n"
+    append p "| [dict get $sources own] | [joined $quoted] | the kit's characterisation | the kit's own |\n"
     foreach corner $corners {
         set c [dict get $data corner $corner]
         append p [format "\nAt %s (%s, %.2f V, %g C):\n" $corner [dict get $c process] [dict get $c vdd] [dict get $c temp]]
@@ -993,7 +1198,7 @@ proc adders::page {data commit target {command ""}} {
     append p "1e-19 S, so the figure is the devices' own. At ngspice's default `gmin` of 1e-12 S, the conductance placed across\n"
     append p "every junction made up about 80% of an adder's tt figure (design review, L1). The two are\n"
     append p "therefore comparable. The kit's own tables come from the kit's characterisation, which this\n"
-    append p "page does not repeat, and its ss figure for `$kitcell` is far above what the kit's models\n"
+    append p "page does not repeat, and its ss figure for `$base` is far above what the kit's models\n"
     append p "give (design review, L2).\n\n"
     append p "| cell | characterisation | [join [lmap c $corners {string cat $c " (nW)"}] { | }] |\n|---|---[string repeat |--- [llength $corners]]|\n"
     foreach row $rows {
@@ -1019,8 +1224,8 @@ proc adders::page {data commit target {command ""}} {
     append p "The 4- and 8-stage ripple cascades are signoff benches, simulated on the extracted cells with\n"
     append p "the carry propagating through every stage. Each stage delay runs from the stage's CIN to its\n"
     append p "carry out at 50% of vdd. Rise and fall name the edge of that carry out as it is, so in\n"
-    append p "`fa_mirror_1` they are edges of the inverted carry at even stages. The chain delay runs from\n"
-    append p "stage 0's CIN to the last carry out. The figures are signoff's spec values\n"
+    append p "[joined [lmap cell $ours {expr {[inverting $cell] ? "`$cell`" : [continue]}}]] they are edges of the inverted carry at even stages.\n"
+    append p "The chain delay runs from stage 0's CIN to the last carry out. The figures are signoff's spec values\n"
     append p "(`build/signoff/skafa/spec/values.csv`) from a run whose verdict was [dict get $data run verdict]"
     set changed [dict get $data run changed]
     if {[llength $changed]} {
@@ -1050,7 +1255,7 @@ proc adders::page {data commit target {command ""}} {
         append p "A figure marked (fails) failed its row in that run's spec check, and no row of\n"
         append p "`signoff/pending` holds it open.\n"
     }
-    append p "The kit's `$kitcell` has no cascade bench, so its cascades were not run.\n"
+    append p "The kit's [joined $quoted] [expr {[llength $kits] > 1 ? "have" : "has"}] no cascade bench, so [expr {[llength $kits] > 1 ? "their" : "its"}] cascades were not run.\n"
     foreach cell [dict keys $cells] {
         if {[kit $cell]} {
             append p "\n| `$cell` | [join $corners { | }] |\n|---[string repeat |--- [llength $corners]]|\n"
@@ -1077,11 +1282,13 @@ proc adders::page {data commit target {command ""}} {
 
     # Write the ripple adder table
     set plain [lmap cell [dict keys $cells] {
-        expr {[inverting $cell] ? [continue] : [kit $cell] ? "the kit's cell" : "`$cell`"}
+        expr {[inverting $cell] || [kit $cell] ? [continue] : "`$cell`"}
     }]
+    lappend plain "the kit's [expr {[llength $kits] > 1 ? "cells" : "cell"}]"
+    set turned [lmap cell [dict keys $cells] {expr {[inverting $cell] ? "`$cell`" : [continue]}}]
     append p "\n## Eight-bit ripple adder\n\n"
     append p "An inverting adder needs polarity inverters in a ripple adder, so the cell area alone\n"
-    append p "does not compare it with the others. `fa_mirror_1` uses the inverting property: with every\n"
+    append p "does not compare it with the others. [joined $turned] [expr {[llength $turned] > 1 ? "use" : "uses"}] the inverting property: with every\n"
     append p "input inverted, the same cell gives a true carry and a true sum. Stage 0 takes true A, B and\n"
     append p "CIN and gives an inverted carry, so stage 1 takes A and B through kit `inv_1` cells and gives\n"
     append p "a true carry, and the stages alternate from there. No inverter sits in the carry path. Each\n"
@@ -1089,22 +1296,26 @@ proc adders::page {data commit target {command ""}} {
     append p "and the last carry out must be true as well. [joined $plain] need no\n"
     append p "inverter. The design review asked for block figures with every polarity inverter counted\n"
     append p "(second review, S3).\n\n"
-    foreach cell [dict keys $cells] {
-        if {![inverting $cell]} continue
-        lassign [ripple_inverters $bits [inverting $cell]] operand sum carry
-        append p "For $bits bits `$cell` takes [expr {$operand + $sum + $carry}] `inv_1`: $operand on A and B,\n"
-        append p "$sum on sums and [expr {$carry ? $carry : "none"}] on the carry out. "
-    }
+    lassign [ripple_inverters $bits 1] operand sum carry
+    append p "For $bits bits, [joined $turned] [expr {[llength $turned] > 1 ? "each take" : "takes"}] [expr {$operand + $sum + $carry}] `inv_1`: $operand on A and B,\n"
+    append p "$sum on sums and [expr {$carry ? $carry : "none"}] on the carry out. "
     append p "The area counts $bits adders and every inverter at\n"
     append p "the kit `inv_1`'s LEF area ([format %.4f [dict get $data inverter_area]] um^2).\n\n"
-    append p "| adder | inverters on A and B | on SUM | on COUT | area (um^2) | against `$kitcell` |\n"
-    append p "|---|---|---|---|---|---|\n"
-    set kitarea [expr {$bits * [dict get $data cell $kitcell area]}]
+    append p "| adder | inverters on A and B | on SUM | on COUT | area (um^2) | [join [lmap c $quoted {string cat "against " $c}] { | }] |\n"
+    append p "|---|---|---|---|---|[string repeat ---| [llength $kits]]\n"
+    set areas {}
     foreach cell [dict keys $cells] {
         lassign [ripple_inverters $bits [inverting $cell]] operand sum carry
-        set area [expr {$bits * [dict get $data cell $cell area] + ($operand + $sum + $carry) * [dict get $data inverter_area]}]
-        set against [expr {$cell eq $kitcell ? "reference" : [format %+.1f%% [expr {100.0 * ($area - $kitarea) / $kitarea}]]}]
-        append p [format "| `%s` | %d | %d | %d | %.2f | %s |\n" $cell $operand $sum $carry $area $against]
+        dict set areas $cell [expr {$bits * [dict get $data cell $cell area] + ($operand + $sum + $carry) * [dict get $data inverter_area]}]
+    }
+    foreach cell [dict keys $cells] {
+        lassign [ripple_inverters $bits [inverting $cell]] operand sum carry
+        set area [dict get $areas $cell]
+        set against [lmap kitcell $kits {
+            set kitarea [dict get $areas $kitcell]
+            expr {$cell eq $kitcell ? "reference" : [format %+.1f%% [expr {100.0 * ($area - $kitarea) / $kitarea}]]}
+        }]
+        append p [format "| `%s` | %d | %d | %d | %.2f | %s |\n" $cell $operand $sum $carry $area [join $against { | }]]
     }
     return $p
 }
