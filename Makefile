@@ -70,7 +70,12 @@ build/lib/skafa__%.lib: $(foreach c,$(CELLS),build/char/$c/%/result.tcl) $(BUILT
 		$(wildcard cells/*/*.dont_use)
 	tclsh char/liberty.tcl $* $@ $(CELLS)
 
-char: $(BUILT_LIB)
+# Start the heaviest cells' jobs first, so that both cores finish together
+CHAR_ORDER := $(shell tclsh char/order.tcl $(CELLS))
+ifneq ($(words $(CHAR_ORDER)),$(words $(CELLS)))
+$(error char/order.tcl did not order the cells $(CELLS))
+endif
+char: $(foreach c,$(CHAR_ORDER),$(foreach k,$(CORNERS),build/char/$c/$k/result.tcl)) $(BUILT_LIB)
 $(CELLS:%=char-%): char-%: $(foreach k,$(CORNERS),build/char/$$*/$k/result.tcl)
 
 # Characterise the kit's counterparts of SKAFA's cells as SKAFA's are, from their R and C

@@ -164,28 +164,29 @@ proc ch::run {cell corner netlist func models dir} {
         foreach job $jobs {
             foreach s $corners_s {
                 foreach l $corners_l {
-                    lappend points [list [dict get $job id] $s $l]
+                    lappend points [list [dict get $job id] $s $l {1 2}]
                     dict set run plan [dict get $job id] [list $s $l] $first
                 }
             }
         }
         phase $session $points corners run t0
 
-        # the states that fill each table, at every other point
+        # the states and input edges that fill each table, at every other point
         if {![llength [dict get $run failures]]} {
             set results [dict get $run results]
             set fill [fills $groups $jobs $results $corners_s $corners_l]
-            set needed [lsort -unique [concat {*}[dict values $fill]]]
-            puts "  $cell [dict get $corner name]: [llength $needed] states at all 49 points"
+            set needed [edges $groups $fill]
+            set count [llength [concat {*}[dict values $needed]]]
+            puts "  $cell [dict get $corner name]: [dict size $needed] states, $count input edges, at all 49 points"
             set points {}
             foreach job $jobs {
                 set id [dict get $job id]
-                if {$id ni $needed} continue
+                if {![dict exists $needed $id]} continue
                 set sized [windows $job [dict get $results $id] $slews $corners_s $corners_l]
                 foreach slew $slews {
                     foreach l $loads {
                         if {$slew in $corners_s && $l in $corners_l} continue
-                        lappend points [list $id $slew $l]
+                        lappend points [list $id $slew $l [dict get $needed $id]]
                         dict set run plan $id [list $slew $l] [dict get $sized $slew]
                     }
                 }
@@ -287,7 +288,7 @@ proc ch::windows {job measured slews corners_s corners_l} {
     return $windows
 }
 
-# Run one phase of transients, points {id slew load} each at its window of the plan.
+# Run one phase of transients, points {id slew load edges} each at its window of the plan.
 # A point whose output has not crossed or settled by the end of a window is run
 # again with the window lengthened, lengthen_count times at most; the last try
 # records its misses and failures.
@@ -297,20 +298,27 @@ proc ch::phase {session points name runVar markVar} {
     foreach job [dict get $run jobs] { dict set byid [dict get $job id] $job }
     set vdd [dict get $run corner vdd]
     set count 0
+    set transients 0
     set lengthened 0
+    set along {}
     for {set try 0} {[llength $points]} {incr try} {
-        # write every point's transient
+        # write every point's transients
         set commands ""
         set expected {}
         set sent {}
         foreach point $points {
-            lassign $point id slew load
+            lassign $point id slew load edges
             set job [dict get $byid $id]
-            lassign [deck::measures [dict get $job input] [dict get $job arcs] $vdd] meas names
+            lassign [deck::measures [dict get $job input] [dict get $job arcs] $vdd $edges] meas names
+            if {[dict exists $expected $id] && [dict get $expected $id] ne $names} {
+                error "phase: job $id runs different edges at two points of one phase"
+            }
             dict set expected $id $names
             dict lappend sent $id [list $slew $load]
+            dict set along $id [list $slew $load] $edges
             append commands [deck::point $job [dict get $run inputs] [dict get $run outputs] $vdd \
-                $slew $load [dict get $run plan $id [list $slew $load]] $meas]
+                $slew $load [dict get $run plan $id [list $slew $load]] $meas $edges]
+            incr transients [llength $edges]
         }
         set text [send $session $commands $name$try]
         incr count [llength $points]
@@ -332,7 +340,7 @@ proc ch::phase {session points name runVar markVar} {
         dict for {id keys} $retry {
             foreach key $keys {
                 dict set run plan $id $key [deck::lengthen {*}[dict get $run plan $id $key]]
-                lappend points [list $id {*}$key]
+                lappend points [list $id {*}$key [dict get $along $id $key]]
             }
         }
         incr lengthened [llength $points]
@@ -340,8 +348,9 @@ proc ch::phase {session points name runVar markVar} {
     }
     dict set run cost ${name}_s [lap mark]
     dict set run cost ${name}_n $count
+    dict set run cost ${name}_transients $transients
     dict set run cost ${name}_lengthened $lengthened
-    puts "  [dict get $run cell] [dict get $run corner name]: $count points, [expr {2 * $count}] transients, in [dict get $run cost ${name}_s] s"
+    puts "  [dict get $run cell] [dict get $run corner name]: $count points, $transients transients, in [dict get $run cost ${name}_s] s"
 }
 
 # Give the seconds since the mark, and move the mark to now
@@ -419,7 +428,9 @@ proc ch::collect {text jobs expected sent plan resultsVar failuresVar missesVar 
             }
         }
         if {![llength $bad]} {
-            set own [unsettled $job $numbers $slew $load $vdd $cell $cname]
+            # check the edges whose measures the block was sent
+            set edges [lmap e {1 2} {expr {[dict exists $names qi$e] ? $e : [continue]}}]
+            set own [unsettled $job $numbers $slew $load $vdd $cell $cname $edges]
         }
         if {![llength $own]} {
             dict set results $id $key $numbers
@@ -445,13 +456,13 @@ proc ch::collect {text jobs expected sent plan resultsVar failuresVar missesVar 
 
 # Give the failure records of the outputs of a block that did not settle: at the end of
 # each edge's window an output must lie within 10% of vdd of the rail it switched to
-proc ch::unsettled {job numbers slew load vdd cell corner} {
+proc ch::unsettled {job numbers slew load vdd cell corner {edges {1 2}}} {
     set records {}
     foreach arc [dict get $job arcs] {
         lassign $arc output sense
         set out [string tolower $output]
         set rises_first [expr {$sense eq "positive_unate"}]
-        foreach edge {1 2} {
+        foreach edge $edges {
             set want [expr {($edge == 1) == $rises_first ? $vdd : 0.0}]
             set level [dict get $numbers l${edge}_$out]
             if {![settled $level $want $vdd]} {
@@ -560,6 +571,24 @@ proc ch::summary {cell corner misses} {
     return $text
 }
 
+# Give the input edges that each filling state runs on the full grid: dict id -> edges.
+# A state runs an edge only where it fills a table of an output that the edge switches.
+proc ch::edges {groups fill} {
+    set edges {}
+    set gi 0
+    foreach g $groups {
+        foreach outedge {rise fall} {
+            if {![dict exists $fill [list $gi $outedge]]} { error "pick: no states for group $gi $outedge" }
+            set e [edge [dict get $g sense] $outedge]
+            foreach id [dict get $fill [list $gi $outedge]] {
+                if {![dict exists $edges $id] || $e ni [dict get $edges $id]} { dict lappend edges $id $e }
+            }
+        }
+        incr gi
+    }
+    dict map {id list} $edges { lsort -integer $list }
+}
+
 # Pick the filling states of every (group, output edge): dict "gindex edge" -> state ids
 proc ch::fills {groups jobs results corners_s corners_l} {
     set fill {}
@@ -634,6 +663,7 @@ proc ch::tables {cell corner inputs outputs expressions groups jobs results leak
             lassign $key slew load
             set window [deck::window $slew $load {*}[dict get $plan $id $key]]
             foreach edge {1 2} bits [list $bits_high $bits_low] {
+                if {![dict exists $m qp$edge]} continue
                 set e [expr {-$vdd * ([dict get $m qp$edge] + [dict get $m qb$edge])}]
                 set e [expr {$e - [dict get $leakage $bits] * 1e-9 * $window}]
                 foreach arc [dict get $job arcs] {

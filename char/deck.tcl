@@ -123,16 +123,18 @@ proc deck::state {inputs values switching vdd} {
 }
 
 # Write the measures of one state: edge 1 is the input rising, edge 2 falling, each in
-# a transient of its own. arcs: list of {output sense}; returns {{edge1 edge2} names},
-# names as {name meas-line}.
-proc deck::measures {input arcs vdd} {
+# a transient of its own. arcs: list of {output sense}; returns {lines names}, lines
+# holding one entry per edge of edges and names as {name meas-line}.
+proc deck::measures {input arcs vdd {edges {1 2}}} {
     set half [format %.6g [expr {$vdd / 2.0}]]
     set v20 [format %.6g [expr {$vdd * 0.2}]]
     set v80 [format %.6g [expr {$vdd * 0.8}]]
     set in [string tolower $input]
-    set edges {}
+    set blocks {}
     set names {}
-    foreach edge {1 2} inedge {rise fall} {
+    foreach edge $edges {
+        if {$edge ni {1 2}} { error "deck: no input edge $edge" }
+        set inedge [expr {$edge == 1 ? "rise" : "fall"}]
         set lines {}
         foreach arc $arcs {
             lassign $arc output sense
@@ -151,19 +153,20 @@ proc deck::measures {input arcs vdd} {
             lappend lines "meas tran $kind$edge integ i($source) from=\$&t1 to=\$&t2"
         }
         foreach line $lines { lappend names [lindex $line 2] $line }
-        lappend edges [join $lines \n]
+        lappend blocks [join $lines \n]
     }
-    return [list $edges $names]
+    return [list $blocks $names]
 }
 
 # Write the transients of one state at one point, inside "@job ID slew load" and
 # "@end ID": the input rises from the operating point of the low state, then, in a
 # transient of its own, falls from that of the high state, so every edge starts from
-# a settled cell, as the tables mean and as signoff simulates them. The first step is
+# a settled cell, as the tables mean and as signoff simulates them. edges and meas
+# (one entry per edge, from deck::measures) may hold one edge alone. The first step is
 # a twentieth of the ramp (2 to 20 ps), the largest a twentieth of the window; the
 # tight truncation tolerance (trtol) keeps the edges fine. Each plot is destroyed after
 # its measures, because kept plots slow every later transient.
-proc deck::point {job inputs outputs vdd slew load window meas} {
+proc deck::point {job inputs outputs vdd slew load window meas {edges {1 2}}} {
     lassign $window tset0 tset1
     set times [times $slew $load $tset0 $tset1]
     dict with times {}
@@ -180,10 +183,13 @@ proc deck::point {job inputs outputs vdd slew load window meas} {
     foreach name {t1 t2} { append c "let $name = [num [set $name]]\n" }
 
     # run the rising edge, then the falling one
+    if {[llength $edges] != [llength $meas]} { error "deck: [llength $edges] edges with [llength $meas] measure lists" }
     append c "echo @job [dict get $job id] $slew $load\n"
-    foreach {from to} [list 0 $vdd $vdd 0] edge $meas {
+    foreach edge $edges lines $meas {
+        if {$edge ni {1 2}} { error "deck: no input edge $edge" }
+        lassign [expr {$edge == 1 ? [list 0 $vdd] : [list $vdd 0]}] from to
         append c "alter @v$in\[pwl\] = \[ 0 $from [num $t1] $from [num [expr {$t1 + $tr}]] $to \]\n"
-        append c "tran [num $step] [num $tstop] 0 [num [expr {($t2 - $t1) / 20.0}]]\n$edge\ndestroy all\n"
+        append c "tran [num $step] [num $tstop] 0 [num [expr {($t2 - $t1) / 20.0}]]\n$lines\ndestroy all\n"
     }
     append c "echo @end [dict get $job id]\n"
     return $c

@@ -180,6 +180,131 @@ test char-retry-5 {an error line of another form counts once, as its measure's r
     llength [lindex [retry_collect miss_find.out 0] 1]
 } -result 1
 
+# A state that runs one input edge on the full grid
+proc edge_collect {name edges} {
+    set corner [corners::get [root signoff skafa.limits.toml] tt_025C_1v80]
+    set job [dict create id A.00 input A state {0 0} values {B 0 CIN 0} arcs {{SUM positive_unate}}]
+    lassign [deck::measures A [dict get $job arcs] 1.8 $edges] commands names
+    set point {1e-11 5e-16}
+    set plan [dict create A.00 [dict create $point [deck::first_window 1]]]
+    set results {}
+    set failures {}
+    set misses {}
+    set retry {}
+    ch::collect [slurp [case $name]] [list $job] [dict create A.00 $names] [dict create A.00 [list $point]] \
+        $plan results failures misses fa_x_1 $corner retry
+    set got [expr {[dict exists $results A.00 $point] ? [lsort [dict keys [dict get $results A.00 $point]]] : {}}]
+    list $got [lmap f $failures {lrange $f 2 3}] $retry
+}
+
+test char-edges-1 {each filling state runs the input edges of the output edges it fills, in both orders} -body {
+    set g [dict create input A output SUM sense positive_unate states {{0 0} {1 1}} when x]
+    list [ch::edges [list $g] {{0 rise} A.11 {0 fall} A.00}] [ch::edges [list $g] {{0 rise} A.00 {0 fall} A.11}]
+} -result {{A.11 1 A.00 2} {A.00 1 A.11 2}}
+
+test char-edges-2 {a state that fills the rise of a positive and of a negative group runs both edges once each} -body {
+    set p [dict create input A output COUT sense positive_unate states {{0 1}} when ""]
+    set n [dict create input A output SUM sense negative_unate states {{0 1}} when x]
+    list [ch::edges [list $p $n] {{0 rise} A.01 {0 fall} A.01 {1 rise} A.01 {1 fall} A.01}] \
+        [ch::edges [list $p $n] {{0 rise} A.01 {0 fall} {} {1 rise} A.01 {1 fall} {}}]
+} -result {{A.01 {1 2}} {A.01 {1 2}}}
+
+test char-edges-3 {a group edge without its filling states fails} -body {
+    set g [dict create input A output SUM sense positive_unate states {{0 0} {1 1}} when x]
+    ch::edges [list $g] {{0 rise} A.11}
+} -returnCodes error -match glob -result {*no states for group 0 fall*}
+
+test char-edges-4 {a point of the falling edge alone runs one transient, from the high state, with that edge's measures only} -body {
+    set job [dict create id A.01 input A values {B 0 CIN 1} arcs {{SUM negative_unate}}]
+    lassign [deck::measures A [dict get $job arcs] 1.8 2] meas names
+    set c [deck::point $job {A B CIN} {COUT SUM} 1.8 6e-11 1e-14 {2e-9 1e5} $meas 2]
+    list [llength $meas] [dict keys $names] [regexp -all -line {^tran } $c] \
+        [regexp -all -line {^alter @va\[pwl\] = \[ 0 1.8 \S+ 1.8 \S+ 0 \]$} $c] [regexp -all {d1_|qi1} $c]
+} -result {1 {d2_sum s2_sum l2_sum qi2 qp2 qb2} 1 1 0}
+
+test char-edges-5 {an edge other than 1 and 2, or measures that do not match the edges, fail} -body {
+    set job [dict create id A.01 input A values {B 0 CIN 1} arcs {{SUM negative_unate}}]
+    lassign [deck::measures A [dict get $job arcs] 1.8] meas names
+    list [catch {deck::measures A [dict get $job arcs] 1.8 {1 3}} a] $a \
+        [catch {deck::point $job {A B CIN} {COUT SUM} 1.8 6e-11 1e-14 {2e-9 1e5} $meas 1} b] $b
+} -result {1 {deck: no input edge 3} 1 {deck: 1 edges with 2 measure lists}}
+
+test char-edges-6 {a block of the falling edge alone is read and checked for settling on that edge only; just past 10% it runs again} -body {
+    list [edge_collect edge2_settled.out 2] [edge_collect edge2_unsettled.out 2]
+} -result {{{d2_sum l2_sum qb2 qi2 qp2 s2_sum} {} {}} {{} {} {A.00 {{1e-11 5e-16}}}}}
+
+test char-edges-7 {a block that lacks a measure of its edge fails, and a block of one edge where both were asked for fails} -body {
+    list [lindex [edge_collect edge2_missing.out 2] 1] [lindex [edge_collect edge2_settled.out {1 2}] 1]
+} -result {{{{A.00 qi2 slew=1e-11 load=5e-16} {no result (failed or missing measure)}}} {{{A.00 d1_sum slew=1e-11 load=5e-16} {no result (failed or missing measure)}} {{A.00 s1_sum slew=1e-11 load=5e-16} {no result (failed or missing measure)}} {{A.00 l1_sum slew=1e-11 load=5e-16} {no result (failed or missing measure)}} {{A.00 qi1 slew=1e-11 load=5e-16} {no result (failed or missing measure)}} {{A.00 qp1 slew=1e-11 load=5e-16} {no result (failed or missing measure)}} {{A.00 qb1 slew=1e-11 load=5e-16} {no result (failed or missing measure)}}}}
+
+# Tables of a majority gate whose grid points hold only the edges their states fill
+proc edge_tables {drop} {
+    set corner [dict create name tt_025C_1v80 vdd 1.8 temp 25 process tt]
+    set inputs {A B C}
+    set expressions {Y {(A & B) | (C & (A | B))}}
+    set groups [fn::groups $inputs Y $expressions]
+    set jobs [ch::jobs $inputs $groups]
+    set fill {}
+    set gi 0
+    foreach g $groups {
+        set input [dict get $g input]
+        dict set fill [list $gi rise] $input.01
+        dict set fill [list $gi fall] $input.10
+        incr gi
+    }
+    set edges [ch::edges $groups $fill]
+    set slews {1e-11 1e-10 1e-09}
+    set loads {5e-16 7e-14}
+    set results {}
+    set plan {}
+    foreach job $jobs {
+        set id [dict get $job id]
+        foreach slew $slews {
+            foreach load $loads {
+                set key [list $slew $load]
+                set ran [expr {$slew == 1e-10 ? [dict get $edges $id] : {1 2}}]
+                foreach edge $ran {
+                    foreach {name value} {d_y 1e-10 s_y 5e-11 qi -1e-14 qp -2e-14 qb 0} {
+                        set name [string map [list _ "${edge}_"] $name]
+                        if {![string match *_* $name]} { append name $edge }
+                        if {$name eq "qi2"} { set value 1e-14 }
+                        if {[list $id $key $name] ne $drop} { dict set results $id $key $name $value }
+                    }
+                }
+                dict set plan $id $key {1e-09 1e5}
+            }
+        }
+    }
+    set leakage {}
+    foreach bits [fn::vectors 3] { dict set leakage [join $bits ""] 0.001 }
+    ch::tables maj_1 $corner $inputs Y $expressions $groups $jobs $results $leakage $fill $slews $loads $plan
+}
+
+test char-edges-8 {tables fill from states that ran one edge between the corner points, and a missing delay of a filled edge fails} -body {
+    set t [edge_tables {}]
+    set a [lindex [dict get $t groups] 0]
+    list [dict get $t status] [dict get $a rise_states] [dict get $a fall_states] [llength [dict get $a rise_power]] \
+        [catch {edge_tables {A.01 {1e-10 5e-16} d1_y}} e] $e
+} -result {ok A.01 A.10 6 1 {key "d1_y" not known in dictionary}}
+
+# Job order for make
+source [root char order.tcl]
+
+test char-order-1 {the heaviest cell comes first whatever the given order, and equal weights keep theirs} -body {
+    list [order::sort {a 10 b 30 c 20}] [order::sort {c 20 b 30 a 10}] [order::sort {x 5 y 5}] [order::sort {y 5 x 5}]
+} -result {{b c a} {b c a} {x y} {y x}}
+
+test char-order-2 {a weight is the schematic's transistors times the cell's jobs} -body {
+    lmap cell {aoi21_1 fa_mirror_1 fa_mirror_2} {
+        order::weight [root cells $cell $cell.cdl] [root cells $cell $cell.func] $cell
+    }
+} -result {30 288 576}
+
+test char-order-3 {a schematic without transistors, or a missing one, fails} -body {
+    list [catch {order::weight [case order_empty.cdl] [root cells aoi21_1 aoi21_1.func] aoi21_1} a] $a \
+        [catch {order::weight [case nokit_1.cdl] [root cells aoi21_1 aoi21_1.func] aoi21_1} b] [string match {*cannot read*} $b]
+} -result [list 1 "order: [case order_empty.cdl] holds no transistor of aoi21_1" 1 1]
+
 # Leakage at two gmin values
 proc leak_text {pairs} {
     set text ""

@@ -61,6 +61,13 @@ per pF of load per unit of drive). Later windows are sized from the corner point
 the delay and three transitions) plus 0.1 ns. At the end of each window every output
 must lie within 10% of its rail.
 
+Between the corner points, a state runs only the input edges whose output edges it
+fills, because the other edge's figures would never reach a table. In a full adder,
+A switches SUM alone where B=CIN=0 or B=CIN=1. Where one of these two states is the
+slowest rising SUM at all four corner points and the other the slowest falling SUM,
+each runs one transient a point instead of two. A state that fills tables of both
+input edges runs both.
+
 ## Slow cells
 
 A point whose output has not crossed its measure's level, or has not settled within
@@ -129,7 +136,11 @@ Each (cell, corner) is one ngspice process in `build/char/CELL/CORNER/`, with
 phase (leakage, corner points, full grid) and reads the results back from the same
 process. The circuit is parsed once: every point sets its input ramps and loads with
 `alter` on the sources and capacitors, so no `alterparam` and no `reset` is needed.
-`make -j` runs the jobs side by side.
+`make -j` runs the jobs side by side. `make char` starts them heaviest cell first,
+so that the cores finish close together. The weight of a cell is the number of
+transistors in its schematic times its number of jobs (input and side state), as
+`tclsh char/order.tcl CELL...` prints them. The schematic is used because the
+extracted netlist may not exist yet when make reads the order.
 
 A measure that fails, is missing, is given twice or is not a number, an output that
 does not settle, and any error or warning of ngspice become failure records (cell,
