@@ -20,6 +20,20 @@ test char-run-1 {measures that fail give failure records with the level reached,
         [expr {[llength [dict get $r misses]] == [llength $levels] && 0 ni $levels}]
 } -result {failed 1 0 1}
 
+# A real run of aoi21_1 at ss, where some states fill one edge of Y only
+test char-run-2 {between the corner points a state runs only the input edges it fills, and every table still has its 49 entries} -body {
+    set dir [makeDirectory run_edges]
+    set corner [corners::get [root signoff skafa.limits.toml] ss_100C_1v60]
+    set models [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+    set r [ch::run aoi21_1 $corner [root build extracted aoi21_1.spice] [root cells aoi21_1 aoi21_1.func] $models $dir]
+    set points [dict get $r cost grid_n]
+    set transients [dict get $r cost grid_transients]
+    set sizes [lsort -unique [concat {*}[lmap g [dict get $r groups] {
+        lmap key {cell_rise cell_fall rise_transition fall_transition rise_power fall_power} { llength [dict get $g $key] }
+    }]]]
+    list [dict get $r status] [expr {$transients >= $points && $transients < 2 * $points}] $sizes
+} -result {ok 1 49}
+
 # Leakage without the simulator's junction conductance, counted by hand on aoi21_1
 # with A1=0, A2=1, B1=0: Y is high, x (between the series NMOS) is low through A2, and
 # n1 (between the PMOS) is high through A1, so every node sits at a rail. Only the
