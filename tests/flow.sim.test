@@ -160,22 +160,26 @@ test flow-showcase-cells {the routed showcase holds the instances of blocks/show
     block_result showcase-u70
     set counts [routed_cells [root build blocks showcase-u70 6_final.v]]
     list $counts [lmap cell [skafa_cells] {expr {[dict exists $counts $cell] ? [continue] : $cell}}]
-} -result {{aoi21_1 2 fa_ccmos_1 2 fa_gdi_1 4 fa_gdifull_1 4 fa_mirror_1 2 oai21_1 2 sky130_fd_sc_hd__and2_1 2 sky130_fd_sc_hd__inv_1 3 sky130_fd_sc_hd__nand2_1 2 sky130_fd_sc_hd__nor2_1 2 sky130_fd_sc_hd__or2_1 2 sky130_fd_sc_hd__xnor2_1 2 sky130_fd_sc_hd__xor2_1 6} {}}
+} -result {{aoi21_1 2 fa_ccmos_1 2 fa_gdi_1 4 fa_gdifull_1 4 fa_mirror_1 2 fa_mirror_2 4 fa_tg_1 4 oai21_1 2 sky130_fd_sc_hd__and2_1 2 sky130_fd_sc_hd__inv_1 9 sky130_fd_sc_hd__nand2_1 2 sky130_fd_sc_hd__nor2_1 2 sky130_fd_sc_hd__or2_1 2 sky130_fd_sc_hd__xnor2_1 2 sky130_fd_sc_hd__xor2_1 6} {}}
 
 test flow-showcase-util-hand {showcase: utilisation reached equals cell area over row area less taps, counted by hand} -body {
     # cells of blocks/showcase.v in sites: 2 aoi21_1 and 2 oai21_1 (5 each),
     # 2 and2_1, 2 or2_1 (5 each), 2 nand2_1, 2 nor2_1 (3 each),
     # 6 xor2_1 (7 each), 2 xnor2_1 (7 each), 2 fa_ccmos_1 (17 each),
-    # 2 fa_mirror_1 (14 each), 3 inv_1 (3 each), 4 fa_gdi_1 (17 each)
-    set cell_sites [expr {4*5 + 2*5 + 2*5 + 2*3 + 2*3 + 6*7 + 2*7 + 2*17 + 2*14 + 3*3 + 4*17}]
+    # 2 fa_mirror_1 (14 each), 9 inv_1 (3 each), 4 fa_gdi_1 (17 each)
+    set cell_sites [expr {4*5 + 2*5 + 2*5 + 2*3 + 2*3 + 6*7 + 2*7 + 2*17 + 2*14 + 9*3 + 4*17}]
 
-    # Add 4 fa_gdifull_1 at the width of their LEF
-    set full_sites [lef_sites [root lef fa_gdifull_1.lef] fa_gdifull_1]
-    puts "  fa_gdifull_1: $full_sites sites"
+    # Add 4 of each later adder at the width of its LEF
+    set later 0
+    foreach cell {fa_gdifull_1 fa_tg_1 fa_mirror_2} {
+        set sites [lef_sites [root lef $cell.lef] $cell]
+        puts "  $cell: $sites sites"
+        incr later [expr {4 * $sites}]
+    }
     set r [block_result showcase-u70]
-    set hand [expr {100.0 * ($cell_sites + 4 * $full_sites) / ([dict get $r rows] * [dict get $r sites] - [dict get $r taps])}]
+    set hand [expr {100.0 * ($cell_sites + $later) / ([dict get $r rows] * [dict get $r sites] - [dict get $r taps])}]
     list $cell_sites [expr {abs($hand - [dict get $r util]) < 0.05}]
-} -result {247 1}
+} -result {265 1}
 
 test flow-fa1row8-u80 {fa1row8 asked for 80% routes with zero markers on the best floorplan that holds it} -body {
     set r [block_result fa1row8-u80]
