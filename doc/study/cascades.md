@@ -195,20 +195,28 @@ table. Both stage counts and both corners run by default, and `--stages 8` or
 
 | step | command |
 |---|---|
-| simulated chains | `signoff sim signoff/skafa.toml cascade4_fa_ccmos_1 cascade8_fa_ccmos_1 cascade4_fa_mirror_1 cascade8_fa_mirror_1 cascade4_fa_gdi_1 cascade8_fa_gdi_1 cascade4_fa_gdifull_1 cascade8_fa_gdifull_1 --corner tt_025C_1v80,ss_100C_1v60 -j 2 --out build/chain-sta/sim` |
+| simulated chains | `make signoff` (its `signoff run signoff/skafa.toml` runs every cascade bench at both corners and writes `build/signoff/skafa/spec/values.csv`) |
 | `fa_gdi_1`, falling carry | `signoff sim signoff/skafa.toml cascade4_fa_gdi_1 cascade8_fa_gdi_1 --corner tt_025C_1v80,ss_100C_1v60 -j 2 --at read=100n --out build/chain-sta/sim-gdi-read100` |
-| STA | `tclsh study/chain.tcl build/chain-sta/sim/spec/values.csv fa_ccmos_1 fa_mirror_1 fa_gdifull_1` and `tclsh study/chain.tcl build/chain-sta/sim-gdi-read100/spec/values.csv fa_gdi_1 --at read=100n` |
+| STA | `tclsh study/chain.tcl build/signoff/skafa/spec/values.csv fa_tg_1 fa_mirror_2 fa_ccmos_1 fa_mirror_1 fa_gdifull_1` and `tclsh study/chain.tcl build/chain-sta/sim-gdi-read100/spec/values.csv fa_gdi_1 --at read=100n` |
 
-Both simulations ran at commit a77394b on the extracted layouts whose hashes the
-sign-off run of 2026-12-20 at 21:44 UTC lists. That run stopped before the spec check
-and left no `values.csv`. The STA runs are those of commit 95ae707. The `fa_gdi_1` rows
-take both edges from the run at `read=100n`, because the runs read at 10 ns end before
-its chain's carry falls.
+The sign-off run and the first STA run were made at commit 2e82945 on 2026-12-20 at
+22:40 UTC, on the extracted layouts of that commit. The `fa_gdi_1` rows come from the
+runs at `read=100n` of commit a77394b (STA at commit 95ae707), because the runs read at
+10 ns end before its chain's carry falls; its layout and Liberty are the same at both
+commits.
 
 ### Results
 
 | chain | corner | CIN rising, simulated (ps) | STA (ps) | simulated / STA | CIN falling, simulated (ps) | STA (ps) | simulated / STA |
 |---|---|---|---|---|---|---|---|
+| `cascade4_fa_tg_1` | tt | 859.2 | 416.9 | 2.06 | 421.4 | 255.9 | 1.65 |
+| `cascade4_fa_tg_1` | ss | 1406.3 | 783.2 | 1.80 | 724.4 | 435.7 | 1.66 |
+| `cascade8_fa_tg_1` | tt | 3134.7 | 1105.2 | 2.84 | 1432.7 | 561.5 | 2.55 |
+| `cascade8_fa_tg_1` | ss | 5299.2 | 2133.2 | 2.48 | 2427.5 | 944.2 | 2.57 |
+| `cascade4_fa_mirror_2` | tt | 796.3 | 840.5 | 0.947 | 972.0 | 920.8 | 1.06 |
+| `cascade4_fa_mirror_2` | ss | 1237.2 | 1266.5 | 0.977 | 1463.6 | 1382.6 | 1.06 |
+| `cascade8_fa_mirror_2` | tt | 1728.1 | 1836.3 | 0.941 | 2031.3 | 1916.6 | 1.06 |
+| `cascade8_fa_mirror_2` | ss | 2682.6 | 2740.6 | 0.979 | 3055.5 | 2856.7 | 1.07 |
 | `cascade4_fa_ccmos_1` | tt | 848.6 | 848.7 | 1.00 | 1210.5 | 1208.2 | 1.00 |
 | `cascade4_fa_ccmos_1` | ss | 1308.9 | 1296.9 | 1.01 | 1814.4 | 1807.3 | 1.00 |
 | `cascade8_fa_ccmos_1` | tt | 1738.0 | 1744.1 | 0.997 | 2463.2 | 2463.3 | 1.00 |
@@ -240,8 +248,19 @@ timed in the bench's own state, comes within 10%. The cell is `dont_use`.
 
 ### fa_tg_1
 
-`fa_tg_1` has a schematic but no layout or Liberty yet. Its rows will be added here, with
-the same commands, once its Liberty is in `lib/`, and the script takes the cell as it
-is. Until then, the only measure of its gap is the schematic probe (Probes: GDI swing and
-TG ripple timing, case 2), which found its 8-stage chain 2.2-2.7 times slower than
-per-stage timing with propagated slews.
+The transmission-gate adder passes its carry-in to COUT through one gate, so a chain of
+them is a ladder of gates in series, and each stage charges the stages behind it as well
+as its own load. Its Liberty tables hold a stage driven by an ideal ramp into a lumped
+capacitor, and STA adds them up as for any gate. The simulated chain is 1.65-2.06 times
+the STA sum over 4 stages and 2.48-2.84 times over 8, and the gap grows with the length
+of the chain. The schematic probe (Probes: GDI swing and TG ripple timing, case 2) had
+found 2.2-2.7 times for 8 stages. This is why `fa_tg_1` is `dont_use` in both Liberty
+files.
+
+A stage's own delay also grows down the chain, in STA as in the bench, because each
+stage's carry-in slew is the slow transition that the stage before passes on. At tt the
+8-stage chain's STA carry-in slew climbs from 133 ps at stage 0 to 826 ps at stage 7 on
+the rising edge.
+
+The drive-2 mirror adder `fa_mirror_2` behaves as `fa_mirror_1` does. Its chains lie within
+7% of STA.
