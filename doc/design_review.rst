@@ -9,8 +9,9 @@ finding of the reviews has a fix in the plan, and each row below names the test 
 run that shows it. Row C1 was found while the characteriser landed, rows A1-A4
 while the first adders were drawn, and rows A5-A13 while ``fa_gdi_1`` was drawn.
 Rows L1-L3, U1, U3 and U5 come from the review of results and the fourth review,
-rows A14-A20 were found while those were repaired, and rows A21-A25 while
-``fa_gdifull_1`` was drawn. Where a row has no fix, it
+rows A14-A20 were found while those were repaired, rows A21-A25 while
+``fa_gdifull_1`` was drawn, and rows A26-A31 while ``fa_tg_1`` and ``fa_mirror_2``
+were drawn. Where a row has no fix, it
 says why. Where the fix has not landed, the row gives the step of the order of work and
 the row of ``signoff/pending`` that keeps it open, and you replace both with the
 test name when it lands. A test is named by its file and test name, a run by its
@@ -786,6 +787,94 @@ figure is biased or a budget is at risk, and L that the finding is noted only.
        cell's own input edge, so this column is no read time of a check.
      - Sections "Forms of fa_gdifull_1" and "fa_gdi_1 beside fa_gdifull_1"
        of the levels page (``make doc/study/gdi-levels.md``).
+   * - A26
+     - The transmission-gate adder is 18 sites wide, against the 14 of the
+       stretch row and the 16 of the kit's ``fa_1``.
+     - Every multiplexer passes its two inputs in opposite rows (B and b_b,
+       A and CIN, CIN and cin_b), and each row has four nodes that only one
+       device reaches. A search over every pairing of same-gate devices into
+       straight columns and every column order found no order with fewer
+       than three gaps where a row breaks (four row breaks in all). The four
+       gaps that hold a break take 4.25 um against 1.92 um at the head
+       pitch, and the p node and both outputs cross the head row between
+       their columns.
+     - M
+     - None that lands here: two drawings were made in parallel, at 20 and at
+       18 sites, and the 18-site one is the cell (8.28 um, 22.52 um^2).
+       Turning the P multiplexer round would save 0.34 um, 0.035 um short of
+       the next site. The width stays on the pending list as
+       ``unmet:width_fa_tg_1``.
+     - ``signoff run signoff/skafa.toml``, stretch row ``width_fa_tg_1``.
+   * - A27
+     - The drive-2 mirror adder is 27 sites, against the 18 of the kit's
+       ``fa_2``.
+     - The kit's ``fa_2`` keeps the mirror logic of ``fa_1`` (n 0.42 um) and
+       doubles only its two output inverters (``m=2``, 32 fingers). A mirror
+       adder without output inverters drives its outputs from every device,
+       so ``fa_mirror_2`` doubles all 24 and needs 24 columns in each row.
+     - L
+     - None: the cell is drawn as two mirrored halves of the mirror core
+       (``tpl::mirrored``), which share the GND node between them, one poly
+       bridge for their B heads, every input strap and both outputs (33.78
+       um^2). Their inner stack nodes are not joined, and the schematic says
+       so. The width is reported beside ``fa_2`` on the adder page, where the
+       carry is 263 against 402 ps at tt and 359 against 603 ps at ss.
+     - ``signoff run signoff/skafa.toml`` (``lvs``: 48 devices match);
+       ``make doc/study/adders.md``.
+   * - A28
+     - Static timing on the transmission-gate adder's own tables is
+       optimistic for a chain by a factor that grows with its length.
+     - The extracted ``fa_tg_1`` in the cascade benches against OpenSTA on
+       ``lib/skafa__CORNER.lib`` with propagated slews:
+       8 stages 2.55x (falling) and 2.84x (rising) at tt, 2.48-2.57x at ss,
+       with both corners' 4-stage chains at 1.65-2.06x.
+       The schematic probe had found 2.2-2.7x. The mirror, full-swing GDI
+       and CCMOS chains lie within 8% of STA.
+     - H
+     - ``fa_tg_1`` is ``dont_use`` in both Liberty files, with this figure in
+       the reason, as the second review's rule S1 allows for the unbuffered
+       form. The chain table stands in the cascade notes.
+     - ``tclsh study/chain.tcl build/signoff/skafa/spec/values.csv fa_tg_1
+       ...`` (cascade notes, section "Chain against per-stage timing");
+       ``tests/chain.sim.test`` checks one stage's STA delay against the
+       Liberty table by hand.
+   * - A29
+     - With ``fa_mirror_2`` and ``fa_tg_1`` the characterisation stage would
+       pass the plan's 20 minutes on 2 cores.
+     - ``fa_mirror_2`` ran 1,080 transients on the full grid at 0.44 s each,
+       531 s (tt) and 523 s (ss) a job on the old method. At the rates of a
+       2-core run on the shared machine, the seven cells drawn by then came
+       to about 3,100 core-seconds on the old method, some 26 minutes on 2
+       cores, before ``fa_tg_1``.
+     - M
+     - Between the corner points a state runs only the input edges whose
+       output edges it fills (the plan's slowest-state rule is unchanged), and
+       ``make char`` starts the heaviest cells first. The rebuilt Liberty of
+       the six earlier cells is byte-identical; ``fa_mirror_2`` runs 720 and
+       675 transients on the grid instead of 1,080.
+     - ``tests/char.sim.test`` char-run-2; ``tests/char.test`` char-edges-*;
+       ``doc/ci-times.md``.
+   * - A30
+     - The template counts an on-grid access spot of a pin pad or strap even
+       where another met1 run of the cell covers it.
+     - ``fa_tg_1``'s COUT pad holds six spots by ``tpl::pin``, and four of
+       them lie under the p_b, p, A and CIN met1 runs, so a router can use
+       two. ``tpl::strap`` has the same gap.
+     - M
+     - None here: the template's count is a drawing guard, and the plan's
+       access counter (step 8) counts the points the router finds, per pin.
+     - ``signoff/pending`` row ``unbuilt:study:access``.
+   * - A31
+     - Static timing cannot time a rising ``fa_gdi_1`` chain.
+     - The Liberty fills each carry edge from the slowest side state, A = 0
+       and B = 1 for a rising carry, where stage 0 takes 12.9 ns at tt. The
+       cascade holds A = 1 and B = 0, where a stage rises in 104-112 ps, and
+       the later stages' slews of 8-16 ns lie beyond the tables' 1.5 ns.
+     - L
+     - None: the tables are the cell's worst case as the plan asks, and the
+       cell is ``dont_use``. The cascade notes say that its rising STA figures
+       are no estimate.
+     - Cascade notes, section "Chain against per-stage timing".
 
 Polarity inverters in ripple8
 -----------------------------

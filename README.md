@@ -8,13 +8,14 @@ placed and routed in real blocks, and its pins' on-grid access points are counte
 
 Built so far: the row template (`tech/`), the gates `aoi21_1` and `oai21_1`, the
 adders `fa_mirror_1`, `fa_ccmos_1`, the GDI adder `fa_gdi_1` and its full-swing form
-`fa_gdifull_1` (each with schematic, Magic Tcl layout, pin-only LEF, Liberty at tt and
-ss and Verilog with `specify` delays; `fa_gdi_1` is `dont_use`), the characteriser
-(`char/`), the kit references characterised the same way (`make reference`,
-`lib/reference/`), the 4- and 8-stage cascade benches of the four adders
-(`benches/`), the GDI levels study (`study/`), and the showcase block routed with all
-six cells among kit cells (`blocks/`, `flow/`). Everything else the plan holds is listed, with its reason, in
-`signoff/pending`.
+`fa_gdifull_1`, the transmission-gate adder `fa_tg_1` and the drive-2 mirror adder
+`fa_mirror_2` (each with schematic, Magic Tcl layout, pin-only LEF, Liberty at tt and
+ss and Verilog with `specify` delays; `fa_gdi_1` and `fa_tg_1` are `dont_use`), the
+characteriser (`char/`), the kit references characterised the same way (`make
+reference`, `lib/reference/`), the 4- and 8-stage cascade benches of the six adders
+(`benches/`), the GDI levels study and the chain timing study (`study/`), and the
+showcase block routed with all eight cells among kit cells (`blocks/`, `flow/`).
+Everything else the plan holds is listed, with its reason, in `signoff/pending`.
 
 ## Adders
 
@@ -29,8 +30,8 @@ stage delays, and names its run. Delays are the slower edge at an input slew of
 Every delay in the table comes from SKAFA's characteriser, for the kit's cell too,
 because the kit's own ss tables disagree with its models (the design review, row L2).
 SKAFA's cells are extracted by `signoff extract signoff/skafa.toml` and the kit's
-`fa_1` by `signoff extract signoff/reference.toml`, both with R and C. The kit's own
-Liberty is given in the last row for reference only.
+`fa_1` and `fa_2` by `signoff extract signoff/reference.toml`, all with R and C. The
+kit's own Liberty is given in a row of its own for reference only.
 
 | cell | transistors | sites | area (um^2) | CIN to carry (ps) | A to sum (ps) | eight-bit ripple (um^2) |
 |---|---|---|---|---|---|---|
@@ -38,10 +39,14 @@ Liberty is given in the last row for reference only.
 | `fa_ccmos_1` | 28 | 17 | 21.27 | 345 | 507 | 170.16 |
 | `fa_gdi_1` (`dont_use`) | 18 | 17 | 21.27 | 13764 | 22635 | 170.16 |
 | `fa_gdifull_1` | 26 | 26 | 32.53 | 269 | 499 | 260.25 |
+| `fa_tg_1` (`dont_use`) | 20 | 18 | 22.52 | 77 | 420 | 180.17 |
+| `fa_mirror_2` | 24 (48 fingers) | 27 | 33.78 | 263 | 423 | 315.30, with 12 `inv_1` |
 | kit `fa_1`, SKAFA's characteriser | 28 | 16 | 20.02 | 480 | 701 | 160.15 |
 | kit `fa_1`, the kit's own Liberty | | | | 429 | 598 | |
+| kit `fa_2`, SKAFA's characteriser | 28 (32 fingers) | 18 | 22.52 | 402 | 668 | 180.17 |
+| kit `fa_2`, the kit's own Liberty | | | | 376 | 606 | |
 
-Measured the same way, both mirror adders are 27% to 28% faster on the carry than
+Measured the same way, `fa_mirror_1` and `fa_ccmos_1` are 27% to 28% faster on the carry than
 the kit's `fa_1` at tt, and 37% to 39% at ss (482 and 496 ps against 790 ps). The
 kit's own tt table would have put the gap at 18% to 20%.
 
@@ -76,6 +81,27 @@ kit `fa_1`'s 480 ps at tt and 390 ps against 790 ps at ss, measured the same way
 the largest: 26 sites, because each of its six partner devices pairs with a device on
 another gate and needs a head of its own (the design review, row A22). Its leakage is
 about twice the kit cell's at tt and three times at ss (`doc/study/adders.md`).
+
+`fa_tg_1` is the 20-transistor transmission-gate adder of the adder lecture notes
+(Peking University, "Principles and Design of Integrated Circuits", Chapter 5.2
+"Adders"). Transmission gates form P = A xor B, and two transmission-gate multiplexers
+give SUM = P ? CIN_bar : CIN and COUT = P ? CIN : A, so COUT passes the carry-in on
+through one gate. Its 77 ps from CIN to carry is the delay of one stage driven by an
+ideal ramp. In a chain each stage also drives the gates behind it, and the 8-stage
+cascade of the extracted cell is 2.5 to 2.8 times slower than static timing on the
+cell's own tables (the cascade notes, `doc/study/cascades.md`, section "Chain against
+per-stage timing"). The cell is therefore `dont_use` in both Liberty files, and it
+passes every sign-off check and its locked cascade swing rows. It is 18 sites, against
+the 14-site target, because each multiplexer passes its two inputs in opposite rows
+and each row needs diffusion breaks (the design review, row A26).
+
+`fa_mirror_2` is `fa_mirror_1` at drive 2: every device is twice as wide, drawn as two
+mirrored halves of the mirror core that share their GND node, every input and both
+outputs. It is 27 sites, against the 18 of the kit's `fa_2`, which doubles only its two
+output inverters while SKAFA's cell doubles every device, because every device of a
+mirror adder without output inverters drives an output (the design review, row A27).
+Measured the same way, its carry is 35% faster than the kit `fa_2`'s at tt (263 against
+402 ps) and 40% at ss (359 against 603 ps).
 
 ## Gates
 

@@ -17,22 +17,39 @@ the other cells' below.
 node would pass a weak level, so that every node reaches a rail. Its XNOR is an inverter
 of XOR, which gives it 26 transistors.
 
-This page sets the four beside the kit's `sky130_fd_sc_hd__fa_1`, the adder you would otherwise use.
+`fa_tg_1` is the 20-transistor transmission-gate adder of the adder lecture notes of Peking
+University, "Principles and Design of Integrated Circuits", Chapter 5.2 "Adders".
+Transmission gates form P = A xor B, and two transmission-gate multiplexers give
+SUM = P ? CIN_bar : CIN and COUT = P ? CIN : A. Its outputs are not buffered, so `COUT`
+passes the carry-in straight on, and a chain of these cells drives the series resistance
+of every gate before it. No per-stage Liberty table holds that resistance, so the cell is
+`dont_use`. Its chain delay is set against per-stage timing in "Cascade benches",
+section "Chain against per-stage timing".
+
+`fa_mirror_2` is the topology of `fa_mirror_1` at drive 2, with inverted outputs (`COUT_N`,
+`SUM_N`) as well. Every device is twice as wide and is drawn as two fingers, which form two
+mirrored halves of one adder. The halves share every input and output, but not their inner
+stack nodes, which they hold at the same voltage. The cell has 24 transistors in
+48 fingers and is 27 sites wide.
+
+This page sets every adder beside the kit's `sky130_fd_sc_hd__fa_1`, the adder you would otherwise use.
+`fa_mirror_2` is also set beside `sky130_fd_sc_hd__fa_2`, the kit's drive-2 adder
+(18 sites), which you would use at that drive.
 Every figure is read from a view or a sign-off result, and none is simulated for this page.
 
 | figure | read from |
 |---|---|
 | width, area | LEF `SIZE`: SKAFA's `lef/CELL.lef`, the kit's `sky130_fd_sc_hd.lef` |
-| transistors | schematic: `cells/CELL/CELL.cdl`, the kit's `sky130_fd_sc_hd.cdl` |
-| delay, transition, leakage | each corner's Liberty from SKAFA's characteriser: `lib/skafa__CORNER.lib` for SKAFA's cells, `lib/reference/kit__CORNER.lib` for the kit's cell |
+| transistors, fingers | schematic: `cells/CELL/CELL.cdl`, the kit's `sky130_fd_sc_hd.cdl` |
+| delay, transition, leakage | each corner's Liberty from SKAFA's characteriser: `lib/skafa__CORNER.lib` for SKAFA's cells, `lib/reference/kit__CORNER.lib` for the kit's cells |
 | the kit's own tables | the kit's `sky130_fd_sc_hd__CORNER.lib` |
-| `dont_use` | `lib/skafa__CORNER.lib`, and the kit's `sky130_fd_sc_hd__CORNER.lib` for the kit's cell |
+| `dont_use` | `lib/skafa__CORNER.lib`, and the kit's `sky130_fd_sc_hd__CORNER.lib` for the kit's cells |
 | cascade stage delays and levels | spec values and spec check of the last `signoff run signoff/skafa.toml` in the work tree |
 | cells and figures held open | `signoff/pending` |
 
-The page was made at commit 58b67ca by `make doc/study/adders.md`.
+The page was made at commit 6fe5f8b by `make doc/study/adders.md`.
 The kit reference was written by `make reference` and read from
-`lib/reference/kit__tt_025C_1v80.lib` (commit 6d272d0) and `lib/reference/kit__ss_100C_1v60.lib` (commit 6d272d0).
+`lib/reference/kit__tt_025C_1v80.lib` (commit e64b18b) and `lib/reference/kit__ss_100C_1v60.lib` (commit e64b18b).
 
 ## Cells
 
@@ -42,9 +59,20 @@ The kit reference was written by `make reference` and read from
 | `fa_ccmos_1` | COUT, SUM | 28 | 17 | 21.27 | usable | usable |
 | `fa_gdi_1` | COUT, SUM | 18 | 17 | 21.27 | `dont_use` | `dont_use` |
 | `fa_gdifull_1` | COUT, SUM | 26 | 26 | 32.53 | usable | usable |
+| `fa_tg_1` | COUT, SUM | 20 | 18 | 22.52 | `dont_use` | `dont_use` |
+| `fa_mirror_2` | COUT_N, SUM_N | 24 (48 fingers) | 27 | 33.78 | usable | usable |
 | `sky130_fd_sc_hd__fa_1` | COUT, SUM | 28 | 16 | 20.02 | usable | usable |
+| `sky130_fd_sc_hd__fa_2` | COUT, SUM | 28 (32 fingers) | 18 | 22.52 | usable | usable |
+
+A transistor drawn as several fingers counts once, whether the CDL gives it as one device
+with `m` above 1 or as separate devices, such as two mirrored halves of one cell. Devices
+count as one transistor where the netlist can't tell them apart once every port is named.
+The fingers, every gate drawn, follow in parentheses for `fa_mirror_2` and `sky130_fd_sc_hd__fa_2`.
 
 `fa_gdi_1` is marked `dont_use` in SKAFA's Liberty at tt_025C_1v80 and ss_100C_1v60,
+so synthesis and placement will not pick it. Its timing is still read here.
+
+`fa_tg_1` is marked `dont_use` in SKAFA's Liberty at tt_025C_1v80 and ss_100C_1v60,
 so synthesis and placement will not pick it. Its timing is still read here.
 
 ## Delay and transition
@@ -58,17 +86,17 @@ and output, with the input and output edges and the group's `when` condition whe
 one. The transition is that of the same edge. Delays are 50%-50%, transitions 20-80%.
 
 Every row except the kit's own tables comes from SKAFA's characteriser, run on the kit's
-models with the same measures and grid for the kit's `sky130_fd_sc_hd__fa_1` as for SKAFA's cells.
-Both netlists are extracted with R and C, so the kit's cell and SKAFA's are compared alike.
-The row of the kit's own tables is read from the kit's Liberty, from the kit's own
-characterisation. It is shown for reference only, because the kit's ss tables are slower
-than the kit's models give on its extracted cell (design review, L2).
+models with the same measures and grid for the kit's `sky130_fd_sc_hd__fa_1` and `sky130_fd_sc_hd__fa_2` as for SKAFA's cells.
+Both netlists are extracted with R and C, so the kit's cells and SKAFA's are compared alike.
+The rows of the kit's own tables are read from the kit's Liberty, from the kit's own
+characterisation. They are shown for reference only, because the kit's ss tables of `sky130_fd_sc_hd__fa_1`
+are slower than the kit's models give on its extracted cell (design review, L2).
 
 | rows marked | cells | characterised by | netlist |
 |---|---|---|---|
-| SKAFA's, on `signoff/skafa.toml` R and C | `fa_mirror_1`, `fa_ccmos_1`, `fa_gdi_1` and `fa_gdifull_1` | SKAFA's characteriser | `signoff extract signoff/skafa.toml`, R and C |
-| SKAFA's, on `signoff/reference.toml` R and C | `sky130_fd_sc_hd__fa_1` | SKAFA's characteriser, by `make reference` | `signoff extract signoff/reference.toml`, R and C |
-| the kit's own tables | `sky130_fd_sc_hd__fa_1` | the kit's characterisation | the kit's own |
+| SKAFA's, on `signoff/skafa.toml` R and C | `fa_mirror_1`, `fa_ccmos_1`, `fa_gdi_1`, `fa_gdifull_1`, `fa_tg_1` and `fa_mirror_2` | SKAFA's characteriser | `signoff extract signoff/skafa.toml`, R and C |
+| SKAFA's, on `signoff/reference.toml` R and C | `sky130_fd_sc_hd__fa_1` and `sky130_fd_sc_hd__fa_2` | SKAFA's characteriser, by `make reference` | `signoff extract signoff/reference.toml`, R and C |
+| the kit's own tables | `sky130_fd_sc_hd__fa_1` and `sky130_fd_sc_hd__fa_2` | the kit's characterisation | the kit's own |
 
 At tt_025C_1v80 (tt, 1.80 V, 25 C):
 
@@ -78,8 +106,12 @@ At tt_025C_1v80 (tt, 1.80 V, 25 C):
 | `fa_ccmos_1` | SKAFA's, on `signoff/skafa.toml` R and C | CIN fall to COUT fall | 345 | 101 | A fall to SUM rise (when `!B&CIN \| B&!CIN`) | 507 | 151 |
 | `fa_gdi_1` (`dont_use`) | SKAFA's, on `signoff/skafa.toml` R and C | CIN rise to COUT rise | 13764 | 16307 | A fall to SUM rise (when `!B&CIN \| B&!CIN`) | 22635 | 32972 |
 | `fa_gdifull_1` | SKAFA's, on `signoff/skafa.toml` R and C | CIN fall to COUT fall | 269 | 87 | A rise to SUM fall (when `!B&CIN \| B&!CIN`) | 499 | 87 |
+| `fa_tg_1` (`dont_use`) | SKAFA's, on `signoff/skafa.toml` R and C | CIN rise to COUT rise | 77 | 196 | A rise to SUM rise (when `!B&!CIN \| B&CIN`) | 420 | 316 |
+| `fa_mirror_2` | SKAFA's, on `signoff/skafa.toml` R and C | CIN fall to COUT_N rise | 263 | 285 | A fall to SUM_N fall (when `!B&CIN \| B&!CIN`) | 423 | 144 |
 | `sky130_fd_sc_hd__fa_1` | SKAFA's, on `signoff/reference.toml` R and C | CIN fall to COUT fall | 480 | 124 | A fall to SUM rise (when `!B&CIN \| B&!CIN`) | 701 | 152 |
 | `sky130_fd_sc_hd__fa_1` | the kit's own tables | CIN fall to COUT fall | 429 | 108 | A fall to SUM rise | 598 | 117 |
+| `sky130_fd_sc_hd__fa_2` | SKAFA's, on `signoff/reference.toml` R and C | CIN fall to COUT fall | 402 | 92 | A fall to SUM rise (when `!B&CIN \| B&!CIN`) | 668 | 95 |
+| `sky130_fd_sc_hd__fa_2` | the kit's own tables | CIN fall to COUT fall | 376 | 82 | A fall to SUM rise | 606 | 83 |
 
 At ss_100C_1v60 (ss, 1.60 V, 100 C):
 
@@ -89,8 +121,12 @@ At ss_100C_1v60 (ss, 1.60 V, 100 C):
 | `fa_ccmos_1` | SKAFA's, on `signoff/skafa.toml` R and C | CIN fall to COUT fall | 496 | 144 | A fall to SUM rise (when `!B&CIN \| B&!CIN`) | 757 | 207 |
 | `fa_gdi_1` (`dont_use`) | SKAFA's, on `signoff/skafa.toml` R and C | CIN rise to COUT rise | 14361 | 9860 | A fall to SUM rise (when `!B&CIN \| B&!CIN`) | 14511 | 8180 |
 | `fa_gdifull_1` | SKAFA's, on `signoff/skafa.toml` R and C | CIN fall to COUT fall | 390 | 127 | A rise to SUM fall (when `!B&CIN \| B&!CIN`) | 757 | 128 |
+| `fa_tg_1` (`dont_use`) | SKAFA's, on `signoff/skafa.toml` R and C | CIN rise to COUT rise | 109 | 240 | A rise to SUM rise (when `!B&!CIN \| B&CIN`) | 627 | 439 |
+| `fa_mirror_2` | SKAFA's, on `signoff/skafa.toml` R and C | CIN fall to COUT_N rise | 359 | 388 | A fall to SUM_N fall (when `!B&CIN \| B&!CIN`) | 641 | 220 |
 | `sky130_fd_sc_hd__fa_1` | SKAFA's, on `signoff/reference.toml` R and C | CIN fall to COUT fall | 790 | 189 | A fall to SUM rise (when `!B&CIN \| B&!CIN`) | 1171 | 212 |
 | `sky130_fd_sc_hd__fa_1` | the kit's own tables | CIN fall to COUT fall | 914 | 212 | A fall to SUM rise | 1225 | 191 |
+| `sky130_fd_sc_hd__fa_2` | SKAFA's, on `signoff/reference.toml` R and C | CIN fall to COUT fall | 603 | 133 | A fall to SUM rise (when `!B&CIN \| B&!CIN`) | 1042 | 136 |
+| `sky130_fd_sc_hd__fa_2` | the kit's own tables | CIN fall to COUT fall | 739 | 150 | A fall to SUM rise | 1167 | 144 |
 
 ## Leakage
 
@@ -109,23 +145,28 @@ give (design review, L2).
 | `fa_ccmos_1` | SKAFA's, on `signoff/skafa.toml` R and C | 0.006936 | 0.02363 |
 | `fa_gdi_1` | SKAFA's, on `signoff/skafa.toml` R and C | 0.4132 (`dont_use`) | 0.2558 (`dont_use`) |
 | `fa_gdifull_1` | SKAFA's, on `signoff/skafa.toml` R and C | 0.0184 | 0.0567 |
+| `fa_tg_1` | SKAFA's, on `signoff/skafa.toml` R and C | 0.01414 (`dont_use`) | 0.04102 (`dont_use`) |
+| `fa_mirror_2` | SKAFA's, on `signoff/skafa.toml` R and C | 0.008041 | 0.02654 |
 | `sky130_fd_sc_hd__fa_1` | SKAFA's, on `signoff/reference.toml` R and C | 0.0087 | 0.01671 |
 | `sky130_fd_sc_hd__fa_1` | the kit's own tables | 0.007299 | 9.699 |
+| `sky130_fd_sc_hd__fa_2` | SKAFA's, on `signoff/reference.toml` R and C | 0.009574 | 0.02108 |
+| `sky130_fd_sc_hd__fa_2` | the kit's own tables | 0.006476 | 10.33 |
 
 ## Cascade delays and levels
 
 The 4- and 8-stage ripple cascades are signoff benches, simulated on the extracted cells with
 the carry propagating through every stage. Each stage delay runs from the stage's CIN to its
 carry out at 50% of vdd. Rise and fall name the edge of that carry out as it is, so in
-`fa_mirror_1` they are edges of the inverted carry at even stages. The chain delay runs from
-stage 0's CIN to the last carry out. The figures are signoff's spec values
+`fa_mirror_1` and `fa_mirror_2` they are edges of the inverted carry at even stages.
+The chain delay runs from stage 0's CIN to the last carry out. The figures are signoff's spec values
 (`build/signoff/skafa/spec/values.csv`) from a run whose verdict was OPEN.
-Every source file that run read is unchanged since.
+These source files have changed since that run read them:
+`lib/skafa__ss_100C_1v60.lib`, `lib/skafa__tt_025C_1v80.lib`.
 A figure marked (pending) failed its row in that run's spec check, and a row of
 `signoff/pending` holds that row open.
 A figure marked not measured has no value in that run, because its measure failed, and a
 row of `signoff/pending` holds it open.
-The kit's `sky130_fd_sc_hd__fa_1` has no cascade bench, so its cascades were not run.
+The kit's `sky130_fd_sc_hd__fa_1` and `sky130_fd_sc_hd__fa_2` have no cascade bench, so their cascades were not run.
 
 | `cascade4_fa_mirror_1` | tt_025C_1v80 rise | tt_025C_1v80 fall | ss_100C_1v60 rise | ss_100C_1v60 fall |
 |---|---|---|---|---|
@@ -207,7 +248,51 @@ The kit's `sky130_fd_sc_hd__fa_1` has no cascade bench, so its cascades were not
 | stage 7 | 174 ps | 232 ps | 274 ps | 358 ps |
 | chain | 1903 ps | 2141 ps | 2915 ps | 3306 ps |
 
+| `cascade4_fa_tg_1` | tt_025C_1v80 rise | tt_025C_1v80 fall | ss_100C_1v60 rise | ss_100C_1v60 fall |
+|---|---|---|---|---|
+| stage 0 | 229 ps | 96 ps | 356 ps | 164 ps |
+| stage 1 | 238 ps | 131 ps | 374 ps | 221 ps |
+| stage 2 | 237 ps | 124 ps | 371 ps | 211 ps |
+| stage 3 | 156 ps | 70 ps | 305 ps | 129 ps |
+| chain | 859 ps | 421 ps | 1406 ps | 724 ps |
+
+| `cascade8_fa_tg_1` | tt_025C_1v80 rise | tt_025C_1v80 fall | ss_100C_1v60 rise | ss_100C_1v60 fall |
+|---|---|---|---|---|
+| stage 0 | 385 ps | 95 ps | 577 ps | 156 ps |
+| stage 1 | 460 ps | 142 ps | 707 ps | 234 ps |
+| stage 2 | 450 ps | 192 ps | 706 ps | 315 ps |
+| stage 3 | 449 ps | 236 ps | 708 ps | 386 ps |
+| stage 4 | 457 ps | 249 ps | 719 ps | 409 ps |
+| stage 5 | 441 ps | 228 ps | 727 ps | 388 ps |
+| stage 6 | 375 ps | 190 ps | 712 ps | 339 ps |
+| stage 7 | 118 ps | 102 ps | 444 ps | 202 ps |
+| chain | 3135 ps | 1433 ps | 5299 ps | 2427 ps |
+
+| `cascade4_fa_mirror_2` | tt_025C_1v80 rise | tt_025C_1v80 fall | ss_100C_1v60 rise | ss_100C_1v60 fall |
+|---|---|---|---|---|
+| stage 0 | 294 ps | 145 ps | 423 ps | 233 ps |
+| stage 1 | 277 ps | 200 ps | 412 ps | 322 ps |
+| stage 2 | 329 ps | 177 ps | 473 ps | 294 ps |
+| stage 3 | 197 ps | 148 ps | 298 ps | 246 ps |
+| chain | 796 ps | 972 ps | 1237 ps | 1464 ps |
+
+| `cascade8_fa_mirror_2` | tt_025C_1v80 rise | tt_025C_1v80 fall | ss_100C_1v60 rise | ss_100C_1v60 fall |
+|---|---|---|---|---|
+| stage 0 | 294 ps | 145 ps | 423 ps | 233 ps |
+| stage 1 | 277 ps | 200 ps | 412 ps | 322 ps |
+| stage 2 | 329 ps | 177 ps | 473 ps | 295 ps |
+| stage 3 | 289 ps | 201 ps | 428 ps | 323 ps |
+| stage 4 | 329 ps | 177 ps | 473 ps | 295 ps |
+| stage 5 | 289 ps | 201 ps | 428 ps | 323 ps |
+| stage 6 | 329 ps | 177 ps | 473 ps | 295 ps |
+| stage 7 | 197 ps | 148 ps | 298 ps | 246 ps |
+| chain | 1728 ps | 2031 ps | 2683 ps | 3056 ps |
+
 | `sky130_fd_sc_hd__fa_1` | tt_025C_1v80 | ss_100C_1v60 |
+|---|---|---|
+| every stage | not run | not run |
+
+| `sky130_fd_sc_hd__fa_2` | tt_025C_1v80 | ss_100C_1v60 |
 |---|---|---|
 | every stage | not run | not run |
 
@@ -232,6 +317,14 @@ high level and the highest low level, in % of vdd. The bar is that of the signof
 | `fa_gdifull_1` | 4 | highest low | -5 to 10 | 0.0 | 0.0 |
 | `fa_gdifull_1` | 8 | lowest high | at least 90 | 100.0 | 100.0 |
 | `fa_gdifull_1` | 8 | highest low | -5 to 10 | 0.0 | 0.0 |
+| `fa_tg_1` | 4 | lowest high | at least 90 | 100.0 | 100.0 |
+| `fa_tg_1` | 4 | highest low | -5 to 10 | 0.0 | 0.0 |
+| `fa_tg_1` | 8 | lowest high | at least 90 | 98.7 | 92.4 |
+| `fa_tg_1` | 8 | highest low | -5 to 10 | 0.0 | 0.0 |
+| `fa_mirror_2` | 4 | lowest high | at least 90 | 100.0 | 100.0 |
+| `fa_mirror_2` | 4 | highest low | -5 to 10 | 0.0 | 0.0 |
+| `fa_mirror_2` | 8 | lowest high | at least 90 | 100.0 | 100.0 |
+| `fa_mirror_2` | 8 | highest low | -5 to 10 | 0.0 | 0.0 |
 
 These rows of `signoff/pending` list the figures marked pending or not measured as open items.
 
@@ -245,23 +338,26 @@ These rows of `signoff/pending` list the figures marked pending or not measured 
 ## Eight-bit ripple adder
 
 An inverting adder needs polarity inverters in a ripple adder, so the cell area alone
-does not compare it with the others. `fa_mirror_1` uses the inverting property: with every
+does not compare it with the others. `fa_mirror_1` and `fa_mirror_2` use the inverting property: with every
 input inverted, the same cell gives a true carry and a true sum. Stage 0 takes true A, B and
 CIN and gives an inverted carry, so stage 1 takes A and B through kit `inv_1` cells and gives
 a true carry, and the stages alternate from there. No inverter sits in the carry path. Each
 stage that takes true inputs gives an inverted sum, which takes an `inv_1` to make it true,
-and the last carry out must be true as well. `fa_ccmos_1`, `fa_gdi_1`, `fa_gdifull_1` and the kit's cell need no
+and the last carry out must be true as well. `fa_ccmos_1`, `fa_gdi_1`, `fa_gdifull_1`, `fa_tg_1` and the kit's cells need no
 inverter. The design review asked for block figures with every polarity inverter counted
 (second review, S3).
 
-For 8 bits `fa_mirror_1` takes 12 `inv_1`: 8 on A and B,
+For 8 bits, `fa_mirror_1` and `fa_mirror_2` each take 12 `inv_1`: 8 on A and B,
 4 on sums and none on the carry out. The area counts 8 adders and every inverter at
 the kit `inv_1`'s LEF area (3.7536 um^2).
 
-| adder | inverters on A and B | on SUM | on COUT | area (um^2) | against `sky130_fd_sc_hd__fa_1` |
-|---|---|---|---|---|---|
-| `fa_mirror_1` | 8 | 4 | 0 | 185.18 | +15.6% |
-| `fa_ccmos_1` | 0 | 0 | 0 | 170.16 | +6.3% |
-| `fa_gdi_1` | 0 | 0 | 0 | 170.16 | +6.3% |
-| `fa_gdifull_1` | 0 | 0 | 0 | 260.25 | +62.5% |
-| `sky130_fd_sc_hd__fa_1` | 0 | 0 | 0 | 160.15 | reference |
+| adder | inverters on A and B | on SUM | on COUT | area (um^2) | against `sky130_fd_sc_hd__fa_1` | against `sky130_fd_sc_hd__fa_2` |
+|---|---|---|---|---|---|---|
+| `fa_mirror_1` | 8 | 4 | 0 | 185.18 | +15.6% | +2.8% |
+| `fa_ccmos_1` | 0 | 0 | 0 | 170.16 | +6.3% | -5.6% |
+| `fa_gdi_1` | 0 | 0 | 0 | 170.16 | +6.3% | -5.6% |
+| `fa_gdifull_1` | 0 | 0 | 0 | 260.25 | +62.5% | +44.4% |
+| `fa_tg_1` | 0 | 0 | 0 | 180.17 | +12.5% | +0.0% |
+| `fa_mirror_2` | 8 | 4 | 0 | 315.30 | +96.9% | +75.0% |
+| `sky130_fd_sc_hd__fa_1` | 0 | 0 | 0 | 160.15 | reference | -11.1% |
+| `sky130_fd_sc_hd__fa_2` | 0 | 0 | 0 | 180.17 | +12.5% | reference |
