@@ -208,4 +208,32 @@ test template-columns-2 {an NMOS 0.005 um wider than the nwell spacing allows is
     tpl::columns {0.69} 0.335 1.0 0.735 1.00
 } -returnCodes error -match glob -result {*within 0.34 um of the nwell*}
 
+# Mirrored parts, with Magic's box command stubbed to record its values
+namespace eval magic {}
+if {![llength [info commands magic::box]]} {
+    proc magic::box {args} { lappend ::boxes [lrange $args 1 end] }
+}
+
+test template-mirrored-1 {a box drawn in a part mirrored about x 1.0 lands mirrored, and the next one does not} -body {
+    set ::boxes {}
+    tpl::mirrored 1.0 { tpl::box 0.2 0.1 0.5 0.3 }
+    tpl::box 0.2 0.1 0.5 0.3
+    set ::boxes
+} -result {{300 20 360 60} {40 20 100 60}}
+
+test template-mirrored-2 {an error inside a mirrored part is passed on and the axis is cleared} -body {
+    set ::boxes {}
+    set code [catch {tpl::mirrored 1.0 { tpl::box 0.5 0.1 0.2 0.3 }} message]
+    tpl::box 0.2 0.1 0.5 0.3
+    list $code [string match {*empty box*} $message] $::boxes
+} -result {1 1 {{40 20 100 60}}}
+
+test template-mirrored-3 {a mirrored part inside another is refused} -body {
+    tpl::mirrored 1.0 { tpl::mirrored 2.0 {} }
+} -returnCodes error -match glob -result {*may not hold another*}
+
+test template-mirrored-4 {an axis 0.0025 um off the manufacturing grid is refused} -body {
+    tpl::mirrored 1.0025 {}
+} -returnCodes error -match glob -result {*off the 0.005 um*}
+
 cleanupTests
