@@ -47,7 +47,7 @@ Every figure is read from a view or a sign-off result, and none is simulated for
 | cascade stage delays and levels | spec values and spec check of the last `signoff run signoff/skafa.toml` in the work tree |
 | cells and figures held open | `signoff/pending` |
 
-The page was made at commit 6fe5f8b by `make doc/study/adders.md`.
+The page was made at commit e6754cd by `make doc/study/adders.md`.
 The kit reference was written by `make reference` and read from
 `lib/reference/kit__tt_025C_1v80.lib` (commit e64b18b) and `lib/reference/kit__ss_100C_1v60.lib` (commit e64b18b).
 
@@ -160,8 +160,7 @@ carry out at 50% of vdd. Rise and fall name the edge of that carry out as it is,
 `fa_mirror_1` and `fa_mirror_2` they are edges of the inverted carry at even stages.
 The chain delay runs from stage 0's CIN to the last carry out. The figures are signoff's spec values
 (`build/signoff/skafa/spec/values.csv`) from a run whose verdict was OPEN.
-These source files have changed since that run read them:
-`lib/skafa__ss_100C_1v60.lib`, `lib/skafa__tt_025C_1v80.lib`.
+Every source file that run read is unchanged since.
 A figure marked (pending) failed its row in that run's spec check, and a row of
 `signoff/pending` holds that row open.
 A figure marked not measured has no value in that run, because its measure failed, and a
