@@ -85,6 +85,15 @@ heads of c10, c11, c12 and the SUM gate sit 0.06 left of their columns, which th
 wider c9 to c10 gap allows. The COUT gate's head sits on a poly stub over its own
 rail node, where no column lies beyond it. Each output pad reaches an x track.
 
+`fa_mirror_2` draws the core twice, the second time mirrored about the first one's last
+GND node (`tpl::mirrored`, which mirrors every box drawn inside it about a vertical
+line), so the two halves share that node and each device has two fingers. The two B
+heads beside it stand 0.43 apart, which would leave their poly 0.16 apart, so one poly
+and li1 bridge joins them. COUT_N of the two halves joins over met1 at y 0.51 between
+their c9 heads, and SUM_N runs on li1 at y 1.87 from one half's crossing to the
+other's, which is also its pin. The input straps run over both halves. The inner
+stack nodes of the halves are not joined, and the schematic gives each half its own.
+
 ## GDI adder
 
 `fa_gdi_1` is drawn in its own script on the template's rows and heads, with the
