@@ -69,8 +69,9 @@ each runs one transient a point instead of two. A state that fills tables of bot
 input edges runs both. In the five extracted adders, 15 to 18 of the 24 input edges
 of the 12 states remain, so the full grid runs 675 to 810 transients instead of
 1080. Every table entry stayed the same as with both edges: `make -j2 char` on
-commit 898cdbc, without `fa_tg_1`, which is not drawn yet, was compared with the
-committed Liberty and with a run of `fa_mirror_2` on commit a77394b.
+commit 898cdbc, without `fa_tg_1`, which had no layout at that commit, was compared
+with the committed Liberty and with a run of `fa_mirror_2` on commit a77394b. The
+kit references rebuilt by `make reference` on the new method were byte-identical too.
 
 ## Slow cells
 
