@@ -66,9 +66,10 @@ fills, because the other edge's figures would never reach a table. In a full add
 A switches SUM alone where B=CIN=0 or B=CIN=1. Where one of these two states is the
 slowest rising SUM at all four corner points and the other the slowest falling SUM,
 each runs one transient a point instead of two. A state that fills tables of both
-input edges runs both. In the five extracted adders, 15 to 18 of the 24 input edges
-of the 12 states remain, so the full grid runs 675 to 810 transients instead of
-1080. Every table entry stayed the same as with both edges: `make -j2 char` on
+input edges runs both. In the six extracted adders, 15 to 20 of the 24 input edges
+of the 12 states remain, so the full grid runs 675 to 900 transients instead of
+1080 (900 in `fa_tg_1` at both corners, `make -j8 views` on commit fb335f2 with the
+method merged). Every table entry stayed the same as with both edges: `make -j2 char` on
 commit 898cdbc, without `fa_tg_1`, which had no layout at that commit, was compared
 with the committed Liberty and with a run of `fa_mirror_2` on commit a77394b. The
 kit references rebuilt by `make reference` on the new method were byte-identical too.
