@@ -68,8 +68,8 @@ slowest rising SUM at all four corner points and the other the slowest falling S
 each runs one transient a point instead of two. A state that fills tables of both
 input edges runs both. In the six extracted adders, 15 to 20 of the 24 input edges
 of the 12 states remain, so the full grid runs 675 to 900 transients instead of
-1080 (900 in `fa_tg_1` at both corners, `make -j8 views` on commit fb335f2 with the
-method merged). Every table entry stayed the same as with both edges: `make -j2 char` on
+1080 (900 in `fa_tg_1` at both corners, `make -j8 views` on commit 1519a14).
+Every table entry stayed the same as with both edges: `make -j2 char` on
 commit 898cdbc, without `fa_tg_1`, which had no layout at that commit, was compared
 with the committed Liberty and with a run of `fa_mirror_2` on commit a77394b. The
 kit references rebuilt by `make reference` on the new method were byte-identical too.
