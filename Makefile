@@ -23,7 +23,9 @@ BUILT_V := $(CELLS:%=build/verilog/%.v)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 RESULTS := $(foreach c,$(CELLS),$(foreach k,$(CORNERS),build/char/$c/$k/result.tcl))
 BUILT_LIB := $(CORNERS:%=build/lib/skafa__%.lib)
-CHAR_SRC := char/char.tcl char/deck.tcl char/measure.tcl char/func.tcl char/corners.tcl $(LIMITS)
+CHAR_SRC := char/char.tcl char/deck.tcl char/measure.tcl char/func.tcl char/corners.tcl char/models.tcl $(LIMITS)
+KIT_MODELS := $(PDK_ROOT)/sky130A/libs.tech/combined
+MODELS := $(CORNERS:%=build/models/%.spice)
 
 # Blocks read LEF only, no Liberty
 FLOW := openroad -no_init -exit flow/run.tcl
@@ -60,9 +62,15 @@ build/extracted/%.spice: build/gds/%.gds cells/$$*/$$*.cdl signoff/skafa.toml
 	@mkdir -p build/log
 	signoff extract signoff/skafa.toml $* > build/log/extract-$*.log 2>&1 || { tail -20 build/log/extract-$*.log; exit 1; }
 
+# Trim a corner's models to the template's devices
+$(MODELS): build/models/%.spice: $(KIT_MODELS)/sky130.lib.spice $(KIT_MODELS)/continuous/models_fet.spice \
+		char/models.tcl char/corners.tcl $(LIMITS)
+	tclsh char/models.tcl $* $@
+
 # Characterise one (cell, corner): one ngspice process in build/char/CELL/CORNER/
 $(RESULTS): build/char/%/result.tcl: build/extracted/$$(firstword $$(subst /, ,$$*)).spice \
-		cells/$$(firstword $$(subst /, ,$$*))/$$(firstword $$(subst /, ,$$*)).func $(CHAR_SRC)
+		cells/$$(firstword $$(subst /, ,$$*))/$$(firstword $$(subst /, ,$$*)).func \
+		build/models/$$(lastword $$(subst /, ,$$*)).spice $(CHAR_SRC)
 	tclsh char/char.tcl $(subst /, ,$*)
 
 # Write a corner's Liberty; fails where a cell left out has no pending row
@@ -93,7 +101,7 @@ reference: $(REFERENCE_LIB)
 	  done; \
 	done
 $(REFERENCE_RESULTS): build/char/%/result.tcl: build/extracted/reference/$$(firstword $$(subst /, ,$$*)).spice \
-		char/reference/$$(firstword $$(subst /, ,$$*)).func $(CHAR_SRC)
+		char/reference/$$(firstword $$(subst /, ,$$*)).func build/models/$$(lastword $$(subst /, ,$$*)).spice $(CHAR_SRC)
 	tclsh char/char.tcl $(subst /, ,$*) char/reference/$(firstword $(subst /, ,$*)).func $<
 lib/reference/kit__%.lib: $(foreach c,$(REFERENCES),build/char/$c/%/result.tcl) char/reference.tcl char/liberty.tcl \
 		$(KIT_LIB_DIR)/lef/sky130_fd_sc_hd.lef

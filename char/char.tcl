@@ -5,6 +5,7 @@ source [file join $here func.tcl]
 source [file join $here corners.tcl]
 source [file join $here deck.tcl]
 source [file join $here measure.tcl]
+source [file join $here models.tcl]
 
 namespace eval ch {
     variable lines {}
@@ -130,13 +131,19 @@ proc ch::run {cell corner netlist func models dir} {
     set corners_s [list [lindex $slews 0] [lindex $slews end]]
     set corners_l [list [lindex $loads 0] [lindex $loads end]]
 
+    # refuse a netlist whose kit devices the models file does not hold
+    if {[models::process $models] ne [dict get $corner process]} {
+        error "char: $models holds process [models::process $models], not [dict get $corner process]"
+    }
+    models::check $netlist $models
+
     set dir [file normalize $dir]
     file mkdir $dir
     set deckfile [file join $dir deck.sp]
     set f [open $deckfile w]
     puts -nonewline $f [deck::circuit $cell $netlist $models $corner $ports $inputs $outputs]
     close $f
-    file copy -force [file join [file dirname $models] spinit] [file join $dir .spiceinit]
+    file copy -force [file join [file dirname [models::library]] spinit] [file join $dir .spiceinit]
 
     # plan: the window params {tset0 tset1} each (state, point) was simulated with
     set run [dict create cell $cell corner $corner inputs $inputs outputs $outputs jobs $jobs \
@@ -759,7 +766,7 @@ if {[info exists argv0] && [file tail $argv0] eq "char.tcl"} {
     if {$netlist eq ""} { set netlist [file join build extracted $cell.spice] }
     if {[catch {
         set corner [corners::get signoff/skafa.limits.toml $name]
-        set models [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+        set models [file join build models $name.spice]
         set dir [file join build char $cell $name]
         set t0 [clock milliseconds]
         set result [ch::run $cell $corner $netlist $func $models $dir]

@@ -82,13 +82,13 @@ proc deck::read_time {slew load tset0 tset1} {
     dict get [times $slew $load $tset0 $tset1] t2
 }
 
-# Write the circuit: models, the cell, ideal supplies, a source per input and a load
-# per output. The control commands set every source and load with alter, so the
-# circuit is never parsed again.
+# Write the circuit: the corner's models file, the cell, ideal supplies, a source per
+# input and a load per output. The control commands set every source and load with
+# alter, so the circuit is never parsed again.
 proc deck::circuit {cell netlist models corner ports inputs outputs} {
     set vdd [dict get $corner vdd]
     set d "* $cell characterisation, [dict get $corner name]\n"
-    append d ".lib \"$models\" [dict get $corner process]\n"
+    append d ".include \"[file normalize $models]\"\n"
     append d ".include \"[file normalize $netlist]\"\n"
     append d ".temp [dict get $corner temp]\n"
     append d ".option noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15\n"

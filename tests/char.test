@@ -341,7 +341,7 @@ test char-label-1 {an error of the transcript reader is labelled by the reader, 
     set ::env(PATH) "[case fake]:$saved"
 } -body {
     set corner [corners::get [root signoff skafa.limits.toml] tt_025C_1v80]
-    set models [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+    set models [root build models [dict get $corner name].spice]
     set r [ch::run aoi21_1 $corner [root build extracted aoi21_1.spice] [root cells aoi21_1 aoi21_1.func] $models \
         [makeDirectory label_fake]]
     lmap f [dict get $r failures] {lindex $f 3}

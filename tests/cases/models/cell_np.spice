@@ -1,0 +1,6 @@
+* Cell with an NMOS first
+.subckt cell A Y VGND VNB VPB VPWR
+X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+X1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+R0 Y VGND 1e9
+.ends cell

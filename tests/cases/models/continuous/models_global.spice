@@ -1,0 +1,2 @@
+* Global parameters
+.option scale=1.0u

@@ -1,0 +1,2 @@
+* ss parameters
+.param sw_vth0_nfet = 0.05
