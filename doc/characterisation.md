@@ -148,6 +148,20 @@ transistors in its schematic times its number of jobs (input and side state), as
 `tclsh char/order.tcl CELL...` prints them. The schematic is used because the
 extracted netlist may not exist yet when make reads the order.
 
+Each job includes `build/models/CORNER.spice` instead of the kit's whole library.
+`tclsh char/models.tcl CORNER OUT` writes it from the section of `sky130.lib.spice`
+that the corner's process names. It keeps the section's `.param` lines, includes its
+parameter files and `models_global.spice` from the kit, and copies from
+`models_fet.spice` only the subcircuits of the devices that the row template draws
+(`sky130_fd_pr__nfet_01v8` and `sky130_fd_pr__pfet_01v8_hvt`). The BJT, diode,
+resistor, capacitor and legacy corner files are left out, because no kept line names
+a parameter, model or subcircuit that they define. A job fails before ngspice starts
+when its netlist, a kit reference's included, names a `sky130_fd_pr__` device that the
+file does not hold, so you must add a new device to the list in `char/models.tcl`. In
+`make -j2 char` on commit a46b6ce the models loaded in 0.09 to 0.28 s a job instead of
+about 9 s, the stage took 1113 s on two cores, and both Liberty files came out
+byte-identical to the committed ones.
+
 A measure that fails, is missing, is given twice or is not a number, an output that
 does not settle, and any error or warning of ngspice become failure records (cell,
 corner, arc, reason, deck line) in `result.tcl`. They are never written as zeros or
