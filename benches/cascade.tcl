@@ -116,7 +116,9 @@ proc cascade::deck {cell stages} {
     }
     append d "Xload_c$stages c$stages 0 0 vpwr vpwr c${stages}_load sky130_fd_sc_hd__inv_1\n"
 
-    append d "\n* Simulate both edges with steps of ${max_step_ps} ps at most\n"
+    append d "\n* Simulate both edges with steps of ${max_step_ps} ps at most, on the KLU solver,\n"
+    append d "* which gave the same figures as ngspice's default three times faster\n"
+    append d ".option klu\n"
     append d ".tran ${step_ps}p $stop 0 ${max_step_ps}p\n"
 
     # Control block

@@ -21,7 +21,9 @@ Xload_s2 s2 0 0 vpwr vpwr s2_load sky130_fd_sc_hd__inv_1
 Xload_s3 s3 0 0 vpwr vpwr s3_load sky130_fd_sc_hd__inv_1
 Xload_c4 c4 0 0 vpwr vpwr c4_load sky130_fd_sc_hd__inv_1
 
-* Simulate both edges with steps of 10 ps at most
+* Simulate both edges with steps of 10 ps at most, on the KLU solver,
+* which gave the same figures as ngspice's default three times faster
+.option klu
 .tran 1p 23n 0 10p
 
 * Run on one thread

@@ -33,7 +33,9 @@ Xload_s6 s6 0 0 vpwr vpwr s6_load sky130_fd_sc_hd__inv_1
 Xload_s7 s7 0 0 vpwr vpwr s7_load sky130_fd_sc_hd__inv_1
 Xload_c8 c8 0 0 vpwr vpwr c8_load sky130_fd_sc_hd__inv_1
 
-* Simulate both edges with steps of 10 ps at most
+* Simulate both edges with steps of 10 ps at most, on the KLU solver,
+* which gave the same figures as ngspice's default three times faster
+.option klu
 .tran 1p {3n+2*read} 0 10p
 
 * Run on one thread

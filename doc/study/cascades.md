@@ -13,10 +13,15 @@ sign-off run and on the schematics with `--schematic`.
 | A and B | tied to the rails |
 | loads | one kit `sky130_fd_sc_hd__inv_1` on every sum and on the last carry out |
 | levels | read 10 ns after each carry-in edge (at 11 ns and 22 ns) |
-| time step | 10 ps at most |
+| time step | 10 ps at most, on the KLU solver (`.option klu`) |
 
 The kit cells come from the kit's SPICE netlist under `--schematic`. In a sign-off
 run signoff extracts them with Magic, with capacitance but no resistance.
+
+The decks use ngspice's KLU solver. On the extracted cells of commit d1ca233 it gave
+every cascade figure of both corners within 3e-6 of the default solver's (360 figures,
+`signoff sim` of all twelve benches against the sign-off run of commit e6754cd), and
+it ran `cascade8_fa_mirror_2` at tt in 61 s against 192 s on one core.
 
 ## Figures
 
