@@ -20,7 +20,7 @@ run signoff extracts them with Magic, with capacitance but no resistance.
 
 The decks use ngspice's KLU solver. On the extracted cells of commit d1ca233 it gave
 every cascade figure of both corners within 3e-6 of the default solver's (360 figures,
-`signoff sim` of all twelve benches against the sign-off run of commit e6754cd), and
+`signoff sim` of all twelve benches against the sign-off run of commit fb4b681), and
 it ran `cascade8_fa_mirror_2` at tt in 61 s against 192 s on one core.
 
 ## Figures
