@@ -47,7 +47,7 @@ Every figure is read from a view or a sign-off result, and none is simulated for
 | cascade stage delays and levels | spec values and spec check of the last `signoff run signoff/skafa.toml` in the work tree |
 | cells and figures held open | `signoff/pending` |
 
-The page was made at commit e6754cd by `make doc/study/adders.md`.
+The page was made at commit a347af5 by `make doc/study/adders.md`.
 The kit reference was written by `make reference` and read from
 `lib/reference/kit__tt_025C_1v80.lib` (commit e64b18b) and `lib/reference/kit__ss_100C_1v60.lib` (commit e64b18b).
 
