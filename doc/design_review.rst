@@ -10,7 +10,7 @@ run that shows it. Row C1 was found while the characteriser landed, rows A1-A4
 while the first adders were drawn, and rows A5-A13 while ``fa_gdi_1`` was drawn.
 Rows L1-L3, U1, U3 and U5 come from the review of results and the fourth review,
 rows A14-A20 were found while those were repaired, rows A21-A25 while
-``fa_gdifull_1`` was drawn, and rows A26-A31 while ``fa_tg_1`` and ``fa_mirror_2``
+``fa_gdifull_1`` was drawn, and rows A26-A32 while ``fa_tg_1`` and ``fa_mirror_2``
 were drawn. Where a row has no fix, it
 says why. Where the fix has not landed, the row gives the step of the order of work and
 the row of ``signoff/pending`` that keeps it open, and you replace both with the
@@ -848,12 +848,17 @@ figure is biased or a budget is at risk, and L that the finding is noted only.
        cores, before ``fa_tg_1``.
      - M
      - Between the corner points a state runs only the input edges whose
-       output edges it fills (the plan's slowest-state rule is unchanged), and
-       ``make char`` starts the heaviest cells first. The rebuilt Liberty of
-       the six earlier cells is byte-identical; ``fa_mirror_2`` runs 720 and
-       675 transients on the grid instead of 1,080.
-     - ``tests/char.sim.test`` char-run-2; ``tests/char.test`` char-edges-*;
-       ``doc/ci-times.md``.
+       output edges it fills (the plan's slowest-state rule is unchanged),
+       ``make char`` starts the heaviest cells first, and each job loads a
+       trimmed copy of the corner's models with the template's two devices
+       only (9 s to 0.16 s a job). The Liberty stayed byte-identical each
+       time; ``fa_mirror_2`` runs 720 and 675 transients on the grid instead
+       of 1,080. The stage took 1323 s on 2 cores with the first two changes
+       (commit 982bd9e) and 1195 s with all three (commit 81ee755), 5 s under
+       the budget, which the four gates of step 6 will pass.
+     - ``tests/char.sim.test`` char-run-2 and char-models-1;
+       ``tests/char.test`` char-edges-*; ``tests/models.test``; the two
+       ``.ci/run`` runs in ``doc/ci-times.md``.
    * - A30
      - The template counts an on-grid access spot of a pin pad or strap even
        where another met1 run of the cell covers it.
@@ -875,6 +880,19 @@ figure is biased or a budget is at risk, and L that the finding is noted only.
        cell is ``dont_use``. The cascade notes say that its rising STA figures
        are no estimate.
      - Cascade notes, section "Chain against per-stage timing".
+   * - A32
+     - The cascade benches doubled the sign-off run once the two adders came
+       in.
+     - With twelve cascade decks at two corners, ``signoff run`` took 742 s
+       on 2 cores (commit 982bd9e) against 330 s before; one 8-stage
+       ``fa_mirror_2`` bench took 192 s on one core with ngspice's default
+       solver.
+     - M
+     - The decks run on the KLU solver (``.option klu``): every cascade
+       figure of both corners within 3e-6 of the default solver's, the same
+       bench in 61 s. ``signoff run`` took 518 s in the run of 81ee755.
+     - ``tests/benches.test`` (committed decks against the generator); the
+       ``signoff sim`` comparison in the cascade notes.
 
 Polarity inverters in ripple8
 -----------------------------

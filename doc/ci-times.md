@@ -3,7 +3,10 @@
 The times below are wall times of each stage of `.ci/run`, as its log printed them
 (`CI stage times` and the `stage time:` lines of `make test`). Each run was a fresh
 clone with `../shared` beside it, HOME unset, `CI=true taskset -c 0,1 bash .ci/run`,
-on 2026-12-20, so `nproc` gave 2. The `fa_gdifull_1` column is commit 7be7c92 (the
+on 2026-12-20 or 2026-12-21, so `nproc` gave 2. The `fa_tg_1`, `fa_mirror_2` column is
+commit 81ee755 (the transmission-gate adder and the drive-2 mirror adder with their
+cascades and showcase ripples, the kit's `fa_2` reference, trimmed corner models and
+cascade decks on the KLU solver). The `fa_gdifull_1` column is commit 7be7c92 (the
 full-swing GDI adder, drawn and characterised, with its cascades and a fourth ripple in
 the showcase). The step 5 column is commit 67099d5 (the review
 repairs: leakage at `gmin` 1e-18, each input edge in a transient of its own, windows
@@ -14,16 +17,16 @@ cascades, the GDI levels tests and the mux fault), the step 3 column commit 794b
 column commit dcbd9db (the characteriser, both gates) and the step 1 column commit
 96fed3a.
 
-| stage | plan's budget, 2 cores | step 1 | step 2 | step 3 | step 4 | step 5 | `fa_gdifull_1` |
-|---|---|---|---|---|---|---|---|
-| layouts, LEF, Verilog (`make cells`) | 3 min | 2 s | 2 s | 2 s | 3 s | 5 s | 5 s |
-| extraction and characterisation, both corners (`make char`) | 20 min | not built | 90 s | 405 s | 402 s | 839 s | 938 s |
-| characterisation tests (`tests/*.sim.test` but the flow's, in `make test`) | in the line above | | | | | 106 s (18 tests) | 97 s (19 tests) |
-| blocks: showcase at 70%, eight `fa_1` asked for 80% (`make blocks`) | 10 min | 18 s | 35 s | 21 s | 15 s | 30 s | 36 s |
-| block tests (`tests/flow.sim.test`, in `make test`) | in the line above | | | | | 20 s (7 tests) | 17 s (16 tests) |
-| unit tests (pure Tcl) | 1 min | 6 s (68 tests) | 28 s (130 tests) | 54 s (208 tests) | 46 s (333 tests) | 15 s (391 tests) | 97 s (456 tests) |
-| `signoff run signoff/skafa.toml`, whole | 17 min | 18 s | 46 s | 156 s | 170 s | 282 s | 330 s |
-| study benches (the cascades run inside `signoff run`) | 5 min | not built | not built | in signoff: 139 s of `spec` | in signoff: 148 s of `spec` | in signoff: 260 s of `spec` | in signoff: 294 s of `spec` |
+| stage | plan's budget, 2 cores | step 1 | step 2 | step 3 | step 4 | step 5 | `fa_gdifull_1` | `fa_tg_1`, `fa_mirror_2` |
+|---|---|---|---|---|---|---|---|---|
+| layouts, LEF, Verilog (`make cells`) | 3 min | 2 s | 2 s | 2 s | 3 s | 5 s | 5 s | 6 s |
+| extraction and characterisation, both corners (`make char`) | 20 min | not built | 90 s | 405 s | 402 s | 839 s | 938 s | 1195 s |
+| characterisation tests (`tests/*.sim.test` but the flow's, in `make test`) | in the line above | | | | | 106 s (18 tests) | 97 s (19 tests) | 120 s (28 tests) |
+| blocks: showcase at 70%, eight `fa_1` asked for 80% (`make blocks`) | 10 min | 18 s | 35 s | 21 s | 15 s | 30 s | 36 s | 90 s |
+| block tests (`tests/flow.sim.test`, in `make test`) | in the line above | | | | | 20 s (7 tests) | 17 s (16 tests) | 52 s (16 tests) |
+| unit tests (pure Tcl) | 1 min | 6 s (68 tests) | 28 s (130 tests) | 54 s (208 tests) | 46 s (333 tests) | 15 s (391 tests) | 97 s (456 tests) | 76 s (580 tests) |
+| `signoff run signoff/skafa.toml`, whole | 17 min | 18 s | 46 s | 156 s | 170 s | 282 s | 330 s | 518 s |
+| study benches (the cascades run inside `signoff run`) | 5 min | not built | not built | in signoff: 139 s of `spec` | in signoff: 148 s of `spec` | in signoff: 260 s of `spec` | in signoff: 294 s of `spec` | in signoff: 440 s of `spec` |
 
 Up to step 4 the unit tests held every test, including those that run ngspice and
 OpenROAD. From step 5 those sit in `*.sim.test` files and are timed apart, with the
@@ -245,3 +248,49 @@ The GDI levels study (`make doc/study/gdi-levels.md`, not in CI) now runs ten ne
 (both GDI adders, four reduced forms and three PMOS types of `fa_gdi_1`, and the
 26-transistor schematic) at both corners, each with its 20 ps check run: 40 ngspice runs,
 two at a time, in 11 min 35 s of wall time on commit 3f99a6d.
+
+## fa_tg_1 and fa_mirror_2
+
+The two adders take the characterisation stage to the plan's 20 minutes. `fa_mirror_2`
+has 48 fingers, and its extracted netlist runs 0.44 s a transient against 0.2 s for
+`fa_mirror_1`. Three changes make each job cheaper. None drops a corner, a state, a check
+or a cell, and each left the Liberty byte-identical. The first run with both cells,
+commit 982bd9e, had the first and the third and took 1323 s for the stage (16 jobs,
+2597 core-seconds). The second brought the stage under 20 minutes.
+
+- Between the corner points a state runs only the input edges whose output edges it
+  fills, so the adders' full grid runs 675 to 900 transients instead of 1080
+  (Characterisation, "Slowest states"). On a 2-core run of the seven cells drawn before
+  `fa_tg_1` (`make -j2 char` on commit 898cdbc, on two other cores of the shared machine),
+  the jobs took 2,239 core-seconds, where the old method would have taken about 3,100 at
+  that run's rates. The run of 982bd9e above already had this change.
+- Each job loads a trimmed copy of the corner's models that holds only the template's two
+  devices, written by `char/models.tcl` into `build/models/`. The load fell from about
+  9 s to 0.16 s a job, some 140 core-seconds over the 16 jobs.
+- `make char` starts the heaviest cells first, so the two cores finish close together.
+
+The run of commit 81ee755 took 1195 s for the stage, 2351 core-seconds in 16 jobs,
+which is under the 20 minutes by 5 s. The margin is inside the 10% by which the same
+job varies from run to run. The four gates of step 6 will add an estimated 80 to 120 s
+of wall time (`nand2_1` and `nor2_1` at the 9 to 16 s a job of `aoi21_1`, `aoi22_1` and
+`oai22_1` at about twice that), so that step must find more. The jobs of that run:
+
+| cell | tt | ss |
+|---|---|---|
+| `aoi21_1` | 9 s | 16 s |
+| `oai21_1` | 11 s | 13 s |
+| `fa_mirror_1` | 171 s | 162 s |
+| `fa_ccmos_1` | 183 s | 171 s |
+| `fa_gdi_1` | 114 s | 111 s |
+| `fa_gdifull_1` | 248 s | 209 s |
+| `fa_tg_1` | 139 s | 126 s |
+| `fa_mirror_2` | 353 s | 315 s |
+
+The sign-off run rose from 330 s to 742 s in the run of 982bd9e, because `arcs` and the
+cascades now cover two more adders, one of them with 48 fingers. The cascade decks then
+moved to ngspice's KLU solver, which gave the same figures within 3e-6 and ran
+`cascade8_fa_mirror_2` three times as fast (Cascade benches). In the run of 81ee755 the
+sign-off run took 518 s. Its `spec` check, which holds the cascades, took 440 s beside
+`arcs` (494 s) on the same two cores, so the study benches' share of the plan's 5
+minutes cannot be read from this run alone. The whole `.ci/run` of 81ee755 took 2057 s
+for its four stages, apt not counted, and that of 982bd9e 2401 s.
