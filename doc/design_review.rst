@@ -699,7 +699,7 @@ figure is biased or a budget is at risk, and L that the finding is noted only.
      - Every delay starts at -1 s and is printed only when its measure set it.
        Every bench lists its delays under ``may_fail``, and no level.
      - ``tests/benches.sim.test`` benches-stub-late-fixed (failed before the
-       fix); ``tests/benches.test`` benches-late-*; ``signoff run --only spec``
+       fix); ``tests/benches.test`` ``benches-late-*``; ``signoff run --only spec``
        gave the same ``values.csv`` before and after.
    * - A20
      - The probe script mixed ngspice's stdout and stderr in one log, and the
@@ -857,7 +857,7 @@ figure is biased or a budget is at risk, and L that the finding is noted only.
        (commit 982bd9e) and 1195 s with all three (commit 81ee755), 5 s under
        the budget, which the four gates of step 6 will pass.
      - ``tests/char.sim.test`` char-run-2 and char-models-1;
-       ``tests/char.test`` char-edges-*; ``tests/models.test``; the two
+       ``tests/char.test`` char-edges-1 to char-edges-8; ``tests/models.test``; the two
        ``.ci/run`` runs in ``doc/ci-times.md``.
    * - A30
      - The template counts an on-grid access spot of a pin pad or strap even
