@@ -585,7 +585,7 @@ proc ch::edges {groups fill} {
     set gi 0
     foreach g $groups {
         foreach outedge {rise fall} {
-            if {![dict exists $fill [list $gi $outedge]]} { error "pick: no states for group $gi $outedge" }
+            if {![dict exists $fill [list $gi $outedge]]} { error "edges: no states for group $gi $outedge" }
             set e [edge [dict get $g sense] $outedge]
             foreach id [dict get $fill [list $gi $outedge]] {
                 if {![dict exists $edges $id] || $e ni [dict get $edges $id]} { dict lappend edges $id $e }

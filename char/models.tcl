@@ -1,5 +1,7 @@
 # Trimmed corner models
 
+source [file join [file dirname [file normalize [info script]]] libread.tcl]
+
 namespace eval models {
     # Devices that the row template draws (scnfet and scpfethvt)
     variable devices {sky130_fd_pr__nfet_01v8 sky130_fd_pr__pfet_01v8_hvt}
@@ -12,10 +14,7 @@ proc models::library {} {
 
 proc models::read_lines {path what} {
     if {![file isfile $path] || ![file readable $path]} { error "models: cannot read the $what $path" }
-    set f [open $path]
-    set lines [split [read $f] \n]
-    close $f
-    return $lines
+    split [libread::slurp $path] \n
 }
 
 # Read the lines between ".lib NAME" and its ".endl" of a library
