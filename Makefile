@@ -70,6 +70,7 @@ $(MODELS): build/models/%.spice: $(KIT_MODELS)/sky130.lib.spice $(KIT_MODELS)/co
 # Characterise one (cell, corner): one ngspice process in build/char/CELL/CORNER/
 $(RESULTS): build/char/%/result.tcl: build/extracted/$$(firstword $$(subst /, ,$$*)).spice \
 		cells/$$(firstword $$(subst /, ,$$*))/$$(firstword $$(subst /, ,$$*)).func \
+		$$(wildcard cells/$$(firstword $$(subst /, ,$$*))/$$(firstword $$(subst /, ,$$*)).loads) \
 		build/models/$$(lastword $$(subst /, ,$$*)).spice $(CHAR_SRC)
 	tclsh char/char.tcl $(subst /, ,$*)
 

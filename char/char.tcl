@@ -126,6 +126,7 @@ proc ch::run {cell corner netlist func models dir} {
     lassign [fn::read $ports $func] inputs outputs expressions
     set groups [fn::groups $inputs $outputs $expressions]
     set jobs [jobs $inputs $groups]
+    set sides [floor_pins [file rootname $func].loads $inputs $outputs]
     set slews [lmap s $deck::slews_ns {format %.6g [expr {$s * 1e-9}]}]
     set loads [lmap l [deck::loads_pf $drive] {format %.6g [expr {$l * 1e-12}]}]
     set corners_s [list [lindex $slews 0] [lindex $slews end]]
@@ -147,7 +148,7 @@ proc ch::run {cell corner netlist func models dir} {
 
     # plan: the window params {tset0 tset1} each (state, point) was simulated with
     set run [dict create cell $cell corner $corner inputs $inputs outputs $outputs jobs $jobs \
-        plan {} results {} failures {} misses {} cost {}]
+        plan {} results {} failures {} misses {} cost {} floors {}]
     set here [pwd]
     cd $dir
     set session [session $dir deck.sp]
@@ -177,6 +178,28 @@ proc ch::run {cell corner netlist func models dir} {
             }
         }
         phase $session $points corners run t0
+
+        # take the pin capacitances, then run the corner points again where a floor
+        # lies above the load
+        set pins ""
+        if {![llength [dict get $run failures]]} {
+            set key0 [list [lindex $corners_s 0] [lindex $corners_l 0]]
+            lassign [pins $cell $corner $inputs $jobs [dict get $run results] $key0] pins failed
+            dict lappend run failures {*}$failed
+        }
+        if {![llength [dict get $run failures]] && [dict size $sides]} {
+            dict set run floors [floors $sides $pins]
+            set points {}
+            foreach job $jobs {
+                set measured [lmap arc [dict get $job arcs] {lindex $arc 0}]
+                foreach l $corners_l {
+                    if {![deck::loads_differ [deck::loadsets $outputs $measured $l [dict get $run floors]] $outputs $l]} continue
+                    foreach s $corners_s { lappend points [list [dict get $job id] $s $l {1 2}] }
+                }
+            }
+            puts "  $cell [dict get $corner name]: floors [dict get $run floors] F, [llength $points] corner points again"
+            if {[llength $points]} { phase $session $points floors run t0 }
+        }
 
         # the states and input edges that fill each table, at every other point
         if {![llength [dict get $run failures]]} {
@@ -214,7 +237,10 @@ proc ch::run {cell corner netlist func models dir} {
             failures [dict get $run failures] misses [dict get $run misses]]
     }
     set result [tables $cell $corner $inputs $outputs $expressions $groups $jobs [dict get $run results] \
-        $leak $fill $slews $loads [dict get $run plan]]
+        $leak $fill $slews $loads [dict get $run plan] $pins]
+    if {[dict get $result status] eq "ok" && [dict size $sides]} {
+        dict set result floors [dict map {output input} $sides {list $input [dict get $run floors $output]}]
+    }
     dict set result cost [dict get $run cost]
     dict set result leakage_moved [dict get $run leakage_moved]
     return $result
@@ -323,9 +349,10 @@ proc ch::phase {session points name runVar markVar} {
             dict set expected $id $names
             dict lappend sent $id [list $slew $load]
             dict set along $id [list $slew $load] $edges
-            append commands [deck::point $job [dict get $run inputs] [dict get $run outputs] $vdd \
-                $slew $load [dict get $run plan $id [list $slew $load]] $meas $edges]
-            incr transients [llength $edges]
+            set point_commands [deck::point $job [dict get $run inputs] [dict get $run outputs] $vdd \
+                $slew $load [dict get $run plan $id [list $slew $load]] $meas $edges [dict get $run floors]]
+            append commands $point_commands
+            incr transients [regexp -all -line {^tran } $point_commands]
         }
         set text [send $session $commands $name$try]
         incr count [llength $points]
@@ -632,14 +659,13 @@ proc ch::settled {level want vdd} {
     expr {abs($level - $want) <= 0.1 * $vdd}
 }
 
-# Fill the tables of every group and the pin and leakage figures
-proc ch::tables {cell corner inputs outputs expressions groups jobs results leakage fill slews loads plan} {
+# Give the pin capacitances, charge over swing at the least slew and load (key0) with
+# every output on that load, mean over the input's states: {pins failures}, pins a dict
+# input -> {rise pF fall pF}
+proc ch::pins {cell corner inputs jobs results key0} {
     set vdd [dict get $corner vdd]
-    set failures {}
-
-    # pin capacitance: charge over swing at the least slew and load, mean over the input's states
-    set key0 [list [lindex $slews 0] [lindex $loads 0]]
     set pins {}
+    set failures {}
     foreach input $inputs {
         set rise {}; set fall {}
         foreach job $jobs {
@@ -654,6 +680,50 @@ proc ch::tables {cell corner inputs outputs expressions groups jobs results leak
                 "charge over swing is not positive ($cr, $cf pF)" qi1]
         }
         dict set pins $input [dict create rise $cr fall $cf]
+    }
+    list $pins $failures
+}
+
+# Read a cell's output floors: each line "OUTPUT INPUT" says that while another output
+# is measured, OUTPUT carries at least the capacitance of the cell's own INPUT, as a
+# carry output does when it drives the next stage's carry-in. Returns dict output ->
+# input; a cell without the file has none.
+proc ch::floor_pins {path inputs outputs} {
+    if {![file exists $path]} { return {} }
+    set sides {}
+    set n 0
+    foreach line [split [libread::slurp $path] \n] {
+        incr n
+        set text [string trim [regsub {#.*$} $line ""]]
+        if {$text eq ""} continue
+        if {[llength $text] != 2} { error "floors: $path:$n: not 'OUTPUT INPUT': $line" }
+        lassign $text output input
+        if {$output ni $outputs} { error "floors: $path:$n: $output is not an output of the cell" }
+        if {$input ni $inputs} { error "floors: $path:$n: $input is not an input of the cell" }
+        if {[dict exists $sides $output]} { error "floors: $path:$n: $output is given twice" }
+        dict set sides $output $input
+    }
+    if {![dict size $sides]} { error "floors: $path names no output" }
+    return $sides
+}
+
+# Give the floor of each output in F: the Liberty capacitance (mean of rise and fall)
+# of the input it names
+proc ch::floors {sides pins} {
+    dict map {output input} $sides {
+        if {![dict exists $pins $input]} { error "floors: no capacitance of $input" }
+        format %.6g [expr {([dict get $pins $input rise] + [dict get $pins $input fall]) / 2.0 * 1e-12}]
+    }
+}
+
+# Fill the tables of every group and the pin and leakage figures
+proc ch::tables {cell corner inputs outputs expressions groups jobs results leakage fill slews loads plan {pins ""}} {
+    set vdd [dict get $corner vdd]
+    set failures {}
+
+    # pin capacitance, unless the run took it before the floors
+    if {$pins eq ""} {
+        lassign [pins $cell $corner $inputs $jobs $results [list [lindex $slews 0] [lindex $loads 0]]] pins failures
     }
 
     # internal energy of each edge

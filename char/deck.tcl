@@ -158,20 +158,62 @@ proc deck::measures {input arcs vdd {edges {1 2}}} {
     return [list $blocks $names]
 }
 
+# Give the loads of each transient of a point: a list of {loads outputs}, loads a dict
+# output -> F and outputs the ones measured there. Each output is measured with every
+# other output on the larger of the load and that output's floor (floors: dict output
+# -> F), and outputs that see the same loads share a transient. The transient with
+# every output on the load comes first.
+proc deck::loadsets {outputs measured load floors} {
+    set sets {}
+    foreach output $measured {
+        set loads {}
+        foreach other $outputs {
+            set l $load
+            if {$other ne $output && [dict exists $floors $other] && [dict get $floors $other] > $load} {
+                set l [dict get $floors $other]
+            }
+            dict set loads $other $l
+        }
+        dict lappend sets $loads $output
+    }
+    set alike {}
+    foreach output $outputs { dict set alike $output $load }
+    set out {}
+    set rest {}
+    dict for {loads list} $sets {
+        if {$loads eq $alike} { set out [list [list $loads $list]] } else { lappend rest [list $loads $list] }
+    }
+    concat $out $rest
+}
+
+# Check whether a point's sets of loads (from deck::loadsets) differ from one transient
+# with every output on the load
+proc deck::loads_differ {sets outputs load} {
+    set alike {}
+    foreach output $outputs { dict set alike $output $load }
+    expr {[llength $sets] > 1 || [lindex $sets 0 0] ne $alike}
+}
+
 # Write the transients of one state at one point, inside "@job ID slew load" and
 # "@end ID": the input rises from the operating point of the low state, then, in a
 # transient of its own, falls from that of the high state, so every edge starts from
 # a settled cell, as the tables mean and as signoff simulates them. edges and meas
-# (one entry per edge, from deck::measures) may hold one edge alone. The first step is
-# a twentieth of the ramp (2 to 20 ps), the largest a twentieth of the window; the
-# tight truncation tolerance (trtol) keeps the edges fine. Each plot is destroyed after
-# its measures, because kept plots slow every later transient.
-proc deck::point {job inputs outputs vdd slew load window meas {edges {1 2}}} {
+# (one entry per edge, from deck::measures) may hold one edge alone. Where an output's
+# floor lies above the load (floors, as deck::loadsets takes them), the outputs that
+# see other loads are measured in a transient of their own, and the charges are read
+# in the first. The first step is a twentieth of the ramp (2 to 20 ps), the largest a
+# twentieth of the window; the tight truncation tolerance (trtol) keeps the edges fine.
+# Each plot is destroyed after its measures, because kept plots slow every later
+# transient.
+proc deck::point {job inputs outputs vdd slew load window meas {edges {1 2}} {floors {}}} {
     lassign $window tset0 tset1
     set times [times $slew $load $tset0 $tset1]
     dict with times {}
     set step [expr {min(2e-11, max(2e-12, $tr / 20.0))}]
     set in [string tolower [dict get $job input]]
+    set measured [lmap arc [dict get $job arcs] {lindex $arc 0}]
+    set sets [loadsets $outputs $measured $load $floors]
+    set split [loads_differ $sets $outputs $load]
 
     # set the side inputs and the loads
     set c [state $inputs [dict get $job values] [dict get $job input] $vdd]
@@ -182,17 +224,44 @@ proc deck::point {job inputs outputs vdd slew load window meas {edges {1 2}}} {
     append c "setplot const\n"
     foreach name {t1 t2} { append c "let $name = [num [set $name]]\n" }
 
-    # run the rising edge, then the falling one
+    # run the rising edge, then the falling one, each once per set of loads
     if {[llength $edges] != [llength $meas]} { error "deck: [llength $edges] edges with [llength $meas] measure lists" }
     append c "echo @job [dict get $job id] $slew $load\n"
     foreach edge $edges lines $meas {
         if {$edge ni {1 2}} { error "deck: no input edge $edge" }
         lassign [expr {$edge == 1 ? [list 0 $vdd] : [list $vdd 0]}] from to
         append c "alter @v$in\[pwl\] = \[ 0 $from [num $t1] $from [num [expr {$t1 + $tr}]] $to \]\n"
-        append c "tran [num $step] [num $tstop] 0 [num [expr {($t2 - $t1) / 20.0}]]\n$lines\ndestroy all\n"
+        set first 1
+        foreach loadset $sets {
+            lassign $loadset loads names
+            set these $lines
+            if {$split} {
+                dict for {output l} $loads { append c "alter cl[string tolower $output] = $l\n" }
+                set these [split_lines $lines $names $first]
+            }
+            append c "tran [num $step] [num $tstop] 0 [num [expr {($t2 - $t1) / 20.0}]]\n$these\ndestroy all\n"
+            set first 0
+        }
     }
     append c "echo @end [dict get $job id]\n"
     return $c
+}
+
+# Keep the measure lines of some outputs, and the charges where asked
+proc deck::split_lines {lines outputs charges} {
+    set keep [lmap o $outputs {string tolower $o}]
+    set out {}
+    foreach line [split $lines \n] {
+        if {![regexp {^meas tran (\S+) } $line -> name]} { error "deck: not a measure line: $line" }
+        if {[regexp {^[dsl][12]_(.+)$} $name -> output]} {
+            if {$output in $keep} { lappend out $line }
+        } elseif {[regexp {^q[ipb][12]$} $name]} {
+            if {$charges} { lappend out $line }
+        } else {
+            error "deck: unknown measure $name"
+        }
+    }
+    join $out \n
 }
 
 # Write the leakage commands: every input vector held, an operating point each at every

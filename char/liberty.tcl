@@ -107,7 +107,13 @@ proc lib::cell {result area {dont_use ""}} {
         append c "        }\n"
     }
     foreach output [dict get $result outputs] {
+        set floors [expr {[dict exists $result floors] ? [dict get $result floors] : {}}]
         append c "        pin (\"$output\") {\n"
+        dict for {other floor} $floors {
+            if {$other eq $output} continue
+            lassign $floor input farads
+            append c "            /* measured with $other on the larger of the load and $input's capacitance, [num [expr {$farads * 1e12}]] pF */\n"
+        }
         append c "            direction : \"output\";\n"
         append c "            function : \"[fn::liberty $inputs [dict get $result functions $output]]\";\n"
         append c "            max_capacitance : [num [lindex $loads end]];\n"

@@ -25,11 +25,11 @@ module fa_mirror_1 (
         (A -=> COUT_N) = (0.265, 0.107);
         (B -=> COUT_N) = (0.293, 0.116);
         (CIN -=> COUT_N) = (0.261, 0.105);
-        if (!B&CIN | B&!CIN) (A +=> SUM_N) = (0.400, 0.435);
+        if (!B&CIN | B&!CIN) (A +=> SUM_N) = (0.401, 0.437);
         if (!B&!CIN | B&CIN) (A -=> SUM_N) = (0.399, 0.146);
-        if (!A&CIN | A&!CIN) (B +=> SUM_N) = (0.397, 0.481);
+        if (!A&CIN | A&!CIN) (B +=> SUM_N) = (0.398, 0.483);
         if (!A&!CIN | A&CIN) (B -=> SUM_N) = (0.416, 0.151);
-        if (!A&B | A&!B) (CIN +=> SUM_N) = (0.392, 0.446);
+        if (!A&B | A&!B) (CIN +=> SUM_N) = (0.393, 0.448);
         if (!A&!B | A&B) (CIN -=> SUM_N) = (0.379, 0.144);
     endspecify
 endmodule

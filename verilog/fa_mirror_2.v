@@ -25,12 +25,12 @@ module fa_mirror_2 (
         (A -=> COUT_N) = (0.238, 0.098);
         (B -=> COUT_N) = (0.271, 0.109);
         (CIN -=> COUT_N) = (0.233, 0.095);
-        if (!B&CIN | B&!CIN) (A +=> SUM_N) = (0.346, 0.381);
+        if (!B&CIN | B&!CIN) (A +=> SUM_N) = (0.368, 0.428);
         if (!B&!CIN | B&CIN) (A -=> SUM_N) = (0.346, 0.129);
-        if (!A&CIN | A&!CIN) (B +=> SUM_N) = (0.342, 0.428);
+        if (!A&CIN | A&!CIN) (B +=> SUM_N) = (0.364, 0.478);
         if (!A&!CIN | A&CIN) (B -=> SUM_N) = (0.364, 0.133);
-        if (!A&B | A&!B) (CIN +=> SUM_N) = (0.338, 0.387);
-        if (!A&!B | A&B) (CIN -=> SUM_N) = (0.322, 0.125);
+        if (!A&B | A&!B) (CIN +=> SUM_N) = (0.360, 0.437);
+        if (!A&!B | A&B) (CIN -=> SUM_N) = (0.323, 0.125);
     endspecify
 endmodule
 `default_nettype wire
