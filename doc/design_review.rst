@@ -10,8 +10,8 @@ run that shows it. Row C1 was found while the characteriser landed, rows A1-A4
 while the first adders were drawn, and rows A5-A13 while ``fa_gdi_1`` was drawn.
 Rows L1-L3, U1, U3 and U5 come from the review of results and the fourth review,
 rows A14-A20 were found while those were repaired, rows A21-A25 while
-``fa_gdifull_1`` was drawn, and rows A26-A32 while ``fa_tg_1`` and ``fa_mirror_2``
-were drawn. Where a row has no fix, it
+``fa_gdifull_1`` was drawn, rows A26-A32 while ``fa_tg_1`` and ``fa_mirror_2``
+were drawn, and row A33 from a check of the finished views. Where a row has no fix, it
 says why. Where the fix has not landed, the row gives the step of the order of work and
 the row of ``signoff/pending`` that keeps it open, and you replace both with the
 test name when it lands. A test is named by its file and test name, a run by its
@@ -893,6 +893,13 @@ figure is biased or a budget is at risk, and L that the finding is noted only.
        bench in 61 s. ``signoff run`` took 518 s in the run of 81ee755.
      - ``tests/benches.test`` (committed decks against the generator); the
        ``signoff sim`` comparison in the cascade notes.
+   * - A33
+     - Mirror SUM_N tables assumed COUT_N on SUM_N's load.
+     - COUT_N on a carry-in: carry-switching SUM_N arcs 12-27% fast, both corners.
+     - H
+     - SUM_N measured with COUT_N on at least CIN's capacitance; signoff's
+       ``arcs`` items pending (``tool:``).
+     - ``tests/carry_load.sim.test``.
 
 Polarity inverters in ripple8
 -----------------------------

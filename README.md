@@ -33,14 +33,21 @@ SKAFA's cells are extracted by `signoff extract signoff/skafa.toml` and the kit'
 `fa_1` and `fa_2` by `signoff extract signoff/reference.toml`, all with R and C. The
 kit's own Liberty is given in a row of its own for reference only.
 
+The sum stage of `fa_mirror_1` and `fa_mirror_2` reads COUT_N, so their SUM_N tables
+are measured with COUT_N on the larger of the load index value and the cell's own CIN
+capacitance (6.18 and 12.8 fF at tt), as when COUT_N drives the next stage's carry-in
+(`doc/characterisation.md`, Output floors). Signoff's `arcs` times these tables with
+COUT_N on SUM_N's load, so its items on the SUM_N arcs that also switch the carry stand
+in `signoff/pending`, and `tests/carry_load.sim.test` checks those tables instead.
+
 | cell | transistors | sites | area (um^2) | CIN to carry (ps) | A to sum (ps) | eight-bit ripple (um^2) |
 |---|---|---|---|---|---|---|
-| `fa_mirror_1` | 24 | 14 | 17.52 | 351 | 586 | 185.18, with 12 `inv_1` |
+| `fa_mirror_1` | 24 | 14 | 17.52 | 351 | 587 | 185.18, with 12 `inv_1` |
 | `fa_ccmos_1` | 28 | 17 | 21.27 | 345 | 507 | 170.16 |
 | `fa_gdi_1` (`dont_use`) | 18 | 17 | 21.27 | 13764 | 22635 | 170.16 |
 | `fa_gdifull_1` | 26 | 26 | 32.53 | 269 | 499 | 260.25 |
 | `fa_tg_1` (`dont_use`) | 20 | 18 | 22.52 | 77 | 420 | 180.17 |
-| `fa_mirror_2` | 24 (48 fingers) | 27 | 33.78 | 263 | 423 | 315.30, with 12 `inv_1` |
+| `fa_mirror_2` | 24 (48 fingers) | 27 | 33.78 | 263 | 465 | 315.30, with 12 `inv_1` |
 | kit `fa_1`, SKAFA's characteriser | 28 | 16 | 20.02 | 480 | 701 | 160.15 |
 | kit `fa_1`, the kit's own Liberty | | | | 429 | 598 | |
 | kit `fa_2`, SKAFA's characteriser | 28 (32 fingers) | 18 | 22.52 | 402 | 668 | 180.17 |
@@ -172,7 +179,7 @@ while it holds a row.
 |---|---|
 | `tech/template.tcl`, `tech/template.md` | Magic Tcl row template and its edges table, read from the kit's GDS |
 | `tech/gds.tcl` | a small GDSII reader the template tests use |
-| `cells/CELL/` | `CELL.cdl` (schematic by hand), `CELL.tcl` (layout script), `CELL.func` (function), `CELL.dont_use` (the reason, where synthesis must not pick the cell) |
+| `cells/CELL/` | `CELL.cdl` (schematic by hand), `CELL.tcl` (layout script), `CELL.func` (function), `CELL.dont_use` (the reason, where synthesis must not pick the cell), `CELL.loads` (an output's floor while another output is measured) |
 | `tech/mirror.tcl` | the mirror adder core that both adders' layout scripts draw |
 | `benches/` | cascade decks that signoff runs as benches, and their writer `cascade.tcl` |
 | `study/` | the adder page's writer (`make doc/study/adders.md`, after `make test`) and the GDI levels study (`make doc/study/gdi-levels.md`) |

@@ -14,7 +14,8 @@ one Liberty, `lib/skafa__CORNER.lib`, which is committed and compared by signoff
 ## Method
 
 The method is the one that `signoff` uses when it simulates the tables again, so
-that its `arcs` check compares like with like.
+that its `arcs` check compares like with like. The one exception is the load on the
+other output of a mirror adder while SUM_N is measured (Output floors).
 
 | item | value |
 |---|---|
@@ -22,7 +23,7 @@ that its `arcs` check compares like with like.
 | transition | 20% to 80% of the output, derate 1.0 |
 | input | a straight ramp whose 20-80% time is the slew index value |
 | supplies | ideal, `VPWR` and `VPB` at vdd, `VGND` and `VNB` at 0 |
-| load | a capacitor on each output |
+| load | a capacitor on each output, at the load index value; while SUM_N of `fa_mirror_1` or `fa_mirror_2` is measured, COUT_N carries the larger of the load index value and the cell's own CIN capacitance at that corner |
 | slew index (ns) | 0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5 (the kit's) |
 | load index (pF) | 0.0005 to 0.0741677 per unit of drive, geometric in 7 steps (the kit's x1 gate grid) |
 | solver | `klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15`, as signoff's decks; largest step a twentieth of a window |
@@ -73,6 +74,60 @@ Every table entry stayed the same as with both edges: `make -j2 char` on
 commit 898cdbc, without `fa_tg_1`, which had no layout at that commit, was compared
 with the committed Liberty and with a run of `fa_mirror_2` on commit a77394b. The
 kit references rebuilt by `make reference` on the new method were byte-identical too.
+
+## Output floors
+
+The sum stage of a mirror adder takes COUT_N as a gate input, so SUM_N settles only
+after COUT_N has switched, and its delay follows COUT_N's load. In a ripple chain
+COUT_N drives the next stage's carry-in, 6 to 13 fF, while SUM_N often drives a single
+gate. With COUT_N on SUM_N's own small load, every SUM_N table of a state that also
+switches the carry read 12% to 27% fast against a bench with COUT_N on a carry-in.
+The tables of the states in which the carry does not switch moved by less than 1%.
+
+A cell whose output feeds another output's stage says so in `cells/CELL/CELL.loads`,
+one line per such output:
+
+    COUT_N CIN
+
+While any other output is measured, COUT_N then carries the larger of the load index
+value and the capacitance of the cell's own CIN at that corner, the mean of its rise
+and fall figures. The run proceeds as follows:
+
+1. Every state is simulated at the four corner points with every output on the load,
+   and the pin capacitances are taken there, as for every cell.
+2. The corner points whose load lies under a floor are simulated again with the
+   floors in place.
+3. At every point under a floor, a state that switches both outputs runs two
+   transients per input edge. The first has every output on the load and measures
+   COUT_N, the charges for the pin capacitance and the internal energy. The second
+   has COUT_N on its floor and measures SUM_N. A state that switches SUM_N alone runs
+   one transient with COUT_N on its floor, and its charges come from that transient.
+
+The COUT_N tables are therefore those of a cell whose outputs all carry the load, and
+the SUM_N tables assume that COUT_N drives at least one carry-in. Each output pin of
+the Liberty names the floor it was measured under in a comment. The floors are
+6.18 fF (tt) and 6.08 fF (ss) for `fa_mirror_1`, and 12.8 and 12.6 fF for
+`fa_mirror_2`.
+
+`tests/carry_load.sim.test` sets every SUM_N table of both cells beside a bench of its
+own with COUT_N on the larger of the load and CIN's Liberty capacitance, at the slew
+and load indices (2, 2), (0, 0) and (5, 1), at both corners. Every table lies within
+0.3% of the bench. Signoff's `arcs` simulates a SUM_N table with COUT_N on the same
+capacitor as SUM_N, so below the floor it reads these tables 5% to 41% slower than its
+own runs. Those items stand in `signoff/pending` with a reason that starts with
+`tool:`, and the test above stands in for them.
+
+The second transients cost time. Two runs of `make -j8 char` on eight cores, before
+and after the floors (commits 4fdcc5a and e4312b2), gave these figures:
+
+| cell | grid transients (tt, ss) | job time (tt, ss) |
+|---|---|---|
+| `fa_mirror_1` without floors | 720, 720 | 142 s, 120 s |
+| `fa_mirror_1` with floors | 980, 910 | 171 s, 164 s |
+| `fa_mirror_2` without floors | 720, 675 | 275 s, 255 s |
+| `fa_mirror_2` with floors | 980, 909 | 386 s, 344 s |
+
+Every other cell's Liberty came out byte-identical.
 
 ## Slow cells
 
