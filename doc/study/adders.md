@@ -47,7 +47,7 @@ Every figure is read from a view or a sign-off result, and none is simulated for
 | cascade stage delays and levels | spec values and spec check of the last `signoff run signoff/skafa.toml` in the work tree |
 | cells and figures held open | `signoff/pending` |
 
-The page was made at commit a347af5 by `make doc/study/adders.md`.
+The page was made at commit 76a9e58 by `make doc/study/adders.md`.
 The kit reference was written by `make reference` and read from
 `lib/reference/kit__tt_025C_1v80.lib` (commit e64b18b) and `lib/reference/kit__ss_100C_1v60.lib` (commit e64b18b).
 
@@ -102,12 +102,12 @@ At tt_025C_1v80 (tt, 1.80 V, 25 C):
 
 | cell | characterisation | carry arc | delay (ps) | transition (ps) | sum arc | delay (ps) | transition (ps) |
 |---|---|---|---|---|---|---|---|
-| `fa_mirror_1` | SKAFA's, on `signoff/skafa.toml` R and C | CIN fall to COUT_N rise | 351 | 399 | A fall to SUM_N fall (when `!B&CIN \| B&!CIN`) | 586 | 219 |
+| `fa_mirror_1` | SKAFA's, on `signoff/skafa.toml` R and C | CIN fall to COUT_N rise | 351 | 399 | A fall to SUM_N fall (when `!B&CIN \| B&!CIN`) | 587 | 219 |
 | `fa_ccmos_1` | SKAFA's, on `signoff/skafa.toml` R and C | CIN fall to COUT fall | 345 | 101 | A fall to SUM rise (when `!B&CIN \| B&!CIN`) | 507 | 151 |
 | `fa_gdi_1` (`dont_use`) | SKAFA's, on `signoff/skafa.toml` R and C | CIN rise to COUT rise | 13764 | 16307 | A fall to SUM rise (when `!B&CIN \| B&!CIN`) | 22635 | 32972 |
 | `fa_gdifull_1` | SKAFA's, on `signoff/skafa.toml` R and C | CIN fall to COUT fall | 269 | 87 | A rise to SUM fall (when `!B&CIN \| B&!CIN`) | 499 | 87 |
 | `fa_tg_1` (`dont_use`) | SKAFA's, on `signoff/skafa.toml` R and C | CIN rise to COUT rise | 77 | 196 | A rise to SUM rise (when `!B&!CIN \| B&CIN`) | 420 | 316 |
-| `fa_mirror_2` | SKAFA's, on `signoff/skafa.toml` R and C | CIN fall to COUT_N rise | 263 | 285 | A fall to SUM_N fall (when `!B&CIN \| B&!CIN`) | 423 | 144 |
+| `fa_mirror_2` | SKAFA's, on `signoff/skafa.toml` R and C | CIN fall to COUT_N rise | 263 | 285 | A fall to SUM_N fall (when `!B&CIN \| B&!CIN`) | 465 | 151 |
 | `sky130_fd_sc_hd__fa_1` | SKAFA's, on `signoff/reference.toml` R and C | CIN fall to COUT fall | 480 | 124 | A fall to SUM rise (when `!B&CIN \| B&!CIN`) | 701 | 152 |
 | `sky130_fd_sc_hd__fa_1` | the kit's own tables | CIN fall to COUT fall | 429 | 108 | A fall to SUM rise | 598 | 117 |
 | `sky130_fd_sc_hd__fa_2` | SKAFA's, on `signoff/reference.toml` R and C | CIN fall to COUT fall | 402 | 92 | A fall to SUM rise (when `!B&CIN \| B&!CIN`) | 668 | 95 |
@@ -122,7 +122,7 @@ At ss_100C_1v60 (ss, 1.60 V, 100 C):
 | `fa_gdi_1` (`dont_use`) | SKAFA's, on `signoff/skafa.toml` R and C | CIN rise to COUT rise | 14361 | 9860 | A fall to SUM rise (when `!B&CIN \| B&!CIN`) | 14511 | 8180 |
 | `fa_gdifull_1` | SKAFA's, on `signoff/skafa.toml` R and C | CIN fall to COUT fall | 390 | 127 | A rise to SUM fall (when `!B&CIN \| B&!CIN`) | 757 | 128 |
 | `fa_tg_1` (`dont_use`) | SKAFA's, on `signoff/skafa.toml` R and C | CIN rise to COUT rise | 109 | 240 | A rise to SUM rise (when `!B&!CIN \| B&CIN`) | 627 | 439 |
-| `fa_mirror_2` | SKAFA's, on `signoff/skafa.toml` R and C | CIN fall to COUT_N rise | 359 | 388 | A fall to SUM_N fall (when `!B&CIN \| B&!CIN`) | 641 | 220 |
+| `fa_mirror_2` | SKAFA's, on `signoff/skafa.toml` R and C | CIN fall to COUT_N rise | 359 | 388 | A fall to SUM_N fall (when `!B&CIN \| B&!CIN`) | 702 | 229 |
 | `sky130_fd_sc_hd__fa_1` | SKAFA's, on `signoff/reference.toml` R and C | CIN fall to COUT fall | 790 | 189 | A fall to SUM rise (when `!B&CIN \| B&!CIN`) | 1171 | 212 |
 | `sky130_fd_sc_hd__fa_1` | the kit's own tables | CIN fall to COUT fall | 914 | 212 | A fall to SUM rise | 1225 | 191 |
 | `sky130_fd_sc_hd__fa_2` | SKAFA's, on `signoff/reference.toml` R and C | CIN fall to COUT fall | 603 | 133 | A fall to SUM rise (when `!B&CIN \| B&!CIN`) | 1042 | 136 |
