@@ -11,7 +11,7 @@ while the first adders were drawn, and rows A5-A13 while ``fa_gdi_1`` was drawn.
 Rows L1-L3, U1, U3 and U5 come from the review of results and the fourth review,
 rows A14-A20 were found while those were repaired, rows A21-A25 while
 ``fa_gdifull_1`` was drawn, rows A26-A32 while ``fa_tg_1`` and ``fa_mirror_2``
-were drawn, and row A33 from a check of the finished views. Where a row has no fix, it
+were drawn, and rows A33 and A34 from checks of the finished views. Where a row has no fix, it
 says why. Where the fix has not landed, the row gives the step of the order of work and
 the row of ``signoff/pending`` that keeps it open, and you replace both with the
 test name when it lands. A test is named by its file and test name, a run by its
@@ -900,6 +900,13 @@ figure is biased or a budget is at risk, and L that the finding is noted only.
      - SUM_N measured with COUT_N on at least CIN's capacitance; signoff's
        ``arcs`` items pending (``tool:``).
      - ``tests/carry_load.sim.test``.
+   * - A34
+     - The template's two access spots are not the router's.
+     - OpenROAD ``pin_access``, cell alone in a row: five adder pins below two
+       on-grid points.
+     - M
+     - None yet: rows ``unmet:access`` until step 8's counter.
+     - A ``pin_access`` run per cell and orientation (not committed).
 
 Polarity inverters in ripple8
 -----------------------------

@@ -63,31 +63,33 @@ cell). `fa_ccmos_1` does not, and is one site wider than the kit's cell, because
 its poly contacts sit in one row (the design review, row A2). Inputs of the adders are
 met1 straps, which are the pins, as the kit's `fa_1` does for A and B.
 
-`fa_gdi_1` is the 18-transistor hybrid adder of Hasan et al., "Full-swing and
-scalable 1-bit hybrid full adder based on the gate diffusion input technique" (Fig. 4),
-drawn as the paper has it and sized for SKY130. Its GDI pass devices pass weak levels,
-which reach the rails only by slow subthreshold conduction. The characteriser
-lengthens its windows until the outputs settle, so the cell has its own tables: CIN
-to carry takes 13.8 ns at tt, forty times as long as in `fa_ccmos_1`. It is in both
-Liberty files and marked `dont_use` there, and signoff's `logic` and `arcs` pass on it
-at its own delays. Its four locked cascade swing rows miss at the 10 ns read and stay
-in `signoff/pending`, each with the records of three attempts under
-`doc/study/attempts/`. The GDI levels study (`doc/study/gdi-levels.md`) gives every
-node 0.5, 1, 1.8 and 10 ns after each of the 56 input changes, and at DC with the
-operating points solved at `gmin` 1e-18 S, for both GDI adders, the reduced forms of
-`fa_gdifull_1` and `fa_gdi_1` with other PMOS types. The cell is one
-site wider than the kit's `fa_1` (the design review, row A5).
+`fa_gdi_1` is the 18-transistor hybrid adder of Hasan et al., "Full-swing and scalable
+1-bit hybrid full adder based on the gate diffusion input technique" (Fig. 4), drawn
+as the paper has it and sized for SKY130. Its GDI pass devices pass weak levels, which
+reach the rails only by slow subthreshold conduction. The characteriser lengthens its
+windows until the outputs settle, so the cell has its own tables: CIN to carry takes
+13.8 ns at tt, forty times as long as in `fa_ccmos_1`. It is in both Liberty files and
+marked `dont_use` there, and signoff's `logic` and `arcs` pass on it at its own
+delays. Its tables hold from a settled state only; its delays depend on how long the
+inputs were held before a change (Characterisation, Slowest states). Its four locked
+cascade swing rows miss at the 10 ns read and stay in `signoff/pending`, each with the
+records of three attempts under `doc/study/attempts/`. The GDI levels study
+(`doc/study/gdi-levels.md`) gives every node 0.5, 1, 1.8 and 10 ns after each of the
+56 input changes, and at DC with the operating points solved at `gmin` 1e-18 S, for
+both GDI adders, the reduced forms of `fa_gdifull_1` and `fa_gdi_1` with other PMOS
+types. The cell is one site wider than the kit's `fa_1` (the design review, row A5).
 
 `fa_gdifull_1` keeps the GDI stages and the two multiplexers on CIN and adds a pass
-device of the other type wherever a GDI node would pass a weak level, with XNOR made by
-an inverter of XOR. Every node then reaches a rail, and each 24-transistor reduction
-of it misses outputs at the checks' read times (the levels study's forms section; the
-design review, row A21). It passes every check at both corners, and its cascades meet
-the locked swing rows. It is the fastest adder here on the carry, 269 ps against the
-kit `fa_1`'s 480 ps at tt and 390 ps against 790 ps at ss, measured the same way, and
-the largest: 26 sites, because each of its six partner devices pairs with a device on
-another gate and needs a head of its own (the design review, row A22). Its leakage is
-about twice the kit cell's at tt and three times at ss (`doc/study/adders.md`).
+device of the other type wherever a GDI node would pass a weak level, with XNOR made
+by an inverter of XOR. Every node then reaches a rail, and each 24-transistor
+reduction of it misses outputs at the checks' read times (the levels study's forms
+section; the design review, row A21). It passes every check at both corners, and its
+cascades meet the locked swing rows. It is the fastest drive-1 adder here on the
+carry, apart from the `dont_use` `fa_tg_1`, 269 ps against the kit `fa_1`'s 480 ps at
+tt and 390 ps against 790 ps at ss, measured the same way, and the largest: 26 sites,
+because each of its six partner devices pairs with a device on another gate and needs
+a head of its own (the design review, row A22). Its leakage is about twice the kit
+cell's at tt and three times at ss (`doc/study/adders.md`).
 
 `fa_tg_1` is the 20-transistor transmission-gate adder of the adder lecture notes
 (Peking University, "Principles and Design of Integrated Circuits", Chapter 5.2

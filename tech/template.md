@@ -35,7 +35,7 @@ Further edges, drawn by the template and not in the table's box form:
 | implants, hvtp, npc | Magic grows them from diffusion and contacts; the full bands above are forced with the `MASKHINTS_NSDM`, `MASKHINTS_PSDM`, `MASKHINTS_HVTP` and `MASKHINTS_NPC` properties | `tpl::begin` |
 | devices | `scnfet` extracts as `sky130_fd_pr__nfet_01v8`, `scpfethvt` as `sky130_fd_pr__pfet_01v8_hvt` (plain `pfet` would extract as `pfet_01v8`) | `tpl::gate` |
 | VPB, VNB | labels on the nwell and on a pwell patch y 0.105..1.015; no taps in the cell (the kit's `tapvpwrvgnd_1` serves) | `tpl::wells` |
-| signal pins | one labelled li1 pad each, holding at least two access spots: an mcon centred on the li1/met2 x grid (0.23 + 0.46k) and the met1 y grid (0.17 + 0.34k), inside the pad, whose met1 landing (cut + 0.03) keeps 0.14 from the rails | `tpl::pin` refuses a pad with fewer |
+| signal pins | one labelled li1 pad each, holding at least two access spots: an mcon centred on the li1/met2 x grid (0.23 + 0.46k) and the met1 y grid (0.17 + 0.34k), inside the pad, whose met1 landing (cut + 0.03) keeps 0.14 from the rails. The two spots are the template's own geometric rule, which the router's pin access does not keep on every pin (the `unmet:access` rows of `signoff/pending`) | `tpl::pin` refuses a pad with fewer |
 | strapped pins | an input that joins several gate columns (the adders' A, B and CIN) is a labelled met1 strap, 0.14 tall, centred on a met1 track, holding at least two spots where a via landing 0.26 wide fits on an x track; the kit's `fa_1` straps A and B the same way | `tpl::strap` refuses a strap off the track grid or with fewer spots |
 | ports | numbered in the order of the schematic's `.subckt` line | `tpl::order_ports` |
 | tracks | li1 x 0.23/0.46, y 0.17/0.34; met1 0.17/0.34; met2 0.23/0.46 (the platform's make_tracks) | |
