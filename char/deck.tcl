@@ -176,8 +176,7 @@ proc deck::loadsets {outputs measured load floors} {
         }
         dict lappend sets $loads $output
     }
-    set alike {}
-    foreach output $outputs { dict set alike $output $load }
+    set alike [alike $outputs $load]
     set out {}
     set rest {}
     dict for {loads list} $sets {
@@ -186,12 +185,17 @@ proc deck::loadsets {outputs measured load floors} {
     concat $out $rest
 }
 
+# Give the loads with every output on the load: dict output -> F
+proc deck::alike {outputs load} {
+    set loads {}
+    foreach output $outputs { dict set loads $output $load }
+    return $loads
+}
+
 # Check whether a point's sets of loads (from deck::loadsets) differ from one transient
 # with every output on the load
 proc deck::loads_differ {sets outputs load} {
-    set alike {}
-    foreach output $outputs { dict set alike $output $load }
-    expr {[llength $sets] > 1 || [lindex $sets 0 0] ne $alike}
+    expr {[llength $sets] > 1 || [lindex $sets 0 0] ne [alike $outputs $load]}
 }
 
 # Write the transients of one state at one point, inside "@job ID slew load" and

@@ -3,7 +3,9 @@
 The times below are wall times of each stage of `.ci/run`, as its log printed them
 (`CI stage times` and the `stage time:` lines of `make test`). Each run was a fresh
 clone with `../shared` beside it, HOME unset, `CI=true taskset -c 0,1 bash .ci/run`,
-on 2026-12-20 or 2026-12-21, so `nproc` gave 2. The `fa_tg_1`, `fa_mirror_2` column is
+on 2026-12-20 or 2026-12-21, so `nproc` gave 2. The output floors column is commit
+8cb508f (the SUM_N tables of both mirror adders measured with COUT_N on a carry-in,
+and the test that sets them beside a bench of their own). The `fa_tg_1`, `fa_mirror_2` column is
 commit 81ee755 (the transmission-gate adder and the drive-2 mirror adder with their
 cascades and showcase ripples, the kit's `fa_2` reference, trimmed corner models and
 cascade decks on the KLU solver). The `fa_gdifull_1` column is commit 7be7c92 (the
@@ -17,16 +19,25 @@ cascades, the GDI levels tests and the mux fault), the step 3 column commit 794b
 column commit dcbd9db (the characteriser, both gates) and the step 1 column commit
 96fed3a.
 
-| stage | plan's budget, 2 cores | step 1 | step 2 | step 3 | step 4 | step 5 | `fa_gdifull_1` | `fa_tg_1`, `fa_mirror_2` |
-|---|---|---|---|---|---|---|---|---|
-| layouts, LEF, Verilog (`make cells`) | 3 min | 2 s | 2 s | 2 s | 3 s | 5 s | 5 s | 6 s |
-| extraction and characterisation, both corners (`make char`) | 20 min | not built | 90 s | 405 s | 402 s | 839 s | 938 s | 1195 s |
-| characterisation tests (`tests/*.sim.test` but the flow's, in `make test`) | in the line above | | | | | 106 s (18 tests) | 97 s (19 tests) | 120 s (28 tests) |
-| blocks: showcase at 70%, eight `fa_1` asked for 80% (`make blocks`) | 10 min | 18 s | 35 s | 21 s | 15 s | 30 s | 36 s | 90 s |
-| block tests (`tests/flow.sim.test`, in `make test`) | in the line above | | | | | 20 s (7 tests) | 17 s (16 tests) | 52 s (16 tests) |
-| unit tests (pure Tcl) | 1 min | 6 s (68 tests) | 28 s (130 tests) | 54 s (208 tests) | 46 s (333 tests) | 15 s (391 tests) | 97 s (456 tests) | 76 s (580 tests) |
-| `signoff run signoff/skafa.toml`, whole | 17 min | 18 s | 46 s | 156 s | 170 s | 282 s | 330 s | 518 s |
-| study benches (the cascades run inside `signoff run`) | 5 min | not built | not built | in signoff: 139 s of `spec` | in signoff: 148 s of `spec` | in signoff: 260 s of `spec` | in signoff: 294 s of `spec` | in signoff: 440 s of `spec` |
+| stage | plan's budget, 2 cores | step 1 | step 2 | step 3 | step 4 | step 5 | `fa_gdifull_1` | `fa_tg_1`, `fa_mirror_2` | output floors |
+|---|---|---|---|---|---|---|---|---|---|
+| layouts, LEF, Verilog (`make cells`) | 3 min | 2 s | 2 s | 2 s | 3 s | 5 s | 5 s | 6 s | 5 s |
+| extraction and characterisation, both corners (`make char`) | 20 min | not built | 90 s | 405 s | 402 s | 839 s | 938 s | 1195 s | 923 s |
+| characterisation tests (`tests/*.sim.test` but the flow's, in `make test`) | in the line above | | | | | 106 s (18 tests) | 97 s (19 tests) | 120 s (28 tests) | 234 s (43 tests) |
+| blocks: showcase at 70%, eight `fa_1` asked for 80% (`make blocks`) | 10 min | 18 s | 35 s | 21 s | 15 s | 30 s | 36 s | 90 s | 60 s |
+| block tests (`tests/flow.sim.test`, in `make test`) | in the line above | | | | | 20 s (7 tests) | 17 s (16 tests) | 52 s (16 tests) | 44 s (16 tests) |
+| unit tests (pure Tcl) | 1 min | 6 s (68 tests) | 28 s (130 tests) | 54 s (208 tests) | 46 s (333 tests) | 15 s (391 tests) | 97 s (456 tests) | 76 s (580 tests) | 64 s (589 tests) |
+| `signoff run signoff/skafa.toml`, whole | 17 min | 18 s | 46 s | 156 s | 170 s | 282 s | 330 s | 518 s | 393 s |
+| study benches (the cascades run inside `signoff run`) | 5 min | not built | not built | in signoff: 139 s of `spec` | in signoff: 148 s of `spec` | in signoff: 260 s of `spec` | in signoff: 294 s of `spec` | in signoff: 440 s of `spec` | in signoff: 344 s of `spec` |
+
+The output floors run characterised in 923 s against 1195 s in the 81ee755 run, although
+the mirror adders' jobs now run about a third more transients on the grid. The two runs
+were made on different days, and their times differ also where nothing changed (the
+blocks took 90 s and 60 s), so the cost of the floors is read from the job times of two
+`make -j8 char` runs on one machine (Characterisation, Output floors), not from these
+columns. The new test `tests/carry_load.sim.test`, which took 90 s on its own on the
+8-core machine (one ngspice run at a time), is most of the rise of the characterisation
+tests from 120 s to 234 s.
 
 Up to step 4 the unit tests held every test, including those that run ngspice and
 OpenROAD. From step 5 those sit in `*.sim.test` files and are timed apart, with the
