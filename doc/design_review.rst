@@ -895,7 +895,8 @@ figure is biased or a budget is at risk, and L that the finding is noted only.
        ``signoff sim`` comparison in the cascade notes.
    * - A33
      - Mirror SUM_N tables assumed COUT_N on SUM_N's load.
-     - COUT_N on a carry-in: carry-switching SUM_N arcs 12-27% fast, both corners.
+     - COUT_N on a carry-in, SUM_N on one inv_1: carry-switching SUM_N arcs
+       11-27% fast, both corners.
      - H
      - SUM_N measured with COUT_N on at least CIN's capacitance; signoff's
        ``arcs`` items pending (``tool:``).

@@ -80,9 +80,10 @@ kit references rebuilt by `make reference` on the new method were byte-identical
 The sum stage of a mirror adder takes COUT_N as a gate input, so SUM_N settles only
 after COUT_N has switched, and its delay follows COUT_N's load. In a ripple chain
 COUT_N drives the next stage's carry-in, 6 to 13 fF, while SUM_N often drives a single
-gate. With COUT_N on SUM_N's own small load, every SUM_N table of a state that also
-switches the carry read 12% to 27% fast against a bench with COUT_N on a carry-in.
-The tables of the states in which the carry does not switch moved by less than 1%.
+gate. With COUT_N on SUM_N's own small load, every SUM_N delay of a state that also
+switches the carry read 11% to 38% fast against a bench with COUT_N on a carry-in, at
+the three entries of the test below. The tables of the states in which the carry does
+not switch moved by less than 1% when the floors came in.
 
 A cell whose output feeds another output's stage says so in `cells/CELL/CELL.loads`,
 one line per such output:
@@ -99,7 +100,7 @@ and fall figures. The run proceeds as follows:
    floors in place.
 3. At every point under a floor, a state that switches both outputs runs two
    transients per input edge. The first has every output on the load and measures
-   COUT_N, the charges for the pin capacitance and the internal energy. The second
+   COUT_N and the charges for the internal energy. The second
    has COUT_N on its floor and measures SUM_N. A state that switches SUM_N alone runs
    one transient with COUT_N on its floor, and its charges come from that transient.
 
