@@ -137,23 +137,28 @@ proc carry_bench {cell corner_name dir output loads slew_ns} {
         cd $here
     }
 
-    # read every measure; a missing one, or an output short of its rail, fails
+    carry_read $text $runs [dict get $corner vdd] $output "$cell $corner_name"
+}
+
+# Read the bench's transcript: dict {input state edge} -> {outedge delay transition}, ns.
+# A missing or garbled measure, or an output more than 10% of vdd from its rail at the
+# end, fails.
+proc carry_read {text runs vdd output label} {
     set values {}
     foreach line [split $text \n] {
         if {[regexp {^([dsl]_[a-z0-9_]+)\s+=\s+(\S+)} $line -> name value]} { dict set values $name $value }
     }
-    set vdd [dict get $corner vdd]
     set out {}
     foreach run $runs {
         lassign $run name input state edge outedge
         foreach kind {d s l} {
             if {![dict exists $values ${kind}_$name] || ![string is double -strict [dict get $values ${kind}_$name]]} {
-                error "$cell $corner_name: no measure ${kind}_$name"
+                error "$label: no measure ${kind}_$name"
             }
         }
         set want [expr {$outedge eq "rise" ? $vdd : 0.0}]
         if {abs([dict get $values l_$name] - $want) > 0.1 * $vdd} {
-            error "$cell $corner_name: $output did not settle in $name"
+            error "$label: $output did not settle in $name"
         }
         dict set out [list $input $state $edge] [list $outedge \
             [expr {[dict get $values d_$name] * 1e9}] [expr {[dict get $values s_$name] * 1e9}]]
@@ -198,6 +203,36 @@ test carry-within-1 {a table 5% or 2 ps from the bench passes, and one just past
     list [carry_within 0.105 0.1] [carry_within 0.1051 0.1] [carry_within 0.0949 0.1] \
         [carry_within 0.012 0.010] [carry_within 0.0121 0.010] [carry_within 0.0079 0.010]
 } -result {1 0 0 1 0 0}
+
+test carry-read-1 {a transcript gives each run's delay and transition in ns; a level just inside 10% of vdd from the rail passes} -body {
+    set runs {{cin_01_rise CIN {0 1} rise fall}}
+    carry_read "d_cin_01_rise = 4.0e-10 targ=1\ns_cin_01_rise = 1.5e-10\nl_cin_01_rise = 0.179" $runs 1.8 SUM_N x
+} -result {{CIN {0 1} rise} {fall 0.4 0.15}}
+
+test carry-read-2 {a missing or garbled measure, or a level just past 10% of vdd from the rail, fails} -body {
+    set runs {{cin_01_rise CIN {0 1} rise fall}}
+    lmap text {
+        "d_cin_01_rise = 4.0e-10\nl_cin_01_rise = 0.1"
+        "d_cin_01_rise = 4.0e-10\ns_cin_01_rise = failed\nl_cin_01_rise = 0.1"
+        "d_cin_01_rise = 4.0e-10\ns_cin_01_rise = 1e-10\nl_cin_01_rise = 0.181"
+    } {
+        catch {carry_read [subst -nocommands -novariables $text] $runs 1.8 SUM_N x} e
+        set e
+    }
+} -result {{x: no measure s_cin_01_rise} {x: no measure s_cin_01_rise} {x: SUM_N did not settle in cin_01_rise}}
+
+test carry-tables-1 {a Liberty cell whose output has no timing, or a table without the entry, fails} -body {
+    set text {cell ("x") { pin ("SUM_N") { direction : "output"; } }}
+    set group [libread::cell_text $text x]
+    set small {cell ("y") { pin ("SUM_N") { timing () { related_pin : "A"; timing_sense : "positive_unate";
+        cell_rise (t) { index_1 ("0.01"); index_2 ("0.001"); values ("0.1"); }
+        rise_transition (t) { index_1 ("0.01"); index_2 ("0.001"); values ("0.1"); }
+        cell_fall (t) { index_1 ("0.01"); index_2 ("0.001"); values ("0.1"); }
+        fall_transition (t) { index_1 ("0.01"); index_2 ("0.001"); values ("0.1"); } } } }}
+    list [catch {carry_tables $group SUM_N 2 2} a] $a \
+        [catch {carry_tables [libread::cell_text $small y] SUM_N 2 2} b] $b \
+        [llength [carry_tables [libread::cell_text $small y] SUM_N 0 0]]
+} -result {1 {SUM_N has no timing} 1 {SUM_N cell_rise has no entry (2, 2)} 2}
 
 test carry-compare-1 {the slowest state of a group is the one compared, in either order} -body {
     set tables [list [dict create input CIN sense negative_unate when "" edge fall delay 0.300 transition 0.1 slew 0.05 load 0.003]]
